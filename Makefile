@@ -1,0 +1,33 @@
+CORNER ?= tt
+CORNERS := tt ss ff
+CONFIG := signoff/nelquo.toml
+BENCHES := channel pad driver cmfb serializer sampler_timing
+PYTHON ?= python3
+
+ifeq ($(filter $(CORNER),$(CORNERS)),)
+$(error unknown corner '$(CORNER)'; valid corners are: $(CORNERS))
+endif
+
+.PHONY: lane test pytest signoff tables plots $(BENCHES)
+
+lane:
+	signoff sim $(CONFIG) lane --corner $(CORNER) -j 1 --out build/lane/$(CORNER)
+
+$(BENCHES):
+	signoff sim $(CONFIG) $@ --corner $(CORNER) -j 1 --out build/bench/$@/$(CORNER)
+
+test: pytest signoff
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+# signoff exits 1 on SIGNOFF FAIL and 2 on SIGNOFF ERROR; OPEN and PASS exit 0
+signoff:
+	signoff run $(CONFIG)
+
+tables:
+	$(PYTHON) sizing/sweep.py --out build/sizing
+
+plots:
+	$(PYTHON) scripts/plot_channel.py --out doc/channel_loss.png
+	$(PYTHON) scripts/plot_eye.py build/lane/tt --out doc/eye_tt.png

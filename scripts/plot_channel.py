@@ -1,0 +1,83 @@
+#!/usr/bin/env python3
+"""Plot the channel's differential insertion loss from an ngspice sweep."""
+
+import argparse
+import pathlib
+import subprocess
+import sys
+import tempfile
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+import numpy as np  # noqa: E402
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from measure import channel as measure  # noqa: E402
+
+MARK = 1.25e9
+
+DECK = """channel insertion loss
+.include {channel}
+vp sp 0 dc 0 ac 0.5
+vn sn 0 dc 0 ac -0.5
+rsp sp inp 50
+rsn sn inn 50
+xch inp inn outp outn channel
+rlp outp 0 50
+rln outn 0 50
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+ac lin 501 0 5g
+let s21 = 2 * (v(outp) - v(outn))
+wrdata s21.txt s21
+quit
+.endc
+.end
+"""
+
+
+def sweep(folder):
+    (folder / "loss.sp").write_text(DECK.format(channel=ROOT / "channel" / "channel.sp"))
+    run = subprocess.run(["ngspice", "-b", "loss.sp"], cwd=folder, capture_output=True, text=True)
+    result = folder / "s21.txt"
+    if run.returncode != 0 or not result.exists():
+        sys.exit(f"ngspice failed:\n{run.stdout}{run.stderr}")
+    data = np.loadtxt(result, skiprows=1, ndmin=2)
+    return data[:, 0], data[:, 1] + 1j * data[:, 2]
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--out", default=ROOT / "doc" / "channel_loss.png", type=pathlib.Path)
+    args = parser.parse_args()
+
+    with tempfile.TemporaryDirectory() as folder:
+        freq, s21 = sweep(pathlib.Path(folder))
+    loss = -20 * np.log10(np.maximum(np.abs(s21), 1e-12))
+    marked = measure.insertion_loss_db(freq, s21, MARK)
+
+    figure, axes = plt.subplots(figsize=(5, 3.2), dpi=100)
+    axes.plot(freq / 1e9, loss, color="tab:blue")
+    axes.plot(MARK / 1e9, marked, "o", color="tab:red")
+    axes.annotate(f"{marked:.2f} dB at {MARK / 1e9:g} GHz", (MARK / 1e9, marked),
+                  xytext=(10, -10), textcoords="offset points", va="top")
+    axes.set_xlim(0, 5)
+    axes.set_ylim(0, None)
+    axes.set_xlabel("frequency (GHz)")
+    axes.set_ylabel("differential insertion loss (dB)")
+    axes.set_title("package channel, 100 ohm differential reference", fontsize=10)
+    axes.grid(True, alpha=0.3)
+    figure.tight_layout()
+    args.out.parent.mkdir(parents=True, exist_ok=True)
+    figure.savefig(args.out)
+    print(f"wrote {args.out}")
+
+
+if __name__ == "__main__":
+    main()
