@@ -1,0 +1,149 @@
+.subckt driver txp txn gp_mp gn_mp gp_mn gn_mn gp_lp gn_lp gp_ln gn_ln
++ tm0 tm1 tm2 tm3 tm4 tl0 tl1 tl2 tl3 tl4 vbn vbc vdd vss
+
+* Switches per lsb unit are PMOS w=100u and NMOS w=40u at l=0.13u, doubled in the msb.
+* Each gp net loads its pre-driver with about 220 fF and each gn net with about 100 fF
+* (gate charge over a full swing at tt, wire included), the lsb nets through one dummy each.
+
+* lsb unit
+xsrcp_l top_lsb pgate vdd vdd sg13_lv_pmos w=800u l=0.5u ng=80 $ 2 mA with vsd - vdsat of 75 mV at ss
+xswp_lp txp gp_lp top_lsb vdd sg13_lv_pmos w=100u l=0.13u ng=20 $ 2 mA with 0.12 V drop at ss
+xswp_ln txn gp_ln top_lsb vdd sg13_lv_pmos w=100u l=0.13u ng=20 $ 2 mA with 0.12 V drop at ss
+xswn_lp txp gn_lp bottom_lsb vss sg13_lv_nmos w=40u l=0.13u ng=8 $ 2 mA with 0.12 V drop at ss
+xswn_ln txn gn_ln bottom_lsb vss sg13_lv_nmos w=40u l=0.13u ng=8 $ 2 mA with 0.12 V drop at ss
+xsrcn_l bottom_lsb vbn vss vss sg13_lv_nmos w=336u l=0.5u ng=168 $ 84 % of 2 mA, 168 units of 2u at 10 uA
+* The trim units are 6 % wider than the main units to make up for the source
+* output conductance, which shrinks each step as the segment current rises.
+xtrim_l0 trim_l0 vbn vss vss sg13_lv_nmos w=4.25u l=0.5u ng=2 $ 1 % of the segment
+xsteer_l0 trim_l0 tl0 bottom_lsb vss sg13_lv_nmos w=2u l=0.13u $ 10 mV drop, scaled with the bit
+xdump_l0 trim_l0 tlb0 vdd vss sg13_lv_nmos w=2u l=0.13u $ same as the steering switch
+xtrim_l1 trim_l1 vbn vss vss sg13_lv_nmos w=8.5u l=0.5u ng=4 $ 2 % of the segment
+xsteer_l1 trim_l1 tl1 bottom_lsb vss sg13_lv_nmos w=4u l=0.13u $ 10 mV drop, scaled with the bit
+xdump_l1 trim_l1 tlb1 vdd vss sg13_lv_nmos w=4u l=0.13u $ same as the steering switch
+xtrim_l2 trim_l2 vbn vss vss sg13_lv_nmos w=17u l=0.5u ng=8 $ 4 % of the segment
+xsteer_l2 trim_l2 tl2 bottom_lsb vss sg13_lv_nmos w=8u l=0.13u $ 10 mV drop, scaled with the bit
+xdump_l2 trim_l2 tlb2 vdd vss sg13_lv_nmos w=8u l=0.13u $ same as the steering switch
+xtrim_l3 trim_l3 vbn vss vss sg13_lv_nmos w=34u l=0.5u ng=16 $ 8 % of the segment
+xsteer_l3 trim_l3 tl3 bottom_lsb vss sg13_lv_nmos w=16u l=0.13u $ 10 mV drop, scaled with the bit
+xdump_l3 trim_l3 tlb3 vdd vss sg13_lv_nmos w=16u l=0.13u $ same as the steering switch
+xtrim_l4 trim_l4 vbn vss vss sg13_lv_nmos w=68u l=0.5u ng=32 $ 16 % of the segment
+xsteer_l4 trim_l4 tl4 bottom_lsb vss sg13_lv_nmos w=32u l=0.13u $ 10 mV drop, scaled with the bit
+xdump_l4 trim_l4 tlb4 vdd vss sg13_lv_nmos w=32u l=0.13u $ same as the steering switch
+
+* msb, first unit
+xsrcp_ma top_msb pgate vdd vdd sg13_lv_pmos w=800u l=0.5u ng=80 $ 2 mA with vsd - vdsat of 75 mV at ss (copy of the lsb unit)
+xswp_map txp gp_mp top_msb vdd sg13_lv_pmos w=100u l=0.13u ng=20 $ 2 mA with 0.12 V drop at ss
+xswp_man txn gp_mn top_msb vdd sg13_lv_pmos w=100u l=0.13u ng=20 $ 2 mA with 0.12 V drop at ss
+xswn_map txp gn_mp bottom_msb vss sg13_lv_nmos w=40u l=0.13u ng=8 $ 2 mA with 0.12 V drop at ss
+xswn_man txn gn_mn bottom_msb vss sg13_lv_nmos w=40u l=0.13u ng=8 $ 2 mA with 0.12 V drop at ss
+xsrcn_ma bottom_msb vbn vss vss sg13_lv_nmos w=336u l=0.5u ng=168 $ 84 % of 2 mA, 168 units of 2u at 10 uA
+xtrim_ma0 trim_ma0 vbn vss vss sg13_lv_nmos w=4.25u l=0.5u ng=2 $ 1 % of the segment
+xsteer_ma0 trim_ma0 tm0 bottom_msb vss sg13_lv_nmos w=2u l=0.13u $ 10 mV drop, scaled with the bit
+xdump_ma0 trim_ma0 tmb0 vdd vss sg13_lv_nmos w=2u l=0.13u $ same as the steering switch
+xtrim_ma1 trim_ma1 vbn vss vss sg13_lv_nmos w=8.5u l=0.5u ng=4 $ 2 % of the segment
+xsteer_ma1 trim_ma1 tm1 bottom_msb vss sg13_lv_nmos w=4u l=0.13u $ 10 mV drop, scaled with the bit
+xdump_ma1 trim_ma1 tmb1 vdd vss sg13_lv_nmos w=4u l=0.13u $ same as the steering switch
+xtrim_ma2 trim_ma2 vbn vss vss sg13_lv_nmos w=17u l=0.5u ng=8 $ 4 % of the segment
+xsteer_ma2 trim_ma2 tm2 bottom_msb vss sg13_lv_nmos w=8u l=0.13u $ 10 mV drop, scaled with the bit
+xdump_ma2 trim_ma2 tmb2 vdd vss sg13_lv_nmos w=8u l=0.13u $ same as the steering switch
+xtrim_ma3 trim_ma3 vbn vss vss sg13_lv_nmos w=34u l=0.5u ng=16 $ 8 % of the segment
+xsteer_ma3 trim_ma3 tm3 bottom_msb vss sg13_lv_nmos w=16u l=0.13u $ 10 mV drop, scaled with the bit
+xdump_ma3 trim_ma3 tmb3 vdd vss sg13_lv_nmos w=16u l=0.13u $ same as the steering switch
+xtrim_ma4 trim_ma4 vbn vss vss sg13_lv_nmos w=68u l=0.5u ng=32 $ 16 % of the segment
+xsteer_ma4 trim_ma4 tm4 bottom_msb vss sg13_lv_nmos w=32u l=0.13u $ 10 mV drop, scaled with the bit
+xdump_ma4 trim_ma4 tmb4 vdd vss sg13_lv_nmos w=32u l=0.13u $ same as the steering switch
+
+* msb, second unit
+xsrcp_mb top_msb pgate vdd vdd sg13_lv_pmos w=800u l=0.5u ng=80 $ 2 mA with vsd - vdsat of 75 mV at ss (copy of the lsb unit)
+xswp_mbp txp gp_mp top_msb vdd sg13_lv_pmos w=100u l=0.13u ng=20 $ 2 mA with 0.12 V drop at ss
+xswp_mbn txn gp_mn top_msb vdd sg13_lv_pmos w=100u l=0.13u ng=20 $ 2 mA with 0.12 V drop at ss
+xswn_mbp txp gn_mp bottom_msb vss sg13_lv_nmos w=40u l=0.13u ng=8 $ 2 mA with 0.12 V drop at ss
+xswn_mbn txn gn_mn bottom_msb vss sg13_lv_nmos w=40u l=0.13u ng=8 $ 2 mA with 0.12 V drop at ss
+xsrcn_mb bottom_msb vbn vss vss sg13_lv_nmos w=336u l=0.5u ng=168 $ 84 % of 2 mA, 168 units of 2u at 10 uA
+xtrim_mb0 trim_mb0 vbn vss vss sg13_lv_nmos w=4.25u l=0.5u ng=2 $ 1 % of the segment
+xsteer_mb0 trim_mb0 tm0 bottom_msb vss sg13_lv_nmos w=2u l=0.13u $ 10 mV drop, scaled with the bit
+xdump_mb0 trim_mb0 tmb0 vdd vss sg13_lv_nmos w=2u l=0.13u $ same as the steering switch
+xtrim_mb1 trim_mb1 vbn vss vss sg13_lv_nmos w=8.5u l=0.5u ng=4 $ 2 % of the segment
+xsteer_mb1 trim_mb1 tm1 bottom_msb vss sg13_lv_nmos w=4u l=0.13u $ 10 mV drop, scaled with the bit
+xdump_mb1 trim_mb1 tmb1 vdd vss sg13_lv_nmos w=4u l=0.13u $ same as the steering switch
+xtrim_mb2 trim_mb2 vbn vss vss sg13_lv_nmos w=17u l=0.5u ng=8 $ 4 % of the segment
+xsteer_mb2 trim_mb2 tm2 bottom_msb vss sg13_lv_nmos w=8u l=0.13u $ 10 mV drop, scaled with the bit
+xdump_mb2 trim_mb2 tmb2 vdd vss sg13_lv_nmos w=8u l=0.13u $ same as the steering switch
+xtrim_mb3 trim_mb3 vbn vss vss sg13_lv_nmos w=34u l=0.5u ng=16 $ 8 % of the segment
+xsteer_mb3 trim_mb3 tm3 bottom_msb vss sg13_lv_nmos w=16u l=0.13u $ 10 mV drop, scaled with the bit
+xdump_mb3 trim_mb3 tmb3 vdd vss sg13_lv_nmos w=16u l=0.13u $ same as the steering switch
+xtrim_mb4 trim_mb4 vbn vss vss sg13_lv_nmos w=68u l=0.5u ng=32 $ 16 % of the segment
+xsteer_mb4 trim_mb4 tm4 bottom_msb vss sg13_lv_nmos w=32u l=0.13u $ 10 mV drop, scaled with the bit
+xdump_mb4 trim_mb4 tmb4 vdd vss sg13_lv_nmos w=32u l=0.13u $ same as the steering switch
+
+* dummy gate load on the lsb nets
+* The dummies are 10 % narrower than a switch because their channel sees the whole
+* rail swing, and they then draw the same gate charge.
+xdum_gplp vdd gp_lp vdd vdd sg13_lv_pmos w=90u l=0.13u ng=18 $ same gate charge as one lsb switch
+xdum_gpln vdd gp_ln vdd vdd sg13_lv_pmos w=90u l=0.13u ng=18 $ same gate charge as one lsb switch
+xdum_gnlp vss gn_lp vss vss sg13_lv_nmos w=35u l=0.13u ng=7 $ same gate charge as one lsb switch
+xdum_gnln vss gn_ln vss vss sg13_lv_nmos w=35u l=0.13u ng=7 $ same gate charge as one lsb switch
+
+* trim bit inverters
+xinvp_tl0 tlb0 tl0 vdd vdd sg13_lv_pmos w=1u l=0.13u $ static, minimum
+xinvn_tl0 tlb0 tl0 vss vss sg13_lv_nmos w=0.5u l=0.13u $ static, minimum
+xinvp_tl1 tlb1 tl1 vdd vdd sg13_lv_pmos w=1u l=0.13u $ static, minimum
+xinvn_tl1 tlb1 tl1 vss vss sg13_lv_nmos w=0.5u l=0.13u $ static, minimum
+xinvp_tl2 tlb2 tl2 vdd vdd sg13_lv_pmos w=1u l=0.13u $ static, minimum
+xinvn_tl2 tlb2 tl2 vss vss sg13_lv_nmos w=0.5u l=0.13u $ static, minimum
+xinvp_tl3 tlb3 tl3 vdd vdd sg13_lv_pmos w=1u l=0.13u $ static, minimum
+xinvn_tl3 tlb3 tl3 vss vss sg13_lv_nmos w=0.5u l=0.13u $ static, minimum
+xinvp_tl4 tlb4 tl4 vdd vdd sg13_lv_pmos w=1u l=0.13u $ static, minimum
+xinvn_tl4 tlb4 tl4 vss vss sg13_lv_nmos w=0.5u l=0.13u $ static, minimum
+xinvp_tm0 tmb0 tm0 vdd vdd sg13_lv_pmos w=1u l=0.13u $ static, minimum
+xinvn_tm0 tmb0 tm0 vss vss sg13_lv_nmos w=0.5u l=0.13u $ static, minimum
+xinvp_tm1 tmb1 tm1 vdd vdd sg13_lv_pmos w=1u l=0.13u $ static, minimum
+xinvn_tm1 tmb1 tm1 vss vss sg13_lv_nmos w=0.5u l=0.13u $ static, minimum
+xinvp_tm2 tmb2 tm2 vdd vdd sg13_lv_pmos w=1u l=0.13u $ static, minimum
+xinvn_tm2 tmb2 tm2 vss vss sg13_lv_nmos w=0.5u l=0.13u $ static, minimum
+xinvp_tm3 tmb3 tm3 vdd vdd sg13_lv_pmos w=1u l=0.13u $ static, minimum
+xinvn_tm3 tmb3 tm3 vss vss sg13_lv_nmos w=0.5u l=0.13u $ static, minimum
+xinvp_tm4 tmb4 tm4 vdd vdd sg13_lv_pmos w=1u l=0.13u $ static, minimum
+xinvn_tm4 tmb4 tm4 vss vss sg13_lv_nmos w=0.5u l=0.13u $ static, minimum
+
+* back-termination and centre tap
+xrterm_p txp vcm vss rppd w=10u l=1.65u b=0 $ 50 ohm, wide so the 7 ohm of heads stays small
+xrterm_n txn vcm vss rppd w=10u l=1.65u b=0 $ 50 ohm, wide so the 7 ohm of heads stays small
+xctap0 vcm vss cap_cmim w=57.7u l=57.7u $ 5 pF, four make the 20 pF tap
+xctap1 vcm vss cap_cmim w=57.7u l=57.7u $ 5 pF, four make the 20 pF tap
+xctap2 vcm vss cap_cmim w=57.7u l=57.7u $ 5 pF, four make the 20 pF tap
+xctap3 vcm vss cap_cmim w=57.7u l=57.7u $ 5 pF, four make the 20 pF tap
+
+* vdd/2 reference
+xrref_h vdd vref vss rppd w=1u l=77u b=0 $ 20 kohm, 30 uA in the divider
+xrref_l vref vss vss rppd w=1u l=77u b=0 $ 20 kohm, matches the upper half
+
+* cmfb amplifier
+* No compensation capacitor is placed. The 2.4 mm of PMOS source gate on pgate sets the
+* dominant pole, and the small tail current keeps the crossover at 2 to 4 MHz, so the
+* common-mode pole of the sources against the 46 pF load takes less than 30 degrees.
+xcm_tail tail vbc vss vss sg13_lv_nmos w=1u l=1u $ 2.5 uA, a quarter of the vbc diode
+xcm_sense load vcm tail vss sg13_lv_nmos w=2u l=2u $ low gm for a slow loop, area for offset
+xcm_ref pgate vref tail vss sg13_lv_nmos w=2u l=2u $ matches xcm_sense
+xcm_load load load vdd vdd sg13_lv_pmos w=2u l=1u $ 1.25 uA diode
+xcm_out pgate load vdd vdd sg13_lv_pmos w=2u l=1u $ matches xcm_load
+
+* wire loads
+cest_txp txp vss 30f $ estimated wire load
+cest_txn txn vss 30f $ estimated wire load
+cest_gp_mp gp_mp vss 10f $ estimated wire load
+cest_gn_mp gn_mp vss 10f $ estimated wire load
+cest_gp_mn gp_mn vss 10f $ estimated wire load
+cest_gn_mn gn_mn vss 10f $ estimated wire load
+cest_gp_lp gp_lp vss 10f $ estimated wire load
+cest_gn_lp gn_lp vss 10f $ estimated wire load
+cest_gp_ln gp_ln vss 10f $ estimated wire load
+cest_gn_ln gn_ln vss 10f $ estimated wire load
+cest_top_msb top_msb vss 20f $ estimated wire load
+cest_top_lsb top_lsb vss 20f $ estimated wire load
+cest_bottom_msb bottom_msb vss 20f $ estimated wire load
+cest_bottom_lsb bottom_lsb vss 20f $ estimated wire load
+cest_pgate pgate vss 50f $ estimated wire load
+cest_vbn vbn vss 50f $ estimated wire load
+cest_vcm vcm vss 20f $ estimated wire load
+.ends driver
