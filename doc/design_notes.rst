@@ -17,3 +17,21 @@ Section dispersion
 
 Negative branches
    A wide search range of the skin coefficient made the least-squares fit return negative branch values. The range was narrowed to 2e-4 to 3e-3 ohm per root hertz, and the fit now stops with a message if any branch comes out negative.
+
+Driver and CMFB
+---------------
+
+Shorted trim drains
+   The trim units' drain nodes first had the names of the trim ports (tl0 to tl4), which shorted them and gave a wrong LSB current. They were renamed.
+
+Common-mode offset
+   The first CMFB amplifier had a current-mirror output whose NMOS mirror sat 0.3 to 0.4 V higher in VDS than its diode, so the common mode was 5 to 11 mV high (0.641 V at ff). A five-transistor OTA, whose output sits within 50 mV of its diode, brought the offset under 1 mV.
+
+Phase margin at the inner levels
+   The loop had 66 degrees at level +3 but 37.7 degrees at level +1 at ss. At the inner levels the PMOS sources sit deeper in saturation, which raises the plant gain and lowers the common-mode pole, so crossover rose from 6.5 to 10.9 MHz. The amplifier was cut to a 2.5 uA tail with 2u/2u inputs (about five times less gm), and the cmfb bench now sweeps all four levels and prints the worst.
+
+Trim step
+   With trim units equal to the main units each code moved the segment by only 0.93 %, because the source output conductance shrinks as the current rises. The trim units were made 6 % wider.
+
+PMOS headroom
+   A 600 um PMOS source left 54 mV above saturation at ss (22 mV at trim code 31). It was widened to 800 um, which leaves 74 mV (40 mV at code 31).
