@@ -1,0 +1,318 @@
+#!/usr/bin/env python3
+import argparse
+import os
+import re
+import resource
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from measure import lane as measure  # noqa: E402
+from measure.prbs import gearbox, levels, prbs13, rail_bits, words  # noqa: E402
+
+UI = 400e-12
+CYCLE = 3.2e-9
+PHASE_PERIOD = 1.6e-9
+EDGE = 50e-12
+LAUNCH = 0.5e-9
+FIRST_EDGE = 1.0e-9
+PREAMBLE = 64
+SEGMENT = 128
+TAIL = 16
+TSTOP = 88e-9
+TSTEP = 5e-12
+TMAX = 10e-12
+
+SUPPLIES = {
+    "vdd_drv": "p_driver_mw",
+    "vdd_ser": "p_serializer_mw",
+    "vdd_clk": "p_clock_mw",
+    "vdd_smp": "p_sampler_mw",
+    "vdd_bias": "p_bias_mw",
+}
+STATIC_HIGH = {"tm4", "tl4", "th6"}
+WAVEFILE = "lane.dat"
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def lane_ports(path):
+    text = Path(path).read_text()
+    match = re.search(r"(?im)^\.subckt\s+lane\b(.*(?:\n\+.*)*)", text)
+    if not match:
+        raise BenchError(f"{path} holds no .subckt lane")
+    return match.group(1).replace("\n+", " ").split()
+
+
+def ideal_elements(path):
+    """Element lines inside subcircuits that are no kit device, resistor or capacitor."""
+    found = []
+    inside = None
+    for line in Path(path).read_text().splitlines():
+        word = line.split()[0].lower() if line.split() else ""
+        if word == ".subckt":
+            inside = line.split()[1]
+        elif word.startswith(".ends"):
+            inside = None
+        elif inside and word and word[0] in "abefghiostuvw":
+            found.append(f"{inside}: {line.strip()}")
+    return found
+
+
+def supply_voltage(header):
+    match = re.search(r"(?im)^\.param\s+.*\bvdd\s*=\s*\{?\s*([0-9.eE+-]+)", Path(header).read_text())
+    if match:
+        return float(match.group(1))
+    if os.environ.get("SIGNOFF_VDD"):
+        return float(os.environ["SIGNOFF_VDD"])
+    raise BenchError(f"{header} sets no .param vdd, and SIGNOFF_VDD is not set")
+
+
+def clock_source(name, delay, period):
+    width = period / 2 - EDGE
+    return (f"v{name} {name}_src 0 pulse(0 {{vdd}} {delay:.6g} {EDGE:.3g} {EDGE:.3g} {width:.6g} {period:.6g})\n"
+            f"r{name} {name}_src {name} 50\n")
+
+
+def rail_source(node, values):
+    """PWL of one rail bit, each cycle's value launched 0.5 ns after its clk312 edge."""
+    points = ["0 0"]
+    old = 0
+    for cycle, value in enumerate(values):
+        if value == old:
+            continue
+        launch = FIRST_EDGE + EDGE / 2 + cycle * CYCLE + LAUNCH
+        level = "{vdd}"
+        points.append(f"{launch - EDGE / 2:.6g} {level if old else 0}")
+        points.append(f"{launch + EDGE / 2:.6g} {level if value else 0}")
+        old = value
+    return f"v{node} {node}_src 0 pwl({' '.join(points)})\nr{node} {node}_src {node} 1k\n"
+
+
+def stimulus():
+    symbols = PREAMBLE + SEGMENT + TAIL
+    bits = prbs13(2 * symbols)
+    rail_msb, rail_lsb = gearbox(words(bits))
+    return levels(bits), rail_bits(rail_msb), rail_bits(rail_lsb)
+
+
+def write_deck(folder, header, netlist, lane, channel, far_end):
+    ports = lane_ports(lane)
+    sent, msb_bits, lsb_bits = stimulus()
+
+    lines = ["* nelquo lane, parallel word to far-end termination",
+             f".include {Path(header).resolve()}",
+             f".include {Path(netlist).resolve()}",
+             f".include {Path(lane).resolve()}",
+             f".include {Path(channel).resolve()}",
+             f".include {Path(far_end).resolve()}",
+             ""]
+
+    lines.append("* supplies")
+    for supply in SUPPLIES:
+        lines.append(f"v{supply} {supply} 0 {{vdd}}")
+    lines.append("vvdd_far vdd_far 0 {vdd}")
+    lines.append("")
+
+    lines.append("* clocks")
+    text = clock_source("clk312", FIRST_EDGE, CYCLE)
+    for k, name in enumerate(("ph0", "ph90", "ph180", "ph270")):
+        text += clock_source(name, FIRST_EDGE + k * UI, PHASE_PERIOD)
+    lines.append(text)
+
+    # 1 kohm is about the output resistance of the small logic cell that drives a rail
+    lines.append("* rails")
+    text = ""
+    for k in range(8):
+        text += rail_source(f"rm{k}", msb_bits[:, k])
+        text += rail_source(f"rl{k}", lsb_bits[:, k])
+    lines.append(text)
+
+    lines.append("* reference current")
+    lines.append("iiref 0 iref 50u")
+    lines.append("riref iref 0 1meg")
+    lines.append("")
+
+    lines.append("* static codes")
+    lines.append("vstatic_lo static_lo 0 0")
+    lines.append("vstatic_hi static_hi 0 {vdd}")
+    static = [p for p in ports if re.fullmatch(r"(tm|tl)[0-4]|th[0-6]|of[0-5]|mp[01]|cal_en", p)]
+    for port in static:
+        lines.append(f"rs_{port} {'static_hi' if port in STATIC_HIGH else 'static_lo'} {port} 1k")
+    lines.append("")
+
+    lines.append("* lane, channel and far end")
+    nodes = ["0" if port == "vss" else port for port in ports]
+    lines.append("xl " + " ".join(nodes) + " lane")
+    lines.append("xch txp txn farp farn channel")
+    lines.append("xfar farp farn vdd_far 0 far_end")
+    lines.append("cmon mon_dec 0 5f")
+    lines.append("")
+
+    saved = ["v(txp)", "v(txn)", "v(farp)", "v(farn)", "v(clk312)", "v(mon_dec)", "v(xl.xsmp.sclk)"]
+    charges = [f"q_{supply}" for supply in SUPPLIES]
+    lines += [".control",
+              "set num_threads=1",
+              "set wr_singlescale",
+              "set wr_vecnames",
+              "option numdgt=7",
+              "save " + " ".join(saved + [f"i(v{supply})" for supply in SUPPLIES]),
+              f"tran {TSTEP:.3g} {TSTOP:.4g} 0 {TMAX:.3g}"]
+    for supply in SUPPLIES:
+        lines.append(f"let q_{supply} = integ(-i(v{supply}))")
+    lines += ["linearize",
+              f"wrdata {WAVEFILE} " + " ".join(saved + charges),
+              "quit",
+              ".endc",
+              ".end",
+              ""]
+    (folder / "lane.sp").write_text("\n".join(lines))
+    return sent
+
+
+def run_ngspice(folder):
+    environment = dict(os.environ)
+    environment["PDK"] = "ihp-sg13g2"
+    if "SPICE_USERINIT_DIR" not in environment:
+        kit_init = Path(environment.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit"
+        shutil.copy(kit_init, folder / ".spiceinit")
+    (folder / WAVEFILE).unlink(missing_ok=True)
+
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    done = subprocess.run(["ngspice", "-b", "lane.sp", "-o", "ngspice.log"], cwd=folder,
+                          env=environment, stdin=subprocess.DEVNULL, capture_output=True, text=True)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+
+    log = (folder / "ngspice.log").read_text(errors="replace") if (folder / "ngspice.log").exists() else ""
+    errors = [line for line in (log + done.stdout + done.stderr).splitlines()
+              if re.search(r"(?i)\berror\b|\bfatal\b|\babort", line)]
+    if done.returncode != 0 or errors:
+        shown = "\n".join(errors[:20]) or log[-2000:]
+        raise BenchError(f"ngspice failed (exit {done.returncode}) in {folder}:\n{shown}")
+    if not (folder / WAVEFILE).is_file():
+        raise BenchError(f"ngspice wrote no {WAVEFILE} in {folder}")
+    return cpu
+
+
+def measure_run(folder, sent, vdd):
+    waves = measure.read_waveforms(folder / WAVEFILE)
+    needed = ["time", "v(txp)", "v(txn)", "v(farp)", "v(farn)", "v(clk312)", "v(mon_dec)", "v(xl.xsmp.sclk)"]
+    needed += [f"q_{supply}" for supply in SUPPLIES]
+    missing = [name for name in needed if name not in waves]
+    if missing:
+        raise BenchError(f"{WAVEFILE} lacks {', '.join(missing)}")
+    time = waves["time"]
+    pad = waves["v(txp)"] - waves["v(txn)"]
+    far = waves["v(farp)"] - waves["v(farn)"]
+    start = FIRST_EDGE + EDGE / 2
+    segment = (PREAMBLE, PREAMBLE + SEGMENT)
+    settled = slice(PREAMBLE // 2, PREAMBLE)
+    figures = {}
+
+    # eyes and decisions at the far end
+    pad_delay = measure.latency(time, pad, sent, start)
+    far_delay = measure.latency(time, far, sent, start)
+    pad_eye = measure.eye_scan(time, pad, sent, start + pad_delay, segment)
+    far_eye = measure.eye_scan(time, far, sent, start + far_delay, segment)
+    symbols = np.arange(len(sent))
+    samples = measure.sample(time, far, far_eye.centre(symbols[:segment[1]]))
+    decisions = measure.slice_symbols(samples[segment[0]:], sent[segment[0]:segment[1]],
+                                      samples[settled], sent[settled])
+    figures["symbols"] = decisions.symbols
+    figures["bits"] = decisions.bits
+    figures["errors"] = decisions.symbol_errors
+    figures["bit_errors"] = decisions.bit_errors
+    figures["eye_upper_mv"] = 1e3 * far_eye.upper
+    figures["eye_mid_mv"] = 1e3 * far_eye.mid
+    figures["eye_lower_mv"] = 1e3 * far_eye.lower
+    figures["eye_min_mv"] = 1e3 * far_eye.minimum
+
+    # pad common mode at symbol centre
+    # the pad eye's best phase sits late in the UI on a lossy line, so the centre comes from crossings
+    centre = measure.ui_centre(time, pad, sent, pad_eye, segment)
+    figures["vcm_min_v"], figures["vcm_max_v"] = measure.common_mode(
+        time, waves["v(txp)"], waves["v(txn)"], centre + symbols[segment[0]:segment[1]] * UI)
+
+    # energy over the segment at the pad
+    window = (centre + (segment[0] - 0.5) * UI, centre + (segment[1] - 0.5) * UI)
+    total = 0.0
+    for supply, name in SUPPLIES.items():
+        energy = measure.supply_energy(time, waves[f"q_{supply}"], vdd, *window)
+        figures[name] = 1e3 * energy / (window[1] - window[0])
+        total += energy
+    figures["energy_pj_per_bit"] = 1e12 * total / (2 * SEGMENT)
+
+    # sampler clock and monitor decisions
+    sampler_edges = measure.edges(time, waves["v(xl.xsmp.sclk)"], vdd / 2)
+    figures["sample_instant_ps"] = 1e12 * measure.sample_instant(sampler_edges, centre, window)
+    monitor = measure.monitor_check(time, waves["v(mon_dec)"], waves["v(clk312)"], vdd, sent, centre, segment,
+                                    align_from=PREAMBLE // 4)
+    figures["monitor_decisions"] = monitor.decisions
+    figures["monitor_errors"] = monitor.errors
+
+    figures["latency_ns"] = 1e9 * far_delay
+    reached = int(np.sum(far_eye.centre(symbols) + UI / 2 <= time[-1]))
+    figures["bits_simulated"] = 2 * reached
+
+    unmeasured = [name for name, value in figures.items() if not np.isfinite(value)]
+    if unmeasured:
+        raise BenchError(f"no finite value for {', '.join(unmeasured)}")
+    return figures
+
+
+def main():
+    parser = argparse.ArgumentParser(description="whole lane in ngspice, from the parallel word to the far end")
+    parser.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"))
+    parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"))
+    parser.add_argument("--out", default=os.environ.get("SIGNOFF_DIR"))
+    parser.add_argument("--lane", default=ROOT / "analog/lane.sp")
+    parser.add_argument("--channel", default=ROOT / "channel/channel.sp")
+    parser.add_argument("--far-end", default=ROOT / "channel/far_end.sp")
+    parser.add_argument("--behavioural", action="store_true", help="accept behavioural stand-ins (tests only)")
+    args = parser.parse_args()
+
+    try:
+        for name in ("header", "netlist", "out"):
+            if not getattr(args, name):
+                raise BenchError(f"no --{name} given and its SIGNOFF_ variable is not set")
+        for path in (args.header, args.netlist, args.lane, args.channel, args.far_end):
+            if not Path(path).is_file():
+                raise BenchError(f"{path} does not exist")
+        folder = Path(args.out).resolve()
+        folder.mkdir(parents=True, exist_ok=True)
+
+        ideal = ideal_elements(args.netlist)
+        if ideal and not args.behavioural:
+            raise BenchError("the netlist holds ideal elements, so it is no transistor lane:\n" + "\n".join(ideal[:10]))
+        if not ideal and not re.search(r"(?i)\bsg13_lv_[np]mos\b", Path(args.netlist).read_text()):
+            raise BenchError(f"{args.netlist} holds no sg13_lv device")
+
+        vdd = supply_voltage(args.header)
+        sent = write_deck(folder, args.header, args.netlist, args.lane, args.channel, args.far_end)
+        cpu = run_ngspice(folder)
+        figures = measure_run(folder, sent, vdd)
+    except (BenchError, measure.MeasureError, OSError, ValueError) as error:
+        print(f"lane bench failed: {error}", file=sys.stderr)
+        return 1
+
+    kind = "behavioural stand-ins" if ideal else "schematic transistors"
+    print(f"lane on {kind}, corner {os.environ.get('SIGNOFF_CORNER', 'by hand')}, ngspice cpu time {cpu:.0f} s")
+    for name, value in figures.items():
+        if isinstance(value, (int, np.integer)):
+            print(f"{name} = {value}")
+        else:
+            print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

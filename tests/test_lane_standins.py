@@ -1,0 +1,107 @@
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+STANDINS = ROOT / "tests/cases/standins.sp"
+HEADER = """* typical corner
+.lib cornerMOSlv.lib mos_tt
+.lib cornerRES.lib res_typ
+.lib cornerCAP.lib cap_typ
+.include sg13g2_esd.lib
+.temp 25
+.param vdd=1.2
+"""
+
+# stand-in supply sinks in mA: driver, serializer with pre-drivers, five clock buffers, sampler with dac, bias
+CURRENTS = {"p_driver_mw": 6.5, "p_serializer_mw": 2 * 0.25 + 2 * 0.5 + 4 * 0.5, "p_clock_mw": 5 * 0.4,
+            "p_sampler_mw": 0.5 + 0.3, "p_bias_mw": 0.2}
+
+
+def run_bench(folder, netlist):
+    header = folder / "header.sp"
+    header.write_text(HEADER)
+    return subprocess.run([sys.executable, str(ROOT / "benches/lane.py"), "--header", str(header),
+                           "--netlist", str(netlist), "--out", str(folder / "run"), "--behavioural"],
+                          cwd=ROOT, capture_output=True, text=True, timeout=300)
+
+
+def figures_of(text):
+    return {name: float(value) for name, value in re.findall(r"(?m)^(\w+) = (\S+)$", text)}
+
+
+@pytest.fixture(scope="module")
+def lane(tmp_path_factory):
+    if not (ROOT / "channel/channel.sp").is_file() or not (ROOT / "channel/far_end.sp").is_file():
+        pytest.skip("the channel and far end netlists are not there yet")
+    done = run_bench(tmp_path_factory.mktemp("lane"), STANDINS)
+    assert done.returncode == 0, done.stderr
+    return figures_of(done.stdout)
+
+
+def test_segment_is_error_free(lane):
+    assert lane["symbols"] == 128
+    assert lane["bits"] == 256
+    assert lane["errors"] == 0
+    assert lane["bit_errors"] == 0
+    assert lane["bits_simulated"] >= 384
+
+
+def test_far_end_eyes_through_the_channel(lane):
+    # 200 mV at dc, closed part way by the channel's loss, and balanced because the stand-in driver is linear
+    eyes = [lane["eye_upper_mv"], lane["eye_mid_mv"], lane["eye_lower_mv"]]
+    assert all(100 < eye < 170 for eye in eyes)
+    assert max(eyes) / min(eyes) < 1.15
+    assert lane["eye_min_mv"] == pytest.approx(min(eyes), abs=1e-3)
+
+
+def test_common_mode_at_the_pads(lane):
+    assert lane["vcm_min_v"] == pytest.approx(0.6, abs=2e-3)
+    assert lane["vcm_max_v"] == pytest.approx(0.6, abs=2e-3)
+
+
+def test_energy_from_known_currents(lane):
+    for name, current in CURRENTS.items():
+        assert lane[name] == pytest.approx(1.2 * current, rel=0.01)
+    total = 1.2 * sum(CURRENTS.values()) * 1e-3 * 128 * 400e-12 / 256
+    assert lane["energy_pj_per_bit"] == pytest.approx(total * 1e12, rel=0.01)
+
+
+def test_monitor_and_timing(lane):
+    assert lane["monitor_errors"] == 0
+    assert lane["monitor_decisions"] >= 15
+    # the stand-in sampler fires 220 ps after ph0, a few tens of ps after the pad UI centre
+    assert 0 < lane["sample_instant_ps"] < 40
+    # one clk312 cycle of pipeline, the channel's 650 ps and little else
+    assert 3.8 < lane["latency_ns"] < 4.0
+
+
+def test_missing_cell_fails_without_figures(tmp_path):
+    broken = tmp_path / "broken.sp"
+    text = STANDINS.read_text()
+    broken.write_text(re.sub(r"(?s)\.subckt sampler .*?\.ends sampler\n", "", text))
+    done = run_bench(tmp_path, broken)
+    assert done.returncode != 0
+    assert not figures_of(done.stdout)
+    assert "ngspice failed" in done.stderr
+
+
+def test_stand_ins_are_refused_as_the_lane(tmp_path):
+    header = tmp_path / "header.sp"
+    header.write_text(HEADER)
+    done = subprocess.run([sys.executable, str(ROOT / "benches/lane.py"), "--header", str(header),
+                           "--netlist", str(STANDINS), "--out", str(tmp_path / "run")],
+                          cwd=ROOT, capture_output=True, text=True, timeout=60)
+    assert done.returncode != 0
+    assert "ideal elements" in done.stderr
+
+
+def test_missing_header_fails(tmp_path):
+    done = subprocess.run([sys.executable, str(ROOT / "benches/lane.py"), "--header", str(tmp_path / "none.sp"),
+                           "--netlist", str(STANDINS), "--out", str(tmp_path / "run")],
+                          cwd=ROOT, capture_output=True, text=True, timeout=60)
+    assert done.returncode != 0
+    assert "does not exist" in done.stderr
