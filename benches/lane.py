@@ -77,8 +77,17 @@ def supply_voltage(header):
 
 
 def clock_source(name, delay, period):
+    # start each clock in the state it has when running, because with every phase
+    # low no 4:1 window is open, both outputs sit low and the operating point is
+    # a dead H-bridge that the CMFB needs microseconds to leave
     width = period / 2 - EDGE
-    return (f"v{name} {name}_src 0 pulse(0 {{vdd}} {delay:.6g} {EDGE:.3g} {EDGE:.3g} {width:.6g} {period:.6g})\n"
+    fall = (delay + period / 2) % period
+    rise = delay % period
+    if fall < rise:
+        shape = f"{{vdd}} 0 {fall:.6g}"
+    else:
+        shape = f"0 {{vdd}} {rise:.6g}"
+    return (f"v{name} {name}_src 0 pulse({shape} {EDGE:.3g} {EDGE:.3g} {width:.6g} {period:.6g})\n"
             f"r{name} {name}_src {name} 50\n")
 
 
