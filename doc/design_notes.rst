@@ -35,3 +35,15 @@ Trim step
 
 PMOS headroom
    A 600 um PMOS source left 54 mV above saturation at ss (22 mV at trim code 31). It was widened to 800 um, which leaves 74 mV (40 mV at code 31).
+
+Lane
+----
+
+Dead H-bridge at the operating point
+   The first transistor lane at tt had its pad common mode between 0.89 and 1.08 V and 2 symbol errors. The bench's clocks started low, so at the operating point no 4:1 window was open, both mux outputs sat low, every PMOS switch was off and the NMOS sources pulled both pads to ground while the CMFB drove the PMOS gates to 0 V. The CMFB amplifier (2.5 uA into about 10 pF of PMOS gate) then slewed for microseconds. The bench now starts every clock in the state it has when running, so one window is open at the operating point. The lane then ran with no errors and a common mode of 0.591 to 0.607 V.
+
+Pad best phase
+   On the lossy line the pad eye keeps opening late in the UI, so its best phase sits 340 to 380 ps into the 400 ps UI and is no measure of the UI centre. The lane takes the pad UI centre from the zero crossings of symmetric transitions.
+
+Monitor alignment
+   With 16 decisions, a delay that matched all but one decision could win by chance, and a long delay could push late decisions past the end of the run. The alignment uses every decision from symbol 16 onward, lets only delays that keep every segment decision compete, and caps the delay at 32 symbols.
