@@ -47,3 +47,21 @@ Pad best phase
 
 Monitor alignment
    With 16 decisions, a delay that matched all but one decision could win by chance, and a long delay could push late decisions past the end of the run. The alignment uses every decision from symbol 16 onward, lets only delays that keep every segment decision compete, and caps the delay at 32 symbols.
+
+Pre-driver
+----------
+
+Load estimate
+   The pre-driver was first sized for 60 fF and 40 fF of switch gate. The driver's switches present about 220 fF on each gp net and 100 fF on each gn net, so the edges reached 129 ps at tt and the gp to gn skew 14.5 ps. The final stages were enlarged about 2.5 times, the middle stage went to 7u/14u, and the ratios were retuned against the real driver.
+
+Single-finger PMOS
+   A 30 um PMOS drawn as one finger gives 3.3 mA in the kit's model, against about 6.2 mA with 3 to 30 fingers, so trial sizes without fingers had 176 ps edges at ss. Wide devices are now drawn with fingers of about 2.5 um.
+
+Shaping in the middle stages
+   Separate middle stages that shaped the crossover by delay loaded the input stage more and pulled the gp and gn delays 20 to 35 ps apart, which dipped the pad common mode by 90 to 120 mV. One shared middle stage with the shaping in the final stage ratios holds the skew to a few ps.
+
+Threshold DAC
+-------------
+
+Zero at code 64
+   With the two fixed end resistors differing by exactly one step, code 64 read -0.2 mV, because at code 64 the refp and refn strings sit in different switch states with different switch resistance. A difference of 3.65 um instead of 3.9 um puts code 64 within 0.05 mV at every corner.
