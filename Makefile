@@ -30,4 +30,4 @@ tables:
 
 plots:
 	$(PYTHON) scripts/plot_channel.py --out doc/channel_loss.png
-	$(PYTHON) scripts/plot_eye.py build/lane/tt --out doc/eye_tt.png
+	$(PYTHON) scripts/plot_eye.py build/lane/tt --out doc/eye_tt.png --title "far-end eye at tt, schematic, 128-symbol segment"

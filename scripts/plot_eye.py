@@ -69,6 +69,10 @@ def main():
     figure.tight_layout()
     Path(args.out).parent.mkdir(parents=True, exist_ok=True)
     figure.savefig(args.out)
+
+    # a 64-colour palette keeps the committed plot small
+    from PIL import Image
+    Image.open(args.out).convert("RGB").quantize(64).save(args.out, optimize=True)
     print(f"wrote {args.out}")
     return 0
 
