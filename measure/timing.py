@@ -1,0 +1,152 @@
+import numpy
+
+
+def check_trace(time, values):
+    time = numpy.asarray(time, dtype=float)
+    values = numpy.asarray(values, dtype=float)
+    if time.ndim != 1 or time.shape != values.shape:
+        raise ValueError(f"time and values differ in shape: {time.shape} and {values.shape}")
+    if time.size < 2:
+        raise ValueError("a trace needs at least two samples")
+    if not (numpy.all(numpy.isfinite(time)) and numpy.all(numpy.isfinite(values))):
+        raise ValueError("trace holds a value that is not finite")
+    if numpy.any(numpy.diff(time) < 0):
+        raise ValueError("time runs backwards in the trace")
+    return time, values
+
+
+def read_wrdata(path, count):
+    """Columns of an ngspice wrdata file as (time, [trace, ...]) for count traces."""
+    try:
+        table = numpy.loadtxt(path, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise ValueError(f"cannot read {path}: {error}") from error
+    if table.shape[1] != 2 * count or table.shape[0] < 2:
+        raise ValueError(f"{path} has shape {table.shape}, expected {2 * count} columns")
+    time = table[:, 0]
+    for k in range(1, count):
+        if not numpy.allclose(table[:, 2 * k], time):
+            raise ValueError(f"{path} has traces on different time points")
+    traces = [check_trace(time, table[:, 2 * k + 1])[1] for k in range(count)]
+    return time, traces
+
+
+def crossings(time, values, level, direction="both"):
+    """Interpolated times at which values cross level ("rise", "fall" or "both")."""
+    time, values = check_trace(time, values)
+    if direction not in ("rise", "fall", "both"):
+        raise ValueError(f"unknown direction {direction!r}")
+    above = values > level
+    index = numpy.nonzero(above[1:] != above[:-1])[0]
+    rising = above[index + 1]
+    if direction == "rise":
+        index = index[rising]
+    elif direction == "fall":
+        index = index[~rising]
+    v0, v1 = values[index], values[index + 1]
+    t0, t1 = time[index], time[index + 1]
+    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+
+
+def setup_hold_slacks(clock_edges, data_edges, period, setup, hold, start, stop):
+    """Setup and hold slack at every clock edge in [start, stop].
+
+    Setup slack is the time from the last data change within one period before the
+    clock edge, less the setup time. Hold slack is the time to the first data change
+    within one period after it, less the hold time. An edge without such a change
+    contributes nothing to that side.
+    """
+    clock_edges = numpy.asarray(clock_edges, dtype=float)
+    data_edges = numpy.sort(numpy.asarray(data_edges, dtype=float))
+    if period <= 0:
+        raise ValueError("period must be positive")
+    setups, holds = [], []
+    for edge in clock_edges[(clock_edges >= start) & (clock_edges <= stop)]:
+        before = data_edges[(data_edges <= edge) & (data_edges > edge - period)]
+        after = data_edges[(data_edges > edge) & (data_edges <= edge + period)]
+        if before.size:
+            setups.append(edge - before[-1] - setup)
+        if after.size:
+            holds.append(after[0] - edge - hold)
+    return numpy.array(setups), numpy.array(holds)
+
+
+def worst(values, name):
+    values = numpy.asarray(values, dtype=float).ravel()
+    if values.size == 0:
+        raise ValueError(f"no value for {name}")
+    if not numpy.all(numpy.isfinite(values)):
+        raise ValueError(f"{name} holds a value that is not finite")
+    return float(values.min())
+
+
+def sample_bits(time, values, at, threshold):
+    time, values = check_trace(time, values)
+    at = numpy.asarray(at, dtype=float)
+    if at.size == 0:
+        raise ValueError("no sampling instant")
+    if at.min() < time[0] or at.max() > time[-1]:
+        raise ValueError("a sampling instant lies outside the trace")
+    return (numpy.interp(at, time, values) > threshold).astype(int)
+
+
+def order_errors(received, expected):
+    received = numpy.asarray(received)
+    expected = numpy.asarray(expected)
+    if received.size == 0 or received.shape != expected.shape:
+        raise ValueError(f"received {received.shape} and expected {expected.shape} symbols differ")
+    return int(numpy.count_nonzero(received != expected))
+
+
+class Bisection:
+    """Smallest passing value between a failing low end and a passing high end."""
+
+    def __init__(self, low, high):
+        if not low < high:
+            raise ValueError("low end must lie below high end")
+        self.low = low
+        self.high = high
+
+    def probe(self):
+        return 0.5 * (self.low + self.high)
+
+    def update(self, value, passed):
+        if not self.low < value < self.high:
+            raise ValueError(f"probe {value} outside ({self.low}, {self.high})")
+        if passed:
+            self.high = value
+        else:
+            self.low = value
+
+
+def duty_cycle(rises, falls):
+    """Mean fraction of the period for which the clock is high, from its rising and falling edges."""
+    rises = numpy.sort(numpy.asarray(rises, dtype=float))
+    falls = numpy.sort(numpy.asarray(falls, dtype=float))
+    if rises.size < 2:
+        raise ValueError("duty cycle needs at least two rising edges")
+    fractions = []
+    for start, stop in zip(rises[:-1], rises[1:]):
+        inside = falls[(falls > start) & (falls < stop)]
+        if inside.size != 1:
+            raise ValueError(f"{inside.size} falling edges between rising edges at {start} and {stop}")
+        fractions.append((inside[0] - start) / (stop - start))
+    return float(numpy.mean(fractions))
+
+
+def transition_times(time, values, low, high, direction):
+    """Time from low to high level on each rising edge, or from high to low on each falling edge."""
+    if not low < high:
+        raise ValueError("low level must lie below high level")
+    if direction == "rise":
+        starts, stops = crossings(time, values, low, "rise"), crossings(time, values, high, "rise")
+    elif direction == "fall":
+        starts, stops = crossings(time, values, high, "fall"), crossings(time, values, low, "fall")
+    else:
+        raise ValueError(f"unknown direction {direction!r}")
+    result = []
+    for start in starts:
+        after = stops[stops > start]
+        if after.size:
+            result.append(after[0] - start)
+    return numpy.array(result)
