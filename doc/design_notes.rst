@@ -65,3 +65,18 @@ Threshold DAC
 
 Zero at code 64
    With the two fixed end resistors differing by exactly one step, code 64 read -0.2 mV, because at code 64 the refp and refn strings sit in different switch states with different switch resistance. A difference of 3.65 um instead of 3.9 um puts code 64 within 0.05 mV at every corner.
+
+Serializer
+----------
+
+Slot-dependent delay in the output tree
+   The first 4:1 used a NAND3 per slot into a NAND4. At ss the delay differed by up to 47 ps between slots, because the closing input sat at a different place in the NAND4's four-high NMOS stack for each slot, and the bottom device also had to discharge three inner nodes. Each slot now has an identical select gate (NAND2 of ph_k and ph_k+1 complement, then an inverter) driving a pass gate, and the delay spreads only 231 to 240 ps across slots at tt.
+
+q lagging qb
+   With the pass gates, q's inverter was first driven from qb, which is kicked by charge sharing when its pass gate opens, so q lagged by about 12 ps. q now has its own small inverter from the slave node, and the skew is under 8 ps at every corner.
+
+Unequal edges at q
+   The pass gate pulls its node up more slowly than it pulls it down, so rise and fall at q differed by about 20 ps. The output inverter's NMOS was widened to 3 um against a 4 um PMOS to lower its threshold, and the edges now match within 5 ps.
+
+Slow retiming flip-flop
+   A 0.5u/1u C2MOS slave drove 6 um of output inverters, so clock to q was 243 ps at tt. Doubling the slave brought it to 182 ps, at the cost of a longer setup time (186 ps at ss), which still leaves at least 267 ps of slack.
