@@ -1,0 +1,144 @@
+import numpy as np
+
+
+def _trace(time, value, name):
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if time.ndim != 1 or time.shape != value.shape:
+        raise ValueError(f"{name}: time and value must be 1-d arrays of the same length")
+    if time.size < 2:
+        raise ValueError(f"{name}: needs at least two points")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(value))):
+        raise ValueError(f"{name}: trace holds nan or inf")
+    if np.any(np.diff(time) <= 0):
+        raise ValueError(f"{name}: time must rise strictly")
+    return time, value
+
+
+def crossings(time, value, level, direction="both", name="trace"):
+    """Times at which value crosses level, linearly interpolated.
+
+    direction is "rise", "fall" or "both".
+    """
+    if direction not in ("rise", "fall", "both"):
+        raise ValueError(f"{name}: direction must be rise, fall or both, got {direction!r}")
+    time, value = _trace(time, value, name)
+    above = value > level
+    index = np.nonzero(above[1:] != above[:-1])[0]
+    if direction == "rise":
+        index = index[above[index + 1]]
+    elif direction == "fall":
+        index = index[~above[index + 1]]
+    v0, v1 = value[index], value[index + 1]
+    t0, t1 = time[index], time[index + 1]
+    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+
+
+def _times(values, name):
+    values = np.asarray(values, dtype=float)
+    if values.ndim != 1:
+        raise ValueError(f"{name}: expected a 1-d list of times")
+    if not np.all(np.isfinite(values)):
+        raise ValueError(f"{name}: times hold nan or inf")
+    if np.any(np.diff(values) <= 0):
+        raise ValueError(f"{name}: times must rise strictly")
+    return values
+
+
+def edge_gaps(data_changes, clock_edges):
+    """For each clock edge that has a data change on both sides, the time
+    from the last change before it (setup side) and to the first change
+    after it (hold side)."""
+    data = _times(data_changes, "data changes")
+    clock = _times(clock_edges, "clock edges")
+    if data.size < 2:
+        raise ValueError("data changes: need at least two changes to bracket a clock edge")
+    before = np.searchsorted(data, clock, side="right") - 1
+    after = before + 1
+    inside = (before >= 0) & (after < data.size)
+    if not np.any(inside):
+        raise ValueError("clock edges: no edge lies between two data changes")
+    setup = clock[inside] - data[before[inside]]
+    hold = data[after[inside]] - clock[inside]
+    return setup, hold
+
+
+def delays(starts, ends):
+    """Time from each start to the first end after it, for starts that have one."""
+    starts = _times(starts, "starts")
+    ends = _times(ends, "ends")
+    after = np.searchsorted(ends, starts, side="right")
+    have = after < ends.size
+    if not np.any(have):
+        raise ValueError("delays: no end follows any start")
+    return ends[after[have]] - starts[have]
+
+
+def stage_slack(data_changes, clock_edges, output_changes):
+    """Setup and hold slack of one flip-flop stage, in the units given.
+
+    The stage's clock-to-output delay is charged against both sides. For a
+    static master-slave flip-flop it bounds the setup time (pass gate and
+    master inverter) and the hold time (local clock inverters) from above.
+    Returns (setup_slack, hold_slack, clock_to_output).
+    """
+    setup, hold = edge_gaps(data_changes, clock_edges)
+    clock = _times(clock_edges, "clock edges")
+    if clock.size < 2:
+        raise ValueError("stage: need at least two clock edges")
+    to_output = delays(clock, output_changes)
+    to_output = to_output[to_output < np.min(np.diff(clock))]
+    if to_output.size == 0:
+        raise ValueError("stage: no output change within one clock period of an edge")
+    clock_to_output = float(np.max(to_output))
+    return float(np.min(setup)) - clock_to_output, float(np.min(hold)) - clock_to_output, clock_to_output
+
+
+def worst(figures):
+    """Name and value of the smallest figure in a mapping."""
+    if not figures:
+        raise ValueError("worst: no figures given")
+    values = {}
+    for name, value in figures.items():
+        value = float(value)
+        if not np.isfinite(value):
+            raise ValueError(f"worst: figure {name} is not finite")
+        values[name] = value
+    name = min(values, key=values.get)
+    return name, values[name]
+
+
+def threshold(inputs, decisions):
+    """Input at which the decisions flip from 0 to 1.
+
+    The threshold is the middle of the interval where a step placed there
+    disagrees with the fewest decisions. Decisions that fall as the input
+    rises are an error, because they mean a swapped input or output.
+    """
+    x = np.asarray(inputs, dtype=float)
+    d = np.asarray(decisions)
+    if x.ndim != 1 or x.shape != d.shape:
+        raise ValueError("threshold: inputs and decisions must be 1-d and of the same length")
+    if x.size < 4:
+        raise ValueError("threshold: too few decisions")
+    if not np.all(np.isfinite(x)):
+        raise ValueError("threshold: inputs hold nan or inf")
+    if not np.all((d == 0) | (d == 1)):
+        raise ValueError("threshold: decisions must be 0 or 1")
+    d = d.astype(int)
+    if d.min() == d.max():
+        raise ValueError(f"threshold: every decision is {d[0]}, the input never crossed the threshold")
+
+    order = np.argsort(x, kind="stable")
+    x, d = x[order], d[order]
+    if np.mean(d[: x.size // 4]) > np.mean(d[-(x.size // 4):]):
+        raise ValueError("threshold: decisions fall as the input rises, the sign is swapped")
+
+    # errors of a step between sorted points i-1 and i: ones below plus zeros from i on
+    ones_below = np.concatenate(([0], np.cumsum(d)))
+    zeros_above = np.concatenate((np.cumsum((1 - d)[::-1])[::-1], [0]))
+    errors = ones_below + zeros_above
+    best = np.nonzero(errors == errors.min())[0]
+    lower = x[max(best[0] - 1, 0)]
+    upper = x[min(best[-1], x.size - 1)]
+    return 0.5 * (lower + upper)

@@ -1,0 +1,121 @@
+import numpy as np
+import pytest
+
+from measure import sampler
+
+
+def square(period, high, count, step=1e-12, rise=20e-12):
+    """Clock from 0 to 1 V, rising at 0, period, 2 period, ..."""
+    time = np.arange(0, count * period, step)
+    phase = np.mod(time, period)
+    value = np.clip(phase / rise, 0, 1) - np.clip((phase - high) / rise, 0, 1)
+    return time, value
+
+
+def test_crossings_known_edges():
+    time, value = square(1.6e-9, 0.8e-9, 3)
+    rise = sampler.crossings(time, value, 0.5, "rise")
+    fall = sampler.crossings(time, value, 0.5, "fall")
+    assert np.allclose(rise, [10e-12, 1.61e-9, 3.21e-9], atol=1e-13)
+    assert np.allclose(fall, [0.81e-9, 2.41e-9, 4.01e-9], atol=1e-13)
+    both = sampler.crossings(time, value, 0.5)
+    assert both.size == 6 and np.all(np.diff(both) > 0)
+
+
+def test_crossings_reject_garbled_trace():
+    with pytest.raises(ValueError, match="same length"):
+        sampler.crossings([0, 1, 2], [0, 1], 0.5)
+    with pytest.raises(ValueError, match="nan"):
+        sampler.crossings([0, 1, 2], [0, np.nan, 1], 0.5)
+    with pytest.raises(ValueError, match="rise strictly"):
+        sampler.crossings([0, 2, 1], [0, 1, 0], 0.5)
+    with pytest.raises(ValueError, match="direction"):
+        sampler.crossings([0, 1], [0, 1], 0.5, "up")
+
+
+def test_edge_gaps_known_answer():
+    # data changes at 0.3 and 1.9 ns, clock at 1.0 ns
+    setup, hold = sampler.edge_gaps([0.3e-9, 1.9e-9], [1.0e-9])
+    assert setup[0] == pytest.approx(0.7e-9)
+    assert hold[0] == pytest.approx(0.9e-9)
+
+
+def test_edge_gaps_swapped_edge_moves_the_margin():
+    # a clock half a period late swaps the setup and hold sides
+    setup, hold = sampler.edge_gaps([0.0, 1.6e-9, 3.2e-9], [1.2e-9, 2.8e-9])
+    assert np.allclose(setup, 1.2e-9) and np.allclose(hold, 0.4e-9)
+    setup, hold = sampler.edge_gaps([0.0, 1.6e-9, 3.2e-9], [0.4e-9, 2.0e-9])
+    assert np.allclose(setup, 0.4e-9) and np.allclose(hold, 1.2e-9)
+
+
+def test_edge_gaps_need_bracketing_changes():
+    with pytest.raises(ValueError, match="two changes"):
+        sampler.edge_gaps([0.5e-9], [1e-9])
+    with pytest.raises(ValueError, match="no edge"):
+        sampler.edge_gaps([0.5e-9, 0.7e-9], [1e-9])
+    with pytest.raises(ValueError, match="1-d"):
+        sampler.edge_gaps(np.zeros((2, 2)), [1e-9])
+
+
+def test_stage_slack_charges_clock_to_output_on_both_sides():
+    data = [0.3e-9, 1.9e-9, 3.5e-9]
+    clock = [1.0e-9, 2.6e-9]
+    output = [1.08e-9, 2.7e-9]
+    setup, hold, to_output = sampler.stage_slack(data, clock, output)
+    assert to_output == pytest.approx(0.1e-9)
+    assert setup == pytest.approx(0.6e-9)
+    assert hold == pytest.approx(0.8e-9)
+
+
+def test_stage_slack_fails_without_output():
+    with pytest.raises(ValueError):
+        sampler.stage_slack([0.3e-9, 1.9e-9], [1.0e-9, 2.6e-9], [])
+    with pytest.raises(ValueError, match="within one clock period"):
+        sampler.stage_slack([0.3e-9, 1.9e-9], [1.0e-9, 2.6e-9], [9e-9])
+
+
+def test_worst_picks_smallest_in_both_orders():
+    assert sampler.worst({"first": 120.0, "last": 80.0}) == ("last", 80.0)
+    assert sampler.worst({"last": 80.0, "first": 120.0}) == ("last", 80.0)
+    assert sampler.worst({"a": -5.0, "b": 3.0}) == ("a", -5.0)
+    assert sampler.worst({"b": 3.0, "a": -5.0}) == ("a", -5.0)
+
+
+def test_worst_rejects_empty_and_nan():
+    with pytest.raises(ValueError, match="no figures"):
+        sampler.worst({})
+    with pytest.raises(ValueError, match="not finite"):
+        sampler.worst({"a": float("nan"), "b": 1.0})
+
+
+def test_threshold_known_answer():
+    inputs = np.linspace(-10e-3, 10e-3, 41)
+    decisions = (inputs > 3.2e-3).astype(int)
+    # steps of 0.5 mV, so the flip lies between 3.0 and 3.5 mV
+    assert sampler.threshold(inputs, decisions) == pytest.approx(3.25e-3, abs=1e-9)
+
+
+def test_threshold_ignores_order_and_a_stray_decision():
+    inputs = np.linspace(-10e-3, 10e-3, 41)
+    decisions = (inputs > -4.2e-3).astype(int)
+    decisions[2] = 1
+    order = np.random.default_rng(7).permutation(inputs.size)
+    assert sampler.threshold(inputs[order], decisions[order]) == pytest.approx(-4.25e-3, abs=1e-9)
+
+
+def test_threshold_swapped_sign_fails():
+    inputs = np.linspace(-10e-3, 10e-3, 41)
+    with pytest.raises(ValueError, match="sign is swapped"):
+        sampler.threshold(inputs, (inputs < 0).astype(int))
+
+
+def test_threshold_missing_or_garbled_input_fails():
+    inputs = np.linspace(-10e-3, 10e-3, 41)
+    with pytest.raises(ValueError, match="never crossed"):
+        sampler.threshold(inputs, np.ones(41, dtype=int))
+    with pytest.raises(ValueError, match="same length"):
+        sampler.threshold(inputs, np.ones(40, dtype=int))
+    with pytest.raises(ValueError, match="0 or 1"):
+        sampler.threshold(inputs, np.full(41, 0.5))
+    with pytest.raises(ValueError, match="too few"):
+        sampler.threshold([], [])
