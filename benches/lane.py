@@ -261,7 +261,8 @@ def measure_run(folder, sent, vdd):
     figures["energy_pj_per_bit"] = 1e12 * total / (2 * SEGMENT)
 
     # sampler clock and monitor decisions
-    sampler_edges = measure.edges(time, waves["v(xl.xsmp.sclk)"], vdd / 2)
+    # the strongarm evaluates on the falling edge of sclk
+    sampler_edges = measure.edges(time, waves["v(xl.xsmp.sclk)"], vdd / 2, rising=False)
     figures["sample_instant_ps"] = 1e12 * measure.sample_instant(sampler_edges, centre, window)
     monitor = measure.monitor_check(time, waves["v(mon_dec)"], waves["v(clk312)"], vdd, sent, centre, segment,
                                     align_from=PREAMBLE // 4)

@@ -143,8 +143,8 @@ bcal cal vss v = u(v(cal_en,vss)-0.5*v(vdd,vss))
 bofs ofs vss v = u(v(of0,vss)-0.5*v(vdd,vss)) + 2*u(v(of1,vss)-0.5*v(vdd,vss)) + 4*u(v(of2,vss)-0.5*v(vdd,vss))
 + + 8*u(v(of3,vss)-0.5*v(vdd,vss)) + 16*u(v(of4,vss)-0.5*v(vdd,vss)) - 32*u(v(of5,vss)-0.5*v(vdd,vss))
 
-* phase select and delay
-bsel sel vss v = v(vdd,vss)*((1-v(m1,vss))*(1-v(m0,vss))*lg(v(p0,vss), v(vdd,vss))
+* phase select and delay, sclk falls to sample as in the transistor sampler
+bsel sel vss v = v(vdd,vss) - v(vdd,vss)*((1-v(m1,vss))*(1-v(m0,vss))*lg(v(p0,vss), v(vdd,vss))
 + + (1-v(m1,vss))*v(m0,vss)*lg(v(p90,vss), v(vdd,vss))
 + + v(m1,vss)*(1-v(m0,vss))*lg(v(p180,vss), v(vdd,vss))
 + + v(m1,vss)*v(m0,vss)*lg(v(p270,vss), v(vdd,vss)))
@@ -154,7 +154,8 @@ rend sclk vss 1meg
 
 * decision and retiming
 bcmp cmp vss v = v(vdd,vss)*0.5*(1 + tanh(1000*((1-v(cal,vss))*v(inp,inn) - v(refp,refn) + 2m*v(ofs,vss))))
-xs1 cmp sclk dec vdd vss sa_flop
+bsclkb sclkb vss v = v(vdd,vss) - v(sclk,vss)
+xs1 cmp sclkb dec vdd vss sa_flop
 xs2 dec c312b mi vdd vss sa_flop
 rmon mi mon_dec 100
 cin1 inp vss 5f
