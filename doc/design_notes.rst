@@ -80,3 +80,21 @@ Unequal edges at q
 
 Slow retiming flip-flop
    A 0.5u/1u C2MOS slave drove 6 um of output inverters, so clock to q was 243 ps at tt. Doubling the slave brought it to 182 ps, at the cost of a longer setup time (186 ps at ss), which still leaves at least 267 ps of slack.
+
+Monitor sampler
+---------------
+
+StrongARM too slow at ss
+   The comparator needed about 0.84 ns to resolve at ss, longer than its evaluation window, because the cross-coupled pair was weak and the tail current small at 1.14 V. Wider tail, input and cross-coupled devices, no reset on the integrating nodes and a sharper sclk edge brought it to about 0.6 ns.
+
+Kickback through the input pass gates
+   1u/2u pass gates are weak at mid-rail at ss, so the clock kick (+100 mV of common mode on the input gates) lasted through evaluation and starved the PMOS pair. 3u/6u pass gates cut it to about 45 mV, gone within about 100 ps.
+
+Retiming chain at mon_phase 2
+   One fixed p180 hop for phases 0 and 3 left 310 ps at phase 2, because the flip-flops' clock to output (200 to 330 ps) had been underestimated. The hops are now chosen per phase.
+
+Offset trim unit
+   A 1 uA unit taken straight from vbs gave 10 mV per code, so a second mirror steps vbs down to 0.125 uA. Plain two's-complement sinks loaded the integrating nodes with up to 63 units at small negative codes and made the step lopsided, so the trim is decoded to sign and magnitude. A 5 mV offset from unequal switch drain load on the two nodes is balanced by a dummy off switch. Negative codes still move the threshold more than positive ones (3.6 against 2.5 mV per code at ff), and the cause is not yet found.
+
+Bench time step
+   A 1 ps transient step forced 1 ps maximum steps and made each run very slow, and one run with a 4 ps maximum step aborted with a time step too small. The bench uses 5 ps and fails on any abort in the log.
