@@ -2,6 +2,8 @@
 
 import numpy as np
 
+from measure.waveform import trace
+
 
 def _sweep(freq, s21):
     freq = np.asarray(freq, dtype=float)
@@ -15,18 +17,6 @@ def _sweep(freq, s21):
     if freq[0] < 0 or np.any(np.diff(freq) <= 0):
         raise ValueError("frequencies must be non-negative and strictly increasing")
     return freq, s21
-
-
-def _waveform(time, values, name):
-    time = np.asarray(time, dtype=float)
-    values = np.asarray(values, dtype=float)
-    if time.ndim != 1 or time.shape != values.shape or time.size < 2:
-        raise ValueError(f"{name}: time and values must be 1-D of equal length, at least two points")
-    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(values))):
-        raise ValueError(f"{name}: waveform contains NaN or infinite values")
-    if np.any(np.diff(time) <= 0):
-        raise ValueError(f"{name}: time must be strictly increasing")
-    return time, values
 
 
 def insertion_loss_db(freq, s21, at):
@@ -110,8 +100,8 @@ def pulse_error_pct(reference_time, reference, test_time, test):
 
     The test waveform is interpolated onto the reference times, which must lie inside it.
     """
-    reference_time, reference = _waveform(reference_time, reference, "reference")
-    test_time, test = _waveform(test_time, test, "test")
+    reference_time, reference = trace(reference_time, reference, "reference")
+    test_time, test = trace(test_time, test, "test")
     if reference_time[0] < test_time[0] or reference_time[-1] > test_time[-1]:
         raise ValueError("the test waveform does not cover the reference times")
     peak = np.max(np.abs(reference))

@@ -1,37 +1,6 @@
 import numpy as np
 
-
-def _trace(time, value, name):
-    time = np.asarray(time, dtype=float)
-    value = np.asarray(value, dtype=float)
-    if time.ndim != 1 or time.shape != value.shape:
-        raise ValueError(f"{name}: time and value must be 1-d arrays of the same length")
-    if time.size < 2:
-        raise ValueError(f"{name}: needs at least two points")
-    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(value))):
-        raise ValueError(f"{name}: trace holds nan or inf")
-    if np.any(np.diff(time) <= 0):
-        raise ValueError(f"{name}: time must rise strictly")
-    return time, value
-
-
-def crossings(time, value, level, direction="both", name="trace"):
-    """Times at which value crosses level, linearly interpolated.
-
-    direction is "rise", "fall" or "both".
-    """
-    if direction not in ("rise", "fall", "both"):
-        raise ValueError(f"{name}: direction must be rise, fall or both, got {direction!r}")
-    time, value = _trace(time, value, name)
-    above = value > level
-    index = np.nonzero(above[1:] != above[:-1])[0]
-    if direction == "rise":
-        index = index[above[index + 1]]
-    elif direction == "fall":
-        index = index[~above[index + 1]]
-    v0, v1 = value[index], value[index + 1]
-    t0, t1 = time[index], time[index + 1]
-    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+from measure.waveform import crossings, trace
 
 
 def _times(values, name):

@@ -1,18 +1,6 @@
 import numpy
 
-
-def check_trace(time, values):
-    time = numpy.asarray(time, dtype=float)
-    values = numpy.asarray(values, dtype=float)
-    if time.ndim != 1 or time.shape != values.shape:
-        raise ValueError(f"time and values differ in shape: {time.shape} and {values.shape}")
-    if time.size < 2:
-        raise ValueError("a trace needs at least two samples")
-    if not (numpy.all(numpy.isfinite(time)) and numpy.all(numpy.isfinite(values))):
-        raise ValueError("trace holds a value that is not finite")
-    if numpy.any(numpy.diff(time) < 0):
-        raise ValueError("time runs backwards in the trace")
-    return time, values
+from measure.waveform import crossings as _crossings, trace
 
 
 def read_wrdata(path, count):
@@ -27,25 +15,12 @@ def read_wrdata(path, count):
     for k in range(1, count):
         if not numpy.allclose(table[:, 2 * k], time):
             raise ValueError(f"{path} has traces on different time points")
-    traces = [check_trace(time, table[:, 2 * k + 1])[1] for k in range(count)]
+    traces = [trace(time, table[:, 2 * k + 1], strict=False)[1] for k in range(count)]
     return time, traces
 
 
 def crossings(time, values, level, direction="both"):
-    """Interpolated times at which values cross level ("rise", "fall" or "both")."""
-    time, values = check_trace(time, values)
-    if direction not in ("rise", "fall", "both"):
-        raise ValueError(f"unknown direction {direction!r}")
-    above = values > level
-    index = numpy.nonzero(above[1:] != above[:-1])[0]
-    rising = above[index + 1]
-    if direction == "rise":
-        index = index[rising]
-    elif direction == "fall":
-        index = index[~rising]
-    v0, v1 = values[index], values[index + 1]
-    t0, t1 = time[index], time[index + 1]
-    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+    return _crossings(time, values, level, direction, strict=False)
 
 
 def setup_hold_slacks(clock_edges, data_edges, period, setup, hold, start, stop):
@@ -81,7 +56,7 @@ def worst(values, name):
 
 
 def sample_bits(time, values, at, threshold):
-    time, values = check_trace(time, values)
+    time, values = trace(time, values, strict=False)
     at = numpy.asarray(at, dtype=float)
     if at.size == 0:
         raise ValueError("no sampling instant")

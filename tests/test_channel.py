@@ -163,7 +163,7 @@ def test_sweep_starting_too_high_fails():
 
 def test_garbled_waveform_fails():
     reference = trapezoid(GRID)
-    with pytest.raises(ValueError, match="NaN"):
+    with pytest.raises(ValueError, match="nan"):
         channel.pulse_error_pct(GRID, reference, GRID, np.full(GRID.shape, np.nan))
     with pytest.raises(ValueError, match="increasing"):
         channel.pulse_error_pct(GRID, reference, GRID[::-1], reference)

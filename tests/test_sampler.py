@@ -27,7 +27,7 @@ def test_crossings_reject_garbled_trace():
         sampler.crossings([0, 1, 2], [0, 1], 0.5)
     with pytest.raises(ValueError, match="nan"):
         sampler.crossings([0, 1, 2], [0, np.nan, 1], 0.5)
-    with pytest.raises(ValueError, match="rise strictly"):
+    with pytest.raises(ValueError, match="increasing"):
         sampler.crossings([0, 2, 1], [0, 1, 0], 0.5)
     with pytest.raises(ValueError, match="direction"):
         sampler.crossings([0, 1], [0, 1], 0.5, "up")

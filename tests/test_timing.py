@@ -29,9 +29,9 @@ def test_crossings_tell_rise_from_fall():
 def test_crossings_reject_garbled_traces():
     with pytest.raises(ValueError, match="shape"):
         crossings([0, 1, 2], [0, 1], 0.5)
-    with pytest.raises(ValueError, match="finite"):
+    with pytest.raises(ValueError, match="nan"):
         crossings([0, 1, 2], [0, numpy.nan, 1], 0.5)
-    with pytest.raises(ValueError, match="backwards"):
+    with pytest.raises(ValueError, match="increasing"):
         crossings([0, 2, 1], [0, 1, 0], 0.5)
     with pytest.raises(ValueError, match="two samples"):
         crossings([0], [0], 0.5)
