@@ -257,26 +257,24 @@ xnfcfs fc_s qc fc_fsn vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ weak keeper, slave
 xnfcfsc fc_fsn fc_c vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ keeper clocked while the slave holds
 xpfcfs fc_s qc fc_fsp vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 $ weak keeper, slave
 xpfcfsc fc_fsp fc_cd vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 $ keeper clocked while the slave holds
-xnfdc1 fd_c p180 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ local clock, inverted
-xpfdc1 fd_c p180 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ local clock, inverted
-xnfdc2 fd_cd fd_c vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ local clock, true
-xpfdc2 fd_cd fd_c vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ local clock, true
-xnfdti qa fd_c fd_m vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ master input, open while the clock is low
-xpfdti qa fd_cd fd_m vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ master input, open while the clock is low
+* the p180 hop takes p180 and p180b straight from the clock buffer, without local inverters,
+* because two gate delays here push the mon_phase 3 data too close to the falling edge of clk312
+xnfdti qa p180b fd_m vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ master input, open while the clock is low
+xpfdti qa p180 fd_m vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ master input, open while the clock is low
 xnfdm fd_mb fd_m vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ master loop
 xpfdm fd_mb fd_m vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ master loop
 xnfdfm fd_m fd_mb fd_fmn vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ weak keeper, master
-xnfdfmc fd_fmn fd_cd vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ keeper clocked while the master holds
+xnfdfmc fd_fmn p180 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ keeper clocked while the master holds
 xpfdfm fd_m fd_mb fd_fmp vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 $ weak keeper, master
-xpfdfmc fd_fmp fd_c vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 $ keeper clocked while the master holds
-xnfdts fd_mb fd_cd fd_s vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ slave input, open while the clock is high
-xpfdts fd_mb fd_c fd_s vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ slave input, open while the clock is high
+xpfdfmc fd_fmp p180b vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 $ keeper clocked while the master holds
+xnfdts fd_mb p180 fd_s vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ slave input, open while the clock is high
+xpfdts fd_mb p180b fd_s vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ slave input, open while the clock is high
 xnfdq qd fd_s vss vss sg13_lv_nmos w=1u l=0.13u ng=1 $ slave loop and output
 xpfdq qd fd_s vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 $ slave loop and output
 xnfdfs fd_s qd fd_fsn vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ weak keeper, slave
-xnfdfsc fd_fsn fd_c vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ keeper clocked while the slave holds
+xnfdfsc fd_fsn p180b vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ keeper clocked while the slave holds
 xpfdfs fd_s qd fd_fsp vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 $ weak keeper, slave
-xpfdfsc fd_fsp fd_cd vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 $ keeper clocked while the slave holds
+xpfdfsc fd_fsp p180 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 $ keeper clocked while the slave holds
 
 * last stage on the falling edge of clk312
 xndk1a k1 mp0b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ static decode
