@@ -98,3 +98,6 @@ Offset trim unit
 
 Bench time step
    A 1 ps transient step forced 1 ps maximum steps and made each run very slow, and one run with a 4 ps maximum step aborted with a time step too small. The bench uses 5 ps and fails on any abort in the log.
+
+Retiming gap at mon_phase 3
+   The p180 hop used for mon_phase 3 made its own clock from p180 through two local inverters and then passed two levels of select gates, so at ss its data changed only 396 ps before the falling edge of clk312. The flip-flop now takes p180 and p180b straight from the clock buffer, which raises that gap to 479 ps at ss.
