@@ -101,3 +101,6 @@ Bench time step
 
 Retiming gap at mon_phase 3
    The p180 hop used for mon_phase 3 made its own clock from p180 through two local inverters and then passed two levels of select gates, so at ss its data changed only 396 ps before the falling edge of clk312. The flip-flop now takes p180 and p180b straight from the clock buffer, which raises that gap to 479 ps at ss.
+
+Sampling instant
+   The lane puts the monitor's sampling instant 137 ps (tt), 107 ps (ss) and 160 ps (ff) before the centre of the pad UI, so the replica path is about 135 ps short at tt. Two more inverters in the half-UI delay add 123, 171 and 89 ps, which would put the instant within -14 to +64 ps, but they move the decision later against the retiming chain, whose smallest gap at ss then falls to 350 ps (slack 33 ps). An rppd and MIM delay stage in place of the inverters moved even more over corners, because the slow corner also takes the slow resistor and capacitor. The delay and the chain must be changed together, and until then the row stands open.
