@@ -29,7 +29,30 @@ The data path is in transistors. Two serializer rails (C2MOS 8:4 and a quarter-r
 
 ## Results
 
-RESULTS_TABLE
+All figures below are schematic: every leaf block is simulated from its SPICE netlist in ngspice, with estimated wire loads and no layout. They come from one run of `.ci/run` (`signoff run signoff/nelquo.toml`, whole) on a clean clone of commit 15909bd, which ended SIGNOFF OPEN in 17 minutes of wall time. The lane runs 64 preamble and 128 compared PRBS13 symbols (about 410 bits simulated a corner) through the channel, with no noise, so zero errors shows that the lane carries data and proves no error rate.
+
+| row | tt | ss | ff | limit | status |
+|---|---|---|---|---|---|
+| symbol errors on the 128-symbol segment (prbs_tt, prbs) | 0 | 0 | 0 | 0 | met |
+| symbols and bits compared | 128, 256 | 128, 256 | 128, 256 | at least 128, 256 | met |
+| smallest far-end eye, best phase, no noise (mV) | 120.1 | 120.8 | 119.2 | at least 50 at ss, extracted | met on the schematic |
+| far-end eyes upper, middle, lower (mV) | 120.8, 131.0, 120.1 | 122.4, 127.1, 120.8 | 120.4, 136.1, 119.2 | | printed |
+| pad common mode at symbol centre (V) | 0.590 to 0.605 | 0.561 to 0.571 | 0.618 to 0.638 | 0.55 to 0.65 | met |
+| energy (pJ/bit) | 2.58 | | | at most 5.6 (stretch 4.0) | met |
+| power: driver, serializer and pre-drivers, clocks, sampler and DAC, bias (mW) | 8.62, 3.11, 0.89, 0.21, 0.04 | 7.78, 2.70, 0.78, 0.18, 0.04 | 9.61, 3.58, 1.01, 0.24, 0.05 | | printed |
+| monitor decisions at the zero threshold, errors | 16, 0 | 16, 0 | 16, 0 | | printed |
+| monitor sampling instant from the pad UI centre (ps) | -137 | -107 | -160 | -100 to 100 (own row) | open |
+| driver common mode over the four levels (V) | 0.597 | 0.566 | 0.628 | 0.55 to 0.65 | met |
+| CMFB phase margin with the channel's common-mode load (deg) | 64.5 | 61.3 | 67.8 | at least 45 | met |
+| RLM before trim, 16 mismatch samples a corner | 0.983 to 0.993 over all corners | | | printed | printed |
+| RLM after trim | | | | at least 0.95 | open, trim algorithm not built |
+| channel loss at 1.25 GHz (dB), pulse check (%) | 3.00, 0.11 | | | 2.9 to 3.1, at most 5 | met |
+| pad capacitance at 1.25 GHz (fF) | 200.4 | | | 180 to 220 | met |
+| serializer smallest setup or hold slack (ps), order errors | 409, 0 | 267, 0 | 478, 0 | at least 0, 0 (own rows) | met |
+| monitor retiming slack, smallest edge-to-data gap (ps) | 367, 546 | 182, 442 | 299, 460 | at least 0, 400 (own rows) | met |
+| sampler threshold at DAC code 64, no mismatch (mV) | -0.06 | -0.89 | -0.17 | within 3.125 (own row) | met |
+
+The lane costs 0.72 (tt), 0.70 (ss) and 0.80 (ff) CPU seconds of ngspice per simulated bit. Rows of the model, the logic, the flow and the calibrated sampler offset are not built yet and stand in `signoff/pending` with every other open item.
 
 ## Data order
 
@@ -67,3 +90,13 @@ The sizes come from gm/ID and FO4 delay tables that `sizing/sweep.py` makes in n
 | `make tables` | the gm/ID and FO4 delay tables used for sizing, in `build/sizing` |
 
 `.ci/run` installs the Python packages in `requirements.txt` and runs `make test`.
+
+## Documents and plots
+
+| file | content |
+|---|---|
+| `doc/design_review.rst` | the review findings of the plan, with the fix and the bench or part that covers each |
+| `doc/design_notes.rst` | design failures met while building the blocks, with cause and fix |
+| `doc/channel_loss.png` | insertion loss of the channel model, made by `scripts/plot_channel.py` from an ngspice ac run |
+| `doc/eye_tt.png` | far-end eye at tt (schematic) from the lane run named under Results, made by `scripts/plot_eye.py` |
+| `signoff/pending` | every row and part of the specification not met or not built yet, with its reason and best figure |
