@@ -1,8 +1,4 @@
 #!/usr/bin/env python3
-"""Sweeps the core devices for gm/ID sizing and the inverter for delay, at each corner.
-
-Writes build/sizing/gmid_CORNER.csv and build/sizing/delay_CORNER.csv and prints a short table.
-"""
 import argparse
 import os
 import shutil
