@@ -10,15 +10,20 @@ endif
 
 .PHONY: lane test pytest signoff tables plots $(BENCHES)
 
-lane:
+# python packages the scripts import, installed once per checkout
+build/.requirements: requirements.txt
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	mkdir -p build && touch $@
+
+lane: build/.requirements
 	signoff sim $(CONFIG) lane --corner $(CORNER) -j 1 --out build/lane/$(CORNER)
 
-$(BENCHES):
+$(BENCHES): build/.requirements
 	signoff sim $(CONFIG) $@ --corner $(CORNER) -j 1 --out build/bench/$@/$(CORNER)
 
 test: pytest signoff
 
-pytest:
+pytest: build/.requirements
 	$(PYTHON) -m pytest -q tests
 
 # signoff exits 1 on SIGNOFF FAIL and 2 on SIGNOFF ERROR; OPEN and PASS exit 0
