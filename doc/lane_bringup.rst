@@ -95,4 +95,4 @@ The lane bench was first closed on behavioural stand-ins of all nine leaf cells 
      - -137
      - 296
 
-The stand-in sampler samples a fixed 220 ps after its phase, so the sampling instant moves with the transistor data path until the transistor sampler, with its replica delay, replaces it. The stand-in bias sets a driver bias that the transistor driver does not expect, so the driver row runs at about 1.7 times its current (eye 201 mV) until the transistor bias is in. The first transistor lane, before the bench started its clocks in their running state, is described in ``doc/design_notes.rst``. The last row ran under signoff with other benches sharing the machine, so its CPU time is not comparable with the rows above.
+The first row is the stand-in run of the lane's own test. The stand-in sampler samples a fixed 220 ps after its phase, so the sampling instant moves with the transistor data path until the transistor sampler, with its replica delay, replaces it. The stand-in bias sets a driver bias that the transistor driver does not expect, so the driver row runs at about 1.7 times its current (eye 201 mV) until the transistor bias is in. The first transistor lane, before the bench started its clocks in their running state, is described in ``doc/design_notes.rst``. CPU times depend on how many runs share the machine. The swap rows ran eight at once, and the last row ran beside the other benches of the CI run.

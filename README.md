@@ -96,6 +96,7 @@ The sizes come from gm/ID and FO4 delay tables that `sizing/sweep.py` makes in n
 | file | content |
 |---|---|
 | `doc/design_review.rst` | the review findings of the plan, with the fix and the bench or part that covers each |
+| `doc/lane_bringup.rst` | the lane closed on behavioural stand-ins and the transistor cells swapped in one at a time, with each step's figures |
 | `doc/design_notes.rst` | design failures met while building the blocks, with cause and fix |
 | `doc/channel_loss.png` | insertion loss of the channel model, made by `scripts/plot_channel.py` from an ngspice ac run |
 | `doc/eye_tt.png` | far-end eye at tt (schematic) from the lane run named under Results, made by `scripts/plot_eye.py` |
