@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 import os
 import pathlib
-import subprocess
 import sys
 
 import numpy as np
@@ -10,6 +9,7 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from measure import channel as measure  # noqa: E402
+from measure import ngspice  # noqa: E402
 
 UI = 400e-12
 EDGE = 50e-12
@@ -98,12 +98,10 @@ def main():
     for name in ("s21.txt", "cm.txt", "pulse.txt"):
         (folder / name).unlink(missing_ok=True)
 
-    run = subprocess.run(["ngspice", "-b", "channel.sp"], cwd=folder, capture_output=True, text=True)
-    (folder / "ngspice.log").write_text(run.stdout + run.stderr)
-    if run.returncode != 0:
-        fail(f"ngspice exited with {run.returncode}, see {folder / 'ngspice.log'}")
-    if "error" in (run.stdout + run.stderr).lower():
-        fail(f"ngspice reported an error, see {folder / 'ngspice.log'}")
+    try:
+        ngspice.run(folder, "channel.sp")
+    except ngspice.SimulationError as error:
+        fail(str(error))
 
     sweep = load(folder / "s21.txt", 3)
     freq, s21 = sweep[:, 0], sweep[:, 1] + 1j * sweep[:, 2]

@@ -2,9 +2,6 @@
 import argparse
 import os
 import re
-import resource
-import shutil
-import subprocess
 import sys
 from pathlib import Path
 
@@ -14,6 +11,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from measure import lane as measure  # noqa: E402
+from measure import ngspice  # noqa: E402
 from measure.prbs import gearbox, levels, prbs13, rail_bits, words  # noqa: E402
 
 UI = 400e-12
@@ -188,25 +186,11 @@ def write_deck(folder, header, netlist, lane, channel, far_end):
 
 
 def run_ngspice(folder):
-    environment = dict(os.environ)
-    environment["PDK"] = "ihp-sg13g2"
-    if "SPICE_USERINIT_DIR" not in environment:
-        kit_init = Path(environment.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit"
-        shutil.copy(kit_init, folder / ".spiceinit")
     (folder / WAVEFILE).unlink(missing_ok=True)
-
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    done = subprocess.run(["ngspice", "-b", "lane.sp", "-o", "ngspice.log"], cwd=folder,
-                          env=environment, stdin=subprocess.DEVNULL, capture_output=True, text=True)
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
-
-    log = (folder / "ngspice.log").read_text(errors="replace") if (folder / "ngspice.log").exists() else ""
-    errors = [line for line in (log + done.stdout + done.stderr).splitlines()
-              if re.search(r"(?i)\berror\b|\bfatal\b|\babort", line)]
-    if done.returncode != 0 or errors:
-        shown = "\n".join(errors[:20]) or log[-2000:]
-        raise BenchError(f"ngspice failed (exit {done.returncode}) in {folder}:\n{shown}")
+    try:
+        cpu = ngspice.run(folder, "lane.sp")[1]
+    except ngspice.SimulationError as error:
+        raise BenchError(str(error)) from None
     if not (folder / WAVEFILE).is_file():
         raise BenchError(f"ngspice wrote no {WAVEFILE} in {folder}")
     return cpu

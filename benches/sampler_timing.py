@@ -1,11 +1,11 @@
 import os
-import subprocess
 import sys
 
 import numpy as np
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
+from measure import ngspice  # noqa: E402
 from measure import sampler as measure  # noqa: E402
 
 PHASE_PERIOD = 1.6e-9
@@ -122,14 +122,10 @@ def run(env, name, lines):
     with open(deck, "w") as f:
         f.write(f"* sampler timing bench, {name}\n")
         f.write("\n".join(lines) + "\n.end\n")
-    log = os.path.join(env["SIGNOFF_DIR"], name + ".log")
-    with open(log, "w") as f:
-        result = subprocess.run(["ngspice", "-b", deck], cwd=env["SIGNOFF_DIR"], stdout=f,
-                                stderr=subprocess.STDOUT)
-    text = open(log).read()
-    failed = ["rror", "aborted", "too small", "singular"]
-    if result.returncode != 0 or any(word in text for word in failed):
-        raise BenchError(f"ngspice failed on {name}, see {log}")
+    try:
+        ngspice.run(env["SIGNOFF_DIR"], name + ".sp")
+    except ngspice.SimulationError as error:
+        raise BenchError(str(error)) from None
 
 
 def read(path, names):

@@ -1,12 +1,12 @@
 import os
 import shutil
-import subprocess
 import sys
 from pathlib import Path
 
 import numpy
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from measure import ngspice  # noqa: E402
 from measure.timing import (Bisection, crossings, duty_cycle, order_errors, read_wrdata,  # noqa: E402
                             sample_bits, setup_hold_slacks, transition_times, worst)
 
@@ -72,13 +72,12 @@ wrdata {data.name} {vectors}
 .endc
 .end
 """)
-    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True,
-                          env=os.environ | {"PDK": "ihp-sg13g2"})
-    log = done.stdout + done.stderr
-    (folder / f"{name}.log").write_text(log)
-    failed = [line for line in log.splitlines() if "error" in line.lower() and "no error" not in line.lower()]
-    if done.returncode or failed or not data.exists():
-        raise BenchError(f"ngspice failed on {deck}: {failed[:3] or done.returncode}")
+    try:
+        ngspice.run(folder, deck.name)
+    except ngspice.SimulationError as error:
+        raise BenchError(str(error)) from None
+    if not data.exists():
+        raise BenchError(f"ngspice wrote no {data}")
     time, values = read_wrdata(data, len(traces))
     return time / NS, dict(zip(traces, values))
 

@@ -3,7 +3,6 @@
 
 import argparse
 import pathlib
-import subprocess
 import sys
 import tempfile
 
@@ -17,6 +16,7 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from measure import channel as measure  # noqa: E402
+from measure import ngspice  # noqa: E402
 
 MARK = 1.25e9
 
@@ -44,10 +44,13 @@ quit
 
 def sweep(folder):
     (folder / "loss.sp").write_text(DECK.format(channel=ROOT / "channel" / "channel.sp"))
-    run = subprocess.run(["ngspice", "-b", "loss.sp"], cwd=folder, capture_output=True, text=True)
+    try:
+        ngspice.run(folder, "loss.sp")
+    except ngspice.SimulationError as error:
+        sys.exit(str(error))
     result = folder / "s21.txt"
-    if run.returncode != 0 or not result.exists():
-        sys.exit(f"ngspice failed:\n{run.stdout}{run.stderr}")
+    if not result.exists():
+        sys.exit(f"ngspice wrote no {result}")
     data = np.loadtxt(result, skiprows=1, ndmin=2)
     return data[:, 0], data[:, 1] + 1j * data[:, 2]
 

@@ -1,12 +1,12 @@
 #!/usr/bin/env python3
 import argparse
-import os
-import shutil
-import subprocess
 import sys
 from pathlib import Path
 
 import numpy
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from measure import ngspice as spice  # noqa: E402
 
 CORNERS = {"tt": (1.20, 25), "ss": (1.14, 105), "ff": (1.26, -40)}
 LENGTHS = [0.13, 0.2, 0.3, 0.5, 1.0]
@@ -17,13 +17,10 @@ INVERTER_SIZES = [1, 2, 4, 8]
 def ngspice(deck, folder):
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "deck.sp").write_text(deck)
-    shutil.copy(Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit", folder / ".spiceinit")
-    done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,
-                          env=os.environ | {"PDK": "ihp-sg13g2"})
-    (folder / "run.log").write_text(done.stdout + done.stderr)
-    if done.returncode or "rror" in done.stdout + done.stderr:
-        sys.exit(f"ngspice failed in {folder}, see run.log")
-    return done.stdout
+    try:
+        return spice.run(folder, "deck.sp")[0]
+    except spice.SimulationError as error:
+        sys.exit(str(error))
 
 
 def gmid_deck(corner, kind, length):

@@ -1,0 +1,34 @@
+import pytest
+
+from measure import ngspice
+
+GOOD = """divider
+v1 a 0 1.2
+r1 a b 1k
+r2 b 0 1k
+.control
+set num_threads=1
+op
+print v(b)
+.endc
+.end
+"""
+
+
+def test_good_deck_runs_and_logs(tmp_path):
+    (tmp_path / "good.sp").write_text(GOOD)
+    log, cpu = ngspice.run(tmp_path, "good.sp")
+    assert "v(b) = 6.000000e-01" in log
+    assert (tmp_path / "good.log").read_text() == log
+    assert cpu >= 0
+
+
+def test_broken_deck_fails(tmp_path):
+    (tmp_path / "broken.sp").write_text(GOOD.replace("r2 b 0 1k", "x2 b 0 no_such_cell"))
+    with pytest.raises(ngspice.SimulationError, match="broken.sp"):
+        ngspice.run(tmp_path, "broken.sp")
+
+
+def test_missing_deck_fails(tmp_path):
+    with pytest.raises(ngspice.SimulationError):
+        ngspice.run(tmp_path, "missing.sp")
