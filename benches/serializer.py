@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from measure import ngspice  # noqa: E402
+from measure import ngspice as spice  # noqa: E402
 from measure.timing import (Bisection, crossings, duty_cycle, order_errors, read_wrdata,  # noqa: E402
                             sample_bits, setup_hold_slacks, transition_times, worst)
 
@@ -73,8 +73,8 @@ wrdata {data.name} {vectors}
 .end
 """)
     try:
-        ngspice.run(folder, deck.name)
-    except ngspice.SimulationError as error:
+        spice.run(folder, deck.name)
+    except spice.SimulationError as error:
         raise BenchError(str(error)) from None
     if not data.exists():
         raise BenchError(f"ngspice wrote no {data}")
