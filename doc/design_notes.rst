@@ -104,3 +104,9 @@ Retiming gap at mon_phase 3
 
 Sampling instant
    The lane puts the monitor's sampling instant 137 ps (tt), 107 ps (ss) and 160 ps (ff) before the centre of the pad UI, so the replica path is about 135 ps short at tt. Two more inverters in the half-UI delay add 123, 171 and 89 ps, which would put the instant within -14 to +64 ps, but they move the decision later against the retiming chain, whose smallest gap at ss then falls to 350 ps (slack 33 ps). An rppd and MIM delay stage in place of the inverters moved even more over corners, because the slow corner also takes the slow resistor and capacitor. The delay and the chain must be changed together, and until then the row stands open.
+
+Benches
+-------
+
+Six ways to run ngspice
+   Each bench and script first ran ngspice with its own failure check, from any line holding "error" to a list of words, and the channel plot checked only the exit code. They now share one runner (``measure/ngspice.py``) that sets the kit, writes the log beside the deck and fails on an exit code or any error, fatal, abort, time-step or singular-matrix line. In the serializer bench the module first took the name of the bench's own ``ngspice`` function, and the CI run caught it; the module is imported there as ``spice``.
