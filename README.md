@@ -29,7 +29,7 @@ The data path is in transistors. Two serializer rails (C2MOS 8:4 and a quarter-r
 
 ## Results
 
-All figures below are schematic: every leaf block is simulated from its SPICE netlist in ngspice, with estimated wire loads and no layout. They come from one run of `.ci/run` (`signoff run signoff/nelquo.toml`, whole) on a clean clone of commit 6639d7b, which ended SIGNOFF OPEN in 20 minutes of wall time on 8 cores (an earlier run on commit 15909bd, with the same circuits, gave the same figures). The lane runs 64 preamble and 128 compared PRBS13 symbols (about 410 bits simulated a corner) through the channel, with no noise, so zero errors shows that the lane carries data and proves no error rate.
+All figures below are schematic: every leaf block is simulated from its SPICE netlist in ngspice, with estimated wire loads and no layout. They come from one run of `.ci/run` (`signoff run signoff/nelquo.toml`, whole) on a clean clone of commit eea452b, which ended SIGNOFF OPEN in 22 minutes of wall time on 8 cores (earlier runs on commits 15909bd and 6639d7b, with the same circuits, gave the same figures). The lane runs 64 preamble and 128 compared PRBS13 symbols (about 410 bits simulated a corner) through the channel, with no noise, so zero errors shows that the lane carries data and proves no error rate.
 
 | row | tt | ss | ff | limit | status |
 |---|---|---|---|---|---|
@@ -52,7 +52,7 @@ All figures below are schematic: every leaf block is simulated from its SPICE ne
 | monitor retiming slack, smallest edge-to-data gap (ps) | 367, 546 | 182, 442 | 299, 460 | at least 0, 400 (own rows) | met |
 | sampler threshold at DAC code 64, no mismatch (mV) | -0.06 | -0.89 | -0.17 | within 3.125 (own row) | met |
 
-The lane costs 1.00 (tt), 0.93 (ss) and 1.03 (ff) CPU seconds of ngspice per simulated bit in that run, beside the other benches (0.70 to 0.80 in the earlier run). Rows of the model, the logic, the flow and the calibrated sampler offset are not built yet and stand in `signoff/pending` with every other open item.
+The lane costs 1.07 (tt), 0.99 (ss) and 1.04 (ff) CPU seconds of ngspice per simulated bit in that run, beside the other benches (0.70 to 0.80 in the first run). Rows of the model, the logic, the flow and the calibrated sampler offset are not built yet and stand in `signoff/pending` with every other open item.
 
 ## Data order
 
