@@ -7,7 +7,7 @@ SYMBOLS_PER_CYCLE = 8
 
 
 def prbs13(count, seed=SEED):
-    """PRBS13 bits with b[n+13] = b[n+12] ^ b[n+2] ^ b[n+1] ^ b[n].
+    """PRBS13 bits of x^13 + x^12 + x^2 + x + 1, b[n] = b[n-1] ^ b[n-2] ^ b[n-12] ^ b[n-13].
 
     The seed holds the first 13 bits, b[0] in its bit 12.
     """
@@ -17,14 +17,11 @@ def prbs13(count, seed=SEED):
     if not 0 < seed < 1 << 13:
         raise ValueError(f"prbs13: seed must be a non-zero 13-bit value, got {seed:#x}")
 
-    # bit 12 is b[n], bit 0 is b[n+12]
-    state = seed
-    bits = np.empty(count, dtype=np.uint8)
-    for n in range(count):
-        bits[n] = (state >> 12) & 1
-        feedback = (state >> 12) ^ (state >> 11) ^ (state >> 10) ^ state
-        state = ((state << 1) | (feedback & 1)) & 0x1FFF
-    return bits
+    bits = np.empty(max(count, 13), dtype=np.uint8)
+    bits[:13] = [(seed >> (12 - k)) & 1 for k in range(13)]
+    for n in range(13, count):
+        bits[n] = bits[n - 1] ^ bits[n - 2] ^ bits[n - 12] ^ bits[n - 13]
+    return bits[:count]
 
 
 def _bit_array(bits, name):

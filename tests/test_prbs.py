@@ -5,10 +5,15 @@ from measure.prbs import (PERIOD, gearbox, gray_bits_of_level, levels, prbs13, r
                           word_bits, words)
 
 
-def test_first_bits_from_all_ones_seed():
-    # b[n] = b[n-1] ^ b[n-11] ^ b[n-12] ^ b[n-13]; with 13 ones the next bits alternate until b[24]
-    expected = [1] * 13 + [0, 1, 0, 1, 0, 1, 0, 1, 0, 1, 0] + [0, 0]
-    assert prbs13(26).tolist() == expected
+def test_known_answer_after_thirteen_ones():
+    # the customary generator continues 0110110110111100, its time reverse 0101010101000110
+    assert prbs13(29)[13:].tolist() == [int(c) for c in "0110110110111100"]
+
+
+def test_recurrence_runs_forwards():
+    bits = prbs13(200, seed=0x0A5C).astype(int)
+    n = np.arange(13, 200)
+    assert np.array_equal(bits[n], bits[n - 1] ^ bits[n - 2] ^ bits[n - 12] ^ bits[n - 13])
 
 
 def test_period_is_8191():
