@@ -8,7 +8,7 @@ ifeq ($(filter $(CORNER),$(CORNERS)),)
 $(error unknown corner '$(CORNER)'; valid corners are: $(CORNERS))
 endif
 
-.PHONY: lane test pytest signoff tables plots $(BENCHES)
+.PHONY: lane test pytest signoff tables plots crossing $(BENCHES)
 
 # python packages the scripts import, installed once per checkout
 build/.requirements: requirements.txt
@@ -36,3 +36,7 @@ tables:
 plots:
 	$(PYTHON) scripts/plot_channel.py --out doc/channel_loss.png
 	$(PYTHON) scripts/plot_eye.py build/lane/tt --out doc/eye_tt.png --title "far-end eye at tt, schematic, 128-symbol segment"
+
+# one bench at one crossing of corners/crossings.toml, outside CI
+crossing: build/.requirements
+	signoff sim corners/crossings.toml $(BENCH) --corner $(CROSSING) -j 1 --out build/crossing/$(BENCH)/$(CROSSING)
