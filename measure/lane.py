@@ -321,3 +321,40 @@ def sample_instant(clock_edges, centre, window, ui=UI):
     phase = 2 * np.pi * (inside - centre) / ui
     mean = np.angle(np.mean(np.exp(1j * phase)))
     return mean / (2 * np.pi) * ui
+
+
+def fitted_levels(samples, levels, pre=3, post=8):
+    """Level means at symbol centre with the intersymbol interference fitted out.
+
+    Least squares of sample n = mean of its level + sum of h[j] * level[n - j] over the
+    pre-cursors (j < 0) and post-cursors (j > 0). Symbols whose neighbours run off the
+    stream are left out.
+    """
+    samples = np.asarray(samples, dtype=float)
+    levels = check_levels(levels)
+    if samples.shape != levels.shape:
+        raise MeasureError(f"fitted levels: {samples.size} samples against {levels.size} levels")
+    if not np.all(np.isfinite(samples)):
+        raise MeasureError("fitted levels: samples hold nan or inf")
+    rows = np.arange(post, levels.size - pre)
+    if rows.size < 4 * (4 + pre + post):
+        raise MeasureError(f"fitted levels: {rows.size} usable symbols are too few for {4 + pre + post} unknowns")
+
+    columns = [(levels[rows] == level).astype(float) for level in LEVELS]
+    columns += [levels[rows - shift].astype(float) for shift in range(-pre, post + 1) if shift]
+    matrix = np.stack(columns, axis=1)
+    if np.linalg.matrix_rank(matrix) < matrix.shape[1]:
+        raise MeasureError("fitted levels: the symbols do not separate the levels from their neighbours")
+    solution = np.linalg.lstsq(matrix, samples[rows], rcond=None)[0]
+    return solution[:4]
+
+
+def level_mismatch(means):
+    """Ratio of level mismatch: three times the smallest step over the full swing."""
+    means = np.asarray(means, dtype=float)
+    if means.shape != (4,) or not np.all(np.isfinite(means)):
+        raise MeasureError("level mismatch: expected four finite levels, lowest first")
+    swing = means[3] - means[0]
+    if swing <= 0:
+        raise MeasureError("level mismatch: the outer levels are not in order")
+    return 3 * np.diff(means).min() / swing
