@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 import argparse
+import json
 import os
 import re
 import sys
@@ -12,7 +13,7 @@ sys.path.insert(0, str(ROOT))
 
 from measure import lane as measure  # noqa: E402
 from measure import ngspice  # noqa: E402
-from measure.prbs import gearbox, levels, prbs13, rail_bits, words  # noqa: E402
+from measure.prbs import levels_from_controls, rail_bits  # noqa: E402
 
 UI = 400e-12
 CYCLE = 3.2e-9
@@ -20,10 +21,16 @@ PHASE_PERIOD = 1.6e-9
 EDGE = 50e-12
 LAUNCH = 0.5e-9
 FIRST_EDGE = 1.0e-9
+UNTRIMMED = 96
 PREAMBLE = 64
 SEGMENT = 128
 TAIL = 16
-TSTOP = 88e-9
+SYMBOLS = UNTRIMMED + PREAMBLE + SEGMENT + TAIL
+CYCLES = SYMBOLS // 8
+FIRST = UNTRIMMED + PREAMBLE
+TSTOP = FIRST_EDGE + CYCLES * CYCLE + 3.8e-9
+UNTRIMMED_CODE = 16
+PAD_DELAY = 5.0e-9
 TSTEP = 5e-12
 TMAX = 10e-12
 
@@ -34,7 +41,6 @@ SUPPLIES = {
     "vdd_smp": "p_sampler_mw",
     "vdd_bias": "p_bias_mw",
 }
-STATIC_HIGH = {"tm4", "tl4", "th6"}
 WAVEFILE = "lane.dat"
 
 
@@ -104,16 +110,58 @@ def rail_source(node, values):
     return f"v{node} {node}_src 0 pwl({' '.join(points)})\nr{node} {node}_src {node} 1k\n"
 
 
-def stimulus():
-    symbols = PREAMBLE + SEGMENT + TAIL
-    bits = prbs13(2 * symbols)
-    rail_msb, rail_lsb = gearbox(words(bits))
-    return levels(bits), rail_bits(rail_msb), rail_bits(rail_lsb)
+def stimulus(rail_msb, rail_lsb):
+    """Sent levels of the rail bytes, rail bit k being the k-th symbol of its cycle."""
+    rail_msb = np.asarray(rail_msb, dtype=int)
+    rail_lsb = np.asarray(rail_lsb, dtype=int)
+    if rail_msb.shape != (CYCLES,) or rail_lsb.shape != (CYCLES,):
+        raise BenchError(f"the logic gave {rail_msb.size} and {rail_lsb.size} rail bytes, the lane needs {CYCLES}")
+    msb_bits, lsb_bits = rail_bits(rail_msb), rail_bits(rail_lsb)
+    return levels_from_controls(msb_bits.ravel(), lsb_bits.ravel()), msb_bits, lsb_bits
 
 
-def write_deck(folder, header, netlist, lane, channel, far_end):
+def read_rails(path):
+    pairs = []
+    for number, line in enumerate(Path(path).read_text().splitlines(), 1):
+        words = line.split()
+        if len(words) != 2:
+            raise BenchError(f"{path}:{number}: expected 'msb lsb' in hex, got {line!r}")
+        pairs.append([int(word, 16) for word in words])
+    if not pairs:
+        raise BenchError(f"{path} holds no rail bytes")
+    return np.array(pairs).T
+
+
+def code_bits(codes):
+    """Final value of every static code port; ofs_trim is two's complement."""
+    bits = {}
+    fields = (("tm", "trim_msb", 5), ("tl", "trim_lsb", 5), ("th", "thr_code", 7), ("of", "ofs_trim", 6),
+              ("mp", "mon_phase", 2))
+    for prefix, name, width in fields:
+        value = int(codes[name]) & ((1 << width) - 1)
+        for bit in range(width):
+            bits[f"{prefix}{bit}"] = (value >> bit) & 1
+    bits["cal_en"] = 0
+    return bits
+
+
+def code_source(port, before, after, switch):
+    """Static code bit, moved from its untrimmed to its trimmed value at the switch instant."""
+    if before == after:
+        return f"rs_{port} {'static_hi' if after else 'static_lo'} {port} 1k\n"
+    start = "{vdd}" if before else "0"
+    end = "{vdd}" if after else "0"
+    return (f"vs_{port} {port}_src 0 pwl(0 {start} {switch:.6g} {start} {switch + EDGE:.6g} {end})\n"
+            f"rs_{port} {port}_src {port} 1k\n")
+
+
+def logic_stimulus(folder, header, netlist):
+    raise BenchError("the logic's rails and codes are not wired into the lane yet")
+
+
+def write_deck(folder, header, netlist, lane, channel, far_end, rails, codes):
     ports = lane_ports(lane)
-    sent, msb_bits, lsb_bits = stimulus()
+    sent, msb_bits, lsb_bits = stimulus(*rails)
 
     lines = ["* nelquo lane, parallel word to far-end termination",
              f".include {Path(header).resolve()}",
@@ -148,13 +196,20 @@ def write_deck(folder, header, netlist, lane, channel, far_end):
     lines.append("riref iref 0 1meg")
     lines.append("")
 
+    # the trims start untrimmed and move to the logic's codes before the preamble
     lines.append("* static codes")
     lines.append("vstatic_lo static_lo 0 0")
     lines.append("vstatic_hi static_hi 0 {vdd}")
+    final = code_bits(codes)
+    untrimmed = code_bits(dict(codes, trim_msb=UNTRIMMED_CODE, trim_lsb=UNTRIMMED_CODE))
+    switch = FIRST_EDGE + PAD_DELAY + (UNTRIMMED - 4) * UI
     static = [p for p in ports if re.fullmatch(r"(tm|tl)[0-4]|th[0-6]|of[0-5]|mp[01]|cal_en", p)]
+    if sorted(static) != sorted(final):
+        raise BenchError(f"{lane} code ports {sorted(static)} differ from {sorted(final)}")
+    text = ""
     for port in static:
-        lines.append(f"rs_{port} {'static_hi' if port in STATIC_HIGH else 'static_lo'} {port} 1k")
-    lines.append("")
+        text += code_source(port, untrimmed[port], final[port], switch)
+    lines.append(text)
 
     lines.append("* lane, channel and far end")
     nodes = ["0" if port == "vss" else port for port in ports]
@@ -207,8 +262,8 @@ def measure_run(folder, sent, vdd):
     pad = waves["v(txp)"] - waves["v(txn)"]
     far = waves["v(farp)"] - waves["v(farn)"]
     start = FIRST_EDGE + EDGE / 2
-    segment = (PREAMBLE, PREAMBLE + SEGMENT)
-    settled = slice(PREAMBLE // 2, PREAMBLE)
+    segment = (FIRST, FIRST + SEGMENT)
+    settled = slice(FIRST - PREAMBLE // 2, FIRST)
     figures = {}
 
     # eyes and decisions at the far end
@@ -249,9 +304,21 @@ def measure_run(folder, sent, vdd):
     sampler_edges = measure.edges(time, waves["v(xl.xsmp.sclk)"], vdd / 2, rising=False)
     figures["sample_instant_ps"] = 1e12 * measure.sample_instant(sampler_edges, centre, window)
     monitor = measure.monitor_check(time, waves["v(mon_dec)"], waves["v(clk312)"], vdd, sent, centre, segment,
-                                    align_from=PREAMBLE // 4)
+                                    align_from=FIRST - PREAMBLE // 2)
     figures["monitor_decisions"] = monitor.decisions
     figures["monitor_errors"] = monitor.errors
+
+    # levels as sent, intersymbol interference fitted out, before and after the trim moves
+    windows = {"untrimmed": (16, UNTRIMMED - 8), "trimmed": (UNTRIMMED + 16, FIRST + SEGMENT)}
+    instants = {"pad": centre + symbols[:segment[1]] * UI, "far": far_eye.centre(symbols[:segment[1]])}
+    for place, wave in (("pad", pad), ("far", far)):
+        values = measure.sample(time, wave, instants[place])
+        for label, (begin, end) in windows.items():
+            means = measure.fitted_levels(values[begin:end], sent[begin:end])
+            figures[f"rlm_{place}_{label}"] = measure.level_mismatch(means)
+            if place == "pad":
+                for level, value in zip(("m3", "m1", "p1", "p3"), means):
+                    figures[f"level_{label}_{level}_mv"] = 1e3 * value
 
     figures["latency_ns"] = 1e9 * far_delay
     reached = int(np.sum(far_eye.centre(symbols) + UI / 2 <= time[-1]))
@@ -272,6 +339,8 @@ def main():
     parser.add_argument("--channel", default=ROOT / "channel/channel.sp")
     parser.add_argument("--far-end", default=ROOT / "channel/far_end.sp")
     parser.add_argument("--behavioural", action="store_true", help="accept behavioural stand-ins (tests only)")
+    parser.add_argument("--rails", help="rail bytes, one 'msb lsb' hex pair a line, in place of the logic's (tests only)")
+    parser.add_argument("--codes", help="json of the codes, in place of those the logic finds on the model (tests only)")
     args = parser.parse_args()
 
     try:
@@ -291,7 +360,13 @@ def main():
             raise BenchError(f"{args.netlist} holds no sg13_lv device")
 
         vdd = supply_voltage(args.header)
-        sent = write_deck(folder, args.header, args.netlist, args.lane, args.channel, args.far_end)
+        if bool(args.rails) != bool(args.codes):
+            raise BenchError("--rails and --codes go together")
+        if args.rails:
+            rails, codes = read_rails(args.rails), json.loads(Path(args.codes).read_text())
+        else:
+            rails, codes = logic_stimulus(folder, args.header, args.netlist)
+        sent = write_deck(folder, args.header, args.netlist, args.lane, args.channel, args.far_end, rails, codes)
         cpu = run_ngspice(folder)
         figures = measure_run(folder, sent, vdd)
     except (BenchError, measure.MeasureError, OSError, ValueError) as error:

@@ -257,9 +257,11 @@ def ui_centre(time, wave, levels, eye, segment):
             boundaries.append(crossings[0] - n * eye.ui)
     if len(boundaries) < 4:
         raise MeasureError(f"ui centre: only {len(boundaries)} clean symmetric transitions in the segment")
-    phase = 2 * np.pi * (np.asarray(boundaries) - eye.centre(0)) / eye.ui
+    # symbol 0 starts within the UI before its best sampling instant
+    earliest = eye.centre(0) - eye.ui / 2
+    phase = 2 * np.pi * (np.asarray(boundaries) - earliest) / eye.ui
     mean = np.angle(np.mean(np.exp(1j * phase))) / (2 * np.pi) * eye.ui
-    return eye.centre(0) + mean + eye.ui / 2
+    return earliest + mean + eye.ui / 2
 
 
 @dataclass

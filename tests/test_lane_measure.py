@@ -203,6 +203,14 @@ def test_ui_centre_from_crossings():
     assert measure.ui_centre(time, wave, sent, eye, SEGMENT) == pytest.approx(START + DELAY + 237e-12, abs=1e-12)
 
 
+@pytest.mark.parametrize("offset", [0.1, 0.5, 0.9])
+def test_ui_centre_keeps_its_symbol_when_the_best_phase_is_early_or_late(offset):
+    sent = sent_levels()
+    time, wave = pam4(sent, rise=60e-12)
+    eye = measure.Eye(offset=offset * UI, first=START + DELAY, ui=UI, upper=0.1, mid=0.1, lower=0.1)
+    assert measure.ui_centre(time, wave, sent, eye, SEGMENT) == pytest.approx(START + DELAY + UI / 2, abs=1e-12)
+
+
 def monitor_trace(sent, centre, delay_symbols, stop=90e-9):
     time = np.arange(0, stop, STEP)
     clock = np.where(((time - START) % 3.2e-9) < 1.6e-9, 1.2, 0.0)

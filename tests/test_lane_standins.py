@@ -1,3 +1,4 @@
+import json
 import re
 import subprocess
 import sys
@@ -6,6 +7,11 @@ from pathlib import Path
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from measure.prbs import gearbox, prbs13, words  # noqa: E402
+
+CYCLES = 38
 STANDINS = ROOT / "tests/cases/standins.sp"
 HEADER = """* typical corner
 .lib cornerMOSlv.lib mos_tt
@@ -24,8 +30,16 @@ CURRENTS = {"p_driver_mw": 6.5, "p_serializer_mw": 2 * 0.25 + 2 * 0.5 + 4 * 0.5,
 def run_bench(folder, netlist):
     header = folder / "header.sp"
     header.write_text(HEADER)
+
+    # the python gearbox stands in for the logic
+    rail_msb, rail_lsb = gearbox(words(prbs13(2 * 8 * CYCLES)))
+    rails = folder / "rails.txt"
+    rails.write_text("".join(f"{m:02x} {l:02x}\n" for m, l in zip(rail_msb, rail_lsb)))
+    codes = folder / "codes.json"
+    codes.write_text(json.dumps({"trim_msb": 16, "trim_lsb": 16, "thr_code": 64, "ofs_trim": 0, "mon_phase": 0}))
     return subprocess.run([sys.executable, str(ROOT / "benches/lane.py"), "--header", str(header),
-                           "--netlist", str(netlist), "--out", str(folder / "run"), "--behavioural"],
+                           "--netlist", str(netlist), "--out", str(folder / "run"), "--behavioural",
+                           "--rails", str(rails), "--codes", str(codes)],
                           cwd=ROOT, capture_output=True, text=True, timeout=300)
 
 
@@ -105,3 +119,11 @@ def test_missing_header_fails(tmp_path):
                           cwd=ROOT, capture_output=True, text=True, timeout=60)
     assert done.returncode != 0
     assert "does not exist" in done.stderr
+
+
+def test_levels_as_sent_are_even(lane):
+    # the stand-in driver is linear and ignores its trims, so both windows give the same even levels
+    for name in ("rlm_pad_untrimmed", "rlm_pad_trimmed", "rlm_far_untrimmed", "rlm_far_trimmed"):
+        assert lane[name] == pytest.approx(1.0, abs=0.01)
+    assert lane["level_trimmed_p3_mv"] == pytest.approx(-lane["level_trimmed_m3_mv"], rel=0.02)
+    assert lane["level_trimmed_p3_mv"] == pytest.approx(3 * lane["level_trimmed_p1_mv"], rel=0.02)
