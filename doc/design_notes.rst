@@ -81,6 +81,18 @@ Unequal edges at q
 Slow retiming flip-flop
    A 0.5u/1u C2MOS slave drove 6 um of output inverters, so clock to q was 243 ps at tt. Doubling the slave brought it to 182 ps, at the cost of a longer setup time (186 ps at ss), which still leaves at least 267 ps of slack.
 
+Operating point at ss and -40 C
+   At ss, 1.14 V and -40 C the serializer bench stopped at its operating point (time step too small at clk312, every node at nan). The bench started every clock low, so no 4:1 window was open, and the C2MOS masters, the retiming slaves and the select nodes y and yb were held only by sub-picoamp leakage. The fault is numerical. With a 1 Tohm shunt on every node (``.option rshunt=1e12``, tried by hand and not kept) the same deck converged at once, with those nodes between 0.31 and 0.83 V, and five clock receivers alone already needed gmin stepping there. Started from 0 V with a 0.1 ns supply ramp and running clocks (``uic``), the blocks serialize four known words with no error and at least 291 ps of slack at that condition, so no block was changed. Every deck of the bench now starts that way, and the serializer rows run at -40 and 105 C at every corner (ss at -40 C is this condition). Note that with the clocks stopped the stages after those nodes draw static current until the clocks start.
+
+Bench run time
+   The bench took 19.9 CPU minutes at tt (the lane took 11.3 on the same machine, both by ``signoff sim`` on the schematic), in 13 flop characterisation runs at a 4 ps step and ten 23 ns rail runs, one for each skew and arrival. The flops are now characterised in six runs at a 20 ps step with one clock receiver, and each setup or hold time is interpolated in log(push-out - 1) between the last failing and the last passing probe, which agrees within 1.5 ps with an eight-step search. One 16.8 ns rail run covers both skews and all five arrivals, because every rail bit takes a different arrival at each launch and clk312 moves from 50 ps early to 50 ps late at the fourth word. A 20 ps step moves the measured crossings by at most 2 ps against a 4 ps one. The bench now takes 51 to 72 CPU seconds of ngspice at each temperature at tt, ss and ff, or 1.8 to 2.3 CPU minutes a corner for both temperatures.
+
+Start-up edges in the bench
+   With the supplies ramped from 0 V, the retiming test flop's data inverter rose with its supply and gave one more data edge than the test planned, and the rail inputs charged through their 500 ohm sources at the start. Edges before the first clock are now left out of the measurement.
+
+Phase buffer delay above half a UI
+   The phase buffer delay was first taken to the nearest phase edge, which at ss and -40 C (295 ps, more than half the 400 ps UI) was the edge of the previous phase and gave -105 ps. Each source edge is now matched to the first pin edge after it.
+
 Monitor sampler
 ---------------
 

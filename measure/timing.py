@@ -46,6 +46,20 @@ def setup_hold_slacks(clock_edges, data_edges, period, setup, hold, start, stop)
     return numpy.array(setups), numpy.array(holds)
 
 
+def edge_slacks(clock_edges, data_edges, period, setup, hold):
+    """Setup and hold slack at each clock edge as two arrays in clock order, nan where no data
+    change lies within one period on that side."""
+    clock_edges = numpy.asarray(clock_edges, dtype=float)
+    setups, holds = numpy.full(clock_edges.size, numpy.nan), numpy.full(clock_edges.size, numpy.nan)
+    for n, edge in enumerate(clock_edges):
+        setup_slack, hold_slack = setup_hold_slacks([edge], data_edges, period, setup, hold, edge, edge)
+        if setup_slack.size:
+            setups[n] = setup_slack[0]
+        if hold_slack.size:
+            holds[n] = hold_slack[0]
+    return setups, holds
+
+
 def worst(values, name):
     values = numpy.asarray(values, dtype=float).ravel()
     if values.size == 0:
@@ -81,6 +95,7 @@ class Bisection:
             raise ValueError("low end must lie below high end")
         self.low = low
         self.high = high
+        self.outcomes = set()
 
     def probe(self):
         return 0.5 * (self.low + self.high)
@@ -92,6 +107,35 @@ class Bisection:
             self.high = value
         else:
             self.low = value
+        self.outcomes.add(bool(passed))
+
+    def bracketed(self):
+        """Whether probes both passed and failed; the ends themselves are never probed."""
+        return self.outcomes == {True, False}
+
+
+def pushout_offset(failing, passing, limit):
+    """Offset at which the push-out reaches limit, from a failing and a passing probe, each (offset, push-out).
+
+    Push-out is clock to output over its value with ample margin. Above 1 it grows about exponentially
+    as the offset shrinks, so the probes are joined in log(push-out - 1). Where the passing push-out is
+    not above 1 they are joined linearly, which errs toward the passing side on a convex curve. A
+    failing probe without a push-out (a missed capture) gives the passing offset.
+    """
+    (low, low_pushout), (high, high_pushout) = failing, passing
+    if not low < high:
+        raise ValueError("the failing probe must lie below the passing one")
+    if high_pushout is None or not (numpy.isfinite(high_pushout) and high_pushout <= limit):
+        raise ValueError(f"the passing probe has push-out {high_pushout}, above {limit}")
+    if low_pushout is None or not numpy.isfinite(low_pushout):
+        return high
+    if low_pushout <= limit:
+        raise ValueError(f"the failing probe has push-out {low_pushout}, within {limit}")
+    if high_pushout > 1:
+        low_value, high_value, target = numpy.log([low_pushout - 1, high_pushout - 1, limit - 1])
+    else:
+        low_value, high_value, target = low_pushout, high_pushout, limit
+    return float(low + (high - low) * (low_value - target) / (low_value - high_value))
 
 
 def duty_cycle(rises, falls):

@@ -1,8 +1,8 @@
 import numpy
 import pytest
 
-from measure.timing import (Bisection, crossings, duty_cycle, order_errors, read_wrdata, sample_bits,
-                            setup_hold_slacks, transition_times, worst)
+from measure.timing import (Bisection, crossings, duty_cycle, edge_slacks, order_errors, pushout_offset,
+                            read_wrdata, sample_bits, setup_hold_slacks, transition_times, worst)
 
 
 def square(period=1.0, high=1.2, steps=1001, stop=2.9):
@@ -68,6 +68,32 @@ def test_slack_window_and_period():
         setup_hold_slacks([1.0], [0.5], 0.0, 0.0, 0.0, 0, 1)
 
 
+def test_edge_slacks_known_answer():
+    setups, holds = edge_slacks([1.0, 2.0, 3.0], [0.7, 1.2, 1.9], 1.0, setup=0.05, hold=0.02)
+    assert setups[:2] == pytest.approx([0.25, 0.05])
+    assert holds[:2] == pytest.approx([0.18, numpy.nan], nan_ok=True)
+    assert numpy.isnan(setups[2]) and numpy.isnan(holds[2])
+
+
+def test_edge_slacks_keep_clock_order():
+    setups, holds = edge_slacks([2.0, 1.0], [0.6, 1.9], 1.0, setup=0.0, hold=0.0)
+    assert setups == pytest.approx([0.1, 0.4])
+    assert holds == pytest.approx([numpy.nan, 0.9], nan_ok=True)
+
+
+def test_edge_slacks_catch_a_factor_of_two():
+    setups, _ = edge_slacks([1.0], [0.8], 1.0, setup=0.1, hold=0.0)
+    assert setups[0] == pytest.approx(0.1)
+    assert setups[0] != pytest.approx(0.2)
+
+
+def test_edge_slacks_reject_garbled_input():
+    with pytest.raises(ValueError, match="period"):
+        edge_slacks([1.0], [0.5], -1.0, 0.0, 0.0)
+    with pytest.raises(ValueError):
+        edge_slacks([1.0], ["late"], 1.0, 0.0, 0.0)
+
+
 def test_worst_in_both_orders():
     assert worst([0.3, -0.1, 0.2], "x") == pytest.approx(-0.1)
     assert worst([0.2, -0.1, 0.3][::-1], "x") == pytest.approx(-0.1)
@@ -112,6 +138,24 @@ def test_bisection_finds_a_known_threshold():
     assert search.low < 0.037 <= search.high
 
 
+def test_bisection_bracketed_only_after_both_outcomes():
+    for first, second in ((True, False), (False, True)):
+        search = Bisection(0.0, 1.0)
+        assert not search.bracketed()
+        search.update(search.probe(), first)
+        assert not search.bracketed()
+        search.update(search.probe(), second)
+        assert search.bracketed()
+
+
+def test_bisection_that_always_passes_is_not_bracketed():
+    search = Bisection(-0.3, 0.5)
+    for _ in range(8):
+        search.update(search.probe(), True)
+    assert search.high == pytest.approx(-0.3, abs=0.004)
+    assert not search.bracketed()
+
+
 def test_bisection_rejects_bad_input():
     with pytest.raises(ValueError, match="below"):
         Bisection(0.5, -0.3)
@@ -154,3 +198,35 @@ def test_transition_times_of_ramps():
     assert transition_times(time, values, 0.2, 0.8, "fall") == pytest.approx([0.3])
     with pytest.raises(ValueError, match="below"):
         transition_times(time, values, 0.8, 0.2, "rise")
+
+
+def exponential_pushout(offset, tau=0.014, knee=0.183):
+    return 1 + 0.1 * numpy.exp(-(offset - knee) / tau)
+
+
+def test_pushout_offset_known_answer():
+    failing = (0.147, exponential_pushout(0.147))
+    passing = (0.209, exponential_pushout(0.209))
+    assert pushout_offset(failing, passing, 1.1) == pytest.approx(0.183, abs=1e-9)
+    assert pushout_offset(failing, passing, 1.2) == pytest.approx(0.183 - 0.014 * numpy.log(2), abs=1e-9)
+
+
+def test_pushout_offset_linear_when_the_passing_probe_shows_no_pushout():
+    assert pushout_offset((-0.096, 1.3), (-0.064, 0.9), 1.1) == pytest.approx(-0.080)
+    assert pushout_offset((-0.096, 1.5), (-0.064, 0.9), 1.1) == pytest.approx(-0.096 + 0.032 * 2 / 3)
+
+
+def test_pushout_offset_missed_capture_gives_the_passing_offset():
+    assert pushout_offset((0.10, None), (0.13, 1.05), 1.1) == pytest.approx(0.13)
+    assert pushout_offset((0.10, numpy.nan), (0.13, 1.05), 1.1) == pytest.approx(0.13)
+
+
+def test_pushout_offset_rejects_swapped_or_garbled_probes():
+    with pytest.raises(ValueError, match="below"):
+        pushout_offset((0.2, 1.05), (0.1, 1.3), 1.1)
+    with pytest.raises(ValueError, match="passing probe"):
+        pushout_offset((0.1, 1.3), (0.2, 1.15), 1.1)
+    with pytest.raises(ValueError, match="passing probe"):
+        pushout_offset((0.1, 1.3), (0.2, None), 1.1)
+    with pytest.raises(ValueError, match="failing probe"):
+        pushout_offset((0.1, 1.05), (0.2, 1.02), 1.1)
