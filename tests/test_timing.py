@@ -87,6 +87,13 @@ def test_edge_slacks_catch_a_factor_of_two():
     assert setups[0] != pytest.approx(0.2)
 
 
+def test_edge_slacks_without_data_leave_nothing_to_judge():
+    setups, holds = edge_slacks([1.0, 2.0], [], 1.0, 0.0, 0.0)
+    assert numpy.all(numpy.isnan(setups)) and numpy.all(numpy.isnan(holds))
+    with pytest.raises(ValueError, match="no value"):
+        worst(setups[numpy.isfinite(setups)], "capture setup at 1.2 ns arrival")
+
+
 def test_edge_slacks_reject_garbled_input():
     with pytest.raises(ValueError, match="period"):
         edge_slacks([1.0], [0.5], -1.0, 0.0, 0.0)
