@@ -8,7 +8,7 @@ ifeq ($(filter $(CORNER),$(CORNERS)),)
 $(error unknown corner '$(CORNER)'; valid corners are: $(CORNERS))
 endif
 
-.PHONY: lane test pytest signoff tables plots crossing $(BENCHES)
+.PHONY: lane test pytest signoff tables plots crossing model-params scan $(BENCHES)
 
 # python packages the scripts import, installed once per checkout
 build/.requirements: requirements.txt
@@ -40,3 +40,13 @@ plots:
 # one bench at one crossing of corners/crossings.toml, outside CI
 crossing: build/.requirements
 	signoff sim corners/crossings.toml $(BENCH) --corner $(CROSSING) -j 1 --out build/crossing/$(BENCH)/$(CROSSING)
+
+# model parameters from block runs at every corner, written to tests/cases by the model bench;
+# signoff sim exits non-zero here because the bench stops before its figures, so the file is checked instead
+model-params: build/.requirements
+	for corner in $(CORNERS); do \
+		rm -f tests/cases/model_$$corner.json; \
+		NELQUO_PARAMS_OUT=$(CURDIR)/tests/cases/model_$$corner.json \
+		signoff sim $(CONFIG) model --corner $$corner -j 1 --out build/model-params/$$corner; \
+		test -s tests/cases/model_$$corner.json || exit 1; \
+	done
