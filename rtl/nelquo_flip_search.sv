@@ -1,0 +1,83 @@
+module nelquo_flip_search
+  import nelquo_pkg::*;
+(
+  input  logic       clk312,
+  input  logic       rst_n,
+  input  logic       tick,
+  input  logic       start,
+  input  logic [7:0] measure_words,
+  input  logic [1:0] counted,
+  input  logic [1:0] ones,
+  output logic [5:0] ofs_trim,
+  output logic       busy,
+  output logic       done,
+  output logic [5:0] result
+);
+
+  // offset binary, code 0 is ofs_trim -32
+  logic [5:0] found, trial;
+  logic [2:0] bit_index;
+  logic       measuring;
+  logic [7:0] words;
+  logic [9:0] total, above;
+  logic [9:0] total_next, above_next;
+  logic       last_word, keep;
+
+  assign trial      = found | (6'd1 << bit_index);
+  assign total_next = total + 10'(counted);
+  assign above_next = above + 10'(ones);
+  assign keep       = {above_next, 1'b0} > {1'b0, total_next};
+  assign last_word  = tick && (words == (measuring ? measure_words - 8'd1 : 8'(SETTLE_WORDS - 1)));
+
+  assign ofs_trim = busy ? {~trial[5], trial[4:0]} : result;
+
+  always_ff @(posedge clk312 or negedge rst_n) begin
+    if (!rst_n) begin
+      found     <= '0;
+      bit_index <= '0;
+      measuring <= 1'b0;
+      words     <= '0;
+      total     <= '0;
+      above     <= '0;
+      busy      <= 1'b0;
+      done      <= 1'b0;
+      result    <= '0;
+    end else begin
+      done <= 1'b0;
+      if (start) begin
+        found     <= '0;
+        bit_index <= 3'd5;
+        measuring <= 1'b0;
+        words     <= '0;
+        busy      <= 1'b1;
+      end else if (busy) begin
+        if (measuring) begin
+          total <= total_next;
+          above <= above_next;
+        end
+        if (tick && !last_word) words <= words + 8'd1;
+
+        if (last_word && !measuring) begin
+          words     <= '0;
+          total     <= '0;
+          above     <= '0;
+          measuring <= 1'b1;
+        end
+
+        if (last_word && measuring) begin
+          words     <= '0;
+          measuring <= 1'b0;
+          found     <= keep ? trial : found;
+          if (bit_index == 3'd0) begin
+            busy   <= 1'b0;
+            done   <= 1'b1;
+            result <= keep ? {~trial[5], trial[4:0]} : {~found[5], found[4:0]};
+          end else begin
+            bit_index <= bit_index - 3'd1;
+          end
+        end
+      end
+    end
+  end
+
+endmodule

@@ -1,0 +1,75 @@
+module nelquo_scan
+  import nelquo_pkg::*;
+(
+  input  logic        clk312,
+  input  logic        rst_n,
+  input  logic        tick,
+  input  logic        start,
+  input  logic [15:0] dwell,
+  input  logic [1:0]  miss_lower,
+  input  logic [1:0]  miss_middle,
+  input  logic [1:0]  miss_upper,
+  output logic [6:0]  thr_code,
+  output logic        busy,
+  output logic        done,
+  output logic [44:0] eyes
+);
+
+  // eyes holds lower, middle, upper from the bottom, each {clean, last, first}
+  logic        measuring;
+  logic [15:0] words, measure_words;
+  logic        last_word;
+  logic [2:0]  missed, missed_next;
+
+  assign measure_words = dwell == 16'd0 ? 16'd1 : dwell;
+  assign last_word     = tick && words == (measuring ? measure_words - 16'd1 : 16'(SETTLE_WORDS - 1));
+  assign missed_next   = missed | {miss_upper != 2'b00, miss_middle != 2'b00, miss_lower != 2'b00};
+
+  always_ff @(posedge clk312 or negedge rst_n) begin
+    if (!rst_n) begin
+      thr_code  <= '0;
+      measuring <= 1'b0;
+      words     <= '0;
+      missed    <= '0;
+      busy      <= 1'b0;
+      done      <= 1'b0;
+      eyes      <= '0;
+    end else begin
+      done <= 1'b0;
+      if (start) begin
+        thr_code  <= '0;
+        measuring <= 1'b0;
+        words     <= '0;
+        busy      <= 1'b1;
+        eyes      <= '0;
+      end else if (busy) begin
+        if (measuring) missed <= missed_next;
+        if (tick) words <= last_word ? 16'd0 : words + 16'd1;
+
+        if (last_word && !measuring) begin
+          missed    <= '0;
+          measuring <= 1'b1;
+        end
+
+        // first and last clean code of each eye
+        if (last_word && measuring) begin
+          measuring <= 1'b0;
+          for (int j = 0; j < 3; j++) begin
+            if (!missed_next[j]) begin
+              if (!eyes[15*j+14]) eyes[15*j +: 7] <= thr_code;
+              eyes[15*j+7 +: 7] <= thr_code;
+              eyes[15*j+14]     <= 1'b1;
+            end
+          end
+          if (thr_code == 7'(SCAN_CODES - 1)) begin
+            busy <= 1'b0;
+            done <= 1'b1;
+          end else begin
+            thr_code <= thr_code + 7'd1;
+          end
+        end
+      end
+    end
+  end
+
+endmodule

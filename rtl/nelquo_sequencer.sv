@@ -1,0 +1,111 @@
+module nelquo_sequencer
+  import nelquo_pkg::*;
+(
+  input  logic        clk312,
+  input  logic        rst_n,
+  input  logic        tick,
+  input  logic        start,
+  input  logic [15:0] dwell,
+
+  // steps
+  output logic        offset_start,
+  input  logic        offset_done,
+  input  logic        offset_range,
+  output logic        lock_start,
+  input  logic        lock_done,
+  input  logic        lock_timeout,
+  input  logic        lock_error,
+  output logic        level_start,
+  input  logic        level_done,
+  input  logic        level_range,
+  input  logic        level_order,
+  output logic        scan_start,
+  input  logic        scan_done,
+  input  logic [44:0] eyes,
+
+  // status
+  output logic        busy,
+  output logic        finished,
+  output logic [2:0]  step,
+  output logic [6:0]  flags,
+  output logic [23:0] words,
+  output logic        load_offset,
+  output logic        load_trims
+);
+
+  logic [23:0] step_words, step_limit, scan_words;
+  logic        overrun;
+
+  // a step that overruns its own count by an eighth is stopped
+  assign scan_words = {1'b0, dwell == 16'd0 ? 16'd1 : dwell} + 24'(SETTLE_WORDS) << 7;
+
+  always_comb begin
+    case (step)
+      STEP_OFFSET: step_limit = 24'(OFFSET_TIMEOUT);
+      STEP_LOCK:   step_limit = 24'(LOCK_TIMEOUT);
+      STEP_LEVEL:  step_limit = 24'(LEVEL_TIMEOUT);
+      default:     step_limit = scan_words + (scan_words >> 3);
+    endcase
+  end
+
+  assign overrun = busy && tick && step_words == step_limit;
+
+  assign offset_start = start && !busy;
+  assign lock_start   = busy && !overrun && step == STEP_OFFSET && offset_done && !offset_range;
+  assign level_start  = busy && !overrun && step == STEP_LOCK && lock_done && !lock_timeout && !lock_error;
+  assign scan_start   = busy && !overrun && step == STEP_LEVEL && level_done && !level_range && !level_order;
+
+  assign load_offset = busy && step == STEP_OFFSET && offset_done;
+  assign load_trims  = busy && step == STEP_LEVEL && level_done;
+
+  always_ff @(posedge clk312 or negedge rst_n) begin
+    if (!rst_n) begin
+      busy       <= 1'b0;
+      finished   <= 1'b0;
+      step       <= STEP_IDLE;
+      flags      <= '0;
+      words      <= '0;
+      step_words <= '0;
+    end else if (offset_start) begin
+      busy       <= 1'b1;
+      finished   <= 1'b0;
+      step       <= STEP_OFFSET;
+      flags      <= '0;
+      words      <= '0;
+      step_words <= '0;
+    end else if (busy) begin
+      if (tick) begin
+        words      <= words + 24'd1;
+        step_words <= step_words + 24'd1;
+      end
+
+      if (overrun) begin
+        flags[FLAG_STEP_TIMEOUT] <= 1'b1;
+        busy     <= 1'b0;
+        finished <= 1'b1;
+      end else if (lock_start || level_start || scan_start) begin
+        step       <= step + 3'd1;
+        step_words <= '0;
+      end else if (step == STEP_OFFSET && offset_done) begin
+        flags[FLAG_OFFSET_RANGE] <= 1'b1;
+        busy     <= 1'b0;
+        finished <= 1'b1;
+      end else if (step == STEP_LOCK && lock_done) begin
+        flags[FLAG_LOCK_TIMEOUT] <= lock_timeout;
+        flags[FLAG_CHECK_ERROR]  <= lock_error;
+        busy     <= 1'b0;
+        finished <= 1'b1;
+      end else if (step == STEP_LEVEL && level_done) begin
+        flags[FLAG_TRIM_RANGE]  <= level_range;
+        flags[FLAG_LEVEL_ORDER] <= level_order;
+        busy     <= 1'b0;
+        finished <= 1'b1;
+      end else if (step == STEP_SCAN && scan_done) begin
+        flags[FLAG_EYE_CLOSED] <= !(eyes[14] && eyes[29] && eyes[44]);
+        busy     <= 1'b0;
+        finished <= 1'b1;
+      end
+    end
+  end
+
+endmodule
