@@ -20,17 +20,16 @@ module nelquo_checker
 );
 
   // rail bytes launched 1 to LATENCY_DEPTH - 1 edges before the present one
-  logic [15:0] history [1:LATENCY_DEPTH-1];
+  logic [LATENCY_DEPTH-1:1][15:0] history;
   logic [15:0] launched;
   logic [3:0]  delay;
   logic [7:0]  msb_sent, lsb_sent;
 
   always_ff @(posedge clk312 or negedge rst_n) begin
     if (!rst_n) begin
-      for (int j = 1; j < LATENCY_DEPTH; j++) history[j] <= '0;
+      history <= '0;
     end else begin
-      history[1] <= {rail_msb, rail_lsb};
-      for (int j = 2; j < LATENCY_DEPTH; j++) history[j] <= history[j-1];
+      history <= {history[LATENCY_DEPTH-2:1], rail_msb, rail_lsb};
     end
   end
 

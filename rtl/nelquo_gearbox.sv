@@ -10,15 +10,18 @@ module nelquo_gearbox (
   logic [15:0] held;
   logic [7:0]  msb_first, lsb_first, msb_second, lsb_second;
 
-  // symbol n is (bits[2n], bits[2n+1]), gray to binary segment controls
-  always_comb begin
+  // symbol k is (bits[2k], bits[2k+1]), gray to binary segment controls
+  function automatic logic [15:0] controls(input logic [15:0] bits);
+    logic [7:0] msb, lsb;
     for (int k = 0; k < 8; k++) begin
-      msb_first[k]  = word[2*k];
-      lsb_first[k]  = word[2*k] ^ word[2*k+1];
-      msb_second[k] = held[2*k];
-      lsb_second[k] = held[2*k] ^ held[2*k+1];
+      msb[k] = bits[2*k];
+      lsb[k] = bits[2*k] ^ bits[2*k+1];
     end
-  end
+    return {msb, lsb};
+  endfunction
+
+  assign {msb_first, lsb_first}   = controls(word[15:0]);
+  assign {msb_second, lsb_second} = controls(held);
 
   always_ff @(posedge clk312 or negedge rst_n) begin
     if (!rst_n) begin

@@ -40,7 +40,7 @@ def sources():
 def build(folder):
     from cocotb_tools.runner import get_runner
     runner = get_runner("icarus")
-    runner.build(sources=sources(), hdl_toplevel=TOP, build_args=["-g2012"], build_dir=folder,
+    runner.build(sources=sources(), hdl_toplevel=TOP, build_args=["-g2012"], build_dir=folder, always=True,
                  timescale=("1ps", "1ps"), log_file=Path(folder) / "build.log")
     return runner
 
