@@ -3,8 +3,8 @@ module nelquo_checker
 (
   input  logic        clk312,
   input  logic        rst_n,
-  input  logic [7:0]  rail_msb,
-  input  logic [7:0]  rail_lsb,
+  input  logic        tick,
+  input  logic [31:0] prbs_word,
   input  logic [1:0]  mon_dec,
   input  logic [1:0]  mon_phase,
   input  logic [15:0] latency,
@@ -19,25 +19,37 @@ module nelquo_checker
   output logic        lock_error
 );
 
-  // rail bytes launched 1 to LATENCY_DEPTH - 1 edges before the present one
-  logic [LATENCY_DEPTH-1:1][15:0] history;
-  logic [15:0] launched;
-  logic [3:0]  delay;
-  logic [7:0]  msb_sent, lsb_sent;
+  // the reference comes from the generator, not the rails, so the gearbox is checked too
+  logic [15:0] sent, held;
 
   always_ff @(posedge clk312 or negedge rst_n) begin
     if (!rst_n) begin
-      history <= '0;
+      sent <= '0;
+      held <= '0;
+    end else if (tick) begin
+      sent <= prbs_word[15:0];
+      held <= prbs_word[31:16];
     end else begin
-      history <= {history[LATENCY_DEPTH-2:1], rail_msb, rail_lsb};
+      sent <= held;
     end
   end
 
+  // half words sent 1 to LATENCY_DEPTH - 1 edges before the present one
+  logic [LATENCY_DEPTH-1:1][15:0] history;
+  logic [15:0] launched;
+  logic [3:0]  delay;
+  logic [1:0]  pair_first, pair_second;
+
+  always_ff @(posedge clk312 or negedge rst_n) begin
+    if (!rst_n) history <= '0;
+    else history <= {history[LATENCY_DEPTH-2:1], sent};
+  end
+
   // a latency of 0 reads as 1
-  assign delay    = latency[4*mon_phase +: 4];
-  assign launched = delay <= 4'd1 ? {rail_msb, rail_lsb} : history[delay-1];
-  assign msb_sent = launched[15:8];
-  assign lsb_sent = launched[7:0];
+  assign delay       = latency[4*mon_phase +: 4];
+  assign launched    = delay <= 4'd1 ? sent : history[delay-1];
+  assign pair_first  = launched[2*mon_phase +: 2];
+  assign pair_second = launched[2*mon_phase + 8 +: 2];
 
   // capture decisions with the symbols they were taken on
   always_ff @(posedge clk312 or negedge rst_n) begin
@@ -47,8 +59,9 @@ module nelquo_checker
       symbol_second <= '0;
     end else begin
       decision      <= mon_dec;
-      symbol_first  <= {msb_sent[mon_phase], lsb_sent[mon_phase]};
-      symbol_second <= {msb_sent[mon_phase+4], lsb_sent[mon_phase+4]};
+      // gray pair (g1, g0) to (msb, lsb)
+      symbol_first  <= {pair_first[0], pair_first[0] ^ pair_first[1]};
+      symbol_second <= {pair_second[0], pair_second[0] ^ pair_second[1]};
     end
   end
 

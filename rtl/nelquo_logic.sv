@@ -35,6 +35,8 @@ module nelquo_logic
   logic [6:0]  set_thr;
   logic [1:0]  set_phase;
   logic [15:0] latency, dwell;
+  logic        load_seed;
+  logic [12:0] prbs_seed;
   logic        busy, finished, load_offset, load_trims;
   logic [2:0]  step;
   logic [6:0]  flags;
@@ -49,6 +51,8 @@ module nelquo_logic
     .clk312 (clk312),
     .rst_n  (rst_n),
     .tick   (word_en),
+    .load   (load_seed),
+    .seed   (prbs_seed),
     .word   (prbs_word)
   );
 
@@ -71,8 +75,8 @@ module nelquo_logic
   nelquo_checker monitor_checker (
     .clk312        (clk312),
     .rst_n         (rst_n),
-    .rail_msb      (rail_msb),
-    .rail_lsb      (rail_lsb),
+    .tick          (word_en),
+    .prbs_word     (prbs_word),
     .mon_dec       (mon_dec),
     .mon_phase     (mon_phase),
     .latency       (latency),
@@ -213,6 +217,8 @@ module nelquo_logic
     .mon_phase    (set_phase),
     .latency      (latency),
     .dwell        (dwell),
+    .load_seed    (load_seed),
+    .prbs_seed    (prbs_seed),
     .busy         (busy),
     .finished     (finished),
     .step         (step),

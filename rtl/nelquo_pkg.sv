@@ -84,6 +84,7 @@ package nelquo_pkg;
   localparam logic [5:0] ADDR_EYE_UPPER = 6'h0d;
   localparam logic [5:0] ADDR_FLIPS_OUTER = 6'h0e;
   localparam logic [5:0] ADDR_FLIPS_INNER = 6'h0f;
+  localparam logic [5:0] ADDR_PRBS_SEED = 6'h10;
   localparam logic [5:0] ADDR_IDENTITY = 6'h3f;
   localparam logic [15:0] IDENTITY = 16'h4e51;
 

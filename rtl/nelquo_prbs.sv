@@ -4,6 +4,8 @@ module nelquo_prbs
   input  logic        clk312,
   input  logic        rst_n,
   input  logic        tick,
+  input  logic        load,
+  input  logic [12:0] seed,
   output logic [31:0] word
 );
 
@@ -28,6 +30,7 @@ module nelquo_prbs
 
   always_ff @(posedge clk312 or negedge rst_n) begin
     if (!rst_n) state <= PRBS_SEED;
+    else if (load) state <= seed;
     else if (tick) state <= {bits[32], bits[33], bits[34], bits[35], bits[36], bits[37], bits[38],
                              bits[39], bits[40], bits[41], bits[42], bits[43], bits[44]};
   end

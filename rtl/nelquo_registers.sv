@@ -20,6 +20,8 @@ module nelquo_registers
   output logic [1:0]  mon_phase,
   output logic [15:0] latency,
   output logic [15:0] dwell,
+  output logic        load_seed,
+  output logic [12:0] prbs_seed,
 
   // results
   input  logic        busy,
@@ -52,8 +54,14 @@ module nelquo_registers
       mon_phase <= '0;
       latency   <= {4'(LATENCY_PH3), 4'(LATENCY_PH2), 4'(LATENCY_PH1), 4'(LATENCY_PH0)};
       dwell     <= 16'(DWELL_DEFAULT);
+      load_seed <= 1'b0;
+      prbs_seed <= PRBS_SEED;
     end else begin
       start <= writable && reg_addr == ADDR_CONTROL && reg_wdata[0];
+
+      // a zero seed would stop the generator, so it is not taken
+      load_seed <= writable && reg_addr == ADDR_PRBS_SEED && reg_wdata[12:0] != '0;
+      if (writable && reg_addr == ADDR_PRBS_SEED && reg_wdata[12:0] != '0) prbs_seed <= reg_wdata[12:0];
 
       if (writable) begin
         case (reg_addr)
@@ -97,6 +105,7 @@ module nelquo_registers
         ADDR_EYE_UPPER:   reg_rdata <= {eyes[44], eyes[43:37], 1'b0, eyes[36:30]};
         ADDR_FLIPS_OUTER: reg_rdata <= {2'd0, flips[17:12], 2'd0, flips[23:18]};
         ADDR_FLIPS_INNER: reg_rdata <= {2'd0, flips[5:0], 2'd0, flips[11:6]};
+        ADDR_PRBS_SEED:   reg_rdata <= {3'd0, prbs_seed};
         ADDR_IDENTITY:    reg_rdata <= IDENTITY;
         default:          reg_rdata <= '0;
       endcase

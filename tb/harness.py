@@ -1,3 +1,4 @@
+import re
 import sys
 import xml.etree.ElementTree as ElementTree
 from pathlib import Path
@@ -114,3 +115,15 @@ def unpack(probe):
 
 def signed6(code):
     return code - 64 if code & 0x20 else code
+
+
+def reset_latency():
+    """Latency register at reset, from the LATENCY_PH constants of the package."""
+    text = (ROOT / "rtl" / "nelquo_pkg.sv").read_text()
+    value = 0
+    for phase in range(4):
+        match = re.search(rf"LATENCY_PH{phase}\s*=\s*(\d+)\s*;", text)
+        if not match:
+            raise RuntimeError(f"rtl/nelquo_pkg.sv sets no LATENCY_PH{phase}")
+        value |= int(match.group(1)) << (4 * phase)
+    return value

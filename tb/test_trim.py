@@ -1,0 +1,258 @@
+import json
+import os
+from pathlib import Path
+
+import cocotb
+from cocotb.triggers import FallingEdge, First, Timer
+
+import harness
+import twin
+from lane import LaneLoop, results, start_selftest
+from model import loops
+
+ROOT = harness.ROOT
+CORNER = os.environ.get("NELQUO_CORNER", "tt")
+PARAMS = Path(os.environ.get("NELQUO_PARAMS", ROOT / "tests" / "cases" / f"model_{CORNER}.json"))
+OUT = Path(os.environ.get("NELQUO_OUT", "."))
+SHORT_DWELL = 16
+NOISE_MV = 2.0
+TARGETS = {-3: -300.0, -1: -100.0, 1: 100.0, 3: 300.0}
+CODE_MV = 6.25
+
+
+def lane_for(params_path=PARAMS, noise_mv=NOISE_MV, faults=None, seed=1, isi_free=False):
+    from model.lane_model import LaneModel, load_params
+    params = load_params(params_path)
+    if isi_free:
+        params = twin.isi_free(params)
+    return LaneModel(params, noise_mv=noise_mv, seed=seed, faults=faults)
+
+
+def record(name, passed, line, data=None):
+    OUT.mkdir(parents=True, exist_ok=True)
+    entry = {"case": name, "passed": bool(passed), "line": line, "data": data or {}}
+    (OUT / f"case_{name}.json").write_text(json.dumps(entry, indent=1, default=str))
+    assert passed, line
+
+
+async def selftest(dut, lane, settings=(), force_low_from_step=None, limit_words=None):
+    """One self-test from reset; returns the register results and the lane loop."""
+    loop = LaneLoop(dut, lane)
+    loop.force_low_from_step = force_low_from_step
+    loop.start()
+    await harness.reset(dut)
+    await start_selftest(dut, loop, settings)
+    words = limit_words or 400_000 + 100_000
+    await First(loop.finished.wait(), Timer(2 * words * harness.PERIOD_PS, unit="ps"))
+    found = await results(dut)
+    found["mission"] = await mission_state(dut)
+    loop.stop()
+    found["trace"] = loop.trace
+    found["steps"] = loop.steps
+    return found
+
+
+async def mission_state(dut):
+    """Analog controls after the self-test, and whether the rails still move."""
+    rails = set()
+    for _ in range(8):
+        await FallingEdge(dut.clk312)
+        rails.add((int(dut.rail_msb.value), int(dut.rail_lsb.value)))
+    return {"cal_en": int(dut.cal_en.value), "trim_msb": int(dut.trim_msb.value),
+            "trim_lsb": int(dut.trim_lsb.value), "rails_moving": len(rails) > 1}
+
+
+def in_mission(found):
+    mission = found["mission"]
+    return (not found["busy"] and mission["cal_en"] == 0 and mission["rails_moving"]
+            and mission["trim_msb"] == found["trim_msb"] and mission["trim_lsb"] == found["trim_lsb"])
+
+
+def raised(found):
+    return [name for name, value in found["flags"].items() if value]
+
+
+def summary(found):
+    eyes = " ".join(f"{name} {eye[0]}..{eye[1]}" if eye else f"{name} none" for name, eye in found["eyes"].items())
+    return (f"step {found['step']}, flags {','.join(raised(found)) or 'none'}, trims {found['trim_msb']}/"
+            f"{found['trim_lsb']}, ofs_trim {found['ofs_trim']}, words {found['selftest_words']}, eyes {eyes}")
+
+
+def step_words(found):
+    """Word clocks spent in each step, from the step field's changes."""
+    names = harness.STEP_NAMES
+    steps = found["steps"] + [(found["selftest_words"], 0)]
+    spent = {}
+    for (start, step), (end, _) in zip(steps, steps[1:]):
+        if step:
+            spent[names[step]] = spent.get(names[step], 0) + end - start
+    return spent
+
+
+def placed(lane, found):
+    """Sent levels at the final trims against their targets, in mV."""
+    levels = twin.levels_mv(lane)(found["trim_msb"], found["trim_lsb"])
+    return {level: value - TARGETS[level] for level, value in zip(loops.LEVELS, levels)}
+
+
+@cocotb.test()
+async def nominal(dut):
+    lane = lane_for()
+    found = await selftest(dut, lane)
+    errors = placed(lane, found)
+    spent = step_words(found)
+    passed = (found["passed"] and all(found["eyes"].values()) and found["selftest_words"] <= 400_000
+              and in_mission(found) and max(abs(e) for e in errors.values()) <= CODE_MV)
+    (OUT / "trace_nominal.json").write_text(json.dumps({
+        "corner": CORNER, "params": str(PARAMS), "noise_mv": NOISE_MV, "trace": found["trace"],
+        "steps": spent}))
+    line = (f"nominal at {CORNER}, full scan at dwell 2048: {summary(found)}; level errors "
+            + " ".join(f"{level:+d}:{error:+.1f}" for level, error in errors.items()) + " mV; step words "
+            + " ".join(f"{name} {words}" for name, words in spent.items()))
+    record("nominal", passed, line, {key: found[key] for key in found if key not in ("trace", "steps")})
+
+
+@cocotb.test()
+async def offset_out_of_range(dut):
+    lines, passed = [], True
+    for offset_mv, end in ((90.0, -32), (-90.0, 31)):
+        found = await selftest(dut, lane_for(faults={"sampler_offset_mv": offset_mv}),
+                               [(harness.DWELL, SHORT_DWELL)])
+        ok = (found["flags"]["offset_range"] and found["step"] == "offset" and not found["passed"]
+              and found["ofs_trim"] == end and in_mission(found))
+        passed &= ok
+        lines.append(f"{offset_mv:+.0f} mV gives ofs_trim {found['ofs_trim']}, flags {','.join(raised(found))}")
+    record("offset_out_of_range", passed, "sampler offset beyond the trim range: " + "; ".join(lines))
+
+
+@cocotb.test()
+async def mon_dec_stuck_low(dut):
+    # the testbench holds mon_dec low from the lock step on, after a good offset calibration
+    found = await selftest(dut, lane_for(), [(harness.DWELL, SHORT_DWELL)],
+                           force_low_from_step=2)
+    passed = (found["flags"]["lock_timeout"] and not found["passed"] and found["step"] == "lock"
+              and not any(found["eyes"].values()) and in_mission(found))
+    record("mon_dec_stuck_low", passed, "mon_dec held low after offset calibration (R9): " + summary(found))
+
+
+async def must_fail(dut, name, faults, note):
+    lines, passed = [], True
+    for fault in faults:
+        found = await selftest(dut, lane_for(faults=fault), [(harness.DWELL, SHORT_DWELL)])
+        caught = found["flags"]["lock_timeout"] or found["flags"]["check_error"]
+        ok = caught and not found["passed"] and found["step"] == "lock" and in_mission(found)
+        passed &= ok
+        lines.append(f"{fault}: {summary(found)}")
+    record(name, passed, note + ": " + "; ".join(lines))
+
+
+@cocotb.test()
+async def slot_swap(dut):
+    await must_fail(dut, "slot_swap", [{"slot_swap": (1, 6)}], "slots 1 and 6 swapped (R4)")
+
+
+@cocotb.test()
+async def slot_late(dut):
+    await must_fail(dut, "slot_late", [{"slot_late": 5}], "slot 5 a frame late (R4)")
+
+
+@cocotb.test()
+async def position_stuck(dut):
+    await must_fail(dut, "position_stuck", [{"position_stuck": ("msb", 6, 0)}, {"position_stuck": ("lsb", 3, 1)}],
+                    "one half of an 8:4 stage stuck (T1)")
+
+
+@cocotb.test()
+async def offset_during_level_trim(dut):
+    reference = lane_for(noise_mv=0.0)
+    expected = twin.level_loop(reference)
+    lane = lane_for(faults={"sampler_offset_mv": 15.0})
+    found = await selftest(dut, lane, [(harness.DWELL, SHORT_DWELL)])
+    errors = placed(lane, found)
+    passed = (found["passed"] and abs(found["trim_msb"] - expected.trim_msb) <= 1
+              and abs(found["trim_lsb"] - expected.trim_lsb) <= 2
+              and max(abs(e) for e in errors.values()) <= CODE_MV)
+    line = (f"+15 mV sampler offset during level trim (S1), short scan at dwell {SHORT_DWELL}: {summary(found)}; "
+            f"without offset the twin chooses {expected.trim_msb}/{expected.trim_lsb}; level errors "
+            + " ".join(f"{level:+d}:{error:+.1f}" for level, error in errors.items()) + " mV")
+    record("offset_during_level_trim", passed, line)
+
+
+@cocotb.test()
+async def ss_convergence(dut):
+    params = ROOT / "tests" / "cases" / "model_ss.json"
+    lane = lane_for(params_path=params)
+    found = await selftest(dut, lane, [(harness.DWELL, SHORT_DWELL)])
+    passes = twin.pass_codes(found["trace"], found["trim_msb"], found["trim_lsb"])
+    last = passes[-3:]
+    settled = (len(passes) == loops.PASSES
+               and max(c for c, _ in last) - min(c for c, _ in last) <= 1
+               and max(s for _, s in last) - min(s for _, s in last) <= 1)
+    errors = placed(lane, found)
+    passed = found["passed"] and settled and max(abs(e) for e in errors.values()) <= CODE_MV
+    line = (f"ss parameters, both trims searched together then split (S2), short scan at dwell {SHORT_DWELL}: "
+            f"{summary(found)}; common and split by pass {passes}; level errors "
+            + " ".join(f"{level:+d}:{error:+.1f}" for level, error in errors.items()) + " mV")
+    record("ss_convergence", passed, line)
+
+
+@cocotb.test()
+async def lock_step_timeout(dut):
+    wrong = (harness.reset_latency() + 0x0020) & 0xFFFF
+    found = await selftest(dut, lane_for(), [(harness.DWELL, SHORT_DWELL), (harness.LATENCY, wrong)])
+    passed = (found["flags"]["lock_timeout"] and found["step"] == "lock" and not found["passed"]
+              and in_mission(found))
+    record("lock_step_timeout", passed,
+           f"phase 1 latency register two cycles long, the lock step times out: {summary(found)}")
+
+
+@cocotb.test()
+async def reset_mid_sequence(dut):
+    lane = lane_for()
+    loop = LaneLoop(dut, lane)
+    loop.start()
+    await harness.reset(dut)
+    await start_selftest(dut, loop, [(harness.DWELL, SHORT_DWELL)])
+    # into the level loop, then reset
+    target = loops.OFFSET_WORDS + 2048 + 5000
+    while loop.word_clock() < target:
+        await FallingEdge(dut.clk312)
+    await harness.reset(dut)
+    await FallingEdge(dut.clk312)
+    cleared = (int(dut.cal_en.value) == 0 and int(dut.trim_msb.value) == 16 and int(dut.trim_lsb.value) == 16
+               and int(dut.thr_code.value) == 64 and int(dut.ofs_trim.value) == 0)
+    status = await harness.read_register(dut, harness.STATUS)
+    loop.stop()
+    found = await selftest(dut, lane_for(), [(harness.DWELL, SHORT_DWELL)])
+    passed = cleared and status == 0 and found["passed"]
+    record("reset_mid_sequence", passed,
+           f"reset at word clock {target} of the level loop, outputs cleared {cleared}, status {status:#x}; "
+           f"rerun: {summary(found)}")
+
+
+@cocotb.test()
+async def python_twin(dut):
+    lane = lane_for(noise_mv=0.0, isi_free=True)
+    offset = twin.offset_loop(lane)
+    level = twin.level_loop(lane)
+    found = await selftest(dut, lane, [(harness.DWELL, 1)])
+    rtl_steps = twin.level_steps(found["trace"])
+    python_steps = [entry[1:] for entry in level.trace]
+    same = (found["ofs_trim"] == offset.ofs_trim and found["trim_msb"] == level.trim_msb
+            and found["trim_lsb"] == level.trim_lsb and found["flips"] == level.flips
+            and rtl_steps == python_steps)
+    first_difference = next((i for i, (a, b) in enumerate(zip(rtl_steps, python_steps)) if a != b), None)
+    line = (f"ISI-free model, no noise (T4): RTL ofs_trim {found['ofs_trim']}, trims {found['trim_msb']}/"
+            f"{found['trim_lsb']}, flips {found['flips']}; model/loops.py ofs_trim {offset.ofs_trim}, trims "
+            f"{level.trim_msb}/{level.trim_lsb}, flips {level.flips}; level search steps {len(rtl_steps)} and "
+            f"{len(python_steps)}, first difference {first_difference}")
+    record("python_twin", same, line)
+
+
+@cocotb.test()
+async def selftest_run(dut):
+    """Full self-test at one corner for the other benches, no pass criterion of its own."""
+    lane = lane_for()
+    found = await selftest(dut, lane)
+    found["step_words"] = step_words(found)
+    (OUT / "selftest.json").write_text(json.dumps(found, default=str))
