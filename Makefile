@@ -8,7 +8,7 @@ ifeq ($(filter $(CORNER),$(CORNERS)),)
 $(error unknown corner '$(CORNER)'; valid corners are: $(CORNERS))
 endif
 
-.PHONY: lane test pytest signoff tables plots crossing $(BENCHES)
+.PHONY: lane test pytest signoff tables plots crossing trim logic $(BENCHES)
 
 # python packages the scripts import, installed once per checkout
 build/.requirements: requirements.txt
@@ -40,3 +40,12 @@ plots:
 # one bench at one crossing of corners/crossings.toml, outside CI
 crossing: build/.requirements
 	signoff sim corners/crossings.toml $(BENCH) --corner $(CROSSING) -j 1 --out build/crossing/$(BENCH)/$(CROSSING)
+
+# level and offset loops of the RTL under cocotb on the model at one corner
+trim: build/.requirements
+	$(PYTHON) tb/trim.py --corner $(CORNER) --out build/trim/$(CORNER)
+	$(PYTHON) scripts/plot_training.py build/trim/$(CORNER)/group0/trace_nominal.json --out build/trim/$(CORNER)/training_trace.png
+
+# the logic bench: the trim cases at tt and the Icarus reset test
+logic: build/.requirements
+	signoff sim $(CONFIG) logic --corner tt -j 1 --out build/bench/logic/tt

@@ -27,7 +27,7 @@ module nelquo_level_loop
   logic [4:0] found, trial;
   logic [4:0] common, split;
   logic [5:0] first_flip;
-  logic       flip_start, flip_done;
+  logic       flip_start, flip_done, finishing;
   logic [5:0] flip_result;
   logic       keep;
   logic [1:0] target;
@@ -36,8 +36,9 @@ module nelquo_level_loop
   logic signed [6:0] error;
 
   assign trial        = found | (5'd1 << bit_index);
+  // done is not registered, so the final split is taken before it is stored
   assign common_trial = busy && !inner ? trial : common;
-  assign split_trial  = busy && inner ? trial : split;
+  assign split_trial  = done ? (keep ? trial : found) : busy && inner ? trial : split;
 
   // msb = common + split, lsb = common - 2 split, each held to 0..31
   function automatic logic [4:0] clamp(input logic signed [7:0] value);
@@ -80,6 +81,11 @@ module nelquo_level_loop
   assign error = $signed({first_flip[5], first_flip}) - $signed({flip_result[5], flip_result});
   assign keep  = error <= 0;
 
+  // the next flip starts on the edge after the last one ends, so no word clock is lost
+  assign finishing  = lower && bit_index == 3'd0 && inner && pass == 3'(PASSES - 1);
+  assign flip_start = start || (busy && flip_done && !finishing);
+  assign done       = busy && flip_done && finishing;
+
   function automatic logic at_end(input logic [5:0] code);
     return code == 6'b100000 || code == 6'b011111;
   endfunction
@@ -94,13 +100,9 @@ module nelquo_level_loop
       common     <= TRIM_START;
       split      <= 5'd16;
       first_flip <= '0;
-      flip_start <= 1'b0;
       busy       <= 1'b0;
-      done       <= 1'b0;
       flips      <= '0;
     end else begin
-      flip_start <= 1'b0;
-      done       <= 1'b0;
       if (start) begin
         pass       <= '0;
         inner      <= 1'b0;
@@ -109,7 +111,6 @@ module nelquo_level_loop
         found      <= '0;
         common     <= TRIM_START;
         split      <= 5'd16;
-        flip_start <= 1'b1;
         busy       <= 1'b1;
       end else if (busy && flip_done) begin
         // flips hold +3, -3, +1, -1 from the top
@@ -119,7 +120,6 @@ module nelquo_level_loop
           2'b10:   flips[11:6]  <= flip_result;
           default: flips[5:0]   <= flip_result;
         endcase
-        flip_start <= 1'b1;
 
         if (!lower) begin
           first_flip <= flip_result;
@@ -139,10 +139,8 @@ module nelquo_level_loop
             inner     <= 1'b0;
             found     <= '0;
             bit_index <= 3'd4;
-            if (pass == 3'(PASSES - 1)) begin
-              flip_start <= 1'b0;
-              busy       <= 1'b0;
-              done       <= 1'b1;
+            if (finishing) begin
+              busy <= 1'b0;
             end else begin
               pass <= pass + 3'd1;
             end
@@ -154,6 +152,7 @@ module nelquo_level_loop
 
   // flags are read at done, after the last pass only
   assign range_flag = trim_msb == 5'd0 || trim_msb == TRIM_MAX || trim_lsb == 5'd0 || trim_lsb == TRIM_MAX;
-  assign level_flag = at_end(flips[23:18]) || at_end(flips[17:12]) || at_end(flips[11:6]) || at_end(flips[5:0]);
+  assign level_flag = at_end(flips[23:18]) || at_end(flips[17:12]) || at_end(flips[11:6]) ||
+                      at_end(done ? flip_result : flips[5:0]);
 
 endmodule

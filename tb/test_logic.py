@@ -75,3 +75,113 @@ async def reset_values(dut):
     assert int(dut.thr_code.value) == 64
     assert int(dut.cal_en.value) == 0
     assert await harness.read_register(dut, harness.STATUS) == 0
+
+
+class LevelTable:
+    """Decisions straight from a level table, the stimulus of the loop cases below.
+
+    It stands for no circuit: no pulse response, channel or noise, only the
+    comparison that model/loops.py assumes, so the RTL can be held to its twin.
+    """
+
+    def __init__(self, levels, offset_mv, latency=3):
+        self.levels = levels
+        self.offset_mv = offset_mv
+        self.latency = latency
+        self.sent = []
+
+    def cycle(self, rail_msb, rail_lsb, trim_msb, trim_lsb, thr_code, ofs_trim, mon_phase, cal_en):
+        self.sent.append((rail_msb, rail_lsb))
+        if len(self.sent) < self.latency:
+            return 0, 0
+        msb, lsb = self.sent[-self.latency]
+        table = self.levels(trim_msb, trim_lsb)
+        flip = threshold_mv(thr_code) + self.offset_mv + trim_mv(ofs_trim)
+        decisions = []
+        for position in (mon_phase, mon_phase + 4):
+            level = 2 * (msb >> position & 1) + (lsb >> position & 1)
+            decisions.append(int((0.0 if cal_en else table[level]) > flip))
+        del self.sent[:-8]
+        return decisions[0], decisions[1]
+
+
+def threshold_mv(code):
+    return 6.25 * (code - 64)
+
+
+def trim_mv(code):
+    return 2.0 * code
+
+
+def segments(msb_mv, lsb_mv):
+    def levels(trim_msb, trim_lsb):
+        msb = msb_mv * (1 + 0.01 * (trim_msb - 16))
+        lsb = lsb_mv * (1 + 0.01 * (trim_lsb - 16))
+        return (-msb - lsb, -msb + lsb, msb - lsb, msb + lsb)
+    return levels
+
+
+@cocotb.test()
+async def loops_against_twin(dut):
+    from lane import LaneLoop, results, start_selftest
+    from model import loops
+
+    levels = segments(186.0, 108.0)
+    offset_mv = 15.0
+    loop = LaneLoop(dut, LevelTable(levels, offset_mv))
+    loop.start()
+    await harness.reset(dut)
+    await start_selftest(dut, loop, [(harness.DWELL, 1)])
+    await loop.finished.wait()
+    found = await results(dut)
+    loop.stop()
+
+    offset = loops.run_offset_loop(threshold_mv, trim_mv, offset_mv)
+    level = loops.run_level_loop(levels, threshold_mv, trim_mv, offset_mv)
+    dut._log.info(f"rtl {found} steps {loop.steps}")
+    dut._log.info(f"python ofs {offset.ofs_trim} trims {level.trim_msb}/{level.trim_lsb} flips {level.flips}")
+    assert found["ofs_trim"] == offset.ofs_trim
+    assert (found["trim_msb"], found["trim_lsb"]) == (level.trim_msb, level.trim_lsb)
+    assert found["flips"] == level.flips
+    assert found["passed"], found
+
+
+@cocotb.test()
+async def offset_flag_with_decisions_low(dut):
+    from lane import results
+
+    await harness.reset(dut)
+    dut.mon_dec.value = 0
+    await harness.write_register(dut, harness.CONTROL, 0b11)
+    for _ in range(2 * 1000):
+        await FallingEdge(dut.clk312)
+    found = await results(dut)
+    dut._log.info(f"{found}")
+    assert found["finished"] and not found["passed"] and found["flags"]["offset_range"]
+    assert found["ofs_trim"] == -32
+    assert found["selftest_words"] == 864
+
+
+@cocotb.test()
+async def lock_timeout_with_decisions_low(dut):
+    from lane import results
+
+    async def answer():
+        # ones below ofs_trim 0 during calibration, then low
+        while True:
+            await FallingEdge(dut.clk312)
+            ofs = int(dut.ofs_trim.value)
+            dut.mon_dec.value = 3 if int(dut.cal_en.value) and ofs & 0x20 else 0
+
+    await harness.reset(dut)
+    task = cocotb.start_soon(answer())
+    await harness.write_register(dut, harness.CONTROL, 0b11)
+    for _ in range(2 * 1400):
+        await FallingEdge(dut.clk312)
+    task.cancel()
+    found = await results(dut)
+    dut._log.info(f"{found}")
+    assert found["finished"] and found["flags"]["lock_timeout"] and found["step"] == "lock"
+    assert found["ofs_trim"] == -1
+    assert found["selftest_words"] == 864 + 16 + 240
+    assert not any(found["eyes"].values())
