@@ -65,7 +65,7 @@ module nelquo_checker
     end
   end
 
-  // expected decision of each eye: lower above -3, middle above -1, upper at +3
+  // expected decisions in the lower, middle and upper eye
   assign miss_lower[0]  = decision[0] != (symbol_first != SYMBOL_MINUS3);
   assign miss_lower[1]  = decision[1] != (symbol_second != SYMBOL_MINUS3);
   assign miss_middle[0] = decision[0] != symbol_first[1];

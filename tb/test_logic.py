@@ -185,3 +185,29 @@ async def lock_timeout_with_decisions_low(dut):
     assert found["ofs_trim"] == -1
     assert found["selftest_words"] == 864 + 16 + 240
     assert not any(found["eyes"].values())
+
+
+@cocotb.test()
+async def level_flags_on_a_level_table(dut):
+    from lane import LaneLoop, results, start_selftest
+    from model import loops
+
+    # outer levels squashed to 205 mV, beyond what the trims and the flip search reach
+    def squashed(trim_msb, trim_lsb):
+        outer = 205.0 * (1 + 0.01 * (trim_msb + trim_lsb - 32) / 2)
+        inner = 100.0 * (1 + 0.01 * (trim_msb - trim_lsb))
+        return (-outer, -inner, inner, outer)
+
+    for levels, flag in ((squashed, "level_order"), (segments(150.0, 75.0), "trim_range")):
+        loop = LaneLoop(dut, LevelTable(levels, 0.0))
+        loop.start()
+        await harness.reset(dut)
+        await start_selftest(dut, loop, [(harness.DWELL, 16)])
+        await loop.finished.wait()
+        found = await results(dut)
+        loop.stop()
+        twin = loops.run_level_loop(levels, threshold_mv, trim_mv, 0.0)
+        dut._log.info(f"{flag}: rtl {found}; python {twin.trim_msb}/{twin.trim_lsb} {twin.flips}")
+        assert found["flags"][flag] and found["step"] == "level" and not found["passed"]
+        assert (found["trim_msb"], found["trim_lsb"]) == (twin.trim_msb, twin.trim_lsb)
+        assert found["flips"] == twin.flips
