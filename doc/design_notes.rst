@@ -110,3 +110,18 @@ Benches
 
 Six ways to run ngspice
    Each bench and script first ran ngspice with its own failure check, from any line holding "error" to a list of words, and the channel plot checked only the exit code. They now share one runner (``measure/ngspice.py``) that sets the kit, writes the log beside the deck and fails on an exit code or any error, fatal, abort, time-step or singular-matrix line. In the serializer bench the module first took the name of the bench's own ``ngspice`` function, and the CI run caught it; the module is imported there as ``spice``.
+
+Logic
+-----
+
+Gearbox outside the check
+   The first checker took its reference from the rail bytes as launched, so a gearbox that sent two slots in exchanged order still locked and passed, because the reference carried the same error. The reference is now taken from the PRBS13 generator's words and mapped to symbols inside the checker, and the planted gearbox fault makes the lock time out at phase 2.
+
+Lost word clocks in the level loop
+   Each flip search was started by a registered pulse one cycle after the previous one ended, which cost one word clock per flip and made the level step 76,960 word clocks long instead of 76,800. The next flip now starts on the edge at which the last one ends, and the loop's done is taken from the last flip directly, so the RTL counts 76,800.
+
+Scan with a very short dwell
+   With a dwell of one word clock a code sees only four decisions, and codes well outside an eye came out clean when none of the four fell on the level that would disagree. Cases that shorten the scan use a dwell of 16 word clocks (64 decisions a code).
+
+PRBS13 under Icarus
+   The generator's 32-bit unrolling written as a loop over a bit vector ran at about 4,000 cycles a second in Icarus. Continuous assignments with tap masks computed at elaboration, and a packed history in the checker, brought the whole logic to about 16,000 cycles a second under cocotb.

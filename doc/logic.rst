@@ -1,0 +1,248 @@
+Logic
+=====
+
+The logic is synthesisable SystemVerilog in ``rtl/``, one module a file, with ``nelquo_logic`` at the top and the constants in ``nelquo_pkg``. It runs on one clock, ``clk312`` (312.5 MHz). The word rate of 156.25 MHz is the enable ``word_en``, which is high every second cycle, so there is one clock domain and no generated clock. Every register has an asynchronous reset to a known value, and ``rst_n`` must be released synchronously to ``clk312``. Every output comes straight from a register.
+
+Data path
+---------
+
+A 32-bit word is taken from ``word`` at the rising edge that ends a cycle in which ``word_en`` is high. The gearbox launches the rails on the rising edge of ``clk312``: the first half of the word (symbols 0 to 7) on the edge that takes the word, the second half (symbols 8 to 15) on the next edge. ``word[0]`` is sent first, and symbol n is the Gray pair (``word[2n]``, ``word[2n+1]``) with the first bit as the Gray MSB. Rail bit k carries the k-th symbol of its cycle, with ``rail_msb`` = g1 and ``rail_lsb`` = g1 xor g0, so Gray 00, 01, 11 and 10 give the levels -3, -1, +1 and +3.
+
+The PRBS13 generator makes 32 bits a word on b[n] = b[n-1] xor b[n-2] xor b[n-12] xor b[n-13]. Its seed holds the first 13 bits of the sequence, b[0] in bit 12, and resets to 0x1FFF, so the first word after reset starts with thirteen ones followed by 0110110110111100. A write to the seed register restarts the sequence from the new seed. The rails carry PRBS13 while the self-test runs, and afterwards whichever source the control register selects.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 8 10 64
+
+   * - port
+     - width
+     - direction
+     - description
+   * - ``clk312``
+     - 1
+     - in
+     - 312.5 MHz clock of the logic and the 8:4 stages
+   * - ``rst_n``
+     - 1
+     - in
+     - reset, asserted low, released synchronously
+   * - ``word``
+     - 32
+     - in
+     - parallel data, taken at the end of the cycle that ``word_en`` marks
+   * - ``word_en``
+     - 1
+     - out
+     - high every second ``clk312`` cycle
+   * - ``reg_addr``
+     - 6
+     - in
+     - register address
+   * - ``reg_wdata``
+     - 16
+     - in
+     - write data, taken on the rising edge while ``reg_wr`` is high
+   * - ``reg_wr``
+     - 1
+     - in
+     - write strobe
+   * - ``reg_rdata``
+     - 16
+     - out
+     - read data of the address presented in the cycle before
+   * - ``rail_msb``, ``rail_lsb``
+     - 8, 8
+     - out
+     - serializer rails, launched on the rising edge and captured by the 8:4 on the falling edge
+   * - ``trim_msb``, ``trim_lsb``
+     - 5, 5
+     - out
+     - segment trim codes, 16 nominal, 1 % of the segment a code
+   * - ``thr_code``
+     - 7
+     - out
+     - threshold DAC code, code 64 at 0 mV, 6.25 mV a code
+   * - ``ofs_trim``
+     - 6
+     - out
+     - sampler offset trim, two's complement, -32 to 31
+   * - ``mon_phase``
+     - 2
+     - out
+     - sampler phase k, deciding positions k and k+4 of each cycle
+   * - ``cal_en``
+     - 1
+     - out
+     - shorts the sampler inputs for offset calibration
+   * - ``mon_dec``
+     - 2
+     - in
+     - decisions of positions k (bit 0) and k+4 (bit 1), launched by the falling edge of ``clk312``
+
+Registers
+---------
+
+The bus is synchronous to ``clk312``. A write takes ``reg_wdata`` on the rising edge at which ``reg_wr`` is high, and ``reg_rdata`` shows the register at ``reg_addr`` one cycle after the address. Writes other than the start bit are ignored while the self-test runs, because the settings are in use. Unused bits read 0, and unused addresses read 0.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 14 8 12 58
+
+   * - address
+     - name
+     - access
+     - reset
+     - fields
+   * - 0x00
+     - control
+     - rw
+     - 0x0002
+     - bit 0 start (write 1 to start the self-test, reads 0), bit 1 send PRBS13 in mission mode (0 sends ``word``)
+   * - 0x01
+     - status
+     - r
+     - 0x0000
+     - bit 0 busy, bit 1 finished, bit 2 passed (finished with no flag), bits 6:4 step at which the self-test is or stopped
+   * - 0x02
+     - flags
+     - r
+     - 0x0000
+     - bit 0 offset out of range, bit 1 lock time-out, bit 2 check error, bit 3 trim at range end, bit 4 levels collapsed or out of order, bit 5 eye closed, bit 6 step time-out, all held until the next start
+   * - 0x03
+     - trim
+     - rw
+     - 0x1010
+     - bits 4:0 ``trim_msb`` and bits 12:8 ``trim_lsb``, loaded by the level loop
+   * - 0x04
+     - offset
+     - rw
+     - 0x0000
+     - bits 5:0 ``ofs_trim``, loaded by the offset loop
+   * - 0x05
+     - threshold
+     - rw
+     - 0x0040
+     - bits 6:0 ``thr_code`` outside the self-test
+   * - 0x06
+     - phase
+     - rw
+     - 0x0000
+     - bits 1:0 ``mon_phase`` of the level loop, the scan and mission mode
+   * - 0x07
+     - latency
+     - rw
+     - 0x3333
+     - four 4-bit latencies in ``clk312`` cycles, phase 0 in bits 3:0, reset from ``LATENCY_PH0`` to ``LATENCY_PH3``
+   * - 0x08
+     - dwell
+     - rw
+     - 0x0800
+     - scan measurement a code in word clocks (2,048), where 0 counts as 1
+   * - 0x09
+     - words low
+     - r
+     - 0x0000
+     - bits 15:0 of the word clocks of the last self-test
+   * - 0x0A
+     - words high
+     - r
+     - 0x0000
+     - bits 23:16 of the word clocks of the last self-test
+   * - 0x0B
+     - lower eye
+     - r
+     - 0x0000
+     - bits 6:0 first clean code, bits 14:8 last clean code, bit 15 clean code found
+   * - 0x0C
+     - middle eye
+     - r
+     - 0x0000
+     - as the lower eye
+   * - 0x0D
+     - upper eye
+     - r
+     - 0x0000
+     - as the lower eye
+   * - 0x0E
+     - outer flips
+     - r
+     - 0x0000
+     - last flip of level +3 (bits 5:0) and of level -3 (bits 13:8), ``ofs_trim`` codes
+   * - 0x0F
+     - inner flips
+     - r
+     - 0x0000
+     - last flip of level +1 (bits 5:0) and of level -1 (bits 13:8)
+   * - 0x10
+     - PRBS seed
+     - rw
+     - 0x1FFF
+     - bits 12:0, a write restarts the generator and a zero seed is not taken
+   * - 0x3F
+     - identity
+     - r
+     - 0x4E51
+     -
+
+Bring-up sequence
+-----------------
+
+A write of 1 to control bit 0 starts the self-test. The sequencer runs the steps below in order, and each step counts its own time in word clocks. The counts in the table are those of the RTL, measured by the self-test word counter (registers 0x09 and 0x0A) in the cocotb bench. A step that stops with a flag, or overruns its count by an eighth, ends the self-test. The flag stays in the flags register, the codes found so far stay in their registers, and the logic returns to mission mode with ``cal_en`` low and the rails running.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 50 13 13
+
+   * - step
+     - content
+     - word clocks
+     - time-out
+   * - offset calibration
+     - ``cal_en`` high, ``thr_code`` 64, six steps of 16 settle and 128 measure
+     - 864
+     - 972
+   * - checker lock
+     - at each of the four phases: 16 settle, lock within 240 at code 64, then 16 settle and 112 measure at codes 96 and 32
+     - 2,048
+     - 2,304
+   * - level trim
+     - 8 passes of an outer and an inner search, 5 steps each, two flips a step, each flip 6 steps of 16 settle and 64 measure
+     - 76,800
+     - 86,400
+   * - margin scan
+     - 128 codes of 16 settle and the dwell (2,048)
+     - 264,192
+     - 297,216
+   * - total
+     -
+     - 343,904
+     -
+
+Checker
+-------
+
+The checker keeps its own copy of the half words that the generator hands to the gearbox and delays it by the latency of the selected phase. The reference therefore comes from the generator, not from the rails, so a gearbox or serializer slot error shows as a mismatch. A decision captured on edge E belongs to the rail byte launched on edge E - latency[k], and the checker registers it together with the two symbols of positions k and k+4 of that byte.
+
+At each phase the checker seeds two 13-bit registers from 13 decisions of each position at the mid code. Both seeds must be non-zero and must equal the MSBs that the reference says were sent. Each position's MSB decisions form the PRBS13 itself, because decimating an m-sequence by 16 gives the same sequence, so the seeded registers then predict every further decision on the same recurrence. Lock is declared after 64 cycles of correct predictions at both positions. A seed that is zero or differs from the reference, or a wrong prediction before lock, starts seeding again. A lock time-out is raised when the checker has not locked 240 word clocks after the settle. After lock, a wrong prediction, or a decision at code 96 (code 32) that disagrees with the reference symbol being +3 (above -3), raises the check error. The two outer codes reach the LSB rail, which the mid code cannot see.
+
+Offset loop
+-----------
+
+With ``cal_en`` high and ``thr_code`` at 64, the sampler inputs are shorted and every decision is counted. ``ofs_trim`` is searched in six binary steps, in offset binary from -32. A step keeps its trial bit when more than half of the 512 decisions of its 128 word clocks are 1, so the result is the largest code at which the decisions are still mostly 1. A higher code raises the sampler's threshold. The range flag is raised when the result is -32 or 31.
+
+Level loop
+----------
+
+The level loop measures the levels as they are sent, at the monitor's sampling instant, on live PRBS13. For level L and threshold code c, the flip f(L, c) is the result of the same six-step search of ``ofs_trim``, counting only the decisions whose reference symbol is L during 64 word clocks a step. The outer error is f(+3, 112) - f(-3, 16) and the inner error f(+1, 80) - f(-1, 48). Both are twice the level error in ``ofs_trim`` codes, and the sampler offset cancels in the difference. The loop starts each search with ``ofs_trim`` free, so it does not use the offset loop's code.
+
+The trims are set through a common code s and a split d: ``trim_msb`` = s + d and ``trim_lsb`` = s - 2d, each held to 0 to 31. Moving d by one code moves the outer level by nothing and the inner level by about 4 mV. Each pass searches s in five binary steps on the outer error with d held, then d (-16 to 15, offset binary) in five steps on the inner error with s held. A step keeps its trial bit when the error is 0 or below, that is when the spacing is at or below its target. The loop starts from s = 16 and d = 0 and runs 8 passes. After the last pass the trim range flag is raised if either trim sits at 0 or 31, and the level flag is raised if any of the last four flips sits at -32 or 31. The thresholds are 200 mV apart and ``ofs_trim`` reaches about 60 mV either way, so a flip at the end of its range means a collapsed or misplaced level. Levels that are out of order fail the lock first. ``ofs_trim`` returns to the offset loop's code when the level loop ends.
+
+``model/loops.py`` holds the same algorithm in Python, step for step, for the driver bench. The cocotb case ``python_twin`` runs the RTL and this Python on the same levels and requires the same codes, flips and sequence of trial codes.
+
+Margin scan
+-----------
+
+The scan steps ``thr_code`` from 0 to 127 at the phase of register 0x06 with the offset loop's ``ofs_trim``. After 16 word clocks of settling at each code, it compares every decision of the dwell with the reference symbol under three expectations: above -3 (lower eye), above -1 (middle eye) and +3 (upper eye). A code is clean for an eye when no decision disagrees with that eye's expectation. The first and last clean code of each eye are stored, and the eye-closed flag is raised when an eye has no clean code.
