@@ -8,7 +8,7 @@ ifeq ($(filter $(CORNER),$(CORNERS)),)
 $(error unknown corner '$(CORNER)'; valid corners are: $(CORNERS))
 endif
 
-.PHONY: lane test pytest signoff tables plots crossing model-params scan $(BENCHES)
+.PHONY: lane test pytest signoff tables plots crossing trim logic model-params scan $(BENCHES)
 
 # python packages the scripts import, installed once per checkout
 build/.requirements: requirements.txt
@@ -50,3 +50,12 @@ model-params: build/.requirements
 		signoff sim $(CONFIG) model --corner $$corner -j 1 --out build/model-params/$$corner; \
 		test -s tests/cases/model_$$corner.json || exit 1; \
 	done
+
+# level and offset loops of the RTL under cocotb on the model at one corner
+trim: build/.requirements
+	$(PYTHON) tb/trim.py --corner $(CORNER) --out build/trim/$(CORNER)
+	$(PYTHON) scripts/plot_training.py build/trim/$(CORNER)/group0/trace_nominal.json --out build/trim/$(CORNER)/training_trace.png
+
+# the logic bench: the trim cases at tt and the Icarus reset test
+logic: build/.requirements
+	signoff sim $(CONFIG) logic --corner tt -j 1 --out build/bench/logic/tt
