@@ -31,13 +31,24 @@ DAC_CODES = range(128)
 OFFSET_CODES = (-16, 0, 16)
 OFFSET_STEP_GUESS_MV = 2.2
 DEFAULT_LATENCY = 3
+STEP_KEYS = ("msb_outer_step_mv", "msb_inner_step_mv", "lsb_outer_step_mv", "lsb_inner_step_mv",
+             "joint_outer_step_mv", "joint_inner_step_mv")
 
-# symbol blocks of the step run, (msb, lsb) from this symbol on
-PATTERN = ((0, 0, 0), (8, 1, 0), (18, 1, 1), (28, 0, 1), (38, 0, 0))
-STEP_SYMBOLS = 10
-PATTERN_END = 48
+# step run: each segment alone, then both together, step into an outer and into an inner level,
+# rising and falling, from this symbol on; then every position of a cycle crosses -3 to +3 and -1 to +1
+PATTERN = ((0, 0, 0), (8, 0, 1), (13, 1, 0), (18, 1, 1), (23, 0, 0), (28, 1, 0), (33, 0, 1), (38, 1, 1), (43, 1, 0),
+           (48, 0, 0), (53, 1, 1), (58, 0, 1), (63, 0, 0),
+           *((68 + k, 1 - k % 2, 1 - k % 2) for k in range(8)), (76, 0, 1),
+           *((77 + k, 1 - k % 2, k % 2) for k in range(8)), (85, 0, 0))
+STEP_SYMBOLS = 5
+PATTERN_END = 88
 PRE_STEP = 2
-STEPS = {"msb_rise": (8, "msb", 1), "lsb_rise": (18, "lsb", 1), "msb_fall": (28, "msb", -1), "lsb_fall": (38, "lsb", -1)}
+KINDS = ("msb_outer", "msb_inner", "lsb_outer", "lsb_inner", "joint_outer", "joint_inner")
+STEPS = {8: ("lsb_inner", 1), 13: ("joint_inner", 1), 18: ("lsb_outer", 1), 23: ("joint_outer", -1),
+         28: ("msb_inner", 1), 33: ("joint_inner", -1), 38: ("msb_outer", 1), 43: ("lsb_inner", -1),
+         48: ("msb_outer", -1), 53: ("joint_outer", 1), 58: ("msb_inner", -1), 63: ("lsb_outer", -1)}
+# these cross zero at the ui boundary, as the lane bench takes it
+SYMMETRIC = {**{68 + k: 1 - 2 * (k % 2) for k in range(8)}, **{77 + k: 1 - 2 * (k % 2) for k in range(8)}}
 
 # channel transfer by ac, impulse response on the step grid
 AC_STEP = 5e6
@@ -189,8 +200,12 @@ def step_deck(header, netlist, lane, channel, far_end, ports):
 
 
 def step_response(time, wave, boundary, sign):
-    """Change of wave after the step at boundary, on the step grid from PRE_STEP UI before it."""
-    grid = boundary + STEP_DT * np.arange(-PRE_STEP * 80, STEP_SYMBOLS * 80)
+    """Change of wave after the step at boundary, on the step grid from PRE_STEP UI before it.
+
+    The grid stops a UI before the next step, whose edge starts ahead of its boundary.
+    """
+    per_ui = int(round(UI / STEP_DT))
+    grid = boundary + STEP_DT * np.arange(-PRE_STEP * per_ui, (STEP_SYMBOLS - 1) * per_ui)
     before = np.interp(boundary - PRE_STEP * UI, time, wave)
     return sign * (np.interp(grid, time, wave) - before)
 
@@ -199,10 +214,9 @@ def measure_steps(folder, vdd):
     waves = read_waveforms(folder / "steps.dat")
     time = waves["time"]
     pad = waves["v(txp)"] - waves["v(txn)"]
-    far = waves["v(farp)"] - waves["v(farn)"]
 
-    # the pad sits at -3 until the msb rise, which then places every other step
-    first_symbol = STEPS["msb_rise"][0]
+    # the pad rests at -3 until the first step, which places the symbol grid roughly
+    first_symbol = min(STEPS)
     launch = FIRST_EDGE + first_symbol // 8 * CYCLE + LAUNCH
     resting = np.interp(launch, time, pad)
     moved = crossings(time[time > launch], pad[time > launch], resting + 0.05, "rise", "pad")
@@ -210,44 +224,47 @@ def measure_steps(folder, vdd):
         raise BlockError("the pad never leaves its resting level")
     first = step_crossing(time, pad, moved[0], 1)
 
-    skew = {}
-    for name, (symbol, _, sign) in STEPS.items():
+    # zero crossings of the symmetric transitions set the grid and each position's delay
+    offsets = {}
+    for symbol, sign in SYMMETRIC.items():
         guess = first + (symbol - first_symbol) * UI
-        skew[name] = step_crossing(time, pad, guess, sign) - guess
-    msb_skew = (skew["msb_rise"] + skew["msb_fall"]) / 2
-    lsb_skew = (skew["lsb_rise"] + skew["lsb_fall"]) / 2
-    # an msb step weighs twice an lsb step where both move together
-    origin = first - skew["msb_rise"] + (2 * msb_skew + lsb_skew) / 3
+        inside = (time > guess - UI / 2) & (time < guess + UI / 2)
+        found = crossings(time[inside], pad[inside], 0.0, "rise" if sign > 0 else "fall", "pad")
+        if found.size != 1:
+            raise BlockError(f"symbol {symbol}: the pad crosses zero {found.size} times near its boundary")
+        offsets.setdefault(symbol % 8, []).append(found[0] - guess)
+    if sorted(offsets) != list(range(8)):
+        raise BlockError("the symmetric transitions miss a position")
+    delay = np.array([np.mean(offsets[position]) for position in range(8)])
+    origin = first + delay.mean()
+    delay -= delay.mean()
 
-    steps = {}
-    far_steps = {}
-    for name, (symbol, _, sign) in STEPS.items():
-        boundary = origin + (symbol - first_symbol) * UI
-        steps[name] = step_response(time, pad, boundary, sign)
-        far_steps[name] = step_response(time, far, boundary, sign)
+    # each step is cut at its own position's delay, so the steps stand for the mean position
+    cut = {kind: {} for kind in KINDS}
+    for symbol, (kind, sign) in STEPS.items():
+        boundary = origin + (symbol - first_symbol) * UI + delay[symbol % 8]
+        cut[kind][sign] = step_response(time, pad, boundary, sign)
+    figures = {}
+    for kind, pair in cut.items():
+        if sorted(pair) != [-1, 1]:
+            raise BlockError(f"the step run holds no rise and fall of {kind}")
+        figures[f"{kind}_step_mv"] = 1e3 * (pair[1] + pair[-1]) / 2
+        figures[f"{kind}_asymmetry_mv"] = 1e3 * (pair[1][-1] - pair[-1][-1])
 
     # sampling instant against the pad ui centre
     edges = crossings(time, waves["v(xl.xsmp.sclk)"], vdd / 2, "fall", "sclk")
     centre = origin + UI / 2
-    window = (origin - 8 * UI, origin + (PATTERN_END - first_symbol) * UI)
-    instant = sample_instant(edges, centre, window, ui=UI)
-    return {
-        "msb_step_mv": 1e3 * (steps["msb_rise"] + steps["msb_fall"]) / 2,
-        "lsb_step_mv": 1e3 * (steps["lsb_rise"] + steps["lsb_fall"]) / 2,
-        "msb_far_step_mv": 1e3 * (far_steps["msb_rise"] + far_steps["msb_fall"]) / 2,
-        "lsb_far_step_mv": 1e3 * (far_steps["lsb_rise"] + far_steps["lsb_fall"]) / 2,
-        "step_asymmetry_mv": 1e3 * max(np.max(np.abs(steps["msb_rise"] - steps["msb_fall"])),
-                                       np.max(np.abs(steps["lsb_rise"] - steps["lsb_fall"]))),
-        "segment_skew_ps": 1e12 * (lsb_skew - msb_skew),
-        "sample_instant_ps": 1e12 * instant,
-        "pad_delay_ns": 1e9 * (origin - launch),
-    }
+    window = (origin - 8 * UI, origin + (max(SYMMETRIC) - first_symbol) * UI)
+    figures["sample_instant_ps"] = 1e12 * sample_instant(edges, centre, window, ui=UI)
+    figures["position_delay_ps"] = 1e12 * delay
+    figures["pad_delay_ns"] = 1e9 * (origin - launch)
+    return figures
 
 
 def step_crossing(time, wave, guess, sign):
-    """50 % point of a step near guess, between the level two UI before and eight UI after."""
+    """50 % point of a step near guess, between the level two UI before and the end of its window."""
     before = np.interp(guess - PRE_STEP * UI, time, wave)
-    after = np.interp(guess + 8 * UI, time, wave)
+    after = np.interp(guess + (STEP_SYMBOLS - 1) * UI, time, wave)
     if sign * (after - before) < 0.02:
         raise BlockError(f"the pad does not step by sign {sign} near {guess:.4g} s")
     inside = (time > guess - PRE_STEP * UI) & (time < guess + 3 * UI)
@@ -312,7 +329,7 @@ def measure_levels(folder):
             for l in (0, 1):
                 waves = read_waveforms(folder / f"level_{prefix}_{m}{l}.dat")
                 codes = waves[next(iter(waves))]
-                if not np.allclose(codes, TRIM_CODES):
+                if codes.size != len(TRIM_CODES) or not np.allclose(codes, TRIM_CODES):
                     raise BlockError(f"level sweep {prefix} {m}{l} did not run over codes 0 to 31")
                 table[prefix][:, 2 * m + l] = 1e3 * waves["level"]
                 common += [waves["common"].min(), waves["common"].max()]
@@ -390,7 +407,7 @@ def dac_deck(header, netlist, ports, vdd):
 def measure_dac(folder):
     waves = read_waveforms(folder / "dac.dat")
     codes = waves[next(iter(waves))]
-    if not np.allclose(codes, DAC_CODES):
+    if codes.size != len(DAC_CODES) or not np.allclose(codes, DAC_CODES):
         raise BlockError("the dac sweep did not run over codes 0 to 127")
     return 1e3 * waves["threshold"]
 
@@ -520,7 +537,11 @@ def read_latency(path):
 
 # all block runs of one corner
 
-def block_runs(header, netlist, folder, corner):
+def block_runs(header, netlist, folder, corner, rerun=True):
+    """Every block run of one corner and the parameters measured from them.
+
+    With rerun false the runs already in folder are measured again.
+    """
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     for path in (header, netlist):
@@ -547,9 +568,13 @@ def block_runs(header, netlist, folder, corner):
         name, lines = job
         return name, simulate(folder / name, name, lines)
 
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        results = dict(pool.map(run, jobs))
-    cpu = sum(result[1] for result in results.values())
+    if rerun:
+        with ThreadPoolExecutor(max_workers=2) as pool:
+            results = dict(pool.map(run, jobs))
+        cpu = sum(result[1] for result in results.values())
+    else:
+        results = {name: ((folder / name / f"{name}.log").read_text(), 0.0) for name, _ in jobs}
+        cpu = None
 
     steps = measure_steps(folder / "steps", vdd)
     table, vcm_min, vcm_max = measure_levels(folder / "levels")
@@ -566,12 +591,9 @@ def block_runs(header, netlist, folder, corner):
         "ui_ps": UI * 1e12,
         "step_dt_ps": STEP_DT * 1e12,
         "step_start_ps": -PRE_STEP * UI * 1e12,
-        "msb_step_mv": steps["msb_step_mv"].round(4).tolist(),
-        "lsb_step_mv": steps["lsb_step_mv"].round(4).tolist(),
-        "msb_far_step_mv": steps["msb_far_step_mv"].round(4).tolist(),
-        "lsb_far_step_mv": steps["lsb_far_step_mv"].round(4).tolist(),
-        "step_asymmetry_mv": round(steps["step_asymmetry_mv"], 3),
-        "segment_skew_ps": round(steps["segment_skew_ps"], 2),
+        **{key: steps[key].round(4).tolist() for key in STEP_KEYS},
+        "step_end_asymmetry_mv": {key: round(steps[key.replace("step", "asymmetry")], 3) for key in STEP_KEYS},
+        "position_delay_ps": steps["position_delay_ps"].round(2).tolist(),
         "pad_delay_ns": round(steps["pad_delay_ns"], 4),
         "sample_instant_ps": round(steps["sample_instant_ps"], 2),
         "trim_nominal": TRIM_NOMINAL,
@@ -585,7 +607,7 @@ def block_runs(header, netlist, folder, corner):
         "offset_trim_threshold_mv": [round(thresholds[code], 4) for code in OFFSET_CODES],
         "latency": latency,
         "latency_source": latency_source,
-        "block_run_cpu_s": round(cpu, 1),
+        "block_run_cpu_s": round(cpu, 1) if rerun else None,
     }
     return params
 
@@ -597,12 +619,13 @@ def main():
     parser.add_argument("--out", default=os.environ.get("SIGNOFF_DIR"))
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER"))
     parser.add_argument("--params", help="parameter file to write, default params.json in the run folder")
+    parser.add_argument("--measure-only", action="store_true", help="measure the runs already in the folder again")
     args = parser.parse_args()
     try:
         for name in ("header", "netlist", "out", "corner"):
             if not getattr(args, name):
                 raise BlockError(f"no --{name} given and its SIGNOFF_ variable is not set")
-        params = block_runs(args.header, args.netlist, args.out, args.corner)
+        params = block_runs(args.header, args.netlist, args.out, args.corner, rerun=not args.measure_only)
         target = Path(args.params or Path(args.out) / "params.json")
         target.write_text(json.dumps(params, indent=1) + "\n")
     except (BlockError, OSError, ValueError) as error:

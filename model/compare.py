@@ -4,6 +4,7 @@ from pathlib import Path
 import numpy as np
 
 EYES = ("upper", "mid", "lower")
+LANE_SEGMENT = 128
 
 
 class CompareError(ValueError):
@@ -86,3 +87,41 @@ def read_scan(path):
         raise CompareError(f"scan record {path}: a value is nan, inf or a negative count")
     return {"label": str(record["label"]), "threshold_mv": thresholds, "errors": errors,
             "openings_mv": three_eyes(record["openings_mv"], f"scan record {path}")}
+
+
+def compare_lane(params, sent, segment, trims, transistor_far, transistor_pad, ofs_trim=0):
+    """Model against transistors on exactly the symbols the lane sent, at the lane's final codes.
+
+    sent holds every level the lane sent and segment the compared (begin, end); trims is
+    (trim_msb, trim_lsb). transistor_far holds the far-end eyes at best phase and
+    transistor_pad the pad eyes at the sampling instant (upper, mid, lower, in mV).
+    Returns the figures, the thresholds of the model's scan and its errors and openings.
+    """
+    from model.lane_model import LaneModel
+
+    lane = LaneModel(params, noise_mv=0.0)
+    trim_msb, trim_lsb = trims
+    far, _ = lane.far_eye(sent, segment=segment, trim_msb=trim_msb, trim_lsb=trim_lsb)
+    errors, openings = lane.scan(sent, trim_msb=trim_msb, trim_lsb=trim_lsb, ofs_trim=ofs_trim, segment=segment)
+    figures = {"model_eye_error_pct": eye_error_pct(far, transistor_far),
+               "scan_eye_error_pct": eye_error_pct(openings, transistor_pad)}
+    for name, value in zip(EYES, far):
+        figures[f"model_far_{name}_mv"] = value
+    for name, value in zip(EYES, openings):
+        figures[f"model_scan_{name}_mv"] = value
+    thresholds = [lane.decision_threshold_mv(code, ofs_trim) for code in range(128)]
+    return figures, thresholds, errors, openings
+
+
+def transistor_scan(samples_mv, levels, thresholds_mv):
+    """Errors at each threshold on measured pad samples, as the logic's scan would count them."""
+    from model.lane_model import CODES_PER_LEVEL, THRESHOLD_ZERO, check_levels
+
+    samples_mv = np.asarray(samples_mv, dtype=float)
+    levels = check_levels(levels)
+    thresholds_mv = np.asarray(thresholds_mv, dtype=float)
+    if samples_mv.shape != levels.shape or not np.all(np.isfinite(samples_mv)):
+        raise CompareError("transistor scan: samples and levels differ, or a sample is not finite")
+    decided = samples_mv[None, :] > thresholds_mv[:, None]
+    expected = (THRESHOLD_ZERO + CODES_PER_LEVEL * levels)[None, :] > np.arange(thresholds_mv.size)[:, None]
+    return np.sum(decided != expected, axis=1)

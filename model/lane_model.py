@@ -19,8 +19,12 @@ REQUIRED = {
     "ui_ps": float,
     "step_dt_ps": float,
     "step_start_ps": float,
-    "msb_step_mv": list,
-    "lsb_step_mv": list,
+    "msb_outer_step_mv": list,
+    "msb_inner_step_mv": list,
+    "lsb_outer_step_mv": list,
+    "lsb_inner_step_mv": list,
+    "joint_outer_step_mv": list,
+    "joint_inner_step_mv": list,
     "sample_instant_ps": float,
     "trim_nominal": int,
     "dc_levels_msb_trim_mv": list,
@@ -32,6 +36,13 @@ REQUIRED = {
     "offset_trim_threshold_mv": list,
     "latency": list,
 }
+KINDS = ("msb_outer", "msb_inner", "lsb_outer", "lsb_inner", "joint_outer", "joint_inner")
+STEP_KEYS = tuple(f"{kind}_step_mv" for kind in KINDS)
+# history columns: transitions of one segment alone into an outer and into an inner level, of both
+# together (signed as the msb), then the settled segment signs and the product of the signs
+COLUMNS = KINDS + ("msb", "lsb", "product")
+TRANSITIONS = len(KINDS)
+IDLE = np.array([0.0] * TRANSITIONS + [-1.0, -1.0, 1.0])
 FAULTS = {"slot_swap", "slot_late", "position_stuck", "mon_dec_stuck", "sampler_offset_mv"}
 
 
@@ -67,15 +78,14 @@ def check_params(params, name="parameters"):
             raise ParamsError(f"{name}: {key} should be {kind.__name__}")
 
     checked = dict(params)
-    for key in ("msb_step_mv", "lsb_step_mv", "channel_impulse", "threshold_dac_mv",
-                "offset_trim_codes", "offset_trim_threshold_mv"):
+    for key in STEP_KEYS + ("channel_impulse", "threshold_dac_mv", "offset_trim_codes", "offset_trim_threshold_mv"):
         checked[key] = number_array(params[key], f"{name}: {key}", 1)
     for key in ("dc_levels_msb_trim_mv", "dc_levels_lsb_trim_mv"):
         checked[key] = number_array(params[key], f"{name}: {key}", 2)
         if checked[key].shape != (TRIM_CODES, 4):
             raise ParamsError(f"{name}: {key} must be 32 trim codes by 4 symbols")
-    if checked["msb_step_mv"].size != checked["lsb_step_mv"].size or checked["msb_step_mv"].size < 4:
-        raise ParamsError(f"{name}: the two step responses must have the same length, at least 4 points")
+    if len({checked[key].size for key in STEP_KEYS}) != 1 or checked[STEP_KEYS[0]].size < 4:
+        raise ParamsError(f"{name}: the six step responses must have the same length, at least 4 points")
     if checked["threshold_dac_mv"].size != THRESHOLD_CODES:
         raise ParamsError(f"{name}: threshold_dac_mv must hold 128 codes")
     codes = checked["offset_trim_codes"]
@@ -117,24 +127,58 @@ def segment_amplitudes(levels):
     return offset, msb, lsb, product
 
 
-def pulse(step, per_ui):
-    """Pulse response u(t) - u(t - T) of a step response, one UI longer than the step."""
-    step = np.asarray(step, dtype=float)
-    held = np.concatenate((step, np.full(per_ui, step[-1])))
-    delayed = np.concatenate((np.zeros(per_ui), held[:-per_ui]))
-    return held - delayed
+def step_taps(step, start_index, index, per_ui):
+    """Samples of a step response at index + k T for every k from the first that falls on it.
 
-
-def taps_at(response, start_index, instant_index, per_ui):
-    """Samples of a pulse response at instant + k T, for every k that falls on the response.
-
-    Returns the samples and the k of the first one; k = 0 is the main cursor.
+    The step holds its last value past its end. Returns the samples, the k of the first one
+    and the end value; k = 0 is the symbol's own transition.
     """
-    response = np.asarray(response, dtype=float)
-    position = start_index + instant_index
+    step = np.asarray(step, dtype=float)
+    position = start_index + index
     first = -(position // per_ui)
-    indices = position + per_ui * np.arange(first, (response.size - 1 - position) // per_ui + 1)
-    return response[indices], int(first)
+    last = (step.size - 1 - position) // per_ui
+    taps = step[position + per_ui * np.arange(first, last + 1)]
+    return taps, int(first), float(step[-1])
+
+
+def swap_bits(value, i, j):
+    if (value >> i & 1) != (value >> j & 1):
+        value ^= 1 << i | 1 << j
+    return value
+
+
+def transition_row(msb, lsb, msb_before, lsb_before):
+    """History row of a symbol (segment signs) after the one before it."""
+    row = np.zeros(len(COLUMNS))
+    msb_step, lsb_step = msb - msb_before, lsb - lsb_before
+    outer = msb == lsb
+    if msb_step and lsb_step:
+        row[4 if outer else 5] = msb_step
+    elif msb_step:
+        row[0 if outer else 1] = msb_step
+    elif lsb_step:
+        row[2 if outer else 3] = lsb_step
+    row[6:] = msb, lsb, msb * lsb
+    return row
+
+
+def case_rows():
+    """History row of each case 8 msb + 4 lsb + 2 msb before + lsb before (bits)."""
+    return np.array([transition_row(2 * (case >> 3 & 1) - 1, 2 * (case >> 2 & 1) - 1,
+                                    2 * (case >> 1 & 1) - 1, 2 * (case & 1) - 1) for case in range(16)])
+
+
+def streams(levels, periodic):
+    """History columns of a level sequence; before it the lane idles at -3."""
+    levels = check_levels(levels)
+    msb, lsb = controls_of_levels(levels)
+    if periodic:
+        msb_before, lsb_before = np.roll(msb, 1), np.roll(lsb, 1)
+    else:
+        msb_before = np.concatenate(([-1.0], msb[:-1]))
+        lsb_before = np.concatenate(([-1.0], lsb[:-1]))
+    case = 8 * (msb > 0) + 4 * (lsb > 0) + 2 * (msb_before > 0) + (lsb_before > 0)
+    return case_rows()[case].T
 
 
 def log10_q(x):
@@ -163,59 +207,77 @@ class LaneModel:
         self.trim_nominal = int(params["trim_nominal"])
 
         # level table, each trim moving its own segment
-        nominal = params["dc_levels_msb_trim_mv"][self.trim_nominal]
-        self.dc_nominal = nominal
+        self.dc_nominal = params["dc_levels_msb_trim_mv"][self.trim_nominal]
         self.dc_msb = params["dc_levels_msb_trim_mv"]
         self.dc_lsb = params["dc_levels_lsb_trim_mv"]
 
-        # pad pulse responses, normalised to the segment's dc step at the nominal trim
-        _, msb_dc, lsb_dc, _ = segment_amplitudes(nominal)
+        # pad step responses, normalised to the segment's dc step at the nominal trim
+        _, msb_dc, lsb_dc, _ = segment_amplitudes(self.dc_nominal)
         if abs(msb_dc) < 1 or abs(lsb_dc) < 1:
             raise ParamsError("a segment's dc step is below 1 mV, so its step response cannot be normalised")
         self.start_index = int(round(-params["step_start_ps"] / self.dt_ps))
-        shapes = {"msb": params["msb_step_mv"] / (2 * msb_dc), "lsb": params["lsb_step_mv"] / (2 * lsb_dc)}
-        shapes["product"] = (shapes["msb"] + shapes["lsb"]) / 2
-        self.pad_pulse = {name: pulse(shape, self.per_ui) for name, shape in shapes.items()}
-        self.channel = params["channel_impulse"]
-        self.far_pulse = {name: np.convolve(response, self.channel) for name, response in self.pad_pulse.items()}
+        full = {"msb": 2 * msb_dc, "lsb": 2 * lsb_dc, "joint": 2 * (msb_dc + lsb_dc)}
+        if abs(msb_dc - lsb_dc) < 1:
+            raise ParamsError("the segments' dc steps are equal, so the joint step into an inner level has no swing")
+        swing = {f"{name}_outer": value for name, value in full.items()}
+        swing.update({f"{name}_inner": value for name, value in full.items()})
+        swing["joint_inner"] = 2 * (msb_dc - lsb_dc)
+        steps = {kind: params[f"{kind}_step_mv"] / swing[kind] for kind in KINDS}
+        # The step before each measured one is still settling, so the steps end a few per cent
+        # apart. All are brought to their mean end value after their first ui, because a
+        # difference would add up over the transitions of a long pattern.
+        size = steps["msb_outer"].size
+        blend = np.clip((np.arange(size) - self.start_index - self.per_ui) / (size - 1 - self.start_index - self.per_ui),
+                        0, 1)
+        self.end = float(np.mean([step[-1] for step in steps.values()]))
+        self.pad_steps = {kind: step + (self.end - step[-1]) * blend for kind, step in steps.items()}
+
+        # far-end steps through the channel, which holds each step's last value to its own end
+        channel = params["channel_impulse"]
         self.channel_dc_gain = float(params["channel_dc_gain"])
+        self.far_steps = {}
+        for name, step in self.pad_steps.items():
+            held = np.concatenate((step, np.full(channel.size, step[-1])))
+            size = held.size + channel.size
+            spectrum = np.fft.rfft(held, size) * np.fft.rfft(channel, size)
+            self.far_steps[name] = np.fft.irfft(spectrum, size)[:held.size]
 
-        # taps at the sampling instant, from the ui centre
+        # taps at the sampling instant, from the ui start
         self.instant_index = int(round((self.ui_ps / 2 + params["sample_instant_ps"]) / self.dt_ps))
-        if not 0 <= self.start_index + self.instant_index < self.pad_pulse["msb"].size:
+        if not 0 <= self.start_index + self.instant_index < self.pad_steps["msb_outer"].size:
             raise ParamsError("the sampling instant falls outside the step response")
-        self.pad_taps = {}
-        for name, response in self.pad_pulse.items():
-            self.pad_taps[name], first = taps_at(response, self.start_index, self.instant_index, self.per_ui)
-        self.first_tap = first
-        if self.first_tap > 0:
-            raise ParamsError("the step response starts after the sampling instant")
+        self.first_tap = step_taps(self.pad_steps["msb_outer"], self.start_index, self.instant_index, self.per_ui)[1]
+        if not -SYMBOLS_PER_CYCLE < self.first_tap <= 0:
+            raise ParamsError("the step response must start before the sampling instant and within a cycle")
 
-        # sampler
-        # threshold against trim code, straight between the measured codes and past the end ones
+        # sampler, threshold against trim code straight between the measured codes and past the end ones
         self.offset_codes = params["offset_trim_codes"]
         self.offset_thresholds = params["offset_trim_threshold_mv"]
-        measured_offset = self._trim_curve(0) - float(self.dac_mv[THRESHOLD_ZERO])
-        self.offset_mv = float(self.faults.get("sampler_offset_mv", measured_offset))
         self.trim_zero = self._trim_curve(0)
+        measured_offset = self.trim_zero - float(self.dac_mv[THRESHOLD_ZERO])
+        self.offset_mv = float(self.faults.get("sampler_offset_mv", measured_offset))
 
         # cycle state
         self.rng = np.random.default_rng(seed)
         self.noise = self.rng.standard_normal(NOISE_BLOCK)
         self.noise_next = 0
-        self.bits = ((np.arange(256)[:, None] >> np.arange(SYMBOLS_PER_CYCLE)) & 1).astype(float) * 2 - 1
-        self.reach = self.pad_taps["msb"].size
-        if -self.first_tap >= SYMBOLS_PER_CYCLE:
-            raise ParamsError("precursors reach past one cycle")
-        # rows are symbols (msb, lsb, product), starting from the idle state of both rails low
-        self.history = np.tile([-1.0, -1.0, 1.0], (HISTORY, 1))
+        self.window = self._window(self.pad_steps, self.instant_index, "msb_outer")[0]
+        self.reach = self.window.shape[0]
+        # rows are symbols, starting from the idle state with both rails low
+        self.history = np.tile(IDLE, (HISTORY, 1))
         self.start = self.reach + 2 * SYMBOLS_PER_CYCLE
         self.written = self.start
-        self.previous = (np.full(SYMBOLS_PER_CYCLE, -1.0), np.full(SYMBOLS_PER_CYCLE, -1.0))
+        self.last = (0, 0)
+        self.previous = (0, 0)
         self.calls = 0
         self.decided = [(0, 0)] * 16
         self.weights = {}
         self.thresholds = {}
+        self.level_cache = {}
+        self.cases = case_rows()
+        bit = ((np.arange(256)[:, None] >> np.arange(SYMBOLS_PER_CYCLE)) & 1).astype(np.uint8)
+        self.msb_code = 8 * bit[:, None, :] + 2 * bit[None, :, :]
+        self.lsb_code = 4 * bit[:, None, :] + bit[None, :, :]
 
     @staticmethod
     def _check_faults(faults):
@@ -248,15 +310,57 @@ class LaneModel:
     def amplitudes(self, trim_msb, trim_lsb):
         return segment_amplitudes(self.dc_levels_mv(trim_msb, trim_lsb))
 
+    def _window(self, steps, index, reference):
+        """Taps of every history column for one sampled symbol, oldest row first.
+
+        Row r holds symbol j - k with k = last + 1 - r: the transitions of k = first .. last
+        through their step responses, then, one row older, the settled signs at the steps'
+        end value. Amplitudes are applied by _scale.
+        """
+        taps = {kind: step_taps(step, self.start_index, index, self.per_ui) for kind, step in steps.items()}
+        first = taps[reference][1]
+        last = first + taps[reference][0].size - 1
+        rows = last - first + 2
+        window = np.zeros((rows, len(COLUMNS)))
+        for column, kind in enumerate(KINDS):
+            values, start, _ = taps[kind]
+            if start != first or values.size != last - first + 1:
+                raise ParamsError("the step responses do not share one grid")
+            window[1:, column] = values[::-1]
+        window[0, TRANSITIONS:TRANSITIONS + 2] = np.mean([end for _, _, end in taps.values()])
+        window[rows - 1 + first, TRANSITIONS + 2] = 1.0
+        return window, first
+
+    def _scale(self, trim_msb, trim_lsb):
+        """Offset and the amplitude of every history column at the trims."""
+        offset, a_msb, a_lsb, product = self.amplitudes(trim_msb, trim_lsb)
+        return offset, np.array([a_msb, a_msb, a_lsb, a_lsb, a_msb + a_lsb, a_msb - a_lsb, a_msb, a_lsb, product])
+
     def levels_mv(self, trim_msb, trim_lsb):
-        """Levels -3, -1, +1, +3 at the sampling instant with the isi removed."""
-        offset, msb, lsb, product = self.amplitudes(trim_msb, trim_lsb)
-        main = {name: taps[-self.first_tap] for name, taps in self.pad_taps.items()}
-        levels = []
-        for level in LEVELS:
-            m, l = control_signs(level)
-            levels.append(offset + m * msb * main["msb"] + l * lsb * main["lsb"] + m * l * product * main["product"])
-        return np.array(levels)
+        """Levels -3, -1, +1, +3 at the sampling instant with the isi removed.
+
+        Each is the mean of its level's samples over independent, equally likely neighbours.
+        Only the symbol's own transition (k = 0) and the one that leaves it (k = -1) depend
+        on it; every other term averages to zero.
+        """
+        key = (trim_msb, trim_lsb)
+        if key not in self.level_cache:
+            offset, scale = self._scale(trim_msb, trim_lsb)
+            weights = self.window * scale
+            own = self.reach - 1 + self.first_tap
+            levels = []
+            for level in LEVELS:
+                msb, lsb = control_signs(level)
+                total = offset + scale[-1] * msb * lsb
+                for other in LEVELS:
+                    before = transition_row(msb, lsb, *control_signs(other))
+                    total += before[:TRANSITIONS] @ weights[own, :TRANSITIONS] / 4
+                    if own + 1 < self.reach:
+                        after = transition_row(*control_signs(other), msb, lsb)
+                        total += after[:TRANSITIONS] @ weights[own + 1, :TRANSITIONS] / 4
+                levels.append(total)
+            self.level_cache[key] = np.array(levels)
+        return self.level_cache[key].copy()
 
     def threshold_mv(self, code):
         check_code(code, 0, THRESHOLD_CODES - 1, "thr_code")
@@ -284,10 +388,8 @@ class LaneModel:
         """Offset and the flattened weights of a window of history rows, oldest symbol first."""
         key = (trim_msb, trim_lsb)
         if key not in self.weights:
-            offset, msb, lsb, product = self.amplitudes(trim_msb, trim_lsb)
-            stacked = np.stack((msb * self.pad_taps["msb"], lsb * self.pad_taps["lsb"],
-                                product * self.pad_taps["product"]), axis=1)
-            self.weights[key] = (offset, np.ascontiguousarray(stacked[::-1]).ravel())
+            offset, scale = self._scale(trim_msb, trim_lsb)
+            self.weights[key] = (offset, np.ascontiguousarray(self.window * scale).ravel())
         return self.weights[key]
 
     def _threshold(self, thr_code, ofs_trim):
@@ -296,41 +398,43 @@ class LaneModel:
             self.thresholds[key] = self.decision_threshold_mv(thr_code, ofs_trim)
         return self.thresholds[key]
 
-    def _symbols(self, rail_msb, rail_lsb):
-        msb = self.bits[rail_msb]
-        lsb = self.bits[rail_lsb]
+    def _bytes(self, rail_msb, rail_lsb):
+        """Rail bytes as the serializer sends them under the faults."""
         faults = self.faults
-        if faults:
-            msb = msb.copy()
-            lsb = lsb.copy()
-            if "position_stuck" in faults:
-                rail, i, value = faults["position_stuck"]
-                (msb if rail == "msb" else lsb)[i] = 2.0 * value - 1
-            if "slot_swap" in faults:
-                i, j = faults["slot_swap"]
-                msb[[i, j]] = msb[[j, i]]
-                lsb[[i, j]] = lsb[[j, i]]
-            if "slot_late" in faults:
-                i = faults["slot_late"]
-                late = (msb[i], lsb[i])
-                msb[i], lsb[i] = self.previous[0][i], self.previous[1][i]
-                self.previous[0][i], self.previous[1][i] = late
-        return msb, lsb
+        if "position_stuck" in faults:
+            rail, i, value = faults["position_stuck"]
+            if rail == "msb":
+                rail_msb = rail_msb | 1 << i if value else rail_msb & ~(1 << i)
+            else:
+                rail_lsb = rail_lsb | 1 << i if value else rail_lsb & ~(1 << i)
+        if "slot_swap" in faults:
+            i, j = faults["slot_swap"]
+            rail_msb, rail_lsb = swap_bits(rail_msb, i, j), swap_bits(rail_lsb, i, j)
+        if "slot_late" in faults:
+            i = faults["slot_late"]
+            late = (rail_msb >> i & 1, rail_lsb >> i & 1)
+            rail_msb = rail_msb & ~(1 << i) | self.previous[0] << i
+            rail_lsb = rail_lsb & ~(1 << i) | self.previous[1] << i
+            self.previous = late
+        return rail_msb, rail_lsb
 
     def cycle(self, rail_msb, rail_lsb, trim_msb, trim_lsb, thr_code, ofs_trim, mon_phase, cal_en):
         if not (0 <= rail_msb <= 255 and 0 <= rail_lsb <= 255 and 0 <= mon_phase <= 3):
             raise ValueError(f"rail bytes or mon_phase out of range: {rail_msb}, {rail_lsb}, {mon_phase}")
-        msb, lsb = self._symbols(rail_msb, rail_lsb)
+        if self.faults:
+            rail_msb, rail_lsb = self._bytes(rail_msb, rail_lsb)
 
         history = self.history
         if self.written + SYMBOLS_PER_CYCLE > HISTORY:
             history[:self.start] = history[self.written - self.start:self.written]
             self.written = self.start
         at = self.written
-        rows = history[at:at + SYMBOLS_PER_CYCLE]
-        rows[:, 0] = msb
-        rows[:, 1] = lsb
-        rows[:, 2] = msb * lsb
+        # each row from the symbol and the one before it, through the table of the 16 cases
+        before_msb = (rail_msb << 1 | self.last[0]) & 0xFF
+        before_lsb = (rail_lsb << 1 | self.last[1]) & 0xFF
+        history[at:at + SYMBOLS_PER_CYCLE] = self.cases[self.msb_code[rail_msb, before_msb]
+                                                        + self.lsb_code[rail_lsb, before_lsb]]
+        self.last = (rail_msb >> 7, rail_lsb >> 7)
         self.written += SYMBOLS_PER_CYCLE
 
         # decisions of the byte before, whose precursors are now known
@@ -341,7 +445,7 @@ class LaneModel:
                 first = second = 0.0
             else:
                 offset, weights = self._weights(trim_msb, trim_lsb)
-                # symbol j's window runs from j - (first + reach - 1) to j - first
+                # symbol j's window runs from row j - (reach - 1 + first) to row j - first
                 oldest = at - SYMBOLS_PER_CYCLE + mon_phase - self.first_tap - self.reach + 1
                 first = offset + history[oldest:oldest + self.reach].ravel() @ weights
                 second = offset + history[oldest + 4:oldest + 4 + self.reach].ravel() @ weights
@@ -366,17 +470,21 @@ class LaneModel:
     # eyes on whole symbol sequences
 
     def _train(self, levels, where, index, trim_msb, trim_lsb, periodic):
-        """Samples of every symbol at one point of the pulse responses (index on the step grid)."""
-        levels = check_levels(levels)
-        msb, lsb = controls_of_levels(levels)
-        offset, a_msb, a_lsb, a_product = self.amplitudes(trim_msb, trim_lsb)
-        pulses = self.pad_pulse if where == "pad" else self.far_pulse
+        """Samples of every symbol at one point of the step responses (index on the step grid from the ui start)."""
+        steps = self.pad_steps if where == "pad" else self.far_steps
+        window, first = self._window(steps, index, "msb_outer")
+        offset, scale = self._scale(trim_msb, trim_lsb)
         if where == "far":
             offset *= self.channel_dc_gain
-        total = np.full(levels.size, offset)
-        for name, amplitude, signs in (("msb", a_msb, msb), ("lsb", a_lsb, lsb), ("product", a_product, msb * lsb)):
-            taps, first = taps_at(pulses[name], self.start_index, index, self.per_ui)
-            total += amplitude * apply_taps(signs, taps, first, periodic)
+        columns = streams(levels, periodic)
+        # idle rows before the sequence, and the last symbol held after it
+        before = IDLE
+        after = np.concatenate((np.zeros(TRANSITIONS), columns[TRANSITIONS:, -1]))
+        total = np.full(columns.shape[1], offset)
+        for column in range(len(COLUMNS)):
+            taps = window[::-1, column] * scale[column]
+            if np.any(taps):
+                total += apply_taps(columns[column], taps, first, periodic, before[column], after[column])
         return total
 
     def pad_samples(self, levels, trim_msb=None, trim_lsb=None, periodic=False):
@@ -389,18 +497,25 @@ class LaneModel:
         begin, end = segment or (0, len(levels))
         return eye_heights(samples[begin:end], np.asarray(levels)[begin:end])
 
+    def _far_centre(self):
+        """Step-grid index half a ui after the far-end msb step's 50 % point."""
+        step = self.far_steps["msb_outer"]
+        crossing = int(np.argmax(step >= step[-1] / 2))
+        return crossing - self.start_index + self.per_ui // 2
+
     def far_eye(self, levels, segment=None, trim_msb=None, trim_lsb=None, periodic=False):
         """Far-end eye heights at the phase whose smallest eye is largest, no noise.
 
-        Returns (upper, mid, lower) and the phase in ps from the far-end main cursor's peak.
+        Returns (upper, mid, lower) and the phase in ps from half a ui after the far-end
+        msb step's 50 % point.
         """
         trim_msb, trim_lsb = self._trims(trim_msb, trim_lsb)
         levels = check_levels(levels)
         begin, end = segment or (0, levels.size)
-        peak = int(np.argmax(self.far_pulse["msb"])) - self.start_index
+        centre = self._far_centre()
         best = None
         for shift in range(-self.per_ui // 2, self.per_ui // 2):
-            samples = self._train(levels, "far", peak + shift, trim_msb, trim_lsb, periodic)
+            samples = self._train(levels, "far", centre + shift, trim_msb, trim_lsb, periodic)
             heights = eye_heights(samples[begin:end], levels[begin:end])
             if best is None or min(heights) > min(best[0]):
                 best = (heights, shift * self.dt_ps)
@@ -417,8 +532,7 @@ class LaneModel:
         trim_msb, trim_lsb = self._trims(trim_msb, trim_lsb)
         levels = check_levels(levels)
         _, phase_ps = self.far_eye(levels, trim_msb=trim_msb, trim_lsb=trim_lsb, periodic=periodic)
-        peak = int(np.argmax(self.far_pulse["msb"])) - self.start_index
-        index = peak + int(round(phase_ps / self.dt_ps))
+        index = self._far_centre() + int(round(phase_ps / self.dt_ps))
         samples = self._train(levels, "far", index, trim_msb, trim_lsb, periodic)
         slope = (self._train(levels, "far", index + 1, trim_msb, trim_lsb, periodic)
                  - self._train(levels, "far", index - 1, trim_msb, trim_lsb, periodic)) / (2 * self.dt_ps)
@@ -485,16 +599,24 @@ def controls_of_levels(levels):
     return msb, levels - 2 * msb
 
 
-def apply_taps(signs, taps, first, periodic):
-    """y[n] = sum over k of taps[k - first] * signs[n - k]; before the start the signs hold -1."""
+def apply_taps(signs, taps, first, periodic, before=-1.0, after=None):
+    """y[n] = sum over k of taps[k - first] * signs[n - k].
+
+    Past the start of a sequence the signs hold before, past its end after (the last value
+    if None); a periodic sequence wraps instead.
+    """
     signs = np.asarray(signs, dtype=float)
     count = signs.size
     if periodic:
-        total = np.zeros(count)
-        for index, tap in enumerate(taps):
-            total += tap * np.roll(signs, first + index)
-        return total
-    padded = np.concatenate((np.full(taps.size, -1.0), signs, np.full(max(-first, 0), signs[-1])))
+        size = count
+        while size < taps.size + count:
+            size += count
+        spectrum = np.fft.rfft(np.tile(signs, size // count), size) * np.fft.rfft(taps, size)
+        full = np.fft.irfft(spectrum, size)
+        # full[m] = sum taps[i] signs[(m - i) mod count]; symbol n is m = n - first (mod size)
+        return full[(np.arange(count) - first) % size]
+    after = signs[-1] if after is None else after
+    padded = np.concatenate((np.full(taps.size, before), signs, np.full(max(-first, 0), after)))
     full = np.convolve(padded, taps)
     # full[m] = sum taps[i] padded[m - i]; symbol n sits at padded index n + taps.size
     return full[taps.size + np.arange(count) - first]

@@ -6,8 +6,8 @@ import numpy as np
 import pytest
 
 from measure.prbs import levels as prbs_levels, prbs13
-from model.lane_model import (LaneModel, ParamsError, apply_taps, eye_heights, load_params, log10_q, pulse,
-                              scan_openings, segment_amplitudes, taps_at)
+from model.lane_model import (LaneModel, ParamsError, apply_taps, eye_heights, load_params, log10_q, scan_openings,
+                              segment_amplitudes, step_taps, streams)
 
 UI_POINTS = 80
 PRE = 2 * UI_POINTS
@@ -24,7 +24,7 @@ def ideal_step(height, rise_points=0):
     return step
 
 
-def make_params(rise_points=0, channel=(1.0,), instant=0.0, latency=3, msb=200.0, lsb=100.0):
+def make_params(rise_points=0, channel=(1.0,), instant=0.0, latency=3, msb=200.0, lsb=100.0, inner_rise=None):
     codes = np.arange(32)
     gain = 1 + 0.01 * (codes - 16)
     signs = np.array([(-1, -1), (-1, 1), (1, -1), (1, 1)])
@@ -35,8 +35,12 @@ def make_params(rise_points=0, channel=(1.0,), instant=0.0, latency=3, msb=200.0
         "ui_ps": 400.0,
         "step_dt_ps": 5.0,
         "step_start_ps": -800.0,
-        "msb_step_mv": list(ideal_step(2 * msb, rise_points)),
-        "lsb_step_mv": list(ideal_step(2 * lsb, rise_points)),
+        "msb_outer_step_mv": list(ideal_step(2 * msb, rise_points)),
+        "msb_inner_step_mv": list(ideal_step(2 * msb, rise_points if inner_rise is None else inner_rise)),
+        "lsb_outer_step_mv": list(ideal_step(2 * lsb, rise_points)),
+        "lsb_inner_step_mv": list(ideal_step(2 * lsb, rise_points if inner_rise is None else inner_rise)),
+        "joint_outer_step_mv": list(ideal_step(2 * (msb + lsb), rise_points)),
+        "joint_inner_step_mv": list(ideal_step(2 * (msb - lsb), rise_points if inner_rise is None else inner_rise)),
         "sample_instant_ps": instant,
         "trim_nominal": 16,
         "dc_levels_msb_trim_mv": msb_table,
@@ -104,23 +108,37 @@ def test_segment_amplitudes_known_and_swapped():
     assert segment_amplitudes([300, 100, -100, -300])[1] == pytest.approx(-200)
 
 
-def test_pulse_and_taps():
-    step = np.concatenate((np.zeros(4), np.ones(8)))
-    response = pulse(step, 4)
-    assert response.tolist() == [0] * 4 + [1] * 4 + [0] * 8
-    taps, first = taps_at(np.arange(12.0), 2, 1, 4)
-    assert first == 0 and taps.tolist() == [3, 7, 11]
-    taps, first = taps_at(np.arange(12.0), 6, 1, 4)
+def test_step_taps():
+    taps, first, end = step_taps(np.arange(12.0), 2, 1, 4)
+    assert first == 0 and taps.tolist() == [3, 7, 11] and end == 11
+    taps, first, end = step_taps(np.arange(12.0), 6, 1, 4)
     assert first == -1 and taps.tolist() == [3, 7, 11]
+
+
+def test_streams_split_transitions_by_target_level():
+    columns = streams(np.array([-1, 3, 1, -1, -3]), periodic=False)
+    # msb -1 +1 +1 -1 -1, lsb +1 +1 -1 +1 -1, from the idle -3
+    assert columns[0].tolist() == [0, 2, 0, 0, 0]
+    assert columns[1].tolist() == [0, 0, 0, 0, 0]
+    assert columns[2].tolist() == [0, 0, 0, 0, -2]
+    assert columns[3].tolist() == [2, 0, -2, 0, 0]
+    assert columns[4].tolist() == [0, 0, 0, 0, 0]
+    assert columns[5].tolist() == [0, 0, 0, -2, 0]
+    assert columns[6].tolist() == [-1, 1, 1, -1, -1] and columns[8].tolist() == [-1, 1, -1, -1, 1]
+    assert streams(np.array([-1, 3, 1, -1, -3]), periodic=True)[3][0] == 2
+    assert streams(np.array([1, 3, 1, -1, 1]), periodic=True)[3][0] == 0
 
 
 def test_apply_taps_both_orders_and_start_state():
     signs = np.array([1.0, -1, -1, 1, 1])
     # y[n] = 1.0 s[n] + 0.5 s[n-1]
     assert apply_taps(signs, np.array([1.0, 0.5]), 0, False).tolist() == [0.5, -0.5, -1.5, 0.5, 1.5]
+    assert apply_taps(signs, np.array([1.0, 0.5]), 0, False, before=0.0).tolist() == [1.0, -0.5, -1.5, 0.5, 1.5]
     # y[n] = 0.25 s[n+1] + 1.0 s[n]
     assert apply_taps(signs, np.array([0.25, 1.0]), -1, False).tolist() == [0.75, -1.25, -0.75, 1.25, 1.25]
-    assert apply_taps(signs, np.array([1.0, 0.5]), 0, True).tolist() == [1.5, -0.5, -1.5, 0.5, 1.5]
+    assert apply_taps(signs, np.array([0.25, 1.0]), -1, False, after=0.0).tolist() == [0.75, -1.25, -0.75, 1.25, 1.0]
+    assert apply_taps(signs, np.array([1.0, 0.5]), 0, True) == pytest.approx([1.5, -0.5, -1.5, 0.5, 1.5])
+    assert apply_taps(signs, np.array([0.25, 1.0]), -1, True) == pytest.approx([0.75, -1.25, -0.75, 1.25, 1.25])
 
 
 def test_eye_heights_known_and_missing_level():
@@ -331,7 +349,7 @@ def test_garbled_parameter_file_fails(tmp_path):
         load_params(path)
 
 
-@pytest.mark.parametrize("key, value", [("msb_step_mv", None), ("msb_step_mv", ["x"]), ("latency", [3, 3, 3]),
+@pytest.mark.parametrize("key, value", [("msb_outer_step_mv", None), ("lsb_inner_step_mv", ["x"]), ("msb_inner_step_mv", [0.0] * 10), ("latency", [3, 3, 3]),
                                         ("latency", [1, 3, 3, 3]), ("threshold_dac_mv", [0.0] * 127),
                                         ("dc_levels_msb_trim_mv", [[0, 0, 0, 0]]), ("ui_ps", float("nan")),
                                         ("offset_trim_codes", [16, -16]), ("step_dt_ps", 7.0)])
@@ -343,3 +361,15 @@ def test_bad_parameters_fail(key, value):
         params[key] = value
     with pytest.raises(ParamsError):
         LaneModel(params)
+
+
+def test_offset_trim_is_piecewise_and_extends_past_the_measured_codes():
+    params = make_params()
+    params["offset_trim_codes"] = [-16, 0, 16]
+    params["offset_trim_threshold_mv"] = [-38.0, -1.0, 31.0]
+    lane = LaneModel(params, noise_mv=0)
+    assert lane.offset_mv == pytest.approx(-1.0)
+    assert lane.offset_trim_mv(-16) == pytest.approx(-37.0)
+    assert lane.offset_trim_mv(8) == pytest.approx(16.0)
+    assert lane.offset_trim_mv(-32) == pytest.approx(-74.0)
+    assert lane.offset_trim_mv(31) == pytest.approx(62.0)
