@@ -14,21 +14,18 @@ xswn_ln txn gn_ln bottom_lsb vss sg13_lv_nmos w=40u l=0.13u ng=8 $ 2 mA with 0.1
 xsrcn_l bottom_lsb vbn vss vss sg13_lv_nmos w=336u l=0.5u ng=168 $ 84 % of 2 mA, 168 units of 2u at 10 uA
 * The trim units are 6 % wider than the main units to make up for the source
 * output conductance, which shrinks each step as the segment current rises.
+* An unused trim unit is simply left off. The trims are static while data runs,
+* so a dump path would only burn the unused current.
 xtrim_l0 trim_l0 vbn vss vss sg13_lv_nmos w=4.25u l=0.5u ng=2 $ 1 % of the segment
 xsteer_l0 trim_l0 tl0 bottom_lsb vss sg13_lv_nmos w=2u l=0.13u $ 10 mV drop, scaled with the bit
-xdump_l0 trim_l0 tlb0 vdd vss sg13_lv_nmos w=2u l=0.13u $ same as the steering switch
 xtrim_l1 trim_l1 vbn vss vss sg13_lv_nmos w=8.5u l=0.5u ng=4 $ 2 % of the segment
 xsteer_l1 trim_l1 tl1 bottom_lsb vss sg13_lv_nmos w=4u l=0.13u $ 10 mV drop, scaled with the bit
-xdump_l1 trim_l1 tlb1 vdd vss sg13_lv_nmos w=4u l=0.13u $ same as the steering switch
 xtrim_l2 trim_l2 vbn vss vss sg13_lv_nmos w=17u l=0.5u ng=8 $ 4 % of the segment
 xsteer_l2 trim_l2 tl2 bottom_lsb vss sg13_lv_nmos w=8u l=0.13u $ 10 mV drop, scaled with the bit
-xdump_l2 trim_l2 tlb2 vdd vss sg13_lv_nmos w=8u l=0.13u $ same as the steering switch
 xtrim_l3 trim_l3 vbn vss vss sg13_lv_nmos w=34u l=0.5u ng=16 $ 8 % of the segment
 xsteer_l3 trim_l3 tl3 bottom_lsb vss sg13_lv_nmos w=16u l=0.13u $ 10 mV drop, scaled with the bit
-xdump_l3 trim_l3 tlb3 vdd vss sg13_lv_nmos w=16u l=0.13u $ same as the steering switch
 xtrim_l4 trim_l4 vbn vss vss sg13_lv_nmos w=68u l=0.5u ng=32 $ 16 % of the segment
 xsteer_l4 trim_l4 tl4 bottom_lsb vss sg13_lv_nmos w=32u l=0.13u $ 10 mV drop, scaled with the bit
-xdump_l4 trim_l4 tlb4 vdd vss sg13_lv_nmos w=32u l=0.13u $ same as the steering switch
 
 * msb, first unit
 xsrcp_ma top_msb pgate vdd vdd sg13_lv_pmos w=800u l=0.5u ng=80 $ 2 mA with vsd - vdsat of 75 mV at ss (copy of the lsb unit)
@@ -39,19 +36,14 @@ xswn_man txn gn_mn bottom_msb vss sg13_lv_nmos w=40u l=0.13u ng=8 $ 2 mA with 0.
 xsrcn_ma bottom_msb vbn vss vss sg13_lv_nmos w=336u l=0.5u ng=168 $ 84 % of 2 mA, 168 units of 2u at 10 uA
 xtrim_ma0 trim_ma0 vbn vss vss sg13_lv_nmos w=4.25u l=0.5u ng=2 $ 1 % of the segment
 xsteer_ma0 trim_ma0 tm0 bottom_msb vss sg13_lv_nmos w=2u l=0.13u $ 10 mV drop, scaled with the bit
-xdump_ma0 trim_ma0 tmb0 vdd vss sg13_lv_nmos w=2u l=0.13u $ same as the steering switch
 xtrim_ma1 trim_ma1 vbn vss vss sg13_lv_nmos w=8.5u l=0.5u ng=4 $ 2 % of the segment
 xsteer_ma1 trim_ma1 tm1 bottom_msb vss sg13_lv_nmos w=4u l=0.13u $ 10 mV drop, scaled with the bit
-xdump_ma1 trim_ma1 tmb1 vdd vss sg13_lv_nmos w=4u l=0.13u $ same as the steering switch
 xtrim_ma2 trim_ma2 vbn vss vss sg13_lv_nmos w=17u l=0.5u ng=8 $ 4 % of the segment
 xsteer_ma2 trim_ma2 tm2 bottom_msb vss sg13_lv_nmos w=8u l=0.13u $ 10 mV drop, scaled with the bit
-xdump_ma2 trim_ma2 tmb2 vdd vss sg13_lv_nmos w=8u l=0.13u $ same as the steering switch
 xtrim_ma3 trim_ma3 vbn vss vss sg13_lv_nmos w=34u l=0.5u ng=16 $ 8 % of the segment
 xsteer_ma3 trim_ma3 tm3 bottom_msb vss sg13_lv_nmos w=16u l=0.13u $ 10 mV drop, scaled with the bit
-xdump_ma3 trim_ma3 tmb3 vdd vss sg13_lv_nmos w=16u l=0.13u $ same as the steering switch
 xtrim_ma4 trim_ma4 vbn vss vss sg13_lv_nmos w=68u l=0.5u ng=32 $ 16 % of the segment
 xsteer_ma4 trim_ma4 tm4 bottom_msb vss sg13_lv_nmos w=32u l=0.13u $ 10 mV drop, scaled with the bit
-xdump_ma4 trim_ma4 tmb4 vdd vss sg13_lv_nmos w=32u l=0.13u $ same as the steering switch
 
 * msb, second unit
 xsrcp_mb top_msb pgate vdd vdd sg13_lv_pmos w=800u l=0.5u ng=80 $ 2 mA with vsd - vdsat of 75 mV at ss (copy of the lsb unit)
@@ -62,19 +54,14 @@ xswn_mbn txn gn_mn bottom_msb vss sg13_lv_nmos w=40u l=0.13u ng=8 $ 2 mA with 0.
 xsrcn_mb bottom_msb vbn vss vss sg13_lv_nmos w=336u l=0.5u ng=168 $ 84 % of 2 mA, 168 units of 2u at 10 uA
 xtrim_mb0 trim_mb0 vbn vss vss sg13_lv_nmos w=4.25u l=0.5u ng=2 $ 1 % of the segment
 xsteer_mb0 trim_mb0 tm0 bottom_msb vss sg13_lv_nmos w=2u l=0.13u $ 10 mV drop, scaled with the bit
-xdump_mb0 trim_mb0 tmb0 vdd vss sg13_lv_nmos w=2u l=0.13u $ same as the steering switch
 xtrim_mb1 trim_mb1 vbn vss vss sg13_lv_nmos w=8.5u l=0.5u ng=4 $ 2 % of the segment
 xsteer_mb1 trim_mb1 tm1 bottom_msb vss sg13_lv_nmos w=4u l=0.13u $ 10 mV drop, scaled with the bit
-xdump_mb1 trim_mb1 tmb1 vdd vss sg13_lv_nmos w=4u l=0.13u $ same as the steering switch
 xtrim_mb2 trim_mb2 vbn vss vss sg13_lv_nmos w=17u l=0.5u ng=8 $ 4 % of the segment
 xsteer_mb2 trim_mb2 tm2 bottom_msb vss sg13_lv_nmos w=8u l=0.13u $ 10 mV drop, scaled with the bit
-xdump_mb2 trim_mb2 tmb2 vdd vss sg13_lv_nmos w=8u l=0.13u $ same as the steering switch
 xtrim_mb3 trim_mb3 vbn vss vss sg13_lv_nmos w=34u l=0.5u ng=16 $ 8 % of the segment
 xsteer_mb3 trim_mb3 tm3 bottom_msb vss sg13_lv_nmos w=16u l=0.13u $ 10 mV drop, scaled with the bit
-xdump_mb3 trim_mb3 tmb3 vdd vss sg13_lv_nmos w=16u l=0.13u $ same as the steering switch
 xtrim_mb4 trim_mb4 vbn vss vss sg13_lv_nmos w=68u l=0.5u ng=32 $ 16 % of the segment
 xsteer_mb4 trim_mb4 tm4 bottom_msb vss sg13_lv_nmos w=32u l=0.13u $ 10 mV drop, scaled with the bit
-xdump_mb4 trim_mb4 tmb4 vdd vss sg13_lv_nmos w=32u l=0.13u $ same as the steering switch
 
 * dummy gate load on the lsb nets
 * The dummies are 10 % narrower than a switch because their channel sees the whole
@@ -84,27 +71,6 @@ xdum_gpln vdd gp_ln vdd vdd sg13_lv_pmos w=90u l=0.13u ng=18 $ same gate charge 
 xdum_gnlp vss gn_lp vss vss sg13_lv_nmos w=35u l=0.13u ng=7 $ same gate charge as one lsb switch
 xdum_gnln vss gn_ln vss vss sg13_lv_nmos w=35u l=0.13u ng=7 $ same gate charge as one lsb switch
 
-* trim bit inverters
-xinvp_tl0 tlb0 tl0 vdd vdd sg13_lv_pmos w=1u l=0.13u $ static, minimum
-xinvn_tl0 tlb0 tl0 vss vss sg13_lv_nmos w=0.5u l=0.13u $ static, minimum
-xinvp_tl1 tlb1 tl1 vdd vdd sg13_lv_pmos w=1u l=0.13u $ static, minimum
-xinvn_tl1 tlb1 tl1 vss vss sg13_lv_nmos w=0.5u l=0.13u $ static, minimum
-xinvp_tl2 tlb2 tl2 vdd vdd sg13_lv_pmos w=1u l=0.13u $ static, minimum
-xinvn_tl2 tlb2 tl2 vss vss sg13_lv_nmos w=0.5u l=0.13u $ static, minimum
-xinvp_tl3 tlb3 tl3 vdd vdd sg13_lv_pmos w=1u l=0.13u $ static, minimum
-xinvn_tl3 tlb3 tl3 vss vss sg13_lv_nmos w=0.5u l=0.13u $ static, minimum
-xinvp_tl4 tlb4 tl4 vdd vdd sg13_lv_pmos w=1u l=0.13u $ static, minimum
-xinvn_tl4 tlb4 tl4 vss vss sg13_lv_nmos w=0.5u l=0.13u $ static, minimum
-xinvp_tm0 tmb0 tm0 vdd vdd sg13_lv_pmos w=1u l=0.13u $ static, minimum
-xinvn_tm0 tmb0 tm0 vss vss sg13_lv_nmos w=0.5u l=0.13u $ static, minimum
-xinvp_tm1 tmb1 tm1 vdd vdd sg13_lv_pmos w=1u l=0.13u $ static, minimum
-xinvn_tm1 tmb1 tm1 vss vss sg13_lv_nmos w=0.5u l=0.13u $ static, minimum
-xinvp_tm2 tmb2 tm2 vdd vdd sg13_lv_pmos w=1u l=0.13u $ static, minimum
-xinvn_tm2 tmb2 tm2 vss vss sg13_lv_nmos w=0.5u l=0.13u $ static, minimum
-xinvp_tm3 tmb3 tm3 vdd vdd sg13_lv_pmos w=1u l=0.13u $ static, minimum
-xinvn_tm3 tmb3 tm3 vss vss sg13_lv_nmos w=0.5u l=0.13u $ static, minimum
-xinvp_tm4 tmb4 tm4 vdd vdd sg13_lv_pmos w=1u l=0.13u $ static, minimum
-xinvn_tm4 tmb4 tm4 vss vss sg13_lv_nmos w=0.5u l=0.13u $ static, minimum
 
 * back-termination and centre tap
 xrterm_p txp vcm vss rppd w=10u l=1.65u b=0 $ 50 ohm, wide so the 7 ohm of heads stays small
@@ -123,10 +89,21 @@ xrref_l vref vss vss rppd w=1u l=77u b=0 $ 20 kohm, matches the upper half
 * dominant pole, and the small tail current keeps the crossover at 2 to 4 MHz, so the
 * common-mode pole of the sources against the 46 pF load takes less than 30 degrees.
 xcm_tail tail vbc vss vss sg13_lv_nmos w=1u l=1u $ 2.5 uA, a quarter of the vbc diode
-xcm_sense load vcm tail vss sg13_lv_nmos w=2u l=2u $ low gm for a slow loop, area for offset
-xcm_ref pgate vref tail vss sg13_lv_nmos w=2u l=2u $ matches xcm_sense
-xcm_load load load vdd vdd sg13_lv_pmos w=2u l=1u $ 1.25 uA diode
-xcm_out pgate load vdd vdd sg13_lv_pmos w=2u l=1u $ matches xcm_load
+xcm_sense load vcm tail vss sg13_lv_nmos w=4u l=4u $ weak inversion, so the area sets offset and not gm
+xcm_ref pgate vref tail vss sg13_lv_nmos w=4u l=4u $ matches xcm_sense
+xcm_load load load vdd vdd sg13_lv_pmos w=2u l=2.4u $ 1.25 uA diode at the vsg of the pmos sources, so pgate sits within 15 mV of it
+xcm_out pgate load vdd vdd sg13_lv_pmos w=2u l=2.4u $ matches xcm_load
+
+* neutralisation
+* Each source's gate-drain overlap couples its drain into the shared gate. Top and bottom
+* of a segment move in opposite directions when the level changes between outer and inner,
+* so a capacitor equal to that overlap from each gate to the opposite drain cancels it.
+* Without them pgate and vbn follow the level by 5 mV and the outer levels fall 4 % short
+* at symbol centre.
+xneut_pl pgate bottom_lsb cap_cmim w=14.8u l=14.8u $ 0.33 pF, overlap of one pmos source at tt
+xneut_pm pgate bottom_msb cap_cmim w=21u l=21u $ 0.66 pF, two pmos sources
+xneut_nl vbn top_lsb cap_cmim w=10.6u l=10.6u $ 0.17 pF, overlap of one nmos source and its on trims
+xneut_nm vbn top_msb cap_cmim w=15u l=15u $ 0.34 pF, two nmos sources
 
 * wire loads
 cest_txp txp vss 30f $ estimated wire load
