@@ -105,7 +105,7 @@ The bus is synchronous to ``clk312``. A write takes ``reg_wdata`` on the rising 
      - status
      - r
      - 0x0000
-     - bit 0 busy, bit 1 finished, bit 2 passed (finished with no flag), bits 6:4 step at which the self-test is or stopped
+     - bit 0 busy, bit 1 finished, bit 2 passed (finished with no flag), bits 6:4 step at which the self-test is or stopped, bits 9:8 phase at which the lock step is or stopped
    * - 0x02
      - flags
      - r

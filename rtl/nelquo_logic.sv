@@ -222,6 +222,7 @@ module nelquo_logic
     .busy         (busy),
     .finished     (finished),
     .step         (step),
+    .lock_phase   (lock_phase),
     .flags        (flags),
     .words        (words),
     .eyes         (eyes),

@@ -27,6 +27,7 @@ module nelquo_registers
   input  logic        busy,
   input  logic        finished,
   input  logic [2:0]  step,
+  input  logic [1:0]  lock_phase,
   input  logic [6:0]  flags,
   input  logic [23:0] words,
   input  logic [44:0] eyes,
@@ -90,7 +91,7 @@ module nelquo_registers
     else begin
       case (reg_addr)
         ADDR_CONTROL:     reg_rdata <= {14'd0, send_prbs, 1'b0};
-        ADDR_STATUS:      reg_rdata <= {8'd0, 1'b0, step, 1'b0, finished && flags == '0, finished, busy};
+        ADDR_STATUS:      reg_rdata <= {6'd0, lock_phase, 1'b0, step, 1'b0, finished && flags == '0, finished, busy};
         ADDR_FLAGS:       reg_rdata <= {9'd0, flags};
         ADDR_TRIM:        reg_rdata <= {3'd0, trim_lsb, 3'd0, trim_msb};
         ADDR_OFFSET:      reg_rdata <= {10'd0, ofs_trim};

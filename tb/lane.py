@@ -112,6 +112,7 @@ async def results(dut):
         "finished": bool(status & 2),
         "passed": bool(status & 4),
         "step": harness.STEP_NAMES[(status >> 4) & 7],
+        "lock_phase": (status >> 8) & 3,
         "flags": {name: bool(flags >> bit & 1) for bit, name in enumerate(harness.FLAG_NAMES)},
         "trim_msb": trim & 0x1F,
         "trim_lsb": (trim >> 8) & 0x1F,

@@ -131,34 +131,37 @@ async def mon_dec_stuck_low(dut):
     found = await selftest(dut, lane_for(), [(harness.DWELL, SHORT_DWELL)],
                            force_low_from_step=2)
     passed = (found["flags"]["lock_timeout"] and not found["passed"] and found["step"] == "lock"
-              and not any(found["eyes"].values()) and in_mission(found))
+              and found["lock_phase"] == 0 and not any(found["eyes"].values()) and in_mission(found))
     record("mon_dec_stuck_low", passed, "mon_dec held low after offset calibration (R9): " + summary(found))
 
 
 async def must_fail(dut, name, faults, note):
+    """Each fault must stop the lock step at the first phase that samples a faulty position."""
     lines, passed = [], True
-    for fault in faults:
+    for fault, phase in faults:
         found = await selftest(dut, lane_for(faults=fault), [(harness.DWELL, SHORT_DWELL)])
         caught = found["flags"]["lock_timeout"] or found["flags"]["check_error"]
-        ok = caught and not found["passed"] and found["step"] == "lock" and in_mission(found)
+        ok = (caught and not found["passed"] and found["step"] == "lock" and found["lock_phase"] == phase
+              and in_mission(found))
         passed &= ok
-        lines.append(f"{fault}: {summary(found)}")
+        lines.append(f"{fault}: stopped at phase {found['lock_phase']} (expected {phase}), {summary(found)}")
     record(name, passed, note + ": " + "; ".join(lines))
 
 
 @cocotb.test()
 async def slot_swap(dut):
-    await must_fail(dut, "slot_swap", [{"slot_swap": (1, 6)}], "slots 1 and 6 swapped (R4)")
+    await must_fail(dut, "slot_swap", [({"slot_swap": (1, 6)}, 1)], "slots 1 and 6 swapped (R4)")
 
 
 @cocotb.test()
 async def slot_late(dut):
-    await must_fail(dut, "slot_late", [{"slot_late": 5}], "slot 5 a frame late (R4)")
+    await must_fail(dut, "slot_late", [({"slot_late": 5}, 1)], "slot 5 a frame late (R4)")
 
 
 @cocotb.test()
 async def position_stuck(dut):
-    await must_fail(dut, "position_stuck", [{"position_stuck": ("msb", 6, 0)}, {"position_stuck": ("lsb", 3, 1)}],
+    await must_fail(dut, "position_stuck", [({"position_stuck": ("msb", 6, 0)}, 2),
+                                            ({"position_stuck": ("lsb", 3, 1)}, 3)],
                     "one half of an 8:4 stage stuck (T1)")
 
 
@@ -200,8 +203,8 @@ async def ss_convergence(dut):
 async def lock_step_timeout(dut):
     wrong = (harness.reset_latency() + 0x0020) & 0xFFFF
     found = await selftest(dut, lane_for(), [(harness.DWELL, SHORT_DWELL), (harness.LATENCY, wrong)])
-    passed = (found["flags"]["lock_timeout"] and found["step"] == "lock" and not found["passed"]
-              and in_mission(found))
+    passed = (found["flags"]["lock_timeout"] and found["step"] == "lock" and found["lock_phase"] == 1
+              and not found["passed"] and in_mission(found))
     record("lock_step_timeout", passed,
            f"phase 1 latency register two cycles long, the lock step times out: {summary(found)}")
 

@@ -43,9 +43,9 @@ def run_group(corner, params, cases, folder):
     return harness.run(runner, "test_trim", folder, testcase=list(cases), extra_env=env)
 
 
-def run_cases(corner, out, cases=CASES, jobs=3):
+def run_cases(corner, out, cases=CASES, jobs=3, params=None):
     """Run the trim cases at a corner; returns a list of (case, passed, line)."""
-    params = params_path(corner)
+    params = Path(params).resolve() if params else params_path(corner)
     out = Path(out).resolve()
     groups = [[name for name in group if name in cases] for group in GROUPS]
     groups = [group for group in groups if group]
@@ -53,7 +53,7 @@ def run_cases(corner, out, cases=CASES, jobs=3):
     for index, group in enumerate(groups):
         folder = out / f"group{index}"
         commands.append((folder, [sys.executable, str(Path(__file__).resolve()), "--worker", "--corner", corner,
-                                  "--cases", ",".join(group), "--out", str(folder)]))
+                                  "--params", str(params), "--cases", ",".join(group), "--out", str(folder)]))
 
     def launch(item):
         folder, command = item
@@ -96,6 +96,7 @@ def main():
     parser.add_argument("--out", default=None)
     parser.add_argument("--cases", default=",".join(CASES))
     parser.add_argument("--jobs", type=int, default=3)
+    parser.add_argument("--params", help="model parameters, default tests/cases/model_CORNER.json")
     parser.add_argument("--worker", action="store_true", help=argparse.SUPPRESS)
     args = parser.parse_args()
     cases = [name for name in args.cases.split(",") if name]
@@ -105,13 +106,14 @@ def main():
     out = Path(args.out or ROOT / "build" / "trim" / args.corner)
 
     if args.worker:
-        passed = run_group(args.corner, params_path(args.corner), cases, out)
+        params = Path(args.params) if args.params else params_path(args.corner)
+        passed = run_group(args.corner, params, cases, out)
         (out / "results.json").write_text(json.dumps(passed))
         return
 
     print(f"trim: logic RTL in Icarus under cocotb, closed around the lane model with the parameters "
           f"of tests/cases/model_{args.corner}.json (model figures)")
-    report(run_cases(args.corner, out, cases, args.jobs))
+    report(run_cases(args.corner, out, cases, args.jobs, args.params))
 
 
 if __name__ == "__main__":

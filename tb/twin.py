@@ -1,0 +1,69 @@
+import bisect
+
+import numpy as np
+
+from model import loops
+
+FLIP_STEP_WORDS = loops.SETTLE_WORDS + loops.FLIP_MEASURE_WORDS
+STEPS_A_PASS = 2 * loops.TRIM_STEPS * 2 * loops.OFFSET_STEPS
+LEVEL_STEP = 3
+
+
+def isi_free(params):
+    """Parameters whose pad steps are ideal, so every level is its dc value at the sampling instant."""
+    from model.lane_model import segment_amplitudes
+    params = dict(params)
+    nominal = np.asarray(params["dc_levels_msb_trim_mv"])[int(params["trim_nominal"])]
+    _, msb_dc, lsb_dc, _ = segment_amplitudes(nominal)
+    start = int(round(-params["step_start_ps"] / params["step_dt_ps"]))
+    size = len(params["msb_step_mv"])
+    rising = np.arange(size) >= start
+    params["msb_step_mv"] = np.where(rising, 2 * msb_dc, 0.0)
+    params["lsb_step_mv"] = np.where(rising, 2 * lsb_dc, 0.0)
+    return params
+
+
+def levels_mv(lane):
+    return lambda trim_msb, trim_lsb: [float(value) for value in lane.levels_mv(trim_msb, trim_lsb)]
+
+
+def offset_loop(lane):
+    return loops.run_offset_loop(lane.threshold_mv, lane.offset_trim_mv, lane.offset_mv)
+
+
+def level_loop(lane):
+    return loops.run_level_loop(levels_mv(lane), lane.threshold_mv, lane.offset_trim_mv, lane.offset_mv)
+
+
+def level_steps(trace):
+    """(trim_msb, trim_lsb, ofs_trim) of every flip search step of the RTL's level loop.
+
+    The trace logs changes only, so each step is read in the middle of its settling.
+    """
+    words = [entry[0] for entry in trace]
+    start = next((entry[0] for entry in trace if entry[1] == LEVEL_STEP), None)
+    if start is None:
+        return []
+    steps = []
+    for index in range(loops.LEVEL_WORDS // FLIP_STEP_WORDS):
+        at = start + index * FLIP_STEP_WORDS + loops.SETTLE_WORDS // 2
+        entry = trace[bisect.bisect_right(words, at) - 1]
+        if entry[1] != LEVEL_STEP:
+            break
+        steps.append((entry[2], entry[3], entry[4]))
+    return steps
+
+
+def pass_codes(trace, trim_msb, trim_lsb):
+    """Common code and split chosen in each pass, read from the first trial of the next search."""
+    steps = level_steps(trace)
+    passes = len(steps) // STEPS_A_PASS
+    found = []
+    for p in range(passes):
+        common = steps[p * STEPS_A_PASS + STEPS_A_PASS // 2][0]
+        if p + 1 < passes:
+            split = steps[(p + 1) * STEPS_A_PASS][0] - loops.TRIM_START
+        else:
+            split = trim_msb - common
+        found.append((common, split))
+    return found
