@@ -125,3 +125,27 @@ Scan with a very short dwell
 
 PRBS13 under Icarus
    The generator's 32-bit unrolling written as a loop over a bit vector ran at about 4,000 cycles a second in Icarus. Continuous assignments with tap masks computed at elaboration, and a packed history in the checker, brought the whole logic to about 16,000 cycles a second under cocotb.
+
+Model
+-----
+
+Next step inside the window
+   The first step responses were cut to the next step's boundary. The next edge starts some 50 ps ahead of its 50 % point, so the last samples held part of it and the model saw a 10 % post-cursor ten UI late, which closed its far-end eye to 4 mV against 120 mV on the transistors. Each step is now cut one UI before the next one.
+
+One step shape for every level
+   With one step response for each segment, measured with the other segment still, the model's pad eye at the sampling instant was 118 mV where the transistor lane gives 157 mV. The monitor samples about 140 ps before the UI centre, on the last part of the edge, and there the driver settles faster into an inner level than into an outer one, and faster when both segments switch together. The step run now measures each segment alone and both together into an outer and into an inner level, and the model picks the step by the symbol's target level.
+
+Step ends that do not agree
+   The step before each measured one is still settling, so the six steps end up to 7 % apart. Taken as they are, the differences add up over the transitions of a long pattern, and the far-end level spread grew to +-70 mV. The model brings every step to the mean end value after its first UI.
+
+Position delays
+   The four inputs of the 4:1 mux do not reach the pad at the same time: input 2 is about 10 ps later than the others. A step measured only at input 2 looked 15 ps late. The step run now takes each position's delay from symmetric transitions at all eight positions, and each step is cut at its own position's delay.
+
+Trim codes by operating point
+   An operating point for each of the 256 trim settings took 0.6 s each, most of it in gmin stepping from scratch. A DC sweep of one code voltage, turned into the five trim bits by behavioural sources in the bench, starts each point from the last and takes 34 s for all of them.
+
+Threshold DAC sweep
+   Some codes of the DAC sweep start from a point where a string node floats, and the gmin stepping that follows prints singular-matrix warnings, which the shared runner takes as a failure. A 1 Tohm shunt on every node (``rshunt``) removes them and moves no code by more than 0.02 mV.
+
+Offset trim inside one transient
+   With the offset trim code changed in the middle of a transient, the decisions of the next ramp did not follow it for tens of ns, most likely while the trim's small bias currents settled. Each code now has its own transient from its own operating point, in one ngspice run. The StrongARM's integrating nodes are not reset, so near the threshold its decisions alternate; the threshold is taken midway between the first 1 and the last 0 of a rising ramp.

@@ -64,6 +64,8 @@ def load_params(path):
 def check_params(params, name="parameters"):
     if not isinstance(params, dict):
         raise ParamsError(f"{name}: expected a JSON object")
+    if "msb_step_mv" in params or "lsb_step_mv" in params:
+        params = segment_steps(params, name)
     for key, kind in REQUIRED.items():
         if key not in params:
             raise ParamsError(f"{name}: no {key}")
@@ -103,6 +105,24 @@ def check_params(params, name="parameters"):
     if not 0 <= params["trim_nominal"] < TRIM_CODES:
         raise ParamsError(f"{name}: trim_nominal must be a trim code")
     return checked
+
+
+def segment_steps(params, name="parameters"):
+    """Parameters whose two segment steps (msb_step_mv, lsb_step_mv) stand for every target level.
+
+    These keys, where given, replace the six measured steps: a joint step is then the sum or
+    the difference of the two.
+    """
+    if "msb_step_mv" not in params or "lsb_step_mv" not in params:
+        raise ParamsError(f"{name}: msb_step_mv and lsb_step_mv go together")
+    msb = number_array(params["msb_step_mv"], f"{name}: msb_step_mv", 1)
+    lsb = number_array(params["lsb_step_mv"], f"{name}: lsb_step_mv", 1)
+    if msb.size != lsb.size:
+        raise ParamsError(f"{name}: msb_step_mv and lsb_step_mv differ in length")
+    params = {key: value for key, value in params.items() if key not in ("msb_step_mv", "lsb_step_mv")}
+    params.update({"msb_outer_step_mv": msb, "msb_inner_step_mv": msb, "lsb_outer_step_mv": lsb,
+                   "lsb_inner_step_mv": lsb, "joint_outer_step_mv": msb + lsb, "joint_inner_step_mv": msb - lsb})
+    return params
 
 
 def number_array(values, name, dimensions):

@@ -373,3 +373,23 @@ def test_offset_trim_is_piecewise_and_extends_past_the_measured_codes():
     assert lane.offset_trim_mv(8) == pytest.approx(16.0)
     assert lane.offset_trim_mv(-32) == pytest.approx(-74.0)
     assert lane.offset_trim_mv(31) == pytest.approx(62.0)
+
+
+def test_two_segment_steps_stand_for_every_level():
+    params = make_params(rise_points=UI_POINTS)
+    for key in ("msb_outer_step_mv", "msb_inner_step_mv", "lsb_outer_step_mv", "lsb_inner_step_mv"):
+        params[key] = [0.0] * LENGTH
+    params["msb_step_mv"] = list(ideal_step(400.0))
+    params["lsb_step_mv"] = list(ideal_step(200.0))
+    assert LaneModel(params, noise_mv=0).levels_mv(16, 16) == pytest.approx([-300, -100, 100, 300])
+    del params["lsb_step_mv"]
+    with pytest.raises(ParamsError):
+        LaneModel(params)
+
+
+def test_inner_and_outer_steps_act_on_their_own_levels():
+    # steps into an inner level are complete at the sampling instant, steps into an outer one half way
+    lane = LaneModel(make_params(rise_points=UI_POINTS, inner_rise=0), noise_mv=0)
+    levels = lane.levels_mv(16, 16)
+    assert levels[1:3] == pytest.approx([-100, 100])
+    assert abs(levels[3]) < 300 and levels[0] == pytest.approx(-levels[3])

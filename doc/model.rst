@@ -1,0 +1,156 @@
+Lane model
+==========
+
+The lane model is a symbol-rate Python model of the transmitter from the rail bytes to the far-end
+termination and the monitor's decisions. It stands for the transistors wherever a run is too long for
+ngspice: the logic's self-test under cocotb, the threshold scan and the error-rate estimate. Its
+parameters come from short ngspice runs of the blocks at the same corner, so it follows the circuits as
+they change.
+
+Equations
+---------
+
+A symbol is the pair of segment signs (m, l), each +1 or -1, and its level is 2m + l. The pad voltage
+is a sum over the symbols of their transitions, each taken through a measured pad step response:
+
+.. code-block:: text
+
+   v_pad(t) = o + A_x m(n) l(n)
+            + sum over n of  A_m dm(n) u_m,c(n)(t - nT)  +  A_l dl(n) u_l,c(n)(t - nT)
+            + joint terms when dm(n) and dl(n) are both non-zero
+
+Here dm(n) = m(n) - m(n-1), A_m and A_l are the segments' half swings, and c(n) says whether symbol n
+is an outer (+-3) or an inner (+-1) level. The driver moves faster into an inner level than into an
+outer one, and faster when both segments switch together, so the step response u depends on the
+segment (msb, lsb or both) and on the target level. Each u is normalised to the segment's DC step at
+the nominal trim code, so the amplitudes A_m, A_l and A_x follow the trim codes through the DC level
+table. The far-end voltage is the pad voltage convolved with the channel's impulse response
+h = V_far / V_pad, which does not depend on the source impedance.
+
+The sampler decides at the sampling instant t_s (from the pad UI centre) of positions k and k + 4 at
+``mon_phase`` k:
+
+.. code-block:: text
+
+   decision = v_pad(t_s) + noise > DAC(thr_code) + offset + trim(ofs_trim)
+
+In calibration (``cal_en``) the input is zero. The per-cycle model precomputes the taps of every
+history column at t_s, so one cycle costs two dot products of about a hundred terms.
+
+Block runs
+----------
+
+``model/blocks.py`` runs these decks through ``$SIGNOFF_HEADER`` and ``$SIGNOFF_NETLIST``, two
+ngspice processes at a time, and writes the parameter file.
+
+.. list-table::
+   :header-rows: 1
+
+   * - run
+     - deck
+     - result
+   * - steps
+     - ``analog/lane.sp`` with the channel and far end, rails that step one segment or both into an outer
+       and an inner level, rising and falling, then every position through -3 to +3 and -1 to +1
+     - six pad step responses, the UI grid from the zero crossings of the symmetric transitions,
+       each position's delay, the sampling instant (``xl.xsmp.sclk`` falling)
+   * - levels
+     - driver, bias, pads, channel and far end, DC sweep of each trim code with the other at 16
+     - DC levels of the four symbols against each trim code
+   * - channel
+     - pads, channel and far end, AC from 5 MHz to 60 GHz and one operating point
+     - impulse response on the 5 ps grid, 40 ns long, and the DC gain
+   * - dac
+     - ``thr_dac``, DC sweep of all 128 codes
+     - threshold against code
+   * - offset
+     - sampler with clocks, bias, DAC at code 64 and pads through 25 ohm, one rising ramp for each of
+       the offset trim codes -16, 0 and 16
+     - threshold at each code, read from the StrongARM outputs at the end of each evaluation
+
+Each step is cut at its own position's delay, so the steps stand for the mean position. The level table
+of a trim pair is the nominal level plus the change of each trim alone. The latency of each phase is read
+from ``LATENCY_PH0`` .. ``LATENCY_PH3`` in ``rtl/nelquo_pkg.sv``; where the file is missing, 3 is taken for
+every phase and the parameter file says so.
+
+``make model-params`` runs the block runs at tt, ss and ff through the model bench and writes
+``tests/cases/model_{tt,ss,ff}.json``, which are generated files.
+
+Parameter file
+--------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - key
+     - content
+   * - ``msb_outer_step_mv``, ``msb_inner_step_mv``, ``lsb_outer_step_mv``, ``lsb_inner_step_mv``,
+       ``joint_outer_step_mv``, ``joint_inner_step_mv``
+     - pad step responses (mV) for a 0 to 1 control step, on a ``step_dt_ps`` grid from
+       ``step_start_ps`` before the UI start; a joint step is signed as the msb
+   * - ``ui_ps``, ``step_dt_ps``, ``step_start_ps``
+     - grid of the step responses
+   * - ``sample_instant_ps``
+     - sampling instant from the pad UI centre
+   * - ``position_delay_ps``
+     - delay of each of the eight positions from their mean
+   * - ``trim_nominal``, ``dc_levels_msb_trim_mv``, ``dc_levels_lsb_trim_mv``
+     - DC levels of (msb, lsb) = 00, 01, 10, 11 at each code of one trim, the other at the nominal code
+   * - ``channel_impulse``, ``channel_dc_gain``
+     - V_far / V_pad as an impulse response on the step grid, and its DC value
+   * - ``threshold_dac_mv``
+     - threshold DAC output (refp - refn) for codes 0 to 127
+   * - ``offset_trim_codes``, ``offset_trim_threshold_mv``
+     - sampler threshold at DAC code 64 for those offset trim codes
+   * - ``latency``, ``latency_source``
+     - clk312 edges from launch to capture for each ``mon_phase``
+   * - ``corner``, ``vdd``, ``kind``, ``generated``, ``block_run_cpu_s``, ``pad_delay_ns``,
+       ``dc_common_mode_v``, ``step_end_asymmetry_mv``
+     - provenance and checks, not used by the model
+
+Two keys ``msb_step_mv`` and ``lsb_step_mv``, where given, replace the six steps, a joint step then being
+their sum or difference. The logic's bench uses them for ideal steps.
+
+Interface
+---------
+
+.. list-table::
+   :header-rows: 1
+
+   * - call
+     - result
+   * - ``load_params(path)``
+     - checked parameters; a missing or garbled file raises ``ParamsError``
+   * - ``LaneModel(params, noise_mv=2.0, seed=1, faults=None)``
+     - the model; ``faults`` holds any of ``slot_swap``, ``slot_late``, ``position_stuck``,
+       ``mon_dec_stuck``, ``sampler_offset_mv``
+   * - ``cycle(rail_msb, rail_lsb, trim_msb, trim_lsb, thr_code, ofs_trim, mon_phase, cal_en)``
+     - ``(mon_dec0, mon_dec1)`` for the next rising edge, latency[mon_phase] cycles after launch
+   * - ``levels_mv(trim_msb, trim_lsb)``
+     - the four levels at the sampling instant, ISI removed
+   * - ``threshold_mv(code)``, ``offset_trim_mv(code)``, ``offset_mv``
+     - DAC transfer, offset trim transfer from code 0, sampler offset
+   * - ``pad_eye(levels, segment)``, ``far_eye(levels, segment)``
+     - pad eyes at the sampling instant; far-end eyes at best phase, with the phase; ``periodic=True``
+       for the whole PRBS13
+   * - ``scan(levels, trim_msb, trim_lsb, ofs_trim, segment)``
+     - mismatches at each threshold code and the three openings the logic's scan sees
+   * - ``error_rate(levels, noise_mv, jitter_ps)``
+     - estimated log10 bit error rate at the far end at best phase
+
+The scan expects a symbol of level L above the threshold when its nominal code 64 + 16 L lies above the
+code. An eye's opening is the longest clean run of codes between its two nominal level codes, times the
+code step. The error-rate estimate takes every symbol's distance from the slicing thresholds against
+Gaussian noise and the jitter times the waveform's slope, and counts one bit error for each symbol
+error, so it holds only for the noise and jitter that it states.
+
+Benches
+-------
+
+The model bench (``benches/model.py``, bench ``model``) runs the block runs at the corner, then the
+RTL's self-test under cocotb on the model through the logic's ``run_selftest``, and prints the self-test
+word clocks (counted by the RTL), the codes it found, the model's far-end eye at best phase over the
+whole PRBS13 and on the lane's segment, the pad eye at the sampling instant, the scan openings and the
+error-rate estimate. ``make scan CORNER=tt`` runs the model bench and the lane bench at the corner and
+compares the scan openings and the far-end eyes with the transistor lane on exactly the symbols the lane
+sent, at the lane's codes; ``scripts/plot_scan.py`` draws the mismatch count against threshold.
