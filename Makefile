@@ -60,16 +60,14 @@ trim: build/.requirements
 logic: build/.requirements
 	signoff sim $(CONFIG) logic --corner tt -j 1 --out build/bench/logic/tt
 
-# threshold scan on the model against the transistor lane's pad at one corner, outside CI;
-# the model bench stops after its block runs here, so signoff sim's exit is replaced by a file check
+# threshold scan on the model against the transistor lane's pad at one corner, outside CI; the model
+# takes the committed parameters of that corner (make model-params renews them)
+PARAMS ?= tests/cases/model_$(CORNER).json
 scan: build/.requirements
-	rm -f build/scan/$(CORNER)/params.json
-	NELQUO_PARAMS_OUT=$(CURDIR)/build/scan/$(CORNER)/params.json \
-	signoff sim $(CONFIG) model --corner $(CORNER) -j 1 --out build/scan/$(CORNER)/model; \
-	test -s build/scan/$(CORNER)/params.json
+	rm -rf build/scan/$(CORNER)/lane
 	signoff sim $(CONFIG) lane --corner $(CORNER) -j 1 --out build/scan/$(CORNER)/lane; \
 	test -s build/scan/$(CORNER)/lane/spec/lane/$(CORNER)/lane.dat
-	$(PYTHON) -m model.scan --params build/scan/$(CORNER)/params.json \
+	$(PYTHON) -m model.scan --params $(PARAMS) \
 		--lane build/scan/$(CORNER)/lane/spec/lane/$(CORNER) --out build/scan/$(CORNER) --corner $(CORNER)
 	$(PYTHON) scripts/plot_scan.py build/scan/$(CORNER)/scan_model.json build/scan/$(CORNER)/scan_lane.json \
 		--out doc/margin_scan.png \

@@ -134,6 +134,12 @@ def main():
           f"the self-test ran the RTL under cocotb with {NOISE_MV} mV rms of Gaussian noise at the sampler")
     print(f"error rate estimate at the far end: Gaussian noise {NOISE_MV} mV rms and jitter {JITTER_PS} ps rms "
           f"assumed, no other impairment")
+    raised = [name for name, value in found["flags"].items() if value]
+    if found["passed"]:
+        print("the self-test passed with no flag")
+    else:
+        print(f"the self-test did not pass: it ended in step {found.get('step', 'unknown')} with flags "
+              f"{', '.join(raised) or 'none'}, and the eyes below are at the codes it left")
     for name, value in figures.items():
         print(f"{name} = {value}" if isinstance(value, int) else f"{name} = {value:.6g}")
     print(f"model bench python cpu {time.process_time() - started:.0f} s")

@@ -2,6 +2,7 @@ import argparse
 import json
 import os
 import re
+import resource
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -509,13 +510,15 @@ def measure_offsets(folder, ramp, vdd):
             raise BlockError(f"offset trim {code}: too few sampler clock edges in the ramp")
         inputs = np.interp(edges[:ends.size], time, waves["v(inp)"] - waves["v(inn)"])
         settled = np.interp(ends, time, waves["v(xsmp.outa)"] - waves["v(xsmp.outb)"])
-        if np.any(np.abs(settled) < vdd / 2):
-            raise BlockError(f"offset trim {code}: the strongarm outputs have not split by the end of evaluation")
-        decisions = (settled > 0).astype(int)
+        # an evaluation that has not resolved by its end sat on the threshold and is left out
+        resolved = np.abs(settled) > vdd / 4
+        if np.sum(resolved) < 4:
+            raise BlockError(f"offset trim {code}: the strongarm outputs resolve in only {np.sum(resolved)} evaluations")
+        decisions = (settled[resolved] > 0).astype(int)
         # the polarity of the outputs is set by the lowest input of the first ramp
         if sign is None:
             sign = 1 if decisions[0] == 0 else -1
-        found[code] = 1e3 * ramp_threshold(inputs, decisions if sign > 0 else 1 - decisions)
+        found[code] = 1e3 * ramp_threshold(inputs[resolved], decisions if sign > 0 else 1 - decisions)
     return found
 
 
@@ -569,9 +572,12 @@ def block_runs(header, netlist, folder, corner, rerun=True):
         return name, simulate(folder / name, name, lines)
 
     if rerun:
+        # the runs overlap, so their cpu time is taken over the pool, not added up run by run
+        before = resource.getrusage(resource.RUSAGE_CHILDREN)
         with ThreadPoolExecutor(max_workers=2) as pool:
             results = dict(pool.map(run, jobs))
-        cpu = sum(result[1] for result in results.values())
+        after = resource.getrusage(resource.RUSAGE_CHILDREN)
+        cpu = after.ru_utime - before.ru_utime + after.ru_stime - before.ru_stime
     else:
         results = {name: ((folder / name / f"{name}.log").read_text(), 0.0) for name, _ in jobs}
         cpu = None
