@@ -53,15 +53,13 @@ def selftest(params_path, folder, corner):
 
 
 def rtl_openings(eyes, lane):
-    """Openings of the RTL's scan from its first and last clean code of each eye, in mV."""
+    """Openings of the RTL's scan from its first and last clean code of each eye, in mV of the DAC's mean step."""
+    step = (lane.threshold_mv(127) - lane.threshold_mv(0)) / 127
     openings = {}
     for name, key in (("upper", "upper"), ("mid", "middle"), ("lower", "lower")):
-        eye = eyes.get(key, eyes.get(name))
-        if eye is None:
-            openings[name] = 0.0
-            continue
-        first, last = eye
-        step = (lane.threshold_mv(last) - lane.threshold_mv(first)) / max(last - first, 1)
+        if key not in eyes:
+            raise BenchError(f"the self-test result has no {key} eye")
+        first, last = eyes[key] or (1, 0)
         openings[name] = (last - first + 1) * step
     return openings
 

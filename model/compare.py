@@ -55,12 +55,13 @@ def pad_eye_at_instant(time, pad, levels, centre, instant, segment, ui=400e-12):
 
 
 def write_scan(path, codes_mv, errors, openings, label):
-    """Scan record for the plot: threshold of every code, error count, openings."""
+    """Scan record for the plot: threshold of every code, each eye's mismatches, the openings."""
     errors = np.asarray(errors)
     codes_mv = np.asarray(codes_mv, dtype=float)
-    if errors.shape != codes_mv.shape or errors.ndim != 1:
-        raise CompareError("scan record: thresholds and error counts differ in shape")
-    record = {"label": label, "threshold_mv": codes_mv.round(4).tolist(), "errors": errors.astype(int).tolist(),
+    if errors.shape != (3, codes_mv.size) or codes_mv.ndim != 1:
+        raise CompareError("scan record: needs three eyes of mismatch counts, one for each threshold")
+    record = {"label": label, "threshold_mv": codes_mv.round(4).tolist(),
+              "errors": dict(zip(EYES, errors.astype(int).tolist())),
               "openings_mv": dict(zip(EYES, (round(value, 3) for value in openings)))}
     Path(path).write_text(json.dumps(record, indent=1) + "\n")
 
@@ -76,13 +77,15 @@ def read_scan(path):
     for key in ("label", "threshold_mv", "errors", "openings_mv"):
         if key not in record:
             raise CompareError(f"scan record {path} has no {key}")
+    if not isinstance(record["errors"], dict) or sorted(record["errors"]) != sorted(EYES):
+        raise CompareError(f"scan record {path}: errors must hold the upper, mid and lower eyes")
     try:
         thresholds = np.asarray(record["threshold_mv"], dtype=float)
-        errors = np.asarray(record["errors"], dtype=float)
+        errors = np.asarray([record["errors"][eye] for eye in EYES], dtype=float)
     except (TypeError, ValueError):
         raise CompareError(f"scan record {path} holds values that are not numbers") from None
-    if thresholds.ndim != 1 or thresholds.shape != errors.shape or thresholds.size < 2:
-        raise CompareError(f"scan record {path}: thresholds and errors must be equal 1-d lists")
+    if thresholds.ndim != 1 or errors.shape != (3, thresholds.size) or thresholds.size < 2:
+        raise CompareError(f"scan record {path}: each eye needs one count for each threshold")
     if not (np.all(np.isfinite(thresholds)) and np.all(np.isfinite(errors)) and np.all(errors >= 0)):
         raise CompareError(f"scan record {path}: a value is nan, inf or a negative count")
     return {"label": str(record["label"]), "threshold_mv": thresholds, "errors": errors,
@@ -114,14 +117,10 @@ def compare_lane(params, sent, segment, trims, transistor_far, transistor_pad, o
 
 
 def transistor_scan(samples_mv, levels, thresholds_mv):
-    """Errors at each threshold on measured pad samples, as the logic's scan would count them."""
-    from model.lane_model import CODES_PER_LEVEL, THRESHOLD_ZERO, check_levels
+    """Mismatches at each threshold on measured pad samples, under each eye's expectation as the logic's scan."""
+    from model.lane_model import eye_mismatches
 
-    samples_mv = np.asarray(samples_mv, dtype=float)
-    levels = check_levels(levels)
-    thresholds_mv = np.asarray(thresholds_mv, dtype=float)
-    if samples_mv.shape != levels.shape or not np.all(np.isfinite(samples_mv)):
-        raise CompareError("transistor scan: samples and levels differ, or a sample is not finite")
-    decided = samples_mv[None, :] > thresholds_mv[:, None]
-    expected = (THRESHOLD_ZERO + CODES_PER_LEVEL * levels)[None, :] > np.arange(thresholds_mv.size)[:, None]
-    return np.sum(decided != expected, axis=1)
+    try:
+        return eye_mismatches(samples_mv, levels, thresholds_mv)
+    except ValueError as error:
+        raise CompareError(f"transistor scan: {error}") from None

@@ -574,19 +574,17 @@ class LaneModel:
         return float(top + np.log10(np.mean(np.power(10.0, worst - top))) - np.log10(2))
 
     def scan(self, levels, trim_msb=None, trim_lsb=None, ofs_trim=0, periodic=False, segment=None):
-        """Errors at every threshold code against the decision the symbol's level calls for.
+        """Mismatches at every threshold code under each eye's expectation, and the three openings.
 
-        A symbol of level L is expected above the threshold when its nominal code
-        64 + 16 L lies above the code, as the checker predicts it.
+        As in the logic's scan, a decision is expected high for the upper eye when the symbol
+        is +3, for the middle eye when it is above -1 and for the lower eye when it is above -3.
+        Returns the mismatches (upper, middle, lower by 128 codes) and the openings in mV.
         """
         levels = check_levels(levels)
         samples = self.pad_samples(levels, trim_msb, trim_lsb, periodic)
         begin, end = segment or (0, levels.size)
-        samples, levels = samples[begin:end], levels[begin:end]
         thresholds = np.array([self.decision_threshold_mv(code, ofs_trim) for code in range(THRESHOLD_CODES)])
-        decided = samples[None, :] > thresholds[:, None]
-        expected = (THRESHOLD_ZERO + CODES_PER_LEVEL * levels)[None, :] > np.arange(THRESHOLD_CODES)[:, None]
-        errors = np.sum(decided != expected, axis=1)
+        errors = eye_mismatches(samples[begin:end], levels[begin:end], thresholds)
         return errors, scan_openings(errors, self.dac_mv)
 
     def _trims(self, trim_msb, trim_lsb):
@@ -655,25 +653,32 @@ def eye_heights(samples, levels):
             float(group[-1].min() - group[-3].max()))
 
 
+def eye_mismatches(samples, levels, thresholds):
+    """Decisions at each threshold that disagree with the upper, middle and lower eye's expectation."""
+    samples = np.asarray(samples, dtype=float)
+    levels = check_levels(levels)
+    thresholds = np.asarray(thresholds, dtype=float)
+    if samples.shape != levels.shape or not np.all(np.isfinite(samples)) or not np.all(np.isfinite(thresholds)):
+        raise ValueError("scan: samples and levels differ, or a value is not finite")
+    decided = samples[None, :] > thresholds[:, None]
+    return np.array([np.sum(decided != (levels > below)[None, :], axis=1) for below in (1, -1, -3)])
+
+
 def scan_openings(errors, dac_mv):
-    """Upper, middle and lower openings of a 128-code scan: the longest clean run of codes
-    within each eye, times the mean code step there."""
+    """Upper, middle and lower openings of a 128-code scan.
+
+    Each is the span from the eye's first to its last clean code, one code included, in mV of
+    the DAC's mean step; an eye with no clean code is 0.
+    """
     errors = np.asarray(errors)
     dac_mv = np.asarray(dac_mv, dtype=float)
-    if errors.shape != (THRESHOLD_CODES,) or dac_mv.shape != (THRESHOLD_CODES,):
-        raise ValueError("scan: needs 128 error counts and 128 thresholds")
+    if errors.shape != (3, THRESHOLD_CODES) or dac_mv.shape != (THRESHOLD_CODES,):
+        raise ValueError("scan: needs three eyes of 128 mismatch counts and 128 thresholds")
     if not np.all(np.isfinite(dac_mv)) or np.any(errors < 0):
-        raise ValueError("scan: error counts must not be negative and thresholds must be finite")
+        raise ValueError("scan: mismatch counts must not be negative and thresholds must be finite")
+    step = (dac_mv[-1] - dac_mv[0]) / (THRESHOLD_CODES - 1)
     openings = []
-    for low_level, high_level in ((1, 3), (-1, 1), (-3, -1)):
-        # codes at which the lower level is expected below and the upper level above
-        low = THRESHOLD_ZERO + CODES_PER_LEVEL * low_level
-        high = THRESHOLD_ZERO + CODES_PER_LEVEL * high_level
-        clean = errors[low:high] == 0
-        run = best = 0
-        for value in clean:
-            run = run + 1 if value else 0
-            best = max(best, run)
-        step = (dac_mv[high] - dac_mv[low]) / (high - low)
-        openings.append(float(best * step))
+    for eye in errors:
+        clean = np.flatnonzero(eye == 0)
+        openings.append(float((clean[-1] - clean[0] + 1) * step) if clean.size else 0.0)
     return tuple(openings)

@@ -203,27 +203,32 @@ def test_log10_q_both_branches():
 def test_scan_of_ideal_levels():
     lane = LaneModel(make_params(), noise_mv=0)
     errors, openings = lane.scan(sequence())
-    assert openings == pytest.approx((200, 200, 200))
-    assert errors[64] == 0 and errors[80] == 0 and errors[111] == 0
+    # thresholds 1.5 mV above each code: clean from the level below up to one code under the level above
+    assert openings == pytest.approx((6.25 * 32, 6.25 * 32, 6.25 * 32))
+    assert errors[0][96] == 0 and errors[1][64] == 0 and errors[2][32] == 0
+    assert errors[0][64] > 0 and errors[1][96] > 0
 
 
 def test_scan_of_closed_eyes():
     lane = LaneModel(make_params(rise_points=UI_POINTS), noise_mv=0)
     errors, openings = lane.scan(sequence())
     assert openings == (0.0, 0.0, 0.0)
-    assert errors[96] > 0
+    assert errors[0][96] > 0
 
 
-def test_scan_openings_pick_each_eye():
-    errors = np.ones(128, dtype=int)
-    errors[85:95] = 0
-    errors[60:65] = 0
-    errors[20:23] = 0
-    errors[24:30] = 0
+def test_scan_openings_span_first_to_last_clean_code():
+    errors = np.ones((3, 128), dtype=int)
+    errors[0, 85:95] = 0
+    errors[1, 60:65] = 0
+    errors[2, 20:23] = 0
+    errors[2, 24:30] = 0
     dac = 6.25 * (np.arange(128) - 64)
-    assert scan_openings(errors, dac) == pytest.approx((62.5, 31.25, 37.5))
+    assert scan_openings(errors, dac) == pytest.approx((62.5, 31.25, 62.5))
+    assert scan_openings(errors, 2 * dac) == pytest.approx((125, 62.5, 125))
     with pytest.raises(ValueError):
-        scan_openings(errors[:100], dac)
+        scan_openings(errors[:, :100], dac)
+    with pytest.raises(ValueError):
+        scan_openings(errors[:2], dac)
     with pytest.raises(ValueError):
         scan_openings(-errors, dac)
 

@@ -71,17 +71,26 @@ def test_pad_eye_at_instant_bad_input_fails():
 
 def test_scan_record_round_trip(tmp_path):
     path = tmp_path / "scan_model.json"
-    write_scan(path, 6.25 * (np.arange(128) - 64), np.arange(128) % 3, (120.0, 180.0, 110.0), "model at tt")
+    errors = np.stack([np.arange(128) % 3, np.arange(128) % 5, np.zeros(128)])
+    write_scan(path, 6.25 * (np.arange(128) - 64), errors, (120.0, 180.0, 110.0), "model at tt")
     record = read_scan(path)
     assert record["label"] == "model at tt"
     assert record["openings_mv"].tolist() == [120, 180, 110]
-    assert record["errors"][:4].tolist() == [0, 1, 2, 0]
+    assert record["errors"][0][:4].tolist() == [0, 1, 2, 0] and record["errors"][1][4] == 4
 
 
-@pytest.mark.parametrize("text", ["{", json.dumps({"label": "x", "threshold_mv": [1, 2], "errors": [0]}),
-                                  json.dumps({"label": "x", "threshold_mv": [1, 2], "errors": [0, -1],
-                                              "openings_mv": {"upper": 1, "mid": 1, "lower": 1}}),
-                                  json.dumps({"label": "x", "threshold_mv": [1, 2], "errors": [0, 1],
+GOOD_ERRORS = {"upper": [0, 1], "mid": [0, 1], "lower": [0, 1]}
+OPENINGS = {"upper": 1, "mid": 1, "lower": 1}
+
+
+@pytest.mark.parametrize("text", ["{", json.dumps({"label": "x", "threshold_mv": [1, 2], "errors": GOOD_ERRORS}),
+                                  json.dumps({"label": "x", "threshold_mv": [1, 2], "openings_mv": OPENINGS,
+                                              "errors": dict(GOOD_ERRORS, mid=[0, -1])}),
+                                  json.dumps({"label": "x", "threshold_mv": [1, 2], "openings_mv": OPENINGS,
+                                              "errors": dict(GOOD_ERRORS, lower=[0])}),
+                                  json.dumps({"label": "x", "threshold_mv": [1, 2], "openings_mv": OPENINGS,
+                                              "errors": [0, 1]}),
+                                  json.dumps({"label": "x", "threshold_mv": [1, 2], "errors": GOOD_ERRORS,
                                               "openings_mv": {"upper": 1, "mid": 1}})])
 def test_scan_record_garbled_fails(tmp_path, text):
     path = tmp_path / "scan.json"
@@ -97,7 +106,8 @@ def test_scan_record_missing_fails(tmp_path):
 
 def test_plot_scan_draws_and_refuses_garbled(tmp_path):
     path = tmp_path / "scan_model.json"
-    write_scan(path, 6.25 * (np.arange(128) - 64), np.arange(128) % 3, (120.0, 180.0, 110.0), "model at tt")
+    errors = np.stack([np.arange(128) % 3, np.arange(128) % 5, np.zeros(128)])
+    write_scan(path, 6.25 * (np.arange(128) - 64), errors, (120.0, 180.0, 110.0), "model at tt")
     out = tmp_path / "scan.png"
     done = subprocess.run([sys.executable, str(ROOT / "scripts/plot_scan.py"), str(path), "--out", str(out),
                            "--title", "test"], capture_output=True, text=True)

@@ -65,12 +65,12 @@ def test_transistor_scan_known_eye():
     samples = 100.0 * levels
     thresholds = 6.25 * (np.arange(128) - 64)
     errors = transistor_scan(samples, levels, thresholds)
-    assert errors[64] == 0 and errors[96] == 0 and errors[32] == 0
-    # +3 at exactly 300 mV counts as below code 112, as expected there
-    assert errors[111] == 0 and errors[112] == 0
-    # +1 at 150 mV is decided high below code 88 (150 mV) where it is expected low
+    assert errors[0][96] == 0 and errors[1][64] == 0 and errors[2][32] == 0
+    # a threshold exactly on a level decides that level low
+    assert errors[0][80] == 0 and errors[0][79] == 10 and errors[0][111] == 0 and errors[0][112] == 10
+    # +1 at 150 mV is decided high below code 88 (150 mV), where the upper eye expects it low
     squeezed = transistor_scan(np.where(levels == 1, 150.0, samples), levels, thresholds)
-    assert squeezed[85] == 10 and squeezed[87] == 10 and squeezed[88] == 0 and squeezed[100] == 0
+    assert squeezed[0][87] == 10 and squeezed[0][88] == 0 and squeezed[1][87] == 0
     with pytest.raises(CompareError):
         transistor_scan(samples[:-1], levels, thresholds)
     with pytest.raises(CompareError):
