@@ -5,7 +5,7 @@
 + rm0 rm1 rm2 rm3 rm4 rm5 rm6 rm7 rl0 rl1 rl2 rl3 rl4 rl5 rl6 rl7
 + clk312 ph0 ph90 ph180 ph270 iref
 + tm0 tm1 tm2 tm3 tm4 tl0 tl1 tl2 tl3 tl4
-+ th0 th1 th2 th3 th4 th5 th6 of0 of1 of2 of3 of4 of5 mp0 mp1 cal_en mon_dec
++ th0 th1 th2 th3 th4 th5 th6 of0 of1 of2 of3 of4 of5 mp0 mp1 cal_en mon_dec0 mon_dec1
 + txp txn vdd_drv vdd_ser vdd_clk vdd_smp vdd_bias vss
 
 * clock receivers
@@ -33,7 +33,7 @@ xbias iref vbn vbc vbs vdd_bias vss bias
 * monitor
 xdac th0 th1 th2 th3 th4 th5 th6 refp refn vdd_smp vss thr_dac
 xsmp txp txn refp refn p0 p0b p90 p90b p180 p180b p270 p270b c312 c312b
-+ mp0 mp1 cal_en of0 of1 of2 of3 of4 of5 vbs mon_dec vdd_smp vss sampler
++ mp0 mp1 cal_en of0 of1 of2 of3 of4 of5 vbs mon_dec0 mon_dec1 vdd_smp vss sampler
 
 * pads
 xpadp txp vdd_drv vss pad_esd

@@ -1,6 +1,65 @@
-* monitor sampler, a strongarm on the pads clocked through a copy of the data path
+* monitor sampler, a double-tail comparator on the pads clocked through a copy of the data path
+
+* static flip-flop, q follows d at the rising edge of ck
+.subckt sampler_dff d ck ckb q vdd vss wn=1u wp=2u
+xnmi d ckb m vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ master input, open while ck is low
+xpmi d ck m vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ master input, open while ck is low
+xnm mb m vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ master loop
+xpm mb m vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ master loop
+xnmk m mb mkn vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ weak keeper, master
+xnmkc mkn ck vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ keeper clocked while the master holds
+xpmk m mb mkp vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 $ weak keeper, master
+xpmkc mkp ckb vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 $ keeper clocked while the master holds
+xnsi mb ck s vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ slave input, open while ck is high
+xpsi mb ckb s vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ slave input, open while ck is high
+xnq q s vss vss sg13_lv_nmos w={wn} l=0.13u ng=1 $ slave loop and output
+xpq q s vdd vdd sg13_lv_pmos w={wp} l=0.13u ng=1 $ slave loop and output
+xnsk s q skn vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ weak keeper, slave
+xnskc skn ckb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ keeper clocked while the slave holds
+xpsk s q skp vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 $ weak keeper, slave
+xpskc skp ck vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 $ keeper clocked while the slave holds
+.ends sampler_dff
+
+* y is a while s is high and b while it is low
+.subckt sampler_mux a b s sb y vdd vss
+xna1 na a ma vss sg13_lv_nmos w=1u l=0.13u ng=1 $ two in series, about a unit inverter
+xna2 ma s vss vss sg13_lv_nmos w=1u l=0.13u ng=1 $ two in series, about a unit inverter
+xpa1 na a vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ single pull-up
+xpa2 na s vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ single pull-up
+xnb1 nb b mb vss sg13_lv_nmos w=1u l=0.13u ng=1 $ two in series, about a unit inverter
+xnb2 mb sb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 $ two in series, about a unit inverter
+xpb1 nb b vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ single pull-up
+xpb2 nb sb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ single pull-up
+xny1 y na my vss sg13_lv_nmos w=1u l=0.13u ng=1 $ two in series, about a unit inverter
+xny2 my nb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 $ two in series, about a unit inverter
+xpy1 y na vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ single pull-up
+xpy2 y nb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ single pull-up
+.ends sampler_mux
+
+* y is a, b or c while its select is high, the selects one-hot
+.subckt sampler_mux3 a b c sa sb sc y vdd vss
+xna1 na a ma vss sg13_lv_nmos w=1u l=0.13u ng=1 $ two in series, about a unit inverter
+xna2 ma sa vss vss sg13_lv_nmos w=1u l=0.13u ng=1 $ two in series, about a unit inverter
+xpa1 na a vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ single pull-up
+xpa2 na sa vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ single pull-up
+xnb1 nb b mb vss sg13_lv_nmos w=1u l=0.13u ng=1 $ two in series, about a unit inverter
+xnb2 mb sb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 $ two in series, about a unit inverter
+xpb1 nb b vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ single pull-up
+xpb2 nb sb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ single pull-up
+xnc1 nc c mc vss sg13_lv_nmos w=1u l=0.13u ng=1 $ two in series, about a unit inverter
+xnc2 mc sc vss vss sg13_lv_nmos w=1u l=0.13u ng=1 $ two in series, about a unit inverter
+xpc1 nc c vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ single pull-up
+xpc2 nc sc vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ single pull-up
+xny1 y na my1 vss sg13_lv_nmos w=1.5u l=0.13u ng=1 $ three in series, about a unit inverter
+xny2 my1 nb my2 vss sg13_lv_nmos w=1.5u l=0.13u ng=1 $ three in series, about a unit inverter
+xny3 my2 nc vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 $ three in series, about a unit inverter
+xpy1 y na vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ single pull-up
+xpy2 y nb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ single pull-up
+xpy3 y nc vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ single pull-up
+.ends sampler_mux3
+
 .subckt sampler inp inn refp refn p0 p0b p90 p90b p180 p180b p270 p270b c312 c312b mp0 mp1 cal_en
-+ of0 of1 of2 of3 of4 of5 vbs mon_dec vdd vss
++ of0 of1 of2 of3 of4 of5 vbs mon_dec0 mon_dec1 vdd vss
 
 * static selects
 xndm0 mp0b mp0 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ static select, minimum size
@@ -55,10 +114,16 @@ xnlr2 vss rep2 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ fanout 3 with the next
 xplr2 vdd rep2 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ fanout 3 with the next stage
 
 * half-UI delay
-xnh1 half1 rep2 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ delay stage
-xph1 half1 rep2 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ delay stage
-xnlh1 vss half1 vss vss sg13_lv_nmos w=1.25u l=0.13u ng=1 $ fanout 3 with the next stage
-xplh1 vdd half1 vdd vdd sg13_lv_pmos w=2.5u l=0.13u ng=1 $ fanout 3 with the next stage
+* The middle stage is current-starved from vbs, so its share of the delay follows the reference
+* current and not the process. The rest of the path tracks the data path.
+xnb0 sbp vbs vss vss sg13_lv_nmos w=2u l=1u ng=1 $ 10 uA, same as the vbs diode
+xpb1 sbp sbp vdd vdd sg13_lv_pmos w=4u l=1u ng=2 $ local diode, keeps the switching off vbs
+xpb2 sbn sbp vdd vdd sg13_lv_pmos w=4u l=1u ng=2 $ 10 uA into the nmos diode
+xnb3 sbn sbn vss vss sg13_lv_nmos w=2u l=1u ng=1 $ local diode
+xnh1 half1 rep2 hn vss sg13_lv_nmos w=1u l=0.13u ng=1 $ switch
+xnhs hn sbn vss vss sg13_lv_nmos w=4u l=1u ng=2 $ starved fall
+xph1 half1 rep2 hp vdd sg13_lv_pmos w=2u l=0.13u ng=1 $ switch
+xphs hp sbp vdd vdd sg13_lv_pmos w=8u l=1u ng=4 $ starved rise
 xnh2 half2 half1 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ delay stage
 xph2 half2 half1 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ delay stage
 xnlh2 vss half2 vss vss sg13_lv_nmos w=1.25u l=0.13u ng=1 $ fanout 3 with the next stage
@@ -74,27 +139,38 @@ xptin inn cal_en gin vdd sg13_lv_pmos w=6u l=0.13u ng=1 $ both halves are weak a
 xntsh gip cal_en gin vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ shorts the pair at its own common mode
 xptsh gip calb gin vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ shorts the pair at its own common mode
 
-* strongarm, pmos inputs because the pads sit near 0.57 V at ss
-xtail tail sclk vdd vdd sg13_lv_pmos w=10u l=0.13u ng=1 $ evaluates while sclk is low, about 30 mV across it at ss
-xisp dn gip tail vdd sg13_lv_pmos w=5u l=0.13u ng=1 $ vsg near 0.58 V at ss, about 5 fF of gate on the pad
-xisn dp gin tail vdd sg13_lv_pmos w=5u l=0.13u ng=1 $ vsg near 0.58 V at ss, about 5 fF of gate on the pad
+* double-tail comparator, pmos inputs because the pads sit near 0.55 V at ss
+* The first stage integrates on dn and dp from ground, and the latch below starts from vdd with its own
+* tail. A strongarm stacks an nmos and a pmos threshold on dn, which left no decision at ss and -40 C.
+xtail tail sclk vdd vdd sg13_lv_pmos w=10u l=0.13u ng=1 $ evaluates while sclk is low
+xisp dn gip tail vdd sg13_lv_pmos w=5u l=0.13u ng=1 $ about 5 fF of gate on the pad
+xisn dp gin tail vdd sg13_lv_pmos w=5u l=0.13u ng=1 $ about 5 fF of gate on the pad
 xirp dp refp tail vdd sg13_lv_pmos w=5u l=0.13u ng=1 $ same as the signal pair so the threshold follows the dac
 xirn dn refn tail vdd sg13_lv_pmos w=5u l=0.13u ng=1 $ same as the signal pair so the threshold follows the dac
-xlpa outa outb dn vdd sg13_lv_pmos w=2u l=0.13u ng=1 $ cross-coupled pull-up
-xlpb outb outa dp vdd sg13_lv_pmos w=2u l=0.13u ng=1 $ cross-coupled pull-up
-xlna outa outb vss vss sg13_lv_nmos w=2u l=0.13u ng=1 $ cross-coupled pull-down
-xlnb outb outa vss vss sg13_lv_nmos w=2u l=0.13u ng=1 $ cross-coupled pull-down
-* dn and dp are not reset. They start one threshold above ground, which saves about 100 ps at ss.
-xrsouta outa sclk vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ resets the output while sclk is high
-xrsoutb outb sclk vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ resets the output while sclk is high
+xrsdn dn sclk vss vss sg13_lv_nmos w=1u l=0.13u ng=1 $ resets the integrating node while sclk is high
+xrsdp dp sclk vss vss sg13_lv_nmos w=1u l=0.13u ng=1 $ resets the integrating node while sclk is high
+xnlt sclkb sclk vss vss sg13_lv_nmos w=1u l=0.13u ng=1 $ latch clock
+xplt sclkb sclk vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 $ latch clock
+xltail lt sclkb vss vss sg13_lv_nmos w=4u l=0.13u ng=1 $ latch tail
+xlna outa outb lt vss sg13_lv_nmos w=2u l=0.13u ng=1 $ cross-coupled pull-down
+xlnb outb outa lt vss sg13_lv_nmos w=2u l=0.13u ng=1 $ cross-coupled pull-down
+xlpa outa outb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ cross-coupled pull-up
+xlpb outb outa vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ cross-coupled pull-up
+xlra outa dp vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 $ holds outa high until dp has risen
+xlrb outb dn vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 $ holds outb high until dn has risen
 
-* offset trim, sign and magnitude sinks on the integrating nodes
-* the 0.125 uA unit is below what a device on vbs can carry, so vbs is mirrored down once more
-* every unit is a 0.4u finger, so narrow-width effects scale with the code
+* offset trim, a current sink on each integrating node
+* The code steers 1 uA units into the mirror diodes, so dp and dn always carry the same two output
+* devices and their load does not change with the code. Switches on those nodes moved the
+* threshold about 10 mV a code through their own capacitance.
 xtb0 trimp vbs vss vss sg13_lv_nmos w=0.2u l=1u ng=1 $ 1 uA from vbs
-xtb1 trimp trimp vdd vdd sg13_lv_pmos w=1u l=1u ng=1 $ diode, l=1u for matching
-xtb2 trimn trimp vdd vdd sg13_lv_pmos w=1u l=1u ng=1 $ 1 uA into the unit diode
-xtb3 trimn trimn vss vss sg13_lv_nmos w=3.2u l=1u ng=8 $ diode of eight 0.4u fingers, 0.125 uA a unit
+xtb1 trimp trimp vdd vdd sg13_lv_pmos w=1u l=1u ng=1 $ unit diode, l=1u for matching
+xtbp gp trimp vdd vdd sg13_lv_pmos w=1u l=1u ng=1 $ 1 uA always on, keeps the mirror awake at code 0
+xtbn gn trimp vdd vdd sg13_lv_pmos w=1u l=1u ng=1 $ 1 uA always on, the same on the other side
+xdgp gp gp vss vss sg13_lv_nmos w=2u l=0.5u ng=1 $ mirror diode
+xdgn gn gn vss vss sg13_lv_nmos w=2u l=0.5u ng=1 $ mirror diode
+xtrp dp gp vss vss sg13_lv_nmos w=2u l=0.5u ng=1 $ 1:1, about 2 mV a code at the input
+xtrn dn gn vss vss sg13_lv_nmos w=2u l=0.5u ng=1 $ 1:1, about 2 mV a code at the input
 xnob0 of0b of0 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ static select, minimum size
 xpob0 of0b of0 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ static select, minimum size
 xnob1 of1b of1 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ static select, minimum size
@@ -107,237 +183,171 @@ xnob4 of4b of4 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ static select, minimum
 xpob4 of4b of4 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ static select, minimum size
 xnob5 of5b of5 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ static select, minimum size
 xpob5 of5b of5 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ static select, minimum size
-* a negative code inverts the magnitude bits and adds one unit on dn, so both signs see the same load
-xnop0a selp0 of0b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ static decode
-xnop0b selp0 of5 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ static decode
-xpop0a selp0 of0b op0_x vdd sg13_lv_pmos w=2u l=0.13u ng=1 $ static decode
-xpop0b op0_x of5 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 $ static decode
-xnon0a seln0 of0 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ static decode
-xnon0b seln0 of5b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ static decode
-xpon0a seln0 of0 on0_x vdd sg13_lv_pmos w=2u l=0.13u ng=1 $ static decode
-xpon0b on0_x of5b vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 $ static decode
-xos0p dp selp0 trim0 vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ trim switch, small to keep the node light
-xos0n dn seln0 trim0 vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ trim switch, small to keep the node light
-xoc0 trim0 trimn vss vss sg13_lv_nmos w=0.4u l=1u ng=1 $ 1 unit
-xnop1a selp1 of1b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ static decode
-xnop1b selp1 of5 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ static decode
-xpop1a selp1 of1b op1_x vdd sg13_lv_pmos w=2u l=0.13u ng=1 $ static decode
-xpop1b op1_x of5 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 $ static decode
-xnon1a seln1 of1 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ static decode
-xnon1b seln1 of5b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ static decode
-xpon1a seln1 of1 on1_x vdd sg13_lv_pmos w=2u l=0.13u ng=1 $ static decode
-xpon1b on1_x of5b vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 $ static decode
-xos1p dp selp1 trim1 vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ trim switch, small to keep the node light
-xos1n dn seln1 trim1 vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ trim switch, small to keep the node light
-xoc1 trim1 trimn vss vss sg13_lv_nmos w=0.8u l=1u ng=2 $ 2 units
-xnop2a selp2 of2b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ static decode
-xnop2b selp2 of5 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ static decode
-xpop2a selp2 of2b op2_x vdd sg13_lv_pmos w=2u l=0.13u ng=1 $ static decode
-xpop2b op2_x of5 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 $ static decode
-xnon2a seln2 of2 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ static decode
-xnon2b seln2 of5b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ static decode
-xpon2a seln2 of2 on2_x vdd sg13_lv_pmos w=2u l=0.13u ng=1 $ static decode
-xpon2b on2_x of5b vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 $ static decode
-xos2p dp selp2 trim2 vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ trim switch, small to keep the node light
-xos2n dn seln2 trim2 vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ trim switch, small to keep the node light
-xoc2 trim2 trimn vss vss sg13_lv_nmos w=1.6u l=1u ng=4 $ 4 units
-xnop3a selp3 of3b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ static decode
-xnop3b selp3 of5 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ static decode
-xpop3a selp3 of3b op3_x vdd sg13_lv_pmos w=2u l=0.13u ng=1 $ static decode
-xpop3b op3_x of5 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 $ static decode
-xnon3a seln3 of3 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ static decode
-xnon3b seln3 of5b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ static decode
-xpon3a seln3 of3 on3_x vdd sg13_lv_pmos w=2u l=0.13u ng=1 $ static decode
-xpon3b on3_x of5b vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 $ static decode
-xos3p dp selp3 trim3 vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ trim switch, small to keep the node light
-xos3n dn seln3 trim3 vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ trim switch, small to keep the node light
-xoc3 trim3 trimn vss vss sg13_lv_nmos w=3.2u l=1u ng=8 $ 8 units
-xnop4a selp4 of4b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ static decode
-xnop4b selp4 of5 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ static decode
-xpop4a selp4 of4b op4_x vdd sg13_lv_pmos w=2u l=0.13u ng=1 $ static decode
-xpop4b op4_x of5 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 $ static decode
-xnon4a seln4 of4 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ static decode
-xnon4b seln4 of5b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ static decode
-xpon4a seln4 of4 on4_x vdd sg13_lv_pmos w=2u l=0.13u ng=1 $ static decode
-xpon4b on4_x of5b vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 $ static decode
-xos4p dp selp4 trim4 vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ trim switch, small to keep the node light
-xos4n dn seln4 trim4 vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ trim switch, small to keep the node light
-xoc4 trim4 trimn vss vss sg13_lv_nmos w=6.4u l=1u ng=16 $ 16 units
-xos5n dn of5 trim5 vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ trim switch, small to keep the node light
-xoc5 trim5 trimn vss vss sg13_lv_nmos w=0.4u l=1u ng=1 $ 1 unit
-xosd dp vss vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ off, balances the drain load of os5n
+* a negative code inverts the magnitude bits and adds one unit on dn
+xnsp0a spb0 of0 sp0_x vss sg13_lv_nmos w=1u l=0.13u ng=1 $ static decode
+xnsp0b sp0_x of5b vss vss sg13_lv_nmos w=1u l=0.13u ng=1 $ static decode
+xpsp0a spb0 of0 vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 $ static decode
+xpsp0b spb0 of5b vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 $ static decode
+xnsn0a snb0 of0b sn0_x vss sg13_lv_nmos w=1u l=0.13u ng=1 $ static decode
+xnsn0b sn0_x of5 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 $ static decode
+xpsn0a snb0 of0b vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 $ static decode
+xpsn0b snb0 of5 vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 $ static decode
+xup0 up0 trimp vdd vdd sg13_lv_pmos w=1u l=1u ng=1 $ 1 unit
+xwp0 gp spb0 up0 vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 $ unit switch
+xun0 un0 trimp vdd vdd sg13_lv_pmos w=1u l=1u ng=1 $ 1 unit
+xwn0 gn snb0 un0 vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 $ unit switch
+xnsp1a spb1 of1 sp1_x vss sg13_lv_nmos w=1u l=0.13u ng=1 $ static decode
+xnsp1b sp1_x of5b vss vss sg13_lv_nmos w=1u l=0.13u ng=1 $ static decode
+xpsp1a spb1 of1 vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 $ static decode
+xpsp1b spb1 of5b vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 $ static decode
+xnsn1a snb1 of1b sn1_x vss sg13_lv_nmos w=1u l=0.13u ng=1 $ static decode
+xnsn1b sn1_x of5 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 $ static decode
+xpsn1a snb1 of1b vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 $ static decode
+xpsn1b snb1 of5 vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 $ static decode
+xup1 up1 trimp vdd vdd sg13_lv_pmos w=2u l=1u ng=2 $ 2 units
+xwp1 gp spb1 up1 vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 $ unit switch
+xun1 un1 trimp vdd vdd sg13_lv_pmos w=2u l=1u ng=2 $ 2 units
+xwn1 gn snb1 un1 vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 $ unit switch
+xnsp2a spb2 of2 sp2_x vss sg13_lv_nmos w=1u l=0.13u ng=1 $ static decode
+xnsp2b sp2_x of5b vss vss sg13_lv_nmos w=1u l=0.13u ng=1 $ static decode
+xpsp2a spb2 of2 vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 $ static decode
+xpsp2b spb2 of5b vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 $ static decode
+xnsn2a snb2 of2b sn2_x vss sg13_lv_nmos w=1u l=0.13u ng=1 $ static decode
+xnsn2b sn2_x of5 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 $ static decode
+xpsn2a snb2 of2b vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 $ static decode
+xpsn2b snb2 of5 vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 $ static decode
+xup2 up2 trimp vdd vdd sg13_lv_pmos w=4u l=1u ng=4 $ 4 units
+xwp2 gp spb2 up2 vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 $ unit switch
+xun2 un2 trimp vdd vdd sg13_lv_pmos w=4u l=1u ng=4 $ 4 units
+xwn2 gn snb2 un2 vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 $ unit switch
+xnsp3a spb3 of3 sp3_x vss sg13_lv_nmos w=1u l=0.13u ng=1 $ static decode
+xnsp3b sp3_x of5b vss vss sg13_lv_nmos w=1u l=0.13u ng=1 $ static decode
+xpsp3a spb3 of3 vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 $ static decode
+xpsp3b spb3 of5b vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 $ static decode
+xnsn3a snb3 of3b sn3_x vss sg13_lv_nmos w=1u l=0.13u ng=1 $ static decode
+xnsn3b sn3_x of5 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 $ static decode
+xpsn3a snb3 of3b vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 $ static decode
+xpsn3b snb3 of5 vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 $ static decode
+xup3 up3 trimp vdd vdd sg13_lv_pmos w=8u l=1u ng=8 $ 8 units
+xwp3 gp spb3 up3 vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 $ unit switch
+xun3 un3 trimp vdd vdd sg13_lv_pmos w=8u l=1u ng=8 $ 8 units
+xwn3 gn snb3 un3 vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 $ unit switch
+xnsp4a spb4 of4 sp4_x vss sg13_lv_nmos w=1u l=0.13u ng=1 $ static decode
+xnsp4b sp4_x of5b vss vss sg13_lv_nmos w=1u l=0.13u ng=1 $ static decode
+xpsp4a spb4 of4 vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 $ static decode
+xpsp4b spb4 of5b vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 $ static decode
+xnsn4a snb4 of4b sn4_x vss sg13_lv_nmos w=1u l=0.13u ng=1 $ static decode
+xnsn4b sn4_x of5 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 $ static decode
+xpsn4a snb4 of4b vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 $ static decode
+xpsn4b snb4 of5 vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 $ static decode
+xup4 up4 trimp vdd vdd sg13_lv_pmos w=16u l=1u ng=16 $ 16 units
+xwp4 gp spb4 up4 vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 $ unit switch
+xun4 un4 trimp vdd vdd sg13_lv_pmos w=16u l=1u ng=16 $ 16 units
+xwn4 gn snb4 un4 vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 $ unit switch
+xun5 un5 trimp vdd vdd sg13_lv_pmos w=1u l=1u ng=1 $ 1 unit
+xwn5 gn of5b un5 vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 $ unit switch
 
-* sr latch
-xnya ya outa vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ trips near vdd/2, above the common rise of both outputs
-xpya ya outa vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 $ trips near vdd/2, above the common rise of both outputs
-xnyb yb outb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ trips near vdd/2, above the common rise of both outputs
-xpyb yb outb vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 $ trips near vdd/2, above the common rise of both outputs
-xnsqa dq yb sq_x vss sg13_lv_nmos w=1u l=0.13u ng=1 $ sr latch
-xnsqb sq_x dqb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 $ sr latch
-xpsqa dq yb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ sr latch
-xpsqb dq dqb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ sr latch
-xnsqba dqb ya sqb_x vss sg13_lv_nmos w=1u l=0.13u ng=1 $ sr latch
-xnsqbb sqb_x dq vss vss sg13_lv_nmos w=1u l=0.13u ng=1 $ sr latch
-xpsqba dqb ya vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ sr latch
-xpsqbb dqb dq vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ sr latch
+* sr latch, set by the output that falls
+* Inverters keep the latch off outa and outb. The latch's gate load depends on its state, and on
+* the outputs directly it gave about 15 mV of hysteresis.
+xnya ya outa vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ same load on both outputs whatever the state
+xpya ya outa vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ same load on both outputs whatever the state
+xnyb yb outb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ same load on both outputs whatever the state
+xpyb yb outb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ same load on both outputs whatever the state
+xnsqa dq yb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 $ nor latch
+xnsqb dq dqb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 $ nor latch
+xpsqa dq yb sq_x vdd sg13_lv_pmos w=2u l=0.13u ng=1 $ nor latch, two in series
+xpsqb sq_x dqb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 $ nor latch, two in series
+xnsqba dqb ya vss vss sg13_lv_nmos w=1u l=0.13u ng=1 $ nor latch
+xnsqbb dqb dq vss vss sg13_lv_nmos w=1u l=0.13u ng=1 $ nor latch
+xpsqba dqb ya sqb_x vdd sg13_lv_pmos w=2u l=0.13u ng=1 $ nor latch, two in series
+xpsqbb sqb_x dq vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 $ nor latch, two in series
+
+* phase decode
+xnk0a k0 mp0 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ static decode
+xnk0b k0 mp1 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ static decode
+xpk0a k0 mp0 k0_x vdd sg13_lv_pmos w=2u l=0.13u ng=1 $ static decode
+xpk0b k0_x mp1 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 $ static decode
+xnk1a k1 mp0b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ static decode
+xnk1b k1 mp1 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ static decode
+xpk1a k1 mp0b k1_x vdd sg13_lv_pmos w=2u l=0.13u ng=1 $ static decode
+xpk1b k1_x mp1 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 $ static decode
+xnk2a k2 mp0 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ static decode
+xnk2b k2 mp1b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ static decode
+xpk2a k2 mp0 k2_x vdd sg13_lv_pmos w=2u l=0.13u ng=1 $ static decode
+xpk2b k2_x mp1b vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 $ static decode
+xnk3a k3b mp0 k3_x vss sg13_lv_nmos w=1u l=0.13u ng=1 $ static decode
+xnk3b k3_x mp1 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 $ static decode
+xpk3a k3b mp0 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ static decode
+xpk3b k3b mp1 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ static decode
+xnk3 k3 k3b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ static decode
+xpk3 k3 k3b vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ static decode
+xnoda outer k1 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ static decode
+xnodb outer k2 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ static decode
+xpoda outer k1 od_x vdd sg13_lv_pmos w=2u l=0.13u ng=1 $ static decode
+xpodb od_x k2 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 $ static decode
+xnod inner outer vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ static decode
+xpod inner outer vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ static decode
 
 * retiming chain
-* the first stage runs on psel, which tracks the sampling clock over corners
-xnfac1 fa_c psel vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ local clock, inverted
-xpfac1 fa_c psel vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ local clock, inverted
-xnfac2 fa_cd fa_c vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ local clock, true
-xpfac2 fa_cd fa_c vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ local clock, true
-xnfati dq fa_c fa_m vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ master input, open while the clock is low
-xpfati dq fa_cd fa_m vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ master input, open while the clock is low
-xnfam fa_mb fa_m vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ master loop
-xpfam fa_mb fa_m vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ master loop
-xnfafm fa_m fa_mb fa_fmn vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ weak keeper, master
-xnfafmc fa_fmn fa_cd vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ keeper clocked while the master holds
-xpfafm fa_m fa_mb fa_fmp vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 $ weak keeper, master
-xpfafmc fa_fmp fa_c vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 $ keeper clocked while the master holds
-xnfats fa_mb fa_cd fa_s vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ slave input, open while the clock is high
-xpfats fa_mb fa_c fa_s vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ slave input, open while the clock is high
-xnfaq qa fa_s vss vss sg13_lv_nmos w=1u l=0.13u ng=1 $ slave loop and output
-xpfaq qa fa_s vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 $ slave loop and output
-xnfafs fa_s qa fa_fsn vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ weak keeper, slave
-xnfafsc fa_fsn fa_c vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ keeper clocked while the slave holds
-xpfafs fa_s qa fa_fsp vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 $ weak keeper, slave
-xpfafsc fa_fsp fa_cd vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 $ keeper clocked while the slave holds
+* The first flip-flop takes the latch on the rising edge of sclk, the end of evaluation, so it tracks
+* the sampling clock. The second takes it half a phase period later on the falling edge of psel.
+* Fixed-phase hops then bring every phase selection to ph90, or ph180 for mon_phase 3, which lies at
+* least 400 ps from both edges of clk312.
+* four inverters put the edge far enough after the slowest decision, at ss and -40 C
+xnca1 ca1 sclk vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ delay
+xpca1 ca1 sclk vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ delay
+xnca2 ca2 ca1 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ delay
+xpca2 ca2 ca1 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ delay
+xnca3 ca3 ca2 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ delay
+xpca3 ca3 ca2 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ delay
+xnca4 ca ca3 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ local clock, true
+xpca4 ca ca3 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ local clock, true
+xncab cab ca vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ local clock, inverted
+xpcab cab ca vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ local clock, inverted
+xfa dq ca cab qa vdd vss sampler_dff wn=1u wp=2u
+xncb1 cb psel vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ local clock, rises as psel falls
+xpcb1 cb psel vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ local clock, rises as psel falls
+xncb2 cbb cb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ local clock, inverted
+xpcb2 cbb cb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ local clock, inverted
+xfb qa cb cbb qb vdd vss sampler_dff wn=1u wp=2u
+* the fixed-phase hops take their clocks straight from the clock buffers, because local inverters
+* would push the data too close to the next edge at ss
+xf270 qb p270 p270b q270 vdd vss sampler_dff wn=0.5u wp=1u
+xf180 qb p180 p180b q180 vdd vss sampler_dff wn=0.5u wp=1u
+xm90 qb q180 q270 k0 k1 k2 d90 vdd vss sampler_mux3
+xf90 d90 p90 p90b q90 vdd vss sampler_dff wn=0.5u wp=1u
+xmal qb q90 k3 k3b al vdd vss sampler_mux
 
-* one or two hops on fixed phases, chosen by mon_phase so that every edge is 400 ps from its data
-xnfbc1 fb_c p270 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ local clock, inverted
-xpfbc1 fb_c p270 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ local clock, inverted
-xnfbc2 fb_cd fb_c vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ local clock, true
-xpfbc2 fb_cd fb_c vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ local clock, true
-xnfbti qa fb_c fb_m vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ master input, open while the clock is low
-xpfbti qa fb_cd fb_m vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ master input, open while the clock is low
-xnfbm fb_mb fb_m vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ master loop
-xpfbm fb_mb fb_m vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ master loop
-xnfbfm fb_m fb_mb fb_fmn vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ weak keeper, master
-xnfbfmc fb_fmn fb_cd vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ keeper clocked while the master holds
-xpfbfm fb_m fb_mb fb_fmp vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 $ weak keeper, master
-xpfbfmc fb_fmp fb_c vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 $ keeper clocked while the master holds
-xnfbts fb_mb fb_cd fb_s vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ slave input, open while the clock is high
-xpfbts fb_mb fb_c fb_s vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ slave input, open while the clock is high
-xnfbq qb fb_s vss vss sg13_lv_nmos w=1u l=0.13u ng=1 $ slave loop and output
-xpfbq qb fb_s vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 $ slave loop and output
-xnfbfs fb_s qb fb_fsn vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ weak keeper, slave
-xnfbfsc fb_fsn fb_c vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ keeper clocked while the slave holds
-xpfbfs fb_s qb fb_fsp vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 $ weak keeper, slave
-xpfbfsc fb_fsp fb_cd vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 $ keeper clocked while the slave holds
-xnhs0a h90a qb hs0_x vss sg13_lv_nmos w=1u l=0.13u ng=1 $ two in series, about a unit inverter
-xnhs0b hs0_x mp1b vss vss sg13_lv_nmos w=1u l=0.13u ng=1 $ two in series, about a unit inverter
-xphs0a h90a qb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ two in series, about a unit inverter
-xphs0b h90a mp1b vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ two in series, about a unit inverter
-xnhs1a h90b qa hs1_x vss sg13_lv_nmos w=1u l=0.13u ng=1 $ two in series, about a unit inverter
-xnhs1b hs1_x mp1 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 $ two in series, about a unit inverter
-xphs1a h90b qa vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ two in series, about a unit inverter
-xphs1b h90b mp1 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ two in series, about a unit inverter
-xnhs2a d90 h90a hs2_x vss sg13_lv_nmos w=1u l=0.13u ng=1 $ two in series, about a unit inverter
-xnhs2b hs2_x h90b vss vss sg13_lv_nmos w=1u l=0.13u ng=1 $ two in series, about a unit inverter
-xphs2a d90 h90a vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ two in series, about a unit inverter
-xphs2b d90 h90b vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ two in series, about a unit inverter
-xnfcc1 fc_c p90 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ local clock, inverted
-xpfcc1 fc_c p90 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ local clock, inverted
-xnfcc2 fc_cd fc_c vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ local clock, true
-xpfcc2 fc_cd fc_c vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ local clock, true
-xnfcti d90 fc_c fc_m vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ master input, open while the clock is low
-xpfcti d90 fc_cd fc_m vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ master input, open while the clock is low
-xnfcm fc_mb fc_m vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ master loop
-xpfcm fc_mb fc_m vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ master loop
-xnfcfm fc_m fc_mb fc_fmn vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ weak keeper, master
-xnfcfmc fc_fmn fc_cd vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ keeper clocked while the master holds
-xpfcfm fc_m fc_mb fc_fmp vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 $ weak keeper, master
-xpfcfmc fc_fmp fc_c vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 $ keeper clocked while the master holds
-xnfcts fc_mb fc_cd fc_s vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ slave input, open while the clock is high
-xpfcts fc_mb fc_c fc_s vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ slave input, open while the clock is high
-xnfcq qc fc_s vss vss sg13_lv_nmos w=1u l=0.13u ng=1 $ slave loop and output
-xpfcq qc fc_s vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 $ slave loop and output
-xnfcfs fc_s qc fc_fsn vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ weak keeper, slave
-xnfcfsc fc_fsn fc_c vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ keeper clocked while the slave holds
-xpfcfs fc_s qc fc_fsp vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 $ weak keeper, slave
-xpfcfsc fc_fsp fc_cd vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 $ keeper clocked while the slave holds
-* the p180 hop takes p180 and p180b straight from the clock buffer, without local inverters,
-* because two gate delays here push the mon_phase 3 data too close to the falling edge of clk312
-xnfdti qa p180b fd_m vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ master input, open while the clock is low
-xpfdti qa p180 fd_m vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ master input, open while the clock is low
-xnfdm fd_mb fd_m vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ master loop
-xpfdm fd_mb fd_m vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ master loop
-xnfdfm fd_m fd_mb fd_fmn vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ weak keeper, master
-xnfdfmc fd_fmn p180 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ keeper clocked while the master holds
-xpfdfm fd_m fd_mb fd_fmp vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 $ weak keeper, master
-xpfdfmc fd_fmp p180b vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 $ keeper clocked while the master holds
-xnfdts fd_mb p180 fd_s vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ slave input, open while the clock is high
-xpfdts fd_mb p180b fd_s vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ slave input, open while the clock is high
-xnfdq qd fd_s vss vss sg13_lv_nmos w=1u l=0.13u ng=1 $ slave loop and output
-xpfdq qd fd_s vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 $ slave loop and output
-xnfdfs fd_s qd fd_fsn vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ weak keeper, slave
-xnfdfsc fd_fsn p180b vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ keeper clocked while the slave holds
-xpfdfs fd_s qd fd_fsp vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 $ weak keeper, slave
-xpfdfsc fd_fsp p180 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 $ keeper clocked while the slave holds
-
-* last stage on the falling edge of clk312
-xndk1a k1 mp0b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ static decode
-xndk1b k1 mp1 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ static decode
-xpdk1a k1 mp0b dk1_x vdd sg13_lv_pmos w=2u l=0.13u ng=1 $ static decode
-xpdk1b dk1_x mp1 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 $ static decode
-xndk3a k3 mp0b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ static decode
-xndk3b k3 mp1b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ static decode
-xpdk3a k3 mp0b dk3_x vdd sg13_lv_pmos w=2u l=0.13u ng=1 $ static decode
-xpdk3b dk3_x mp1b vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 $ static decode
-xnls0a l0 qc ls0_x vss sg13_lv_nmos w=1u l=0.13u ng=1 $ two in series, about a unit inverter
-xnls0b ls0_x mp0b vss vss sg13_lv_nmos w=1u l=0.13u ng=1 $ two in series, about a unit inverter
-xpls0a l0 qc vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ two in series, about a unit inverter
-xpls0b l0 mp0b vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ two in series, about a unit inverter
-xnls1a l1 qa ls1_x vss sg13_lv_nmos w=1u l=0.13u ng=1 $ two in series, about a unit inverter
-xnls1b ls1_x k1 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 $ two in series, about a unit inverter
-xpls1a l1 qa vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ two in series, about a unit inverter
-xpls1b l1 k1 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ two in series, about a unit inverter
-xnls3a l3 qd ls3_x vss sg13_lv_nmos w=1u l=0.13u ng=1 $ two in series, about a unit inverter
-xnls3b ls3_x k3 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 $ two in series, about a unit inverter
-xpls3a l3 qd vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ two in series, about a unit inverter
-xpls3b l3 k3 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ two in series, about a unit inverter
-xnlsa dl l0 ls_x1 vss sg13_lv_nmos w=1.5u l=0.13u ng=1 $ three in series, about a unit inverter
-xnlsb ls_x1 l1 ls_x2 vss sg13_lv_nmos w=1.5u l=0.13u ng=1 $ three in series, about a unit inverter
-xnlsc ls_x2 l3 vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 $ three in series, about a unit inverter
-xplsa dl l0 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ three in series, about a unit inverter
-xplsb dl l1 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ three in series, about a unit inverter
-xplsc dl l3 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ three in series, about a unit inverter
-xnfec1 fe_c c312b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ local clock, inverted
-xpfec1 fe_c c312b vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ local clock, inverted
-xnfec2 fe_cd fe_c vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ local clock, true
-xpfec2 fe_cd fe_c vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ local clock, true
-xnfeti dl fe_c fe_m vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ master input, open while the clock is low
-xpfeti dl fe_cd fe_m vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ master input, open while the clock is low
-xnfem fe_mb fe_m vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ master loop
-xpfem fe_mb fe_m vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ master loop
-xnfefm fe_m fe_mb fe_fmn vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ weak keeper, master
-xnfefmc fe_fmn fe_cd vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ keeper clocked while the master holds
-xpfefm fe_m fe_mb fe_fmp vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 $ weak keeper, master
-xpfefmc fe_fmp fe_c vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 $ keeper clocked while the master holds
-xnfets fe_mb fe_cd fe_s vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ slave input, open while the clock is high
-xpfets fe_mb fe_c fe_s vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ slave input, open while the clock is high
-xnfeq mon_dec fe_s vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 $ slave loop, drives mon_dec to the logic
-xpfeq mon_dec fe_s vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 $ slave loop, drives mon_dec to the logic
-xnfefs fe_s mon_dec fe_fsn vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ weak keeper, slave
-xnfefsc fe_fsn fe_c vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ keeper clocked while the slave holds
-xpfefs fe_s mon_dec fe_fsp vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 $ weak keeper, slave
-xpfefsc fe_fsp fe_cd vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 $ keeper clocked while the slave holds
+* two decisions a clk312 cycle
+* Phases 1 and 2 bring position k to the rising edge of clk312 and phases 0 and 3 to the falling edge,
+* so the two final flip-flops swap their sources with the phase. Position k of phases 0 and 3 waits
+* half a cycle on the rising edge, because a flip-flop fed from the same edge sees its data change
+* one clock-to-output delay after that edge.
+xfr al c312 c312b qr vdd vss sampler_dff wn=0.5u wp=1u
+xff al c312b c312 qf vdd vss sampler_dff wn=0.5u wp=1u
+xff2 qf c312 c312b qf2 vdd vss sampler_dff wn=0.5u wp=1u
+xms0 qr qf2 inner outer d0 vdd vss sampler_mux
+xms1 al qr inner outer d1 vdd vss sampler_mux
+xfo0 d0 c312b c312 mon_dec0 vdd vss sampler_dff wn=1.5u wp=3u
+xfo1 d1 c312b c312 mon_dec1 vdd vss sampler_dff wn=1.5u wp=3u
 
 * wires
 cest_gip gip vss 1f $ estimated wire load
 cest_gin gin vss 1f $ estimated wire load
 cest_dn dn vss 2f $ estimated wire load
+cest_gp gp vss 2f $ estimated wire load
+cest_gn gn vss 2f $ estimated wire load
 cest_dp dp vss 2f $ estimated wire load
 cest_outa outa vss 2f $ estimated wire load
 cest_outb outb vss 2f $ estimated wire load
+cest_half1 half1 vss 2f $ estimated wire load
 cest_sclk sclk vss 5f $ estimated wire load
 cest_psel psel vss 5f $ estimated wire load
 cest_dq dq vss 2f $ estimated wire load
-cest_qa qa vss 4f $ estimated wire load
-cest_qb qb vss 2f $ estimated wire load
-cest_qc qc vss 2f $ estimated wire load
-cest_qd qd vss 2f $ estimated wire load
-cest_dl dl vss 2f $ estimated wire load
-cest_mon_dec mon_dec vss 5f $ estimated wire load
+cest_qa qa vss 2f $ estimated wire load
+cest_qb qb vss 4f $ estimated wire load
+cest_al al vss 3f $ estimated wire load
+cest_mon_dec0 mon_dec0 vss 5f $ estimated wire load
+cest_mon_dec1 mon_dec1 vss 5f $ estimated wire load
 .ends sampler

@@ -161,10 +161,11 @@ def write_deck(folder, header, netlist, lane, channel, far_end):
     lines.append("xl " + " ".join(nodes) + " lane")
     lines.append("xch txp txn farp farn channel")
     lines.append("xfar farp farn vdd_far 0 far_end")
-    lines.append("cmon mon_dec 0 5f")
+    lines.append("cmon0 mon_dec0 0 5f")
+    lines.append("cmon1 mon_dec1 0 5f")
     lines.append("")
 
-    saved = ["v(txp)", "v(txn)", "v(farp)", "v(farn)", "v(clk312)", "v(mon_dec)", "v(xl.xsmp.sclk)"]
+    saved = ["v(txp)", "v(txn)", "v(farp)", "v(farn)", "v(clk312)", "v(mon_dec0)", "v(mon_dec1)", "v(xl.xsmp.sclk)"]
     charges = [f"q_{supply}" for supply in SUPPLIES]
     lines += [".control",
               "set num_threads=1",
@@ -198,7 +199,8 @@ def run_ngspice(folder):
 
 def measure_run(folder, sent, vdd):
     waves = measure.read_waveforms(folder / WAVEFILE)
-    needed = ["time", "v(txp)", "v(txn)", "v(farp)", "v(farn)", "v(clk312)", "v(mon_dec)", "v(xl.xsmp.sclk)"]
+    needed = ["time", "v(txp)", "v(txn)", "v(farp)", "v(farn)", "v(clk312)", "v(mon_dec0)", "v(mon_dec1)",
+              "v(xl.xsmp.sclk)"]
     needed += [f"q_{supply}" for supply in SUPPLIES]
     missing = [name for name in needed if name not in waves]
     if missing:
@@ -248,10 +250,12 @@ def measure_run(folder, sent, vdd):
     # the strongarm evaluates on the falling edge of sclk
     sampler_edges = measure.edges(time, waves["v(xl.xsmp.sclk)"], vdd / 2, rising=False)
     figures["sample_instant_ps"] = 1e12 * measure.sample_instant(sampler_edges, centre, window)
-    monitor = measure.monitor_check(time, waves["v(mon_dec)"], waves["v(clk312)"], vdd, sent, centre, segment,
-                                    align_from=PREAMBLE // 4)
+    # mon_phase is 0, so mon_dec0 carries position 0 and mon_dec1 position 4 of each rail byte
+    monitor = measure.monitor_check(time, waves["v(mon_dec0)"], waves["v(mon_dec1)"], waves["v(clk312)"], vdd, sent,
+                                    FIRST_EDGE + EDGE / 2, segment, phase=0, align_from=PREAMBLE // 4)
     figures["monitor_decisions"] = monitor.decisions
     figures["monitor_errors"] = monitor.errors
+    figures["monitor_latency"] = monitor.latency
 
     figures["latency_ns"] = 1e9 * far_delay
     reached = int(np.sum(far_eye.centre(symbols) + UI / 2 <= time[-1]))

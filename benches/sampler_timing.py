@@ -5,293 +5,191 @@ import numpy as np
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
-from measure import ngspice  # noqa: E402
+sys.path.insert(0, os.path.join(ROOT, "benches"))
 from measure import sampler as measure  # noqa: E402
+from sampler_deck import (CYCLE, PHASE_PERIOD, START, WINDOW_OPEN, WINDOW_WIDTH, BenchError,  # noqa: E402
+                          circuit, control, edge_time, environment, read, run, steps, transistor_check)
 
-PHASE_PERIOD = 1.6e-9
-START = 1.0e-9
-SETTLE = 6.4e-9
-PATTERN = [1, 0, 0, 1, 1, 1, 0, 1, 0, 0, 0, 1, 1, 0, 1, 0, 1, 1, 0, 0]
+SEGMENT_CYCLES = 7
+SWITCH = 0.2e-9
 PATTERN_MV = 20.0
-RAMP_MV = 20.0
-RAMP_DECISIONS = 40
-EXPECTED_STEP_MV = 2.5
-TRIM_CODES = [0, 8, -8]
+# byte pattern, (position k, position k+4) of byte b
+BYTES = [(1, 0), (0, 0), (1, 1), (0, 1), (1, 0), (1, 1), (0, 0), (0, 1), (1, 1), (1, 0), (0, 0), (1, 0),
+         (0, 1), (1, 1), (0, 0), (1, 0), (0, 1), (0, 0), (1, 1), (1, 0), (0, 1), (1, 1), (0, 1), (0, 0),
+         (1, 0), (0, 1), (1, 1), (0, 0), (1, 0), (0, 1)]
+THRESHOLD_STEPS_MV = [8, 4, 2, 1, 0.5, 0.25, 0.125, 0.0625]
+LATENCIES = range(2, 7)
+
+WAVES = ["p0", "p90", "p180", "p270", "c312", "c312b", "inp", "inn", "xsmp.sclk", "xsmp.psel", "xsmp.dq",
+         "xsmp.ca", "xsmp.qa", "xsmp.cb", "xsmp.qb", "xsmp.q270", "xsmp.q180", "xsmp.d90", "xsmp.q90",
+         "xsmp.al", "xsmp.qr", "xsmp.qf", "xsmp.qf2", "xsmp.d0", "xsmp.d1", "mon_dec0", "mon_dec1", "acc"]
+PHASES = ["p0", "p90", "p180", "p270"]
 
 
-class BenchError(Exception):
-    pass
+def segment(phase):
+    """Time span of a phase selection; the first one has an extra cycle to settle from the operating point."""
+    begin = START + (1 + phase * SEGMENT_CYCLES) * CYCLE + SWITCH if phase else 0.0
+    return begin, START + (1 + (phase + 1) * SEGMENT_CYCLES) * CYCLE + SWITCH
 
 
-def environment():
-    names = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER", "SIGNOFF_VDD"]
-    missing = [name for name in names if not os.environ.get(name)]
-    if missing:
-        raise BenchError("missing environment: " + ", ".join(missing))
-    env = {name: os.environ[name] for name in names}
-    env["vdd"] = float(env["SIGNOFF_VDD"])
-    return env
+def stages(phase):
+    """Retiming stages used at a phase selection: name, data, clock, output."""
+    chain = [("first", "xsmp.dq", "xsmp.ca", "xsmp.qa"), ("second", "xsmp.qa", "xsmp.cb", "xsmp.qb")]
+    chain += {
+        0: [("hop90", "xsmp.d90", "p90", "xsmp.q90")],
+        1: [("hop180", "xsmp.qb", "p180", "xsmp.q180"), ("hop90", "xsmp.d90", "p90", "xsmp.q90")],
+        2: [("hop270", "xsmp.qb", "p270", "xsmp.q270"), ("hop90", "xsmp.d90", "p90", "xsmp.q90")],
+        3: [],
+    }[phase]
+    chain.append(("rise", "xsmp.al", "c312", "xsmp.qr"))
+    if phase in (0, 3):
+        chain += [("fall", "xsmp.al", "c312b", "xsmp.qf"), ("wait", "xsmp.qf", "c312", "xsmp.qf2")]
+    chain += [("out0", "xsmp.d0", "c312b", "mon_dec0"), ("out1", "xsmp.d1", "c312b", "mon_dec1")]
+    return chain
 
 
-def pwl(points):
-    return "pwl(" + " ".join(f"{t:.6e} {v:.6f}" for t, v in points) + ")"
+def byte_of(phase, n):
+    """Byte and bit of sample window n of a phase: windows in clk312 cycle c belong to byte c - 1."""
+    return n // 2 - 1, n % 2
 
 
-def pad_sources(vcm, steps):
-    """Differential pad sources from (time, differential volts) steps."""
-    plus = [(0.0, vcm + steps[0][1] / 2)]
-    minus = [(0.0, vcm - steps[0][1] / 2)]
-    for time, value in steps:
-        plus.append((time, plus[-1][1]))
-        minus.append((time, minus[-1][1]))
-        plus.append((time + 30e-12, vcm + value / 2))
-        minus.append((time + 30e-12, vcm - value / 2))
-    return pwl(plus), pwl(minus)
+def stimulus(vdd):
+    """Control and pad waveforms, the expected decision of each window, and the threshold search."""
+    mp0 = [(0.0, 0.0)]
+    mp1 = [(0.0, 0.0)]
+    pad_times, pad_values = [0.0], [PATTERN_MV]
+    windows = {}
+    for phase in range(4):
+        begin, end = segment(phase)
+        if phase:
+            for points, bit in ((mp0, phase & 1), (mp1, phase >> 1)):
+                points += [(begin, points[-1][1]), (begin + 50e-12, vdd * bit)]
+        # each window's value is set 0.2 ns before its phase edge and held one phase period
+        for n in range(200):
+            edge = edge_time(phase, n)
+            if edge - 0.2e-9 < begin or edge - 0.2e-9 >= end:
+                continue
+            byte, bit = byte_of(phase, n)
+            value = BYTES[byte % len(BYTES)][bit] if byte >= 0 else n % 2
+            pad_times.append(edge - 0.2e-9)
+            pad_values.append(PATTERN_MV if value else -PATTERN_MV)
+            windows[(phase, n)] = (edge, value, byte, bit)
+
+    # threshold search at mon_phase 0 with no pattern
+    search_begin = segment(3)[1]
+    for points in (mp0, mp1):
+        points += [(search_begin, points[-1][1]), (search_begin + 50e-12, 0.0)]
+    pad_times.append(search_begin)
+    pad_values.append(0.0)
+    first = int(np.ceil((search_begin - START) / PHASE_PERIOD)) + 1
+    opens = [edge_time(0, first + i) + WINDOW_OPEN for i in range(len(THRESHOLD_STEPS_MV))]
+    search_end = opens[-1] + WINDOW_WIDTH + 0.1e-9
+    sar = [("acc", opens, THRESHOLD_STEPS_MV, THRESHOLD_STEPS_MV, (search_begin, search_end + 1e-9))]
+    pattern = steps([v * 1e-3 for v in pad_values], pad_times)
+    return mp0, mp1, pattern, windows, sar, search_end
 
 
-def trim_bits(code):
-    word = code & 0x3F
-    return [(word >> bit) & 1 for bit in range(6)]
-
-
-def circuit(env, phase, pad_plus, pad_minus, code=0):
-    vdd = env["vdd"]
-    # the pad common mode sits 20 mV under vdd/2, the low edge of the driver window
-    lines = [
-        f".include {env['SIGNOFF_HEADER']}",
-        f".include {env['SIGNOFF_NETLIST']}",
-        "",
-        "* supplies",
-        f"vdd_clk vclk 0 {vdd}",
-        f"vdd_smp vsmp 0 {vdd}",
-        f"vdd_dac vdac 0 {vdd}",
-        f"vdd_pad vpad 0 {vdd}",
-        f"vdd_bias vbias 0 {vdd}",
-        "",
-        "* clocks through 50 ohm, each output loaded like two mux4 or two ser8to4",
-    ]
-    clocks = [("c312", "clk312", 0.0, 2 * PHASE_PERIOD), ("p0", "ph0", 0.0, PHASE_PERIOD),
-              ("p90", "ph90", 0.4e-9, PHASE_PERIOD), ("p180", "ph180", 0.8e-9, PHASE_PERIOD),
-              ("p270", "ph270", 1.2e-9, PHASE_PERIOD)]
-    for out, pin, delay, period in clocks:
-        lines += [
-            f"v{pin} {pin}_src 0 pulse(0 {vdd} {START + delay:.4e} 50p 50p {period / 2 - 50e-12:.4e} {period:.4e})",
-            f"r{pin} {pin}_src {pin} 50",
-            f"x{pin} {pin} {out} {out}b vclk 0 clkbuf",
-            f"cload_{out} {out} 0 30f",
-            f"cload_{out}b {out}b 0 30f",
-        ]
-    lines += [
-        "",
-        "* bias mirror reference, 10 uA into the diode",
-        "ibias vbias vbs 10u",
-        "xmbias vbs vbs 0 0 sg13_lv_nmos w=2u l=1u",
-        "",
-        "* threshold dac at code 64",
-    ]
-    lines += [f"vth{bit} th{bit} 0 {vdd if bit == 6 else 0}" for bit in range(7)]
-    lines += [
-        "xdac th0 th1 th2 th3 th4 th5 th6 refp refn vdac 0 thr_dac",
-        "",
-        "* pads through 25 ohm",
-        f"vpadp padp_src padp_dc {pad_plus}",
-        f"vpadn padn_src padn_dc {pad_minus}",
-        "vpadp_dc padp_dc 0 0",
-        "vpadn_dc padn_dc 0 0",
-        "rpadp padp_src inp 25",
-        "rpadn padn_src inn 25",
-        "xpadp inp vpad 0 pad_esd",
-        "xpadn inn vpad 0 pad_esd",
-        "",
-        "* sampler, static controls",
-        f"vmp0 mp0 0 {vdd * (phase & 1)}",
-        f"vmp1 mp1 0 {vdd * (phase >> 1)}",
-        "vcal cal_en 0 0",
-    ]
-    lines += [f"vof{bit} of{bit} 0 {vdd * value}" for bit, value in enumerate(trim_bits(code))]
-    lines += [
-        "xsmp inp inn refp refn p0 p0b p90 p90b p180 p180b p270 p270b c312 c312b mp0 mp1 cal_en",
-        "+ of0 of1 of2 of3 of4 of5 vbs mon_dec vsmp 0 sampler",
-        "cload_mon mon_dec 0 10f",
-    ]
-    return lines
-
-
-def run(env, name, lines):
-    deck = os.path.join(env["SIGNOFF_DIR"], name + ".sp")
-    with open(deck, "w") as f:
-        f.write(f"* sampler timing bench, {name}\n")
-        f.write("\n".join(lines) + "\n.end\n")
-    try:
-        ngspice.run(env["SIGNOFF_DIR"], name + ".sp")
-    except ngspice.SimulationError as error:
-        raise BenchError(str(error)) from None
-
-
-def read(path, names):
-    if not os.path.exists(path):
-        raise BenchError(f"no waveform file {path}")
-    data = np.loadtxt(path, skiprows=1)
-    if data.ndim != 2 or data.shape[1] != len(names) + 1:
-        raise BenchError(f"{path}: expected {len(names) + 1} columns")
-    keep = np.concatenate(([True], np.diff(data[:, 0]) > 0))
-    data = data[keep]
-    return data[:, 0], {name: data[:, i + 1] for i, name in enumerate(names)}
-
-
-WAVES = ["p0", "p90", "p180", "p270", "c312", "c312b", "inp", "inn", "xsmp.sclk", "xsmp.psel",
-         "xsmp.dq", "xsmp.qa", "xsmp.qb", "xsmp.d90", "xsmp.qc", "xsmp.qd", "xsmp.dl", "mon_dec"]
-
-
-def control(tstop, files):
-    vectors = " ".join(f"v({name})" for name in WAVES) + " i(vdd_smp) i(vdd_dac)"
-    lines = [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
-    for prelude, path in files:
-        lines += prelude
-        lines += [f"tran 5p {tstop:.4e}", f"wrdata {path} {vectors}"]
-    lines += ["quit", ".endc"]
-    return lines
-
-
-def decisions_at(time, waves, vdd):
-    """Input at each sampling edge and the decision that it produced."""
-    sclk = measure.crossings(time, waves["xsmp.sclk"], vdd / 2, "fall", "sclk")
-    sclk = sclk[sclk > START + SETTLE / 2]
-    if sclk.size < 4:
-        raise BenchError("sclk: too few sampling edges")
-    vin = np.interp(sclk[:-1], time, waves["inp"] - waves["inn"])
-    dec = np.interp(sclk[1:] - 20e-12, time, waves["xsmp.dq"]) > vdd / 2
-    return sclk, vin, dec.astype(int)
-
-
-def timing(env, phase):
-    vdd = env["vdd"]
-    vcm = vdd / 2 - 0.02
-    first = START + 0.4e-9 * phase - 0.2e-9 + PHASE_PERIOD
-    steps = [(first + n * PHASE_PERIOD, (1 if bit else -1) * PATTERN_MV * 1e-3) for n, bit in enumerate(PATTERN)]
-    plus, minus = pad_sources(vcm, steps)
-    tstop = first + (len(PATTERN) + 1) * PHASE_PERIOD
-    name = f"timing_mp{phase}"
-    path = f"{name}.dat"
-    lines = circuit(env, phase, plus, minus) + control(tstop, [([], path)])
-    run(env, name, lines)
-    time, waves = read(os.path.join(env["SIGNOFF_DIR"], path), WAVES + ["i_smp", "i_dac"])
-    return timing_figures(time, waves, phase, vdd)
-
-
-def timing_figures(time, waves, phase, vdd):
+def measure_phase(time, waves, phase, windows, vdd):
     half = vdd / 2
-    start = START + SETTLE
+    begin, end = segment(phase)
+    settled = max(begin, START) + CYCLE
     figures = {}
 
     # sampling clock
-    phase_name = ["p0", "p90", "p180", "p270"][phase]
-    phase_rise = measure.crossings(time, waves[phase_name], half, "rise", phase_name)
+    edges = measure.crossings(time, waves[PHASES[phase]], half, "rise", PHASES[phase])
+    edges = edges[(edges > settled) & (edges < end - PHASE_PERIOD)]
     sclk_fall = measure.crossings(time, waves["xsmp.sclk"], half, "fall", "sclk")
-    figures["sclk_delay_ps"] = float(np.median(measure.delays(phase_rise[phase_rise > start], sclk_fall))) * 1e12
+    figures["sclk_delay_ps"] = float(np.median(measure.delays(edges, sclk_fall))) * 1e12
 
-    # decisions against the pad pattern
-    sclk, vin, dec = decisions_at(time, waves, vdd)
-    wrong = int(np.sum(dec != (vin > 0)))
-    c312_rise = measure.crossings(time, waves["c312"], half, "rise", "c312")
-    c312_rise = c312_rise[c312_rise > start]
-    monitor = np.interp(c312_rise, time, waves["mon_dec"]) > half
-    best = None
-    for latency in range(1, 6):
-        index = np.searchsorted(sclk, c312_rise) - latency
-        ok = (index >= 0) & (index < dec.size)
-        if np.sum(ok) < 4:
+    # decisions of the latch against the pad, one a sampling edge
+    wrong = 0
+    checked = 0
+    for (k, n), (edge, value, _, _) in windows.items():
+        if k != phase or edge < settled or edge > end - PHASE_PERIOD:
             continue
-        errors = int(np.sum(monitor[ok] != dec[index[ok]].astype(bool)))
-        if best is None or errors < best[1]:
-            best = (latency, errors)
-    if best is None:
-        raise BenchError(f"mon_phase {phase}: too few monitor captures to align")
-    figures["decision_errors"] = wrong + best[1]
+        sample = sclk_fall[(sclk_fall > edge) & (sclk_fall < edge + PHASE_PERIOD)]
+        if sample.size != 1:
+            raise BenchError(f"mon_phase {phase}: {sample.size} sampling edges in the window at {edge:.4g} s")
+        decided = np.interp(sample[0] + 0.75e-9, time, waves["xsmp.dq"]) > half
+        wrong += int(decided != bool(value))
+        checked += 1
+    if checked < 8:
+        raise BenchError(f"mon_phase {phase}: only {checked} decisions checked")
 
-    # retiming stages of this phase selection: name, data, clock, output
-    stages = [("first", "xsmp.dq", "xsmp.psel", "xsmp.qa")]
-    stages += {
-        0: [("hop270", "xsmp.qa", "p270", "xsmp.qb"), ("hop90", "xsmp.d90", "p90", "xsmp.qc")],
-        1: [],
-        2: [("hop90", "xsmp.d90", "p90", "xsmp.qc")],
-        3: [("hop180", "xsmp.qa", "p180", "xsmp.qd")],
-    }[phase]
-    stages.append(("last", "xsmp.dl", "c312b", "mon_dec"))
-    # slack is the gap to the clock edge less the stage's clock-to-output delay, on each side
+    # both decisions of each byte at mon_dec, captured on the rising edge of clk312
+    capture = measure.crossings(time, waves["c312"], half, "rise", "c312")
+    captured = {}
+    for edge in capture:
+        if settled < edge < end:
+            index = int(round((edge - START) / CYCLE))
+            captured[index] = (int(np.interp(edge, time, waves["mon_dec0"]) > half),
+                               int(np.interp(edge, time, waves["mon_dec1"]) > half))
+    expected = {}
+    for (k, n), (edge, value, byte, bit) in windows.items():
+        if k == phase and edge > settled and byte >= 0:
+            expected.setdefault(byte, {})[bit] = value
+    expected = {b: (bits[0], bits[1]) for b, bits in expected.items() if len(bits) == 2}
+    try:
+        latency, errors, compared, _ = measure.latency(captured, expected, LATENCIES)
+    except ValueError as error:
+        raise BenchError(f"mon_phase {phase}: {error}") from None
+    if compared < 3:
+        raise BenchError(f"mon_phase {phase}: only {compared} bytes reached mon_dec inside the segment")
+    figures["latency"] = latency
+    figures["decision_errors"] = wrong + errors
+
+    # retiming chain, slack is the gap to the clock edge less the stage's clock-to-output delay
     gaps = []
-    for stage, data, clock, output in stages:
-        changes = measure.crossings(time, waves[data], half, "both", data)
-        edges = measure.crossings(time, waves[clock], half, "rise", clock)
-        outputs = measure.crossings(time, waves[output], half, "both", output)
-        edges = edges[edges > start]
-        setup_gap, hold_gap = measure.edge_gaps(changes, edges)
-        setup, hold, _ = measure.stage_slack(changes, edges, outputs)
+    for stage, data, clock, output in stages(phase):
+        inside = (time > settled) & (time < end)
+        changes = measure.crossings(time[inside], waves[data][inside], half, "both", data)
+        clock_edges = measure.crossings(time[inside], waves[clock][inside], half, "rise", clock)
+        outputs = measure.crossings(time[inside], waves[output][inside], half, "both", output)
+        setup_gap, hold_gap = measure.edge_gaps(changes, clock_edges)
+        setup, hold, _ = measure.stage_slack(changes, clock_edges, outputs)
         figures[f"{stage}_slack_ps"] = min(setup, hold) * 1e12
-        gaps.append(min(np.min(setup_gap), np.min(hold_gap)) * 1e12)
+        figures[f"{stage}_gap_ps"] = min(np.min(setup_gap), np.min(hold_gap)) * 1e12
+        gaps.append(figures[f"{stage}_gap_ps"])
     figures["gap_min_ps"] = min(gaps)
-
-    inside = time > start
-    t = time[inside]
-    figures["sampler_power_uw"] = -vdd * np.trapezoid(waves["i_smp"][inside], t) / (t[-1] - t[0]) * 1e6
-    figures["dac_power_uw"] = -vdd * np.trapezoid(waves["i_dac"][inside], t) / (t[-1] - t[0]) * 1e6
     return figures
-
-
-def thresholds(env):
-    vdd = env["vdd"]
-    vcm = vdd / 2 - 0.02
-    ramp_start = START + SETTLE
-    ramp_end = ramp_start + RAMP_DECISIONS * PHASE_PERIOD
-    points = [(0.0, -RAMP_MV), (ramp_start, -RAMP_MV), (ramp_end, RAMP_MV)]
-    plus = pwl([(t, v * 1e-3 / 2) for t, v in points])
-    minus = pwl([(t, -v * 1e-3 / 2) for t, v in points])
-
-    # one run holds every trim code, so a mismatch sample stays the same
-    files = []
-    for code in TRIM_CODES:
-        centre = EXPECTED_STEP_MV * code * 1e-3
-        prelude = [f"alter vof{bit} dc = {vdd * value}" for bit, value in enumerate(trim_bits(code))]
-        prelude += [f"alter vpadp_dc dc = {vcm + centre / 2:.6f}", f"alter vpadn_dc dc = {vcm - centre / 2:.6f}"]
-        files.append((prelude, f"ramp_{code}.dat"))
-    lines = circuit(env, 0, plus, minus) + control(ramp_end + PHASE_PERIOD, files)
-    run(env, "threshold", lines)
-
-    result = {}
-    for code, (_, path) in zip(TRIM_CODES, files):
-        time, waves = read(os.path.join(env["SIGNOFF_DIR"], path), WAVES + ["i_smp", "i_dac"])
-        _, vin, dec = decisions_at(time, waves, vdd)
-        inside = np.abs(vin * 1e3 - EXPECTED_STEP_MV * code) < RAMP_MV
-        result[code] = measure.threshold(vin[inside], dec[inside]) * 1e3
-    return result
 
 
 def main():
     env = environment()
+    transistor_check(env["SIGNOFF_NETLIST"])
+    vdd = env["vdd"]
+    mp0, mp1, pattern, windows, sar, search_end = stimulus(vdd)
+    tstop = search_end + 0.5e-9
+    lines = circuit(env, mp0, mp1, [(0.0, 0.0)], pattern, sar=sar)
+    lines += control(tstop, "timing.dat", WAVES)
+    cpu = run(env, "timing", lines, "sampler timing bench, four phase selections and the threshold at code 64")
+    time, waves = read(os.path.join(env["SIGNOFF_DIR"], "timing.dat"), WAVES + ["i_smp", "i_dac"])
+
     figures = {}
     slacks = {}
     for phase in range(4):
-        found = timing(env, phase)
-        for name, value in found.items():
+        for name, value in measure_phase(time, waves, phase, windows, vdd).items():
             figures[f"mp{phase}_{name}"] = value
             if name.endswith("_slack_ps"):
                 slacks[f"mp{phase}_{name}"] = value
     _, figures["slack_min_ps"] = measure.worst(slacks)
     figures["gap_min_ps"] = min(figures[f"mp{phase}_gap_min_ps"] for phase in range(4))
     figures["decision_errors"] = sum(figures.pop(f"mp{phase}_decision_errors") for phase in range(4))
-    figures["sampler_power_uw"] = figures.pop("mp0_sampler_power_uw")
-    figures["dac_power_uw"] = figures.pop("mp0_dac_power_uw")
-    for phase in range(1, 4):
-        figures.pop(f"mp{phase}_sampler_power_uw")
-        figures.pop(f"mp{phase}_dac_power_uw")
+    for phase in range(4):
+        figures[f"latency{phase}"] = figures.pop(f"mp{phase}_latency")
+    figures["threshold_mv"] = measure.search_result(time, waves["acc"], search_end) * 1e3
 
-    found = thresholds(env)
-    figures["threshold_mv"] = found[0]
-    figures["trim_step_mv"] = (found[8] - found[-8]) / 16
-    figures["trim_step_up_mv"] = (found[8] - found[0]) / 8
-    figures["trim_step_down_mv"] = (found[0] - found[-8]) / 8
+    _, end = segment(0)
+    inside = (time > START + CYCLE) & (time < end)
+    span = time[inside][-1] - time[inside][0]
+    figures["sampler_power_uw"] = -vdd * np.trapezoid(waves["i_smp"][inside], time[inside]) / span * 1e6
+    figures["dac_power_uw"] = -vdd * np.trapezoid(waves["i_dac"][inside], time[inside]) / span * 1e6
 
-    print(f"sampler_timing: schematic figures at corner {env['SIGNOFF_CORNER']}")
+    print(f"sampler_timing: schematic transistors at corner {env['SIGNOFF_CORNER']}, one ngspice run of "
+          f"{tstop * 1e9:.0f} ns, cpu {cpu:.0f} s")
+    print("latency counts clk312 rising edges from the edge that launches a rail byte to the edge that "
+          "captures its two decisions; the serializer's part is one cycle, because the samples of the "
+          "byte launched on edge b fall in clk312 cycle b + 1")
     for name, value in figures.items():
         if not np.isfinite(value):
             raise BenchError(f"{name} is not finite")

@@ -266,45 +266,48 @@ def ui_centre(time, wave, levels, eye, segment):
 class Monitor:
     decisions: int
     errors: int
-    delay_symbols: int
+    latency: int
 
 
-def monitor_check(time, decision, clock, vdd, sent, centre, segment, align_from=0, ui=UI, max_delay_symbols=32):
-    """Decisions taken on rising clock edges, aligned to the sent MSBs by correlation.
+def monitor_check(time, decision0, decision1, clock, vdd, sent, first_edge, segment, phase=0, align_from=0,
+                  cycle=3.2e-9, latencies=range(1, 9)):
+    """Two-bit monitor decisions taken on rising clock edges, against the MSBs of the rail bytes.
 
-    A decision at edge T belongs to the symbol whose UI centre (centre + n ui) lies
-    in the UI before T, less a delay searched over 0..max_delay_symbols. Only delays
-    that keep every segment decision inside the trace compete, and the delay is
-    chosen on every decision from symbol align_from on, because 16 decisions alone
-    can match a wrong delay by chance.
+    Rail byte b is launched on clock edge b (first_edge + b cycle) and holds symbols 8b to 8b+7.
+    The edge b + latency carries the MSB of symbol 8b + phase on decision0 and of 8b + phase + 4 on
+    decision1. The latency is chosen on every byte from symbol align_from on, because a few bytes
+    alone can match a wrong latency by chance; errors are counted over the segment.
     """
-    time, decision, clock = check_trace(time, decision, clock, name="monitor")
+    time, decision0, decision1, clock = check_trace(time, decision0, decision1, clock, name="monitor")
     sent = check_levels(sent)
+    if phase not in range(4):
+        raise MeasureError(f"monitor: phase {phase} is not 0 to 3")
     capture = edges(time, clock, vdd / 2)
     if capture.size == 0:
         raise MeasureError("monitor: the clock has no rising edge")
-    taken = sample(time, decision, capture, name="monitor") > vdd / 2
-    latest = np.floor((capture - centre) / ui).astype(int)
+    index = np.round((capture - first_edge) / cycle).astype(int)
+    taken0 = sample(time, decision0, capture, name="monitor") > vdd / 2
+    taken1 = sample(time, decision1, capture, name="monitor") > vdd / 2
     msb = sent > 0
     begin, end = segment
 
-    delays = np.arange(max_delay_symbols + 1)
-    counts = np.array([np.sum((latest - delay >= begin) & (latest - delay < end)) for delay in delays])
-    if counts.max() == 0:
-        raise MeasureError("monitor: no clock edge falls where a segment decision can be")
-    best = None
-    for delay in delays[counts == counts.max()]:
-        symbol = latest - delay
-        inside = (symbol >= align_from) & (symbol < end)
-        score = np.mean(taken[inside] != msb[symbol[inside]])
-        if best is None or score < best[0]:
-            best = (score, delay)
+    def compare(latency, low):
+        first = 8 * (index - latency) + phase
+        inside = (first >= max(low, 0)) & (first + 4 < end)
+        wrong = np.sum(taken0[inside] != msb[first[inside]]) + np.sum(taken1[inside] != msb[first[inside] + 4])
+        return int(np.sum(inside)), int(wrong)
 
-    delay = int(best[1])
-    symbol = latest - delay
-    inside = (symbol >= begin) & (symbol < end)
-    wrong = int(np.sum(taken[inside] != msb[symbol[inside]]))
-    return Monitor(decisions=int(np.sum(inside)), errors=wrong, delay_symbols=delay)
+    best = None
+    for latency in latencies:
+        count, wrong = compare(latency, align_from)
+        if count == 0:
+            continue
+        if best is None or wrong / count < best[0]:
+            best = (wrong / count, latency)
+    if best is None:
+        raise MeasureError("monitor: no clock edge falls where a segment decision can be")
+    count, wrong = compare(best[1], begin)
+    return Monitor(decisions=2 * count, errors=wrong, latency=best[1])
 
 
 def sample_instant(clock_edges, centre, window, ui=UI):

@@ -111,3 +111,47 @@ def threshold(inputs, decisions):
     lower = x[max(best[0] - 1, 0)]
     upper = x[min(best[-1], x.size - 1)]
     return 0.5 * (lower + upper)
+
+
+def latency(captured, expected, candidates):
+    """Capture delay, in clock edges, at which two-bit decisions match the bytes that made them.
+
+    captured maps an edge index m to the pair (mon_dec0, mon_dec1) taken on it, and expected
+    maps a byte index b to the pair its positions should give. Candidate delay d pairs edge b + d
+    with byte b. Returns (best delay, its errors, compared pairs, errors of the runner-up). A delay
+    that compares fewer than two pairs does not compete; no competing delay, or a runner-up that
+    matches as well as the best, is an error.
+    """
+    if not captured or not expected:
+        raise ValueError("latency: no captured or no expected decisions")
+    for name, table in (("captured", captured), ("expected", expected)):
+        for key, pair in table.items():
+            if len(pair) != 2 or any(bit not in (0, 1) for bit in pair):
+                raise ValueError(f"latency: {name} entry {key} is not a pair of 0 or 1 bits")
+    results = []
+    for delay in candidates:
+        pairs = [(captured[b + delay], expected[b]) for b in expected if b + delay in captured]
+        if len(pairs) < 2:
+            continue
+        errors = sum(int(got[0] != want[0]) + int(got[1] != want[1]) for got, want in pairs)
+        results.append((errors, -len(pairs), delay))
+    if not results:
+        raise ValueError("latency: no candidate delay compares two or more bytes")
+    results.sort()
+    errors, count, delay = results[0]
+    runner_up = results[1][0] if len(results) > 1 else None
+    if runner_up is not None and runner_up <= errors:
+        raise ValueError(f"latency: delays {delay} and {results[1][2]} match equally well ({errors} errors)")
+    return delay, errors, -count, runner_up
+
+
+def search_result(time, trace, after):
+    """Value of a search register once its last window has closed."""
+    time, trace = trace_checked(time, trace)
+    if not time[0] < after <= time[-1]:
+        raise ValueError(f"search result: {after:.4g} s lies outside the trace")
+    return float(np.interp(after, time, trace))
+
+
+def trace_checked(time, values):
+    return trace(time, values, "search register", strict=False)

@@ -203,46 +203,70 @@ def test_ui_centre_from_crossings():
     assert measure.ui_centre(time, wave, sent, eye, SEGMENT) == pytest.approx(START + DELAY + 237e-12, abs=1e-12)
 
 
-def monitor_trace(sent, centre, delay_symbols, stop=90e-9):
+def monitor_trace(sent, latency, phase=0, stop=90e-9, flip=None):
+    """Two-bit decisions that change after the falling edge and are taken on the rising edge."""
     time = np.arange(0, stop, STEP)
     clock = np.where(((time - START) % 3.2e-9) < 1.6e-9, 1.2, 0.0)
     clock[time < START] = 0.0
-    capture = START + 3.2e-9 * np.arange(1, 40)
-    symbol = np.floor((capture - centre) / UI).astype(int) - delay_symbols
-    decision = np.zeros_like(time)
-    for edge, index in zip(capture, symbol):
-        if 0 <= index < len(sent):
-            window = (time > edge - 1.6e-9) & (time <= edge + 1.6e-9)
-            decision[window] = 1.2 * (sent[index] > 0)
-    return time, decision, clock
+    decision0 = np.zeros_like(time)
+    decision1 = np.zeros_like(time)
+    for edge_index in range(1, 30):
+        byte = edge_index - latency
+        if byte < 0 or 8 * byte + phase + 4 >= len(sent):
+            continue
+        edge = START + 3.2e-9 * edge_index
+        window = (time > edge - 1.6e-9) & (time <= edge + 1.6e-9)
+        decision0[window] = 1.2 * (sent[8 * byte + phase] > 0)
+        decision1[window] = 1.2 * (sent[8 * byte + phase + 4] > 0)
+        if flip == edge_index:
+            decision1[window] = 1.2 - decision1[window]
+    return time, decision0, decision1, clock
 
 
-def test_monitor_alignment_and_errors():
+def test_monitor_latency_and_errors():
     sent = sent_levels()
-    centre = START + DELAY + UI / 2
-    time, decision, clock = monitor_trace(sent, centre, 13)
-    result = measure.monitor_check(time, decision, clock, 1.2, sent, centre, SEGMENT, align_from=16)
-    assert (result.errors, result.delay_symbols) == (0, 13)
-    assert 15 <= result.decisions <= 17
+    time, decision0, decision1, clock = monitor_trace(sent, 4)
+    result = measure.monitor_check(time, decision0, decision1, clock, 1.2, sent, START, SEGMENT, align_from=16)
+    assert (result.errors, result.latency) == (0, 4)
+    # bytes 8 to 23 lie in the segment, and edges up to 27 carry them
+    assert result.decisions == 2 * 16
 
-    # one decision flipped in the segment
-    edge = START + 3.2e-9 * 20
-    flip = (time > edge - 1.6e-9) & (time <= edge + 1.6e-9)
-    decision[flip] = 1.2 - decision[flip]
-    result = measure.monitor_check(time, decision, clock, 1.2, sent, centre, SEGMENT, align_from=16)
-    assert (result.errors, result.delay_symbols) == (1, 13)
+    # one flipped decision is counted, not hidden by another latency
+    time, decision0, decision1, clock = monitor_trace(sent, 4, flip=15)
+    result = measure.monitor_check(time, decision0, decision1, clock, 1.2, sent, START, SEGMENT, align_from=16)
+    assert (result.errors, result.latency) == (1, 4)
 
-    # a stream delayed by one more symbol is found as such
-    time, decision, clock = monitor_trace(sent, centre, 14)
-    result = measure.monitor_check(time, decision, clock, 1.2, sent, centre, SEGMENT, align_from=16)
-    assert (result.errors, result.delay_symbols) == (0, 14)
+    # one cycle more is found as such
+    time, decision0, decision1, clock = monitor_trace(sent, 5)
+    result = measure.monitor_check(time, decision0, decision1, clock, 1.2, sent, START, SEGMENT, align_from=16)
+    assert (result.errors, result.latency) == (0, 5)
 
 
-def test_monitor_without_clock_fails():
+def test_monitor_phase_and_swapped_bits():
+    sent = sent_levels()
+    time, decision0, decision1, clock = monitor_trace(sent, 4, phase=2)
+    result = measure.monitor_check(time, decision0, decision1, clock, 1.2, sent, START, SEGMENT, phase=2,
+                                   align_from=16)
+    assert (result.errors, result.latency) == (0, 4)
+    # read as phase 0 the same trace is wrong
+    result = measure.monitor_check(time, decision0, decision1, clock, 1.2, sent, START, SEGMENT, align_from=16)
+    assert result.errors > 4
+    # swapped outputs are errors
+    time, decision0, decision1, clock = monitor_trace(sent, 4)
+    result = measure.monitor_check(time, decision1, decision0, clock, 1.2, sent, START, SEGMENT, align_from=16)
+    assert result.errors > 4
+
+
+def test_monitor_without_clock_or_with_bad_phase_fails():
     sent = sent_levels()
     time = np.arange(0, 90e-9, STEP)
+    zero = np.zeros_like(time)
     with pytest.raises(measure.MeasureError, match="no rising edge"):
-        measure.monitor_check(time, np.zeros_like(time), np.zeros_like(time), 1.2, sent, 4e-9, SEGMENT)
+        measure.monitor_check(time, zero, zero, zero, 1.2, sent, START, SEGMENT)
+    with pytest.raises(measure.MeasureError, match="phase"):
+        measure.monitor_check(time, zero, zero, zero, 1.2, sent, START, SEGMENT, phase=4)
+    with pytest.raises(measure.MeasureError):
+        measure.monitor_check(time, zero[:-1], zero, zero, 1.2, sent, START, SEGMENT)
 
 
 def test_sample_instant_and_its_wrap():

@@ -72,7 +72,9 @@ def test_energy_from_known_currents(lane):
 
 def test_monitor_and_timing(lane):
     assert lane["monitor_errors"] == 0
-    assert lane["monitor_decisions"] >= 15
+    assert lane["monitor_decisions"] >= 30
+    # the stand-in keeps both decisions of a byte three cycles after its launch
+    assert lane["monitor_latency"] == 3
     # the stand-in sampler fires 220 ps after ph0, a few tens of ps after the pad UI centre
     assert 0 < lane["sample_instant_ps"] < 40
     # one clk312 cycle of pipeline, the channel's 650 ps and little else

@@ -119,3 +119,59 @@ def test_threshold_missing_or_garbled_input_fails():
         sampler.threshold(inputs, np.full(41, 0.5))
     with pytest.raises(ValueError, match="too few"):
         sampler.threshold([], [])
+
+
+def byte_table(bits):
+    return {b: pair for b, pair in enumerate(bits)}
+
+
+BYTES = [(1, 0), (0, 0), (1, 1), (0, 1), (1, 0), (1, 1)]
+
+
+def test_latency_known_delay():
+    expected = byte_table(BYTES)
+    captured = {b + 4: pair for b, pair in expected.items()}
+    delay, errors, compared, runner_up = sampler.latency(captured, expected, range(2, 7))
+    assert (delay, errors, compared) == (4, 0, 6)
+    assert runner_up >= 2
+
+
+def test_latency_one_more_or_less_is_found():
+    expected = byte_table(BYTES)
+    for true_delay in (3, 5):
+        captured = {b + true_delay: pair for b, pair in expected.items()}
+        assert sampler.latency(captured, expected, range(2, 7))[0] == true_delay
+
+
+def test_latency_counts_a_wrong_bit_and_swapped_bits():
+    expected = byte_table(BYTES)
+    captured = {b + 4: pair for b, pair in expected.items()}
+    captured[6] = (captured[6][0], 1 - captured[6][1])
+    delay, errors, _, _ = sampler.latency(captured, expected, range(2, 7))
+    assert (delay, errors) == (4, 1)
+    swapped = {b + 4: (pair[1], pair[0]) for b, pair in expected.items()}
+    assert sampler.latency(swapped, expected, [4])[1] == 6
+
+
+def test_latency_refuses_a_tie_and_garbled_input():
+    expected = {0: (1, 0), 1: (1, 0), 2: (1, 0)}
+    captured = {m: (1, 0) for m in range(8)}
+    with pytest.raises(ValueError, match="equally well"):
+        sampler.latency(captured, expected, range(2, 5))
+    with pytest.raises(ValueError, match="no captured"):
+        sampler.latency({}, expected, range(2, 5))
+    with pytest.raises(ValueError, match="pair of 0 or 1"):
+        sampler.latency({4: (1, 2)}, expected, range(2, 5))
+    with pytest.raises(ValueError, match="two or more"):
+        sampler.latency({9: (1, 0)}, expected, range(2, 5))
+
+
+def test_search_result_reads_after_the_last_window():
+    time = np.linspace(0, 10e-9, 101)
+    register = np.where(time < 5e-9, 0.0, -2.5e-3)
+    assert sampler.search_result(time, register, 8e-9) == pytest.approx(-2.5e-3)
+    assert sampler.search_result(time, register, 2e-9) == pytest.approx(0.0)
+    with pytest.raises(ValueError, match="outside"):
+        sampler.search_result(time, register, 12e-9)
+    with pytest.raises(ValueError, match="nan"):
+        sampler.search_result(time, np.full(101, np.nan), 8e-9)

@@ -136,7 +136,7 @@ isup vdd vss 0.3m
 
 * 220 ps after the selected phase puts the decision near the pad UI centre
 .subckt sampler inp inn refp refn p0 p0b p90 p90b p180 p180b p270 p270b c312 c312b
-+ mp0 mp1 cal_en of0 of1 of2 of3 of4 of5 vbs mon_dec vdd vss
++ mp0 mp1 cal_en of0 of1 of2 of3 of4 of5 vbs mon_dec0 mon_dec1 vdd vss
 bm0 m0 vss v = u(v(mp0,vss)-0.5*v(vdd,vss))
 bm1 m1 vss v = u(v(mp1,vss)-0.5*v(vdd,vss))
 bcal cal vss v = u(v(cal_en,vss)-0.5*v(vdd,vss))
@@ -156,8 +156,15 @@ rend sclk vss 1meg
 bcmp cmp vss v = v(vdd,vss)*0.5*(1 + tanh(1000*((1-v(cal,vss))*v(inp,inn) - v(refp,refn) + 2m*v(ofs,vss))))
 bsclkb sclkb vss v = v(vdd,vss) - v(sclk,vss)
 xs1 cmp sclkb dec vdd vss sa_flop
+* position k waits on the falling and then the rising edge of clk312, position k+4 on the rising
+* edge, and both leave on the falling edge, three cycles after the byte was launched
 xs2 dec c312b mi vdd vss sa_flop
-rmon mi mon_dec 100
+xs3 mi c312 mj vdd vss sa_flop
+xs4 dec c312 mk vdd vss sa_flop
+xs5 mj c312b mo0 vdd vss sa_flop
+xs6 mk c312b mo1 vdd vss sa_flop
+rmon0 mo0 mon_dec0 100
+rmon1 mo1 mon_dec1 100
 cin1 inp vss 5f
 cin2 inn vss 5f
 cvbs vbs vss 5f
