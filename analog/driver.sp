@@ -86,8 +86,10 @@ xrref_l vref vss vss rppd w=1u l=77u b=0 $ 20 kohm, matches the upper half
 
 * cmfb amplifier
 * No compensation capacitor is placed. The 2.4 mm of PMOS source gate on pgate sets the
-* dominant pole, and the small tail current keeps the crossover at 2 to 4 MHz, so the
+* dominant pole, and the small tail current keeps the crossover at 1.4 to 4 MHz, so the
 * common-mode pole of the sources against the 46 pF load takes less than 30 degrees.
+* The neutralising capacitors below also feed the common mode back to pgate, which added
+* 11 degrees of phase margin at ss, 1.14 V, -40 C.
 xcm_tail tail vbc vss vss sg13_lv_nmos w=1u l=1u $ 2.5 uA, a quarter of the vbc diode
 xcm_sense load vcm tail vss sg13_lv_nmos w=4u l=4u $ weak inversion, so the area sets offset and not gm
 xcm_ref pgate vref tail vss sg13_lv_nmos w=4u l=4u $ matches xcm_sense

@@ -11,27 +11,25 @@ iref vdd iref dc 50u
 rref vdd iref 2meg
 cref iref 0 1p
 
-* switch gates through 10 ohm, low on the leg that drives its pad high
-vgpmp gpmp_s 0 {vdd*(1 - msb)}
-vgnmp gnmp_s 0 {vdd*(1 - msb)}
-vgpmn gpmn_s 0 {vdd*msb}
-vgnmn gnmn_s 0 {vdd*msb}
-vgplp gplp_s 0 {vdd*(1 - lsb)}
-vgnlp gnlp_s 0 {vdd*(1 - lsb)}
-vgpln gpln_s 0 {vdd*lsb}
-vgnln gnln_s 0 {vdd*lsb}
-rgpmp gpmp_s gp_mp 10
-rgnmp gnmp_s gn_mp 10
-rgpmn gpmn_s gp_mn 10
-rgnmn gnmn_s gn_mn 10
-rgplp gplp_s gp_lp 10
-rgnlp gnlp_s gn_lp 10
-rgpln gpln_s gp_ln 10
-rgnln gnln_s gn_ln 10
+* data into the pre-drivers, 400 ohm for the mux output
+vdmp dmp_s 0 {vdd*msb}
+vdmn dmn_s 0 {vdd*(1 - msb)}
+vdlp dlp_s 0 {vdd*lsb}
+vdln dln_s 0 {vdd*(1 - lsb)}
+rdmp dmp_s dmp 400
+rdmn dmn_s dmn 400
+rdlp dlp_s dlp 400
+rdln dln_s dln 400
+xpmp dmp gp_mp gn_mp vdd 0 predrv
+xpmn dmn gp_mn gn_mn vdd 0 predrv
+xplp dlp gp_lp gn_lp vdd 0 predrv
+xpln dln gp_ln gn_ln vdd 0 predrv
 
-* trims at code 16
-vlow low 0 0
-vhigh high 0 {vdd}
+* trims at code 16 through 1 kohm of logic cell
+vlow low_s 0 0
+vhigh high_s 0 {vdd}
+rlow low_s low 1k
+rhigh high_s high 1k
 
 xdrv txp txn gp_mp gn_mp gp_mn gn_mn gp_lp gn_lp gp_ln gn_ln
 + low low low low high low low low low high vbn vbc vdd 0 driver
@@ -55,6 +53,10 @@ set num_threads=1
 set pm_min = 1000
 set unity_max = 0
 set gain_min = 1000
+set vcm_min = 1000
+set vcm_max = -1000
+set crossed = 1
+set regulated = 1
 
 * every level, worst case kept
 foreach msb_bit 0 1
@@ -62,6 +64,16 @@ foreach msb_bit 0 1
     alterparam msb = $msb_bit
     alterparam lsb = $lsb_bit
     reset
+
+    op
+    let common = (v(txp) + v(txn))/2
+    echo "level msb $msb_bit lsb $lsb_bit: pad common mode $&common V"
+    if common < $vcm_min
+      set vcm_min = "$&common"
+    end
+    if common > $vcm_max
+      set vcm_max = "$&common"
+    end
 
     ac dec 40 1k 2g
     set ref_plot = $curplot
@@ -72,16 +84,25 @@ foreach msb_bit 0 1
     let loop = track/(1 - track)
     let loop_db = db(loop)
     let loop_deg = 180/pi*cph(loop)
-    meas ac unity_hz when loop_db=0 fall=1
-    meas ac phase_at_unity find loop_deg at=unity_hz
-    let unity_mhz = unity_hz/1e6
-    let margin_deg = 180 + phase_at_unity
-    echo "level msb $msb_bit lsb $lsb_bit: unity $&unity_mhz MHz, margin $&margin_deg deg"
-    if margin_deg < $pm_min
-      set pm_min = "$&margin_deg"
-    end
-    if unity_mhz > $unity_max
-      set unity_max = "$&unity_mhz"
+
+    * A loop whose gain never reaches 1 has no crossover, and its margin is not
+    * printed, so the margin row then has no value and fails.
+    let loop_peak = vecmax(loop_db)
+    if loop_peak > 0
+      meas ac unity_hz when loop_db=0 fall=1
+      meas ac phase_at_unity find loop_deg at=unity_hz
+      let unity_mhz = unity_hz/1e6
+      let margin_deg = 180 + phase_at_unity
+      echo "level msb $msb_bit lsb $lsb_bit: unity $&unity_mhz MHz, margin $&margin_deg deg"
+      if margin_deg < $pm_min
+        set pm_min = "$&margin_deg"
+      end
+      if unity_mhz > $unity_max
+        set unity_max = "$&unity_mhz"
+      end
+    else
+      echo "level msb $msb_bit lsb $lsb_bit: loop gain stays below 1, no crossover"
+      set crossed = 0
     end
 
     alter iinj_ref acmag = 0
@@ -89,16 +110,30 @@ foreach msb_bit 0 1
     ac dec 40 1k 2g
     let plant = {$ref_plot}.ref_cm/{$ref_plot}.ref_gate
     let amplifier = ({$ref_plot}.ref_gate*v(xdrv.vref) - v(xdrv.pgate)*{$ref_plot}.ref_ref)/({$ref_plot}.ref_cm*v(xdrv.vref) - v(xdrv.vcm)*{$ref_plot}.ref_ref)
-    let gain_db = db(-plant[0]*amplifier[0])
-    echo "level msb $msb_bit lsb $lsb_bit: dc loop gain $&gain_db dB"
-    if gain_db < $gain_min
-      set gain_min = "$&gain_db"
+
+    * a loop with positive feedback at dc has no loop gain to print
+    let dc_loop = real(-plant[0]*amplifier[0])
+    if dc_loop > 0
+      let gain_db = db(dc_loop)
+      echo "level msb $msb_bit lsb $lsb_bit: dc loop gain $&gain_db dB"
+      if gain_db < $gain_min
+        set gain_min = "$&gain_db"
+      end
+    else
+      echo "level msb $msb_bit lsb $lsb_bit: positive feedback at dc"
+      set regulated = 0
     end
   end
 end
 
-echo "phase_margin_deg = $pm_min"
-echo "unity_gain_mhz = $unity_max"
-echo "dc_loop_gain_db = $gain_min"
+if $crossed > 0
+  echo "phase_margin_deg = $pm_min"
+  echo "unity_gain_mhz = $unity_max"
+end
+if $regulated > 0
+  echo "dc_loop_gain_db = $gain_min"
+end
+echo "vcm_min_v = $vcm_min"
+echo "vcm_max_v = $vcm_max"
 .endc
 .end

@@ -1,0 +1,334 @@
+#!/usr/bin/env python3
+import argparse
+import os
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from measure import lane as lane_measure  # noqa: E402
+from measure import levels as measure  # noqa: E402
+from measure import ngspice as spice  # noqa: E402
+from measure.prbs import prbs13, segment_controls  # noqa: E402
+from model.loops import run_level_loop  # noqa: E402
+
+UI = 400e-12
+EDGE = 50e-12
+START = 1e-9
+LEAD = 8
+FITTED = 72
+PRE, POST = 3, 8
+TAIL_TIME = 1.3e-9
+TSTEP, TMAX = 10e-12, 20e-12
+SUBSTEPS = 4
+
+# 400 ohm is about the on resistance of the mux's 3u/4u output inverter, 1 kohm that of a logic cell
+DATA_OHMS = 400
+TRIM_OHMS = 1000
+
+SAMPLER_OFFSET_MV = 15.0
+THRESHOLD_STEP_MV = 6.25
+THRESHOLD_ZERO = 64
+OFFSET_TRIM_STEP_MV = 2.0
+
+# (msb, lsb) of the levels -3, -1, +1, +3
+SYMBOLS = ((0, 0), (0, 1), (1, 0), (1, 1))
+NOMINAL = (measure.TRIM_NOMINAL, measure.TRIM_NOMINAL)
+REPEAT_LIMIT_V = 50e-6
+
+SOURCES = ("xsrcp_l", "xsrcp_ma", "xsrcp_mb")
+MARGINS = [f"@n.xdrv.{name}.nsg13_lv_pmos[{p}]" for name in SOURCES for p in ("vds", "vdss")]
+DC_VECTORS = ["v(index)", "v(txp)", "v(txn)", "i(vvdd_drv)", "i(vvdd_bias)"] + MARGINS
+TRAN_VECTORS = ["v(txp)", "v(txn)", "v(farp)", "v(farn)"]
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def setting():
+    names = {"header": "SIGNOFF_HEADER", "netlist": "SIGNOFF_NETLIST", "folder": "SIGNOFF_DIR", "vdd": "SIGNOFF_VDD"}
+    missing = [variable for variable in names.values() if not os.environ.get(variable)]
+    if missing:
+        raise BenchError(f"environment variable {', '.join(missing)} is not set")
+    found = {key: os.environ[variable] for key, variable in names.items()}
+    found["folder"] = Path(found["folder"]).resolve()
+    found["vdd"] = float(found["vdd"])
+    found["corner"] = os.environ.get("SIGNOFF_CORNER", "unnamed")
+    for key in ("header", "netlist"):
+        if not Path(found[key]).is_file():
+            raise BenchError(f"{found[key]} does not exist")
+    return found
+
+
+def check_netlist(header, netlist):
+    """What the run is made of, refused unless it is the kit's transistors at a named corner."""
+    text = Path(netlist).read_text()
+    for cell in ("predrv", "driver", "bias", "pad_esd"):
+        if not re.search(rf"(?im)^\.subckt\s+{cell}\b", text):
+            raise BenchError(f"{netlist} holds no subcircuit {cell}")
+    if not re.search(r"(?i)\bsg13_lv_[np]mos\b", text):
+        raise BenchError(f"{netlist} holds no sg13_lv transistor")
+    header_text = Path(header).read_text()
+    corner = re.search(r"(?im)cornerMOSlv\.lib\s+(mos_\w+)", header_text)
+    if not corner:
+        raise BenchError(f"{header} selects no sg13g2 MOS corner")
+    seed = re.search(r"(?im)^\.option\s+seed\s*=\s*(\d+)", header_text)
+    mismatch = corner.group(1).endswith("_mismatch")
+    return corner.group(1), (f"mismatch seed {seed.group(1)}" if mismatch and seed else
+                             "mismatch, seed not given" if mismatch else "no mismatch")
+
+
+def code_bits(code):
+    return [(code >> bit) & 1 for bit in range(5)]
+
+
+def index_table(values):
+    """pwl pairs of one bit over the sweep index, one point per code pair."""
+    return ", ".join(f"{k}, {value}" for k, value in enumerate(values))
+
+
+def pwl(bits):
+    pairs = [f"0 {{vdd*{bits[0]}}}"]
+    for n in range(1, len(bits)):
+        if bits[n] != bits[n - 1]:
+            edge = START + n * UI
+            pairs.append(f"{edge - EDGE / 2:.6g} {{vdd*{bits[n - 1]}}}")
+            pairs.append(f"{edge + EDGE / 2:.6g} {{vdd*{bits[n]}}}")
+    return "pwl(" + " ".join(pairs) + ")"
+
+
+def pattern():
+    count = LEAD + FITTED + PRE
+    msb, lsb = segment_controls(prbs13(2 * count))
+    return msb.astype(int), lsb.astype(int)
+
+
+def sweep_points(points, transient_trims):
+    """Sweep index rows (msb, lsb, trim_msb, trim_lsb), symbol by symbol, then one row for the transient.
+
+    The transient row holds every data leg low, so that the pattern's own sources set the data.
+    """
+    rows = [(m, l, *point) for m, l in SYMBOLS for point in points]
+    return rows + [(None, None, *transient_trims)]
+
+
+def write_deck(path, header, netlist, points, transient_trims, msb, lsb):
+    rows = sweep_points(points, transient_trims)
+    lines = ["* nelquo driver levels, dc table and sent levels",
+             f".include {Path(header).resolve()}",
+             f".include {Path(netlist).resolve()}",
+             f".include {ROOT / 'channel/channel.sp'}",
+             f".include {ROOT / 'channel/far_end.sp'}",
+             "",
+             "* supplies",
+             "vvdd_drv vdd_drv 0 {vdd}",
+             "vvdd_pre vdd_pre 0 {vdd}",
+             "vvdd_bias vdd_bias 0 {vdd}",
+             "vvdd_far vdd_far 0 {vdd}",
+             "iiref 0 iref 50u",
+             "riref iref 0 1meg",
+             "",
+             "* sweep index, inputs ramp between its points",
+             f"vindex index 0 dc {len(rows) - 1}",
+             "",
+             "* data into the pre-drivers"]
+    # Each leg is the pattern source in series with a sweep source that is zero at the
+    # transient row. ngspice takes a source's dc value for the transient's operating point,
+    # so that value is the pattern's first bit and the sweep source subtracts it.
+    legs = {"dmp": (msb, lambda m, l: m), "dmn": (1 - msb, lambda m, l: 1 - m),
+            "dlp": (lsb, lambda m, l: l), "dln": (1 - lsb, lambda m, l: 1 - l)}
+    for name, (bits, level) in legs.items():
+        values = [0 if row[0] is None else level(row[0], row[1]) - bits[0] for row in rows]
+        lines.append(f"b{name} {name}_d 0 v = {{vdd}}*pwl(v(index), {index_table(values)})")
+        lines.append(f"v{name} {name}_s {name}_d dc {{vdd*{bits[0]}}} {pwl(bits)}")
+        lines.append(f"r{name} {name}_s {name} {DATA_OHMS}")
+    lines += ["xpmp dmp gp_mp gn_mp vdd_pre 0 predrv",
+              "xpmn dmn gp_mn gn_mn vdd_pre 0 predrv",
+              "xplp dlp gp_lp gn_lp vdd_pre 0 predrv",
+              "xpln dln gp_ln gn_ln vdd_pre 0 predrv",
+              "",
+              "* trim codes"]
+    for prefix, column in (("tm", 2), ("tl", 3)):
+        for bit in range(5):
+            values = [code_bits(row[column])[bit] for row in rows]
+            lines.append(f"b{prefix}{bit} {prefix}{bit}_s 0 v = {{vdd}}*pwl(v(index), {index_table(values)})")
+            lines.append(f"r{prefix}{bit} {prefix}{bit}_s {prefix}{bit} {TRIM_OHMS}")
+    lines += ["",
+              "* driver, pads, channel and far end",
+              "xdrv txp txn gp_mp gn_mp gp_mn gn_mn gp_lp gn_lp gp_ln gn_ln",
+              "+ tm0 tm1 tm2 tm3 tm4 tl0 tl1 tl2 tl3 tl4 vbn vbc vdd_drv 0 driver",
+              "xbias iref vbn vbc vbs vdd_bias 0 bias",
+              "xpadp txp vdd_drv 0 pad_esd",
+              "xpadn txn vdd_drv 0 pad_esd",
+              "xch txp txn farp farn channel",
+              "xfar farp farn vdd_far 0 far_end",
+              "",
+              ".control",
+              "set num_threads=1",
+              "set wr_singlescale",
+              "set wr_vecnames",
+              "option numdgt=8",
+              "save " + " ".join(sorted(set(DC_VECTORS + TRAN_VECTORS))),
+              f"dc vindex 0 {len(rows) - 2} {1 / SUBSTEPS:g}",
+              "wrdata dc.txt " + " ".join(DC_VECTORS),
+              f"tran {TSTEP:.3g} {stop_time():.6g} 0 {TMAX:.3g}",
+              "linearize",
+              "wrdata tran.txt " + " ".join(TRAN_VECTORS),
+              "quit",
+              ".endc",
+              ".end",
+              ""]
+    Path(path).write_text("\n".join(lines))
+
+
+def stop_time():
+    return START + (LEAD + FITTED + PRE) * UI + TAIL_TIME
+
+
+def run(folder, name):
+    for stale in (folder / "dc.txt", folder / "tran.txt"):
+        stale.unlink(missing_ok=True)
+    try:
+        return spice.run(folder, name)[1]
+    except spice.SimulationError as error:
+        raise BenchError(str(error)) from None
+
+
+def dc_rows(folder, count):
+    """Rows at each whole sweep index, as arrays over (code pair, symbol)."""
+    columns = measure.read_columns(folder / "dc.txt", DC_VECTORS)
+    pick = {name: measure.at_points(columns["v(index)"], values, range(count * len(SYMBOLS))).reshape(len(SYMBOLS), count).T
+            for name, values in columns.items()}
+    margin = np.min([pick[f"@n.xdrv.{name}.nsg13_lv_pmos[vds]"] - pick[f"@n.xdrv.{name}.nsg13_lv_pmos[vdss]"]
+                     for name in SOURCES], axis=0)
+    return {"level": pick["v(txp)"] - pick["v(txn)"],
+            "common": (pick["v(txp)"] + pick["v(txn)"]) / 2,
+            "driver_current": -pick["i(vvdd_drv)"],
+            "bias_current": -pick["i(vvdd_bias)"],
+            "margin": margin}
+
+
+def sent_levels(folder, msb, lsb):
+    """Pad and far-end levels at symbol centre with the ISI fitted out, and the pad common mode there."""
+    waves = measure.read_columns(folder / "tran.txt", ["time"] + TRAN_VECTORS)
+    time = waves["time"]
+    sent = measure.symbols(msb, lsb)
+    count = LEAD + FITTED + PRE
+    found = {}
+    for place, positive, negative in (("pad", "v(txp)", "v(txn)"), ("far", "v(farp)", "v(farn)")):
+        wave = waves[positive] - waves[negative]
+        delay = lane_measure.latency(time, wave, sent, START, max_delay=3e-9)
+        centre = measure.symbol_centre(time, wave, sent, START + delay, UI)
+        instants = centre + np.arange(count) * UI
+        samples = lane_measure.sample(time, wave, instants)
+        found[place], found[f"{place}_residual"] = measure.fit_levels(samples, msb, lsb, PRE, POST)
+        if place == "pad":
+            common = lane_measure.sample(time, (waves[positive] + waves[negative]) / 2, instants[POST:count - PRE])
+            found["common"] = (common.min(), common.max())
+    return found
+
+
+def main():
+    parser = argparse.ArgumentParser(description="driver levels as sent, trimmed by the level loop's algorithm")
+    parser.parse_args()
+    try:
+        where = setting()
+        corner_lib, draw = check_netlist(where["header"], where["netlist"])
+        folder = where["folder"]
+        folder.mkdir(parents=True, exist_ok=True)
+        msb, lsb = pattern()
+        vdd = where["vdd"]
+
+        # run 1: each trim swept with the other at 16, four corners of the table, sent levels at 16
+        points = ([(code, measure.TRIM_NOMINAL) for code in range(measure.TRIM_CODES)]
+                  + [(measure.TRIM_NOMINAL, code) for code in range(measure.TRIM_CODES)]
+                  + [(0, 0), (31, 31), (0, 31), (31, 0)])
+        write_deck(folder / "table.sp", where["header"], where["netlist"], points, NOMINAL, msb, lsb)
+        cpu = run(folder, "table.sp")
+        table_dc = dc_rows(folder, len(points))
+        levels_dc = 1e3 * table_dc["level"]
+        table = measure.superposed(levels_dc[:32], levels_dc[32:64])
+        corner_error = max(abs(levels_dc[64 + k] - table[code]).max()
+                           for k, code in enumerate(((0, 0), (31, 31), (0, 31), (31, 0))))
+        untrimmed = sent_levels(folder, msb, lsb)
+        nominal_dc = levels_dc[measure.TRIM_NOMINAL]
+        ratio = 1e3 * untrimmed["pad"] / nominal_dc
+
+        # level loop on the sent-level table, with a sampler offset
+        scaled = table * ratio
+        result = run_level_loop(lambda trim_msb, trim_lsb: scaled[trim_msb, trim_lsb],
+                                lambda code: THRESHOLD_STEP_MV * (code - THRESHOLD_ZERO),
+                                lambda code: OFFSET_TRIM_STEP_MV * code,
+                                SAMPLER_OFFSET_MV)
+        trims = (result.trim_msb, result.trim_lsb)
+
+        # run 2: the same draw at the trimmed codes, nominal codes repeated as a check
+        write_deck(folder / "trimmed.sp", where["header"], where["netlist"], [NOMINAL, trims], trims, msb, lsb)
+        cpu += run(folder, "trimmed.sp")
+        check_dc = dc_rows(folder, 2)
+        repeat = np.abs(check_dc["level"][0] - table_dc["level"][measure.TRIM_NOMINAL]).max()
+        if repeat > REPEAT_LIMIT_V:
+            raise BenchError(f"run 2 gives levels {1e6 * repeat:.0f} uV away from run 1 at the nominal codes, "
+                             "so the two runs do not hold one mismatch draw")
+        trimmed_dc = 1e3 * check_dc["level"][1]
+        trimmed = sent_levels(folder, msb, lsb)
+    except (BenchError, measure.LevelError, lane_measure.MeasureError, OSError, ValueError) as error:
+        print(f"driver bench failed: {error}", file=sys.stderr)
+        return 1
+
+    nominal_index = measure.TRIM_NOMINAL
+    figures = {
+        "rlm_trimmed": measure.rlm(trimmed["pad"]),
+        "rlm_untrimmed": measure.rlm(untrimmed["pad"]),
+        "rlm_trimmed_table": measure.rlm(scaled[trims]),
+        "rlm_far_trimmed": measure.rlm(trimmed["far"]),
+        "rlm_far_untrimmed": measure.rlm(untrimmed["far"]),
+        "rlm_dc_untrimmed": measure.rlm(nominal_dc),
+        "rlm_dc_trimmed": measure.rlm(trimmed_dc),
+        "trim_msb": trims[0],
+        "trim_lsb": trims[1],
+        "trim_range_flag": int(result.range_flag),
+        "trim_level_flag": int(result.level_flag),
+        "table_error_mv": np.abs(trimmed_dc - table[trims]).max(),
+        "table_corner_error_mv": corner_error,
+        "centre_ratio_outer": measure.spread_ratio(1e3 * untrimmed["pad"], nominal_dc, 0, 3),
+        "centre_ratio_inner": measure.spread_ratio(1e3 * untrimmed["pad"], nominal_dc, 1, 2),
+        "centre_ratio_trimmed_outer": measure.spread_ratio(1e3 * trimmed["pad"], trimmed_dc, 0, 3),
+        "centre_ratio_trimmed_inner": measure.spread_ratio(1e3 * trimmed["pad"], trimmed_dc, 1, 2),
+        "fit_residual_mv": 1e3 * max(untrimmed["pad_residual"], trimmed["pad_residual"]),
+        "vcm_min_v": min(table_dc["common"][nominal_index].min(), check_dc["common"][1].min()),
+        "vcm_max_v": max(table_dc["common"][nominal_index].max(), check_dc["common"][1].max()),
+        "vcm_centre_min_v": min(untrimmed["common"][0], trimmed["common"][0]),
+        "vcm_centre_max_v": max(untrimmed["common"][1], trimmed["common"][1]),
+        "pmos_margin_mv": 1e3 * min(table_dc["margin"][nominal_index][3], check_dc["margin"][1][3]),
+        "pmos_margin_code31_mv": 1e3 * table_dc["margin"][65][3],
+        "driver_power_mw": 1e3 * vdd * table_dc["driver_current"][nominal_index].mean(),
+        "bias_power_mw": 1e3 * vdd * table_dc["bias_current"][nominal_index].mean(),
+    }
+    for k, name in enumerate(("m3", "m1", "p1", "p3")):
+        figures[f"level_{name}_mv"] = trimmed["pad"][k] * 1e3
+        figures[f"level_dc_{name}_mv"] = nominal_dc[k]
+    unmeasured = [name for name, value in figures.items() if not np.isfinite(value)]
+    if unmeasured:
+        print(f"driver bench failed: no finite value for {', '.join(unmeasured)}", file=sys.stderr)
+        return 1
+
+    print(f"driver bench on schematic transistors (pre-drivers, driver, bias, pads, channel, far end), "
+          f"corner {where['corner']} ({corner_lib}), {draw}, ngspice cpu time {cpu:.0f} s")
+    print(f"level loop: trims {trims[0]}, {trims[1]} from a table of dc levels scaled by the sent-level ratio "
+          f"of one transient, sampler offset {SAMPLER_OFFSET_MV:g} mV; rlm_trimmed is the transient at those trims")
+    for name, value in figures.items():
+        if isinstance(value, (int, np.integer)):
+            print(f"{name} = {value}")
+        else:
+            print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
