@@ -218,8 +218,9 @@ async def reset_mid_sequence(dut):
     await start_selftest(dut, loop, [(harness.DWELL, SHORT_DWELL)])
     # into the level loop, then reset
     target = loops.OFFSET_WORDS + 2048 + 5000
-    while loop.word_clock() < target:
+    while loop.word_clock() < target and not loop.finished.is_set():
         await FallingEdge(dut.clk312)
+    step = harness.unpack(int(dut.probe.value))["step"]
     await harness.reset(dut)
     await FallingEdge(dut.clk312)
     cleared = (int(dut.cal_en.value) == 0 and int(dut.trim_msb.value) == 16 and int(dut.trim_lsb.value) == 16
@@ -227,10 +228,10 @@ async def reset_mid_sequence(dut):
     status = await harness.read_register(dut, harness.STATUS)
     loop.stop()
     found = await selftest(dut, lane_for(), [(harness.DWELL, SHORT_DWELL)])
-    passed = cleared and status == 0 and found["passed"]
+    passed = harness.STEP_NAMES[step] == "level" and cleared and status == 0 and found["passed"]
     record("reset_mid_sequence", passed,
-           f"reset at word clock {target} of the level loop, outputs cleared {cleared}, status {status:#x}; "
-           f"rerun: {summary(found)}")
+           f"reset at word clock {loop.word_clock()} in step {harness.STEP_NAMES[step]}, outputs cleared {cleared}, "
+           f"status {status:#x}; rerun with dwell {SHORT_DWELL}: {summary(found)}")
 
 
 @cocotb.test()

@@ -46,6 +46,8 @@ def run_group(corner, params, cases, folder):
 def run_cases(corner, out, cases=CASES, jobs=3, params=None):
     """Run the trim cases at a corner; returns a list of (case, passed, line)."""
     params = Path(params).resolve() if params else params_path(corner)
+    if "ss_convergence" in cases:
+        params_path("ss")
     out = Path(out).resolve()
     groups = [[name for name in group if name in cases] for group in GROUPS]
     groups = [group for group in groups if group]
