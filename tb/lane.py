@@ -18,6 +18,7 @@ class LaneLoop:
         self.start_cycle = None
         self.trace = []
         self.steps = []
+        self.step_words = {}
         self.finished = Event()
         self.force_low_from_step = None
         self.running = False
@@ -33,6 +34,7 @@ class LaneLoop:
         self.start_cycle = self.cycles
         self.trace = []
         self.steps = []
+        self.step_words = {}
         self.finished = Event()
 
     def word_clock(self):
@@ -47,6 +49,7 @@ class LaneLoop:
         last_codes = None
         last_step = None
         busy_before = 0
+        counted = 0
         while self.running:
             await edge
             value = int(probe.value)
@@ -61,6 +64,7 @@ class LaneLoop:
             rail_msb = (value >> 34) & 0xFF
             busy = (value >> 42) & 1
             step = (value >> 43) & 7
+            words_in_step = value >> 46
 
             mon0, mon1 = cycle(rail_msb, rail_lsb, trim_msb, trim_lsb, thr_code, ofs_trim, mon_phase, cal_en)
             if self.force_low_from_step is not None and busy and step >= self.force_low_from_step:
@@ -75,11 +79,15 @@ class LaneLoop:
                                    mon_phase, cal_en))
                 if (busy, step) != last_step:
                     self.steps.append((words, step if busy else 0))
+                    # the step's own word count, as the sequencer held it a cycle before
+                    if last_step and last_step[0]:
+                        self.step_words[harness.STEP_NAMES[last_step[1]]] = counted
                 last_codes = codes
                 last_step = (busy, step)
             if busy_before and not busy:
                 self.finished.set()
             busy_before = busy
+            counted = words_in_step
 
 
 async def start_selftest(dut, loop, settings=()):

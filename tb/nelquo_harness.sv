@@ -24,9 +24,9 @@ module nelquo_harness;
   nelquo_logic dut (.*);
 
   // every output the lane model reads, packed so one read serves a cycle
-  logic [45:0] probe;
+  logic [69:0] probe;
 
-  assign probe = {dut.sequencer.step, dut.sequencer.busy, rail_msb, rail_lsb, trim_msb, trim_lsb,
-                  thr_code, ofs_trim, mon_phase, cal_en};
+  assign probe = {dut.sequencer.step_words, dut.sequencer.step, dut.sequencer.busy, rail_msb, rail_lsb,
+                  trim_msb, trim_lsb, thr_code, ofs_trim, mon_phase, cal_en};
 
 endmodule

@@ -138,7 +138,7 @@ async def loops_against_twin(dut):
 
     offset = loops.run_offset_loop(threshold_mv, trim_mv, offset_mv)
     level = loops.run_level_loop(levels, threshold_mv, trim_mv, offset_mv)
-    dut._log.info(f"rtl {found} steps {loop.steps}")
+    dut._log.info(f"rtl {found} steps {loop.steps} step words {loop.step_words}")
     dut._log.info(f"python ofs {offset.ofs_trim} trims {level.trim_msb}/{level.trim_lsb} flips {level.flips}")
     assert found["ofs_trim"] == offset.ofs_trim
     assert (found["trim_msb"], found["trim_lsb"]) == (level.trim_msb, level.trim_lsb)

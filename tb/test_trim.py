@@ -49,6 +49,7 @@ async def selftest(dut, lane, settings=(), force_low_from_step=None, limit_words
     loop.stop()
     found["trace"] = loop.trace
     found["steps"] = loop.steps
+    found["step_words"] = loop.step_words
     return found
 
 
@@ -78,17 +79,6 @@ def summary(found):
             f"{found['trim_lsb']}, ofs_trim {found['ofs_trim']}, words {found['selftest_words']}, eyes {eyes}")
 
 
-def step_words(found):
-    """Word clocks spent in each step, from the step field's changes."""
-    names = harness.STEP_NAMES
-    steps = found["steps"] + [(found["selftest_words"], 0)]
-    spent = {}
-    for (start, step), (end, _) in zip(steps, steps[1:]):
-        if step:
-            spent[names[step]] = spent.get(names[step], 0) + end - start
-    return spent
-
-
 def placed(lane, found):
     """Sent levels at the final trims against their targets, in mV."""
     levels = twin.levels_mv(lane)(found["trim_msb"], found["trim_lsb"])
@@ -100,7 +90,7 @@ async def nominal(dut):
     lane = lane_for()
     found = await selftest(dut, lane)
     errors = placed(lane, found)
-    spent = step_words(found)
+    spent = found["step_words"]
     passed = (found["passed"] and all(found["eyes"].values()) and found["selftest_words"] <= 400_000
               and in_mission(found) and max(abs(e) for e in errors.values()) <= CODE_MV)
     (OUT / "trace_nominal.json").write_text(json.dumps({
@@ -258,5 +248,4 @@ async def selftest_run(dut):
     """Full self-test at one corner for the other benches, no pass criterion of its own."""
     lane = lane_for()
     found = await selftest(dut, lane)
-    found["step_words"] = step_words(found)
     (OUT / "selftest.json").write_text(json.dumps(found, default=str))
