@@ -1,3 +1,5 @@
+import json
+import os
 import re
 import sys
 import xml.etree.ElementTree as ElementTree
@@ -26,6 +28,7 @@ EYE_MIDDLE = 0x0C
 EYE_UPPER = 0x0D
 FLIPS_OUTER = 0x0E
 FLIPS_INNER = 0x0F
+PRBS_SEED = 0x10
 IDENTITY = 0x3F
 
 FLAG_NAMES = ("offset_range", "lock_timeout", "check_error", "trim_range", "level_order",
@@ -127,3 +130,13 @@ def reset_latency():
             raise RuntimeError(f"rtl/nelquo_pkg.sv sets no LATENCY_PH{phase}")
         value |= int(match.group(1)) << (4 * phase)
     return value
+
+
+def record(name, passed, line, data=None):
+    """Write a case's result for the bench when NELQUO_OUT is set, then fail the test on a miss."""
+    folder = os.environ.get("NELQUO_OUT")
+    if folder:
+        Path(folder).mkdir(parents=True, exist_ok=True)
+        entry = {"case": name, "passed": bool(passed), "line": line, "data": data or {}}
+        (Path(folder) / f"case_{name}.json").write_text(json.dumps(entry, indent=1, default=str))
+    assert passed, line

@@ -23,16 +23,20 @@ async def prbs_known_answer(dut):
     sent_msb = [m for m, _, _ in rails[start:start + 40]]
     sent_lsb = [l for _, l, _ in rails[start:start + 40]]
     bits = prbs13(32 * 20)
-    assert "".join(str(b) for b in bits[13:29]) == "0110110110111100"
+    known = "".join(str(b) for b in bits[13:29]) == "0110110110111100"
     want_msb, want_lsb = gearbox(words(bits))
-    assert sent_msb == list(want_msb[:40]), (sent_msb[:4], list(want_msb[:4]))
-    assert sent_lsb == list(want_lsb[:40])
+    same = sent_msb == list(want_msb[:40]) and sent_lsb == list(want_lsb[:40])
+    harness.record("prbs_known_answer", known and same,
+                   f"PRBS13 after reset: bits 13 to 28 of measure/prbs.py are 0110110110111100 {known}, "
+                   f"first 20 words on the rails equal to measure/prbs.py {same} (first bytes "
+                   f"{sent_msb[0]:02x} {sent_lsb[0]:02x}, {sent_msb[1]:02x} {sent_lsb[1]:02x})")
 
 
 @cocotb.test()
 async def gearbox_order(dut):
     await harness.reset(dut)
     await harness.write_register(dut, harness.CONTROL, 0)
+    lines, passed = [], True
     for value, first, second in ((0x00000001, (0x01, 0x01), (0x00, 0x00)),
                                  (0x80000000, (0x00, 0x00), (0x00, 0x80))):
         dut.word.value = value
@@ -42,39 +46,54 @@ async def gearbox_order(dut):
             _, _, en = rails[i - 1]
             pairs.add((en, rails[i][:2]))
         # after a word_en cycle the first half is on the rails, then the second
-        assert pairs == {(1, first), (0, second)}, (hex(value), pairs)
+        ok = pairs == {(1, first), (0, second)}
+        passed &= ok
+        halves = sorted(pairs, reverse=True)
+        lines.append(f"word {value:#010x} gives rails " + ", ".join(f"{m:02x} {l:02x}" for _, (m, l) in halves))
+    harness.record("gearbox_order", passed, "word port: " + "; ".join(lines))
 
 
 @cocotb.test()
 async def registers_read_and_write(dut):
     await harness.reset(dut)
-    assert await harness.read_register(dut, harness.IDENTITY) == 0x4E51
-    assert await harness.read_register(dut, harness.LATENCY) == 0x3333
-    assert await harness.read_register(dut, harness.DWELL) == 2048
-    assert await harness.read_register(dut, harness.TRIM) == 0x1010
+    failed = []
+    for address, value in ((harness.IDENTITY, 0x4E51), (harness.LATENCY, harness.reset_latency()),
+                           (harness.DWELL, 2048), (harness.TRIM, 0x1010), (harness.CONTROL, 0x0002),
+                           (harness.PRBS_SEED, 0x1FFF)):
+        if await harness.read_register(dut, address) != value:
+            failed.append(f"reset value of {address:#04x}")
     for address, value, mask in ((harness.TRIM, 0x1A05, 0x1F1F), (harness.OFFSET, 0x2B, 0x3F),
                                  (harness.THRESHOLD, 0x55, 0x7F), (harness.PHASE, 2, 3),
-                                 (harness.LATENCY, 0x4321, 0xFFFF), (harness.DWELL, 77, 0xFFFF)):
+                                 (harness.LATENCY, 0x4321, 0xFFFF), (harness.DWELL, 77, 0xFFFF),
+                                 (harness.PRBS_SEED, 0x0ABC, 0x1FFF)):
         await harness.write_register(dut, address, value)
-        assert await harness.read_register(dut, address) == value & mask
+        if await harness.read_register(dut, address) != value & mask:
+            failed.append(f"write of {address:#04x}")
     await FallingEdge(dut.clk312)
     await FallingEdge(dut.clk312)
-    assert int(dut.trim_msb.value) == 0x05
-    assert int(dut.trim_lsb.value) == 0x1A
-    assert int(dut.ofs_trim.value) == 0x2B
-    assert int(dut.thr_code.value) == 0x55
-    assert int(dut.mon_phase.value) == 2
+    outputs = (int(dut.trim_msb.value), int(dut.trim_lsb.value), int(dut.ofs_trim.value),
+               int(dut.thr_code.value), int(dut.mon_phase.value))
+    if outputs != (0x05, 0x1A, 0x2B, 0x55, 2):
+        failed.append(f"outputs {outputs}")
+    harness.record("registers_read_and_write", not failed,
+                   "reset values and write-read of every setting register, settings on the outputs: "
+                   + (", ".join(failed) or "all as written"))
 
 
 @cocotb.test()
 async def reset_values(dut):
     await harness.write_register(dut, harness.TRIM, 0x0303)
+    await harness.write_register(dut, harness.CONTROL, 0b11)
+    for _ in range(40):
+        await FallingEdge(dut.clk312)
     await harness.reset(dut)
     await FallingEdge(dut.clk312)
-    assert int(dut.trim_msb.value) == 16
-    assert int(dut.thr_code.value) == 64
-    assert int(dut.cal_en.value) == 0
-    assert await harness.read_register(dut, harness.STATUS) == 0
+    outputs = (int(dut.trim_msb.value), int(dut.trim_lsb.value), int(dut.thr_code.value),
+               int(dut.ofs_trim.value), int(dut.cal_en.value))
+    status = await harness.read_register(dut, harness.STATUS)
+    passed = outputs == (16, 16, 64, 0, 0) and status == 0
+    harness.record("reset_values", passed,
+                   f"reset during offset calibration: trims, thr_code, ofs_trim, cal_en {outputs}, status {status:#x}")
 
 
 class LevelTable:

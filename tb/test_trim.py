@@ -7,6 +7,7 @@ from cocotb.triggers import FallingEdge, First, Timer
 
 import harness
 import twin
+from harness import record
 from lane import LaneLoop, results, start_selftest
 from model import loops
 
@@ -26,13 +27,6 @@ def lane_for(params_path=PARAMS, noise_mv=NOISE_MV, faults=None, seed=1, isi_fre
     if isi_free:
         params = twin.isi_free(params)
     return LaneModel(params, noise_mv=noise_mv, seed=seed, faults=faults)
-
-
-def record(name, passed, line, data=None):
-    OUT.mkdir(parents=True, exist_ok=True)
-    entry = {"case": name, "passed": bool(passed), "line": line, "data": data or {}}
-    (OUT / f"case_{name}.json").write_text(json.dumps(entry, indent=1, default=str))
-    assert passed, line
 
 
 async def selftest(dut, lane, settings=(), force_low_from_step=None, limit_words=None):

@@ -13,14 +13,18 @@ import harness  # noqa: E402
 
 CORNERS = ("tt", "ss", "ff")
 
-# cases in groups that run side by side, each group one simulator
+# cases in groups that run side by side, each group one simulator at a time
 GROUPS = (
     ("nominal",),
     ("offset_out_of_range", "mon_dec_stuck_low", "slot_swap", "slot_late", "position_stuck",
      "lock_step_timeout", "offset_during_level_trim", "ss_convergence"),
-    ("reset_mid_sequence", "python_twin"),
+    ("reset_mid_sequence", "python_twin", "prbs_known_answer", "gearbox_order", "registers_read_and_write",
+     "reset_values"),
 )
 CASES = tuple(name for group in GROUPS for name in group)
+
+# cases that need no model
+WITHOUT_MODEL = ("prbs_known_answer", "gearbox_order", "registers_read_and_write", "reset_values")
 
 
 class TrimError(RuntimeError):
@@ -40,7 +44,13 @@ def run_group(corner, params, cases, folder):
     folder.mkdir(parents=True, exist_ok=True)
     runner = harness.build(folder)
     env = {"NELQUO_CORNER": corner, "NELQUO_PARAMS": str(params), "NELQUO_OUT": str(folder)}
-    return harness.run(runner, "test_trim", folder, testcase=list(cases), extra_env=env)
+    passed = {}
+    for module, names in (("test_trim", [c for c in cases if c not in WITHOUT_MODEL]),
+                          ("test_logic", [c for c in cases if c in WITHOUT_MODEL])):
+        if names:
+            passed.update(harness.run(runner, module, folder, testcase=names, extra_env=env,
+                                      log_name=f"{module}.log"))
+    return passed
 
 
 def run_cases(corner, out, cases=CASES, jobs=3, params=None):
@@ -76,7 +86,7 @@ def run_cases(corner, out, cases=CASES, jobs=3, params=None):
             if name not in passed:
                 raise TrimError(f"case {name} has no result in {folder}")
             if not entry.exists():
-                found.append((name, False, f"{name}: did not reach its check (see {folder / 'sim.log'})"))
+                found.append((name, False, f"{name}: did not reach its check (see the logs in {folder})"))
                 continue
             data = json.loads(entry.read_text())
             found.append((name, passed[name] and data["passed"], data["line"]))
