@@ -74,7 +74,8 @@ module nelquo_checker
   assign miss_upper[1]  = decision[1] != (symbol_second == SYMBOL_PLUS3);
 
   // self-seeded predictor on the msb decisions at the mid code
-  logic [12:0] seed_first, seed_second, sent_first, sent_second;
+  logic [12:0] seed_first, seed_second;
+  logic [11:0] sent_first, sent_second;
   logic [12:0] next_first, next_second, next_sent_first, next_sent_second;
   logic [3:0]  seeded;
   logic [6:0]  run;
@@ -110,8 +111,8 @@ module nelquo_checker
     end else if (!predicting) begin
       seed_first  <= next_first;
       seed_second <= next_second;
-      sent_first  <= next_sent_first;
-      sent_second <= next_sent_second;
+      sent_first  <= next_sent_first[11:0];
+      sent_second <= next_sent_second[11:0];
       lock_error  <= 1'b0;
       if (seeded == 4'd12) begin
         seeded <= '0;

@@ -9,7 +9,6 @@ module nelquo_flip_search
   input  logic [1:0] counted,
   input  logic [1:0] ones,
   output logic [5:0] ofs_trim,
-  output logic       busy,
   output logic       done,
   output logic [5:0] result
 );
@@ -22,6 +21,7 @@ module nelquo_flip_search
   logic [9:0] total, above;
   logic [9:0] total_next, above_next;
   logic       last_word, keep;
+  logic       busy;
 
   assign trial      = found | (6'd1 << bit_index);
   assign total_next = total + 10'(counted);

@@ -12,7 +12,6 @@ module nelquo_level_loop
   output logic [4:0]  trim_lsb,
   output logic [6:0]  thr_code,
   output logic [5:0]  ofs_trim,
-  output logic        busy,
   output logic        done,
   output logic        range_flag,
   output logic        level_flag,
@@ -34,6 +33,7 @@ module nelquo_level_loop
   logic [1:0] counted, ones;
   logic [4:0] common_trial, split_trial;
   logic signed [6:0] error;
+  logic       busy;
 
   assign trial        = found | (5'd1 << bit_index);
   // done is not registered, so the final split is taken before it is stored
@@ -72,7 +72,6 @@ module nelquo_level_loop
     .counted       (counted),
     .ones          (ones),
     .ofs_trim      (ofs_trim),
-    .busy          (),
     .done          (flip_done),
     .result        (flip_result)
   );

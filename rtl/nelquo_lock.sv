@@ -12,7 +12,6 @@ module nelquo_lock
   output logic [1:0] mon_phase,
   output logic [6:0] thr_code,
   output logic       hunt,
-  output logic       busy,
   output logic       done,
   output logic       timeout_flag,
   output logic       error_flag
@@ -30,6 +29,7 @@ module nelquo_lock
   logic [7:0] words, part_words;
   logic       last_word;
   logic       errors;
+  logic       busy;
 
   always_comb begin
     case (part)

@@ -92,7 +92,7 @@ module nelquo_logic
   );
 
   // steps
-  logic       offset_start, offset_busy, offset_done, offset_range;
+  logic       offset_start, offset_done, offset_range;
   logic [5:0] offset_trim, offset_found;
 
   nelquo_offset_loop offset_loop (
@@ -102,13 +102,12 @@ module nelquo_logic
     .start      (offset_start),
     .decision   (decision),
     .ofs_trim   (offset_trim),
-    .busy       (offset_busy),
     .done       (offset_done),
     .result     (offset_found),
     .range_flag (offset_range)
   );
 
-  logic       lock_start, lock_busy, lock_done, lock_timeout, lock_fault;
+  logic       lock_start, lock_done, lock_timeout, lock_fault;
   logic [1:0] lock_phase;
   logic [6:0] lock_thr;
 
@@ -124,13 +123,12 @@ module nelquo_logic
     .mon_phase    (lock_phase),
     .thr_code     (lock_thr),
     .hunt         (hunt),
-    .busy         (lock_busy),
     .done         (lock_done),
     .timeout_flag (lock_timeout),
     .error_flag   (lock_fault)
   );
 
-  logic       level_start, level_busy, level_done, level_range, level_order;
+  logic       level_start, level_done, level_range, level_order;
   logic [4:0] level_msb, level_lsb;
   logic [6:0] level_thr;
   logic [5:0] level_ofs;
@@ -147,14 +145,13 @@ module nelquo_logic
     .trim_lsb      (level_lsb),
     .thr_code      (level_thr),
     .ofs_trim      (level_ofs),
-    .busy          (level_busy),
     .done          (level_done),
     .range_flag    (level_range),
     .level_flag    (level_order),
     .flips         (flips)
   );
 
-  logic       scan_start, scan_busy, scan_done;
+  logic       scan_start, scan_done;
   logic [6:0] scan_thr;
 
   nelquo_scan scan (
@@ -167,7 +164,6 @@ module nelquo_logic
     .miss_middle (miss_middle),
     .miss_upper  (miss_upper),
     .thr_code    (scan_thr),
-    .busy        (scan_busy),
     .done        (scan_done),
     .eyes        (eyes)
   );
@@ -191,7 +187,7 @@ module nelquo_logic
     .level_order  (level_order),
     .scan_start   (scan_start),
     .scan_done    (scan_done),
-    .eyes         (eyes),
+    .eyes_clean   ({eyes[44], eyes[29], eyes[14]}),
     .busy         (busy),
     .finished     (finished),
     .step         (step),

@@ -7,7 +7,6 @@ module nelquo_offset_loop
   input  logic       start,
   input  logic [1:0] decision,
   output logic [5:0] ofs_trim,
-  output logic       busy,
   output logic       done,
   output logic [5:0] result,
   output logic       range_flag
@@ -23,7 +22,6 @@ module nelquo_offset_loop
     .counted       (2'd2),
     .ones          (2'(decision[0]) + 2'(decision[1])),
     .ofs_trim      (ofs_trim),
-    .busy          (busy),
     .done          (done),
     .result        (result)
   );

@@ -10,7 +10,6 @@ module nelquo_scan
   input  logic [1:0]  miss_middle,
   input  logic [1:0]  miss_upper,
   output logic [6:0]  thr_code,
-  output logic        busy,
   output logic        done,
   output logic [44:0] eyes
 );
@@ -20,6 +19,7 @@ module nelquo_scan
   logic [15:0] words, measure_words;
   logic        last_word;
   logic [2:0]  missed, missed_next;
+  logic        busy;
 
   assign measure_words = dwell == 16'd0 ? 16'd1 : dwell;
   assign last_word     = tick && words == (measuring ? measure_words - 16'd1 : 16'(SETTLE_WORDS - 1));

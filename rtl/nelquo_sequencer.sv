@@ -21,7 +21,7 @@ module nelquo_sequencer
   input  logic        level_order,
   output logic        scan_start,
   input  logic        scan_done,
-  input  logic [44:0] eyes,
+  input  logic [2:0]  eyes_clean,
 
   // status
   output logic        busy,
@@ -37,7 +37,7 @@ module nelquo_sequencer
   logic        overrun;
 
   // a step that overruns its own count by an eighth is stopped
-  assign scan_words = {1'b0, dwell == 16'd0 ? 16'd1 : dwell} + 24'(SETTLE_WORDS) << 7;
+  assign scan_words = (24'(dwell == 16'd0 ? 16'd1 : dwell) + 24'(SETTLE_WORDS)) << 7;
 
   always_comb begin
     case (step)
@@ -101,7 +101,7 @@ module nelquo_sequencer
         busy     <= 1'b0;
         finished <= 1'b1;
       end else if (step == STEP_SCAN && scan_done) begin
-        flags[FLAG_EYE_CLOSED] <= !(eyes[14] && eyes[29] && eyes[44]);
+        flags[FLAG_EYE_CLOSED] <= eyes_clean != 3'b111;
         busy     <= 1'b0;
         finished <= 1'b1;
       end
