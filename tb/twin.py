@@ -11,15 +11,16 @@ LEVEL_STEP = 3
 
 def isi_free(params):
     """Parameters whose pad steps are ideal, so every level is its dc value at the sampling instant."""
-    from model.lane_model import segment_amplitudes
+    from model.lane_model import KINDS, segment_amplitudes
     params = dict(params)
     nominal = np.asarray(params["dc_levels_msb_trim_mv"])[int(params["trim_nominal"])]
     _, msb_dc, lsb_dc, _ = segment_amplitudes(nominal)
+    swing = {"msb": 2 * msb_dc, "lsb": 2 * lsb_dc, "joint": 2 * (msb_dc + lsb_dc)}
     start = int(round(-params["step_start_ps"] / params["step_dt_ps"]))
-    size = len(params["msb_step_mv"])
-    rising = np.arange(size) >= start
-    params["msb_step_mv"] = np.where(rising, 2 * msb_dc, 0.0)
-    params["lsb_step_mv"] = np.where(rising, 2 * lsb_dc, 0.0)
+    for kind in KINDS:
+        size = len(params[f"{kind}_step_mv"])
+        full = 2 * (msb_dc - lsb_dc) if kind == "joint_inner" else swing[kind.split("_")[0]]
+        params[f"{kind}_step_mv"] = np.where(np.arange(size) >= start, full, 0.0)
     return params
 
 
