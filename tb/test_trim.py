@@ -7,6 +7,7 @@ from cocotb.triggers import FallingEdge, First, Timer
 
 import harness
 import twin
+from harness import record
 from lane import LaneLoop, results, start_selftest
 from model import loops
 
@@ -28,13 +29,6 @@ def lane_for(params_path=PARAMS, noise_mv=NOISE_MV, faults=None, seed=1, isi_fre
     return LaneModel(params, noise_mv=noise_mv, seed=seed, faults=faults)
 
 
-def record(name, passed, line, data=None):
-    OUT.mkdir(parents=True, exist_ok=True)
-    entry = {"case": name, "passed": bool(passed), "line": line, "data": data or {}}
-    (OUT / f"case_{name}.json").write_text(json.dumps(entry, indent=1, default=str))
-    assert passed, line
-
-
 async def selftest(dut, lane, settings=(), force_low_from_step=None, limit_words=None):
     """One self-test from reset; returns the register results and the lane loop."""
     loop = LaneLoop(dut, lane)
@@ -49,6 +43,7 @@ async def selftest(dut, lane, settings=(), force_low_from_step=None, limit_words
     loop.stop()
     found["trace"] = loop.trace
     found["steps"] = loop.steps
+    found["step_words"] = loop.step_words
     return found
 
 
@@ -78,17 +73,6 @@ def summary(found):
             f"{found['trim_lsb']}, ofs_trim {found['ofs_trim']}, words {found['selftest_words']}, eyes {eyes}")
 
 
-def step_words(found):
-    """Word clocks spent in each step, from the step field's changes."""
-    names = harness.STEP_NAMES
-    steps = found["steps"] + [(found["selftest_words"], 0)]
-    spent = {}
-    for (start, step), (end, _) in zip(steps, steps[1:]):
-        if step:
-            spent[names[step]] = spent.get(names[step], 0) + end - start
-    return spent
-
-
 def placed(lane, found):
     """Sent levels at the final trims against their targets, in mV."""
     levels = twin.levels_mv(lane)(found["trim_msb"], found["trim_lsb"])
@@ -100,7 +84,7 @@ async def nominal(dut):
     lane = lane_for()
     found = await selftest(dut, lane)
     errors = placed(lane, found)
-    spent = step_words(found)
+    spent = found["step_words"]
     passed = (found["passed"] and all(found["eyes"].values()) and found["selftest_words"] <= 400_000
               and in_mission(found) and max(abs(e) for e in errors.values()) <= CODE_MV)
     (OUT / "trace_nominal.json").write_text(json.dumps({
@@ -218,8 +202,9 @@ async def reset_mid_sequence(dut):
     await start_selftest(dut, loop, [(harness.DWELL, SHORT_DWELL)])
     # into the level loop, then reset
     target = loops.OFFSET_WORDS + 2048 + 5000
-    while loop.word_clock() < target:
+    while loop.word_clock() < target and not loop.finished.is_set():
         await FallingEdge(dut.clk312)
+    step = harness.unpack(int(dut.probe.value))["step"]
     await harness.reset(dut)
     await FallingEdge(dut.clk312)
     cleared = (int(dut.cal_en.value) == 0 and int(dut.trim_msb.value) == 16 and int(dut.trim_lsb.value) == 16
@@ -227,10 +212,10 @@ async def reset_mid_sequence(dut):
     status = await harness.read_register(dut, harness.STATUS)
     loop.stop()
     found = await selftest(dut, lane_for(), [(harness.DWELL, SHORT_DWELL)])
-    passed = cleared and status == 0 and found["passed"]
+    passed = harness.STEP_NAMES[step] == "level" and cleared and status == 0 and found["passed"]
     record("reset_mid_sequence", passed,
-           f"reset at word clock {target} of the level loop, outputs cleared {cleared}, status {status:#x}; "
-           f"rerun: {summary(found)}")
+           f"reset at word clock {loop.word_clock()} in step {harness.STEP_NAMES[step]}, outputs cleared {cleared}, "
+           f"status {status:#x}; rerun with dwell {SHORT_DWELL}: {summary(found)}")
 
 
 @cocotb.test()
@@ -257,5 +242,4 @@ async def selftest_run(dut):
     """Full self-test at one corner for the other benches, no pass criterion of its own."""
     lane = lane_for()
     found = await selftest(dut, lane)
-    found["step_words"] = step_words(found)
     (OUT / "selftest.json").write_text(json.dumps(found, default=str))
