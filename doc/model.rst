@@ -134,13 +134,14 @@ Interface
      - pad eyes at the sampling instant; far-end eyes at best phase, with the phase; ``periodic=True``
        for the whole PRBS13
    * - ``scan(levels, trim_msb, trim_lsb, ofs_trim, segment)``
-     - mismatches at each threshold code and the three openings the logic's scan sees
+     - mismatches at each threshold code under each eye's expectation, and the three openings
    * - ``error_rate(levels, noise_mv, jitter_ps)``
      - estimated log10 bit error rate at the far end at best phase
 
-The scan expects a symbol of level L above the threshold when its nominal code 64 + 16 L lies above the
-code. An eye's opening is the longest clean run of codes between its two nominal level codes, times the
-code step. The error-rate estimate takes every symbol's distance from the slicing thresholds against
+As in the logic's scan, a decision is expected high for the upper eye when the symbol is +3, for the
+middle eye when it is above -1 and for the lower eye when it is above -3, and a code is clean for an eye
+when no decision disagrees. An eye's opening is the span from its first to its last clean code, one code
+included, in the DAC's mean step. The error-rate estimate takes every symbol's distance from the slicing thresholds against
 Gaussian noise and the jitter times the waveform's slope, and counts one bit error for each symbol
 error, so it holds only for the noise and jitter that it states.
 
@@ -151,6 +152,7 @@ The model bench (``benches/model.py``, bench ``model``) runs the block runs at t
 RTL's self-test under cocotb on the model through the logic's ``run_selftest``, and prints the self-test
 word clocks (counted by the RTL), the codes it found, the model's far-end eye at best phase over the
 whole PRBS13 and on the lane's segment, the pad eye at the sampling instant, the scan openings and the
-error-rate estimate. ``make scan CORNER=tt`` runs the model bench and the lane bench at the corner and
-compares the scan openings and the far-end eyes with the transistor lane on exactly the symbols the lane
-sent, at the lane's codes; ``scripts/plot_scan.py`` draws the mismatch count against threshold.
+error-rate estimate. ``make scan CORNER=tt`` runs the lane bench at the corner and compares the model's
+scan openings and far-end eyes, from the committed parameters of that corner, with the transistor lane
+on exactly the symbols the lane sent, at the lane's codes. The transistor pad eye is taken at the
+lane's own sampling instant, and the same per-eye count is made on its pad samples; ``scripts/plot_scan.py`` draws the mismatch count against threshold.

@@ -58,8 +58,8 @@ ROLL_OFF = (35e9, 60e9)
 CHANNEL_KEEP = 40e-9
 
 # offset run: one rising ramp a trim code, one strongarm decision a sampler clock
-RAMP_MV = 9.0
-RAMP_DECISIONS = 12
+RAMP_MV = 14.0
+RAMP_DECISIONS = 14
 RAMP_START = 1.0e-9
 OFFSET_TMAX = 50e-12
 
