@@ -3,6 +3,7 @@ import os
 from pathlib import Path
 
 import cocotb
+import numpy as np
 from cocotb.triggers import FallingEdge, First, Timer
 
 import harness
@@ -17,8 +18,6 @@ PARAMS = Path(os.environ.get("NELQUO_PARAMS", ROOT / "tests" / "cases" / f"model
 OUT = Path(os.environ.get("NELQUO_OUT", "."))
 SHORT_DWELL = 16
 NOISE_MV = 2.0
-TARGETS = {-3: -300.0, -1: -100.0, 1: 100.0, 3: 300.0}
-CODE_MV = 6.25
 
 
 def lane_for(params_path=PARAMS, noise_mv=NOISE_MV, faults=None, seed=1, isi_free=False):
@@ -74,9 +73,20 @@ def summary(found):
 
 
 def placed(lane, found):
-    """Sent levels at the final trims against their targets, in mV."""
-    levels = twin.levels_mv(lane)(found["trim_msb"], found["trim_lsb"])
-    return {level: value - TARGETS[level] for level, value in zip(loops.LEVELS, levels)}
+    """Sent levels at the final trims against the threshold codes they are trimmed to, in codes.
+
+    Both are taken about their own mean, because the loop sets the spacing and a common
+    shift of all four levels is not its to correct.
+    """
+    levels = np.array(twin.levels_mv(lane)(found["trim_msb"], found["trim_lsb"]))
+    targets = np.array([lane.threshold_mv(loops.FLIP_CODES[level]) for level in loops.LEVELS])
+    code_mv = (targets[-1] - targets[0]) / (loops.FLIP_CODES[3] - loops.FLIP_CODES[-3])
+    errors = (levels - levels.mean()) - (targets - targets.mean())
+    return {level: error / code_mv for level, error in zip(loops.LEVELS, errors)}
+
+
+def placement(errors):
+    return " ".join(f"{level:+d}:{error:+.2f}" for level, error in errors.items()) + " codes"
 
 
 @cocotb.test()
@@ -86,13 +96,12 @@ async def nominal(dut):
     errors = placed(lane, found)
     spent = found["step_words"]
     passed = (found["passed"] and all(found["eyes"].values()) and found["selftest_words"] <= 400_000
-              and in_mission(found) and max(abs(e) for e in errors.values()) <= CODE_MV)
+              and in_mission(found) and max(abs(e) for e in errors.values()) <= 1.0)
     (OUT / "trace_nominal.json").write_text(json.dumps({
         "corner": CORNER, "params": str(PARAMS), "noise_mv": NOISE_MV, "trace": found["trace"],
         "steps": spent}))
-    line = (f"nominal at {CORNER}, full scan at dwell 2048: {summary(found)}; level errors "
-            + " ".join(f"{level:+d}:{error:+.1f}" for level, error in errors.items()) + " mV; step words "
-            + " ".join(f"{name} {words}" for name, words in spent.items()))
+    line = (f"nominal at {CORNER}, full scan at dwell 2048: {summary(found)}; level errors {placement(errors)}; "
+            "step words " + " ".join(f"{name} {words}" for name, words in spent.items()))
     record("nominal", passed, line, {key: found[key] for key in found if key not in ("trace", "steps")})
 
 
@@ -158,28 +167,28 @@ async def offset_during_level_trim(dut):
     errors = placed(lane, found)
     passed = (found["passed"] and abs(found["trim_msb"] - expected.trim_msb) <= 1
               and abs(found["trim_lsb"] - expected.trim_lsb) <= 2
-              and max(abs(e) for e in errors.values()) <= CODE_MV)
+              and max(abs(e) for e in errors.values()) <= 1.0)
     line = (f"+15 mV sampler offset during level trim (S1), short scan at dwell {SHORT_DWELL}: {summary(found)}; "
-            f"without offset the twin chooses {expected.trim_msb}/{expected.trim_lsb}; level errors "
-            + " ".join(f"{level:+d}:{error:+.1f}" for level, error in errors.items()) + " mV")
+            f"without offset the twin chooses {expected.trim_msb}/{expected.trim_lsb}; level errors {placement(errors)}")
     record("offset_during_level_trim", passed, line)
 
 
 @cocotb.test()
 async def ss_convergence(dut):
+    # the run with noise must pass and place the levels; whether the searches chase each
+    # other is judged on the twin without noise, which chooses exactly as the RTL (python_twin)
     params = ROOT / "tests" / "cases" / "model_ss.json"
     lane = lane_for(params_path=params)
     found = await selftest(dut, lane, [(harness.DWELL, SHORT_DWELL)])
-    passes = twin.pass_codes(found["trace"], found["trim_msb"], found["trim_lsb"])
-    last = passes[-3:]
-    settled = (len(passes) == loops.PASSES
-               and max(c for c, _ in last) - min(c for c, _ in last) <= 1
-               and max(s for _, s in last) - min(s for _, s in last) <= 1)
+    passes = twin.pass_codes(twin.level_steps(found["trace"]), found["trim_msb"])
+    quiet = twin.level_loop(lane_for(params_path=params, noise_mv=0.0))
+    quiet_passes = twin.pass_codes([entry[1:] for entry in quiet.trace], quiet.trim_msb)
+    settled = len(quiet_passes) == loops.PASSES and len(set(quiet_passes[-3:])) == 1
     errors = placed(lane, found)
-    passed = found["passed"] and settled and max(abs(e) for e in errors.values()) <= CODE_MV
+    passed = found["passed"] and settled and max(abs(e) for e in errors.values()) <= 1.0
     line = (f"ss parameters, both trims searched together then split (S2), short scan at dwell {SHORT_DWELL}: "
-            f"{summary(found)}; common and split by pass {passes}; level errors "
-            + " ".join(f"{level:+d}:{error:+.1f}" for level, error in errors.items()) + " mV")
+            f"{summary(found)}; common and split by pass {passes}; without noise {quiet_passes}; "
+            f"level errors {placement(errors)}")
     record("ss_convergence", passed, line)
 
 

@@ -55,9 +55,11 @@ def level_steps(trace):
     return steps
 
 
-def pass_codes(trace, trim_msb, trim_lsb):
-    """Common code and split chosen in each pass, read from the first trial of the next search."""
-    steps = level_steps(trace)
+def pass_codes(steps, trim_msb):
+    """Common code and split chosen in each pass, read from the first trial of the next search.
+
+    steps are (trim_msb, trim_lsb, ofs_trim) of every flip search step, as level_steps gives them.
+    """
     passes = len(steps) // STEPS_A_PASS
     found = []
     for p in range(passes):
