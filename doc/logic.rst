@@ -246,3 +246,78 @@ Margin scan
 -----------
 
 The scan steps ``thr_code`` from 0 to 127 at the phase of register 0x06 with the offset loop's ``ofs_trim``. After 16 word clocks of settling at each code, it compares every decision of the dwell with the reference symbol under three expectations: above -3 (lower eye), above -1 (middle eye) and +3 (upper eye). A code is clean for an eye when no decision disagrees with that eye's expectation. The first and last clean code of each eye are stored, and the eye-closed flag is raised when an eye has no clean code.
+
+Status and mission mode
+-----------------------
+
+The self-test ends when a step raises a flag, when a step overruns its time-out, or after the scan. Busy then falls and finished rises, and passed is set only when no flag was raised. The flags and the lock phase stay until the next start. The offset loop loads its code into the offset register and the level loop its trims into the trim register, also when they raise a flag, so the codes can be read. Outside the self-test the analog controls come from the registers, ``cal_en`` is low and the rails carry the selected mission source. A reset in the middle of the self-test returns every register and output to its reset value.
+
+Verification
+------------
+
+The testbench in ``tb/`` runs the RTL in Icarus (``-g2012``) under cocotb. Once per ``clk312`` cycle, at the falling edge, the harness reads the outputs launched by the rising edge before, calls ``LaneModel.cycle`` of ``model/lane_model.py`` and drives ``mon_dec`` for the next rising edge. The model's noise is 2 mV rms with seed 1 unless a case says otherwise. ``make trim CORNER=tt`` (also ``ss`` and ``ff``) runs the cases below on ``tests/cases/model_CORNER.json``, three simulators side by side, and prints one line a case, ``failures`` and ``cases``. The ``logic`` bench (``benches/logic.py``, ``make logic``) runs them at tt and then the reset test, which holds ``rst_n`` low with ``word`` and ``mon_dec`` unknown and counts the outputs that are ever x or z in the 256 cycles after release.
+
+Only the nominal case scans all 128 codes at a dwell of 2,048 word clocks. The other cases test something else and set the dwell to 16 word clocks (64 decisions a code). The last four cases need no model.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 44 36
+
+   * - case
+     - condition
+     - pass requires
+   * - ``nominal``
+     - the corner's parameters
+     - self-test passed, every eye has a clean code, at most 400,000 word clocks, levels within one DAC code of their thresholds, mission mode afterwards
+   * - ``offset_out_of_range``
+     - sampler offset of +90 mV, then -90 mV
+     - offset flag, ``ofs_trim`` at -32, then 31, self-test stopped at the offset step
+   * - ``mon_dec_stuck_low``
+     - ``mon_dec`` held low by the testbench from the lock step on (R9)
+     - lock time-out at phase 0 and no clean code
+   * - ``slot_swap``
+     - positions 1 and 6 exchanged (R4)
+     - lock step stopped at phase 1
+   * - ``slot_late``
+     - position 5 a cycle late (R4)
+     - lock step stopped at phase 1
+   * - ``position_stuck``
+     - MSB rail position 6 stuck at 0, then LSB rail position 3 stuck at 1 (T1)
+     - lock step stopped at phase 2, then at phase 3
+   * - ``lock_step_timeout``
+     - phase 1 latency register two cycles long
+     - lock time-out at phase 1, mission mode afterwards
+   * - ``offset_during_level_trim``
+     - sampler offset of +15 mV during level trim (S1)
+     - self-test passed, trims within one MSB and two LSB codes of the twin without offset, levels within one code
+   * - ``ss_convergence``
+     - ss parameters (S2)
+     - self-test passed, levels within one code, and the twin without noise choosing the same codes in its last three passes
+   * - ``reset_mid_sequence``
+     - reset 5,000 word clocks into the level loop, then a new self-test
+     - outputs and status at reset values, the new self-test passed
+   * - ``python_twin``
+     - model with ideal steps and no noise (T4)
+     - the RTL and ``model/loops.py`` choose the same ``ofs_trim``, trims and flips, through the same 960 flip steps
+   * - ``prbs_known_answer``
+     - reset
+     - thirteen ones then 0110110110111100, and 20 words equal to ``measure/prbs.py``
+   * - ``gearbox_order``
+     - ``word`` of 0x00000001, then 0x80000000
+     - rails 01 01 then 00 00, and 00 00 then 00 80
+   * - ``registers_read_and_write``
+     - every setting register
+     - reset values, read back as written, settings on the outputs
+   * - ``reset_values``
+     - reset during offset calibration
+     - trims 16, ``thr_code`` 64, ``ofs_trim`` 0, ``cal_en`` low, status 0
+
+The logic bench at commit b26c8b1 (``signoff sim signoff/nelquo.toml logic --corner tt``, model figures) ran 15 cases with 3 failures and 0 unknown outputs after reset. The three misses share one cause. At tt the sent levels at the sampling instant, with both trims at 16, are 283.4 and 108.1 mV, so the LSB segment would need more than its +15 % of trim to bring the inner levels to 100 mV while the outer levels rise to 300 mV. The level loop ends with ``trim_msb`` 15 and ``trim_lsb`` 31 (levels 294.5 and 101.7 mV in the model), raises the trim range flag, and the self-test stops before the scan in ``nominal``, ``offset_during_level_trim`` and the second run of ``reset_mid_sequence``. The offset of +15 mV leaves the trims exactly where the twin puts them without offset. At ss the self-test passes with trims 9 and 21 and levels within 0.4 of a code, and the twin without noise settles after its first pass at a common code of 12 and a split of -4. With noise, the common code chosen in a pass moves between 10 and 13, because each flip is the median of about 64 decisions of one level whose samples spread with the pattern.
+
+The self-test word counter read 343,904 word clocks for a full self-test on the model with ideal steps and no noise. The level trace of the nominal case is shown below.
+
+.. figure:: training_trace.png
+
+   Trial codes of the offset loop, the lock step and the level loop against word clocks, nominal case of the logic bench at tt on the model (commit b26c8b1), drawn by ``scripts/plot_training.py`` from ``trace_nominal.json``. The LSB trim rests at 31 from the second pass on.
+
+With ``tests/faults/gearbox_swap.patch`` applied to a copy (symbols 2 and 3 of every cycle exchanged in the gearbox), the same bench gave 7 failures. Every self-test stopped with a lock time-out at phase 2, and the PRBS13 known answer failed on the rails.
