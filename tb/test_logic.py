@@ -157,12 +157,13 @@ async def loops_against_twin(dut):
 
     offset = loops.run_offset_loop(threshold_mv, trim_mv, offset_mv)
     level = loops.run_level_loop(levels, threshold_mv, trim_mv, offset_mv)
-    dut._log.info(f"rtl {found} steps {loop.steps} step words {loop.step_words}")
-    dut._log.info(f"python ofs {offset.ofs_trim} trims {level.trim_msb}/{level.trim_lsb} flips {level.flips}")
-    assert found["ofs_trim"] == offset.ofs_trim
-    assert (found["trim_msb"], found["trim_lsb"]) == (level.trim_msb, level.trim_lsb)
-    assert found["flips"] == level.flips
-    assert found["passed"], found
+    same = (found["ofs_trim"] == offset.ofs_trim and found["flips"] == level.flips
+            and (found["trim_msb"], found["trim_lsb"]) == (level.trim_msb, level.trim_lsb))
+    harness.record("loops_against_twin", same and found["passed"],
+                   f"level table 186 and 108 mV segments, +15 mV offset: RTL ofs_trim {found['ofs_trim']}, trims "
+                   f"{found['trim_msb']}/{found['trim_lsb']}, flips {found['flips']}; model/loops.py ofs_trim "
+                   f"{offset.ofs_trim}, trims {level.trim_msb}/{level.trim_lsb}, flips {level.flips}; "
+                   f"step words {loop.step_words}")
 
 
 @cocotb.test()
@@ -175,10 +176,11 @@ async def offset_flag_with_decisions_low(dut):
     for _ in range(2 * 1000):
         await FallingEdge(dut.clk312)
     found = await results(dut)
-    dut._log.info(f"{found}")
-    assert found["finished"] and not found["passed"] and found["flags"]["offset_range"]
-    assert found["ofs_trim"] == -32
-    assert found["selftest_words"] == 864
+    passed = (found["finished"] and not found["passed"] and found["flags"]["offset_range"]
+              and found["ofs_trim"] == -32 and found["selftest_words"] == 864)
+    harness.record("offset_flag_with_decisions_low", passed,
+                   f"decisions all low in calibration: ofs_trim {found['ofs_trim']}, offset flag "
+                   f"{found['flags']['offset_range']}, words {found['selftest_words']}")
 
 
 @cocotb.test()
@@ -199,11 +201,12 @@ async def lock_timeout_with_decisions_low(dut):
         await FallingEdge(dut.clk312)
     task.cancel()
     found = await results(dut)
-    dut._log.info(f"{found}")
-    assert found["finished"] and found["flags"]["lock_timeout"] and found["step"] == "lock"
-    assert found["ofs_trim"] == -1
-    assert found["selftest_words"] == 864 + 16 + 240
-    assert not any(found["eyes"].values())
+    passed = (found["finished"] and found["flags"]["lock_timeout"] and found["step"] == "lock"
+              and found["ofs_trim"] == -1 and found["selftest_words"] == 864 + 16 + 240
+              and not any(found["eyes"].values()))
+    harness.record("lock_timeout_with_decisions_low", passed,
+                   f"flip at ofs_trim 0 in calibration, then decisions low: ofs_trim {found['ofs_trim']}, "
+                   f"step {found['step']}, lock time-out {found['flags']['lock_timeout']}, words {found['selftest_words']}")
 
 
 @cocotb.test()
@@ -217,6 +220,7 @@ async def level_flags_on_a_level_table(dut):
         inner = 100.0 * (1 + 0.01 * (trim_msb - trim_lsb))
         return (-outer, -inner, inner, outer)
 
+    lines, passed = [], True
     for levels, flag in ((squashed, "level_order"), (segments(150.0, 75.0), "trim_range")):
         loop = LaneLoop(dut, LevelTable(levels, 0.0))
         loop.start()
@@ -226,7 +230,9 @@ async def level_flags_on_a_level_table(dut):
         found = await results(dut)
         loop.stop()
         twin = loops.run_level_loop(levels, threshold_mv, trim_mv, 0.0)
-        dut._log.info(f"{flag}: rtl {found}; python {twin.trim_msb}/{twin.trim_lsb} {twin.flips}")
-        assert found["flags"][flag] and found["step"] == "level" and not found["passed"]
-        assert (found["trim_msb"], found["trim_lsb"]) == (twin.trim_msb, twin.trim_lsb)
-        assert found["flips"] == twin.flips
+        passed &= (found["flags"][flag] and found["step"] == "level" and not found["passed"]
+                   and (found["trim_msb"], found["trim_lsb"]) == (twin.trim_msb, twin.trim_lsb)
+                   and found["flips"] == twin.flips)
+        lines.append(f"{flag} {found['flags'][flag]}, RTL trims {found['trim_msb']}/{found['trim_lsb']} "
+                     f"flips {found['flips']}, twin {twin.trim_msb}/{twin.trim_lsb} flips {twin.flips}")
+    harness.record("level_flags_on_a_level_table", passed, "; ".join(lines))

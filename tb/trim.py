@@ -23,8 +23,10 @@ GROUPS = (
 )
 CASES = tuple(name for group in GROUPS for name in group)
 
-# cases that need no model
-WITHOUT_MODEL = ("prbs_known_answer", "gearbox_order", "registers_read_and_write", "reset_values")
+# cases that need no model; the last four run only when named, on a level table in place of the model
+EXTRA = ("loops_against_twin", "level_flags_on_a_level_table", "offset_flag_with_decisions_low",
+         "lock_timeout_with_decisions_low")
+WITHOUT_MODEL = ("prbs_known_answer", "gearbox_order", "registers_read_and_write", "reset_values") + EXTRA
 
 
 class TrimError(RuntimeError):
@@ -60,6 +62,7 @@ def run_cases(corner, out, cases=CASES, jobs=3, params=None):
         params_path("ss")
     out = Path(out).resolve()
     groups = [[name for name in group if name in cases] for group in GROUPS]
+    groups.append([name for name in cases if name in EXTRA])
     groups = [group for group in groups if group]
     commands = []
     for index, group in enumerate(groups):
@@ -112,7 +115,7 @@ def main():
     parser.add_argument("--worker", action="store_true", help=argparse.SUPPRESS)
     args = parser.parse_args()
     cases = [name for name in args.cases.split(",") if name]
-    unknown = [name for name in cases if name not in CASES and name != "selftest_run"]
+    unknown = [name for name in cases if name not in CASES + EXTRA and name != "selftest_run"]
     if unknown:
         raise TrimError(f"unknown cases: {', '.join(unknown)}")
     out = Path(args.out or ROOT / "build" / "trim" / args.corner)
