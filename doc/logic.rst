@@ -314,9 +314,9 @@ Only the nominal case scans all 128 codes at a dwell of 2,048 word clocks. The o
 
 The logic bench at commit b26c8b1 (``signoff sim signoff/nelquo.toml logic --corner tt``, model figures) ran 15 cases with 3 failures and 0 unknown outputs after reset. The three misses share one cause. At tt the sent levels at the sampling instant, with both trims at 16, are 283.4 and 108.1 mV, so the LSB segment would need more than its +15 % of trim to bring the inner levels to 100 mV while the outer levels rise to 300 mV. The level loop ends with ``trim_msb`` 15 and ``trim_lsb`` 31 (levels 294.5 and 101.7 mV in the model), raises the trim range flag, and the self-test stops before the scan in ``nominal``, ``offset_during_level_trim`` and the second run of ``reset_mid_sequence``. The offset of +15 mV leaves the trims exactly where the twin puts them without offset. At ss the self-test passes with trims 9 and 21 and levels within 0.4 of a code, and the twin without noise settles after its first pass at a common code of 12 and a split of -4. With noise, the common code chosen in a pass moves between 10 and 13, because each flip is the median of about 64 decisions of one level whose samples spread with the pattern.
 
-``make trim CORNER=ss`` at the same commit passed 14 of the 15 cases. The nominal case ran the whole self-test in 343,904 word clocks by the RTL's own counter (864 offset, 2,048 lock, 76,800 level, 264,192 scan) with trims 9 and 21, ``ofs_trim`` 0 and the levels within 0.4 of a code. It found the lower eye clean from code 21 to 43 and the upper eye from 85 to 107. The middle eye read clean from 52 up to code 127, because the model's threshold DAC gives -5.8 mV at code 127. The miss was ``offset_during_level_trim``, with trims 8 and 17 against 8 and 20 from the twin without offset, while its levels were within 0.53 of a code. A move of one split code is two LSB codes, and the noisy run changes the split by one code from pass to pass, so two LSB codes of tolerance is tighter than the loop's own spread. ``make trim CORNER=ff`` has not been run, because there are no ff parameters yet.
+``make trim CORNER=ss`` at commit 72e9323 (RTL and testbench as at b26c8b1) passed 14 of the 15 cases. The nominal case ran the whole self-test in 343,904 word clocks by the RTL's own counter (864 offset, 2,048 lock, 76,800 level, 264,192 scan) with trims 9 and 21, ``ofs_trim`` 0 and the levels within 0.4 of a code. It found the lower eye clean from code 21 to 43 and the upper eye from 85 to 107. The middle eye read clean from 52 up to code 127, because the model's threshold DAC gives -5.8 mV at code 127. The miss was ``offset_during_level_trim``, with trims 8 and 17 against 8 and 20 from the twin without offset, while its levels were within 0.53 of a code. A move of one split code is two LSB codes, and the noisy run changes the split by one code from pass to pass, so two LSB codes of tolerance is tighter than the loop's own spread. ``make trim CORNER=ff`` has not been run, because there are no ff parameters yet.
 
-Four more cases run only when named (``python3 tb/trim.py --cases NAME``). They drive ``mon_dec`` from a table of levels in place of the model, compare the RTL with ``model/loops.py`` on a level table with a +15 mV offset and on levels that must raise the level and trim range flags, and check the offset flag and the lock time-out with decisions held low. All four passed at the same commit.
+Four more cases run only when named (``python3 tb/trim.py --cases NAME``). They drive ``mon_dec`` from a table of levels in place of the model, compare the RTL with ``model/loops.py`` on a level table with a +15 mV offset and on levels that must raise the level and trim range flags, and check the offset flag and the lock time-out with decisions held low. All four passed at commit a9f8c07.
 
 .. figure:: training_trace.png
 
