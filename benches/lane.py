@@ -216,10 +216,11 @@ def write_deck(folder, header, netlist, lane, channel, far_end, rails, codes):
     lines.append("xl " + " ".join(nodes) + " lane")
     lines.append("xch txp txn farp farn channel")
     lines.append("xfar farp farn vdd_far 0 far_end")
-    lines.append("cmon mon_dec 0 5f")
+    lines.append("cmon0 mon_dec0 0 5f")
+    lines.append("cmon1 mon_dec1 0 5f")
     lines.append("")
 
-    saved = ["v(txp)", "v(txn)", "v(farp)", "v(farn)", "v(clk312)", "v(mon_dec)", "v(xl.xsmp.sclk)"]
+    saved = ["v(txp)", "v(txn)", "v(farp)", "v(farn)", "v(clk312)", "v(mon_dec0)", "v(mon_dec1)", "v(xl.xsmp.sclk)"]
     charges = [f"q_{supply}" for supply in SUPPLIES]
     lines += [".control",
               "set num_threads=1",
@@ -251,9 +252,10 @@ def run_ngspice(folder):
     return cpu
 
 
-def measure_run(folder, sent, vdd):
+def measure_run(folder, sent, vdd, phase):
     waves = measure.read_waveforms(folder / WAVEFILE)
-    needed = ["time", "v(txp)", "v(txn)", "v(farp)", "v(farn)", "v(clk312)", "v(mon_dec)", "v(xl.xsmp.sclk)"]
+    needed = ["time", "v(txp)", "v(txn)", "v(farp)", "v(farn)", "v(clk312)", "v(mon_dec0)", "v(mon_dec1)",
+              "v(xl.xsmp.sclk)"]
     needed += [f"q_{supply}" for supply in SUPPLIES]
     missing = [name for name in needed if name not in waves]
     if missing:
@@ -303,10 +305,12 @@ def measure_run(folder, sent, vdd):
     # the strongarm evaluates on the falling edge of sclk
     sampler_edges = measure.edges(time, waves["v(xl.xsmp.sclk)"], vdd / 2, rising=False)
     figures["sample_instant_ps"] = 1e12 * measure.sample_instant(sampler_edges, centre, window)
-    monitor = measure.monitor_check(time, waves["v(mon_dec)"], waves["v(clk312)"], vdd, sent, centre, segment,
-                                    align_from=FIRST - PREAMBLE // 2)
+    # mon_dec0 carries position mon_phase and mon_dec1 position mon_phase + 4 of each rail byte
+    monitor = measure.monitor_check(time, waves["v(mon_dec0)"], waves["v(mon_dec1)"], waves["v(clk312)"], vdd, sent,
+                                    FIRST_EDGE + EDGE / 2, segment, phase=phase, align_from=FIRST - PREAMBLE // 2)
     figures["monitor_decisions"] = monitor.decisions
     figures["monitor_errors"] = monitor.errors
+    figures["monitor_latency"] = monitor.latency
 
     # levels as sent, intersymbol interference fitted out, before and after the trim moves
     windows = {"untrimmed": (16, UNTRIMMED - 8), "trimmed": (UNTRIMMED + 16, FIRST + SEGMENT)}
@@ -368,7 +372,7 @@ def main():
             rails, codes = logic_stimulus(folder, args.header, args.netlist)
         sent = write_deck(folder, args.header, args.netlist, args.lane, args.channel, args.far_end, rails, codes)
         cpu = run_ngspice(folder)
-        figures = measure_run(folder, sent, vdd)
+        figures = measure_run(folder, sent, vdd, int(codes["mon_phase"]))
     except (BenchError, measure.MeasureError, OSError, ValueError) as error:
         print(f"lane bench failed: {error}", file=sys.stderr)
         return 1
