@@ -30,6 +30,8 @@ CYCLES = SYMBOLS // 8
 FIRST = UNTRIMMED + PREAMBLE
 TSTOP = FIRST_EDGE + CYCLES * CYCLE + 3.8e-9
 UNTRIMMED_CODE = 16
+MID_CODE = 64
+PRBS_SEED = 0x1FFF
 PAD_DELAY = 3.8e-9
 TSTEP = 5e-12
 TMAX = 10e-12
@@ -120,6 +122,15 @@ def stimulus(rail_msb, rail_lsb):
     return levels_from_controls(msb_bits.ravel(), lsb_bits.ravel()), msb_bits, lsb_bits
 
 
+def register_latency(phase):
+    from model.blocks import read_latency
+
+    values, source = read_latency(ROOT / "rtl/nelquo_pkg.sv")
+    if not source.startswith("LATENCY_PH"):
+        raise BenchError(f"no latency register values: {source}")
+    return values[phase]
+
+
 def read_rails(path):
     pairs = []
     for number, line in enumerate(Path(path).read_text().splitlines(), 1):
@@ -155,8 +166,38 @@ def code_source(port, before, after, switch):
             f"rs_{port} {port}_src {port} 1k\n")
 
 
-def logic_stimulus(folder, header, netlist):
-    raise BenchError("the logic's rails and codes are not wired into the lane yet")
+def logic_stimulus(folder, header, netlist, corner):
+    """Block runs at the corner, the logic's self-test on the model, then the logic's rails."""
+    sys.path.insert(0, str(ROOT / "tb"))
+    from model import blocks
+    from runs import LogicRunError, rail_stream, run_selftest
+
+    try:
+        params = blocks.block_runs(header, netlist, folder / "blocks", corner)
+        params_path = folder / "params.json"
+        params_path.write_text(json.dumps(params, indent=1) + "\n")
+        found = run_selftest(params_path, folder / "selftest", corner)
+        rails = rail_stream(CYCLES, PRBS_SEED, folder / "rails")
+    except (blocks.BlockError, LogicRunError) as error:
+        raise BenchError(str(error)) from None
+    codes = {"trim_msb": found["trim_msb"], "trim_lsb": found["trim_lsb"], "ofs_trim": found["ofs_trim"],
+             "mon_phase": found["mon_phase"], "thr_code": MID_CODE}
+    return np.array(rails), codes, params, found
+
+
+def model_comparison(params, sent, codes, figures):
+    """Model eyes on exactly the symbols the lane sent, at the lane's codes, against the transistors'."""
+    from model.compare import CompareError, compare_lane
+
+    segment = (FIRST, FIRST + SEGMENT)
+    far = [figures[f"eye_{name}_mv"] for name in ("upper", "mid", "lower")]
+    pad = [figures[f"pad_instant_{name}_mv"] for name in ("upper", "mid", "lower")]
+    try:
+        compared = compare_lane(params, sent, segment, (codes["trim_msb"], codes["trim_lsb"]), far, pad,
+                                ofs_trim=codes["ofs_trim"])[0]
+    except CompareError as error:
+        raise BenchError(str(error)) from None
+    return compared
 
 
 def write_deck(folder, header, netlist, lane, channel, far_end, rails, codes):
@@ -305,6 +346,11 @@ def measure_run(folder, sent, vdd, phase):
     # the strongarm evaluates on the falling edge of sclk
     sampler_edges = measure.edges(time, waves["v(xl.xsmp.sclk)"], vdd / 2, rising=False)
     figures["sample_instant_ps"] = 1e12 * measure.sample_instant(sampler_edges, centre, window)
+    instant_eye = measure.eye_heights(measure.sample(time, pad, centre + symbols[segment[0]:segment[1]] * UI
+                                                     + 1e-12 * figures["sample_instant_ps"]),
+                                      sent[segment[0]:segment[1]])
+    for name, value in zip(("upper", "mid", "lower"), instant_eye):
+        figures[f"pad_instant_{name}_mv"] = 1e3 * value
     # mon_dec0 carries position mon_phase and mon_dec1 position mon_phase + 4 of each rail byte
     monitor = measure.monitor_check(time, waves["v(mon_dec0)"], waves["v(mon_dec1)"], waves["v(clk312)"], vdd, sent,
                                     FIRST_EDGE + EDGE / 2, segment, phase=phase, align_from=FIRST - PREAMBLE // 2)
@@ -366,19 +412,31 @@ def main():
         vdd = supply_voltage(args.header)
         if bool(args.rails) != bool(args.codes):
             raise BenchError("--rails and --codes go together")
+        corner = os.environ.get("SIGNOFF_CORNER", "by hand")
+        params = found = None
         if args.rails:
             rails, codes = read_rails(args.rails), json.loads(Path(args.codes).read_text())
         else:
-            rails, codes = logic_stimulus(folder, args.header, args.netlist)
+            rails, codes, params, found = logic_stimulus(folder, args.header, args.netlist, corner)
         sent = write_deck(folder, args.header, args.netlist, args.lane, args.channel, args.far_end, rails, codes)
         cpu = run_ngspice(folder)
         figures = measure_run(folder, sent, vdd, int(codes["mon_phase"]))
+        figures["monitor_latency_error"] = figures["monitor_latency"] - register_latency(int(codes["mon_phase"]))
+        if params is not None:
+            figures.update(model_comparison(params, sent, codes, figures))
     except (BenchError, measure.MeasureError, OSError, ValueError) as error:
         print(f"lane bench failed: {error}", file=sys.stderr)
         return 1
 
     kind = "behavioural stand-ins" if ideal else "schematic transistors"
-    print(f"lane on {kind}, corner {os.environ.get('SIGNOFF_CORNER', 'by hand')}, ngspice cpu time {cpu:.0f} s")
+    print(f"lane on {kind}, corner {corner}, ngspice cpu time {cpu:.0f} s")
+    if found is None:
+        print("rails and codes given by hand, so the logic and the model were not run")
+    else:
+        print(f"rails from the RTL gearbox and PRBS13 generator in Icarus; codes from the RTL's self-test on the model "
+              f"at {corner} (passed {bool(found['passed'])}, flags {', '.join(k for k, v in found['flags'].items() if v) or 'none'}): "
+              f"trim_msb {codes['trim_msb']}, trim_lsb {codes['trim_lsb']}, ofs_trim {codes['ofs_trim']}, "
+              f"mon_phase {codes['mon_phase']}")
     for name, value in figures.items():
         if isinstance(value, (int, np.integer)):
             print(f"{name} = {value}")
