@@ -60,15 +60,16 @@ trim: build/.requirements
 logic: build/.requirements
 	signoff sim $(CONFIG) logic --corner tt -j 1 --out build/bench/logic/tt
 
-# threshold scan on the model against the transistor lane's pad at one corner, outside CI; the model
-# takes the committed parameters of that corner (make model-params renews them)
+# threshold scan on the model against a transistor lane at one corner, outside CI. The model takes the
+# committed parameters of the corner, and the transistor run of our own takes the corner's kit header and
+# cells from make model-params, because the lane bench does not reach an operating point with the
+# double-tail sampler (LANE=folder of a lane bench run compares with that run instead)
 PARAMS ?= tests/cases/model_$(CORNER).json
+KIT := build/model-params/$(CORNER)/spec/model/$(CORNER)
 scan: build/.requirements
-	rm -rf build/scan/$(CORNER)/lane
-	signoff sim $(CONFIG) lane --corner $(CORNER) -j 1 --out build/scan/$(CORNER)/lane; \
-	test -s build/scan/$(CORNER)/lane/spec/lane/$(CORNER)/lane.dat
-	$(PYTHON) -m model.scan --params $(PARAMS) \
-		--lane build/scan/$(CORNER)/lane/spec/lane/$(CORNER) --out build/scan/$(CORNER) --corner $(CORNER)
+	test -s $(KIT)/header.spice && test -s $(KIT)/cells.spice
+	$(PYTHON) -m model.scan --params $(PARAMS) --out build/scan/$(CORNER) --corner $(CORNER) \
+		$(if $(LANE),--lane $(LANE),--header $(KIT)/header.spice --netlist $(KIT)/cells.spice)
 	$(PYTHON) scripts/plot_scan.py build/scan/$(CORNER)/scan_model.json build/scan/$(CORNER)/scan_lane.json \
 		--out doc/margin_scan.png \
 		--title "margin scan at $(CORNER), model and schematic lane, make scan at $$(git rev-parse --short HEAD)"

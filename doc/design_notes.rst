@@ -149,3 +149,6 @@ Threshold DAC sweep
 
 Offset trim inside one transient
    With the offset trim code changed in the middle of a transient, the decisions of the next ramp did not follow it for tens of ns, most likely while the trim's small bias currents settled. Each code now has its own transient from its own operating point, in one ngspice run. The StrongARM's integrating nodes are not reset, so near the threshold its decisions alternate; the threshold is taken midway between the first 1 and the last 0 of a rising ramp.
+
+Operating point with the double-tail sampler
+   With the double-tail sampler in the lane, the operating point of the model's step run failed in source stepping and then in the transient operating point (time step too small at a pad ESD diode), at tt, also with the sampler left out and with the earlier driver. A 1 Gohm shunt on every node (``rshunt``) lets gmin stepping find it; it draws under 1 nA from any node. The lane bench has no such shunt, so it is likely to meet the same failure.

@@ -152,7 +152,9 @@ The model bench (``benches/model.py``, bench ``model``) runs the block runs at t
 RTL's self-test under cocotb on the model through the logic's ``run_selftest``, and prints the self-test
 word clocks (counted by the RTL), the codes it found, the model's far-end eye at best phase over the
 whole PRBS13 and on the lane's segment, the pad eye at the sampling instant, the scan openings and the
-error-rate estimate. ``make scan CORNER=tt`` runs the lane bench at the corner and compares the model's
-scan openings and far-end eyes, from the committed parameters of that corner, with the transistor lane
-on exactly the symbols the lane sent, at the lane's codes. The transistor pad eye is taken at the
-lane's own sampling instant, and the same per-eye count is made on its pad samples; ``scripts/plot_scan.py`` draws the mismatch count against threshold.
+error-rate estimate. ``make scan CORNER=tt`` compares the model's scan openings and far-end eyes, from the committed
+parameters of that corner, with a transistor lane on exactly the symbols that lane sent and at its codes.
+The transistor run is a short one of the scan's own (64 preamble and 128 compared PRBS13 symbols at trim
+code 16, through the kit header and cells of ``make model-params``); ``LANE=folder`` takes a lane bench run
+instead. The transistor pad eye is taken at the lane's own sampling instant, and the same per-eye count is
+made on its pad samples. ``scripts/plot_scan.py`` draws the mismatch count against threshold.

@@ -163,11 +163,10 @@ def trim_port_levels(code, prefix):
     return {f"{prefix}{bit}": (code >> bit) & 1 for bit in range(5)}
 
 
-def step_deck(header, netlist, lane, channel, far_end, ports):
-    msb, lsb = step_pattern()
+def lane_deck(header, netlist, lane, channel, far_end, ports, msb, lsb, tstop, wavefile, tmax, title):
+    """The lane with its channel and far end, sending the segment controls msb and lsb (one a symbol)."""
     cycles = msb.size // 8
-    lines = ["* nelquo model block run, one segment stepping at a time through the lane",
-             *includes(header, netlist, lane, channel, far_end), ""]
+    lines = [f"* nelquo model block run, {title}", *includes(header, netlist, lane, channel, far_end), ""]
     lines += ["vvdd_drv vdd_drv 0 {vdd}", "vvdd_ser vdd_ser 0 {vdd}", "vvdd_clk vdd_clk 0 {vdd}",
               "vvdd_smp vdd_smp 0 {vdd}", "vvdd_bias vdd_bias 0 {vdd}", "vvdd_far vdd_far 0 {vdd}"]
     lines += clock_source("clk312", FIRST_EDGE, CYCLE)
@@ -193,11 +192,20 @@ def step_deck(header, netlist, lane, channel, far_end, ports):
             nodes.append(port)
     lines.append("xl " + " ".join(nodes) + " lane")
     lines += ["xch txp txn farp farn channel", "xfar farp farn vdd_far 0 far_end"]
-    tstop = FIRST_EDGE + PATTERN_END // 8 * CYCLE + LAUNCH + 6e-9
+    # With the double-tail sampler the lane's operating point fails in source stepping. A 1 Gohm
+    # shunt on every node lets gmin stepping find it, and it draws under 1 nA from any node.
+    lines.append(".option rshunt=1e9")
     saved = "v(txp) v(txn) v(farp) v(farn) v(xl.xsmp.sclk)"
-    lines += control([f"save {saved}", f"tran {TSTEP:.3g} {tstop:.4g} 0 {STEP_TMAX:.3g}", "linearize",
-                      f"wrdata steps.dat {saved}"])
+    lines += control([f"save {saved}", f"tran {TSTEP:.3g} {tstop:.4g} 0 {tmax:.3g}", "linearize",
+                      f"wrdata {wavefile} {saved}"])
     return lines
+
+
+def step_deck(header, netlist, lane, channel, far_end, ports):
+    msb, lsb = step_pattern()
+    tstop = FIRST_EDGE + PATTERN_END // 8 * CYCLE + LAUNCH + 6e-9
+    return lane_deck(header, netlist, lane, channel, far_end, ports, msb, lsb, tstop, "steps.dat", STEP_TMAX,
+                     "one segment or both stepping at a time through the lane")
 
 
 def step_response(time, wave, boundary, sign):

@@ -14,7 +14,9 @@ from measure import lane as measure  # noqa: E402
 from measure.prbs import levels_from_controls  # noqa: E402
 from model.compare import (EYES, LANE_SEGMENT, CompareError, compare_lane, pad_eye_at_instant,  # noqa: E402
                            transistor_scan, write_scan)
+from model import blocks  # noqa: E402
 from model.lane_model import ParamsError, load_params, scan_openings  # noqa: E402
+from measure.prbs import levels as prbs_levels, prbs13, segment_controls  # noqa: E402
 
 UI = 400e-12
 CYCLE = 3.2e-9
@@ -65,6 +67,29 @@ def deck_stimulus(deck):
     return sent, codes
 
 
+OWN_PREAMBLE = 64
+OWN_TAIL = 16
+
+
+def own_run(header, netlist, folder):
+    """A short transistor lane run of the model's own: PRBS13 from its seed, trims at 16, no logic.
+
+    Returns the folder holding lane.dat, the sent levels and the compared segment.
+    """
+    bits = prbs13(2 * (OWN_PREAMBLE + LANE_SEGMENT + OWN_TAIL))
+    msb, lsb = segment_controls(bits)
+    msb = np.concatenate((msb, np.full(-msb.size % 8, msb[-1]))).astype(int)
+    lsb = np.concatenate((lsb, np.full(-lsb.size % 8, lsb[-1]))).astype(int)
+    tstop = FIRST_EDGE + msb.size // 8 * CYCLE + LAUNCH + 5e-9
+    ports = blocks.subckt_ports(ROOT / "analog/lane.sp", "lane")
+    lines = blocks.lane_deck(header, netlist, ROOT / "analog/lane.sp", ROOT / "channel/channel.sp",
+                             ROOT / "channel/far_end.sp", ports, msb, lsb, tstop, "lane.dat", blocks.STEP_TMAX,
+                             "PRBS13 through the lane for the scan comparison")
+    blocks.simulate(Path(folder), "lane", lines)
+    segment = (OWN_PREAMBLE, OWN_PREAMBLE + LANE_SEGMENT)
+    return Path(folder), prbs_levels(bits), segment
+
+
 def transistor_eyes(wavefile, vdd, sent, segment):
     """Far-end eyes at best phase, pad eyes and samples at the sampling instant, from a lane run."""
     waves = measure.read_waveforms(wavefile)
@@ -94,8 +119,10 @@ def transistor_eyes(wavefile, vdd, sent, segment):
 def main():
     parser = argparse.ArgumentParser(description="threshold scan on the model against the transistor pad eye")
     parser.add_argument("--params", required=True, help="params.json of a model bench run at the corner")
-    parser.add_argument("--lane", required=True, help="run folder of a lane bench run at the same corner")
-    parser.add_argument("--tail", type=int, default=16, help="symbols sent after the compared segment")
+    parser.add_argument("--lane", help="run folder of a lane bench run at the same corner")
+    parser.add_argument("--tail", type=int, default=16, help="symbols the lane bench sent after the compared segment")
+    parser.add_argument("--header", help="with --netlist, make a transistor run of our own instead of --lane")
+    parser.add_argument("--netlist")
     parser.add_argument("--out", required=True, help="folder for the scan records and the plot")
     parser.add_argument("--corner", required=True)
     args = parser.parse_args()
@@ -103,10 +130,19 @@ def main():
     out.mkdir(parents=True, exist_ok=True)
     try:
         params = load_params(args.params)
-        sent, codes = deck_stimulus(Path(args.lane) / "lane.sp")
-        segment = (sent.size - args.tail - LANE_SEGMENT, sent.size - args.tail)
+        if args.header and args.netlist:
+            lane_folder, sent, segment = own_run(args.header, args.netlist, out / "lane")
+            codes = {"trim_msb": blocks.TRIM_NOMINAL, "trim_lsb": blocks.TRIM_NOMINAL, "ofs_trim": 0}
+            source = f"a transistor run of our own in {lane_folder} (PRBS13, trims 16, no logic)"
+        elif args.lane:
+            lane_folder = Path(args.lane)
+            sent, codes = deck_stimulus(lane_folder / "lane.sp")
+            segment = (sent.size - args.tail - LANE_SEGMENT, sent.size - args.tail)
+            source = f"the lane bench run in {lane_folder}"
+        else:
+            raise CompareError("give --lane, or --header and --netlist for a run of our own")
         trims = (codes["trim_msb"], codes["trim_lsb"])
-        found = transistor_eyes(Path(args.lane) / "lane.dat", float(params.get("vdd", 1.2)), sent, segment)
+        found = transistor_eyes(lane_folder / "lane.dat", float(params.get("vdd", 1.2)), sent, segment)
         figures, thresholds, errors, openings = compare_lane(params, sent, segment, trims, found["far"], found["pad"],
                                                              codes["ofs_trim"])
         write_scan(out / "scan_model.json", thresholds, errors, openings,
@@ -114,10 +150,10 @@ def main():
         measured = transistor_scan(found["samples_mv"], found["levels"], thresholds)
         write_scan(out / "scan_lane.json", thresholds, measured, scan_openings(measured, params["threshold_dac_mv"]),
                    f"schematic lane at {args.corner}, pad samples at the sampling instant")
-    except (CompareError, ParamsError, measure.MeasureError, OSError, ValueError) as error:
+    except (CompareError, ParamsError, blocks.BlockError, measure.MeasureError, OSError, ValueError) as error:
         print(f"scan failed: {error}", file=sys.stderr)
         return 1
-    print(f"scan at {args.corner}: model from {args.params}, transistor pad eye from {args.lane} (schematic), "
+    print(f"scan at {args.corner}: model from {args.params}, transistor pad eye (schematic) from {source}, "
           f"both on the lane's symbols {segment[0]} to {segment[1] - 1} at trims {trims[0]}/{trims[1]}, "
           f"ofs_trim {codes['ofs_trim']}")
     print(f"transistor sampling instant {found['instant_ps']:.1f} ps from the pad ui centre")
