@@ -225,10 +225,16 @@ def measure_steps(folder, vdd):
     pad = waves["v(txp)"] - waves["v(txn)"]
 
     # the pad rests at -3 until the first step, which places the symbol grid roughly
+    # the serializer's latches start in any state, so the rest is found where the pad first sits low
     first_symbol = min(STEPS)
     launch = FIRST_EDGE + first_symbol // 8 * CYCLE + LAUNCH
-    resting = np.interp(launch, time, pad)
-    moved = crossings(time[time > launch], pad[time > launch], resting + 0.05, "rise", "pad")
+    low = np.flatnonzero((time > FIRST_EDGE) & (pad < 0.8 * pad.min()))
+    if low.size == 0:
+        raise BlockError("the pad never rests at its lowest level")
+    rest = time[low[0]]
+    resting = np.interp(rest, time, pad)
+    after = time > max(rest, launch)
+    moved = crossings(time[after], pad[after], resting + 0.05, "rise", "pad")
     if moved.size == 0:
         raise BlockError("the pad never leaves its resting level")
     first = step_crossing(time, pad, moved[0], 1)
@@ -303,8 +309,8 @@ def driver_deck(header, netlist, channel, far_end, ports, vdd):
         lines.append(f"v{prefix}code {prefix}code 0 {TRIM_NOMINAL}")
         for bit in range(5):
             code = f"v({prefix}code)"
-            lines.append(f"b{prefix}{bit} {prefix}{bit} 0 v = {{vdd}} * (floor({code} / {2 ** bit} + 0.01)"
-                         f" - 2 * floor({code} / {2 ** (bit + 1)} + 0.01))")
+            lines.append(f"b{prefix}{bit} {prefix}{bit} 0 v = {{vdd}} * (floor(({code} + 0.5) / {2 ** bit})"
+                         f" - 2 * floor(({code} + 0.5) / {2 ** (bit + 1)}))")
     nodes = ["0" if port == "vss" else port for port in ports]
     lines += ["xdrv " + " ".join(nodes) + " driver",
               "xpadp txp vdd 0 pad_esd", "xpadn txn vdd 0 pad_esd",
@@ -406,8 +412,8 @@ def dac_deck(header, netlist, ports, vdd):
              # singular-matrix warnings the runner takes as a failure; 1 tohm to ground moves no code
              ".option rshunt=1e12"]
     for bit in range(7):
-        lines.append(f"bth{bit} th{bit} 0 v = {{vdd}} * (floor(v(code) / {2 ** bit} + 0.01)"
-                     f" - 2 * floor(v(code) / {2 ** (bit + 1)} + 0.01))")
+        lines.append(f"bth{bit} th{bit} 0 v = {{vdd}} * (floor((v(code) + 0.5) / {2 ** bit})"
+                     f" - 2 * floor((v(code) + 0.5) / {2 ** (bit + 1)}))")
     lines += ["xdac " + " ".join(nodes) + " thr_dac"]
     body = [f"dc vcode 0 {DAC_CODES[-1]} 1", "let threshold = v(refp) - v(refn)", "wrdata dac.dat threshold"]
     return lines + control(body)

@@ -228,3 +228,23 @@ def test_measure_offsets_threshold_outside_the_ramp_fails(tmp_path):
     ramp = write_offset_runs(tmp_path, [-37.0, 40.0, 33.0])
     with pytest.raises(BlockError):
         blocks.measure_offsets(tmp_path, ramp, 1.2)
+
+
+def code_bits_of_deck_expression(line, code):
+    """Evaluate a behavioural bit source of a deck at a code, as ngspice would."""
+    import math
+    expression = line.split("v = ", 1)[1].replace("{vdd}", "1").replace("floor", "math.floor")
+    expression = expression.replace("v(code)", str(code)).replace("v(tmcode)", str(code)).replace("v(tlcode)", str(code))
+    return eval(expression, {"math": math})
+
+
+def test_deck_code_bits_at_every_code():
+    dac = blocks.dac_deck("h", "n", [f"th{bit}" for bit in range(7)] + ["refp", "refn", "vdd", "vss"], 1.2)
+    sources = [line for line in dac if line.startswith("bth")]
+    for code in range(128):
+        assert [code_bits_of_deck_expression(line, code) for line in sources] == [(code >> bit) & 1 for bit in range(7)]
+    ports = ["txp", "txn", "gp_mp", "gn_mp", "gp_mn", "gn_mn", "gp_lp", "gn_lp", "gp_ln", "gn_ln",
+             "tm0", "tm1", "tm2", "tm3", "tm4", "tl0", "tl1", "tl2", "tl3", "tl4", "vbn", "vbc", "vdd", "vss"]
+    sources = [line for line in blocks.driver_deck("h", "n", "c", "f", ports, 1.2) if line.startswith("btm")]
+    for code in range(32):
+        assert [code_bits_of_deck_expression(line, code) for line in sources] == [(code >> bit) & 1 for bit in range(5)]
