@@ -212,6 +212,11 @@ def write_deck(folder, header, netlist, lane, channel, far_end, rails, codes):
              f".include {Path(far_end).resolve()}",
              ""]
 
+    # nodes that only leakage defines (dynamic latches, the double-tail sampler) stop the operating
+    # point at the pad's esd diode; 1 gohm from every node defines them and draws under 1.2 na
+    lines.append(".option rshunt=1e9")
+    lines.append("")
+
     lines.append("* supplies")
     for supply in SUPPLIES:
         lines.append(f"v{supply} {supply} 0 {{vdd}}")
