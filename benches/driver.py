@@ -38,6 +38,7 @@ OFFSET_TRIM_STEP_MV = 2.0
 # (msb, lsb) of the levels -3, -1, +1, +3
 SYMBOLS = ((0, 0), (0, 1), (1, 0), (1, 1))
 NOMINAL = (measure.TRIM_NOMINAL, measure.TRIM_NOMINAL)
+CHECK_POINTS = ((0, 0), (31, 31), (0, 31), (31, 0))
 REPEAT_LIMIT_V = 50e-6
 
 SOURCES = ("xsrcp_l", "xsrcp_ma", "xsrcp_mb")
@@ -65,6 +66,22 @@ def setting():
     return found
 
 
+def ideal_elements(text):
+    """Element lines inside subcircuits that are no kit device, resistor or capacitor."""
+    found = []
+    inside = None
+    for line in text.splitlines():
+        words = line.split()
+        word = words[0].lower() if words else ""
+        if word == ".subckt":
+            inside = words[1]
+        elif word.startswith(".ends"):
+            inside = None
+        elif inside and word and word[0] in "abefghiostuvw":
+            found.append(f"{inside}: {line.strip()}")
+    return found
+
+
 def check_netlist(header, netlist):
     """What the run is made of, refused unless it is the kit's transistors at a named corner."""
     text = Path(netlist).read_text()
@@ -73,6 +90,9 @@ def check_netlist(header, netlist):
             raise BenchError(f"{netlist} holds no subcircuit {cell}")
     if not re.search(r"(?i)\bsg13_lv_[np]mos\b", text):
         raise BenchError(f"{netlist} holds no sg13_lv transistor")
+    ideal = ideal_elements(text)
+    if ideal:
+        raise BenchError("the netlist holds ideal elements, so it is no transistor driver:\n" + "\n".join(ideal[:10]))
     header_text = Path(header).read_text()
     corner = re.search(r"(?im)cornerMOSlv\.lib\s+(mos_\w+)", header_text)
     if not corner:
@@ -233,55 +253,46 @@ def sent_levels(folder, msb, lsb):
     return found
 
 
-def main():
-    parser = argparse.ArgumentParser(description="driver levels as sent, trimmed by the level loop's algorithm")
-    parser.parse_args()
-    try:
-        where = setting()
-        corner_lib, draw = check_netlist(where["header"], where["netlist"])
-        folder = where["folder"]
-        folder.mkdir(parents=True, exist_ok=True)
-        msb, lsb = pattern()
-        vdd = where["vdd"]
+def measure_draw(where):
+    folder = where["folder"]
+    folder.mkdir(parents=True, exist_ok=True)
+    msb, lsb = pattern()
+    vdd = where["vdd"]
 
-        # run 1: each trim swept with the other at 16, four corners of the table, sent levels at 16
-        points = ([(code, measure.TRIM_NOMINAL) for code in range(measure.TRIM_CODES)]
-                  + [(measure.TRIM_NOMINAL, code) for code in range(measure.TRIM_CODES)]
-                  + [(0, 0), (31, 31), (0, 31), (31, 0)])
-        write_deck(folder / "table.sp", where["header"], where["netlist"], points, NOMINAL, msb, lsb)
-        cpu = run(folder, "table.sp")
-        table_dc = dc_rows(folder, len(points))
-        levels_dc = 1e3 * table_dc["level"]
-        table = measure.superposed(levels_dc[:32], levels_dc[32:64])
-        corner_error = max(abs(levels_dc[64 + k] - table[code]).max()
-                           for k, code in enumerate(((0, 0), (31, 31), (0, 31), (31, 0))))
-        untrimmed = sent_levels(folder, msb, lsb)
-        nominal_dc = levels_dc[measure.TRIM_NOMINAL]
-        ratio = 1e3 * untrimmed["pad"] / nominal_dc
+    # dc table from one sweep of each trim, sent levels at code 16
+    points = ([(code, measure.TRIM_NOMINAL) for code in range(measure.TRIM_CODES)]
+              + [(measure.TRIM_NOMINAL, code) for code in range(measure.TRIM_CODES)]
+              + list(CHECK_POINTS))
+    write_deck(folder / "table.sp", where["header"], where["netlist"], points, NOMINAL, msb, lsb)
+    cpu = run(folder, "table.sp")
+    table_dc = dc_rows(folder, len(points))
+    levels_dc = 1e3 * table_dc["level"]
+    table = measure.superposed(levels_dc[:32], levels_dc[32:64])
+    corner_error = max(np.abs(levels_dc[64 + k] - table[code]).max() for k, code in enumerate(CHECK_POINTS))
+    untrimmed = sent_levels(folder, msb, lsb)
+    nominal = measure.TRIM_NOMINAL
+    nominal_dc = levels_dc[nominal]
+    ratio = 1e3 * untrimmed["pad"] / nominal_dc
 
-        # level loop on the sent-level table, with a sampler offset
-        scaled = table * ratio
-        result = run_level_loop(lambda trim_msb, trim_lsb: scaled[trim_msb, trim_lsb],
-                                lambda code: THRESHOLD_STEP_MV * (code - THRESHOLD_ZERO),
-                                lambda code: OFFSET_TRIM_STEP_MV * code,
-                                SAMPLER_OFFSET_MV)
-        trims = (result.trim_msb, result.trim_lsb)
+    # level loop on the scaled table
+    scaled = table * ratio
+    result = run_level_loop(lambda trim_msb, trim_lsb: scaled[trim_msb, trim_lsb],
+                            lambda code: THRESHOLD_STEP_MV * (code - THRESHOLD_ZERO),
+                            lambda code: OFFSET_TRIM_STEP_MV * code,
+                            SAMPLER_OFFSET_MV)
+    trims = (result.trim_msb, result.trim_lsb)
 
-        # run 2: the same draw at the trimmed codes, nominal codes repeated as a check
-        write_deck(folder / "trimmed.sp", where["header"], where["netlist"], [NOMINAL, trims], trims, msb, lsb)
-        cpu += run(folder, "trimmed.sp")
-        check_dc = dc_rows(folder, 2)
-        repeat = np.abs(check_dc["level"][0] - table_dc["level"][measure.TRIM_NOMINAL]).max()
-        if repeat > REPEAT_LIMIT_V:
-            raise BenchError(f"run 2 gives levels {1e6 * repeat:.0f} uV away from run 1 at the nominal codes, "
-                             "so the two runs do not hold one mismatch draw")
-        trimmed_dc = 1e3 * check_dc["level"][1]
-        trimmed = sent_levels(folder, msb, lsb)
-    except (BenchError, measure.LevelError, lane_measure.MeasureError, OSError, ValueError) as error:
-        print(f"driver bench failed: {error}", file=sys.stderr)
-        return 1
+    # same draw at the trimmed codes, code 16 repeated to prove it
+    write_deck(folder / "trimmed.sp", where["header"], where["netlist"], [NOMINAL, trims], trims, msb, lsb)
+    cpu += run(folder, "trimmed.sp")
+    check_dc = dc_rows(folder, 2)
+    repeat = np.abs(check_dc["level"][0] - table_dc["level"][nominal]).max()
+    if repeat > REPEAT_LIMIT_V:
+        raise BenchError(f"run 2 gives levels {1e6 * repeat:.0f} uV away from run 1 at code 16, "
+                         "so the two runs do not hold one mismatch draw")
+    trimmed_dc = 1e3 * check_dc["level"][1]
+    trimmed = sent_levels(folder, msb, lsb)
 
-    nominal_index = measure.TRIM_NOMINAL
     figures = {
         "rlm_trimmed": measure.rlm(trimmed["pad"]),
         "rlm_untrimmed": measure.rlm(untrimmed["pad"]),
@@ -301,27 +312,39 @@ def main():
         "centre_ratio_trimmed_outer": measure.spread_ratio(1e3 * trimmed["pad"], trimmed_dc, 0, 3),
         "centre_ratio_trimmed_inner": measure.spread_ratio(1e3 * trimmed["pad"], trimmed_dc, 1, 2),
         "fit_residual_mv": 1e3 * max(untrimmed["pad_residual"], trimmed["pad_residual"]),
-        "vcm_min_v": min(table_dc["common"][nominal_index].min(), check_dc["common"][1].min()),
-        "vcm_max_v": max(table_dc["common"][nominal_index].max(), check_dc["common"][1].max()),
+        "vcm_min_v": min(table_dc["common"][nominal].min(), check_dc["common"][1].min()),
+        "vcm_max_v": max(table_dc["common"][nominal].max(), check_dc["common"][1].max()),
         "vcm_centre_min_v": min(untrimmed["common"][0], trimmed["common"][0]),
         "vcm_centre_max_v": max(untrimmed["common"][1], trimmed["common"][1]),
-        "pmos_margin_mv": 1e3 * min(table_dc["margin"][nominal_index][3], check_dc["margin"][1][3]),
-        "pmos_margin_code31_mv": 1e3 * table_dc["margin"][65][3],
-        "driver_power_mw": 1e3 * vdd * table_dc["driver_current"][nominal_index].mean(),
-        "bias_power_mw": 1e3 * vdd * table_dc["bias_current"][nominal_index].mean(),
+        "pmos_margin_mv": 1e3 * min(table_dc["margin"][nominal][3], check_dc["margin"][1][3]),
+        "pmos_margin_code31_mv": 1e3 * table_dc["margin"][64 + CHECK_POINTS.index((31, 31))][3],
+        "driver_power_mw": 1e3 * vdd * table_dc["driver_current"][nominal].mean(),
+        "bias_power_mw": 1e3 * vdd * table_dc["bias_current"][nominal].mean(),
     }
     for k, name in enumerate(("m3", "m1", "p1", "p3")):
-        figures[f"level_{name}_mv"] = trimmed["pad"][k] * 1e3
+        figures[f"level_{name}_mv"] = 1e3 * trimmed["pad"][k]
         figures[f"level_dc_{name}_mv"] = nominal_dc[k]
     unmeasured = [name for name, value in figures.items() if not np.isfinite(value)]
     if unmeasured:
-        print(f"driver bench failed: no finite value for {', '.join(unmeasured)}", file=sys.stderr)
+        raise BenchError(f"no finite value for {', '.join(unmeasured)}")
+    return figures, trims, cpu
+
+
+def main():
+    parser = argparse.ArgumentParser(description="driver levels as sent, trimmed by the level loop's algorithm")
+    parser.parse_args()
+    try:
+        where = setting()
+        corner_lib, draw = check_netlist(where["header"], where["netlist"])
+        figures, trims, cpu = measure_draw(where)
+    except (BenchError, measure.LevelError, lane_measure.MeasureError, OSError, ValueError) as error:
+        print(f"driver bench failed: {error}", file=sys.stderr)
         return 1
 
-    print(f"driver bench on schematic transistors (pre-drivers, driver, bias, pads, channel, far end), "
+    print(f"driver bench on the transistor netlist (pre-drivers, driver, bias, pads, channel, far end), "
           f"corner {where['corner']} ({corner_lib}), {draw}, ngspice cpu time {cpu:.0f} s")
-    print(f"level loop: trims {trims[0]}, {trims[1]} from a table of dc levels scaled by the sent-level ratio "
-          f"of one transient, sampler offset {SAMPLER_OFFSET_MV:g} mV; rlm_trimmed is the transient at those trims")
+    print(f"level loop trims {trims[0]} and {trims[1]}, found on dc levels scaled by the sent-level ratio of one "
+          f"transient with a {SAMPLER_OFFSET_MV:g} mV sampler offset, rlm_trimmed from a transient at those trims")
     for name, value in figures.items():
         if isinstance(value, (int, np.integer)):
             print(f"{name} = {value}")

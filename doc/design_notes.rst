@@ -36,6 +36,27 @@ Trim step
 PMOS headroom
    A 600 um PMOS source left 54 mV above saturation at ss (22 mV at trim code 31). It was widened to 800 um, which leaves 74 mV (40 mV at code 31).
 
+Outer levels short at symbol centre
+   Through the pre-drivers and into the channel, the outer levels at symbol centre (ISI fitted out over three pre- and eight post-cursors) reached only 0.936 (tt), 0.949 (ss) and 0.920 (ff) of their dc spread, against 0.977 to 0.979 for the inner levels, so the sent RLM was 0.965, 0.973 and 0.955 at code 16 against 0.989, 0.991 and 0.987 at dc (driver bench, schematic, no mismatch). Each segment's top and bottom nodes sit 50 to 85 mV further apart at the inner levels than at the outer ones, and the gate-drain overlap of the large sources (0.33 pF for each PMOS, 0.17 pF for each NMOS with its trims) carries that step into pgate and vbn. Neither gate is held at 2.5 GBd (pgate hangs on a 1.25 uA amplifier, vbn behind 10 kohm), so both moved about 5 mV with the level and cut the source currents at the outer levels by about 4 %. At dc the CMFB corrects pgate for each level, which hid the effect. Top and bottom of a segment move in opposite directions, so a MIM capacitor equal to the overlap from each gate to the opposite drain cancels the coupling. With them the ratios are 0.980 and 0.980 (tt), 0.986 and 0.987 (ss), 0.971 and 0.976 (ff), and the sent RLM at code 16 is 0.988, 0.989 and 0.985. In an exploratory run at tt, a 1 nF capacitor on both gates gave a sent RLM of 0.991 and the neutralisation 0.989, so little is left of the coupling.
+
+Trim dump path
+   Each trim unit had a dump switch to vdd and an inverter for it, so the unused trim current (15 % of the segments at code 16, about 1 mW) was burnt in the supply. The trims are static while data runs, and an unused unit is now simply left off. This also removed 35 of the driver's 92 transistors from every simulation.
+
+CMFB amplifier offset
+   With 2u/2u inputs and a 2u/1u mirror the common mode sat 3 to 4 mV below the reference without mismatch, because the mirror's diode sat about 80 mV above pgate, and 16 mismatch samples spread it over about 10 mV. Inputs of 4u/4u and a mirror at the current density of the PMOS sources (2u/2.4u) bring the systematic error under 0.7 mV and the spread to 0.566 to 0.573 V at ss. A 2.5u/3u mirror did slightly better on offset but put its pole near the crossover and cost 7 degrees of margin at ss, 1.14 V, -40 C (50.1 degrees).
+
+Operating point at ss, 1.14 V, -40 C
+   The lane's transient failed before its first time point at this crossing (time step too small at the pad's ESD diode, after dynamic gmin, true gmin and source stepping had all failed). The failure is numerical. The same lane deck converges to the normal state (common mode 0.569 V, level -293 mV, mux outputs complementary) when ngspice is given option rshunt = 1e12, and a temperature sweep of the operating point from 105 C down needed source stepping at most 5 degree steps and had reached only 0 C after 15 minutes. This suggests nodes that only leakage defines, and leakage nearly vanishes at -40 C. The driver's own start-up run ramps the supplies from zero with every pre-driver input low (the dead H-bridge, common mode at 0 V), then starts data at 3 us. At every corner and crossing it recovers within 1.0 to 1.8 us to the state that the operating point gives (within 0.04 mV), so the loop has no second operating point with complementary data.
+
+Loop-gain bench under a failed loop
+   A CMFB with exchanged inputs latches the common mode near the supply, and the loop gain then never reaches 1. The loop-gain bench's crossover measure found nothing and the whole run was void. The bench now prints the margin only when every level has a crossover, the dc loop gain only when its feedback is negative, and the common mode of its operating point in every case.
+
+Level table sweep
+   Stepping a trim code in a dc sweep made Newton fail at every point, and each point then took dynamic gmin stepping (about 0.6 s). The driver bench ramps every trim bit and data input between sweep points over four sub-steps, and a point then takes about three iterations. ngspice also takes a source's dc value, not its value at time zero, for a transient's operating point, so each pattern source's dc value is the pattern's first bit.
+
+Level loop resolution
+   After trim the sent RLM is 0.992 to 0.999 at tt, 0.989 to 0.999 at ss and 0.981 to 0.998 at ff over 16 mismatch samples, against 0.982 to 0.994 before trim. The worst ff sample lands about 4 mV short on the middle step, which is one step of the inner search (two LSB codes against one MSB code move the middle step by 4 mV) plus the 2 mV ofs_trim quantisation of the flips. The algorithm predicted 0.9825 for that sample from its table and the transient gave 0.9809.
+
 Lane
 ----
 

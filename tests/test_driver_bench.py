@@ -1,0 +1,92 @@
+import importlib.util
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from measure.levels import LevelError
+
+ROOT = Path(__file__).resolve().parent.parent
+spec = importlib.util.spec_from_file_location("driver_bench", ROOT / "benches/driver.py")
+bench = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(bench)
+
+
+def test_code_bits_lsb_first():
+    assert bench.code_bits(16) == [0, 0, 0, 0, 1]
+    assert bench.code_bits(1) == [1, 0, 0, 0, 0]
+    assert bench.code_bits(22) == [0, 1, 1, 0, 1]
+
+
+def test_sweep_rows_are_symbol_major_with_the_transient_last():
+    rows = bench.sweep_points([(0, 16), (31, 16)], (14, 17))
+    assert rows[:2] == [(0, 0, 0, 16), (0, 0, 31, 16)]
+    assert rows[2:4] == [(0, 1, 0, 16), (0, 1, 31, 16)]
+    assert rows[6] == (1, 1, 0, 16)
+    assert rows[-1] == (None, None, 14, 17)
+    assert len(rows) == 9
+
+
+def write_sweep(path, levels, common=0.6, substeps=4):
+    """A dc sweep file over (symbol, point) rows, levels[point][symbol] in volts."""
+    count = len(levels)
+    names = bench.DC_VECTORS
+    rows = []
+    for position in np.arange(0, count * 4 - 1 + 1e-9, 1 / substeps):
+        point, symbol = int(position) % count, int(position) // count
+        level = levels[point][symbol]
+        values = {"v(index)": position, "v(txp)": common + level / 2, "v(txn)": common - level / 2,
+                  "i(vvdd_drv)": -6e-3, "i(vvdd_bias)": -3e-5}
+        for name in bench.SOURCES:
+            values[f"@n.xdrv.{name}.nsg13_lv_pmos[vds]"] = 0.35
+            values[f"@n.xdrv.{name}.nsg13_lv_pmos[vdss]"] = 0.2
+        rows.append(" ".join(f"{values[name]:.9g}" for name in names))
+    path.write_text(" ".join(names) + "\n" + "\n".join(rows) + "\n")
+
+
+def test_dc_rows_known_answer(tmp_path):
+    levels = [[-0.30, -0.10, 0.10, 0.30], [-0.31, -0.09, 0.11, 0.29]]
+    write_sweep(tmp_path / "dc.txt", levels)
+    rows = bench.dc_rows(tmp_path, 2)
+    assert rows["level"] == pytest.approx(np.array(levels))
+    assert rows["common"] == pytest.approx(0.6 * np.ones((2, 4)))
+    assert rows["margin"] == pytest.approx(0.15 * np.ones((2, 4)))
+    assert rows["driver_current"] == pytest.approx(6e-3 * np.ones((2, 4)))
+
+
+def test_dc_rows_keep_points_apart(tmp_path):
+    levels = [[-0.30, -0.10, 0.10, 0.30], [-0.60, -0.20, 0.20, 0.60]]
+    write_sweep(tmp_path / "dc.txt", levels)
+    rows = bench.dc_rows(tmp_path, 2)
+    assert rows["level"][1] == pytest.approx(2 * rows["level"][0])
+
+
+def test_dc_rows_refuse_short_or_garbled_sweeps(tmp_path):
+    levels = [[-0.30, -0.10, 0.10, 0.30], [-0.31, -0.09, 0.11, 0.29]]
+    write_sweep(tmp_path / "dc.txt", levels)
+    with pytest.raises(LevelError):
+        bench.dc_rows(tmp_path, 3)
+    text = (tmp_path / "dc.txt").read_text().splitlines()
+    text[3] = text[3].replace(text[3].split()[1], "nan")
+    (tmp_path / "dc.txt").write_text("\n".join(text) + "\n")
+    with pytest.raises(LevelError):
+        bench.dc_rows(tmp_path, 2)
+    (tmp_path / "dc.txt").unlink()
+    with pytest.raises(LevelError):
+        bench.dc_rows(tmp_path, 2)
+
+
+def test_ideal_elements_found_only_inside_subcircuits():
+    netlist = """.subckt good a b
+xm1 a b 0 0 sg13_lv_nmos w=1u l=0.13u
+cload a 0 1f
+rload a b 1k
+.ends good
+vsupply top 0 1.2
+.subckt bad a b
+bstand a 0 v = v(b) > 0.6 ? 1.2 : 0
+.ends bad
+"""
+    found = bench.ideal_elements(netlist)
+    assert len(found) == 1
+    assert found[0].startswith("bad:")
