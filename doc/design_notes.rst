@@ -37,7 +37,7 @@ PMOS headroom
    A 600 um PMOS source left 54 mV above saturation at ss (22 mV at trim code 31). It was widened to 800 um, which leaves 74 mV (40 mV at code 31).
 
 Outer levels short at symbol centre
-   Through the pre-drivers and into the channel, the outer levels at symbol centre (ISI fitted out over three pre- and eight post-cursors) reached only 0.936 (tt), 0.949 (ss) and 0.920 (ff) of their dc spread, against 0.977 to 0.979 for the inner levels, so the sent RLM was 0.965, 0.973 and 0.955 at code 16 against 0.989, 0.991 and 0.987 at dc (driver bench, schematic, no mismatch). Each segment's top and bottom nodes sit 50 to 85 mV further apart at the inner levels than at the outer ones, and the gate-drain overlap of the large sources (0.33 pF for each PMOS, 0.17 pF for each NMOS with its trims) carries that step into pgate and vbn. Neither gate is held at 2.5 GBd (pgate hangs on a 1.25 uA amplifier, vbn behind 10 kohm), so both moved about 5 mV with the level and cut the source currents at the outer levels by about 4 %. At dc the CMFB corrects pgate for each level, which hid the effect. Top and bottom of a segment move in opposite directions, so a MIM capacitor equal to the overlap from each gate to the opposite drain cancels the coupling. With them the ratios are 0.980 and 0.980 (tt), 0.986 and 0.987 (ss), 0.971 and 0.976 (ff), and the sent RLM at code 16 is 0.988, 0.989 and 0.985. In an exploratory run at tt, a 1 nF capacitor on both gates gave a sent RLM of 0.991 and the neutralisation 0.989, so little is left of the coupling.
+   Through the pre-drivers and into the channel, the outer levels at symbol centre (ISI fitted out over three pre- and eight post-cursors) reached only 0.936 (tt), 0.949 (ss) and 0.920 (ff) of their dc spread, against 0.977 to 0.979 for the inner levels, so the sent RLM was 0.965, 0.973 and 0.955 at code 16 against 0.989, 0.991 and 0.987 at dc (driver bench, schematic, no mismatch). Each segment's top and bottom nodes sit 50 to 85 mV further apart at the inner levels than at the outer ones, and the gate-drain overlap of the large sources (0.33 pF for each PMOS, 0.17 pF for each NMOS with its trims) carries that step into pgate and vbn. Neither gate is held at 2.5 GBd (pgate hangs on a 1.25 uA amplifier, vbn behind 10 kohm), so both moved about 5 mV with the level and cut the source currents at the outer levels by about 4 %. At dc the CMFB corrects pgate for each level, which hid the effect. Top and bottom of a segment move in opposite directions, so a MIM capacitor equal to the overlap from each gate to the opposite drain cancels the coupling. With them the ratios are 0.980 and 0.980 (tt), 0.986 and 0.987 (ss), 0.971 and 0.976 (ff), and the sent RLM at code 16 is 0.988, 0.989 and 0.985. In the lane at tt (schematic, 198 symbols fitted the same way at the pad) the sent RLM went from 0.965 to 0.987 at the pad and from 0.964 to 0.983 at the far end, the far-end eyes from 117.6, 125.2 and 114.2 mV to 123.0, 118.8 and 120.2 mV, and the energy from 2.52 to 2.22 pJ/bit. In an exploratory run at tt, a 1 nF capacitor on both gates gave a sent RLM of 0.991 and the neutralisation 0.989, so little is left of the coupling.
 
 Trim dump path
    Each trim unit had a dump switch to vdd and an inverter for it, so the unused trim current (15 % of the segments at code 16, about 1 mW) was burnt in the supply. The trims are static while data runs, and an unused unit is now simply left off. This also removed 35 of the driver's 92 transistors from every simulation.
@@ -55,7 +55,7 @@ Level table sweep
    Stepping a trim code in a dc sweep made Newton fail at every point, and each point then took dynamic gmin stepping (about 0.6 s). The driver bench ramps every trim bit and data input between sweep points over four sub-steps, and a point then takes about three iterations. ngspice also takes a source's dc value, not its value at time zero, for a transient's operating point, so each pattern source's dc value is the pattern's first bit.
 
 Level loop resolution
-   After trim the sent RLM is 0.992 to 0.999 at tt, 0.989 to 0.999 at ss and 0.981 to 0.998 at ff over 16 mismatch samples, against 0.982 to 0.994 before trim. The worst ff sample lands about 4 mV short on the middle step, which is one step of the inner search (two LSB codes against one MSB code move the middle step by 4 mV) plus the 2 mV ofs_trim quantisation of the flips. The algorithm predicted 0.9825 for that sample from its table and the transient gave 0.9809.
+   After trim the sent RLM is 0.992 to 0.999 at tt, 0.989 to 0.999 at ss and 0.981 to 0.998 at ff over 16 mismatch samples, against 0.982 to 0.994 before trim. The worst ff sample lands about 4 mV short on the middle step, which is one step of the inner search (two LSB codes against one MSB code move the middle step by 4 mV) plus the 2 mV ofs_trim quantisation of the flips. The algorithm predicted 0.9825 for that sample from its table and the transient gave 0.9809. At the ff, 1.26 V, -40 C crossing with wcs resistors one of 16 samples ends at 0.977 (table 0.980), below the 0.98 stretch, with the trims at 5 and 11 to pull the 335 mV dc outer levels down to 300 mV. The table takes the sent-to-dc ratio at code 16, and 11 codes away the inner ratio has moved by 0.1 % and the outer one by 0.2 %, which accounts for the rest.
 
 Lane
 ----
