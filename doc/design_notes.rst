@@ -37,7 +37,7 @@ PMOS headroom
    A 600 um PMOS source left 54 mV above saturation at ss (22 mV at trim code 31). It was widened to 800 um, which leaves 74 mV (40 mV at code 31).
 
 Outer levels short at symbol centre
-   Through the pre-drivers and into the channel, the outer levels at symbol centre (ISI fitted out over three pre- and eight post-cursors) reached only 0.936 (tt), 0.949 (ss) and 0.920 (ff) of their dc spread, against 0.977 to 0.979 for the inner levels, so the sent RLM was 0.965, 0.973 and 0.955 at code 16 against 0.989, 0.991 and 0.987 at dc (driver bench, schematic, no mismatch). Each segment's top and bottom nodes sit 50 to 85 mV further apart at the inner levels than at the outer ones, and the gate-drain overlap of the large sources (0.33 pF for each PMOS, 0.17 pF for each NMOS with its trims) carries that step into pgate and vbn. Neither gate is held at 2.5 GBd (pgate hangs on a 1.25 uA amplifier, vbn behind 10 kohm), so both moved about 5 mV with the level and cut the source currents at the outer levels by about 4 %. At dc the CMFB corrects pgate for each level, which hid the effect. Top and bottom of a segment move in opposite directions, so a MIM capacitor equal to the overlap from each gate to the opposite drain cancels the coupling. With them the ratios are 0.980 and 0.980 (tt), 0.986 and 0.987 (ss), 0.971 and 0.976 (ff), and the sent RLM at code 16 is 0.988, 0.989 and 0.985. In the lane at tt (schematic, 198 symbols fitted the same way at the pad) the sent RLM went from 0.965 to 0.987 at the pad and from 0.964 to 0.983 at the far end, and the far-end eyes from 117.6, 125.2 and 114.2 mV to 123.0, 118.8 and 120.2 mV. In an exploratory run at tt, a 1 nF capacitor on both gates gave a sent RLM of 0.991 and the neutralisation 0.989, so little is left of the coupling.
+   Through the pre-drivers and into the channel, the outer levels at symbol centre (ISI fitted out over three pre- and eight post-cursors) reached only 0.936 (tt), 0.949 (ss) and 0.920 (ff) of their dc spread, against 0.977 to 0.979 for the inner levels, so the sent RLM was 0.965, 0.973 and 0.955 at code 16 against 0.989, 0.991 and 0.987 at dc (driver bench, schematic, no mismatch). At the outer levels each segment's top node sits 45 to 80 mV higher and its bottom node 40 to 65 mV lower than at the inner levels, and the gate-drain overlap of the large sources (0.33 pF for each PMOS, 0.17 pF for each NMOS with its trims) carries that step into pgate and vbn. Neither gate is held at 2.5 GBd (pgate hangs on a 1.25 uA amplifier, vbn behind 10 kohm), so they moved 5.5 and 4.3 mV with the level and cut the source currents at the outer levels by about 4 %. At dc the CMFB corrects pgate for each level, which hid the effect. Top and bottom of a segment move in opposite directions, so a MIM capacitor equal to the overlap from each gate to the opposite drain cancels the coupling. With them the ratios are 0.980 and 0.980 (tt), 0.986 and 0.987 (ss), 0.971 and 0.976 (ff), and the sent RLM at code 16 is 0.988, 0.989 and 0.985. In the lane at tt (schematic, 198 symbols fitted the same way at the pad) the sent RLM went from 0.965 to 0.987 at the pad and from 0.964 to 0.983 at the far end, and the far-end eyes from 117.6, 125.2 and 114.2 mV to 123.0, 118.8 and 120.2 mV. In an exploratory run at tt, a 1 nF capacitor on both gates gave a sent RLM of 0.991 and the neutralisation 0.989, so little is left of the coupling.
 
 Trim dump path
    Each trim unit had a dump switch to vdd and an inverter for it, so the unused trim current (15 % of the segments at code 16, about 1 mW) was burnt in the supply. The trims are static while data runs, and an unused unit is now simply left off. With this change and the neutralisation together, the lane at tt (schematic) went from 8.65 to 7.19 mW in the driver supply and from 2.52 to 2.22 pJ/bit. This also removed 35 of the driver's 92 transistors from every simulation.
