@@ -69,6 +69,12 @@ Pad best phase
 Monitor alignment
    With 16 decisions, a delay that matched all but one decision could win by chance, and a long delay could push late decisions past the end of the run. The alignment uses every decision from symbol 16 onward, lets only delays that keep every segment decision compete, and caps the delay at 32 symbols.
 
+UI centre one symbol late
+   Sampled at the pad UI centre, the levels with the intersymbol interference fitted out came out near 10 mV on the stand-in lane. The UI centre was found from the symmetric crossings averaged on the circle around the best sampling instant, and with the best phase late in the UI the crossing that starts a symbol wrapped to the one that ends it, so the centre fell one UI late. The sampling instant and the common mode did not show it, because the first is taken on the circle and the second holds at any symbol's centre. The crossings are now averaged around the instant half a UI before the best phase, so the symbol keeps its own start.
+
+Operating point after the double-tail sampler
+   With the double-tail sampler the lane's operating point failed at tt, as it already did at ss, 1.14 V, -40 C (time step too small at the pad's ESD diode, after gmin and source stepping). Nodes that only leakage defines stop Newton. A 1 Gohm shunt on every node (``rshunt``) defines them and draws under 1.2 nA, and the lane then starts in its normal state.
+
 Pre-driver
 ----------
 
