@@ -429,6 +429,7 @@ def main():
         figures["monitor_latency_error"] = figures["monitor_latency"] - register_latency(int(codes["mon_phase"]))
         if params is not None:
             figures.update(model_comparison(params, sent, codes, figures))
+            figures["selftest_passed"] = int(bool(found["passed"]))
     except (BenchError, measure.MeasureError, OSError, ValueError) as error:
         print(f"lane bench failed: {error}", file=sys.stderr)
         return 1
