@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the lane was read against the specification before design work. Each finding below was worked as a concrete failing case, and the plan was changed as stated. R1 to R11 come from the first reading, S1 to S3 from a second one. The last column names the bench or part that covers the case; a part not built yet stands in ``signoff/pending`` with the case.
+The plan of the lane was read against the specification before design work. Each finding below was worked as a concrete failing case, and the plan was changed as stated. R1 to R11 come from the first reading, S1 to S3 from a second one, and L1 to L6 and T1 to T4 from a reading of the landed lane and of the plan for training. The last column names the bench or part that covers the case; a part not built yet stands in ``signoff/pending`` with the case.
 
 .. list-table::
    :header-rows: 1
@@ -31,7 +31,7 @@ The plan of the lane was read against the specification before design work. Each
      - PRBS13 decimated by 16 bits is PRBS13 again, so a reordered or stale slot still gave a clean self-seeded PRBS while a quarter of the symbols were wrong.
      - self-test escape
      - A 2-bit phase select reaches each slot, and the checker compares its seed with the generator state advanced by the pipeline latency.
-     - logic bench case with swapped or delayed slots (pending, logic not built)
+     - ``logic`` bench and ``make trim`` cases ``slot_swap`` and ``slot_late`` (the self-test stops in the lock step at the faulty phase)
    * - R5
      - A 7-bit DAC at 6.3 mV per code had no zero code, so offset calibration settled 3 mV off.
      - margin
@@ -51,17 +51,17 @@ The plan of the lane was read against the specification before design work. Each
      - The level loop read each level to one code, so RLM reached only 0.955 to 0.961 in the worst case, and the driver bench's own search did not represent the logic.
      - margin on a binding row
      - The loop trims to the decision flip at codes 64 +- 16 and 64 +- 48 (exactly 3:1) and the driver bench runs the same algorithm.
-     - ``driver`` bench with mismatch (pending, level trim algorithm not built)
+     - ``driver`` bench with 16 mismatch samples at every corner running the logic's level loop (rows rlm and rlm_stretch); ``tests/test_loops.py`` with levels placed within one code
    * - R9
      - A decision stream stuck low passed the self-test, because the checker seeded from the all-zero state and no time-out fired.
      - self-test escape
      - The checker rejects an all-zero seed and must lock at the mid code, with a time-out, before the scan. The level loop flags collapsed or out-of-order levels.
-     - logic bench case with mon_dec forced low (pending, logic not built)
+     - ``logic`` bench case ``mon_dec_stuck_low`` (lock time-out, no clean code)
    * - R10
      - One 128-symbol window of PRBS13 differs by 9 to 16 % in eye height from the whole sequence.
      - margin on a binding row
      - Model and transistors are compared on exactly the lane's preamble and segment; the whole-sequence model eye is printed apart.
-     - ``lane`` bench model comparison (pending, model not built)
+     - ``lane`` bench at every corner (model_eye_agreement on the lane's own preamble and segment); ``model`` bench prints the whole-sequence eye apart (model_eye)
    * - R11
      - The data path from a phase to the pad is about 5.5 FO4 longer than a bare sampler clock path, a spread of about 220 ps from ff to ss.
      - margin
@@ -71,14 +71,64 @@ The plan of the lane was read against the specification before design work. Each
      - With a residual sampler offset of +8 mV and an inner level of 107 mV, averaging the two polarities ties for every level from 92 to 108 mV, so the loop can stop at RLM 0.92. Separate flip codes fail too, because the shared PMOS gates move the inner level by only about 5 mV per LSB code.
      - breaks a row
      - At fixed trims the loop searches ``ofs_trim`` to the flip for each polarity, and half the difference of the two flip points is the level error. The driver bench includes a 15 mV sampler offset in its trim algorithm.
-     - level trim loop and driver bench with mismatch (pending, not built)
+     - ``logic`` bench case ``offset_during_level_trim``; ``driver`` bench with a 15 mV sampler offset in the loop
    * - S2
      - The shared PMOS gates hold the PMOS currents at 2:1, so alternating LSB and MSB searches chase each other. At ss the passes alternate and end at RLM 0.89 with a false range flag.
      - breaks a row
      - Both trims are searched together at +-300 mV, then at +-100 mV two LSB codes move against each MSB code, which holds the outer level. Range flags are read only after the last pass.
-     - level trim loop and driver bench with mismatch (pending, not built)
+     - ``logic`` bench case ``ss_convergence`` on the noise-free loop twin; ``driver`` bench at ss
    * - S3
      - The order in which ``word`` and rail bits are sent was not stated, so a user, the gearbox and the 8:4 could disagree, and the self-seeded checker would still lock.
      - corrupts user data
      - ``word[0]`` is sent first, symbol n is the Gray pair (``word[2n]``, ``word[2n+1]``), and rail bit k carries the k-th symbol of its clk312 cycle.
-     - gearbox order tests in ``tests/test_prbs.py``; ``serializer`` bench serial order; the logic's gearbox (pending)
+     - gearbox order tests in ``tests/test_prbs.py`` and the ``logic`` bench case ``gearbox_order``; ``serializer`` bench serial order
+   * - L1
+     - The PRBS13 reference computed b[n+13] = b[n+12] xor b[n+2] xor b[n+1] xor b[n], the customary generator run backwards, so an instrument set to PRBS13 would not lock on the pad. After thirteen ones the customary sequence continues 0110110110111100.
+     - corrupts the test pattern
+     - The reference and the RTL generator use b[n] = b[n-1] xor b[n-2] xor b[n-12] xor b[n-13].
+     - known-answer tests in ``tests/test_prbs.py`` and the ``logic`` bench case ``prbs_known_answer``
+   * - L2
+     - DC levels gave RLM 0.983 to 0.993, while the levels the lane sends at symbol centre lost about 4 % at the outer levels only. The gate-drain overlap of the large sources carried the drain steps into pgate and vbn, which nothing holds at 2.5 GBd.
+     - breaks a row
+     - MIM capacitors from each source gate to the opposite drain of its segment cancel the coupling (symbol-centre to DC ratio 0.936 and 0.977 before, 0.980 and 0.980 after at tt). The level loop trims levels as sent, and the driver bench and the model take levels the same way.
+     - ``driver`` bench with 16 mismatch samples on sent levels (rows rlm, rlm_stretch, rlm_untrimmed); ``lane`` rows lane_rlm_pad and lane_rlm_far after trim, with the untrimmed values printed
+   * - L3
+     - The monitor sampled 107 to 160 ps before the pad UI centre.
+     - breaks a row
+     - The replica delay and the retiming chain were reworked together.
+     - row sample_instant at every corner; ``doc/corners.rst`` for the crossings
+   * - L4
+     - At ss, 1.14 V, -40 C the CMFB margin was 45.9 degrees and the lane's operating point failed at the pad's ESD diode.
+     - margin, possible start-up failure
+     - The failure is numerical: with a 1 Gohm shunt on every node the same deck reaches the normal state, and a supply-ramp start from a dead H-bridge recovers to that state at every corner and crossing. The resized CMFB amplifier keeps 52.3 degrees there.
+     - ``startup`` bench at every corner; ``make crossing BENCH=cmfb CROSSING=ss_cold`` and ``BENCH=startup`` at each crossing (``doc/corners.rst``)
+   * - L5
+     - At 1.14 V the pad common mode sat 6 to 11 mV inside 0.55 V before the CMFB amplifier's own offset was counted.
+     - margin on a binding row
+     - Larger CMFB inputs and a mirror at the sources' current density bring the systematic error under 0.7 mV.
+     - own rows driver_vcm_low_mismatch and driver_vcm_high_mismatch with 16 samples at every corner
+   * - L6
+     - At ss, 1.14 V, -40 C the sampler gave no decision and the serializer bench's operating point failed.
+     - blocks the self-test at a legal condition
+     - The serializer failure was numerical (nodes held only by leakage), and its bench now starts from a supply ramp. The sampler was reworked (see the sampler's design notes).
+     - serializer and monitor rows with ``at = {temp = [-40, 105]}`` at every corner
+   * - T1
+     - The logic kept one of the two decisions of each clk312 cycle, so four of the eight positions were never checked and a stuck half of an 8:4 stage passed.
+     - self-test escape
+     - ``mon_dec`` is two bits wide and the lock step checks every phase, at codes 96 and 32 as well as 64.
+     - ``logic`` bench case ``position_stuck`` (MSB and LSB positions); ``lane`` row lane_monitor_errors on both decisions
+   * - T2
+     - Decisions at ph180 and ph270 reach the logic one cycle out of step with ph0 and ph90, so one latency register could not serve all phases.
+     - blocks the self-test
+     - One latency register for each phase, whose reset values are the sampler bench's figures; the model reads the same constants.
+     - ``sampler_timing`` rows monitor_latency0 to 3; ``lane`` row lane_monitor_latency
+   * - T3
+     - The level step was budgeted at 12,800 word clocks without its offset searches; with them it takes 76,800.
+     - breaks a row
+     - Each time-out is set from the RTL's own count for its step, and the self-test takes 343,904 word clocks.
+     - row selftest on the ``model`` bench; ``logic`` bench case ``lock_step_timeout``
+   * - T4
+     - A level loop in transient for every mismatch draw would cost 150 to 1,200 CPU minutes.
+     - breaks the CI budget
+     - The driver bench builds a level table per draw from DC points scaled by the symbol-centre to DC ratio, runs the logic's loop twin on it, and confirms the draw with one transient.
+     - ``driver`` bench (26 to 34 s of CPU a sample); ``logic`` bench case ``python_twin`` (RTL and twin choose the same codes)
