@@ -158,3 +158,94 @@ The transistor run is a short one of the scan's own (64 preamble and 128 compare
 code 16, through the kit header and cells of ``make model-params``); ``LANE=folder`` takes a lane bench run
 instead. The transistor pad eye is taken at the lane's own sampling instant, and the same per-eye count is
 made on its pad samples. ``scripts/plot_scan.py`` draws the mismatch count against threshold.
+
+Results
+-------
+
+All figures below are model figures from parameters of schematic block runs (``make model-params`` at
+commit 3f6e2ac, circuits of the sampler, driver and logic branches as merged there). The self-test is the
+RTL under cocotb with 2 mV rms of Gaussian noise at the sampler. The tt row comes from the model bench
+(``signoff sim signoff/nelquo.toml model --corner tt``); the ss and ff rows come from the logic's
+``run_selftest`` on the committed parameters and the model's eye functions at the codes it returned,
+without ``signoff``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss
+     - ff
+   * - block runs, ngspice CPU (s)
+     - 402
+     - 325
+     - 465
+   * - sampling instant from the pad UI centre (ps)
+     - -3.6
+     - 33.0
+     - -35.3
+   * - sampler threshold at offset trim -16, 0, 16 (mV)
+     - -38.4, 0.8, 38.0
+     - -38.0, -0.8, 38.4
+     - -42.6, 0.6, 41.8
+   * - levels at trims 16/16, sampling instant, ISI removed (mV)
+     - +-101.5, +-295.5
+     - +-102.3, +-299.4
+     - +-102.1, +-291.9
+   * - self-test word clocks, result
+     - 343,904, passed
+     - 343,904, passed
+     - 79,712, trim range flag at the level step
+   * - codes found (trim_msb, trim_lsb, ofs_trim)
+     - 16, 22, -1
+     - 9, 15, 0
+     - 22, 31, -1
+   * - far-end eye, whole PRBS13, best phase, no noise: upper, mid, lower (mV)
+     - 110.7, 105.4, 107.5
+     - 103.7, 98.8, 99.0
+     - 117.0, 108.7, 113.9
+   * - far-end eye on the lane's segment (mV)
+     - 131.6, 122.6, 133.8
+     - 123.5, 113.6, 125.8
+     - 141.0, 130.9, 143.1
+   * - estimated log10 bit error rate, 2 mV rms noise and 5 ps rms jitter
+     - -24.7
+     - -26.2
+     - -18.1
+
+The threshold DAC runs from vdd to vss, so its codes 16, 48, 80 and 112 stand for -315, -105, 105 and
+315 mV at ff (1.26 V) and for +-285 and +-95 mV at ss. The level loop trims the levels to those
+points, and at ff that asks 8 % more swing of a driver whose levels do not follow the supply, so the
+LSB trim reaches the end of its range.
+
+``make scan CORNER=tt`` at commit 3f6e2ac compared the model with a transistor run of its own (schematic,
+PRBS13 with 64 preamble and 128 compared symbols, trims at 16, no logic, 20 ps largest time step).
+
+.. list-table::
+   :header-rows: 1
+
+   * - eye (mV)
+     - upper
+     - mid
+     - lower
+   * - transistor pad at the sampling instant (schematic)
+     - 163.3
+     - 165.1
+     - 164.5
+   * - model scan openings
+     - 168.7
+     - 181.2
+     - 168.7
+   * - transistor far end at best phase (schematic)
+     - 116.2
+     - 113.0
+     - 113.1
+   * - model far end at best phase
+     - 128.1
+     - 126.3
+     - 127.0
+
+The largest differences are 9.8 % (scan against the transistor pad eye) and 12.3 % (far-end eye).
+``doc/margin_scan.png`` shows the mismatch count of each eye against the threshold for both.
+
+.. image:: margin_scan.png

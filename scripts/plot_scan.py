@@ -16,7 +16,7 @@ from model.compare import EYES, CompareError, read_scan  # noqa: E402
 
 
 def draw(records, out, title):
-    figure, axis = plt.subplots(figsize=(7, 4))
+    figure, axis = plt.subplots(figsize=(7, 4.5))
     styles = ("-", "--", ":")
     for record, style in zip(records, styles):
         openings = ", ".join(f"{value:.0f}" for value in record["openings_mv"])
@@ -30,9 +30,9 @@ def draw(records, out, title):
     axis.set_ylabel("mismatches per code under each eye (clean at 0.5)")
     axis.set_title(title)
     axis.grid(True, which="both", alpha=0.3)
-    axis.legend(fontsize=8)
+    axis.legend(fontsize=7, loc="upper center", bbox_to_anchor=(0.5, -0.2), ncol=1)
     figure.tight_layout()
-    figure.savefig(out, dpi=120)
+    figure.savefig(out, dpi=120, bbox_inches="tight")
     plt.close(figure)
 
 
