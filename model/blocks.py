@@ -240,17 +240,19 @@ def measure_steps(folder, vdd):
     first = step_crossing(time, pad, moved[0], 1)
 
     # zero crossings of the symmetric transitions set the grid and each position's delay
+    # a driver with unequal levels can cross zero twice or not at all; the crossing nearest the
+    # boundary is taken, and a position with none gets the mean delay of the others
     offsets = {}
     for symbol, sign in SYMMETRIC.items():
         guess = first + (symbol - first_symbol) * UI
         inside = (time > guess - UI / 2) & (time < guess + UI / 2)
         found = crossings(time[inside], pad[inside], 0.0, "rise" if sign > 0 else "fall", "pad")
-        if found.size != 1:
-            raise BlockError(f"symbol {symbol}: the pad crosses zero {found.size} times near its boundary")
-        offsets.setdefault(symbol % 8, []).append(found[0] - guess)
-    if sorted(offsets) != list(range(8)):
-        raise BlockError("the symmetric transitions miss a position")
-    delay = np.array([np.mean(offsets[position]) for position in range(8)])
+        if found.size:
+            offsets.setdefault(symbol % 8, []).append(found[np.argmin(np.abs(found - guess))] - guess)
+    if len(offsets) < 4:
+        raise BlockError(f"the pad crosses zero near the boundary at only {len(offsets)} of the 8 positions")
+    measured = np.mean([np.mean(values) for values in offsets.values()])
+    delay = np.array([np.mean(offsets[position]) if position in offsets else measured for position in range(8)])
     origin = first + delay.mean()
     delay -= delay.mean()
 
