@@ -57,9 +57,10 @@ AC_POINTS = 12000
 ROLL_OFF = (35e9, 60e9)
 CHANNEL_KEEP = 40e-9
 
-# offset run: one rising ramp a trim code, one strongarm decision a sampler clock
-RAMP_MV = 14.0
-RAMP_DECISIONS = 14
+# offset run: one rising ramp a trim code, one strongarm decision a sampler clock; each ramp runs
+# from zero to past the expected threshold, because the trim's step moves over the corners and crossings
+RAMP_MARGIN_MV = 12.0
+RAMP_DECISIONS = {-16: 18, 0: 14, 16: 18}
 RAMP_START = 1.0e-9
 OFFSET_TMAX = 50e-12
 
@@ -450,13 +451,15 @@ def offset_deck(header, netlist, ports, vdd):
     lines += [f"vth{bit} th{bit} 0 {vdd if (64 >> bit) & 1 else 0}" for bit in range(7)]
     lines += ["xdac th0 th1 th2 th3 th4 th5 th6 refp refn vdd 0 thr_dac"]
 
-    # pads through 25 ohm, a ramp stacked on a dc part that moves to each code's expected threshold
-    span = RAMP_MV * 1e-3
+    # pads through 25 ohm about vdd/2
     start = FIRST_EDGE + RAMP_START
-    stop = start + RAMP_DECISIONS * PHASE_PERIOD
-    for side, polarity in (("p", 1), ("n", -1)):
-        text = " ".join(f"{t:.6g} {polarity * v / 2:.6f}" for t, v in ((0, -span), (start, -span), (stop, span)))
-        lines += [f"vpad{side} pad{side}_src pad{side}_dc pwl({text})", f"vpad{side}_dc pad{side}_dc 0 {vdd / 2:.6f}",
+    ramps = {}
+    for code in OFFSET_CODES:
+        expected = OFFSET_STEP_GUESS_MV * code
+        low, high = min(expected, 0) - RAMP_MARGIN_MV, max(expected, 0) + RAMP_MARGIN_MV
+        ramps[code] = (start, start + RAMP_DECISIONS[code] * PHASE_PERIOD, 1e-3 * low, 1e-3 * high)
+    for side in ("p", "n"):
+        lines += [f"vpad{side} pad{side}_src pad{side}_dc pwl(0 0 1n 0)", f"vpad{side}_dc pad{side}_dc 0 {vdd / 2:.6f}",
                   f"rpad{side} pad{side}_src in{side} 25", f"xpad{side} in{side} vdd 0 pad_esd"]
     fixed = {"inp": "inp", "inn": "inn", "refp": "refp", "refn": "refn", "vbs": "vbs", "vdd": "vdd", "vss": "0"}
     nodes = []
@@ -479,12 +482,14 @@ def offset_deck(header, netlist, ports, vdd):
     saved = "v(inp) v(inn) v(xsmp.sclk) v(xsmp.outa) v(xsmp.outb)"
     body = [f"save {saved}"]
     for index, code in enumerate(OFFSET_CODES):
-        centre = OFFSET_STEP_GUESS_MV * code * 1e-3
+        start, stop, low, high = ramps[code]
         body += [f"alter vof{bit} dc = {vdd_value(((code & 0x3F) >> bit) & 1, vdd)}" for bit in range(6)]
-        body += [f"alter vpadp_dc dc = {vdd / 2 + centre / 2:.6f}", f"alter vpadn_dc dc = {vdd / 2 - centre / 2:.6f}",
-                 f"tran 5p {stop + PHASE_PERIOD:.6g} 0 {OFFSET_TMAX:.3g}", "linearize",
+        for side, polarity in (("p", 1), ("n", -1)):
+            points = " ".join(f"{t:.6g} {polarity * v / 2:.6f}" for t, v in ((0, low), (start, low), (stop, high)))
+            body.append(f"alter vpad{side} pwl = [ {points} ]")
+        body += [f"tran 5p {stop + PHASE_PERIOD:.6g} 0 {OFFSET_TMAX:.3g}", "linearize",
                  f"wrdata offset_{index}.dat {saved}"]
-    return lines + control(body), (start, stop)
+    return lines + control(body), ramps
 
 
 def ramp_threshold(inputs, decisions):
@@ -510,11 +515,11 @@ def ramp_threshold(inputs, decisions):
     return (inputs[first_one] + inputs[last_zero]) / 2
 
 
-def measure_offsets(folder, ramp, vdd):
-    start, stop = ramp
+def measure_offsets(folder, ramps, vdd):
     found = {}
     sign = None
     for index, code in enumerate(OFFSET_CODES):
+        start, stop = ramps[code][:2]
         waves = read_waveforms(folder / f"offset_{index}.dat")
         time = waves["time"]
         falls = crossings(time, waves["v(xsmp.sclk)"], vdd / 2, "fall", "sclk")
@@ -576,7 +581,7 @@ def block_runs(header, netlist, folder, corner, rerun=True):
     dac_ports = subckt_ports(netlist, "thr_dac")
 
     jobs = [("steps", step_deck(header, netlist, lane, channel, far_end, lane_ports))]
-    lines, ramp = offset_deck(header, netlist, sampler_ports, vdd)
+    lines, ramps = offset_deck(header, netlist, sampler_ports, vdd)
     jobs.append(("offset", lines))
     jobs += [("levels", driver_deck(header, netlist, channel, far_end, driver_ports, vdd)),
              ("channel", channel_deck(header, netlist, channel, far_end)),
@@ -602,7 +607,7 @@ def block_runs(header, netlist, folder, corner, rerun=True):
     table, vcm_min, vcm_max = measure_levels(folder / "levels")
     response, dc_gain = measure_channel(folder / "channel", results["channel"][0])
     dac = measure_dac(folder / "dac")
-    thresholds = measure_offsets(folder / "offset", ramp, vdd)
+    thresholds = measure_offsets(folder / "offset", ramps, vdd)
     latency, latency_source = read_latency(ROOT / "rtl/nelquo_pkg.sv")
 
     params = {

@@ -183,16 +183,19 @@ def test_step_pattern_covers_every_kind_of_step():
 
 
 def write_offset_runs(folder, thresholds_mv, swap=False, unresolved=False, vdd=1.2):
-    start, stop = blocks.FIRST_EDGE + blocks.RAMP_START, None
-    stop = start + blocks.RAMP_DECISIONS * blocks.PHASE_PERIOD
-    time = np.arange(0, stop + blocks.PHASE_PERIOD, 5e-12)
+    start = blocks.FIRST_EDGE + blocks.RAMP_START
+    ramps = {}
+    for code in blocks.OFFSET_CODES:
+        expected = blocks.OFFSET_STEP_GUESS_MV * code
+        low, high = min(expected, 0) - blocks.RAMP_MARGIN_MV, max(expected, 0) + blocks.RAMP_MARGIN_MV
+        ramps[code] = (start, start + blocks.RAMP_DECISIONS[code] * blocks.PHASE_PERIOD, 1e-3 * low, 1e-3 * high)
+    time = np.arange(0, max(ramp[1] for ramp in ramps.values()) + blocks.PHASE_PERIOD, 5e-12)
     # sclk low (evaluating) for the second half of each 1.6 ns period, from 0.3 ns into the ramp
     phase = ((time - start - 0.3e-9) % blocks.PHASE_PERIOD) / blocks.PHASE_PERIOD
     sclk = np.where(phase < 0.5, 0.0, vdd)
     for index, code in enumerate(blocks.OFFSET_CODES):
-        centre = 1e-3 * blocks.OFFSET_STEP_GUESS_MV * code
-        span = 1e-3 * blocks.RAMP_MV
-        ramp = np.interp(time, [0, start, stop], [centre - span, centre - span, centre + span])
+        _, stop, low, high = ramps[code]
+        ramp = np.interp(time, [0, start, stop], [low, low, high])
         # the decision is the input at the last falling clock edge against the threshold
         falls = np.flatnonzero((sclk[1:] < vdd / 2) & (sclk[:-1] > vdd / 2)) + 1
         held = np.full(time.size, ramp[0])
@@ -207,16 +210,16 @@ def write_offset_runs(folder, thresholds_mv, swap=False, unresolved=False, vdd=1
         rows = np.column_stack((time, 0.6 + ramp / 2, 0.6 - ramp / 2, sclk, outa, outb))
         header = " time v(inp) v(inn) v(xsmp.sclk) v(xsmp.outa) v(xsmp.outb)\n"
         (folder / f"offset_{index}.dat").write_text(header + "\n".join(" ".join(f"{v:.9e}" for v in row) for row in rows))
-    return (start, stop)
+    return ramps
 
 
 @pytest.mark.parametrize("swap", [False, True])
 def test_measure_offsets_known_thresholds(tmp_path, swap):
     ramp = write_offset_runs(tmp_path, [-37.0, 1.0, 33.0], swap=swap)
     found = blocks.measure_offsets(tmp_path, ramp, 1.2)
-    assert found[-16] == pytest.approx(-37.0, abs=1.1)
+    assert found[-16] == pytest.approx(-37.0, abs=2.1)
     assert found[0] == pytest.approx(1.0, abs=1.1)
-    assert found[16] == pytest.approx(33.0, abs=1.1)
+    assert found[16] == pytest.approx(33.0, abs=2.1)
 
 
 def test_measure_offsets_leave_out_unresolved_evaluations(tmp_path):
@@ -225,7 +228,8 @@ def test_measure_offsets_leave_out_unresolved_evaluations(tmp_path):
 
 
 def test_measure_offsets_threshold_outside_the_ramp_fails(tmp_path):
-    ramp = write_offset_runs(tmp_path, [-37.0, 40.0, 33.0])
+    ramp = write_offset_runs(tmp_path, [-37.0, 20.0, 33.0])
+    assert ramp[0][3] < 20e-3
     with pytest.raises(BlockError):
         blocks.measure_offsets(tmp_path, ramp, 1.2)
 
