@@ -173,3 +173,6 @@ Offset trim inside one transient
 
 Operating point with the double-tail sampler
    With the double-tail sampler in the lane, the operating point of the model's step run failed in source stepping and then in the transient operating point (time step too small at a pad ESD diode), at tt, also with the sampler left out and with the earlier driver. A 1 Gohm shunt on every node (``rshunt``) lets gmin stepping find it; it draws under 1 nA from any node. The lane bench has no such shunt, so it is likely to meet the same failure.
+
+Offset trim at the cold slow crossing
+   The offset ramps first ran 14 mV either side of the threshold expected from 2.2 mV a code, and at the ss_cold crossing (ss, 1.14 V, -40 C) the ramps at trim codes -16 and 16 saw no flip. The ramps now run from zero to 12 mV past the expected threshold. They measure -2.5, -0.7 and 3.1 mV at codes -16, 0 and 16 there, against -38, -0.8 and 38 mV at ss and 105 C, so the sampler's offset trim is nearly without effect at that crossing.
