@@ -131,33 +131,41 @@ xplh2 vdd half2 vdd vdd sg13_lv_pmos w=2.5u l=0.13u ng=1 $ fanout 3 with the nex
 xnhck sclk half2 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 $ sharp edge on the tail gate
 xphck sclk half2 vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 $ sharp edge on the tail gate
 
-* input pass gates and calibration short
+* input pass gates and calibration
 xntip inp calb gip vss sg13_lv_nmos w=3u l=0.13u ng=1 $ both halves are weak at mid-rail at ss, so it is wide
 xptip inp cal_en gip vdd sg13_lv_pmos w=6u l=0.13u ng=1 $ both halves are weak at mid-rail at ss, so it is wide
 xntin inn calb gin vss sg13_lv_nmos w=3u l=0.13u ng=1 $ both halves are weak at mid-rail at ss, so it is wide
 xptin inn cal_en gin vdd sg13_lv_pmos w=6u l=0.13u ng=1 $ both halves are weak at mid-rail at ss, so it is wide
-xntsh gip cal_en gin vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ shorts the pair at its own common mode
-xptsh gip calb gin vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ shorts the pair at its own common mode
+* In calibration both gates sit on the pads' common mode, taken from a resistor tap with a capacitor
+* that soaks up the comparator's kick as the pads do. Shorted to each other alone, the gates rose
+* about 0.2 V above the pads, and the trim found there left up to 6 mV at the pads.
+xrcmp inp padcm vss rhigh w=0.5u l=12u b=0 $ about 40 kohm, 0.1 % of the pad load
+xrcmn inn padcm vss rhigh w=0.5u l=12u b=0 $ about 40 kohm, matches xrcmp
+xccm padcm vss cap_cmim w=8u l=8u $ about 100 fF, half a pad
+xntcp gip cal_en padcm vss sg13_lv_nmos w=3u l=0.13u ng=1 $ as wide as the input pass gates
+xptcp gip calb padcm vdd sg13_lv_pmos w=6u l=0.13u ng=1 $ as wide as the input pass gates
+xntcn gin cal_en padcm vss sg13_lv_nmos w=3u l=0.13u ng=1 $ as wide as the input pass gates
+xptcn gin calb padcm vdd sg13_lv_pmos w=6u l=0.13u ng=1 $ as wide as the input pass gates
 
 * double-tail comparator, pmos inputs because the pads sit near 0.55 V at ss
 * The first stage integrates on dn and dp from ground, and the latch below starts from vdd with its own
 * tail. A strongarm stacks an nmos and a pmos threshold on dn, which left no decision at ss and -40 C.
 xtail tail sclk vdd vdd sg13_lv_pmos w=10u l=0.13u ng=1 $ evaluates while sclk is low
-xisp dn gip tail vdd sg13_lv_pmos w=5u l=0.13u ng=1 $ about 5 fF of gate on the pad
-xisn dp gin tail vdd sg13_lv_pmos w=5u l=0.13u ng=1 $ about 5 fF of gate on the pad
-xirp dp refp tail vdd sg13_lv_pmos w=5u l=0.13u ng=1 $ same as the signal pair so the threshold follows the dac
-xirn dn refn tail vdd sg13_lv_pmos w=5u l=0.13u ng=1 $ same as the signal pair so the threshold follows the dac
+xisp dn gip tail vdd sg13_lv_pmos w=10u l=0.13u ng=1 $ about 10 fF of gate on the pad, wide for current at ss and -40 C
+xisn dp gin tail vdd sg13_lv_pmos w=10u l=0.13u ng=1 $ about 10 fF of gate on the pad, wide for current at ss and -40 C
+xirp dp refp tail vdd sg13_lv_pmos w=10u l=0.13u ng=1 $ same as the signal pair so the threshold follows the dac
+xirn dn refn tail vdd sg13_lv_pmos w=10u l=0.13u ng=1 $ same as the signal pair so the threshold follows the dac
 xrsdn dn sclk vss vss sg13_lv_nmos w=1u l=0.13u ng=1 $ resets the integrating node while sclk is high
 xrsdp dp sclk vss vss sg13_lv_nmos w=1u l=0.13u ng=1 $ resets the integrating node while sclk is high
 xnlt sclkb sclk vss vss sg13_lv_nmos w=1u l=0.13u ng=1 $ latch clock
 xplt sclkb sclk vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 $ latch clock
 xltail lt sclkb vss vss sg13_lv_nmos w=4u l=0.13u ng=1 $ latch tail
-xlna outa outb lt vss sg13_lv_nmos w=2u l=0.13u ng=1 $ cross-coupled pull-down
-xlnb outb outa lt vss sg13_lv_nmos w=2u l=0.13u ng=1 $ cross-coupled pull-down
-xlpa outa outb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ cross-coupled pull-up
-xlpb outb outa vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ cross-coupled pull-up
-xlra outa dp vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 $ holds outa high until dp has risen
-xlrb outb dn vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 $ holds outb high until dn has risen
+xlna outa outb lt vss sg13_lv_nmos w=1u l=0.26u ng=1 $ cross-coupled pull-down, long and narrow for a small offset
+xlnb outb outa lt vss sg13_lv_nmos w=1u l=0.26u ng=1 $ cross-coupled pull-down, long and narrow for a small offset
+xlpa outa outb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 $ cross-coupled pull-up
+xlpb outb outa vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 $ cross-coupled pull-up
+xlra outa dp vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 $ holds outa high until dp has risen
+xlrb outb dn vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 $ holds outb high until dn has risen
 
 * offset trim, a current sink on each integrating node
 * The code steers 1 uA units into the mirror diodes, so dp and dn always carry the same two output
@@ -165,8 +173,8 @@ xlrb outb dn vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 $ holds outb high until dn h
 * threshold about 10 mV a code through their own capacitance.
 xtb0 trimp vbs vss vss sg13_lv_nmos w=0.2u l=1u ng=1 $ 1 uA from vbs
 xtb1 trimp trimp vdd vdd sg13_lv_pmos w=1u l=1u ng=1 $ unit diode, l=1u for matching
-xtbp gp trimp vdd vdd sg13_lv_pmos w=1u l=1u ng=1 $ 1 uA always on, keeps the mirror awake at code 0
-xtbn gn trimp vdd vdd sg13_lv_pmos w=1u l=1u ng=1 $ 1 uA always on, the same on the other side
+xtbp gp trimp vdd vdd sg13_lv_pmos w=3u l=1u ng=3 $ 3 uA always on, so the mirror settles within a decision
+xtbn gn trimp vdd vdd sg13_lv_pmos w=3u l=1u ng=3 $ 3 uA always on, the same on the other side
 xdgp gp gp vss vss sg13_lv_nmos w=2u l=0.5u ng=1 $ mirror diode
 xdgn gn gn vss vss sg13_lv_nmos w=2u l=0.5u ng=1 $ mirror diode
 xtrp dp gp vss vss sg13_lv_nmos w=2u l=0.5u ng=1 $ 1:1, about 2 mV a code at the input
@@ -290,27 +298,16 @@ xnod inner outer vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ static decode
 xpod inner outer vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ static decode
 
 * retiming chain
-* The first flip-flop takes the latch on the rising edge of sclk, the end of evaluation, so it tracks
-* the sampling clock. The second takes it half a phase period later on the falling edge of psel.
-* Fixed-phase hops then bring every phase selection to ph90, or ph180 for mon_phase 3, which lies at
-* least 400 ps from both edges of clk312.
-* four inverters put the edge far enough after the slowest decision, at ss and -40 C
-xnca1 ca1 sclk vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ delay
-xpca1 ca1 sclk vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ delay
-xnca2 ca2 ca1 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ delay
-xpca2 ca2 ca1 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ delay
-xnca3 ca3 ca2 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ delay
-xpca3 ca3 ca2 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ delay
-xnca4 ca ca3 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ local clock, true
-xpca4 ca ca3 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ local clock, true
-xncab cab ca vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ local clock, inverted
-xpcab cab ca vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ local clock, inverted
-xfa dq ca cab qa vdd vss sampler_dff wn=1u wp=2u
+* The first flip-flop takes the latch on the edge of rep2 that comes with the next sample, about
+* 0.4 ns before sclk falls, so it tracks the sampling clock and sits between the slowest and the fastest
+* decision. The second takes it on the falling edge of psel, and fixed-phase hops then bring every
+* phase selection to ph90, or ph180 for mon_phase 3, which lies at least 400 ps from both edges of clk312.
+xfl dq rep2 rep1 ql vdd vss sampler_dff wn=0.5u wp=1u
 xncb1 cb psel vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ local clock, rises as psel falls
 xpcb1 cb psel vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ local clock, rises as psel falls
 xncb2 cbb cb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ local clock, inverted
 xpcb2 cbb cb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ local clock, inverted
-xfb qa cb cbb qb vdd vss sampler_dff wn=1u wp=2u
+xfb ql cb cbb qb vdd vss sampler_dff wn=1u wp=2u
 * the fixed-phase hops take their clocks straight from the clock buffers, because local inverters
 * would push the data too close to the next edge at ss
 xf270 qb p270 p270b q270 vdd vss sampler_dff wn=0.5u wp=1u
@@ -345,7 +342,7 @@ cest_half1 half1 vss 2f $ estimated wire load
 cest_sclk sclk vss 5f $ estimated wire load
 cest_psel psel vss 5f $ estimated wire load
 cest_dq dq vss 2f $ estimated wire load
-cest_qa qa vss 2f $ estimated wire load
+cest_ql ql vss 2f $ estimated wire load
 cest_qb qb vss 4f $ estimated wire load
 cest_al al vss 3f $ estimated wire load
 cest_mon_dec0 mon_dec0 vss 5f $ estimated wire load

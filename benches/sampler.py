@@ -7,7 +7,7 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 sys.path.insert(0, os.path.join(ROOT, "benches"))
 from measure import sampler as measure  # noqa: E402
-from sampler_deck import (PHASE_PERIOD, TMAX, WINDOW_OPEN, WINDOW_WIDTH, BenchError, circuit, control,  # noqa: E402
+from sampler_deck import (PHASE_PERIOD, WINDOW_OPEN, BenchError, circuit, control,  # noqa: E402
                           edge_time, environment, read, run, steps, transistor_check)
 
 UNTRIMMED_MV = [32, 16, 8, 4, 2]
@@ -20,13 +20,10 @@ WAVES = ["xsmp.dq", "acc", "rest", "code", "cal_en", "xsmp.gip", "xsmp.gin", "in
 
 
 def plan():
-    """Sample index of every window, one settling sample at the start and after each switch of cal_en."""
-    sample = 1
-    untrimmed = list(range(sample + 1, sample + 1 + len(UNTRIMMED_MV)))
-    sample = untrimmed[-1] + 1
-    trim = list(range(sample + 1, sample + 1 + len(TRIM_UP)))
-    sample = trim[-1] + 1
-    residual = list(range(sample + 1, sample + 1 + len(RESIDUAL_MV)))
+    """Sample index of every window; one sample passes unused around each switch of cal_en."""
+    untrimmed = list(range(1, 1 + len(UNTRIMMED_MV)))
+    trim = list(range(untrimmed[-1] + 2, untrimmed[-1] + 2 + len(TRIM_UP)))
+    residual = list(range(trim[-1] + 2, trim[-1] + 2 + len(RESIDUAL_MV)))
     return untrimmed, trim, residual
 
 
@@ -40,11 +37,11 @@ def main():
     vdd = env["vdd"]
     untrimmed, trim, residual = plan()
 
-    # cal_en rises after the last untrimmed window and falls after the last trim window
-    cal_on = opening(untrimmed[-1]) + WINDOW_WIDTH + 0.05e-9
-    cal_off = opening(trim[-1]) + WINDOW_WIDTH + 0.05e-9
+    # cal_en switches at the start of the window of the unused sample, one sample ahead of its search
+    cal_on = opening(untrimmed[-1] + 1)
+    cal_off = opening(trim[-1] + 1)
     cal = steps([0.0, vdd, 0.0], [0.0, cal_on, cal_off])
-    done = [opening(n) + WINDOW_WIDTH + 0.1e-9 for n in (untrimmed[-1], trim[-1], residual[-1])]
+    done = [opening(n) + PHASE_PERIOD for n in (untrimmed[-1], trim[-1], residual[-1])]
     sar = [("acc", [opening(n) for n in untrimmed], UNTRIMMED_MV, UNTRIMMED_MV, (0.0, cal_on)),
            ("rest", [opening(n) for n in residual], RESIDUAL_MV, RESIDUAL_MV, (cal_off, done[2] + 1e-9))]
     trim_search = ([opening(n) for n in trim], TRIM_UP, TRIM_DOWN)
@@ -52,8 +49,8 @@ def main():
     # only ph0 runs, because the retiming chain plays no part in the offset and its clocks
     # would add time steps
     lines = circuit(env, [(0.0, 0.0)], [(0.0, 0.0)], cal, [(0.0, 0.0)], sar=sar, trim=trim_search, clocks="ph0")
-    tstop = done[2] + 0.2e-9
-    lines += control(tstop, "offset.dat", WAVES, tmax=TMAX)
+    tstop = done[2] + 0.1e-9
+    lines += control(tstop, "offset.dat", WAVES)
     cpu = run(env, "offset", lines, "sampler offset bench, offset loop at code 64 inside one run")
     time, waves = read(os.path.join(env["SIGNOFF_DIR"], "offset.dat"), WAVES + ["i_smp", "i_dac"])
 

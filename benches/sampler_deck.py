@@ -16,9 +16,9 @@ TMAX = 20e-12
 CLOCKS = [("c312", "clk312", 0.0, CYCLE), ("p0", "ph0", 0.0, PHASE_PERIOD), ("p90", "ph90", 0.4e-9, PHASE_PERIOD),
           ("p180", "ph180", 0.8e-9, PHASE_PERIOD), ("p270", "ph270", 1.2e-9, PHASE_PERIOD)]
 
-# the SAR window opens after the latch has settled at every corner and closes before the next sample
-WINDOW_OPEN = 1.45e-9
-WINDOW_WIDTH = 0.45e-9
+# A search window spans one phase period from 1.3 ns after the sampling edge, so it holds the
+# reset phase that follows this sample and no other at every corner.
+WINDOW_OPEN = 1.3e-9
 
 
 class BenchError(Exception):
@@ -84,7 +84,8 @@ def circuit(env, mp0, mp1, cal, pattern, sar=None, trim=None, static_code=0, clo
     ]
     for out, pin, delay, period in CLOCKS:
         if clocks != "all" and pin != "ph0":
-            lines += [f"vstop_{out} {out} 0 0", f"vstop_{out}b {out}b 0 {vdd}"]
+            lines += [f"vstop_{out} {out}_held 0 0", f"rstop_{out} {out}_held {out} 50",
+                      f"vstop_{out}b {out}b_held 0 {vdd}", f"rstop_{out}b {out}b_held {out}b 50"]
             continue
         source = f"pulse(0 {vdd} {START + delay:.4e} {EDGE:.3g} {EDGE:.3g} {period / 2 - EDGE:.4e} {period:.4e})"
         lines += [
@@ -111,6 +112,9 @@ def circuit(env, mp0, mp1, cal, pattern, sar=None, trim=None, static_code=0, clo
         f"vpat pat 0 {pwl(pattern)}",
     ]
     offset = "0"
+    if sar or trim:
+        # the switch is open while its gate is high, so the register's start value is held
+        lines.append(".model hold sw vt=0.5 vh=0.1 ron=1e12 roff=100")
     if sar:
         for node, windows, up, down, select in sar:
             lines += integrator(node, windows, up, down, 1e-3, vdd)
@@ -158,31 +162,31 @@ def circuit(env, mp0, mp1, cal, pattern, sar=None, trim=None, static_code=0, clo
 
 
 def integrator(node, windows, up, down, unit, vdd):
-    """Bench search register that moves once inside each window, by the latch's decision.
+    """Bench search register that moves once a window, by the latch's decision.
 
-    A decision of 1 means the input lies above the threshold. The pad search then steps down by
-    down[i] (else up by up[i]), and the trim search steps the code up by up[i] (else down by
-    down[i]), because a higher code raises the threshold.
+    A decision of 1 means the input lies above the threshold. The pad searches then step down by
+    down[i] (else up by up[i]); the trim search steps the code up by up[i] (else down by down[i]),
+    because a higher code raises the threshold. Inside window i the register moves only while sclk
+    is high and psel low, from the end of evaluation until 0.35 ns or more before the next sample,
+    and it settles on its held value plus the step within 0.1 ns, so every step is exact.
     """
     if not (len(windows) == len(up) == len(down)):
         raise BenchError(f"{node}: windows and steps differ in length")
+    half = vdd / 2
     gate = steps([0.0] + [1.0, 0.0] * len(windows),
-                 [0.0] + [t for w in windows for t in (w, w + WINDOW_WIDTH)])
-    # step sizes change half a period ahead of their window, so they are flat while it is open
-    ahead = [w - PHASE_PERIOD / 2 for w in windows]
-    rise = steps([0.0] + list(up), [0.0] + ahead)
-    fall = steps([0.0] + list(down), [0.0] + ahead)
-    scale = unit * 1e-12 / WINDOW_WIDTH
-    if node == "code":
-        step = f"v({node}_up) : -v({node}_down)"
-    else:
-        step = f"-v({node}_down) : v({node}_up)"
+                 [0.0] + [t for w in windows for t in (w, w + PHASE_PERIOD - EDGE)])
+    sign = ("v({0}_up) : -v({0}_down)" if node == "code" else "-v({0}_down) : v({0}_up)").format(node)
     return [
-        f"v{node}_gate {node}_gate 0 {pwl(gate)}",
-        f"v{node}_up {node}_up 0 {pwl(rise)}",
-        f"v{node}_down {node}_down 0 {pwl(fall)}",
-        f"b{node} 0 {node} i = {scale:.6e} * v({node}_gate) * "
-        f"(v(xsmp.dq) > {vdd / 2} ? {step})",
+        f"v{node}_window {node}_window 0 {pwl(gate)}",
+        f"v{node}_up {node}_up 0 {pwl(steps([0.0] + list(up), [0.0] + list(windows)))}",
+        f"v{node}_down {node}_down 0 {pwl(steps([0.0] + list(down), [0.0] + list(windows)))}",
+        f"b{node}_gate {node}_gate 0 v = v({node}_window) * (v(xsmp.sclk) > {half} ? 1 : 0)"
+        f" * (v(xsmp.psel) < {half} ? 1 : 0)",
+        f"b{node}_copy {node}_copy 0 v = v({node})",
+        f"s{node} {node}_copy {node}_held {node}_gate 0 hold",
+        f"c{node}_held {node}_held 0 10f",
+        f"b{node}_target {node}_target 0 v = v({node}_held) + {unit} * (v(xsmp.dq) > {half} ? {sign})",
+        f"b{node} 0 {node} i = 5e-2 * v({node}_gate) * (v({node}_target) - v({node}))",
         f"c{node} {node} 0 1p",
         f"r{node} {node} 0 1e12",
     ]

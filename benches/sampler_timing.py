@@ -7,7 +7,7 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 sys.path.insert(0, os.path.join(ROOT, "benches"))
 from measure import sampler as measure  # noqa: E402
-from sampler_deck import (CYCLE, PHASE_PERIOD, START, WINDOW_OPEN, WINDOW_WIDTH, BenchError,  # noqa: E402
+from sampler_deck import (CYCLE, PHASE_PERIOD, START, WINDOW_OPEN, BenchError,  # noqa: E402
                           circuit, control, edge_time, environment, read, run, steps, transistor_check)
 
 SEGMENT_CYCLES = 7
@@ -21,7 +21,7 @@ THRESHOLD_STEPS_MV = [8, 4, 2, 1, 0.5, 0.25, 0.125, 0.0625]
 LATENCIES = range(2, 7)
 
 WAVES = ["p0", "p90", "p180", "p270", "c312", "c312b", "inp", "inn", "xsmp.sclk", "xsmp.psel", "xsmp.dq",
-         "xsmp.ca", "xsmp.qa", "xsmp.cb", "xsmp.qb", "xsmp.q270", "xsmp.q180", "xsmp.d90", "xsmp.q90",
+         "xsmp.rep2", "xsmp.ql", "xsmp.cb", "xsmp.qb", "xsmp.q270", "xsmp.q180", "xsmp.d90", "xsmp.q90",
          "xsmp.al", "xsmp.qr", "xsmp.qf", "xsmp.qf2", "xsmp.d0", "xsmp.d1", "mon_dec0", "mon_dec1", "acc"]
 PHASES = ["p0", "p90", "p180", "p270"]
 
@@ -34,7 +34,7 @@ def segment(phase):
 
 def stages(phase):
     """Retiming stages used at a phase selection: name, data, clock, output."""
-    chain = [("first", "xsmp.dq", "xsmp.ca", "xsmp.qa"), ("second", "xsmp.qa", "xsmp.cb", "xsmp.qb")]
+    chain = [("first", "xsmp.dq", "xsmp.rep2", "xsmp.ql"), ("second", "xsmp.ql", "xsmp.cb", "xsmp.qb")]
     chain += {
         0: [("hop90", "xsmp.d90", "p90", "xsmp.q90")],
         1: [("hop180", "xsmp.qb", "p180", "xsmp.q180"), ("hop90", "xsmp.d90", "p90", "xsmp.q90")],
@@ -83,7 +83,7 @@ def stimulus(vdd):
     pad_values.append(0.0)
     first = int(np.ceil((search_begin - START) / PHASE_PERIOD)) + 1
     opens = [edge_time(0, first + i) + WINDOW_OPEN for i in range(len(THRESHOLD_STEPS_MV))]
-    search_end = opens[-1] + WINDOW_WIDTH + 0.1e-9
+    search_end = opens[-1] + PHASE_PERIOD
     sar = [("acc", opens, THRESHOLD_STEPS_MV, THRESHOLD_STEPS_MV, (search_begin, search_end + 1e-9))]
     pattern = steps([v * 1e-3 for v in pad_values], pad_times)
     return mp0, mp1, pattern, windows, sar, search_end

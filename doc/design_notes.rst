@@ -94,16 +94,41 @@ Retiming chain at mon_phase 2
    One fixed p180 hop for phases 0 and 3 left 310 ps at phase 2, because the flip-flops' clock to output (200 to 330 ps) had been underestimated. The hops are now chosen per phase.
 
 Offset trim unit
-   A 1 uA unit taken straight from vbs gave 10 mV per code, so a second mirror steps vbs down to 0.125 uA. Plain two's-complement sinks loaded the integrating nodes with up to 63 units at small negative codes and made the step lopsided, so the trim is decoded to sign and magnitude. A 5 mV offset from unequal switch drain load on the two nodes is balanced by a dummy off switch. Negative codes still move the threshold more than positive ones (3.6 against 2.5 mV per code at ff), and the cause is not yet found.
+   A 1 uA unit taken straight from vbs gave 10 mV per code, so a second mirror steps vbs down to 0.125 uA. Plain two's-complement sinks loaded the integrating nodes with up to 63 units at small negative codes and made the step lopsided, so the trim is decoded to sign and magnitude. A 5 mV offset from unequal switch drain load on the two nodes is balanced by a dummy off switch. Negative codes still moved the threshold more than positive ones (3.6 against 2.5 mV per code at ff). The cause was the switches' own capacitance on the integrating nodes, see the offset trim notes below.
 
 Bench time step
-   A 1 ps transient step forced 1 ps maximum steps and made each run very slow, and one run with a 4 ps maximum step aborted with a time step too small. The bench uses 5 ps and fails on any abort in the log.
+   A 1 ps transient step forced 1 ps maximum steps and made each run very slow, and one run with a 4 ps maximum step aborted with a time step too small. The bench used 5 ps and fails on any abort in the log.
+
+Bench time
+   The timing bench took about 13 CPU minutes a corner in four runs of one phase selection and a 40-decision threshold ramp at three trim codes, longer than the lane. It now runs once: the four phase selections follow each other by switching mon_phase, and the threshold at code 64 comes from a binary search driven by the bench from the latch output. A maximum step of 20 ps moved the edges by 2 ps at most against 5 ps and ran 2.6 times faster.
 
 Retiming gap at mon_phase 3
    The p180 hop used for mon_phase 3 made its own clock from p180 through two local inverters and then passed two levels of select gates, so at ss its data changed only 396 ps before the falling edge of clk312. The flip-flop now takes p180 and p180b straight from the clock buffer, which raises that gap to 479 ps at ss.
 
 Sampling instant
-   The lane puts the monitor's sampling instant 137 ps (tt), 107 ps (ss) and 160 ps (ff) before the centre of the pad UI, so the replica path is about 135 ps short at tt. Two more inverters in the half-UI delay add 123, 171 and 89 ps, which would put the instant within -14 to +64 ps, but they move the decision later against the retiming chain, whose smallest gap at ss then falls to 350 ps (slack 33 ps). An rppd and MIM delay stage in place of the inverters moved even more over corners, because the slow corner also takes the slow resistor and capacitor. The delay and the chain must be changed together, and until then the row stands open.
+   The lane put the monitor's sampling instant 137 ps (tt), 107 ps (ss) and 160 ps (ff) before the centre of the pad UI, so the replica path was about 135 ps short at tt. Two more inverters in the half-UI delay add 123, 171 and 89 ps, which would put the instant within -14 to +64 ps, but they moved the decision later against the retiming chain, whose smallest gap at ss then fell to 350 ps (slack 33 ps). An rppd and MIM delay stage in place of the inverters moved even more over corners, because the slow corner also takes the slow resistor and capacitor.
+
+   The missing delay is nearly the same at every corner, because the replica's gates already track the data path. The middle stage of the half-UI delay is therefore current-starved from vbs, whose 10 uA comes from the reference current and not from the process, with both edges starved so that sclk keeps its 0.8 ns evaluation window. At 30 uA the stage added 77, 65 and 70 ps at tt, ss and ff, and at 20 uA it centres the instant.
+
+No decision at ss and -40 C
+   At ss, 1.14 V and -40 C the latch output stayed at 0 V while the pads stepped by +-20 mV. In the StrongARM the integrating nodes start one PMOS threshold above ground, the cross-coupled PMOS must then open and the outputs must rise past an NMOS threshold, so the input current has to lift dn by about Vtn + |Vtp|, close to 1.14 V when cold. The outputs reached only 0.61 and 0.34 V in the 0.8 ns window. Input pairs of 10, 15 and 20 um made it worse, because their drains add as much capacitance on dn as they add current. The comparator is now a double-tail: the input stage integrates dn and dp from ground, and a latch with its own tail starts from vdd and is held there by two PMOS on dp and dn until they have risen. It decides in about 0.34 to 0.43 ns at ss and -40 C with the first sizes.
+
+Hysteresis from the set-reset latch
+   The first double-tail drove a NAND set-reset latch straight from its outputs. The latch's gate load on outa and outb depends on its state, which gave about 15 mV of hysteresis, so a binary search of the threshold stayed on one side. Small inverters now isolate the outputs and drive a NOR latch.
+
+Offset trim through the switches' capacitance
+   With the sinks switched at their drains, one code moved the threshold about 10 mV at tt (0.25 mV at code 0, 11.75 mV at code 1), and five times less unit current still gave 10.75 mV. The step came from the unit's node capacitance that the switch adds to dp or dn, not from its current. Units switched at their sources, with their drains always on the nodes, moved the threshold by less than 0.25 mV at 0.2 uA a unit. The trim now steers 1 uA units into two mirror diodes whose outputs sit on dp and dn whatever the code, and gives 2.5 mV at codes +-1 and 18.25 mV at +-8 at tt, the same for both signs. 3 uA always flow in both mirrors, so they settle within one decision.
+
+Calibration common mode
+   In calibration the signal pair was only shorted to itself, and the comparator's kick carried the floating gates about 0.2 V above the pads. The code found there left 6.5 mV of offset at the pads on one sample where the untrimmed offset was -6 mV. Both gates now sit on a tap of two 40 kohm resistors across the pads with 100 fF, and the same sample ends 3.5 mV from zero, which is the step of the binary search's last code.
+
+Offset of the latch
+   With a 2 um latch pull-down and 2 um hold devices the latch started to regenerate before the input stage had developed its difference, so the latch's own mismatch set the offset. One mismatch sample read -50 mV untrimmed, -58 mV of it from the latch devices alone, and eight samples spread about 30 mV rms, close to the trim range. Wider hold devices cured the offset (-6 mV from the latch at 12 um) but took 0.7 ns or more to decide at ss and -40 C, and a weaker latch tail or a later latch clock did neither. Inputs of 10 um for current, hold devices of 4 um and a 1u/0.26u latch pull-down, which trades gain for matching, read -10 mV untrimmed on the same sample and decide in 0.55 to 0.65 ns at ss and -40 C.
+
+Retiming with two decisions a cycle
+   Both decisions of a rail byte must reach the logic in the same clk312 cycle. A decision captured on the falling edge of clk312 and passed to a final flip-flop on the same edge changed 168 ps after that edge at mon_phase 3, so that position now waits half a cycle on the rising edge. The phase decode first named its outputs the wrong way round, and the timing bench's latency check found the swapped bytes at mon_phase 0.
+
+   The first flip-flop ran on the rising edge of sclk through four inverters, which needs every decision 0.4 ns before the end of evaluation. The slower comparator of the previous note decides 0.65 ns after sclk falls at ss and -40 C, and more delay on that clock pushed the flip-flop's output past the next edge. The first flip-flop now runs on rep2 of the next sample, 0.45 ns before sclk falls at ss and -40 C, and the flip-flop on the falling edge of psel follows it directly. A flip-flop on sclk between the two saw its data change 345 ps after its edge at ss and -40 C, so it was left out.
 
 Benches
 -------
