@@ -1,10 +1,10 @@
 package nelquo_pkg;
 
   // decision latency a phase, launch edge to capture edge in clk312 cycles
-  localparam int LATENCY_PH0 = 3;
-  localparam int LATENCY_PH1 = 3;
-  localparam int LATENCY_PH2 = 3;
-  localparam int LATENCY_PH3 = 3;
+  localparam int LATENCY_PH0 = 4;
+  localparam int LATENCY_PH1 = 4;
+  localparam int LATENCY_PH2 = 4;
+  localparam int LATENCY_PH3 = 4;
   localparam int LATENCY_DEPTH = 15;
 
   // prbs13
