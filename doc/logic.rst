@@ -10,216 +10,7 @@ A 32-bit word is taken from ``word`` at the rising edge that ends a cycle in whi
 
 The PRBS13 generator makes 32 bits a word on b[n] = b[n-1] xor b[n-2] xor b[n-12] xor b[n-13]. Its seed holds the first 13 bits of the sequence, b[0] in bit 12, and resets to 0x1FFF, so the first word after reset starts with thirteen ones followed by 0110110110111100. A write to the seed register restarts the sequence from the new seed. The rails carry PRBS13 while the self-test runs, and afterwards whichever source the control register selects.
 
-Ports
------
-
-.. list-table::
-   :header-rows: 1
-   :widths: 18 8 10 64
-
-   * - port
-     - width
-     - direction
-     - description
-   * - ``clk312``
-     - 1
-     - in
-     - 312.5 MHz clock of the logic and the 8:4 stages
-   * - ``rst_n``
-     - 1
-     - in
-     - reset, asserted low, released synchronously
-   * - ``word``
-     - 32
-     - in
-     - parallel data, taken at the end of the cycle that ``word_en`` marks
-   * - ``word_en``
-     - 1
-     - out
-     - high every second ``clk312`` cycle
-   * - ``reg_addr``
-     - 6
-     - in
-     - register address
-   * - ``reg_wdata``
-     - 16
-     - in
-     - write data, taken on the rising edge while ``reg_wr`` is high
-   * - ``reg_wr``
-     - 1
-     - in
-     - write strobe
-   * - ``reg_rdata``
-     - 16
-     - out
-     - read data of the address presented in the cycle before
-   * - ``rail_msb``, ``rail_lsb``
-     - 8, 8
-     - out
-     - serializer rails, launched on the rising edge and captured by the 8:4 on the falling edge
-   * - ``trim_msb``, ``trim_lsb``
-     - 5, 5
-     - out
-     - segment trim codes, 16 nominal, 1 % of the segment a code
-   * - ``thr_code``
-     - 7
-     - out
-     - threshold DAC code, code 64 at 0 mV, 6.25 mV a code
-   * - ``ofs_trim``
-     - 6
-     - out
-     - sampler offset trim, two's complement, -32 to 31
-   * - ``mon_phase``
-     - 2
-     - out
-     - sampler phase k, deciding positions k and k+4 of each cycle
-   * - ``cal_en``
-     - 1
-     - out
-     - shorts the sampler inputs for offset calibration
-   * - ``mon_dec``
-     - 2
-     - in
-     - decisions of positions k (bit 0) and k+4 (bit 1), launched by the falling edge of ``clk312``
-
-Registers
----------
-
-The bus is synchronous to ``clk312``. A write takes ``reg_wdata`` on the rising edge at which ``reg_wr`` is high, and ``reg_rdata`` shows the register at ``reg_addr`` one cycle after the address. Writes other than the start bit are ignored while the self-test runs, because the settings are in use. Unused bits read 0, and unused addresses read 0.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 8 14 8 12 58
-
-   * - address
-     - name
-     - access
-     - reset
-     - fields
-   * - 0x00
-     - control
-     - rw
-     - 0x0002
-     - bit 0 start (write 1 to start the self-test, reads 0), bit 1 send PRBS13 in mission mode (0 sends ``word``)
-   * - 0x01
-     - status
-     - r
-     - 0x0000
-     - bit 0 busy, bit 1 finished, bit 2 passed (finished with no flag), bits 6:4 step at which the self-test is or stopped, bits 9:8 phase at which the lock step is or stopped
-   * - 0x02
-     - flags
-     - r
-     - 0x0000
-     - bit 0 offset out of range, bit 1 lock time-out, bit 2 check error, bit 3 trim at range end, bit 4 levels collapsed or out of order, bit 5 eye closed, bit 6 step time-out, all held until the next start
-   * - 0x03
-     - trim
-     - rw
-     - 0x1010
-     - bits 4:0 ``trim_msb`` and bits 12:8 ``trim_lsb``, loaded by the level loop
-   * - 0x04
-     - offset
-     - rw
-     - 0x0000
-     - bits 5:0 ``ofs_trim``, loaded by the offset loop
-   * - 0x05
-     - threshold
-     - rw
-     - 0x0040
-     - bits 6:0 ``thr_code`` outside the self-test
-   * - 0x06
-     - phase
-     - rw
-     - 0x0000
-     - bits 1:0 ``mon_phase`` of the level loop, the scan and mission mode
-   * - 0x07
-     - latency
-     - rw
-     - 0x3333
-     - four 4-bit latencies in ``clk312`` cycles, phase 0 in bits 3:0, reset from ``LATENCY_PH0`` to ``LATENCY_PH3``
-   * - 0x08
-     - dwell
-     - rw
-     - 0x0800
-     - scan measurement a code in word clocks (2,048), where 0 counts as 1
-   * - 0x09
-     - words low
-     - r
-     - 0x0000
-     - bits 15:0 of the word clocks of the last self-test
-   * - 0x0A
-     - words high
-     - r
-     - 0x0000
-     - bits 23:16 of the word clocks of the last self-test
-   * - 0x0B
-     - lower eye
-     - r
-     - 0x0000
-     - bits 6:0 first clean code, bits 14:8 last clean code, bit 15 clean code found
-   * - 0x0C
-     - middle eye
-     - r
-     - 0x0000
-     - as the lower eye
-   * - 0x0D
-     - upper eye
-     - r
-     - 0x0000
-     - as the lower eye
-   * - 0x0E
-     - outer flips
-     - r
-     - 0x0000
-     - last flip of level +3 (bits 5:0) and of level -3 (bits 13:8), ``ofs_trim`` codes
-   * - 0x0F
-     - inner flips
-     - r
-     - 0x0000
-     - last flip of level +1 (bits 5:0) and of level -1 (bits 13:8)
-   * - 0x10
-     - PRBS seed
-     - rw
-     - 0x1FFF
-     - bits 12:0, a write restarts the generator and a zero seed is not taken
-   * - 0x3F
-     - identity
-     - r
-     - 0x4E51
-     -
-
-Bring-up sequence
------------------
-
-A write of 1 to control bit 0 starts the self-test. The sequencer runs the steps below in order, and each step counts its own time in word clocks. The counts in the table are those of the RTL, measured by the self-test word counter (registers 0x09 and 0x0A) in the cocotb bench. A step that stops with a flag, or overruns its count by an eighth, ends the self-test. The flag stays in the flags register, the codes found so far stay in their registers, and the logic returns to mission mode with ``cal_en`` low and the rails running.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 24 50 13 13
-
-   * - step
-     - content
-     - word clocks
-     - time-out
-   * - offset calibration
-     - ``cal_en`` high, ``thr_code`` 64, six steps of 16 settle and 128 measure
-     - 864
-     - 972
-   * - checker lock
-     - at each of the four phases: 16 settle, lock within 240 at code 64, then 16 settle and 112 measure at codes 96 and 32
-     - 2,048
-     - 2,304
-   * - level trim
-     - 8 passes of an outer and an inner search, 5 steps each, two flips a step, each flip 6 steps of 16 settle and 64 measure
-     - 76,800
-     - 86,400
-   * - margin scan
-     - 128 codes of 16 settle and the dwell (2,048)
-     - 264,192
-     - 297,216
-   * - total
-     -
-     - 343,904
-     -
+The ports, the registers and the bring-up sequence with its word clocks and time-outs are tabled in the README.
 
 Checker
 -------
