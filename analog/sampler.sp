@@ -114,16 +114,16 @@ xnlr2 vss rep2 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ fanout 3 with the next
 xplr2 vdd rep2 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ fanout 3 with the next stage
 
 * half-UI delay
-* The middle stage is current-starved from vbs, so its share of the delay follows the reference
-* current and not the process. The rest of the path tracks the data path.
+* The middle stage is current-starved from vbs, so its delay follows the reference current and not
+* the process. The rest of the path tracks the data path.
 xnb0 sbp vbs vss vss sg13_lv_nmos w=2u l=1u ng=1 $ 10 uA, same as the vbs diode
 xpb1 sbp sbp vdd vdd sg13_lv_pmos w=4u l=1u ng=2 $ local diode, keeps the switching off vbs
 xpb2 sbn sbp vdd vdd sg13_lv_pmos w=4u l=1u ng=2 $ 10 uA into the nmos diode
 xnb3 sbn sbn vss vss sg13_lv_nmos w=2u l=1u ng=1 $ local diode
 xnh1 half1 rep2 hn vss sg13_lv_nmos w=1u l=0.13u ng=1 $ switch
-xnhs hn sbn vss vss sg13_lv_nmos w=4u l=1u ng=2 $ starved fall
+xnhs hn sbn vss vss sg13_lv_nmos w=5u l=1u ng=2 $ 25 uA, starved fall, sets the sampling instant
 xph1 half1 rep2 hp vdd sg13_lv_pmos w=2u l=0.13u ng=1 $ switch
-xphs hp sbp vdd vdd sg13_lv_pmos w=8u l=1u ng=4 $ starved rise
+xphs hp sbp vdd vdd sg13_lv_pmos w=10u l=1u ng=5 $ 25 uA, starved rise, keeps the 0.8 ns evaluation window
 xnh2 half2 half1 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ delay stage
 xph2 half2 half1 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ delay stage
 xnlh2 vss half2 vss vss sg13_lv_nmos w=1.25u l=0.13u ng=1 $ fanout 3 with the next stage
@@ -136,9 +136,8 @@ xntip inp calb gip vss sg13_lv_nmos w=3u l=0.13u ng=1 $ both halves are weak at 
 xptip inp cal_en gip vdd sg13_lv_pmos w=6u l=0.13u ng=1 $ both halves are weak at mid-rail at ss, so it is wide
 xntin inn calb gin vss sg13_lv_nmos w=3u l=0.13u ng=1 $ both halves are weak at mid-rail at ss, so it is wide
 xptin inn cal_en gin vdd sg13_lv_pmos w=6u l=0.13u ng=1 $ both halves are weak at mid-rail at ss, so it is wide
-* In calibration both gates sit on the pads' common mode, taken from a resistor tap with a capacitor
-* that soaks up the comparator's kick as the pads do. Shorted to each other alone, the gates rose
-* about 0.2 V above the pads, and the trim found there left up to 6 mV at the pads.
+* In calibration both gates sit on the pads' common mode from a resistor tap. Its capacitor takes the
+* comparator's kick as the pads do, so the trim holds at the pads.
 xrcmp inp padcm vss rhigh w=0.5u l=12u b=0 $ about 40 kohm, 0.1 % of the pad load
 xrcmn inn padcm vss rhigh w=0.5u l=12u b=0 $ about 40 kohm, matches xrcmp
 xccm padcm vss cap_cmim w=8u l=8u $ about 100 fF, half a pad
@@ -148,8 +147,8 @@ xntcn gin cal_en padcm vss sg13_lv_nmos w=3u l=0.13u ng=1 $ as wide as the input
 xptcn gin calb padcm vdd sg13_lv_pmos w=6u l=0.13u ng=1 $ as wide as the input pass gates
 
 * double-tail comparator, pmos inputs because the pads sit near 0.55 V at ss
-* The first stage integrates on dn and dp from ground, and the latch below starts from vdd with its own
-* tail. A strongarm stacks an nmos and a pmos threshold on dn, which left no decision at ss and -40 C.
+* The first stage integrates dn and dp from ground and the latch starts from vdd on its own tail, so
+* no nmos and pmos threshold stack on one node, which a strongarm cannot avoid at 1.14 V and -40 C.
 xtail tail sclk vdd vdd sg13_lv_pmos w=10u l=0.13u ng=1 $ evaluates while sclk is low
 xisp dn gip tail vdd sg13_lv_pmos w=10u l=0.13u ng=1 $ about 10 fF of gate on the pad, wide for current at ss and -40 C
 xisn dp gin tail vdd sg13_lv_pmos w=10u l=0.13u ng=1 $ about 10 fF of gate on the pad, wide for current at ss and -40 C
@@ -168,9 +167,8 @@ xlra outa dp vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 $ holds outa high until dp h
 xlrb outb dn vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 $ holds outb high until dn has risen
 
 * offset trim, a current sink on each integrating node
-* The code steers 1 uA units into the mirror diodes, so dp and dn always carry the same two output
-* devices and their load does not change with the code. Switches on those nodes moved the
-* threshold about 10 mV a code through their own capacitance.
+* The code steers 1 uA units into the mirror diodes, so the load on dp and dn is the same at every code.
+* Switches on those nodes would trim through their capacitance, about 10 mV a unit.
 xtb0 trimp vbs vss vss sg13_lv_nmos w=0.2u l=1u ng=1 $ 1 uA from vbs
 xtb1 trimp trimp vdd vdd sg13_lv_pmos w=1u l=1u ng=1 $ unit diode, l=1u for matching
 xtbp gp trimp vdd vdd sg13_lv_pmos w=3u l=1u ng=3 $ 3 uA always on, so the mirror settles within a decision
@@ -256,8 +254,7 @@ xun5 un5 trimp vdd vdd sg13_lv_pmos w=1u l=1u ng=1 $ 1 unit
 xwn5 gn of5b un5 vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 $ unit switch
 
 * sr latch, set by the output that falls
-* Inverters keep the latch off outa and outb. The latch's gate load depends on its state, and on
-* the outputs directly it gave about 15 mV of hysteresis.
+* inverters keep the latch's state-dependent load, and so hysteresis, off outa and outb
 xnya ya outa vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ same load on both outputs whatever the state
 xpya ya outa vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ same load on both outputs whatever the state
 xnyb yb outb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ same load on both outputs whatever the state
@@ -298,10 +295,10 @@ xnod inner outer vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ static decode
 xpod inner outer vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ static decode
 
 * retiming chain
-* The first flip-flop takes the latch on the edge of rep2 that comes with the next sample, about
-* 0.4 ns before sclk falls, so it tracks the sampling clock and sits between the slowest and the fastest
-* decision. The second takes it on the falling edge of psel, and fixed-phase hops then bring every
-* phase selection to ph90, or ph180 for mon_phase 3, which lies at least 400 ps from both edges of clk312.
+* The first flip-flop runs on rep2 of the next sample, about 0.4 ns before sclk falls, so it tracks
+* the sampling clock between the slowest and the fastest decision. The second runs on the falling edge
+* of psel. Fixed-phase hops then bring every phase selection to ph90, or ph180 for mon_phase 3, at
+* least 400 ps from both edges of clk312.
 xfl dq rep2 rep1 ql vdd vss sampler_dff wn=0.5u wp=1u
 xncb1 cb psel vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ local clock, rises as psel falls
 xpcb1 cb psel vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ local clock, rises as psel falls
@@ -317,10 +314,9 @@ xf90 d90 p90 p90b q90 vdd vss sampler_dff wn=0.5u wp=1u
 xmal qb q90 k3 k3b al vdd vss sampler_mux
 
 * two decisions a clk312 cycle
-* Phases 1 and 2 bring position k to the rising edge of clk312 and phases 0 and 3 to the falling edge,
-* so the two final flip-flops swap their sources with the phase. Position k of phases 0 and 3 waits
-* half a cycle on the rising edge, because a flip-flop fed from the same edge sees its data change
-* one clock-to-output delay after that edge.
+* Position k reaches the rising edge of clk312 at phases 1 and 2 and the falling edge at phases 0 and
+* 3, so the final flip-flops swap their sources with the phase. At phases 0 and 3 it waits half a cycle
+* on the rising edge, because a flip-flop fed from the same edge would see its data change at once.
 xfr al c312 c312b qr vdd vss sampler_dff wn=0.5u wp=1u
 xff al c312b c312 qf vdd vss sampler_dff wn=0.5u wp=1u
 xff2 qf c312 c312b qf2 vdd vss sampler_dff wn=0.5u wp=1u
