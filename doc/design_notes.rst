@@ -108,7 +108,7 @@ Retiming gap at mon_phase 3
 Sampling instant
    The lane put the monitor's sampling instant 137 ps (tt), 107 ps (ss) and 160 ps (ff) before the centre of the pad UI, so the replica path was about 135 ps short at tt. Two more inverters in the half-UI delay add 123, 171 and 89 ps, which would put the instant within -14 to +64 ps, but they moved the decision later against the retiming chain, whose smallest gap at ss then fell to 350 ps (slack 33 ps). An rppd and MIM delay stage in place of the inverters moved even more over corners, because the slow corner also takes the slow resistor and capacitor.
 
-   The missing delay is nearly the same at every corner, because the replica's gates already track the data path. The middle stage of the half-UI delay is therefore current-starved from vbs, whose 10 uA comes from the reference current and not from the process, with both edges starved so that sclk keeps its 0.8 ns evaluation window. At 30 uA the stage added 77, 65 and 70 ps at tt, ss and ff, and at 20 uA it centres the instant.
+   The missing delay is nearly the same at every corner, because the replica's gates already track the data path. The middle stage of the half-UI delay is therefore current-starved from vbs, whose 10 uA comes from the reference current and not from the process, with both edges starved so that sclk keeps its 0.8 ns evaluation window. At 30 uA the stage added 77, 65 and 70 ps at tt, ss and ff. The comparator of the later notes loads sclk more, and at 25 uA the lane puts the instant within the middle half of the UI at every corner and crossing run (figures in the sampler section of the lane results).
 
 No decision at ss and -40 C
    At ss, 1.14 V and -40 C the latch output stayed at 0 V while the pads stepped by +-20 mV. In the StrongARM the integrating nodes start one PMOS threshold above ground, the cross-coupled PMOS must then open and the outputs must rise past an NMOS threshold, so the input current has to lift dn by about Vtn + |Vtp|, close to 1.14 V when cold. The outputs reached only 0.61 and 0.34 V in the 0.8 ns window. Input pairs of 10, 15 and 20 um made it worse, because their drains add as much capacitance on dn as they add current. The comparator is now a double-tail: the input stage integrates dn and dp from ground, and a latch with its own tail starts from vdd and is held there by two PMOS on dp and dn until they have risen. It decides in about 0.34 to 0.43 ns at ss and -40 C with the first sizes.
