@@ -163,11 +163,11 @@ Results
 -------
 
 All figures below are model figures from parameters of schematic block runs (``make model-params`` at
-commit 3f6e2ac, circuits of the sampler, driver and logic branches as merged there). The self-test is the
-RTL under cocotb with 2 mV rms of Gaussian noise at the sampler. The tt row comes from the model bench
-(``signoff sim signoff/nelquo.toml model --corner tt``); the ss and ff rows come from the logic's
-``run_selftest`` on the committed parameters and the model's eye functions at the codes it returned,
-without ``signoff``.
+commit 6eb42ec, with the circuits of the sampler, driver and logic branches as merged there). The
+self-test is the RTL under cocotb with 2 mV rms of Gaussian noise at the sampler, run through the
+logic's ``run_selftest`` on the committed parameters, and the eyes are the model's at the codes it
+returned. The model bench itself (``signoff sim signoff/nelquo.toml model --corner tt``) gave the same
+codes, word clocks and eyes at tt.
 
 .. list-table::
    :header-rows: 1
@@ -177,17 +177,17 @@ without ``signoff``.
      - ss
      - ff
    * - block runs, ngspice CPU (s)
-     - 402
-     - 325
-     - 465
+     - 474
+     - 458
+     - 574
    * - sampling instant from the pad UI centre (ps)
      - -3.6
      - 33.0
      - -35.3
    * - sampler threshold at offset trim -16, 0, 16 (mV)
-     - -38.4, 0.8, 38.0
-     - -38.0, -0.8, 38.4
-     - -42.6, 0.6, 41.8
+     - -39.3, 0.7, 38.7
+     - -38.7, -0.7, 39.3
+     - -43.0, 0.5, 41.5
    * - levels at trims 16/16, sampling instant, ISI removed (mV)
      - +-101.5, +-295.5
      - +-102.3, +-299.4
@@ -217,6 +217,12 @@ The threshold DAC runs from vdd to vss, so its codes 16, 48, 80 and 112 stand fo
 315 mV at ff (1.26 V) and for +-285 and +-95 mV at ss. The level loop trims the levels to those
 points, and at ff that asks 8 % more swing of a driver whose levels do not follow the supply, so the
 LSB trim reaches the end of its range.
+
+At the ss_cold crossing (ss, 1.14 V, -40 C) the model bench (``make crossing BENCH=model
+CROSSING=ss_cold``) gave 343,904 word clocks with the self-test passed, codes 13, 19 and 2, and a
+far-end eye of 102.9, 96.8 and 99.5 mV over the whole PRBS13. Its block runs put the sampling instant
+70.6 ps after the UI centre, and the sampler threshold at trim codes -16, 0 and 16 at -2.5, -0.7 and
+3.1 mV, so the offset trim barely acts there.
 
 ``make scan CORNER=tt`` at commit 3f6e2ac compared the model with a transistor run of its own (schematic,
 PRBS13 with 64 preamble and 128 compared symbols, trims at 16, no logic, 20 ps largest time step).
