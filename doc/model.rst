@@ -163,11 +163,10 @@ Results
 -------
 
 All figures below are model figures from parameters of schematic block runs (``make model-params`` at
-commit 6eb42ec, with the circuits of the sampler, driver and logic branches as merged there). The
+commit 51c519a, with the circuits of the sampler, driver and logic branches as merged there). The
 self-test is the RTL under cocotb with 2 mV rms of Gaussian noise at the sampler, run through the
 logic's ``run_selftest`` on the committed parameters, and the eyes are the model's at the codes it
-returned. The model bench itself (``signoff sim signoff/nelquo.toml model --corner tt``) gave the same
-codes, word clocks and eyes at tt.
+returned.
 
 .. list-table::
    :header-rows: 1
@@ -177,21 +176,21 @@ codes, word clocks and eyes at tt.
      - ss
      - ff
    * - block runs, ngspice CPU (s)
-     - 474
-     - 458
-     - 574
+     - 421
+     - 347
+     - 456
    * - sampling instant from the pad UI centre (ps)
-     - -3.6
-     - 33.0
-     - -35.3
+     - -19.5
+     - 29.6
+     - -54.2
    * - sampler threshold at offset trim -16, 0, 16 (mV)
-     - -39.3, 0.7, 38.7
-     - -38.7, -0.7, 39.3
-     - -43.0, 0.5, 41.5
+     - -29.4, 0.7, 28.8
+     - -35.4, -0.7, 35.9
+     - -29.8, 0.5, 28.3
    * - levels at trims 16/16, sampling instant, ISI removed (mV)
-     - +-101.5, +-295.5
-     - +-102.3, +-299.4
-     - +-102.1, +-291.9
+     - +-101.9, +-295.0
+     - +-102.0, +-298.8
+     - +-102.0, +-289.2
    * - self-test word clocks, result
      - 343,904, passed
      - 343,904, passed
@@ -199,32 +198,32 @@ codes, word clocks and eyes at tt.
    * - codes found (trim_msb, trim_lsb, ofs_trim)
      - 16, 22, -1
      - 9, 15, 0
-     - 22, 31, -1
+     - 21, 31, -1
    * - far-end eye, whole PRBS13, best phase, no noise: upper, mid, lower (mV)
-     - 110.7, 105.4, 107.5
-     - 103.7, 98.8, 99.0
-     - 117.0, 108.7, 113.9
+     - 109.9, 106.2, 106.4
+     - 103.3, 98.6, 98.7
+     - 116.7, 106.3, 113.6
    * - far-end eye on the lane's segment (mV)
-     - 131.6, 122.6, 133.8
-     - 123.5, 113.6, 125.8
-     - 141.0, 130.9, 143.1
+     - 131.4, 122.4, 133.3
+     - 123.2, 113.2, 125.3
+     - 140.7, 128.6, 142.9
    * - estimated log10 bit error rate, 2 mV rms noise and 5 ps rms jitter
-     - -24.7
-     - -26.2
-     - -18.1
+     - -22.8
+     - -26.1
+     - -18.2
 
 The threshold DAC runs from vdd to vss, so its codes 16, 48, 80 and 112 stand for -315, -105, 105 and
 315 mV at ff (1.26 V) and for +-285 and +-95 mV at ss. The level loop trims the levels to those
 points, and at ff that asks 8 % more swing of a driver whose levels do not follow the supply, so the
 LSB trim reaches the end of its range.
 
-At the ss_cold crossing (ss, 1.14 V, -40 C) the model bench (``make crossing BENCH=model
-CROSSING=ss_cold``) gave 343,904 word clocks with the self-test passed, codes 13, 19 and 2, and a
+With the sampler of commit 6eb42ec, the model bench at the ss_cold crossing (ss, 1.14 V, -40 C,
+``make crossing BENCH=model CROSSING=ss_cold``) gave 343,904 word clocks with the self-test passed, codes 13, 19 and 2, and a
 far-end eye of 102.9, 96.8 and 99.5 mV over the whole PRBS13. Its block runs put the sampling instant
 70.6 ps after the UI centre, and the sampler threshold at trim codes -16, 0 and 16 at -2.5, -0.7 and
 3.1 mV, so the offset trim barely acts there.
 
-``make scan CORNER=tt`` at commit 3f6e2ac compared the model with a transistor run of its own (schematic,
+``make scan CORNER=tt`` at commit 3f6e2ac (the sampler before its last change) compared the model with a transistor run of its own (schematic,
 PRBS13 with 64 preamble and 128 compared symbols, trims at 16, no logic, 20 ps largest time step).
 
 .. list-table::
