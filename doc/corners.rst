@@ -90,3 +90,7 @@ All figures are schematic. A row with ``at = {temp = [-40, 105]}`` runs at both 
      - ss_cold, ff_hot_low, ff_wcs, ss_bcs
      - settles from a dead H-bridge in 0.98, 1.77, 1.66 and 1.34 us to within 0.04 mV of the operating point
      - met, no second operating point
+   * - model
+     - ss_cold
+     - self-test 343,904 word clocks and passed, model far-end eye 96.8 mV; the offset trim moved the threshold by only -2.5, -0.7 and +3.1 mV at codes -16, 0 and 16 (sampler of that time)
+     - selftest, model_eye and selftest_pass met; the weak trim is listed under the sampler

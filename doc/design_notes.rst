@@ -93,6 +93,9 @@ Threshold DAC
 Zero at code 64
    With the two fixed end resistors differing by exactly one step, code 64 read -0.2 mV, because at code 64 the refp and refn strings sit in different switch states with different switch resistance. A difference of 3.65 um instead of 3.9 um puts code 64 within 0.05 mV at every corner.
 
+Targets that follow the supply
+   The level loop trims the outer levels to codes 64 +- 48 and the inner ones to 64 +- 16, and the string runs from vdd to vss, so those targets scale with the supply: 315 mV at 1.26 V and 285 mV at 1.14 V against 300 mV at 1.20 V. The driver's swing follows iref and the rppd termination instead. At ss the loop therefore trims both segments down by about 8 % (trims 9 and 15), and at ff it asks for about 8 % more swing than the trims reach and stops with the trim range flag (trim_lsb at 31). The self-test at ff stands in the pending list. The fix is a string fed from a current mirrored from iref, through rppd like the termination, so that the codes track the driver's swing over corners.
+
 Serializer
 ----------
 
