@@ -424,6 +424,7 @@ def main():
         else:
             rails, codes, params, found = logic_stimulus(folder, args.header, args.netlist, corner)
         sent = write_deck(folder, args.header, args.netlist, args.lane, args.channel, args.far_end, rails, codes)
+        (folder / "rails.txt").write_text("".join(f"{m:02x} {l:02x}\n" for m, l in zip(*rails)))
         cpu = run_ngspice(folder)
         figures = measure_run(folder, sent, vdd, int(codes["mon_phase"]))
         figures["monitor_latency_error"] = figures["monitor_latency"] - register_latency(int(codes["mon_phase"]))

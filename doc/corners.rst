@@ -94,3 +94,27 @@ All figures are schematic. A row with ``at = {temp = [-40, 105]}`` runs at both 
      - ss_cold
      - self-test 343,904 word clocks and passed, model far-end eye 96.8 mV; the offset trim moved the threshold by only -2.5, -0.7 and +3.1 mV at codes -16, 0 and 16 (sampler of that time)
      - selftest, model_eye and selftest_pass met; the weak trim is listed under the sampler
+   * - sampler_timing
+     - ss_cold
+     - retiming slack 281.5 ps, gap 503.1 ps, no wrong decision, latency 4 at every phase, threshold at code 64 -0.06 mV
+     - met; the monitor gave no decision here before the double-tail comparator
+   * - sampler_timing
+     - ff_hot_low
+     - slack 459.0 ps (450.8 ps at -40 C), gap 545.8 ps, no wrong decision, latency 4, threshold -1.69 mV
+     - met
+   * - sampler_timing
+     - ff_wcs
+     - slack 389.2 ps, gap 452.4 ps, no wrong decision, latency 4, threshold 0.06 mV
+     - met
+   * - sampler_timing
+     - ss_bcs
+     - slack 268.1 ps (281.5 ps at -40 C), gap 493.7 ps, no wrong decision, latency 4, threshold -0.06 mV
+     - met
+   * - lane
+     - ff_hot_low, ff_wcs, ss_bcs
+     - sampling instant -44.0, -56.1 and +32.6 ps from the pad UI centre, 0 errors, far-end eye 111.8, 120.4 and 107.4 mV, pad common mode 0.561 to 0.575, 0.622 to 0.639 and 0.564 to 0.572 V
+     - met (runs with the final sampler netlist before the lane took its codes from the logic)
+   * - lane
+     - ss_cold
+     - not finished in this round
+     - not run to the end; the sampler's own bench holds the monitor there

@@ -75,6 +75,9 @@ UI centre one symbol late
 Operating point after the double-tail sampler
    With the double-tail sampler the lane's operating point failed at tt, as it already did at ss, 1.14 V, -40 C (time step too small at the pad's ESD diode, after gmin and source stepping). Nodes that only leakage defines stop Newton. A 1 Gohm shunt on every node (``rshunt``) defines them and draws under 1.2 nA, and the lane then starts in its normal state.
 
+Common mode after the trims move
+   The lane moves the trims from code 16 to the logic's codes at symbol 92, so that it can print its RLM before and after trim in one run. The common-mode loop needs hundreds of ns to settle after that step, and the segment starts 25 ns later, so the pad common mode in the segment reads 0.581 to 0.590 V at tt against 0.599 V settled in the driver bench (0.596 to 0.617 V at ss against 0.569 V). The row holds with the settling included. A longer preamble would cost about one CPU second a bit.
+
 Pre-driver
 ----------
 

@@ -103,14 +103,16 @@ Only the nominal case scans all 128 codes at a dwell of 2,048 word clocks. The o
      - reset during offset calibration
      - trims 16, ``thr_code`` 64, ``ofs_trim`` 0, ``cal_en`` low, status 0
 
-The logic bench at commit b26c8b1 (``signoff sim signoff/nelquo.toml logic --corner tt``, model figures) ran 15 cases with 3 failures and 0 unknown outputs after reset. The three misses share one cause. At tt the sent levels at the sampling instant, with both trims at 16, are 283.4 and 108.1 mV, so the LSB segment would need more than its +15 % of trim to bring the inner levels to 100 mV while the outer levels rise to 300 mV. The level loop ends with ``trim_msb`` 15 and ``trim_lsb`` 31 (levels 294.5 and 101.7 mV in the model), raises the trim range flag, and the self-test stops before the scan in ``nominal``, ``offset_during_level_trim`` and the second run of ``reset_mid_sequence``. The offset of +15 mV leaves the trims exactly where the twin puts them without offset. At ss the self-test passes with trims 9 and 21 and levels within 0.4 of a code, and the twin without noise settles after its first pass at a common code of 12 and a split of -4. With noise, the common code chosen in a pass moves between 10 and 13, because each flip is the median of about 64 decisions of one level whose samples spread with the pattern.
+The logic bench in the CI run of commit 50dfbf1 (``signoff run signoff/nelquo.toml``, bench ``logic`` at tt, model figures) ran 15 cases with one miss and 0 unknown outputs after reset. The nominal case ran the whole self-test in 343,904 word clocks by the RTL's own counter (864 offset, 2,048 lock, 76,800 level, 264,192 scan) with trims 16 and 22 and ``ofs_trim`` -1, the levels within 0.11 of a DAC code, and the eyes clean from code 19 to 45, 52 to 77 and 84 to 109. The miss is ``offset_during_level_trim``: under +15 mV of sampler offset the RTL ended at trims 16 and 25, where the twin without offset and without noise chooses 16 and 22, one LSB code outside the case's tolerance, while its levels were within 0.55 of a code. With noise the split moves by one code (two LSB codes) from pass to pass, because each flip is the median of about 64 decisions whose samples spread with the pattern, so two LSB codes of tolerance is tighter than the loop's own spread. The case stays as it was written, as a listed miss. ``ss_convergence`` passed with trims 9 and 15, and the twin without noise held a common code of 11 and a split of -1 in every pass.
 
-``make trim CORNER=ss`` at commit 72e9323 (RTL and testbench as at b26c8b1) passed 14 of the 15 cases. The nominal case ran the whole self-test in 343,904 word clocks by the RTL's own counter (864 offset, 2,048 lock, 76,800 level, 264,192 scan) with trims 9 and 21, ``ofs_trim`` 0 and the levels within 0.4 of a code. It found the lower eye clean from code 21 to 43 and the upper eye from 85 to 107. The middle eye read clean from 52 up to code 127, because the model's threshold DAC gives -5.8 mV at code 127. The miss was ``offset_during_level_trim``, with trims 8 and 17 against 8 and 20 from the twin without offset, while its levels were within 0.53 of a code. A move of one split code is two LSB codes, and the noisy run changes the split by one code from pass to pass, so two LSB codes of tolerance is tighter than the loop's own spread. ``make trim CORNER=ff`` has not been run, because there are no ff parameters yet.
+``make trim CORNER=ss`` at commit 72e9323 passed 14 of the 15 cases, with the same case missed (trims 8 and 17 against 8 and 20, levels within 0.53 of a code).
+
+At ff the self-test on the model stops in the level step with the trim range flag (``trim_lsb`` at 31), because the threshold DAC's codes follow the supply while the driver's swing does not (design notes, threshold DAC).
 
 Four more cases run only when named (``python3 tb/trim.py --cases NAME``). They drive ``mon_dec`` from a table of levels in place of the model, compare the RTL with ``model/loops.py`` on a level table with a +15 mV offset and on levels that must raise the level and trim range flags, and check the offset flag and the lock time-out with decisions held low. All four passed at commit a9f8c07.
 
 .. figure:: training_trace.png
 
-   Trial codes of the offset loop, the lock step and the level loop against word clocks, nominal case of the logic bench at tt on the model (commit b26c8b1), drawn by ``scripts/plot_training.py`` from ``trace_nominal.json``. The LSB trim rests at 31 from the second pass on.
+   Trial codes of the offset loop, the lock step and the level loop against word clocks, nominal case of the logic bench at tt on the model (CI run of commit 50dfbf1), drawn by ``scripts/plot_training.py`` from ``trace_nominal.json``.
 
-With ``tests/faults/gearbox_swap.patch`` applied to a copy (symbols 2 and 3 of every cycle exchanged in the gearbox), the same bench gave 7 failures. Every self-test stopped with a lock time-out at phase 2, and the PRBS13 known answer failed on the rails.
+With ``tests/faults/gearbox_swap.patch`` applied to a copy (symbols 2 and 3 of every cycle exchanged in the gearbox), the logic bench gave 7 failures: every self-test stopped with a lock time-out at phase 2, and the PRBS13 known answer failed on the rails. Because the logic bench carries a listed miss, sign-off judges this fault by the model bench's own row ``selftest_pass``, which the same lock time-out fails.

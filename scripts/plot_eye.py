@@ -22,6 +22,7 @@ def main():
     parser.add_argument("folder", help="lane run folder, or a signoff output folder holding one")
     parser.add_argument("--out", default="doc/eye_tt.png")
     parser.add_argument("--title", default="far-end eye, 128-symbol segment")
+    parser.add_argument("--rails", help="rail bytes the run applied (default: rails.txt beside the waveforms)")
     args = parser.parse_args()
 
     # a signoff output folder holds the run folder a few levels down
@@ -31,19 +32,22 @@ def main():
         path = found[0] if len(found) == 1 else path
 
     try:
+        rails = Path(args.rails) if args.rails else path.parent / "rails.txt"
+        if not rails.is_file():
+            raise measure.MeasureError(f"no rail file {rails}")
+        sent = bench.stimulus(*bench.read_rails(rails))[0]
         waves = measure.read_waveforms(path)
         for name in ("time", "v(farp)", "v(farn)"):
             if name not in waves:
                 raise measure.MeasureError(f"{bench.WAVEFILE} lacks {name}")
-    except measure.MeasureError as error:
+    except (measure.MeasureError, bench.BenchError, ValueError) as error:
         print(f"plot_eye: {error}", file=sys.stderr)
         return 1
 
     time = waves["time"]
     far = waves["v(farp)"] - waves["v(farn)"]
-    sent = bench.stimulus()[0]
     start = bench.FIRST_EDGE + bench.EDGE / 2
-    segment = (bench.PREAMBLE, bench.PREAMBLE + bench.SEGMENT)
+    segment = (bench.FIRST, bench.FIRST + bench.SEGMENT)
     try:
         delay = measure.latency(time, far, sent, start)
         eye = measure.eye_scan(time, far, sent, start + delay, segment)

@@ -1,66 +1,143 @@
 # Nelquo
 
-Nelquo is a PAM4 transmitter slice for 2.5 GBd (5 Gb/s) in IHP SG13G2, built from the 1.2 V core devices. It drives a 100 mm differential route in an organic package from a switch die to an optical-engine chiplet, and it carries its own self-test: a monitor sampler on the pad with a 7-bit threshold DAC, a PRBS checker and a voltage-margin scan.
+Nelquo is a PAM4 transmitter slice for 2.5 GBd (5 Gb/s) in IHP SG13G2, built from the 1.2 V core devices. It drives a 100 mm differential route in an organic package from a switch die to an optical-engine chiplet, and it tests itself: a monitor sampler on the pad with a 7-bit threshold DAC, a PRBS13 checker, an offset loop, a level trim loop and a 128-code voltage-margin scan, all run by a bring-up sequencer in the logic.
 
-The data path is in transistors. Two serializer rails (C2MOS 8:4 and a quarter-rate 4:1) feed four pre-drivers and a double-current-source H-bridge with MSB and LSB segments weighted 2:1, a 100 ohm rppd back-termination, common-mode feedback to VDD/2 and a 5-bit current-steering trim DAC on each segment.
+The data path is in transistors. Two serializer rails (C2MOS 8:4 and a quarter-rate 4:1) feed four pre-drivers and a double-current-source H-bridge with MSB and LSB segments weighted 2:1, a 100 ohm rppd back-termination, common-mode feedback to VDD/2 and a 5-bit current-steering trim DAC on each segment. The logic is synthesisable SystemVerilog on clk312, and a bit-by-bit Python model of the lane stands for the transistors in the logic's self-test, the margin scan and the error-rate estimate.
 
 ## Block diagram
 
 ```
- rail_msb[7:0]  clk312   ph0 ph90 ph180 ph270                       iref 50 uA
- rail_lsb[7:0]    |              |                                      |
-      |      +----v----+   +-----v-----+                             +--v---+
-      +----->| ser8to4 |-->|   mux4    | x2 rails                    | bias |
-             +---------+   +-----+-----+                             +--+---+
-                                 | q, qb                                |
-                           +-----v------+                               |
-                           | predrv x4  |                               |
-                           +-----+------+                               |
-                                 |                                      |
-                     +-----------v--------------------------------------v--+
-                     | driver: H-bridge, MSB 2 units + LSB 1 unit,         |
-                     | trim DACs, CMFB to VDD/2, 2 x 50 ohm, 20 pF tap     |
-                     +---------------------------+-------------------------+
- thr_code -> +---------+   +-----------+         | txp, txn
-             | thr_dac |-->|  sampler  |<--------+--> pad_esd --> channel 100 mm --> pad_esd --> 100 ohm
-             +---------+   | StrongARM |--> mon_dec
-                           +-----------+
+ word[31:0]      clk312        ph0 ph90 ph180 ph270                      iref 50 uA
+     |             |                 |                                       |
+ +---v-------------v---+ rail_msb +--v------+    +---------+              +--v---+
+ | logic on clk312     |--------->| ser8to4 |--->|  mux4   | x2 rails     | bias |
+ | gearbox, prbs13,    | rail_lsb +---------+    +----+----+              +--+---+
+ | checker, loops,     |                              | q, qb                |
+ | scan, sequencer,    |                        +-----v------+               |
+ | registers           |                        | predrv x4  |               |
+ +--+--------------^---+                        +-----+------+               |
+    | trims, codes | mon_dec[1:0]                     |                      |
+    |              |                +-----------------v----------------------v--+
+    |              |                | driver: H-bridge, MSB 2 units + LSB 1 unit, |
+    |              |                | trim DACs, CMFB to VDD/2, 2 x 50 ohm, 20 pF |
+    |              |                +----------------------+----------------------+
+ +--v------+   +---+-------+                               | txp, txn
+ | thr_dac |-->|  sampler  |<------------------------------+--> pad_esd --> channel 100 mm --> pad_esd --> 100 ohm
+ +---------+   +-----------+
 ```
 
 ## Results
 
-All figures below are schematic: every leaf block is simulated from its SPICE netlist in ngspice, with estimated wire loads and no layout. They come from one run of `.ci/run` (`signoff run signoff/nelquo.toml`, whole) on a clean clone of commit eea452b, which ended SIGNOFF OPEN in 22 minutes of wall time on 8 cores (earlier runs on commits 15909bd and 6639d7b, with the same circuits, gave the same figures). The lane runs 64 preamble and 128 compared PRBS13 symbols (about 410 bits simulated a corner) through the channel, with no noise, so zero errors shows that the lane carries data and proves no error rate.
+Every transistor figure below is schematic: each leaf block is simulated from its SPICE netlist in ngspice, with estimated wire loads and no layout. Model figures come from the Python model on parameters from block runs at the same corner. All figures come from one run of `.ci/run` (`signoff run signoff/nelquo.toml`, whole) on a clean clone of commit 50dfbf1, which ended SIGNOFF OPEN with every failure in `signoff/pending`. The lane runs 96 untrimmed, 64 preamble and 128 compared PRBS13 symbols (602 bits simulated a corner) with the rails from the RTL and the codes that the RTL's self-test found on the model at that corner. It has no noise, so zero errors shows that the lane carries data and proves no error rate.
 
-| row | tt | ss | ff | limit | status |
-|---|---|---|---|---|---|
-| symbol errors on the 128-symbol segment (prbs_tt, prbs) | 0 | 0 | 0 | 0 | met |
-| symbols and bits compared | 128, 256 | 128, 256 | 128, 256 | at least 128, 256 | met |
-| smallest far-end eye, best phase, no noise (mV) | 120.1 | 120.8 | 119.2 | at least 50 at ss, extracted | met on the schematic |
-| far-end eyes upper, middle, lower (mV) | 120.8, 131.0, 120.1 | 122.4, 127.1, 120.8 | 120.4, 136.1, 119.2 | | printed |
-| pad common mode at symbol centre (V) | 0.590 to 0.605 | 0.561 to 0.571 | 0.618 to 0.638 | 0.55 to 0.65 | met |
-| energy (pJ/bit) | 2.58 | | | at most 5.6 (stretch 4.0) | met |
-| power: driver, serializer and pre-drivers, clocks, sampler and DAC, bias (mW) | 8.62, 3.11, 0.89, 0.21, 0.04 | 7.78, 2.70, 0.78, 0.18, 0.04 | 9.61, 3.58, 1.01, 0.24, 0.05 | | printed |
-| monitor decisions at the zero threshold, errors | 16, 0 | 16, 0 | 16, 0 | | printed |
-| monitor sampling instant from the pad UI centre (ps) | -137 | -107 | -160 | -100 to 100 (own row) | open |
-| driver common mode over the four levels (V) | 0.597 | 0.566 | 0.628 | 0.55 to 0.65 | met |
-| CMFB phase margin with the channel's common-mode load (deg) | 64.5 | 61.3 | 67.8 | at least 45 | met |
-| RLM before trim, 16 mismatch samples a corner | 0.983 to 0.993 over all corners | | | printed | printed |
-| RLM after trim | | | | at least 0.95 | open, trim algorithm not built |
-| channel loss at 1.25 GHz (dB), pulse check (%) | 3.00, 0.11 | | | 2.9 to 3.1, at most 5 | met |
-| pad capacitance at 1.25 GHz (fF) | 200.4 | | | 180 to 220 | met |
-| serializer smallest setup or hold slack (ps), order errors | 409, 0 | 267, 0 | 478, 0 | at least 0, 0 (own rows) | met |
-| monitor retiming slack, smallest edge-to-data gap (ps) | 367, 546 | 182, 442 | 299, 460 | at least 0, 400 (own rows) | met |
-| sampler threshold at DAC code 64, no mismatch (mV) | -0.06 | -0.89 | -0.17 | within 3.125 (own row) | met |
+| row | tt | ss | ff | limit | kind | status |
+|---|---|---|---|---|---|---|
+| symbol errors on the 128-symbol segment (prbs_tt, prbs) | 0 | 0 | 0 | 0 | schematic | met |
+| symbols and bits compared | 128, 256 | 128, 256 | 128, 256 | at least 128, 256 | schematic | met |
+| smallest far-end eye, best phase, no noise (mV) | 118.9 | 109.1 | 125.0 | at least 50 at ss, extracted | schematic | met on the schematic |
+| far-end eyes upper, middle, lower (mV) | 119.1, 118.9, 123.0 | 112.9, 109.1, 119.1 | 128.9, 125.0, 133.6 | | schematic | printed |
+| pad common mode at symbol centre (V) | 0.581 to 0.590 | 0.596 to 0.617 | 0.574 to 0.607 | 0.55 to 0.65 | schematic | met |
+| energy (pJ/bit) | 2.34 | 2.00 | 2.74 | at most 5.6 at tt (stretch 4.0) | schematic | met |
+| power: driver, serializer and pre-drivers, clocks, sampler and DAC, bias (mW) | 7.35, 3.02, 0.91, 0.35, 0.04 | 6.21, 2.63, 0.80, 0.31, 0.04 | 8.73, 3.49, 1.03, 0.41, 0.05 | | schematic | printed |
+| codes from the RTL on the model: trim_msb, trim_lsb, ofs_trim | 16, 22, -1 | 9, 15, 0 | 21, 31, -1 (trim range flag) | | model | printed |
+| lane RLM at the pad before and after trim | 0.988, 0.986 | 0.991, 0.976 | 0.984, 0.976 | at least 0.95 after trim (own row) | schematic | met |
+| lane RLM at the far end before and after trim | 0.989, 0.979 | 0.994, 0.970 | 0.984, 0.971 | at least 0.95 after trim (own row) | schematic | met |
+| RLM after trim, driver bench, 16 mismatch samples (worst) | 0.992 | 0.989 | 0.981 | at least 0.95 (stretch 0.98) | schematic | met |
+| RLM before trim, driver bench, 16 samples | 0.985 to 0.993 | 0.987 to 0.994 | 0.982 to 0.989 | printed | schematic | printed |
+| driver common mode over the four levels, 16 samples (V) | 0.596 to 0.603 | 0.566 to 0.573 | 0.626 to 0.633 | 0.55 to 0.65 (own rows) | schematic | met |
+| CMFB phase margin with the channel's common-mode load (deg) | 62.7 | 61.4 | 64.6 | at least 45 | schematic | met |
+| sampler residual offset after calibration, 16 samples (worst, mV) | 5.5 | 5.5 | 5.5 | at most 15 | schematic | met |
+| sampler offset before calibration, 16 samples (worst, mV) | 18 | 14 | 22 | printed | schematic | printed |
+| monitor sampling instant from the pad UI centre (ps) | -17.7 | 29.3 | -56.0 | -100 to 100 (own row) | schematic | met |
+| monitor decisions on both bits in the lane, errors, latency (cycles) | 32, 0, 4 | 32, 0, 4 | 32, 0, 4 | 0 errors, latency equal to the register (own rows) | schematic | met |
+| model far-end eye against the transistors' on the lane's symbols (%) | 13.7 | 11.7 | 12.0 | at most 20 | model | met |
+| scanned pad eye against the transistor pad eye at the sampling instant (%) | 5.7 | 5.8 | 5.9 | at most 20 | model | met |
+| model far-end eye over the whole PRBS13, best phase, no noise (mV) | 106.2 | 98.6 | 106.3 | at least 50 | model | met |
+| model error rate estimate, log10, 2 mV rms noise and 5 ps rms jitter assumed | -22.8 | -26.1 | -18.2 | | model | printed |
+| self-test word clocks, passed | 343,904, yes | 343,904, yes | 79,712, no (trim range flag) | at most 400,000 | model | met; passing at ff is open |
+| logic bench: failures, cases, unknown outputs after reset | 1, 15, 0 | | | 0, at least 6, 0 | model, Icarus | failures open (one listed miss) |
+| serializer smallest slack at -40 and 105 C (ps), order errors | 419.9, 403.6, 0 | 291.1, 274.2, 0 | 476.7, 479.2, 0 | at least 0, 0 (own rows) | schematic | met |
+| monitor retiming slack and smallest edge-to-data gap at -40 and 105 C (ps) | 426.4, 411.5; 580.4, 580.4 | 281.5, 268.1; 503.1, 493.7 | 389.2, 416.2; 452.5, 483.1 | at least 0; at least 400 (own rows) | schematic | met |
+| sampler threshold at DAC code 64, no mismatch (mV) | 0.06 | -0.06 | 0.06 | within 3.125 (own row) | schematic | met |
+| channel loss at 1.25 GHz (dB), pulse check (%) | 3.00, 0.11 | | | 2.9 to 3.1, at most 5 | model of the route | met |
+| pad capacitance at 1.25 GHz (fF) | 200.4 | | | 180 to 220 | schematic | met |
 
-The lane costs 1.07 (tt), 0.99 (ss) and 1.04 (ff) CPU seconds of ngspice per simulated bit in that run, beside the other benches (0.70 to 0.80 in the first run). Rows of the model, the logic, the flow and the calibrated sampler offset are not built yet and stand in `signoff/pending` with every other open item.
+The lane costs 836 (tt), 818 (ss) and 879 (ff) CPU seconds of ngspice for 602 bits, 1.36 to 1.46 s a bit, in that run, on a machine loaded with the other benches. Before the lane, each corner's lane bench makes its block runs (340 to 450 s of ngspice) and runs the RTL's self-test under cocotb on the model. The crossings of supply, temperature and passives are in `doc/corners.rst`.
+
+Trimming lowers the lane's RLM slightly at every corner, most at ss, because the level loop trims to threshold codes whose string follows the supply (design notes, threshold DAC), so at ss it lowers both segments by about 8 %. The same cause stops the self-test at ff with the trim range flag. Both stand in `signoff/pending`.
+
+The lane's pad common mode is not yet settled in its segment. The trims move at symbol 92, and the common-mode loop, whose crossover is 2 to 4 MHz, is still settling 25 ns later, so the lane reads 10 to 45 mV away from the driver bench's settled common mode. The row is met with that included.
 
 ## Data order
 
 A 32-bit word carries 16 PAM4 symbols, and `word[0]` is sent first. Symbol n is the Gray pair (`word[2n]`, `word[2n+1]`), whose first bit is the Gray MSB. The pair (g1, g0) sets the segment controls msb = g1 and lsb = g1 xor g0, so Gray 00, 01, 11 and 10 give the levels -3, -1, +1 and +3. Each word fills two clk312 cycles, and rail bit k carries the k-th symbol of its cycle on `rail_msb` and `rail_lsb`. The 8:4 captures the rails on the falling edge of clk312.
 
+The PRBS13 is the customary one for x^13 + x^12 + x^2 + x + 1, b[n] = b[n-1] xor b[n-2] xor b[n-12] xor b[n-13]. After thirteen ones its next sixteen bits are 0110110110111100.
+
+## Logic
+
+The logic is in `rtl/`, one module a file, with `nelquo_logic` at the top. It runs on clk312 alone, with the word rate as the enable `word_en`. `doc/logic.rst` describes the checker, the loops, the scan and their testbench.
+
+### Ports
+
+| port | width | direction | description |
+|---|---|---|---|
+| `clk312` | 1 | in | 312.5 MHz clock of the logic and the 8:4 stages |
+| `rst_n` | 1 | in | reset, asserted low, released synchronously |
+| `word` | 32 | in | parallel data, taken at the end of the cycle that `word_en` marks |
+| `word_en` | 1 | out | high every second `clk312` cycle |
+| `reg_addr` | 6 | in | register address |
+| `reg_wdata` | 16 | in | write data, taken on the rising edge while `reg_wr` is high |
+| `reg_wr` | 1 | in | write strobe |
+| `reg_rdata` | 16 | out | read data of the address presented in the cycle before |
+| `rail_msb`, `rail_lsb` | 8, 8 | out | serializer rails, launched on the rising edge and captured by the 8:4 on the falling edge |
+| `trim_msb`, `trim_lsb` | 5, 5 | out | segment trim codes, 16 nominal, 1 % of the segment a code |
+| `thr_code` | 7 | out | threshold DAC code, code 64 at 0 mV, 6.25 mV a code |
+| `ofs_trim` | 6 | out | sampler offset trim, two's complement, -32 to 31 |
+| `mon_phase` | 2 | out | sampler phase k, deciding positions k and k+4 of each cycle |
+| `cal_en` | 1 | out | shorts the sampler inputs for offset calibration |
+| `mon_dec` | 2 | in | decisions of positions k (bit 0) and k+4 (bit 1), launched by the falling edge of `clk312` |
+
+### Registers
+
+The bus is synchronous to `clk312`. A write takes `reg_wdata` on the rising edge at which `reg_wr` is high, and `reg_rdata` shows the register at `reg_addr` one cycle after the address. Writes other than the start bit are ignored while the self-test runs, because the settings are in use. Unused bits read 0, and unused addresses read 0.
+
+| address | name | access | reset | fields |
+|---|---|---|---|---|
+| 0x00 | control | rw | 0x0002 | bit 0 start (write 1 to start the self-test, reads 0), bit 1 send PRBS13 in mission mode (0 sends `word`) |
+| 0x01 | status | r | 0x0000 | bit 0 busy, bit 1 finished, bit 2 passed (finished with no flag), bits 6:4 step at which the self-test is or stopped, bits 9:8 phase at which the lock step is or stopped |
+| 0x02 | flags | r | 0x0000 | bit 0 offset out of range, bit 1 lock time-out, bit 2 check error, bit 3 trim at range end, bit 4 levels collapsed or out of order, bit 5 eye closed, bit 6 step time-out, all held until the next start |
+| 0x03 | trim | rw | 0x1010 | bits 4:0 `trim_msb` and bits 12:8 `trim_lsb`, loaded by the level loop |
+| 0x04 | offset | rw | 0x0000 | bits 5:0 `ofs_trim`, loaded by the offset loop |
+| 0x05 | threshold | rw | 0x0040 | bits 6:0 `thr_code` outside the self-test |
+| 0x06 | phase | rw | 0x0000 | bits 1:0 `mon_phase` of the level loop, the scan and mission mode |
+| 0x07 | latency | rw | 0x4444 | four 4-bit latencies in `clk312` cycles, phase 0 in bits 3:0, reset from `LATENCY_PH0` to `LATENCY_PH3` |
+| 0x08 | dwell | rw | 0x0800 | scan measurement a code in word clocks (2,048), where 0 counts as 1 |
+| 0x09 | words low | r | 0x0000 | bits 15:0 of the word clocks of the last self-test |
+| 0x0A | words high | r | 0x0000 | bits 23:16 of the word clocks of the last self-test |
+| 0x0B | lower eye | r | 0x0000 | bits 6:0 first clean code, bits 14:8 last clean code, bit 15 clean code found |
+| 0x0C | middle eye | r | 0x0000 | as the lower eye |
+| 0x0D | upper eye | r | 0x0000 | as the lower eye |
+| 0x0E | outer flips | r | 0x0000 | last flip of level +3 (bits 5:0) and of level -3 (bits 13:8), `ofs_trim` codes |
+| 0x0F | inner flips | r | 0x0000 | last flip of level +1 (bits 5:0) and of level -1 (bits 13:8) |
+| 0x10 | PRBS seed | rw | 0x1FFF | bits 12:0, a write restarts the generator and a zero seed is not taken |
+| 0x3F | identity | r | 0x4E51 |  |
+
+### Bring-up sequence
+
+A write of 1 to control bit 0 starts the self-test. The sequencer runs the steps below in order, and each step counts its own time in word clocks. The counts in the table are those of the RTL, measured by the self-test word counter (registers 0x09 and 0x0A) in the cocotb bench. A step that stops with a flag, or overruns its count by an eighth, ends the self-test. The flag stays in the flags register, the codes found so far stay in their registers, and the logic returns to mission mode with `cal_en` low and the rails running.
+
+| step | content | word clocks | time-out |
+|---|---|---|---|
+| offset calibration | `cal_en` high, `thr_code` 64, six steps of 16 settle and 128 measure | 864 | 972 |
+| checker lock | at each of the four phases: 16 settle, lock within 240 at code 64, then 16 settle and 112 measure at codes 96 and 32 | 2,048 | 2,304 |
+| level trim | 8 passes of an outer and an inner search, 5 steps each, two flips a step, each flip 6 steps of 16 settle and 64 measure | 76,800 | 86,400 |
+| margin scan | 128 codes of 16 settle and the dwell (2,048) | 264,192 | 297,216 |
+| total |  | 343,904 |  |
+
 ## Blocks
 
-Each leaf block is one hand-written SPICE subcircuit in `analog/`, with the reason for every device size beside it. `analog/rail.sp` and `analog/lane.sp` join the leaves into a serializer rail and the lane. The channel and the far end are the project's own models in `channel/`.
+Each leaf block is one hand-written SPICE subcircuit in `analog/`, with the reason for every device size beside it. `analog/rail.sp` and `analog/lane.sp` join the leaves into a serializer rail and the lane. The channel and the far end are the project's own models in `channel/`. No block is drawn yet, so every transistor figure is schematic.
 
 | block | file | content |
 |---|---|---|
@@ -68,15 +145,19 @@ Each leaf block is one hand-written SPICE subcircuit in `analog/`, with the reas
 | ser8to4 | `analog/ser8to4.sp` | C2MOS capture of the eight rail bits on the falling edge of clk312, four 625 Mb/s outputs |
 | mux4 | `analog/mux4.sp` | quarter-rate 4:1 with staggered retiming (inputs 0 and 1 on ph180 and ph270, inputs 2 and 3 through a ph180 flip-flop then ph0 and ph90) |
 | predrv | `analog/predrv.sp` | gate drive for one leg of one segment, with the crossover shaped so that a source always has a path |
-| driver | `analog/driver.sp` | H-bridge with PMOS sources on top and NMOS sources below, MSB as two LSB units, 5-bit trim DAC per segment, CMFB to VDD/2, 2 x 50 ohm rppd and a 20 pF tap |
+| driver | `analog/driver.sp` | H-bridge with PMOS sources on top and NMOS sources below, MSB as two LSB units, 5-bit trim DAC per segment, CMFB to VDD/2, 2 x 50 ohm rppd, a 20 pF tap and MIM capacitors that neutralise the sources' gate-drain overlap |
 | bias | `analog/bias.sp` | mirror from the 50 uA reference |
 | thr_dac | `analog/thr_dac.sp` | 7-bit rppd string, 6.25 mV per code, code 64 at zero |
-| sampler | `analog/sampler.sp` | StrongARM with signal and reference pairs on one tail, replica clock delay, SR latch, retiming to clk312, offset trim, calibration short |
+| sampler | `analog/sampler.sp` | double-tail comparator on the pads and the DAC, clocked through a replica of the select gate, mux and pre-driver and a current-starved half-UI delay, two decisions a clk312 cycle retimed to its falling edge, 6-bit offset trim, calibration short |
 | pad_esd | `analog/pad_esd.sp` | the kit's 2 kV ESD diodes and a MIM capacitor, 200 fF |
 | channel | `channel/channel.sp` | two 50 ohm RLGC ladders with skin and dielectric branches, 100 mm, generated by `channel/fit.py` |
 | far end | `channel/far_end.sp` | 100 ohm differential behind two pad_esd, no common-mode termination |
 
 The sizes come from gm/ID and FO4 delay tables that `sizing/sweep.py` makes in ngspice at each corner.
+
+## Model
+
+`model/` is a symbol-rate model of the lane from the rail bytes to the far end and the monitor's decisions. The pad voltage is a sum of each segment's measured pad step response, the far-end voltage is that convolved with the channel's impulse response, and the sampler compares the pad at its sampling instant with the DAC's transfer, its offset and its trim. Its parameters come from short ngspice runs of the blocks at the same corner (`model/blocks.py`), with the levels taken as the lane sends them. `doc/model.rst` gives the equations and the block runs. An error rate from the model is an estimate, and it states the Gaussian noise (2 mV rms at the sampler) and jitter (5 ps rms) it assumes.
 
 ## Running
 
@@ -84,20 +165,30 @@ The sizes come from gm/ID and FO4 delay tables that `sizing/sweep.py` makes in n
 
 | command | what it does |
 |---|---|
-| `make lane` | the whole transistor lane at the typical corner (`CORNER=ss` or `ff` for the others), PRBS13 through the channel, several minutes |
 | `make test` | the measurement scripts' pytest cases, then `signoff run signoff/nelquo.toml` |
+| `make lane` | block runs, the logic's self-test on the model, then the whole transistor lane driven by the logic's rails and codes at the typical corner (`CORNER=ss` or `ff` for the others), about half an hour |
+| `make trim` | the logic's loops under cocotb on the model at one corner, with every case of `doc/logic.rst`, and the training trace |
+| `make logic` | the logic bench: the same cases at tt and the reset test |
+| `make scan` | the threshold scan on the model against a transistor pad eye, and the margin-scan plot |
+| `make model-params` | block runs at tt, ss and ff, written to `tests/cases/model_*.json` for `make trim` and the logic bench |
 | `make channel`, `make pad`, `make driver`, `make cmfb`, `make serializer`, `make sampler_timing` | one bench at one corner |
+| `make crossing BENCH=name CROSSING=ss_cold` | one bench at one crossing of `corners/crossings.toml` (also `ff_hot_low`, `ff_wcs`, `ss_bcs`), outside CI |
 | `make tables` | the gm/ID and FO4 delay tables used for sizing, in `build/sizing` |
 
-`.ci/run` installs the Python packages in `requirements.txt` and runs `make test`.
+`.ci/run` installs the Python packages in `requirements.txt` (numpy, pytest, matplotlib and cocotb) and runs `make test`.
 
 ## Documents and plots
 
 | file | content |
 |---|---|
-| `doc/design_review.rst` | the review findings of the plan, with the fix and the bench or part that covers each |
-| `doc/lane_bringup.rst` | the lane closed on behavioural stand-ins and the transistor cells swapped in one at a time, with each step's figures |
+| `doc/design_review.rst` | the review findings of the plan and of the landed lane, with the fix and the bench or part that covers each |
+| `doc/logic.rst` | the logic's checker, loops, scan and testbench, with the bench results |
+| `doc/model.rst` | the model's equations, block runs and benches |
+| `doc/corners.rst` | each block's shortest bench at the crossings of process, supply, temperature and passives |
+| `doc/lane_bringup.rst` | the lane closed on behavioural stand-ins and the transistor cells swapped in one at a time |
 | `doc/design_notes.rst` | design failures met while building the blocks, with cause and fix |
 | `doc/channel_loss.png` | insertion loss of the channel model, made by `scripts/plot_channel.py` from an ngspice ac run |
-| `doc/eye_tt.png` | far-end eye at tt (schematic) from the lane run named under Results, made by `scripts/plot_eye.py` |
+| `doc/eye_tt.png` | far-end eye at tt (schematic), made by `scripts/plot_eye.py` from a lane run |
+| `doc/training_trace.png` | the self-test's codes against word clocks (model), made by `scripts/plot_training.py` from the logic bench |
+| `doc/margin_scan.png` | the margin scan on the model against the transistor pad, made by `scripts/plot_scan.py` from `make scan` |
 | `signoff/pending` | every row and part of the specification not met or not built yet, with its reason and best figure |
