@@ -28,7 +28,7 @@ The data path is in transistors. Two serializer rails (C2MOS 8:4 and a quarter-r
 
 ## Results
 
-Every transistor figure below is schematic: each leaf block is simulated from its SPICE netlist in ngspice, with estimated wire loads and no layout. Model figures come from the Python model on parameters from block runs at the same corner. All figures come from one run of `.ci/run` (`signoff run signoff/nelquo.toml`, whole) on a clean clone of commit 50dfbf1, in 50 minutes of wall time on 8 cores. Every row that failed in it already stood in `signoff/pending`. The run ended SIGNOFF FAIL on one more item, the logic fault `gearbox_swap`, because the row that judges it fails at ff without the fault, and that item now stands in the pending list too. The lane runs 96 untrimmed, 64 preamble and 128 compared PRBS13 symbols (602 bits simulated a corner) with the rails from the RTL and the codes that the RTL's self-test found on the model at that corner. It has no noise, so zero errors shows that the lane carries data and proves no error rate.
+Every transistor figure below is schematic: each leaf block is simulated from its SPICE netlist in ngspice, with estimated wire loads and no layout. Model figures come from the Python model on parameters from block runs at the same corner. All figures come from one run of `.ci/run` (`signoff run signoff/nelquo.toml`, whole) on a clean clone of commit 50dfbf1, in 48 minutes of wall time on 8 cores. Every row that failed in it already stood in `signoff/pending`. The run ended SIGNOFF FAIL on one more item, the logic fault `gearbox_swap`, because the row that judges it fails at ff without the fault, and that item now stands in the pending list too. The lane runs 96 untrimmed, 64 preamble and 128 compared PRBS13 symbols (602 bits simulated a corner) with the rails from the RTL and the codes that the RTL's self-test found on the model at that corner. It has no noise, so zero errors shows that the lane carries data and proves no error rate.
 
 | row | tt | ss | ff | limit | kind | status |
 |---|---|---|---|---|---|---|
