@@ -57,6 +57,9 @@ Level table sweep
 Level loop resolution
    After trim the sent RLM is 0.992 to 0.999 at tt, 0.989 to 0.999 at ss and 0.981 to 0.998 at ff over 16 mismatch samples, against 0.982 to 0.994 before trim. The worst ff sample lands about 4 mV short on the middle step, which is one step of the inner search (two LSB codes against one MSB code move the middle step by 4 mV) plus the 2 mV ofs_trim quantisation of the flips. The algorithm predicted 0.9825 for that sample from its table and the transient gave 0.9809. At the ff, 1.26 V, -40 C crossing with wcs resistors one of 16 samples ends at 0.977 (table 0.980), below the 0.98 stretch, with the trims at 5 and 11 to pull the 335 mV dc outer levels down to 300 mV. The table takes the sent-to-dc ratio at code 16, and 11 codes away the inner ratio has moved by 0.1 % and the outer one by 0.2 %, which accounts for the rest.
 
+Two resting points of the level search
+   The logic bench's case offset_during_level_trim asks for trims within one MSB and two LSB codes of the noise-free loop twin without offset, and it has ended outside: 16/25 against 16/22 (model parameters before the lsb weight change), then 14/17 against 14/14 with the lsb weight and trim centre of the threshold DAC notes. In a scratch copy with three times the flip measurement (192 words, not kept: the self-test would take 466,784 word clocks) the nominal case came to 14/14 with level errors within 0.02 of a code, while the offset case still ended at 14/17 with the same level errors (-0.42 and +0.18 of a code on the outer and inner levels). The miss is therefore not random noise. The search alternates a common code with the split held and a split with the common code held, and each keeps the largest code whose level sits at or below its target. In the nominal case at tt the passes went (common, split) 14/0, 14/-1, 14/0, 15/-1, 14/0, 14/0, 14/0, 15/-1 (make trim, model parameters after the lsb weight change), so the loop moves between two points whose outer levels lie within one code of each other, and the last pass decides; the case's tolerance admits only one of them. The case stays as written and is listed as a miss; a last pass that keeps the point of smaller residual error would remove it.
+
 Lane
 ----
 
@@ -97,7 +100,10 @@ Zero at code 64
    With the two fixed end resistors differing by exactly one step, code 64 read -0.2 mV, because at code 64 the refp and refn strings sit in different switch states with different switch resistance. A difference of 3.65 um instead of 3.9 um puts code 64 within 0.05 mV at every corner.
 
 Targets that follow the supply
-   The level loop trims the outer levels to codes 64 +- 48 and the inner ones to 64 +- 16, and the string runs from vdd to vss, so those targets scale with the supply: 315 mV at 1.26 V and 285 mV at 1.14 V against 300 mV at 1.20 V. The driver's swing follows iref and the rppd termination instead. At ss the loop therefore trims both segments down by about 8 % (trims 9 and 15), and at ff it asks for about 8 % more swing than the trims reach and stops with the trim range flag (trim_lsb at 31). The self-test at ff stands in the pending list. The fix is a string fed from a current mirrored from iref, through rppd like the termination, so that the codes track the driver's swing over corners.
+   The level loop trims the outer levels to codes 64 +- 48 and the inner ones to 64 +- 16, and the string runs from vdd to vss, so those targets scale with the supply: 315 mV at 1.26 V and 285 mV at 1.14 V against 300 mV at 1.20 V. The self-test on the model stopped at ff with the trim range flag (trims 22/31), and at ss the loop trimmed both segments down to 9/15. A string fed from iref through rppd was planned as the fix, but the block runs show the driver's dc levels at trim 16 within 0.7 % of each other at tt, ss and ff (307.2, 308.3 and 306.1 mV outer), while rppd moves by +9 % (wcs) and -9 % (bcs) against typical (``rppd w=1u l=38u``: 9.83, 10.81 and 8.85 kohm at 25 C). Such a string would move its targets by +-9 %, against +-5 % from the supply, so the string stays on the supply. The trim range had no room for that +-5 % because of the segment weights, see the next note.
+
+LSB weight and trim centre
+   With both segments at 2 mA and trim 16, the sent levels at tt stood at 295.0 and 101.9 mV (untrimmed RLM 0.982 on the model): the lsb segment was about 3 % weak against an msb unit at symbol centre, because the shared pmos gate and the level-dependent settling give the outer levels 0.961 of their dc value against 0.974 for the inner ones. The loop then spent its range on the split: it chose 15/21 at tt, 9/15 at ss and 22/31 at ff, so the lsb trim met its end at ff. The lsb unit now carries 3 % more current than an msb unit (1.8 mA fixed and 850u of pmos source against 1.74 mA and 824u), and both units carry 3 % more than before, so that the loop lands at 14/14 at tt (untrimmed RLM 0.9999 there), 7/7 at ss and 20/23 at ff on the loop's twin, with at least 7 codes to either end of the range (model parameters of make model-params after the change; the twin without noise). The supply rises by about 3 % in the driver.
 
 Serializer
 ----------
