@@ -58,7 +58,7 @@ Level loop resolution
    After trim the sent RLM is 0.992 to 0.999 at tt, 0.989 to 0.999 at ss and 0.981 to 0.998 at ff over 16 mismatch samples, against 0.982 to 0.994 before trim. The worst ff sample lands about 4 mV short on the middle step, which is one step of the inner search (two LSB codes against one MSB code move the middle step by 4 mV) plus the 2 mV ofs_trim quantisation of the flips. The algorithm predicted 0.9825 for that sample from its table and the transient gave 0.9809. At the ff, 1.26 V, -40 C crossing with wcs resistors one of 16 samples ends at 0.977 (table 0.980), below the 0.98 stretch, with the trims at 5 and 11 to pull the 335 mV dc outer levels down to 300 mV. The table takes the sent-to-dc ratio at code 16, and 11 codes away the inner ratio has moved by 0.1 % and the outer one by 0.2 %, which accounts for the rest.
 
 Two resting points of the level search
-   The logic bench's case offset_during_level_trim asks for trims within one MSB and two LSB codes of the noise-free loop twin without offset, and it has ended outside: 16/25 against 16/22 (model parameters before the lsb weight change), then 14/17 against 14/14 with the lsb weight and trim centre of the threshold DAC notes. In a scratch copy with three times the flip measurement (192 words, not kept: the self-test would take 466,784 word clocks) the nominal case came to 14/14 with level errors within 0.02 of a code, while the offset case still ended at 14/17 with the same level errors (-0.42 and +0.18 of a code on the outer and inner levels). The miss is therefore not random noise. The search alternates a common code with the split held and a split with the common code held, and each keeps the largest code whose level sits at or below its target. In the nominal case at tt the passes went (common, split) 14/0, 14/-1, 14/0, 15/-1, 14/0, 14/0, 14/0, 15/-1 (make trim, model parameters after the lsb weight change), so the loop moves between two points whose outer levels lie within one code of each other, and the last pass decides; the case's tolerance admits only one of them. The case stays as written and is listed as a miss; a last pass that keeps the point of smaller residual error would remove it.
+   The logic bench's case offset_during_level_trim asks for trims within one MSB and two LSB codes of the noise-free loop twin without offset, and it has ended outside: 16/25 against 16/22 (model parameters before the lsb weight change), then 14/17 against 14/14 with the lsb weight and trim centre of the threshold DAC notes. In a scratch copy with three times the flip measurement (192 words, not kept: the self-test would take 466,784 word clocks) the nominal case came to 14/14 with level errors within 0.02 of a code, while the offset case still ended at 14/17 with the same level errors (-0.42 and +0.18 of a code on the outer and inner levels). Averaging alone therefore did not remove it. The search alternates a common code with the split held and a split with the common code held, and each keeps the largest code whose level sits at or below its target. In the nominal case at tt the passes went (common, split) 14/0, 14/-1, 14/0, 15/-1, 14/0, 14/0, 14/0, 15/-1 (make trim, model parameters after the lsb weight change), so the loop moves between two points whose outer levels lie within one code of each other, and the last pass decides; the case's tolerance admits only one of them. A scratch emulation of the loop in Python on the same model at tt (decisions from the model cycle by cycle, not kept) shows why. The flips find the median of each level's samples at the monitor's instant, and the outer levels' samples spread by 9.2 mV rms from intersymbol interference, with the median about 2 mV inside the mean. At 14/14 the outer medians read 297.9 mV against the 300.1 mV target, with the means on target, and at 14/17 they read 300.5 mV with the means 2.5 mV above it, so the loop, which reads medians, finds both points about as close. Over 12 noise seeds and stream starts the loop ended at 14/14 three times, 13/16 three, 15/15 twice and 14/17 four times; with four passes of 144-word measurements (the same 76,800 word clocks) it ended at 14/14 nine times and 14/17 three times. At ff the same 12 runs of the present loop ended at 21/27 seven times against the twin's 20/23 on the level means, which is the RTL's own result there too, so the bias from reading medians is not peculiar to tt. The case stays as written and is listed as a miss. Narrowing it further needs a smaller spread of the outer levels at the monitor's instant or a level step longer than the self-test budget allows.
 
 Lane
 ----
