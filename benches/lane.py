@@ -21,13 +21,16 @@ PHASE_PERIOD = 1.6e-9
 EDGE = 50e-12
 LAUNCH = 0.5e-9
 FIRST_EDGE = 1.0e-9
-UNTRIMMED = 96
+# the logic's codes from the operating point on, through the preamble and the segment, then the trims
+# at code 16 for the untrimmed block, so that every row of the segment is read settled
 PREAMBLE = 64
 SEGMENT = 128
+UNTRIMMED = 96
 TAIL = 16
-SYMBOLS = UNTRIMMED + PREAMBLE + SEGMENT + TAIL
+SYMBOLS = PREAMBLE + SEGMENT + UNTRIMMED + TAIL
 CYCLES = SYMBOLS // 8
-FIRST = UNTRIMMED + PREAMBLE
+FIRST = PREAMBLE
+UNTRIMMED_FIRST = FIRST + SEGMENT
 TSTOP = FIRST_EDGE + CYCLES * CYCLE + 3.8e-9
 UNTRIMMED_CODE = 16
 MID_CODE = 64
@@ -157,7 +160,7 @@ def code_bits(codes):
 
 
 def code_source(port, before, after, switch):
-    """Static code bit, moved from its untrimmed to its trimmed value at the switch instant."""
+    """Static code bit, moved from its value before to its value after at the switch instant."""
     if before == after:
         return f"rs_{port} {'static_hi' if after else 'static_lo'} {port} 1k\n"
     start = "{vdd}" if before else "0"
@@ -242,19 +245,19 @@ def write_deck(folder, header, netlist, lane, channel, far_end, rails, codes):
     lines.append("riref iref 0 1meg")
     lines.append("")
 
-    # the trims start untrimmed and move to the logic's codes before the preamble
+    # the codes start at the logic's values and the trims move to code 16 after the segment
     lines.append("* static codes")
     lines.append("vstatic_lo static_lo 0 0")
     lines.append("vstatic_hi static_hi 0 {vdd}")
     final = code_bits(codes)
     untrimmed = code_bits(dict(codes, trim_msb=UNTRIMMED_CODE, trim_lsb=UNTRIMMED_CODE))
-    switch = FIRST_EDGE + PAD_DELAY + (UNTRIMMED - 4) * UI
+    switch = FIRST_EDGE + PAD_DELAY + (UNTRIMMED_FIRST + 4) * UI
     static = [p for p in ports if re.fullmatch(r"(tm|tl)[0-4]|th[0-6]|of[0-5]|mp[01]|cal_en", p)]
     if sorted(static) != sorted(final):
         raise BenchError(f"{lane} code ports {sorted(static)} differ from {sorted(final)}")
     text = ""
     for port in static:
-        text += code_source(port, untrimmed[port], final[port], switch)
+        text += code_source(port, final[port], untrimmed[port], switch)
     lines.append(text)
 
     lines.append("* lane, channel and far end")
@@ -364,8 +367,9 @@ def measure_run(folder, sent, vdd, phase):
     figures["monitor_latency"] = monitor.latency
 
     # levels as sent, intersymbol interference fitted out, before and after the trim moves
-    windows = {"untrimmed": (16, UNTRIMMED - 8), "trimmed": (UNTRIMMED + 16, FIRST + SEGMENT)}
-    instants = {"pad": centre + symbols[:segment[1]] * UI, "far": far_eye.centre(symbols[:segment[1]])}
+    windows = {"trimmed": (16, FIRST + SEGMENT), "untrimmed": (UNTRIMMED_FIRST + 16, UNTRIMMED_FIRST + UNTRIMMED)}
+    read = symbols[:UNTRIMMED_FIRST + UNTRIMMED]
+    instants = {"pad": centre + read * UI, "far": far_eye.centre(read)}
     for place, wave in (("pad", pad), ("far", far)):
         values = measure.sample(time, wave, instants[place])
         for label, (begin, end) in windows.items():

@@ -79,7 +79,7 @@ Operating point after the double-tail sampler
    With the double-tail sampler the lane's operating point failed at tt, as it already did at ss, 1.14 V, -40 C (time step too small at the pad's ESD diode, after gmin and source stepping). Nodes that only leakage defines stop Newton. A 1 Gohm shunt on every node (``rshunt``) defines them and draws under 1.2 nA, and the lane then starts in its normal state.
 
 Common mode after the trims move
-   The lane moves the trims from code 16 to the logic's codes at symbol 92, so that it can print its RLM before and after trim in one run. The common-mode loop needs hundreds of ns to settle after that step, and the segment starts 25 ns later, so the pad common mode in the segment reads 0.581 to 0.590 V at tt against 0.599 V settled in the driver bench (0.596 to 0.617 V at ss against 0.569 V). The row holds with the settling included. A longer preamble would cost about one CPU second a bit.
+   The lane moved the trims from code 16 to the logic's codes at symbol 92, so that it could print its RLM before and after trim in one run. The common-mode loop needs hundreds of ns to settle after that step, and the segment started 25 ns later, so the pad common mode in the segment read 0.581 to 0.590 V at tt against 0.599 V settled in the driver bench. With the lsb weight change the loop moves the trims further at ss (16 to 8), and the clean-clone CI run of 9e81453 read up to 0.646 V there, 4 mV inside the limit, on a row that asks for the settled common mode. The lane now starts at the logic's codes, so the preamble and the segment run settled from the operating point, and it moves the trims to code 16 four symbols after the segment for the untrimmed block. The untrimmed RLM is read in that block while the loop settles, and is printed only.
 
 RLM after trim at the UI centre at ff
    At ff the lane's RLM after trim read 0.967 at the pad UI centre and 0.963 at the far end, against 0.990 and 0.994 before trim (make lane CORNER=ff at 780249f, schematic, trims 21/27 from the RTL on the model). The level loop reads the levels at the monitor's instant, which sits 56 ps before the UI centre at ff, and there the outer levels have reached 0.945 of their dc value against 0.978 for the inner ones (model parameters at ff); by the centre both stand near 0.966. Read at the monitor's instant, the same run's pad levels after trim give RLM 0.985 (0.993 before trim), so the loop placed the levels where it reads them. The lane now prints the RLM at the monitor's instant beside the one at the centre. The cure lies in the sampling instant at ff or in equal settling of outer and inner levels; neither was changed, and the lane's rows at the centre hold at 0.95.

@@ -91,7 +91,7 @@ The logic is in `rtl/`, one module a file, with `nelquo_logic` at the top. It ru
 | `reg_wr` | 1 | in | write strobe |
 | `reg_rdata` | 16 | out | read data of the address presented in the cycle before |
 | `rail_msb`, `rail_lsb` | 8, 8 | out | serializer rails, launched on the rising edge and captured by the 8:4 on the falling edge |
-| `trim_msb`, `trim_lsb` | 5, 5 | out | segment trim codes, 16 nominal, 1 % of the segment a code |
+| `trim_msb`, `trim_lsb` | 5, 5 | out | segment trim codes, 16 at reset, about 1 % of the segment a code |
 | `thr_code` | 7 | out | threshold DAC code, code 64 at 0 mV, 6.25 mV a code |
 | `ofs_trim` | 6 | out | sampler offset trim, two's complement, -32 to 31 |
 | `mon_phase` | 2 | out | sampler phase k, deciding positions k and k+4 of each cycle |
