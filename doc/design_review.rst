@@ -71,7 +71,7 @@ The plan of the lane was read against the specification before design work. Each
      - With a residual sampler offset of +8 mV and an inner level of 107 mV, averaging the two polarities ties for every level from 92 to 108 mV, so the loop can stop at RLM 0.92. Separate flip codes fail too, because the shared PMOS gates move the inner level by only about 5 mV per LSB code.
      - breaks a row
      - At fixed trims the loop searches ``ofs_trim`` to the flip for each polarity, and half the difference of the two flip points is the level error. The driver bench includes a 15 mV sampler offset in its trim algorithm.
-     - ``logic`` bench case ``offset_during_level_trim``; ``driver`` bench with a 15 mV sampler offset in the loop
+     - ``logic`` bench case ``offset_during_level_trim`` (a listed miss: the loop rests 3 LSB codes from the twin's choice, see the design notes on two resting points of the level search); ``driver`` bench with a 15 mV sampler offset in the loop
    * - S2
      - The shared PMOS gates hold the PMOS currents at 2:1, so alternating LSB and MSB searches chase each other. At ss the passes alternate and end at RLM 0.89 with a false range flag.
      - breaks a row
@@ -91,7 +91,7 @@ The plan of the lane was read against the specification before design work. Each
      - DC levels gave RLM 0.983 to 0.993, while the levels the lane sends at symbol centre lost about 4 % at the outer levels only. The gate-drain overlap of the large sources carried the drain steps into pgate and vbn, which nothing holds at 2.5 GBd.
      - breaks a row
      - MIM capacitors from each source gate to the opposite drain of its segment cancel the coupling (symbol-centre to DC ratio 0.936 and 0.977 before, 0.980 and 0.980 after at tt). The level loop trims levels as sent, and the driver bench and the model take levels the same way.
-     - ``driver`` bench with 16 mismatch samples on sent levels (rows rlm, rlm_stretch, rlm_untrimmed); ``lane`` rows lane_rlm_pad and lane_rlm_far after trim, with the untrimmed values printed
+     - ``driver`` bench with 16 mismatch samples on sent levels (rows rlm, rlm_stretch, rlm_untrimmed); ``lane`` rows lane_rlm_pad and lane_rlm_far after trim, with the values at code 16 and at the monitor's instant (lane_rlm_instant) printed
    * - L3
      - The monitor sampled 107 to 160 ps before the pad UI centre.
      - breaks a row

@@ -162,11 +162,11 @@ made on its pad samples. ``scripts/plot_scan.py`` draws the mismatch count again
 Results
 -------
 
-All figures below are model figures from parameters of schematic block runs (``make model-params`` at
-commit 51c519a, with the circuits of the sampler, driver and logic branches as merged there). The
-self-test is the RTL under cocotb with 2 mV rms of Gaussian noise at the sampler, run through the
-logic's ``run_selftest`` on the committed parameters, and the eyes are the model's at the codes it
-returned.
+The parameter rows below come from the committed ``tests/cases/model_*.json``, written by the model bench
+from schematic block runs with the circuits of commit 780249f. The self-test and eye rows come from the
+model bench in the clean-clone CI run of commit 8aa606d, which made its own block runs with the same
+circuits: the RTL under cocotb with 2 mV rms of Gaussian noise at the sampler, run through the logic's
+``run_selftest``, and the model's eyes at the codes it returned. All are model figures.
 
 .. list-table::
    :header-rows: 1
@@ -175,47 +175,47 @@ returned.
      - tt
      - ss
      - ff
-   * - block runs, ngspice CPU (s)
-     - 421
-     - 347
-     - 456
+   * - block runs, ngspice CPU (s), committed parameters and CI run
+     - 324, 394
+     - 271, 345
+     - 389, 492
    * - sampling instant from the pad UI centre (ps)
-     - -19.5
-     - 29.6
-     - -54.2
+     - -19.2
+     - 29.7
+     - -54.1
    * - sampler threshold at offset trim -16, 0, 16 (mV)
      - -29.4, 0.7, 28.8
      - -35.4, -0.7, 35.9
      - -29.8, 0.5, 28.3
    * - levels at trims 16/16, sampling instant, ISI removed (mV)
-     - +-101.9, +-295.0
-     - +-102.0, +-298.8
-     - +-102.0, +-289.2
+     - +-101.8, +-305.4
+     - +-101.9, +-309.2
+     - +-102.0, +-299.4
    * - self-test word clocks, result
      - 343,904, passed
      - 343,904, passed
-     - 79,712, trim range flag at the level step
+     - 343,904, passed
    * - codes found (trim_msb, trim_lsb, ofs_trim)
-     - 16, 22, -1
-     - 9, 15, 0
-     - 21, 31, -1
+     - 14, 17, -1
+     - 8, 8, 0
+     - 21, 27, -1
    * - far-end eye, whole PRBS13, best phase, no noise: upper, mid, lower (mV)
-     - 109.9, 106.2, 106.4
-     - 103.3, 98.6, 98.7
-     - 116.7, 106.3, 113.6
+     - 111.5, 104.9, 107.6
+     - 104.8, 98.6, 103.3
+     - 119.2, 108.6, 115.8
    * - far-end eye on the lane's segment (mV)
-     - 131.4, 122.4, 133.3
-     - 123.2, 113.2, 125.3
-     - 140.7, 128.6, 142.9
+     - 134.0, 120.4, 135.3
+     - 123.8, 114.8, 125.4
+     - 144.3, 129.8, 145.9
    * - estimated log10 bit error rate, 2 mV rms noise and 5 ps rms jitter
-     - -22.8
-     - -26.1
-     - -18.2
+     - -23.5
+     - -46.5
+     - -18.1
 
 The threshold DAC runs from vdd to vss, so its codes 16, 48, 80 and 112 stand for -315, -105, 105 and
 315 mV at ff (1.26 V) and for +-285 and +-95 mV at ss. The level loop trims the levels to those
-points, and at ff that asks 8 % more swing of a driver whose levels do not follow the supply, so the
-LSB trim reaches the end of its range.
+points. Before the driver's trim centre moved (design notes, LSB weight and trim centre), that asked
+more of the LSB trim at ff than its range held; the loop now ends at 21 and 27 there.
 
 With the sampler of commit 6eb42ec, the model bench at the ss_cold crossing (ss, 1.14 V, -40 C,
 ``make crossing BENCH=model CROSSING=ss_cold``) gave 343,904 word clocks with the self-test passed, codes 13, 19 and 2, and a

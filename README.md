@@ -28,33 +28,34 @@ The data path is in transistors. Two serializer rails (C2MOS 8:4 and a quarter-r
 
 ## Results
 
-Every transistor figure below is schematic: each leaf block is simulated from its SPICE netlist in ngspice, with estimated wire loads and no layout. Model figures come from the Python model on parameters from block runs at the same corner. All figures come from one run of `.ci/run` (`signoff run signoff/nelquo.toml`, whole) on a clean clone of commit 50dfbf1, in 48 minutes of wall time on 8 cores. Every row that failed in it already stood in `signoff/pending`. The run ended SIGNOFF FAIL on one more item, the logic fault `gearbox_swap`, because the row that judges it fails at ff without the fault, and that item now stands in the pending list too. The lane runs 96 untrimmed, 64 preamble and 128 compared PRBS13 symbols (602 bits simulated a corner) with the rails from the RTL and the codes that the RTL's self-test found on the model at that corner. It has no noise, so zero errors shows that the lane carries data and proves no error rate.
+Every transistor figure below is schematic: each leaf block is simulated from its SPICE netlist in ngspice, with estimated wire loads and no layout. Model figures come from the Python model on parameters from block runs at the same corner. All figures come from one run of `.ci/run` (`signoff run signoff/nelquo.toml`, whole) on a clean clone of commit 8aa606d, which ended SIGNOFF OPEN in 50.6 minutes of wall time on 8 cores (a separate fault run shared the machine for most of it). Every row that failed in it stands in `signoff/pending`. The lane runs 64 preamble and 128 compared PRBS13 symbols at the codes that the RTL's self-test found on the model at that corner, from the operating point on, then 96 symbols with both trims at code 16 (602 bits simulated a corner), with the rails from the RTL. It has no noise, so zero errors shows that the lane carries data and proves no error rate.
 
 | row | tt | ss | ff | limit | kind | status |
 |---|---|---|---|---|---|---|
 | symbol errors on the 128-symbol segment (prbs_tt, prbs) | 0 | 0 | 0 | 0 | schematic | met |
 | symbols and bits compared | 128, 256 | 128, 256 | 128, 256 | at least 128, 256 | schematic | met |
-| smallest far-end eye, best phase, no noise (mV) | 118.9 | 109.1 | 125.0 | at least 50 at ss, extracted | schematic | met on the schematic |
-| far-end eyes upper, middle, lower (mV) | 119.1, 118.9, 123.0 | 112.9, 109.1, 119.1 | 128.9, 125.0, 133.6 | | schematic | printed |
-| pad common mode at symbol centre (V) | 0.581 to 0.590 | 0.596 to 0.617 | 0.574 to 0.607 | 0.55 to 0.65 | schematic | met |
-| energy (pJ/bit) | 2.34 | 2.00 | 2.74 | at most 5.6 at tt (stretch 4.0) | schematic | met |
-| power: driver, serializer and pre-drivers, clocks, sampler and DAC, bias (mW) | 7.35, 3.02, 0.91, 0.35, 0.04 | 6.21, 2.63, 0.80, 0.31, 0.04 | 8.73, 3.49, 1.03, 0.41, 0.05 | | schematic | printed |
-| codes from the RTL on the model: trim_msb, trim_lsb, ofs_trim | 16, 22, -1 | 9, 15, 0 | 21, 31, -1 (trim range flag) | | model | printed |
-| lane RLM at the pad before and after trim | 0.988, 0.986 | 0.991, 0.976 | 0.984, 0.976 | at least 0.95 after trim (own row) | schematic | met |
-| lane RLM at the far end before and after trim | 0.989, 0.979 | 0.994, 0.970 | 0.984, 0.971 | at least 0.95 after trim (own row) | schematic | met |
-| RLM after trim, driver bench, 16 mismatch samples (worst) | 0.992 | 0.989 | 0.981 | at least 0.95 (stretch 0.98) | schematic | met |
-| RLM before trim, driver bench, 16 samples | 0.985 to 0.993 | 0.987 to 0.994 | 0.982 to 0.989 | printed | schematic | printed |
+| smallest far-end eye, best phase, no noise (mV) | 112.4 | 107.3 | 120.6 | at least 50 at ss, extracted | schematic | met on the schematic |
+| far-end eyes upper, middle, lower (mV) | 130.6, 112.4, 127.6 | 121.4, 107.3, 117.6 | 135.3, 120.6, 133.6 | | schematic | printed |
+| pad common mode at symbol centre (V) | 0.595 to 0.599 | 0.566 to 0.569 | 0.621 to 0.631 | 0.55 to 0.65 | schematic | met |
+| energy (pJ/bit) | 2.29 | 1.96 | 2.70 | at most 5.6 at tt (stretch 4.0) | schematic | met |
+| power: driver, serializer and pre-drivers, clocks, sampler and DAC, bias (mW) | 7.38, 2.76, 0.91, 0.36, 0.04 | 6.25, 2.39, 0.80, 0.31, 0.04 | 8.80, 3.18, 1.04, 0.42, 0.05 | | schematic | printed |
+| codes from the RTL on the model: trim_msb, trim_lsb, ofs_trim | 14, 17, -1 | 8, 8, 0 | 21, 27, -1 | | model | printed |
+| lane RLM at the pad UI centre, after trim and at code 16 | 0.968, 0.989 | 0.979, 0.986 | 0.966, 0.996 | at least 0.95 after trim (own row) | schematic | met |
+| lane RLM at the far end, after trim and at code 16 | 0.966, 0.985 | 0.975, 0.980 | 0.966, 0.993 | at least 0.95 after trim (own row) | schematic | met |
+| lane RLM at the monitor's sampling instant, after trim and at code 16 | 0.971, 0.994 | 0.976, 0.982 | 0.983, 0.991 | | schematic | printed |
+| RLM after trim, driver bench, 16 mismatch samples | 0.986 to 0.999 | 0.993 to 0.999 | 0.984 to 0.997 | at least 0.95 (stretch 0.98) | schematic | met |
+| RLM before trim, driver bench, 16 samples | 0.978 to 0.990 | 0.975 to 0.987 | 0.986 to 1.000 | printed | schematic | printed |
 | driver common mode over the four levels, 16 samples (V) | 0.596 to 0.603 | 0.566 to 0.573 | 0.626 to 0.633 | 0.55 to 0.65 (own rows) | schematic | met |
-| CMFB phase margin with the channel's common-mode load (deg) | 62.7 | 61.4 | 64.6 | at least 45 | schematic | met |
+| CMFB phase margin with the channel's common-mode load (deg) | 63.1 | 61.9 | 65.0 | at least 45 | schematic | met |
 | sampler residual offset after calibration, 16 samples (worst, mV) | 5.5 | 5.5 | 5.5 | at most 15 | schematic | met |
 | sampler offset before calibration, 16 samples (worst, mV) | 18 | 14 | 22 | printed | schematic | printed |
-| monitor sampling instant from the pad UI centre (ps) | -17.7 | 29.3 | -56.0 | -100 to 100 (own row) | schematic | met |
+| monitor sampling instant from the pad UI centre (ps) | -17.1 | 30.0 | -55.5 | -100 to 100 (own row) | schematic | met |
 | monitor decisions on both bits in the lane, errors, latency (cycles) | 32, 0, 4 | 32, 0, 4 | 32, 0, 4 | 0 errors, latency equal to the register (own rows) | schematic | met |
-| model far-end eye against the transistors' on the lane's symbols (%) | 13.7 | 11.7 | 12.0 | at most 20 | model | met |
-| scanned pad eye against the transistor pad eye at the sampling instant (%) | 5.7 | 5.8 | 5.9 | at most 20 | model | met |
-| model far-end eye over the whole PRBS13, best phase, no noise (mV) | 106.2 | 98.6 | 106.3 | at least 50 | model | met |
-| model error rate estimate, log10, 2 mV rms noise and 5 ps rms jitter assumed | -22.8 | -26.1 | -18.2 | | model | printed |
-| self-test word clocks, passed | 343,904, yes | 343,904, yes | 79,712, no (trim range flag) | at most 400,000 | model | met; passing at ff is open |
+| model far-end eye against the transistors' on the lane's symbols (%) | 7.2 | 7.0 | 9.2 | at most 20 | model | met |
+| scanned pad eye against the transistor pad eye at the sampling instant (%) | 9.9 | 11.4 | 5.9 | at most 20 | model | met |
+| model far-end eye over the whole PRBS13, best phase, no noise (mV) | 104.9 | 98.6 | 108.6 | at least 50 | model | met |
+| model error rate estimate, log10, 2 mV rms noise and 5 ps rms jitter assumed | -23.5 | -46.5 | -18.1 | | model | printed |
+| self-test word clocks, passed | 343,904, yes | 343,904, yes | 343,904, yes | at most 400,000 | model | met |
 | logic bench: failures, cases, unknown outputs after reset | 1, 15, 0 | | | 0, at least 6, 0 | model, Icarus | failures open (one listed miss) |
 | serializer smallest slack at -40 and 105 C (ps), order errors | 419.9, 403.6, 0 | 291.1, 274.2, 0 | 476.7, 479.2, 0 | at least 0, 0 (own rows) | schematic | met |
 | monitor retiming slack and smallest edge-to-data gap at -40 and 105 C (ps) | 426.4, 411.5; 580.4, 580.4 | 281.5, 268.1; 503.1, 493.7 | 389.2, 416.2; 452.5, 483.1 | at least 0; at least 400 (own rows) | schematic | met |
@@ -62,11 +63,11 @@ Every transistor figure below is schematic: each leaf block is simulated from it
 | channel loss at 1.25 GHz (dB), pulse check (%) | 3.00, 0.11 | | | 2.9 to 3.1, at most 5 | model of the route | met |
 | pad capacitance at 1.25 GHz (fF) | 200.4 | | | 180 to 220 | schematic | met |
 
-The lane costs 836 (tt), 818 (ss) and 879 (ff) CPU seconds of ngspice for 602 bits, 1.36 to 1.46 s a bit, in that run, on a machine loaded with the other benches. Before the lane, each corner's lane bench makes its block runs (340 to 450 s of ngspice) and runs the RTL's self-test under cocotb on the model. The crossings of supply, temperature and passives are in `doc/corners.rst`.
+The lane costs 932 (tt), 925 (ss) and 1,028 (ff) CPU seconds of ngspice for 602 to 604 bits, 1.5 to 1.7 s a bit, in that run, on a machine loaded with the other benches and the separate fault run. Before the lane, each corner's lane bench makes its block runs (345 to 492 s of ngspice) and runs the RTL's self-test under cocotb on the model. The crossings of supply, temperature and passives are in `doc/corners.rst`.
 
-Trimming lowers the lane's RLM slightly at every corner, most at ss, because the level loop trims to threshold codes whose string follows the supply (design notes, threshold DAC), so at ss it lowers both segments by about 8 %. The same cause stops the self-test at ff with the trim range flag. Both stand in `signoff/pending`.
+With the driver's lsb unit 3 % over an msb unit, the levels at code 16 already stand at RLM 0.986 to 0.996 at the pad (read in the block after the segment, while the common-mode loop settles from the trim step), and the level loop brings them no closer: the lane's RLM after trim is 2 points below its value at code 16 at tt, 3 at ff and 1 at ss. The loop finds each level's median at the monitor's instant, which the outer levels' intersymbol interference puts about 2 mV inside their mean, and its alternating search rests on either of two points 3 LSB codes apart (design notes, two resting points of the level search); at ff the monitor's instant also sits 56 ps before the UI centre, where the outer levels are less settled (design notes, RLM after trim at the UI centre at ff). The rows after trim hold at 0.95 with at least 0.016 to spare.
 
-The lane's pad common mode is not yet settled in its segment. The trims move at symbol 92, and the common-mode loop, whose crossover is 2 to 4 MHz, is still settling 25 ns later, so the lane reads 10 to 45 mV away from the driver bench's settled common mode. The row is met with that included.
+The threshold DAC's string runs from the supply, so the loop's targets move by 5 % with it (285 mV at ss, 315 mV at ff): the trims end at 8/8 at ss and 21/27 at ff. A string fed from iref through rppd would move them by 9 % with the resistor corners instead (design notes, threshold DAC).
 
 ## Data order
 
@@ -145,7 +146,7 @@ Each leaf block is one hand-written SPICE subcircuit in `analog/`, with the reas
 | ser8to4 | `analog/ser8to4.sp` | C2MOS capture of the eight rail bits on the falling edge of clk312, four 625 Mb/s outputs |
 | mux4 | `analog/mux4.sp` | quarter-rate 4:1 with staggered retiming (inputs 0 and 1 on ph180 and ph270, inputs 2 and 3 through a ph180 flip-flop then ph0 and ph90) |
 | predrv | `analog/predrv.sp` | gate drive for one leg of one segment, with the crossover shaped so that a source always has a path |
-| driver | `analog/driver.sp` | H-bridge with PMOS sources on top and NMOS sources below, MSB as two LSB units, 5-bit trim DAC per segment, CMFB to VDD/2, 2 x 50 ohm rppd, a 20 pF tap and MIM capacitors that neutralise the sources' gate-drain overlap |
+| driver | `analog/driver.sp` | H-bridge with PMOS sources on top and NMOS sources below, MSB as two units and the LSB unit 3 % stronger than one of them, 5-bit trim DAC per segment, CMFB to VDD/2, 2 x 50 ohm rppd, a 20 pF tap and MIM capacitors that neutralise the sources' gate-drain overlap |
 | bias | `analog/bias.sp` | mirror from the 50 uA reference |
 | thr_dac | `analog/thr_dac.sp` | 7-bit rppd string, 6.25 mV per code, code 64 at zero |
 | sampler | `analog/sampler.sp` | double-tail comparator on the pads and the DAC, clocked through a replica of the select gate, mux and pre-driver and a current-starved half-UI delay, two decisions a clk312 cycle retimed to its falling edge, 6-bit offset trim, calibration short |
