@@ -1,7 +1,7 @@
 Corners and crossings
 =====================
 
-Sign-off runs every bench at the three locked corners: tt (1.20 V, 25 C, typical passives), ss (1.14 V, 105 C, passives wcs) and ff (1.26 V, -40 C, passives bcs). The specification's ranges also allow the crossings below, which ``corners/crossings.toml`` defines on top of ``signoff/nelquo.toml``. Each block's shortest bench was run once at each crossing, outside CI, with ``make crossing BENCH=name CROSSING=name``.
+Sign-off runs every bench at the three locked corners: tt (1.20 V, 25 C, typical passives), ss (1.14 V, 105 C, passives wcs) and ff (1.26 V, -40 C, passives bcs). The specification's ranges also allow the crossings below, which ``corners/crossings.toml`` defines on top of ``signoff/nelquo.toml``. Each block's shortest bench was run once at each crossing, outside CI, with ``make crossing BENCH=name CROSSING=name``. The driver, cmfb, startup and lane rows were run again at commit 8aa606d, after the driver's segment currents changed (design notes, LSB weight and trim centre); each lane run includes its block runs and the RTL's self-test on the model at that crossing. The pad, channel, serializer and sampler_timing rows come from the earlier round, whose circuits are unchanged, and the model row from the earlier round's driver.
 
 .. list-table::
    :header-rows: 1
@@ -68,27 +68,27 @@ All figures are schematic. A row with ``at = {temp = [-40, 105]}`` runs at both 
      - met
    * - driver
      - ss_cold
-     - rlm_trimmed 0.987 to 0.998, untrimmed 0.991 to 0.999, common mode 0.566 to 0.572 V (16 samples)
+     - rlm_trimmed 0.986 to 0.999, untrimmed 0.966 to 0.980, common mode 0.566 to 0.573 V (16 samples)
      - met
    * - driver
      - ff_hot_low
-     - rlm_trimmed 0.985 to 0.999, untrimmed 0.983 to 0.991, common mode 0.566 to 0.573 V
+     - rlm_trimmed 0.982 to 0.995, untrimmed 0.982 to 0.995, common mode 0.566 to 0.573 V
      - met
    * - driver
      - ff_wcs
-     - rlm_trimmed 0.977 to 0.999, untrimmed 0.985 to 0.992, common mode 0.626 to 0.633 V
-     - rlm met; the stretch of 0.98 missed by one sample (0.977), from the level loop's resolution
+     - rlm_trimmed 0.981 to 1.000, untrimmed 0.982 to 0.995, common mode 0.626 to 0.634 V, nominal trims 5 and 2
+     - met (before the driver change the stretch of 0.98 was missed by one sample at 0.977, from the level loop's resolution)
    * - driver
      - ss_bcs
-     - rlm_trimmed 0.988 to 0.999, untrimmed 0.987 to 0.995, common mode 0.566 to 0.573 V
+     - rlm_trimmed 0.986 to 0.999, untrimmed 0.974 to 0.986, common mode 0.566 to 0.573 V
      - met
    * - cmfb
      - ss_cold, ff_hot_low, ff_wcs, ss_bcs
-     - phase margin 52.3, 67.0, 65.2 and 60.5 degrees, loop gain at least 51.7 dB
+     - phase margin 53.2, 67.2, 65.5 and 61.1 degrees, loop gain at least 51.5 dB
      - met (45.9 degrees at ss_cold before the amplifier was resized)
    * - startup
      - ss_cold, ff_hot_low, ff_wcs, ss_bcs
-     - settles from a dead H-bridge in 0.98, 1.77, 1.66 and 1.34 us to within 0.04 mV of the operating point
+     - settles from a dead H-bridge in 0.94, 1.75, 1.63 and 1.30 us to within 0.07 mV of the operating point
      - met, no second operating point
    * - model
      - ss_cold
@@ -111,10 +111,18 @@ All figures are schematic. A row with ``at = {temp = [-40, 105]}`` runs at both 
      - slack 268.1 ps (281.5 ps at -40 C), gap 493.7 ps, no wrong decision, latency 4, threshold -0.06 mV
      - met
    * - lane
-     - ff_hot_low, ff_wcs, ss_bcs
-     - sampling instant -44.0, -56.1 and +32.6 ps from the pad UI centre, 0 errors, far-end eye 111.8, 120.4 and 107.4 mV, pad common mode 0.561 to 0.575, 0.622 to 0.639 and 0.564 to 0.572 V
-     - met (runs with the final sampler netlist before the lane took its codes from the logic)
-   * - lane
      - ss_cold
-     - not finished in this round
-     - not run to the end; the sampler's own bench holds the monitor there
+     - codes 12/12/0 from the RTL on the model (self-test passed); 0 far-end errors, far-end eye 107.0 mV, sampling instant +44.5 ps, pad common mode 0.569 to 0.572 V, RLM after trim 0.972 (pad) and 0.976 (far end), model and scan agreement 8.4 and 14.6 %; 3 of 32 monitor decisions wrong
+     - lane_monitor_errors missed: each wrong decision is a symbol after one of the other sign, decided as that one; listed in ``signoff/pending`` (crossing_ss_cold_monitor); every other row met
+   * - lane
+     - ff_hot_low
+     - codes 11/14/1; 0 errors, far-end eye 108.0 mV, sampling instant -44.3 ps, common mode 0.563 to 0.569 V, RLM after trim 0.970 and 0.968, agreement 8.2 and 9.6 %, monitor errors 0
+     - met
+   * - lane
+     - ff_wcs
+     - codes 14/20/-1; 0 errors, far-end eye 118.3 mV, sampling instant -56.8 ps, common mode 0.622 to 0.629 V, RLM after trim 0.954 and 0.950, agreement 17.1 and 7.8 %, monitor errors 0
+     - met, with the far-end RLM after trim at the row's limit (0.950044)
+   * - lane
+     - ss_bcs
+     - codes 16/16/0; 0 errors, far-end eye 108.8 mV, sampling instant +31.8 ps, common mode 0.567 to 0.570 V, RLM after trim 0.982 and 0.982, agreement 7.3 and 10.1 %, monitor errors 0
+     - met

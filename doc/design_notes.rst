@@ -82,7 +82,7 @@ Common mode after the trims move
    The lane moved the trims from code 16 to the logic's codes at symbol 92, so that it could print its RLM before and after trim in one run. The common-mode loop needs hundreds of ns to settle after that step, and the segment started 25 ns later, so the pad common mode in the segment read 0.581 to 0.590 V at tt against 0.599 V settled in the driver bench. With the lsb weight change the loop moves the trims further at ss (16 to 8), and the clean-clone CI run of 9e81453 read up to 0.646 V there, 4 mV inside the limit, on a row that asks for the settled common mode. The lane now starts at the logic's codes, so the preamble and the segment run settled from the operating point, and it moves the trims to code 16 four symbols after the segment for the untrimmed block. The untrimmed RLM is read in that block while the loop settles, and is printed only.
 
 RLM after trim at the UI centre at ff
-   At ff the lane's RLM after trim read 0.967 at the pad UI centre and 0.963 at the far end, against 0.990 and 0.994 before trim (make lane CORNER=ff at 780249f, schematic, trims 21/27 from the RTL on the model). The level loop reads the levels at the monitor's instant, which sits 56 ps before the UI centre at ff, and there the outer levels have reached 0.945 of their dc value against 0.978 for the inner ones (model parameters at ff); by the centre both stand near 0.966. Read at the monitor's instant, the same run's pad levels after trim give RLM 0.985 (0.993 before trim), so the loop placed the levels where it reads them. The lane now prints the RLM at the monitor's instant beside the one at the centre. The cure lies in the sampling instant at ff or in equal settling of outer and inner levels; neither was changed, and the lane's rows at the centre hold at 0.95.
+   At ff the lane's RLM after trim read 0.967 at the pad UI centre and 0.963 at the far end, against 0.990 and 0.994 before trim (make lane CORNER=ff at 780249f, schematic, trims 21/27 from the RTL on the model). The level loop reads the levels at the monitor's instant, which sits 56 ps before the UI centre at ff, and there the outer levels have reached 0.945 of their dc value against 0.978 for the inner ones (model parameters at ff); by the centre both stand near 0.966. Read at the monitor's instant, the same run's pad levels after trim give RLM 0.985 (0.993 before trim), so the loop placed the levels where it reads them. The lane now prints the RLM at the monitor's instant beside the one at the centre. The cure lies in the sampling instant at ff or in equal settling of outer and inner levels; neither was changed, and the lane's rows at the centre hold at 0.95. At the ff_wcs crossing (make crossing BENCH=lane CROSSING=ff_wcs at 8aa606d, schematic, trims 14/20) the same cause left 0.954 at the pad and 0.950 at the far end, against 0.996 and 0.985 at code 16, and 0.979 at the monitor's instant.
 
 Pre-driver
 ----------
@@ -183,6 +183,9 @@ Retiming with two decisions a cycle
    Both decisions of a rail byte must reach the logic in the same clk312 cycle. A decision captured on the falling edge of clk312 and passed to a final flip-flop on the same edge changed 168 ps after that edge at mon_phase 3, so that position now waits half a cycle on the rising edge. The phase decode first named its outputs the wrong way round, and the timing bench's latency check found the swapped bytes at mon_phase 0.
 
    The first flip-flop ran on the rising edge of sclk through four inverters, which needs every decision 0.4 ns before the end of evaluation. The slower comparator of the previous note decides 0.65 ns after sclk falls at ss and -40 C, and more delay on that clock pushed the flip-flop's output past the next edge. The first flip-flop now runs on rep2 of the next sample, 0.45 ns before sclk falls at ss and -40 C, and the flip-flop on the falling edge of psel follows it directly. A flip-flop on sclk between the two saw its data change 345 ps after its edge at ss and -40 C, so it was left out.
+
+Decisions that keep the last symbol at ss and -40 C
+   In the lane at the ss_cold crossing (ss, 1.14 V, -40 C, passives wcs; make crossing BENCH=lane CROSSING=ss_cold at 8aa606d, schematic) 3 of the 32 monitor decisions at code 64 were wrong, at symbols 88, 100 and 188. Each follows a symbol of the other sign (+3 before -1, -3 before +1, -1 before +1) and was decided as that symbol, while the pad eye at the monitor's instant was 150 mV, so the comparator remembers its last input there. The sampler_timing bench steps the pads by +-20 mV with no such history and passes at that crossing. Not mended yet; it stands in the pending list as crossing_ss_cold_monitor. The reset of the integrating nodes and the input stage's recovery between decisions at ss and -40 C are the places to look.
 
 Benches
 -------
