@@ -28,7 +28,7 @@ The data path is in transistors. Two serializer rails (C2MOS 8:4 and a quarter-r
 
 ## Results
 
-Every transistor figure below is schematic: each leaf block is simulated from its SPICE netlist in ngspice, with estimated wire loads and no layout. Model figures come from the Python model on parameters from block runs at the same corner. All figures come from one run of `.ci/run` (`signoff run signoff/nelquo.toml`, whole) on a clean clone of commit 8aa606d, which ended SIGNOFF OPEN in 50.6 minutes of wall time on 8 cores (a separate fault run shared the machine for most of it). Every row that failed in it stands in `signoff/pending`. The lane runs 64 preamble and 128 compared PRBS13 symbols at the codes that the RTL's self-test found on the model at that corner, from the operating point on, then 96 symbols with both trims at code 16 (602 bits simulated a corner), with the rails from the RTL. It has no noise, so zero errors shows that the lane carries data and proves no error rate.
+Every transistor figure below is schematic: each leaf block is simulated from its SPICE netlist in ngspice, with estimated wire loads and no layout. Model figures come from the Python model on parameters from block runs at the same corner. All figures come from one run of `.ci/run` (`signoff run signoff/nelquo.toml`, whole) on a clean clone of commit 8aa606d, which ended SIGNOFF OPEN in 50.6 minutes of wall time on 8 cores (a separate fault run shared the machine for most of it). The clean-clone run of commit 74c4715, which changed only documents and the pending list, gave the same figures and ended SIGNOFF OPEN in 37.7 minutes on an otherwise idle machine. Every row that failed in it stands in `signoff/pending`. The lane runs 64 preamble and 128 compared PRBS13 symbols at the codes that the RTL's self-test found on the model at that corner, from the operating point on, then 96 symbols with both trims at code 16 (602 bits simulated a corner), with the rails from the RTL. It has no noise, so zero errors shows that the lane carries data and proves no error rate.
 
 | row | tt | ss | ff | limit | kind | status |
 |---|---|---|---|---|---|---|
@@ -63,7 +63,7 @@ Every transistor figure below is schematic: each leaf block is simulated from it
 | channel loss at 1.25 GHz (dB), pulse check (%) | 3.00, 0.11 | | | 2.9 to 3.1, at most 5 | model of the route | met |
 | pad capacitance at 1.25 GHz (fF) | 200.4 | | | 180 to 220 | schematic | met |
 
-The lane costs 932 (tt), 925 (ss) and 1,028 (ff) CPU seconds of ngspice for 602 to 604 bits, 1.5 to 1.7 s a bit, in that run, on a machine loaded with the other benches and the separate fault run. Before the lane, each corner's lane bench makes its block runs (345 to 492 s of ngspice) and runs the RTL's self-test under cocotb on the model. The crossings of supply, temperature and passives are in `doc/corners.rst`.
+The lane costs 932 (tt), 925 (ss) and 1,028 (ff) CPU seconds of ngspice for 602 to 604 bits, 1.5 to 1.7 s a bit, in that run, on a machine loaded with the other benches and the separate fault run; in the run of 74c4715 it took 843, 836 and 913 s, 1.4 to 1.5 s a bit. Before the lane, each corner's lane bench makes its block runs (345 to 492 s of ngspice) and runs the RTL's self-test under cocotb on the model. The crossings of supply, temperature and passives are in `doc/corners.rst`.
 
 With the driver's lsb unit 3 % over an msb unit, the levels at code 16 already stand at RLM 0.986 to 0.996 at the pad (read in the block after the segment, while the common-mode loop settles from the trim step), and the level loop brings them no closer: the lane's RLM after trim is 2 points below its value at code 16 at tt, 3 at ff and 1 at ss. The loop finds each level's median at the monitor's instant, which the outer levels' intersymbol interference puts about 2 mV inside their mean, and its alternating search rests on either of two points 3 LSB codes apart (design notes, two resting points of the level search); at ff the monitor's instant also sits 56 ps before the UI centre, where the outer levels are less settled (design notes, RLM after trim at the UI centre at ff). The rows after trim hold at 0.95 with at least 0.016 to spare.
 
