@@ -7,10 +7,10 @@
 
 * lsb unit
 xsrcp_l top_lsb pgate vdd vdd sg13_lv_pmos w=850u l=0.5u ng=85 $ 2.12 mA at trim 16, 3 % over an msb unit (see the lsb weight note); vsd - vdsat of 75 mV at ss
-xswp_lp txp gp_lp top_lsb vdd sg13_lv_pmos w=100u l=0.13u ng=20 $ 2.1 mA with about 0.13 V drop at ss
-xswp_ln txn gp_ln top_lsb vdd sg13_lv_pmos w=100u l=0.13u ng=20 $ 2.1 mA with about 0.13 V drop at ss
-xswn_lp txp gn_lp bottom_lsb vss sg13_lv_nmos w=40u l=0.13u ng=8 $ 2.1 mA with about 0.13 V drop at ss
-xswn_ln txn gn_ln bottom_lsb vss sg13_lv_nmos w=40u l=0.13u ng=8 $ 2.1 mA with about 0.13 V drop at ss
+xswp_lp txp gp_lp top_lsb vdd sg13_lv_pmos w=100u l=0.13u ng=20 $ 2.1 mA, about 0.13 V drop at ss (0.12 V at 2 mA, scaled)
+xswp_ln txn gp_ln top_lsb vdd sg13_lv_pmos w=100u l=0.13u ng=20 $ 2.1 mA, about 0.13 V drop at ss (0.12 V at 2 mA, scaled)
+xswn_lp txp gn_lp bottom_lsb vss sg13_lv_nmos w=40u l=0.13u ng=8 $ 2.1 mA, about 0.13 V drop at ss (0.12 V at 2 mA, scaled)
+xswn_ln txn gn_ln bottom_lsb vss sg13_lv_nmos w=40u l=0.13u ng=8 $ 2.1 mA, about 0.13 V drop at ss (0.12 V at 2 mA, scaled)
 xsrcn_l bottom_lsb vbn vss vss sg13_lv_nmos w=360u l=0.5u ng=180 $ 1.8 mA, 180 units of 2u at 10 uA, the trims add 0 to 0.62 mA
 * The trim units are 6 % wider than the main units to make up for the source
 * output conductance, which shrinks each step as the segment current rises.
@@ -29,10 +29,10 @@ xsteer_l4 trim_l4 tl4 bottom_lsb vss sg13_lv_nmos w=32u l=0.13u $ 10 mV drop, sc
 
 * msb, first unit
 xsrcp_ma top_msb pgate vdd vdd sg13_lv_pmos w=824u l=0.5u ng=82 $ 2.06 mA at trim 16 with vsd - vdsat of 75 mV at ss
-xswp_map txp gp_mp top_msb vdd sg13_lv_pmos w=100u l=0.13u ng=20 $ 2.1 mA with about 0.13 V drop at ss
-xswp_man txn gp_mn top_msb vdd sg13_lv_pmos w=100u l=0.13u ng=20 $ 2.1 mA with about 0.13 V drop at ss
-xswn_map txp gn_mp bottom_msb vss sg13_lv_nmos w=40u l=0.13u ng=8 $ 2.1 mA with about 0.13 V drop at ss
-xswn_man txn gn_mn bottom_msb vss sg13_lv_nmos w=40u l=0.13u ng=8 $ 2.1 mA with about 0.13 V drop at ss
+xswp_map txp gp_mp top_msb vdd sg13_lv_pmos w=100u l=0.13u ng=20 $ 2.1 mA, about 0.13 V drop at ss (0.12 V at 2 mA, scaled)
+xswp_man txn gp_mn top_msb vdd sg13_lv_pmos w=100u l=0.13u ng=20 $ 2.1 mA, about 0.13 V drop at ss (0.12 V at 2 mA, scaled)
+xswn_map txp gn_mp bottom_msb vss sg13_lv_nmos w=40u l=0.13u ng=8 $ 2.1 mA, about 0.13 V drop at ss (0.12 V at 2 mA, scaled)
+xswn_man txn gn_mn bottom_msb vss sg13_lv_nmos w=40u l=0.13u ng=8 $ 2.1 mA, about 0.13 V drop at ss (0.12 V at 2 mA, scaled)
 xsrcn_ma bottom_msb vbn vss vss sg13_lv_nmos w=348u l=0.5u ng=174 $ 1.74 mA, 174 units of 2u at 10 uA, the trims add 0 to 0.62 mA
 xtrim_ma0 trim_ma0 vbn vss vss sg13_lv_nmos w=4.25u l=0.5u ng=2 $ 1 % of the segment
 xsteer_ma0 trim_ma0 tm0 bottom_msb vss sg13_lv_nmos w=2u l=0.13u $ 10 mV drop, scaled with the bit
@@ -47,10 +47,10 @@ xsteer_ma4 trim_ma4 tm4 bottom_msb vss sg13_lv_nmos w=32u l=0.13u $ 10 mV drop, 
 
 * msb, second unit
 xsrcp_mb top_msb pgate vdd vdd sg13_lv_pmos w=824u l=0.5u ng=82 $ 2.06 mA at trim 16 with vsd - vdsat of 75 mV at ss
-xswp_mbp txp gp_mp top_msb vdd sg13_lv_pmos w=100u l=0.13u ng=20 $ 2.1 mA with about 0.13 V drop at ss
-xswp_mbn txn gp_mn top_msb vdd sg13_lv_pmos w=100u l=0.13u ng=20 $ 2.1 mA with about 0.13 V drop at ss
-xswn_mbp txp gn_mp bottom_msb vss sg13_lv_nmos w=40u l=0.13u ng=8 $ 2.1 mA with about 0.13 V drop at ss
-xswn_mbn txn gn_mn bottom_msb vss sg13_lv_nmos w=40u l=0.13u ng=8 $ 2.1 mA with about 0.13 V drop at ss
+xswp_mbp txp gp_mp top_msb vdd sg13_lv_pmos w=100u l=0.13u ng=20 $ 2.1 mA, about 0.13 V drop at ss (0.12 V at 2 mA, scaled)
+xswp_mbn txn gp_mn top_msb vdd sg13_lv_pmos w=100u l=0.13u ng=20 $ 2.1 mA, about 0.13 V drop at ss (0.12 V at 2 mA, scaled)
+xswn_mbp txp gn_mp bottom_msb vss sg13_lv_nmos w=40u l=0.13u ng=8 $ 2.1 mA, about 0.13 V drop at ss (0.12 V at 2 mA, scaled)
+xswn_mbn txn gn_mn bottom_msb vss sg13_lv_nmos w=40u l=0.13u ng=8 $ 2.1 mA, about 0.13 V drop at ss (0.12 V at 2 mA, scaled)
 xsrcn_mb bottom_msb vbn vss vss sg13_lv_nmos w=348u l=0.5u ng=174 $ 1.74 mA, 174 units of 2u at 10 uA, the trims add 0 to 0.62 mA
 xtrim_mb0 trim_mb0 vbn vss vss sg13_lv_nmos w=4.25u l=0.5u ng=2 $ 1 % of the segment
 xsteer_mb0 trim_mb0 tm0 bottom_msb vss sg13_lv_nmos w=2u l=0.13u $ 10 mV drop, scaled with the bit

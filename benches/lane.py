@@ -368,9 +368,11 @@ def measure_run(folder, sent, vdd, phase):
 
     # levels as sent, intersymbol interference fitted out, before and after the trim moves
     windows = {"trimmed": (16, FIRST + SEGMENT), "untrimmed": (UNTRIMMED_FIRST + 16, UNTRIMMED_FIRST + UNTRIMMED)}
+    # the level loop trims the levels at the monitor's instant, so the pad is read there as well
     read = symbols[:UNTRIMMED_FIRST + UNTRIMMED]
     instants = {"pad": centre + read * UI, "far": far_eye.centre(read)}
-    for place, wave in (("pad", pad), ("far", far)):
+    instants["instant"] = instants["pad"] + 1e-12 * figures["sample_instant_ps"]
+    for place, wave in (("pad", pad), ("far", far), ("instant", pad)):
         values = measure.sample(time, wave, instants[place])
         for label, (begin, end) in windows.items():
             means = measure.fitted_levels(values[begin:end], sent[begin:end])
@@ -378,11 +380,6 @@ def measure_run(folder, sent, vdd, phase):
             if place == "pad":
                 for level, value in zip(("m3", "m1", "p1", "p3"), means):
                     figures[f"level_{label}_{level}_mv"] = 1e3 * value
-    # the level loop trims the levels at the monitor's instant, so the pad is read there as well
-    values = measure.sample(time, pad, instants["pad"] + 1e-12 * figures["sample_instant_ps"])
-    for label, (begin, end) in windows.items():
-        figures[f"rlm_instant_{label}"] = measure.level_mismatch(
-            measure.fitted_levels(values[begin:end], sent[begin:end]))
 
     figures["latency_ns"] = 1e9 * far_delay
     reached = int(np.sum(far_eye.centre(symbols) + UI / 2 <= time[-1]))
