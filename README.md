@@ -28,7 +28,7 @@ The data path is in transistors. Two serializer rails (C2MOS 8:4 and a quarter-r
 
 ## Results
 
-Every transistor figure below is schematic: each leaf block is simulated from its SPICE netlist in ngspice, with estimated wire loads and no layout. Model figures come from the Python model on parameters from block runs at the same corner. All figures come from one run of `.ci/run` (`signoff run signoff/nelquo.toml`, whole) on a clean clone of commit 8aa606d, which ended SIGNOFF OPEN in 50.6 minutes of wall time on 8 cores (a separate fault run shared the machine for most of it). The clean-clone run of commit 74c4715, which changed only documents and the pending list, gave the same figures and ended SIGNOFF OPEN in 37.7 minutes on an otherwise idle machine. Every row that failed in it stands in `signoff/pending`. The lane runs 64 preamble and 128 compared PRBS13 symbols at the codes that the RTL's self-test found on the model at that corner, from the operating point on, then 96 symbols with both trims at code 16 (602 bits simulated a corner), with the rails from the RTL. It has no noise, so zero errors shows that the lane carries data and proves no error rate.
+Every transistor figure below is schematic: each leaf block is simulated from its SPICE netlist in ngspice, with estimated wire loads and no layout. Model figures come from the Python model on parameters from block runs at the same corner. All figures come from one run of `.ci/run` (`signoff run signoff/nelquo.toml`, whole) on a clean clone of commit 8aa606d, which ended SIGNOFF OPEN in 50.6 minutes of wall time on 8 cores (a separate fault run shared the machine for most of it). The clean-clone runs of commit 74c4715 (documents and the pending list changed) and fb49114 (the lane's instant reading folded into its other readings) gave the same figures and ended SIGNOFF OPEN in 37.7 and 42.1 minutes. The lane is the longest bench, 22 to 27 minutes of wall time a corner; the model bench takes up to 10 minutes and every other block bench less. Every row that failed in it stands in `signoff/pending`. The lane runs 64 preamble and 128 compared PRBS13 symbols at the codes that the RTL's self-test found on the model at that corner, from the operating point on, then 96 symbols with both trims at code 16 (602 bits simulated a corner), with the rails from the RTL. It has no noise, so zero errors shows that the lane carries data and proves no error rate.
 
 | row | tt | ss | ff | limit | kind | status |
 |---|---|---|---|---|---|---|
