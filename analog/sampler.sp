@@ -132,28 +132,34 @@ xnhck sclk half2 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 $ sharp edge on the tail
 xphck sclk half2 vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 $ sharp edge on the tail gate
 
 * input pass gates and calibration
+* At ss, 1.14 V, -40 C both halves of a pass gate at the pads' 0.57 V common mode sit near threshold,
+* and with the pmos well on vdd the gate nodes followed the pads with about 350 ps, so a decision took
+* the symbol before. The pmos wells sit on their own pads, which removes the body effect.
 xntip inp calb gip vss sg13_lv_nmos w=3u l=0.13u ng=1 $ both halves are weak at mid-rail at ss, so it is wide
-xptip inp cal_en gip vdd sg13_lv_pmos w=6u l=0.13u ng=1 $ both halves are weak at mid-rail at ss, so it is wide
+xptip inp cal_en gip inp sg13_lv_pmos w=12u l=0.13u ng=4 $ well on the pad, so no body effect: the pair has 2.6 kohm at ss, 1.14 V, -40 C, against 11.4 kohm for 3u/6u with the well on vdd
 xntin inn calb gin vss sg13_lv_nmos w=3u l=0.13u ng=1 $ both halves are weak at mid-rail at ss, so it is wide
-xptin inn cal_en gin vdd sg13_lv_pmos w=6u l=0.13u ng=1 $ both halves are weak at mid-rail at ss, so it is wide
+xptin inn cal_en gin inn sg13_lv_pmos w=12u l=0.13u ng=4 $ well on the pad, so no body effect: the pair has 2.6 kohm at ss, 1.14 V, -40 C, against 11.4 kohm for 3u/6u with the well on vdd
 * In calibration both gates sit on the pads' common mode from a resistor tap. Its capacitor takes the
 * comparator's kick as the pads do, so the trim holds at the pads.
 xrcmp inp padcm vss rhigh w=0.5u l=12u b=0 $ about 40 kohm, 0.1 % of the pad load
 xrcmn inn padcm vss rhigh w=0.5u l=12u b=0 $ about 40 kohm, matches xrcmp
 xccm padcm vss cap_cmim w=8u l=8u $ about 100 fF, half a pad
-xntcp gip cal_en padcm vss sg13_lv_nmos w=3u l=0.13u ng=1 $ as wide as the input pass gates
-xptcp gip calb padcm vdd sg13_lv_pmos w=6u l=0.13u ng=1 $ as wide as the input pass gates
-xntcn gin cal_en padcm vss sg13_lv_nmos w=3u l=0.13u ng=1 $ as wide as the input pass gates
-xptcn gin calb padcm vdd sg13_lv_pmos w=6u l=0.13u ng=1 $ as wide as the input pass gates
+xntcp gip cal_en padcm vss sg13_lv_nmos w=1.5u l=0.13u ng=1 $ half size: its drain loads gip in mission
+xptcp gip calb padcm padcm sg13_lv_pmos w=3u l=0.13u ng=1 $ half size, well on padcm: the pair has 9.9 kohm at ss, 1.14 V, -40 C, against 11.4 kohm for 3u/6u with the well on vdd
+xntcn gin cal_en padcm vss sg13_lv_nmos w=1.5u l=0.13u ng=1 $ half size: its drain loads gin in mission
+xptcn gin calb padcm padcm sg13_lv_pmos w=3u l=0.13u ng=1 $ half size, well on padcm: the pair has 9.9 kohm at ss, 1.14 V, -40 C, against 11.4 kohm for 3u/6u with the well on vdd
 
 * double-tail comparator, pmos inputs because the pads sit near 0.55 V at ss
+* The pairs sit in a well on tail, free of body effect, and are drawn in four fingers, and the hold
+* devices are 3u. At ss, 1.14 V, -40 C the pad must then hold a symbol 120 ps after sclk falls, against
+* 175 ps with one finger, the well on vdd and 4u hold devices.
 * The first stage integrates dn and dp from ground and the latch starts from vdd on its own tail, so
 * no nmos and pmos threshold stack on one node, which a strongarm cannot avoid at 1.14 V and -40 C.
-xtail tail sclk vdd vdd sg13_lv_pmos w=10u l=0.13u ng=1 $ evaluates while sclk is low
-xisp dn gip tail vdd sg13_lv_pmos w=10u l=0.13u ng=1 $ about 10 fF of gate on the pad, wide for current at ss and -40 C
-xisn dp gin tail vdd sg13_lv_pmos w=10u l=0.13u ng=1 $ about 10 fF of gate on the pad, wide for current at ss and -40 C
-xirp dp refp tail vdd sg13_lv_pmos w=10u l=0.13u ng=1 $ same as the signal pair so the threshold follows the dac
-xirn dn refn tail vdd sg13_lv_pmos w=10u l=0.13u ng=1 $ same as the signal pair so the threshold follows the dac
+xtail tail sclk vdd vdd sg13_lv_pmos w=10u l=0.13u ng=4 $ evaluates while sclk is low, four fingers like the pairs
+xisp dn gip tail tail sg13_lv_pmos w=10u l=0.13u ng=4 $ about 10 fF of gate on the pad, wide for current at ss and -40 C; well on tail and four fingers for current
+xisn dp gin tail tail sg13_lv_pmos w=10u l=0.13u ng=4 $ about 10 fF of gate on the pad, wide for current at ss and -40 C; well on tail and four fingers for current
+xirp dp refp tail tail sg13_lv_pmos w=10u l=0.13u ng=4 $ same as the signal pair so the threshold follows the dac
+xirn dn refn tail tail sg13_lv_pmos w=10u l=0.13u ng=4 $ same as the signal pair so the threshold follows the dac
 xrsdn dn sclk vss vss sg13_lv_nmos w=1u l=0.13u ng=1 $ resets the integrating node while sclk is high
 xrsdp dp sclk vss vss sg13_lv_nmos w=1u l=0.13u ng=1 $ resets the integrating node while sclk is high
 xnlt sclkb sclk vss vss sg13_lv_nmos w=1u l=0.13u ng=1 $ latch clock
@@ -163,8 +169,8 @@ xlna outa outb lt vss sg13_lv_nmos w=1u l=0.26u ng=1 $ cross-coupled pull-down, 
 xlnb outb outa lt vss sg13_lv_nmos w=1u l=0.26u ng=1 $ cross-coupled pull-down, long and narrow for a small offset
 xlpa outa outb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 $ cross-coupled pull-up
 xlpb outb outa vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 $ cross-coupled pull-up
-xlra outa dp vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 $ holds outa high until dp has risen
-xlrb outb dn vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 $ holds outb high until dn has risen
+xlra outa dp vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 $ holds outa high until dp has risen; 3u lets go 20 ps sooner at ss, -40 C than 4u
+xlrb outb dn vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 $ holds outb high until dn has risen; 3u lets go 20 ps sooner at ss, -40 C than 4u
 
 * offset trim, a current sink on each integrating node
 * The code steers 1 uA units into the mirror diodes, so the load on dp and dn is the same at every code.
@@ -299,7 +305,13 @@ xpod inner outer vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ static decode
 * the sampling clock between the slowest and the fastest decision. The second runs on the falling edge
 * of psel. Fixed-phase hops then bring every phase selection to ph90, or ph180 for mon_phase 3, at
 * least 400 ps from both edges of clk312.
-xfl dq rep2 rep1 ql vdd vss sampler_dff wn=0.5u wp=1u
+* two inverters hold the decision about 40 ps longer at ff, where the faster comparator with sclk 20 ps
+* earlier left the first flip-flop 409 ps from its data change, against 705 ps at ss
+xndq1 dqi dq vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ hold delay, minimum size
+xpdq1 dqi dq vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ hold delay, minimum size
+xndq2 dqd dqi vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ hold delay, minimum size
+xpdq2 dqd dqi vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ hold delay, minimum size
+xfl dqd rep2 rep1 ql vdd vss sampler_dff wn=0.5u wp=1u
 xncb1 cb psel vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ local clock, rises as psel falls
 xpcb1 cb psel vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ local clock, rises as psel falls
 xncb2 cbb cb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ local clock, inverted

@@ -7,7 +7,7 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 sys.path.insert(0, os.path.join(ROOT, "benches"))
 from measure import sampler as measure  # noqa: E402
-from sampler_deck import (CYCLE, PHASE_PERIOD, START, WINDOW_OPEN, BenchError,  # noqa: E402
+from sampler_deck import (CYCLE, EDGE, PHASE_PERIOD, START, WINDOW_OPEN, BenchError,  # noqa: E402
                           circuit, control, edge_time, environment, read, run, steps, transistor_check)
 
 SEGMENT_CYCLES = 7
@@ -19,8 +19,15 @@ BYTES = [(1, 0), (0, 0), (1, 1), (0, 1), (1, 0), (1, 1), (0, 0), (0, 1), (1, 1),
          (1, 0), (0, 1), (1, 1), (0, 0), (1, 0), (0, 1)]
 THRESHOLD_STEPS_MV = [8, 4, 2, 1, 0.5, 0.25, 0.125, 0.0625]
 LATENCIES = range(2, 7)
+# history run: each sampled symbol at the inner level, between outer levels of the other sign
+# that end and start half a UI from the sampling edge, as the lane presents them at the pad
+HISTORY_WINDOWS = 12
+INNER_V = 0.1
+OUTER_V = 0.3
+HALF_UI = 0.2e-9
+DECISION_SETTLE = 0.75e-9
 
-WAVES = ["p0", "p90", "p180", "p270", "c312", "c312b", "inp", "inn", "xsmp.sclk", "xsmp.psel", "xsmp.dq",
+WAVES = ["p0", "p90", "p180", "p270", "c312", "c312b", "inp", "inn", "xsmp.sclk", "xsmp.psel", "xsmp.dq", "xsmp.dqd",
          "xsmp.rep2", "xsmp.ql", "xsmp.cb", "xsmp.qb", "xsmp.q270", "xsmp.q180", "xsmp.d90", "xsmp.q90",
          "xsmp.al", "xsmp.qr", "xsmp.qf", "xsmp.qf2", "xsmp.d0", "xsmp.d1", "mon_dec0", "mon_dec1", "acc"]
 PHASES = ["p0", "p90", "p180", "p270"]
@@ -34,7 +41,7 @@ def segment(phase):
 
 def stages(phase):
     """Retiming stages used at a phase selection: name, data, clock, output."""
-    chain = [("first", "xsmp.dq", "xsmp.rep2", "xsmp.ql"), ("second", "xsmp.ql", "xsmp.cb", "xsmp.qb")]
+    chain = [("first", "xsmp.dqd", "xsmp.rep2", "xsmp.ql"), ("second", "xsmp.ql", "xsmp.cb", "xsmp.qb")]
     chain += {
         0: [("hop90", "xsmp.d90", "p90", "xsmp.q90")],
         1: [("hop180", "xsmp.qb", "p180", "xsmp.q180"), ("hop90", "xsmp.d90", "p90", "xsmp.q90")],
@@ -89,6 +96,43 @@ def stimulus(vdd):
     return mp0, mp1, pattern, windows, sar, search_end
 
 
+def history_stimulus(delay):
+    """Pad pattern of the history run and its windows (begin, end, expected decision).
+
+    delay is the time from a phase-0 edge at the clock buffer input to the sampling edge. The
+    symbol before each sampled one is held 0.8 ns, longer than a UI, so the input path starts
+    from a settled outer level.
+    """
+    times, values = [0.0], [-OUTER_V]
+    windows = []
+    for i in range(HISTORY_WINDOWS):
+        sign = 1 if i % 2 == 0 else -1
+        edge = edge_time(0, i + 2)
+        sample = edge + delay
+        before, after = sample - HALF_UI - EDGE / 2, sample + HALF_UI - EDGE / 2
+        times += [before - 0.8e-9, before, after]
+        values += [-sign * OUTER_V, sign * INNER_V, -sign * OUTER_V]
+        windows.append((edge, edge + PHASE_PERIOD, sign > 0))
+    if any(b <= a for a, b in zip(times, times[1:])):
+        raise BenchError(f"history pattern: sampling delay {delay:.4g} s leaves no room for the outer symbol")
+    return steps(values, times), windows
+
+
+def history_run(env, delay):
+    """Decisions at code 64 on symbols whose neighbours have the other sign, mon_phase 0."""
+    vdd = env["vdd"]
+    pattern, windows = history_stimulus(delay)
+    tstop = windows[-1][1] + 0.5e-9
+    lines = circuit(env, [(0.0, 0.0)], [(0.0, 0.0)], [(0.0, 0.0)], pattern)
+    lines += control(tstop, "history.dat", ["xsmp.sclk", "xsmp.dq"])
+    cpu = run(env, "history", lines, "sampler history bench, inner levels between outer levels of the other sign")
+    time, waves = read(os.path.join(env["SIGNOFF_DIR"], "history.dat"), ["xsmp.sclk", "xsmp.dq", "i_smp", "i_dac"])
+    samples = measure.crossings(time, waves["xsmp.sclk"], vdd / 2, "fall", "sclk")
+    wrong, read_count = measure.wrong_decisions(time, waves["xsmp.dq"], samples, windows, vdd / 2,
+                                                DECISION_SETTLE)
+    return wrong, read_count, cpu
+
+
 def measure_phase(time, waves, phase, windows, vdd):
     half = vdd / 2
     begin, end = segment(phase)
@@ -110,7 +154,7 @@ def measure_phase(time, waves, phase, windows, vdd):
         sample = sclk_fall[(sclk_fall > edge) & (sclk_fall < edge + PHASE_PERIOD)]
         if sample.size != 1:
             raise BenchError(f"mon_phase {phase}: {sample.size} sampling edges in the window at {edge:.4g} s")
-        decided = np.interp(sample[0] + 0.75e-9, time, waves["xsmp.dq"]) > half
+        decided = np.interp(sample[0] + DECISION_SETTLE, time, waves["xsmp.dq"]) > half
         wrong += int(decided != bool(value))
         checked += 1
     if checked < 8:
@@ -179,14 +223,24 @@ def main():
         figures[f"latency{phase}"] = figures.pop(f"mp{phase}_latency")
     figures["threshold_mv"] = measure.search_result(time, waves["acc"], search_end) * 1e3
 
+    # the history run places its pad pattern from the sampling delay of this run at mon_phase 0
+    begin, end = segment(0)
+    sclk_fall = measure.crossings(time, waves["xsmp.sclk"], vdd / 2, "fall", "sclk")
+    edges = np.array([edge_time(0, n) for n in range(200) if START + CYCLE < edge_time(0, n) < end - PHASE_PERIOD])
+    delay = measure.sampling_delay(edges, sclk_fall, PHASE_PERIOD)
+    figures["history_errors"], figures["history_decisions"], history_cpu = history_run(env, delay)
+    cpu += history_cpu
+
     _, end = segment(0)
     inside = (time > START + CYCLE) & (time < end)
     span = time[inside][-1] - time[inside][0]
     figures["sampler_power_uw"] = -vdd * np.trapezoid(waves["i_smp"][inside], time[inside]) / span * 1e6
     figures["dac_power_uw"] = -vdd * np.trapezoid(waves["i_dac"][inside], time[inside]) / span * 1e6
 
-    print(f"sampler_timing: schematic transistors at corner {env['SIGNOFF_CORNER']}, one ngspice run of "
-          f"{tstop * 1e9:.0f} ns, cpu {cpu:.0f} s")
+    print(f"sampler_timing: schematic transistors at corner {env['SIGNOFF_CORNER']}, an ngspice run of "
+          f"{tstop * 1e9:.0f} ns and a history run of {HISTORY_WINDOWS} decisions, cpu {cpu:.0f} s")
+    print(f"history: each decision at code 64 on a {INNER_V * 1e3:.0f} mV symbol between {OUTER_V * 1e3:.0f} mV "
+          f"symbols of the other sign that end and start {HALF_UI * 1e12:.0f} ps from the sampling edge")
     print("latency counts clk312 rising edges from the edge that launches a rail byte to the edge that "
           "captures its two decisions; the serializer's part is one cycle, because the samples of the "
           "byte launched on edge b fall in clk312 cycle b + 1")

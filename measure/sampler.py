@@ -155,3 +155,34 @@ def search_result(time, trace, after):
 
 def trace_checked(time, values):
     return trace(time, values, "search register", strict=False)
+
+
+def sampling_delay(edges, samples, period):
+    """Median time from each clock edge to the first sampling edge after it, within one period."""
+    found = delays(edges, samples)
+    if np.any(found >= period):
+        raise ValueError(f"sampling delay: a sampling edge lies {np.max(found):.4g} s after its clock edge, "
+                         f"a period or more")
+    return float(np.median(found))
+
+
+def wrong_decisions(time, decided, samples, windows, level, settle):
+    """Wrong decisions and decisions read, one a window.
+
+    windows is a list of (begin, end, value): exactly one sampling edge must fall in [begin, end),
+    and the decision is decided(edge + settle) > level, which must equal value (True for 1).
+    """
+    time, decided = trace(time, decided, "decision", strict=False)
+    samples = _times(samples, "sampling edges")
+    if not windows:
+        raise ValueError("decisions: no windows given")
+    wrong = 0
+    for begin, end, value in windows:
+        inside = samples[(samples >= begin) & (samples < end)]
+        if inside.size != 1:
+            raise ValueError(f"decisions: {inside.size} sampling edges in the window at {begin:.4g} s")
+        at = inside[0] + settle
+        if at > time[-1]:
+            raise ValueError(f"decisions: the decision at {inside[0]:.4g} s is read after the trace ends")
+        wrong += int((np.interp(at, time, decided) > level) != bool(value))
+    return wrong, len(windows)

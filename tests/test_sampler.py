@@ -175,3 +175,60 @@ def test_search_result_reads_after_the_last_window():
         sampler.search_result(time, register, 12e-9)
     with pytest.raises(ValueError, match="nan"):
         sampler.search_result(time, np.full(101, np.nan), 8e-9)
+
+
+def test_sampling_delay_known_answer_and_factor_of_two():
+    edges = np.array([0.0, 1.6, 3.2]) * 1e-9
+    assert sampler.sampling_delay(edges, edges + 0.85e-9, 1.6e-9) == pytest.approx(0.85e-9)
+    assert sampler.sampling_delay(edges, edges + 0.425e-9, 1.6e-9) == pytest.approx(0.425e-9)
+
+
+def test_sampling_delay_of_a_period_or_more_fails():
+    edges = np.array([0.0, 1.6, 3.2]) * 1e-9
+    with pytest.raises(ValueError, match="a period or more"):
+        sampler.sampling_delay(edges, np.array([1.7, 3.3]) * 1e-9, 1.6e-9)
+    with pytest.raises(ValueError, match="no end follows"):
+        sampler.sampling_delay(edges, np.array([-1.0]) * 1e-9, 1.6e-9)
+
+
+def decision_trace(values, samples, settle=0.3e-9):
+    """Latch output that shows value i from samples[i] + settle / 2 to the next sample."""
+    time = np.arange(0, samples[-1] + 1e-9, 1e-12)
+    out = np.zeros_like(time)
+    for value, sample in zip(values, samples):
+        out[time >= sample + settle / 2] = 1.2 * value
+    return time, out
+
+
+def test_wrong_decisions_known_answer():
+    samples = np.array([1.0, 2.6, 4.2, 5.8]) * 1e-9
+    time, out = decision_trace([1, 0, 1, 0], samples)
+    windows = [(s - 0.5e-9, s + 0.5e-9, v) for s, v in zip(samples, [1, 0, 1, 0])]
+    assert sampler.wrong_decisions(time, out, samples, windows, 0.6, 0.75e-9) == (0, 4)
+    # decisions of the previous window, as a slow input gives them
+    late = [(s - 0.5e-9, s + 0.5e-9, v) for s, v in zip(samples, [0, 1, 0, 1])]
+    assert sampler.wrong_decisions(time, out, samples, late, 0.6, 0.75e-9) == (4, 4)
+
+
+def test_wrong_decisions_read_after_the_settle_time():
+    samples = np.array([1.0, 2.6]) * 1e-9
+    time, out = decision_trace([1, 0], samples, settle=1.0e-9)
+    windows = [(0.5e-9, 1.5e-9, 1), (2.1e-9, 3.1e-9, 0)]
+    # 0.3 ns after each edge the output still shows the decision before it
+    assert sampler.wrong_decisions(time, out, samples, windows, 0.6, 0.3e-9) == (2, 2)
+    assert sampler.wrong_decisions(time, out, samples, windows, 0.6, 0.75e-9) == (0, 2)
+
+
+def test_wrong_decisions_missing_or_garbled_input_fails():
+    samples = np.array([1.0, 2.6]) * 1e-9
+    time, out = decision_trace([1, 0], samples)
+    with pytest.raises(ValueError, match="0 sampling edges"):
+        sampler.wrong_decisions(time, out, samples, [(5e-9, 6e-9, 1)], 0.6, 0.75e-9)
+    with pytest.raises(ValueError, match="2 sampling edges"):
+        sampler.wrong_decisions(time, out, samples, [(0.0, 3e-9, 1)], 0.6, 0.75e-9)
+    with pytest.raises(ValueError, match="no windows"):
+        sampler.wrong_decisions(time, out, samples, [], 0.6, 0.75e-9)
+    with pytest.raises(ValueError, match="after the trace ends"):
+        sampler.wrong_decisions(time, out, samples, [(2.1e-9, 3.1e-9, 0)], 0.6, 5e-9)
+    with pytest.raises(ValueError, match="nan"):
+        sampler.wrong_decisions(time, np.full_like(out, np.nan), samples, [(0.5e-9, 1.5e-9, 1)], 0.6, 0.75e-9)
