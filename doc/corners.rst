@@ -1,7 +1,7 @@
 Corners and crossings
 =====================
 
-Sign-off runs every bench at the three locked corners: tt (1.20 V, 25 C, typical passives), ss (1.14 V, 105 C, passives wcs) and ff (1.26 V, -40 C, passives bcs). The specification's ranges also allow the crossings below, which ``corners/crossings.toml`` defines on top of ``signoff/nelquo.toml``. Each block's shortest bench was run once at each crossing, outside CI, with ``make crossing BENCH=name CROSSING=name``. The driver, cmfb, startup and lane rows were run again at commit 8aa606d, after the driver's segment currents changed (design notes, LSB weight and trim centre); each lane run includes its block runs and the RTL's self-test on the model at that crossing. The pad, channel, serializer and sampler_timing rows come from the earlier round, whose circuits are unchanged, and the model row from the earlier round's driver.
+Sign-off runs every bench at the three locked corners: tt (1.20 V, 25 C, typical passives), ss (1.14 V, 105 C, passives wcs) and ff (1.26 V, -40 C, passives bcs). The specification's ranges also allow the crossings below, which ``corners/crossings.toml`` defines on top of ``signoff/nelquo.toml``. Each block's shortest bench was run once at each crossing, outside CI, with ``make crossing BENCH=name CROSSING=name``. The driver, cmfb, startup and lane rows were run again at commit 8aa606d, after the driver's segment currents changed (design notes, LSB weight and trim centre); each lane run includes its block runs and the RTL's self-test on the model at that crossing. The sampler then changed (design notes, decisions that keep the last symbol at ss and -40 C), and its sampler_timing rows and the lane rows were run again at commit f51be2e, with the history run that the bench gained with it. The pad, channel and serializer rows come from the earlier round, whose circuits are unchanged, and the model row from the earlier round's driver and sampler.
 
 .. list-table::
    :header-rows: 1
@@ -96,33 +96,33 @@ All figures are schematic. A row with ``at = {temp = [-40, 105]}`` runs at both 
      - selftest, model_eye and selftest_pass met; the weak trim is listed under the sampler
    * - sampler_timing
      - ss_cold
-     - retiming slack 281.5 ps, gap 503.1 ps, no wrong decision, latency 4 at every phase, threshold at code 64 -0.06 mV
+     - retiming slack 281.6 ps (268.2 ps at 105 C), gap 493.8 ps, no wrong decision, no wrong decision in the history run (12 at -40 C with the earlier input pass gates), latency 4 at every phase, threshold at code 64 -0.06 mV
      - met; the monitor gave no decision here before the double-tail comparator
    * - sampler_timing
      - ff_hot_low
-     - slack 459.0 ps (450.8 ps at -40 C), gap 545.8 ps, no wrong decision, latency 4, threshold -1.69 mV
+     - slack 466.6 ps (459.1 ps at 105 C), gap 558.0 ps, no wrong decision, none in the history run, latency 4, threshold -1.44 mV at 105 C
      - met
    * - sampler_timing
      - ff_wcs
-     - slack 389.2 ps, gap 452.4 ps, no wrong decision, latency 4, threshold 0.06 mV
+     - slack 413.4 ps (449.6 ps at 105 C), gap 477.0 ps, no wrong decision, none in the history run, latency 4, threshold -2.31 mV at 105 C
      - met
    * - sampler_timing
      - ss_bcs
-     - slack 268.1 ps (281.5 ps at -40 C), gap 493.7 ps, no wrong decision, latency 4, threshold -0.06 mV
+     - slack 268.2 ps at 105 C (281.6 ps at -40 C), gap 493.8 ps, no wrong decision, none in the history run, latency 4, threshold -0.19 mV
      - met
    * - lane
      - ss_cold
-     - codes 12/12/0 from the RTL on the model (self-test passed); 0 far-end errors, far-end eye 107.0 mV, sampling instant +44.5 ps, pad common mode 0.569 to 0.572 V, RLM after trim 0.972 (pad) and 0.976 (far end), model and scan agreement 8.4 and 14.6 %; 3 of 32 monitor decisions wrong
-     - lane_monitor_errors missed: each wrong decision is a symbol after one of the other sign, decided as that one; listed in ``signoff/pending`` (crossing_ss_cold_monitor); every other row met
+     - codes 13/13/0 from the RTL on the model (self-test passed); 0 far-end errors, far-end eye 108.5 mV, sampling instant +42.3 ps, pad common mode 0.569 to 0.572 V, RLM after trim 0.972 (pad) and 0.976 (far end), model and scan agreement 8.5 and 13.5 %, monitor errors 0 of 32
+     - met; at 8aa606d, before the sampler change, 3 of 32 monitor decisions were wrong here (design notes, decisions that keep the last symbol at ss and -40 C)
    * - lane
      - ff_hot_low
-     - codes 11/14/1; 0 errors, far-end eye 108.0 mV, sampling instant -44.3 ps, common mode 0.563 to 0.569 V, RLM after trim 0.970 and 0.968, agreement 8.2 and 9.6 %, monitor errors 0
+     - codes 11/14/1; 0 errors, far-end eye 108.1 mV, sampling instant -46.0 ps, common mode 0.562 to 0.569 V, RLM after trim 0.970 and 0.968, agreement 8.3 and 9.3 %, monitor errors 0
      - met
    * - lane
      - ff_wcs
-     - codes 14/20/-1; 0 errors, far-end eye 118.3 mV, sampling instant -56.8 ps, common mode 0.622 to 0.629 V, RLM after trim 0.954 and 0.950, agreement 17.1 and 7.8 %, monitor errors 0
-     - met, with the far-end RLM after trim at the row's limit (0.950044)
+     - codes 14/20/-1; 0 errors, far-end eye 118.4 mV, sampling instant -58.1 ps, common mode 0.622 to 0.629 V, RLM after trim 0.953 and 0.950, agreement 16.7 and 7.7 %, monitor errors 0
+     - met, with the far-end RLM after trim at the row's limit (0.950223)
    * - lane
      - ss_bcs
-     - codes 16/16/0; 0 errors, far-end eye 108.8 mV, sampling instant +31.8 ps, common mode 0.567 to 0.570 V, RLM after trim 0.982 and 0.982, agreement 7.3 and 10.1 %, monitor errors 0
+     - codes 16/16/0; 0 errors, far-end eye 109.0 mV, sampling instant +29.2 ps, common mode 0.567 to 0.570 V, RLM after trim 0.983 and 0.982, agreement 7.2 and 9.9 %, monitor errors 0
      - met

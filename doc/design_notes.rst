@@ -185,7 +185,13 @@ Retiming with two decisions a cycle
    The first flip-flop ran on the rising edge of sclk through four inverters, which needs every decision 0.4 ns before the end of evaluation. The slower comparator of the previous note decides 0.65 ns after sclk falls at ss and -40 C, and more delay on that clock pushed the flip-flop's output past the next edge. The first flip-flop now runs on rep2 of the next sample, 0.45 ns before sclk falls at ss and -40 C, and the flip-flop on the falling edge of psel follows it directly. A flip-flop on sclk between the two saw its data change 345 ps after its edge at ss and -40 C, so it was left out.
 
 Decisions that keep the last symbol at ss and -40 C
-   In the lane at the ss_cold crossing (ss, 1.14 V, -40 C, passives wcs; make crossing BENCH=lane CROSSING=ss_cold at 8aa606d, schematic) 3 of the 32 monitor decisions at code 64 were wrong, at symbols 88, 100 and 188. Each follows a symbol of the other sign (+3 before -1, -3 before +1, -1 before +1) and was decided as that symbol, while the pad eye at the monitor's instant was 150 mV, so the comparator remembers its last input there. The sampler_timing bench steps the pads by +-20 mV with no such history and passes at that crossing. Not mended yet; it stands in the pending list as crossing_ss_cold_monitor. The reset of the integrating nodes and the input stage's recovery between decisions at ss and -40 C are the places to look.
+   In the lane at the ss_cold crossing (ss, 1.14 V, -40 C, passives wcs; make crossing BENCH=lane CROSSING=ss_cold at 8aa606d, schematic) 3 of the 32 monitor decisions at code 64 were wrong, at symbols 88, 100 and 188. Each follows a symbol of the other sign (+3 before -1, -3 before +1, -1 before +1) and was decided as that symbol, while the pad eye at the monitor's instant was 150 mV. The sampler_timing bench stepped the pads by +-20 mV, each value held 1 ns before the sampling edge, and passed there. Scratch decks of the sampler alone (not kept), with a +-100 mV symbol between +-300 mV symbols of the other sign, found two causes.
+
+   First, the input pass gates. At the pads' 0.57 V common mode both halves sit near threshold at ss and -40 C, and with the pmos well on vdd the pair had 11.4 kohm, so the comparator's gates followed the pads with about 350 ps: 400 ps after a step from -300 to +100 mV they read 38 mV. The pmos halves now sit in wells on their own pads, free of body effect, at 12u in four fingers (2.6 kohm), and the calibration switches are halved with their pmos well on padcm (9.9 kohm). With that alone the lane at the ss_cold crossing (make crossing BENCH=lane CROSSING=ss_cold on an uncommitted tree with only this change, schematic) still decided 2 of 32 wrong (symbols 120 and 188, each +1 before -3), now as the symbol after: the pad read +108 and +86 mV at sclk and crossed to -3 about 150 ps later, with sclk 44 ps after the UI centre.
+
+   Second, the comparator keeps listening after sclk falls while its first stage integrates: at ss and -40 C the pad had to hold the symbol until 175 ps after the edge (the middle of the next symbol's edge), against 100 ps at tt. The pairs and the tail now have four fingers, the pairs sit in a well on tail, and the latch's hold devices are 3u instead of 4u, which brings it to 120 ps; half-size reset devices would give 110 ps but reset dn and dp more slowly, so they were not taken. A 30 uA half-UI stage in place of 25 uA moved sclk 40 ps earlier at the ss_cold crossing (sampling instant +4.9 ps, no monitor error, in the same kind of uncommitted run) but also 26 ps earlier at ff, where the level loop, which reads the levels at the monitor's instant, then ran trim_lsb to its end (self-test stopped with trim_range, lane RLM after trim 0.944; make lane CORNER=ff on that uncommitted tree, schematic), so the stage stayed at 25 uA. In that trial the faster comparator left the first retiming flip-flop 409 ps from its data change at ff and -40 C against the 400 ps of row monitor_gap, so two minimum inverters now delay its data, by about 40 ps there (477 ps at ff, -40 C with the final sampler).
+
+   With both changes the lane at the ss_cold crossing decided all 32 symbols right at a sampling instant of +42.3 ps (make crossing BENCH=lane CROSSING=ss_cold at f51be2e, schematic), and at ff it ended as before at trims 21/27 with the instant at -56.8 ps. The sampler_timing bench now holds the case with a history run at mon_phase 0: an inner-level symbol between outer levels of the other sign that end and start half a UI from the sampling edge (row monitor_history, at -40 and 105 C). At the ss_cold crossing it gave 12 wrong decisions of 12 with the earlier input pass gates and none after.
 
 Benches
 -------
