@@ -163,8 +163,9 @@ Results
 -------
 
 The parameter rows below come from the committed ``tests/cases/model_*.json``, written by the model bench
-from schematic block runs with the circuits of commit 780249f. The self-test and eye rows come from the
-model bench in the clean-clone CI run of commit 8aa606d, which made its own block runs with the same
+from schematic block runs with the circuits of commit f51be2e (the sampler of the design notes on
+decisions that keep the last symbol at ss and -40 C). The self-test and eye rows come from the
+model bench in the clean-clone CI run of commit b17695c, which made its own block runs with the same
 circuits: the RTL under cocotb with 2 mV rms of Gaussian noise at the sampler, run through the logic's
 ``run_selftest``, and the model's eyes at the codes it returned. All are model figures.
 
@@ -176,21 +177,21 @@ circuits: the RTL under cocotb with 2 mV rms of Gaussian noise at the sampler, r
      - ss
      - ff
    * - block runs, ngspice CPU (s), committed parameters and CI run
-     - 324, 394
-     - 271, 345
-     - 389, 492
+     - 455, 493
+     - 387, 430
+     - 483, 555
    * - sampling instant from the pad UI centre (ps)
-     - -19.2
-     - 29.7
-     - -54.1
+     - -21.1
+     - 27.1
+     - -55.4
    * - sampler threshold at offset trim -16, 0, 16 (mV)
-     - -29.4, 0.7, 28.8
-     - -35.4, -0.7, 35.9
+     - -32.7, 0.7, 32.0
+     - -38.7, -0.7, 35.9
      - -29.8, 0.5, 28.3
    * - levels at trims 16/16, sampling instant, ISI removed (mV)
-     - +-101.8, +-305.4
-     - +-101.9, +-309.2
-     - +-102.0, +-299.4
+     - +-101.7, +-305.4
+     - +-102.0, +-309.1
+     - +-102.1, +-299.5
    * - self-test word clocks, result
      - 343,904, passed
      - 343,904, passed
@@ -200,17 +201,17 @@ circuits: the RTL under cocotb with 2 mV rms of Gaussian noise at the sampler, r
      - 8, 8, 0
      - 21, 27, -1
    * - far-end eye, whole PRBS13, best phase, no noise: upper, mid, lower (mV)
-     - 111.5, 104.9, 107.6
-     - 104.8, 98.6, 103.3
-     - 119.2, 108.6, 115.8
+     - 111.5, 104.4, 107.5
+     - 105.0, 98.9, 103.5
+     - 119.1, 109.3, 115.8
    * - far-end eye on the lane's segment (mV)
-     - 134.0, 120.4, 135.3
-     - 123.8, 114.8, 125.4
-     - 144.3, 129.8, 145.9
+     - 134.1, 120.3, 135.7
+     - 124.0, 114.9, 125.6
+     - 144.3, 130.0, 145.5
    * - estimated log10 bit error rate, 2 mV rms noise and 5 ps rms jitter
-     - -23.5
-     - -46.5
-     - -18.1
+     - -23.1
+     - -46.6
+     - -17.8
 
 The threshold DAC runs from vdd to vss, so its codes 16, 48, 80 and 112 stand for -315, -105, 105 and
 315 mV at ff (1.26 V) and for +-285 and +-95 mV at ss. The level loop trims the levels to those
@@ -223,7 +224,7 @@ far-end eye of 102.9, 96.8 and 99.5 mV over the whole PRBS13. Its block runs put
 70.6 ps after the UI centre, and the sampler threshold at trim codes -16, 0 and 16 at -2.5, -0.7 and
 3.1 mV, so the offset trim barely acts there.
 
-``make scan CORNER=tt`` at commit 3f6e2ac (the sampler before its last change) compared the model with a transistor run of its own (schematic,
+``make scan CORNER=tt`` at commit 3f6e2ac (an earlier sampler) compared the model with a transistor run of its own (schematic,
 PRBS13 with 64 preamble and 128 compared symbols, trims at 16, no logic, 20 ps largest time step).
 
 .. list-table::
