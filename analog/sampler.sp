@@ -169,8 +169,8 @@ xlna outa outb lt vss sg13_lv_nmos w=1u l=0.26u ng=1 $ cross-coupled pull-down, 
 xlnb outb outa lt vss sg13_lv_nmos w=1u l=0.26u ng=1 $ cross-coupled pull-down, long and narrow for a small offset
 xlpa outa outb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 $ cross-coupled pull-up
 xlpb outb outa vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 $ cross-coupled pull-up
-xlra outa dp vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 $ holds outa high until dp has risen; 3u lets go 20 ps sooner at ss, -40 C than 4u
-xlrb outb dn vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 $ holds outb high until dn has risen; 3u lets go 20 ps sooner at ss, -40 C than 4u
+xlra outa dp vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 $ holds outa high until dp has risen; 3u rather than 4u cuts the hold asked of the pad at ss, -40 C from 140 to 120 ps
+xlrb outb dn vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 $ holds outb high until dn has risen; 3u rather than 4u cuts the hold asked of the pad at ss, -40 C from 140 to 120 ps
 
 * offset trim, a current sink on each integrating node
 * The code steers 1 uA units into the mirror diodes, so the load on dp and dn is the same at every code.
@@ -305,8 +305,8 @@ xpod inner outer vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ static decode
 * the sampling clock between the slowest and the fastest decision. The second runs on the falling edge
 * of psel. Fixed-phase hops then bring every phase selection to ph90, or ph180 for mon_phase 3, at
 * least 400 ps from both edges of clk312.
-* two inverters hold the decision about 40 ps longer at ff, where the faster comparator with sclk 20 ps
-* earlier left the first flip-flop 409 ps from its data change, against 705 ps at ss
+* two inverters hold the decision about 40 ps longer at ff: in a trial with sclk 20 ps earlier the faster
+* comparator left the first flip-flop 409 ps from its data change at ff, -40 C (705 ps at ss); 477 ps now
 xndq1 dqi dq vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ hold delay, minimum size
 xpdq1 dqi dq vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ hold delay, minimum size
 xndq2 dqd dqi vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ hold delay, minimum size

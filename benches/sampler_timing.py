@@ -143,22 +143,14 @@ def measure_phase(time, waves, phase, windows, vdd):
     edges = measure.crossings(time, waves[PHASES[phase]], half, "rise", PHASES[phase])
     edges = edges[(edges > settled) & (edges < end - PHASE_PERIOD)]
     sclk_fall = measure.crossings(time, waves["xsmp.sclk"], half, "fall", "sclk")
-    figures["sclk_delay_ps"] = float(np.median(measure.delays(edges, sclk_fall))) * 1e12
+    figures["sclk_delay_ps"] = measure.sampling_delay(edges, sclk_fall, PHASE_PERIOD) * 1e12
 
     # decisions of the latch against the pad, one a sampling edge
-    wrong = 0
-    checked = 0
-    for (k, n), (edge, value, _, _) in windows.items():
-        if k != phase or edge < settled or edge > end - PHASE_PERIOD:
-            continue
-        sample = sclk_fall[(sclk_fall > edge) & (sclk_fall < edge + PHASE_PERIOD)]
-        if sample.size != 1:
-            raise BenchError(f"mon_phase {phase}: {sample.size} sampling edges in the window at {edge:.4g} s")
-        decided = np.interp(sample[0] + DECISION_SETTLE, time, waves["xsmp.dq"]) > half
-        wrong += int(decided != bool(value))
-        checked += 1
-    if checked < 8:
-        raise BenchError(f"mon_phase {phase}: only {checked} decisions checked")
+    checks = [(edge, edge + PHASE_PERIOD, value) for (k, _), (edge, value, _, _) in sorted(windows.items())
+              if k == phase and settled <= edge <= end - PHASE_PERIOD]
+    if len(checks) < 8:
+        raise BenchError(f"mon_phase {phase}: only {len(checks)} decisions checked")
+    wrong, _ = measure.wrong_decisions(time, waves["xsmp.dq"], sclk_fall, checks, half, DECISION_SETTLE)
 
     # both decisions of each byte at mon_dec, captured on the rising edge of clk312
     capture = measure.crossings(time, waves["c312"], half, "rise", "c312")
@@ -223,15 +215,16 @@ def main():
         figures[f"latency{phase}"] = figures.pop(f"mp{phase}_latency")
     figures["threshold_mv"] = measure.search_result(time, waves["acc"], search_end) * 1e3
 
-    # the history run places its pad pattern from the sampling delay of this run at mon_phase 0
-    begin, end = segment(0)
+    # the history run places its pad pattern from this run's sampling delay at mon_phase 0,
+    # taken from the clock buffer's input edges of the pattern windows
+    _, end = segment(0)
     sclk_fall = measure.crossings(time, waves["xsmp.sclk"], vdd / 2, "fall", "sclk")
-    edges = np.array([edge_time(0, n) for n in range(200) if START + CYCLE < edge_time(0, n) < end - PHASE_PERIOD])
+    edges = [edge for (k, _), (edge, _, _, _) in sorted(windows.items())
+             if k == 0 and START + CYCLE < edge < end - PHASE_PERIOD]
     delay = measure.sampling_delay(edges, sclk_fall, PHASE_PERIOD)
     figures["history_errors"], figures["history_decisions"], history_cpu = history_run(env, delay)
     cpu += history_cpu
 
-    _, end = segment(0)
     inside = (time > START + CYCLE) & (time < end)
     span = time[inside][-1] - time[inside][0]
     figures["sampler_power_uw"] = -vdd * np.trapezoid(waves["i_smp"][inside], time[inside]) / span * 1e6
