@@ -58,7 +58,8 @@ def edge_time(phase, n):
     return START + 0.4e-9 * phase + n * PHASE_PERIOD
 
 
-def circuit(env, mp0, mp1, cal, pattern, sar=None, trim=None, static_code=0, clocks="all"):
+def circuit(env, mp0, mp1, cal, pattern, sar=None, trim=None, static_code=0, clocks="all", thr_codes=None,
+            ph0_bursts=None):
     """Sampler deck lines.
 
     mp0, mp1, cal: PWL point lists of the control inputs, in volts.
@@ -66,6 +67,8 @@ def circuit(env, mp0, mp1, cal, pattern, sar=None, trim=None, static_code=0, clo
     sar: list of (node, window_times, up_steps, down_steps, select_times) integrators on the pad,
     trim: (window_times, up_steps, down_steps) integrator on the trim code, else static_code.
     clocks: "all", or "ph0" to hold the sampler's clk312, ph90, ph180 and ph270 inputs low.
+    thr_codes: list of (time, code), the threshold code from each time on, else code 64.
+    ph0_bursts: list of (begin, end); ph0 then runs only for its periods that lie inside one of them.
     """
     vdd = env["vdd"]
     half = vdd / 2
@@ -88,6 +91,8 @@ def circuit(env, mp0, mp1, cal, pattern, sar=None, trim=None, static_code=0, clo
                       f"vstop_{out}b {out}b_held 0 {vdd}", f"rstop_{out}b {out}b_held {out}b 50"]
             continue
         source = f"pulse(0 {vdd} {START + delay:.4e} {EDGE:.3g} {EDGE:.3g} {period / 2 - EDGE:.4e} {period:.4e})"
+        if ph0_bursts and pin == "ph0":
+            source = pwl(burst_points(ph0_bursts, vdd))
         lines += [
             f"v{pin} {pin}_src 0 {source}",
             f"r{pin} {pin}_src {pin} 50",
@@ -101,9 +106,16 @@ def circuit(env, mp0, mp1, cal, pattern, sar=None, trim=None, static_code=0, clo
         "ibias vbias vbs 10u",
         "xmbias vbs vbs 0 0 sg13_lv_nmos w=2u l=1u",
         "",
-        "* threshold dac at code 64",
+        "* threshold dac",
     ]
-    lines += [f"vth{bit} th{bit} 0 {vdd if bit == 6 else 0}" for bit in range(7)]
+    if thr_codes:
+        # code bits through 1 kohm, like the logic's outputs
+        times = [time for time, _ in thr_codes]
+        for bit in range(7):
+            levels = [vdd * ((code >> bit) & 1) for _, code in thr_codes]
+            lines += [f"vth{bit} th{bit}_src 0 {pwl(steps(levels, times))}", f"rth{bit} th{bit}_src th{bit} 1k"]
+    else:
+        lines += [f"vth{bit} th{bit} 0 {vdd if bit == 6 else 0}" for bit in range(7)]
     lines += [
         "xdac th0 th1 th2 th3 th4 th5 th6 refp refn vdac 0 thr_dac",
         "",
@@ -159,6 +171,21 @@ def circuit(env, mp0, mp1, cal, pattern, sar=None, trim=None, static_code=0, clo
         "cload_mon1 mon_dec1 0 10f",
     ]
     return lines
+
+
+def burst_points(bursts, vdd):
+    """PWL points of ph0 that runs as the pulse source would inside each burst and rests low outside."""
+    points = [(0.0, 0.0)]
+    for begin, end in sorted(bursts):
+        first = max(0, int(np.ceil((begin - START) / PHASE_PERIOD)))
+        n = first
+        while edge_time(0, n) + PHASE_PERIOD <= end:
+            rise = edge_time(0, n)
+            if rise > points[-1][0]:
+                points += [(rise, 0.0), (rise + EDGE, vdd), (rise + PHASE_PERIOD / 2, vdd),
+                           (rise + PHASE_PERIOD / 2 + EDGE, 0.0)]
+            n += 1
+    return points
 
 
 def integrator(node, windows, up, down, unit, vdd):

@@ -13,6 +13,7 @@ OFFSET_TRIM_RANGE = (-32, 31)
 LEVELS = (-3, -1, 1, 3)
 NOISE_BLOCK = 1 << 16
 HISTORY = 1 << 14
+CYCLE_PS = 3200.0
 
 REQUIRED = {
     "corner": str,
@@ -35,6 +36,9 @@ REQUIRED = {
     "offset_trim_codes": list,
     "offset_trim_threshold_mv": list,
     "latency": list,
+    "threshold_step_up": list,
+    "threshold_step_down": list,
+    "threshold_step_cycle_ps": float,
 }
 KINDS = ("msb_outer", "msb_inner", "lsb_outer", "lsb_inner", "joint_outer", "joint_inner")
 STEP_KEYS = tuple(f"{kind}_step_mv" for kind in KINDS)
@@ -80,7 +84,8 @@ def check_params(params, name="parameters"):
             raise ParamsError(f"{name}: {key} should be {kind.__name__}")
 
     checked = dict(params)
-    for key in STEP_KEYS + ("channel_impulse", "threshold_dac_mv", "offset_trim_codes", "offset_trim_threshold_mv"):
+    for key in STEP_KEYS + ("channel_impulse", "threshold_dac_mv", "offset_trim_codes", "offset_trim_threshold_mv",
+                            "threshold_step_up", "threshold_step_down"):
         checked[key] = number_array(params[key], f"{name}: {key}", 1)
     for key in ("dc_levels_msb_trim_mv", "dc_levels_lsb_trim_mv"):
         checked[key] = number_array(params[key], f"{name}: {key}", 2)
@@ -90,6 +95,13 @@ def check_params(params, name="parameters"):
         raise ParamsError(f"{name}: the six step responses must have the same length, at least 4 points")
     if checked["threshold_dac_mv"].size != THRESHOLD_CODES:
         raise ParamsError(f"{name}: threshold_dac_mv must hold 128 codes")
+    if params["threshold_step_cycle_ps"] != CYCLE_PS:
+        raise ParamsError(f"{name}: threshold_step_cycle_ps must be the clk312 cycle, {CYCLE_PS:g} ps")
+    for key in ("threshold_step_up", "threshold_step_down"):
+        response = checked[key]
+        # the response is taken as 1 past its end, so it must end there
+        if response.size < 2 or abs(response[-1] - 1) > 0.01:
+            raise ParamsError(f"{name}: {key} must hold at least two cycles and end within 1 % of 1")
     codes = checked["offset_trim_codes"]
     if codes.size != checked["offset_trim_threshold_mv"].size or codes.size < 2 or np.any(np.diff(codes) <= 0):
         raise ParamsError(f"{name}: offset trim needs at least two rising codes, each with a threshold")
@@ -224,6 +236,7 @@ class LaneModel:
         self.per_ui = int(round(self.ui_ps / self.dt_ps))
         self.latency = [int(value) for value in params["latency"]]
         self.dac_mv = params["threshold_dac_mv"]
+        self.dac_steps = {True: params["threshold_step_up"], False: params["threshold_step_down"]}
         self.trim_nominal = int(params["trim_nominal"])
 
         # level table, each trim moving its own segment
@@ -290,6 +303,9 @@ class LaneModel:
         self.last = (0, 0)
         self.previous = (0, 0)
         self.calls = 0
+        self.code_before = None
+        self.changes = []
+        self.dac_lacking_mv = 0.0
         self.decided = [(0, 0)] * 16
         self.weights = {}
         self.thresholds = {}
@@ -438,6 +454,25 @@ class LaneModel:
             self.previous = late
         return rail_msb, rail_lsb
 
+    def _lacking(self, thr_code, call):
+        """What the DAC output still lacks of its code's DC value in this cycle.
+
+        The sum, over recent changes of thr_code, of each change's DC step times one minus the
+        measured response (up or down) at the cycles since the change; a response is 1 past its
+        end. Cycle 0 of a change is the first cycle that sees the new code.
+        """
+        if thr_code != self.code_before:
+            if self.code_before is not None:
+                check_code(thr_code, 0, THRESHOLD_CODES - 1, "thr_code")
+                step = self.dac_mv[thr_code] - self.dac_mv[self.code_before]
+                self.changes.append((call, step, self.dac_steps[thr_code > self.code_before]))
+            self.code_before = thr_code
+        if not self.changes:
+            return 0.0
+        lacking = sum(step * (1 - response[call - since]) for since, step, response in self.changes)
+        self.changes = [change for change in self.changes if call + 1 - change[0] < change[2].size]
+        return float(lacking)
+
     def cycle(self, rail_msb, rail_lsb, trim_msb, trim_lsb, thr_code, ofs_trim, mon_phase, cal_en):
         if not (0 <= rail_msb <= 255 and 0 <= rail_lsb <= 255 and 0 <= mon_phase <= 3):
             raise ValueError(f"rail bytes or mon_phase out of range: {rail_msb}, {rail_lsb}, {mon_phase}")
@@ -460,6 +495,7 @@ class LaneModel:
         # decisions of the byte before, whose precursors are now known
         call = self.calls
         self.calls += 1
+        self.dac_lacking_mv = self._lacking(thr_code, call)
         if call >= 1:
             if cal_en:
                 first = second = 0.0
@@ -476,7 +512,7 @@ class LaneModel:
                 first += self.noise_mv * self.noise[self.noise_next]
                 second += self.noise_mv * self.noise[self.noise_next + 1]
                 self.noise_next += 2
-            threshold = self._threshold(thr_code, ofs_trim)
+            threshold = self._threshold(thr_code, ofs_trim) - self.dac_lacking_mv
             self.decided[(call - 1) % 16] = (int(first > threshold), int(second > threshold))
 
         if "mon_dec_stuck" in self.faults:

@@ -51,6 +51,9 @@ def make_params(rise_points=0, channel=(1.0,), instant=0.0, latency=3, msb=200.0
         "offset_trim_codes": [-16, 16],
         "offset_trim_threshold_mv": [-32 + 1.5, 32 + 1.5],
         "latency": [latency] * 4,
+        "threshold_step_up": [1.0, 1.0],
+        "threshold_step_down": [1.0, 1.0],
+        "threshold_step_cycle_ps": 3200.0,
     }
 
 
@@ -398,3 +401,86 @@ def test_inner_and_outer_steps_act_on_their_own_levels():
     levels = lane.levels_mv(16, 16)
     assert levels[1:3] == pytest.approx([-100, 100])
     assert abs(levels[3]) < 300 and levels[0] == pytest.approx(-levels[3])
+
+
+# threshold dac's step response
+
+def single_pole(cycles, length=400):
+    return list(1 - np.exp(-np.arange(length) / cycles))
+
+
+def dac_params(up_cycles=40, down_cycles=10):
+    params = make_params()
+    params["threshold_step_up"] = single_pole(up_cycles)
+    params["threshold_step_down"] = single_pole(down_cycles)
+    return params
+
+
+def lacking_after(lane, codes):
+    """What the dac output lacks of its dc value at each cycle, for one thr_code a cycle."""
+    lacking = []
+    for code in codes:
+        lane.cycle(0, 0, 16, 16, code, 0, 0, 0)
+        lacking.append(lane.dac_lacking_mv)
+    return np.array(lacking)
+
+
+def test_dac_single_pole_after_n_cycles():
+    # 64 to 112 is +300 mV; 40 cycles after the change 300 e^-1 is still lacking
+    lacking = lacking_after(LaneModel(dac_params(), noise_mv=0), [64] * 5 + [112] * 100)
+    assert lacking[:5] == pytest.approx(0)
+    assert lacking[5] == pytest.approx(300)
+    assert lacking[5 + 40] == pytest.approx(300 * np.exp(-1), abs=0.01)
+    assert lacking[5 + 80] == pytest.approx(300 * np.exp(-2), abs=0.01)
+
+
+def test_dac_lag_moves_the_decisions():
+    # every symbol is +1 at 100 mV; code 88 puts the settled threshold at 151.5 mV
+    calls = 200
+    lane = LaneModel(dac_params(), noise_mv=0)
+    out = [lane.cycle(0xFF, 0, 16, 16, 64 if call < 10 else 88, 0, 0, 0) for call in range(calls)]
+    # the threshold passes 100 mV 40 ln(150 / 51.5) = 42.8 cycles after the change, and a decision
+    # made in one cycle is returned in the next at latency 3
+    assert [value[0] for value in out[10 + 1:10 + 1 + 43]] == [1] * 43
+    assert [value[0] for value in out[10 + 1 + 43:]] == [0] * (calls - 54)
+
+
+def test_dac_changes_during_settling_superpose():
+    codes = [64] * 3 + [112] * 20 + [96] * 200
+    lacking = lacking_after(LaneModel(dac_params(), noise_mv=0), codes)
+    # +300 mV at cycle 3 on the up response, -100 mV at cycle 23 on the down response
+    for call in (23, 30, 60):
+        expected = 300 * np.exp(-(call - 3) / 40) - 100 * np.exp(-(call - 23) / 10)
+        assert lacking[call] == pytest.approx(expected, abs=0.01)
+
+
+def test_dac_up_and_down_use_their_own_responses():
+    up = lacking_after(LaneModel(dac_params(up_cycles=40, down_cycles=10), noise_mv=0), [64, 112] + [112] * 30)
+    down = lacking_after(LaneModel(dac_params(up_cycles=40, down_cycles=10), noise_mv=0), [112, 64] + [64] * 30)
+    assert up[1 + 20] == pytest.approx(300 * np.exp(-0.5), abs=0.01)
+    assert down[1 + 20] == pytest.approx(-300 * np.exp(-2), abs=0.01)
+    swapped = lacking_after(LaneModel(dac_params(up_cycles=10, down_cycles=40), noise_mv=0), [64, 112] + [112] * 30)
+    assert swapped[1 + 20] == pytest.approx(300 * np.exp(-2), abs=0.01)
+
+
+def test_dac_response_ends_at_its_dc_value():
+    lane = LaneModel(dac_params(), noise_mv=0)
+    lacking = lacking_after(lane, [64] + [112] * 500)
+    assert lacking[1 + 399] == pytest.approx(300 * np.exp(-399 / 40))
+    assert np.all(lacking[1 + 400:] == 0)
+    assert lane.changes == []
+
+
+@pytest.mark.parametrize("key, value", [("threshold_step_up", None), ("threshold_step_down", None),
+                                        ("threshold_step_cycle_ps", None), ("threshold_step_up", ["x", 1.0]),
+                                        ("threshold_step_down", [0.0, float("nan"), 1.0]),
+                                        ("threshold_step_up", [1.0]), ("threshold_step_down", [0.0, 0.5, 0.9]),
+                                        ("threshold_step_up", [[0.0, 1.0]]), ("threshold_step_cycle_ps", 1600.0)])
+def test_missing_or_garbled_dac_response_fails(key, value):
+    params = dac_params()
+    if value is None:
+        del params[key]
+    else:
+        params[key] = value
+    with pytest.raises(ParamsError):
+        LaneModel(params)

@@ -1,0 +1,92 @@
+import re
+
+import numpy as np
+
+from measure.waveform import trace
+
+WORD_CLOCK = 6.4e-9
+
+
+def package_constant(text, name):
+    """Whole-number value of a localparam in a SystemVerilog package's text."""
+    found = re.findall(rf"\blocalparam\b[^;]*\b{name}\s*=\s*(?:\d+'d)?(\d+)\s*;", text)
+    if not found:
+        raise ValueError(f"the package holds no localparam {name} set to a whole number")
+    if len(found) > 1:
+        raise ValueError(f"the package sets {name} {len(found)} times")
+    return int(found[0])
+
+
+def settle_window(text, name):
+    """Settle window in seconds: the package's word count under name times the word clock."""
+    words = package_constant(text, name)
+    if words <= 0:
+        raise ValueError(f"{name} is {words}, not a positive number of word clocks")
+    return words * WORD_CLOCK
+
+
+def sliding_mean(time, values, period):
+    """Mean of values over [t - period, t] at every sample time t that has a full period behind it.
+
+    Returns those times and means. A kickback ripple that repeats each period drops out of the mean.
+    """
+    time, values = trace(time, values, "threshold", strict=False)
+    if not period > 0:
+        raise ValueError("sliding mean: the period must be positive")
+    if time[-1] - time[0] < period:
+        raise ValueError("sliding mean: the trace is shorter than one period")
+    area = np.concatenate(([0.0], np.cumsum(np.diff(time) * (values[1:] + values[:-1]) / 2)))
+    keep = time >= time[0] + period
+    ends = time[keep]
+    return ends, (area[keep] - np.interp(ends - period, time, area)) / period
+
+
+def settle_time(time, values, change, final, tolerance, period, end=None):
+    """Time from change until the sliding mean over period stays within tolerance of final.
+
+    The mean must lie outside the band before the change, so a step that never happened fails,
+    and it must be inside the band at the end of the record (or at end), so a trace that has not
+    settled fails. The mean lags the threshold by half a period, so the figure errs on the long side.
+    """
+    if not tolerance > 0:
+        raise ValueError("settle time: the tolerance must be positive")
+    ends, means = sliding_mean(time, values, period)
+    stop = ends[-1] if end is None else end
+    if not ends[0] <= change < stop <= ends[-1]:
+        raise ValueError(f"settle time: the change at {change:.4g} s and the end at {stop:.4g} s do not lie "
+                         f"inside the record from {ends[0]:.4g} to {ends[-1]:.4g} s")
+    before = np.interp(change, ends, means)
+    if abs(before - final) <= tolerance:
+        raise ValueError(f"settle time: the threshold before the change ({before:.4g}) already lies within "
+                         f"{tolerance:.4g} of its final value ({final:.4g}), so no step was seen")
+    inside = (ends >= change) & (ends <= stop)
+    times, errors = ends[inside], np.abs(means[inside] - final)
+    if errors[-1] > tolerance:
+        raise ValueError(f"settle time: the threshold is still {means[inside][-1] - final:+.4g} from its final "
+                         f"value at {stop:.4g} s")
+    outside = np.flatnonzero(errors > tolerance)
+    if outside.size == 0:
+        return float(times[0] - change)
+
+    # the band's edge is crossed between the last sample outside it and the next
+    last = outside[-1]
+    t0, t1, e0, e1 = times[last], times[last + 1], errors[last], errors[last + 1]
+    return float(t0 + (e0 - tolerance) / (e0 - e1) * (t1 - t0) - change)
+
+
+def check_windows(start, period, count, value):
+    """Decision windows of count sampling periods from start, each expecting value (True for 1)."""
+    if count < 1 or not period > 0:
+        raise ValueError("decision windows: needs at least one window of positive length")
+    return [(start + k * period, start + (k + 1) * period, bool(value)) for k in range(count)]
+
+
+def margin(window, settles):
+    """Window less the longest settle time, and the name of that settle."""
+    if not settles:
+        raise ValueError("margin: no settle times given")
+    for name, value in settles.items():
+        if not np.isfinite(value) or value < 0:
+            raise ValueError(f"margin: settle time {name} is {value}")
+    name = max(settles, key=settles.get)
+    return name, window - settles[name]

@@ -1,0 +1,143 @@
+import numpy as np
+import pytest
+
+from measure import dac
+
+PACKAGE = """package nelquo_pkg;
+  localparam int SETTLE_WORDS = 16;
+  localparam int THR_SETTLE_WORDS = 192;
+  localparam int SCAN_SETTLE_WORDS = 32;
+  localparam logic [6:0] MID_CODE = 7'd64;
+endpackage
+"""
+PERIOD = 1.6e-9
+
+
+def test_package_constant_by_whole_name():
+    assert dac.package_constant(PACKAGE, "THR_SETTLE_WORDS") == 192
+    assert dac.package_constant(PACKAGE, "SCAN_SETTLE_WORDS") == 32
+    assert dac.package_constant(PACKAGE, "SETTLE_WORDS") == 16
+    assert dac.package_constant(PACKAGE, "MID_CODE") == 64
+
+
+def test_settle_window_in_word_clocks():
+    assert dac.settle_window(PACKAGE, "THR_SETTLE_WORDS") == pytest.approx(1228.8e-9)
+    assert dac.settle_window(PACKAGE, "SCAN_SETTLE_WORDS") == pytest.approx(204.8e-9)
+
+
+@pytest.mark.parametrize("text", [
+    PACKAGE.replace("THR_SETTLE_WORDS", "THR_WAIT"),
+    PACKAGE.replace("= 192", "= 12 * 16"),
+    PACKAGE + "  localparam int THR_SETTLE_WORDS = 96;\n",
+    "",
+])
+def test_missing_or_garbled_constant_fails(text):
+    with pytest.raises(ValueError):
+        dac.settle_window(text, "THR_SETTLE_WORDS")
+
+
+def test_zero_window_fails():
+    with pytest.raises(ValueError, match="positive"):
+        dac.settle_window(PACKAGE.replace("= 192", "= 0"), "THR_SETTLE_WORDS")
+
+
+def single_pole(start, final, tau, change=20e-9, stop=1.5e-6, ripple=0.0, step=20e-12):
+    time = np.arange(0, stop, step)
+    age = np.clip(time - change, 0, None)
+    values = final + (start - final) * np.exp(-age / tau)
+    # a kickback spike each sampling period, which the mean must not see
+    phase = np.mod(time, PERIOD)
+    values += ripple * (np.exp(-phase / 50e-12) - 50e-12 / PERIOD)
+    return time, values
+
+
+def test_sliding_mean_removes_a_periodic_ripple():
+    time, values = single_pole(0.1, 0.1, 1e-7, ripple=2e-3)
+    ends, means = dac.sliding_mean(time, values, PERIOD)
+    assert ends[0] == pytest.approx(PERIOD, abs=20e-12)
+    assert np.max(np.abs(means - 0.1)) < 5e-5
+    assert np.max(np.abs(values - 0.1)) > 1e-3
+
+
+@pytest.mark.parametrize("start,final", [(-0.285, 0.285), (0.285, -0.285)])
+def test_settle_time_of_a_single_pole_both_ways(start, final):
+    tau = 130e-9
+    time, values = single_pole(start, final, tau, ripple=2e-3)
+    settle = dac.settle_time(time, values, 20e-9, final, 3.125e-3, PERIOD)
+    # tau ln(step / tolerance), plus half a period of the mean's lag
+    expected = tau * np.log(abs(final - start) / 3.125e-3) + PERIOD / 2
+    assert settle == pytest.approx(expected, abs=1e-9)
+
+
+def test_settle_time_follows_the_time_constant():
+    time, values = single_pole(-0.285, 0.285, 65e-9)
+    fast = dac.settle_time(time, values, 20e-9, 0.285, 3.125e-3, PERIOD)
+    time, values = single_pole(-0.285, 0.285, 130e-9)
+    slow = dac.settle_time(time, values, 20e-9, 0.285, 3.125e-3, PERIOD)
+    assert slow / fast == pytest.approx(2, rel=0.01)
+
+
+def test_settle_time_of_one_code():
+    time, values = single_pole(-6.25e-3, 0.0, 130e-9, stop=400e-9)
+    settle = dac.settle_time(time, values, 20e-9, 0.0, 3.125e-3, PERIOD)
+    assert settle == pytest.approx(130e-9 * np.log(2) + PERIOD / 2, abs=1e-9)
+
+
+def test_settle_time_counts_a_late_excursion():
+    time, values = single_pole(-0.285, 0.285, 50e-9)
+    values[(time > 900e-9) & (time < 905e-9)] -= 0.05
+    settle = dac.settle_time(time, values, 20e-9, 0.285, 3.125e-3, PERIOD)
+    assert 880e-9 < settle < 890e-9
+
+
+def test_settle_time_that_never_settles_fails():
+    time, values = single_pole(-0.285, 0.285, 400e-9)
+    with pytest.raises(ValueError, match="still"):
+        dac.settle_time(time, values, 20e-9, 0.285, 3.125e-3, PERIOD)
+    time, values = single_pole(-0.285, 0.285, 130e-9)
+    with pytest.raises(ValueError, match="still"):
+        dac.settle_time(time, values, 20e-9, 0.285, 3.125e-3, PERIOD, end=300e-9)
+
+
+def test_settle_time_without_a_step_fails():
+    time, values = single_pole(0.284, 0.285, 130e-9)
+    with pytest.raises(ValueError, match="no step"):
+        dac.settle_time(time, values, 20e-9, 0.285, 3.125e-3, PERIOD)
+
+
+def test_settle_time_garbled_input_fails():
+    time, values = single_pole(-0.285, 0.285, 130e-9)
+    broken = values.copy()
+    broken[100] = np.nan
+    with pytest.raises(ValueError, match="nan"):
+        dac.settle_time(time, broken, 20e-9, 0.285, 3.125e-3, PERIOD)
+    with pytest.raises(ValueError, match="same length"):
+        dac.settle_time(time, values[:-1], 20e-9, 0.285, 3.125e-3, PERIOD)
+    with pytest.raises(ValueError, match="inside the record"):
+        dac.settle_time(time, values, 2e-6, 0.285, 3.125e-3, PERIOD)
+    with pytest.raises(ValueError, match="tolerance"):
+        dac.settle_time(time, values, 20e-9, 0.285, 0.0, PERIOD)
+
+
+def test_margin_takes_the_longer_settle_in_both_orders():
+    assert dac.margin(1e-6, {"up": 700e-9, "down": 650e-9}) == ("up", pytest.approx(300e-9))
+    assert dac.margin(1e-6, {"down": 650e-9, "up": 700e-9}) == ("up", pytest.approx(300e-9))
+    assert dac.margin(1e-6, {"up": 650e-9, "down": 1.2e-6})[1] == pytest.approx(-200e-9)
+
+
+def test_margin_rejects_missing_or_bad_settles():
+    with pytest.raises(ValueError):
+        dac.margin(1e-6, {})
+    with pytest.raises(ValueError):
+        dac.margin(1e-6, {"up": float("nan")})
+    with pytest.raises(ValueError):
+        dac.margin(1e-6, {"up": -1e-9})
+
+
+def test_check_windows():
+    windows = dac.check_windows(1e-6, PERIOD, 32, 0)
+    assert len(windows) == 32
+    assert windows[0] == (1e-6, 1e-6 + PERIOD, False)
+    assert windows[-1][1] == pytest.approx(1e-6 + 32 * PERIOD)
+    with pytest.raises(ValueError):
+        dac.check_windows(1e-6, PERIOD, 0, 1)
