@@ -1,6 +1,9 @@
 from dataclasses import dataclass, field
 
 SETTLE_WORDS = 16
+THR_SETTLE_WORDS = 192
+HUNT_WORDS = 240
+EYE_CHECK_WORDS = 112
 OFFSET_MEASURE_WORDS = 128
 FLIP_MEASURE_WORDS = 64
 OFFSET_STEPS = 6
@@ -18,8 +21,10 @@ TRIM_START = 16
 FLIP_CODES = {3: 112, -3: 16, 1: 80, -1: 48}
 LEVELS = (-3, -1, 1, 3)
 
-OFFSET_WORDS = OFFSET_STEPS * (SETTLE_WORDS + OFFSET_MEASURE_WORDS)
-FLIP_WORDS = OFFSET_STEPS * (SETTLE_WORDS + FLIP_MEASURE_WORDS)
+# the first step of each search waits for the threshold dac after a code move
+OFFSET_WORDS = THR_SETTLE_WORDS + OFFSET_MEASURE_WORDS + (OFFSET_STEPS - 1) * (SETTLE_WORDS + OFFSET_MEASURE_WORDS)
+LOCK_WORDS = 4 * (THR_SETTLE_WORDS + HUNT_WORDS + 2 * (THR_SETTLE_WORDS + EYE_CHECK_WORDS))
+FLIP_WORDS = THR_SETTLE_WORDS + FLIP_MEASURE_WORDS + (OFFSET_STEPS - 1) * (SETTLE_WORDS + FLIP_MEASURE_WORDS)
 LEVEL_WORDS = PASSES * 2 * TRIM_STEPS * 2 * FLIP_WORDS
 
 
@@ -86,10 +91,15 @@ class _Clock:
     def __init__(self, start, trace):
         self.words = start
         self.trace = trace
+        self.first = False
+
+    def new_search(self):
+        self.first = True
 
     def step(self, trim_msb, trim_lsb, ofs_trim, measure_words):
         self.trace.append((self.words, trim_msb, trim_lsb, ofs_trim))
-        self.words += SETTLE_WORDS + measure_words
+        self.words += (THR_SETTLE_WORDS if self.first else SETTLE_WORDS) + measure_words
+        self.first = False
 
 
 def run_offset_loop(threshold_mv, offset_trim_mv, offset_mv=0.0, trim_msb=TRIM_START,
@@ -106,6 +116,7 @@ def run_offset_loop(threshold_mv, offset_trim_mv, offset_mv=0.0, trim_msb=TRIM_S
     def above(code):
         return 0.0 > flip + offset_trim_mv(code)
 
+    clock.new_search()
     code = flip_search(above, lambda c: clock.step(trim_msb, trim_lsb, c, OFFSET_MEASURE_WORDS))
     return OffsetResult(code, at_range_end(code), trace)
 
@@ -131,6 +142,7 @@ def run_level_loop(levels_mv, threshold_mv, offset_trim_mv, offset_mv=0.0, start
         def above(ofs):
             return point > offset_trim_mv(ofs)
 
+        clock.new_search()
         result = flip_search(above, lambda c: clock.step(*trims, c, FLIP_MEASURE_WORDS))
         flips[level] = result
         return result

@@ -21,13 +21,15 @@ module nelquo_flip_search
   logic [9:0] total, above;
   logic [9:0] total_next, above_next;
   logic       last_word, keep;
-  logic       busy;
+  logic       busy, first;
+  logic [7:0] settle_words;
 
   assign trial      = found | (6'd1 << bit_index);
   assign total_next = total + 10'(counted);
   assign above_next = above + 10'(ones);
   assign keep       = {above_next, 1'b0} > {1'b0, total_next};
-  assign last_word  = tick && (words == (measuring ? measure_words - 8'd1 : 8'(SETTLE_WORDS - 1)));
+  assign settle_words = first ? 8'(THR_SETTLE_WORDS) : 8'(SETTLE_WORDS);
+  assign last_word    = tick && (words == (measuring ? measure_words : settle_words) - 8'd1);
 
   assign ofs_trim = busy ? {~trial[5], trial[4:0]} : result;
 
@@ -40,6 +42,7 @@ module nelquo_flip_search
       total     <= '0;
       above     <= '0;
       busy      <= 1'b0;
+      first     <= 1'b0;
       done      <= 1'b0;
       result    <= '0;
     end else begin
@@ -50,6 +53,7 @@ module nelquo_flip_search
         measuring <= 1'b0;
         words     <= '0;
         busy      <= 1'b1;
+        first     <= 1'b1;
       end else if (busy) begin
         if (measuring) begin
           total <= total_next;
@@ -58,6 +62,7 @@ module nelquo_flip_search
         if (tick && !last_word) words <= words + 8'd1;
 
         if (last_word && !measuring) begin
+          first     <= 1'b0;
           words     <= '0;
           total     <= '0;
           above     <= '0;

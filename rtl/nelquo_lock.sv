@@ -17,7 +17,7 @@ module nelquo_lock
   output logic       error_flag
 );
 
-  // each phase: settle, hunt at the mid code, then both outer eye centres
+  // each phase: settle, hunt at the mid code, then both outer eye centres, each after a threshold move
   localparam logic [2:0] PART_SETTLE = 3'd0;
   localparam logic [2:0] PART_HUNT = 3'd1;
   localparam logic [2:0] PART_UPPER_SETTLE = 3'd2;
@@ -36,7 +36,7 @@ module nelquo_lock
       PART_HUNT:  part_words = 8'(HUNT_WORDS);
       PART_UPPER,
       PART_LOWER: part_words = 8'(EYE_CHECK_WORDS);
-      default:    part_words = 8'(SETTLE_WORDS);
+      default:    part_words = 8'(THR_SETTLE_WORDS);
     endcase
     case (part)
       PART_UPPER_SETTLE,

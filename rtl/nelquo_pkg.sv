@@ -30,6 +30,11 @@ package nelquo_pkg;
 
   // step lengths in word clocks
   localparam int SETTLE_WORDS = 16;
+  // The threshold DAC's string settles slowly (about 0.75 us to half a code after a move of
+  // 96 codes at ss), so every step that moves thr_code far waits this long before it measures.
+  localparam int THR_SETTLE_WORDS = 192;
+  // the scan's one-code steps
+  localparam int SCAN_SETTLE_WORDS = 32;
   localparam int OFFSET_MEASURE_WORDS = 128;
   localparam int FLIP_MEASURE_WORDS = 64;
   localparam int OFFSET_STEPS = 6;
@@ -40,10 +45,13 @@ package nelquo_pkg;
   localparam int LOCK_RUN_CYCLES = 64;
   localparam int DWELL_DEFAULT = 2048;
 
-  localparam int OFFSET_WORDS = OFFSET_STEPS * (SETTLE_WORDS + OFFSET_MEASURE_WORDS);
-  localparam int LOCK_PHASE_WORDS = SETTLE_WORDS + HUNT_WORDS + 2 * (SETTLE_WORDS + EYE_CHECK_WORDS);
+  // the first step of a search follows a threshold move, the others an offset trim step
+  localparam int OFFSET_WORDS = THR_SETTLE_WORDS + OFFSET_MEASURE_WORDS +
+                                (OFFSET_STEPS - 1) * (SETTLE_WORDS + OFFSET_MEASURE_WORDS);
+  localparam int LOCK_PHASE_WORDS = THR_SETTLE_WORDS + HUNT_WORDS + 2 * (THR_SETTLE_WORDS + EYE_CHECK_WORDS);
   localparam int LOCK_WORDS = 4 * LOCK_PHASE_WORDS;
-  localparam int FLIP_WORDS = OFFSET_STEPS * (SETTLE_WORDS + FLIP_MEASURE_WORDS);
+  localparam int FLIP_WORDS = THR_SETTLE_WORDS + FLIP_MEASURE_WORDS +
+                              (OFFSET_STEPS - 1) * (SETTLE_WORDS + FLIP_MEASURE_WORDS);
   localparam int LEVEL_WORDS = PASSES * 2 * TRIM_STEPS * 2 * FLIP_WORDS;
 
   // time-outs, an eighth above each step's own count

@@ -17,12 +17,15 @@ module nelquo_scan
   // eyes holds lower, middle, upper from the bottom, each {clean, last, first}
   logic        measuring;
   logic [15:0] words, measure_words;
-  logic        last_word;
+  logic        last_word, first;
+  logic [15:0] settle_words;
   logic [2:0]  missed, missed_next;
   logic        busy;
 
   assign measure_words = dwell == 16'd0 ? 16'd1 : dwell;
-  assign last_word     = tick && words == (measuring ? measure_words - 16'd1 : 16'(SETTLE_WORDS - 1));
+  // the first code follows a move from the level loop's last code
+  assign settle_words  = first ? 16'(THR_SETTLE_WORDS) : 16'(SCAN_SETTLE_WORDS);
+  assign last_word     = tick && words == (measuring ? measure_words : settle_words) - 16'd1;
   assign missed_next   = missed | {miss_upper != 2'b00, miss_middle != 2'b00, miss_lower != 2'b00};
 
   always_ff @(posedge clk312 or negedge rst_n) begin
@@ -32,6 +35,7 @@ module nelquo_scan
       words     <= '0;
       missed    <= '0;
       busy      <= 1'b0;
+      first     <= 1'b0;
       done      <= 1'b0;
       eyes      <= '0;
     end else begin
@@ -41,12 +45,14 @@ module nelquo_scan
         measuring <= 1'b0;
         words     <= '0;
         busy      <= 1'b1;
+        first     <= 1'b1;
         eyes      <= '0;
       end else if (busy) begin
         if (measuring) missed <= missed_next;
         if (tick) words <= last_word ? 16'd0 : words + 16'd1;
 
         if (last_word && !measuring) begin
+          first     <= 1'b0;
           missed    <= '0;
           measuring <= 1'b1;
         end

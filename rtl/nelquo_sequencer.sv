@@ -37,7 +37,8 @@ module nelquo_sequencer
   logic        overrun;
 
   // a step that overruns its own count by an eighth is stopped
-  assign scan_words = (24'(dwell == 16'd0 ? 16'd1 : dwell) + 24'(SETTLE_WORDS)) << 7;
+  assign scan_words = ((24'(dwell == 16'd0 ? 16'd1 : dwell) + 24'(SCAN_SETTLE_WORDS)) << 7) +
+                      24'(THR_SETTLE_WORDS - SCAN_SETTLE_WORDS);
 
   always_comb begin
     case (step)

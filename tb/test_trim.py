@@ -210,7 +210,7 @@ async def reset_mid_sequence(dut):
     await harness.reset(dut)
     await start_selftest(dut, loop, [(harness.DWELL, SHORT_DWELL)])
     # into the level loop, then reset
-    target = loops.OFFSET_WORDS + 2048 + 5000
+    target = loops.OFFSET_WORDS + loops.LOCK_WORDS + 5000
     while loop.word_clock() < target and not loop.finished.is_set():
         await FallingEdge(dut.clk312)
     step = harness.unpack(int(dut.probe.value))["step"]

@@ -5,6 +5,7 @@ import numpy as np
 from model import loops
 
 FLIP_STEP_WORDS = loops.SETTLE_WORDS + loops.FLIP_MEASURE_WORDS
+FIRST_STEP_WORDS = loops.THR_SETTLE_WORDS + loops.FLIP_MEASURE_WORDS
 STEPS_A_PASS = 2 * loops.TRIM_STEPS * 2 * loops.OFFSET_STEPS
 LEVEL_STEP = 3
 
@@ -46,8 +47,11 @@ def level_steps(trace):
     if start is None:
         return []
     steps = []
-    for index in range(loops.LEVEL_WORDS // FLIP_STEP_WORDS):
-        at = start + index * FLIP_STEP_WORDS + loops.SETTLE_WORDS // 2
+    for index in range(loops.LEVEL_WORDS // loops.FLIP_WORDS * loops.OFFSET_STEPS):
+        search, step = divmod(index, loops.OFFSET_STEPS)
+        at = start + search * loops.FLIP_WORDS
+        at += loops.THR_SETTLE_WORDS // 2 if step == 0 else FIRST_STEP_WORDS + (step - 1) * FLIP_STEP_WORDS + \
+            loops.SETTLE_WORDS // 2
         entry = trace[bisect.bisect_right(words, at) - 1]
         if entry[1] != LEVEL_STEP:
             break

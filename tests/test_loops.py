@@ -48,8 +48,8 @@ def test_offset_sign_both_orders():
 def test_offset_steps_and_words():
     result = loops.run_offset_loop(threshold, trim_step(2.0), offset_mv=0.0)
     assert [entry[3] for entry in result.trace] == [0, -16, -8, -4, -2, -1]
-    assert result.trace[-1][0] == 5 * 144
-    assert loops.OFFSET_WORDS == 864
+    assert result.trace[-1][0] == 192 + 128 + 4 * 144
+    assert loops.OFFSET_WORDS == 1040
 
 
 def test_offset_out_of_range_both_ends():
@@ -126,7 +126,10 @@ def test_out_of_order_levels_flagged():
 def test_level_steps_and_words():
     result = loops.run_level_loop(segments(), threshold, trim_step(2.0))
     assert len(result.trace) == 8 * 2 * 5 * 2 * 6
-    assert result.trace[-1][0] + 80 == loops.LEVEL_WORDS == 76800
+    assert result.trace[-1][0] + 80 == loops.LEVEL_WORDS == 104960
+    # every search waits 192 word clocks for the threshold before its first step
+    assert result.trace[6][0] - result.trace[5][0] == 80
+    assert result.trace[1][0] - result.trace[0][0] == 192 + 64
     # first search step: common code 16, no split, ofs_trim 0
     assert result.trace[0] == (0, 16, 16, 0)
 
