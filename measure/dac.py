@@ -74,13 +74,6 @@ def settle_time(time, values, change, final, tolerance, period, end=None):
     return float(t0 + (e0 - tolerance) / (e0 - e1) * (t1 - t0) - change)
 
 
-def check_windows(start, period, count, value):
-    """Decision windows of count sampling periods from start, each expecting value (True for 1)."""
-    if count < 1 or not period > 0:
-        raise ValueError("decision windows: needs at least one window of positive length")
-    return [(start + k * period, start + (k + 1) * period, bool(value)) for k in range(count)]
-
-
 def margin(window, settles):
     """Window less the longest settle time, and the name of that settle."""
     if not settles:

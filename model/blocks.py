@@ -57,6 +57,12 @@ AC_POINTS = 12000
 ROLL_OFF = (35e9, 60e9)
 CHANNEL_KEEP = 40e-9
 
+# dac step run: code 16 to 112 and back, each held long enough to settle well within 1 %
+DAC_STEP_CODES = (16, 112)
+DAC_STEP_HOLD = 3.2e-6
+DAC_STEP_CHANGES = (10e-9, 10e-9 + DAC_STEP_HOLD)
+DAC_STEP_TMAX = 2e-9
+
 # offset run: one rising ramp a trim code, one strongarm decision a sampler clock; each ramp runs
 # from zero to past the expected threshold, because the trim's step moves over the corners and crossings
 RAMP_MARGIN_MV = 12.0
@@ -433,6 +439,86 @@ def measure_dac(folder):
     return 1e3 * waves["threshold"]
 
 
+# threshold dac, step response between codes 16 and 112 with the sampler on its outputs
+
+def dac_step_deck(header, netlist, ports, vdd):
+    """Code 16 from the operating point, 112 from the first change on and 16 again from the second.
+
+    The sampler's clock inputs rest, so its reference pair loads refp and refn with the gates of
+    a comparator that does not switch; the dac step bench shows the period mean of the threshold
+    the same with the sampler clocked.
+    """
+    rest_low = {"p0", "p90", "p180", "p270", "c312"}
+    rest_high = {f"{name}b" for name in rest_low}
+    lines = ["* nelquo model block run, threshold dac steps with the sampler on its outputs",
+             *includes(header, netlist), "", "vvdd vdd 0 {vdd}", "vlow low 0 0", "vhigh high 0 {vdd}",
+             "iiref 0 iref 50u", "riref iref 0 1meg", "xbias iref vbn vbc vbs vdd 0 bias"]
+    for bit in range(7):
+        old, new = (DAC_STEP_CODES[0] >> bit) & 1, (DAC_STEP_CODES[1] >> bit) & 1
+        levels = [old, new, old]
+        points = [(0.0, levels[0])]
+        for time, level in zip(DAC_STEP_CHANGES, levels[1:]):
+            points += [(time - EDGE / 2, points[-1][1]), (time + EDGE / 2, level)]
+        pwl = " ".join(f"{time:.6g} {'{vdd}' if level else 0}" for time, level in points)
+        lines += [f"vth{bit} th{bit}_src 0 pwl({pwl})", f"rth{bit} th{bit}_src th{bit} 1k"]
+    lines += ["xdac th0 th1 th2 th3 th4 th5 th6 refp refn vdd 0 thr_dac"]
+    for side in ("p", "n"):
+        lines += [f"vpad{side} pad{side}_src 0 {vdd / 2:.6f}", f"rpad{side} pad{side}_src in{side} 25",
+                  f"xpad{side} in{side} vdd 0 pad_esd"]
+    fixed = {"inp": "inp", "inn": "inn", "refp": "refp", "refn": "refn", "vbs": "vbs", "vdd": "vdd", "vss": "0"}
+    nodes = []
+    for port in ports:
+        if port in fixed:
+            nodes.append(fixed[port])
+        elif port in rest_low or re.fullmatch(r"of[0-5]|mp[01]|cal_en", port):
+            nodes.append("low")
+        elif port in rest_high:
+            nodes.append("high")
+        elif port.startswith("mon_dec"):
+            lines.append(f"c{port} {port} 0 5f")
+            nodes.append(port)
+        else:
+            raise BlockError(f"sampler port {port} is not known to the dac step run")
+    lines.append("xsmp " + " ".join(nodes) + " sampler")
+    tstop = DAC_STEP_CHANGES[1] + DAC_STEP_HOLD
+    body = ["save v(refp) v(refn)", f"tran 20p {tstop:.6g} 0 {DAC_STEP_TMAX:.3g}", "let threshold = v(refp) - v(refn)",
+            "wrdata dac_step.dat threshold"]
+    return lines + control(body)
+
+
+def dac_step_responses(time, threshold, dc):
+    """Normalised responses of the two changes on the clk312 grid, cycle 0 at each change.
+
+    dc holds the DC thresholds of the two codes; each response runs from 0 before its change to
+    1 at the new code's DC value.
+    """
+    time = np.asarray(time, dtype=float)
+    threshold = np.asarray(threshold, dtype=float)
+    if time.ndim != 1 or time.shape != threshold.shape or not np.all(np.isfinite(threshold)):
+        raise BlockError("dac step: time and threshold must be equal finite 1-d arrays")
+    low, high = dc
+    if abs(high - low) < 1e-3:
+        raise BlockError("dac step: the two codes' DC thresholds are the same")
+    cycles = int(DAC_STEP_HOLD // CYCLE)
+    responses = []
+    for change, start, final in zip(DAC_STEP_CHANGES, (low, high), (high, low)):
+        grid = change + CYCLE * np.arange(cycles)
+        if grid[-1] > time[-1]:
+            raise BlockError("dac step: the record ends before the response")
+        response = (np.interp(grid, time, threshold) - start) / (final - start)
+        if abs(response[0]) > 0.1 or abs(response[-1] - 1) > 2e-3:
+            raise BlockError(f"dac step: the response from {start:.4g} to {final:.4g} runs from {response[0]:.4g} "
+                             f"to {response[-1]:.4g}, not from 0 to 1")
+        responses.append(response)
+    return responses
+
+
+def measure_dac_step(folder, dac_mv):
+    waves = read_waveforms(folder / "dac_step.dat")
+    dc = [1e-3 * dac_mv[code] for code in DAC_STEP_CODES]
+    return dac_step_responses(waves["time"], waves["threshold"], dc)
+
+
 # sampler threshold against the offset trim code
 
 def offset_deck(header, netlist, ports, vdd):
@@ -588,7 +674,8 @@ def block_runs(header, netlist, folder, corner, rerun=True):
     jobs.append(("offset", lines))
     jobs += [("levels", driver_deck(header, netlist, channel, far_end, driver_ports, vdd)),
              ("channel", channel_deck(header, netlist, channel, far_end)),
-             ("dac", dac_deck(header, netlist, dac_ports, vdd))]
+             ("dac", dac_deck(header, netlist, dac_ports, vdd)),
+             ("dac_step", dac_step_deck(header, netlist, sampler_ports, vdd))]
 
     # two ngspice at a time, each in its own folder
     def run(job):
@@ -610,6 +697,7 @@ def block_runs(header, netlist, folder, corner, rerun=True):
     table, vcm_min, vcm_max = measure_levels(folder / "levels")
     response, dc_gain = measure_channel(folder / "channel", results["channel"][0])
     dac = measure_dac(folder / "dac")
+    dac_up, dac_down = measure_dac_step(folder / "dac_step", dac)
     thresholds = measure_offsets(folder / "offset", ramps, vdd)
     latency, latency_source = read_latency(ROOT / "rtl/nelquo_pkg.sv")
 
@@ -633,6 +721,9 @@ def block_runs(header, netlist, folder, corner, rerun=True):
         "channel_impulse": [float(f"{value:.5g}") for value in response],
         "channel_dc_gain": round(dc_gain, 6),
         "threshold_dac_mv": dac.round(4).tolist(),
+        "threshold_step_cycle_ps": CYCLE * 1e12,
+        "threshold_step_up": dac_up.round(5).tolist(),
+        "threshold_step_down": dac_down.round(5).tolist(),
         "offset_trim_codes": list(OFFSET_CODES),
         "offset_trim_threshold_mv": [round(thresholds[code], 4) for code in OFFSET_CODES],
         "latency": latency,

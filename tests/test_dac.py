@@ -132,12 +132,3 @@ def test_margin_rejects_missing_or_bad_settles():
         dac.margin(1e-6, {"up": float("nan")})
     with pytest.raises(ValueError):
         dac.margin(1e-6, {"up": -1e-9})
-
-
-def test_check_windows():
-    windows = dac.check_windows(1e-6, PERIOD, 32, 0)
-    assert len(windows) == 32
-    assert windows[0] == (1e-6, 1e-6 + PERIOD, False)
-    assert windows[-1][1] == pytest.approx(1e-6 + 32 * PERIOD)
-    with pytest.raises(ValueError):
-        dac.check_windows(1e-6, PERIOD, 0, 1)

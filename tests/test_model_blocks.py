@@ -252,3 +252,69 @@ def test_deck_code_bits_at_every_code():
     sources = [line for line in blocks.driver_deck("h", "n", "c", "f", ports, 1.2) if line.startswith("btm")]
     for code in range(32):
         assert [code_bits_of_deck_expression(line, code) for line in sources] == [(code >> bit) & 1 for bit in range(5)]
+
+
+def dac_step_record(tau_up, tau_down, low=-0.285, high=0.285, dt=1e-9):
+    time = np.arange(0, blocks.DAC_STEP_CHANGES[1] + blocks.DAC_STEP_HOLD + dt, dt)
+    first, second = blocks.DAC_STEP_CHANGES
+    threshold = np.full(time.size, low)
+    up = (time >= first) & (time < second)
+    threshold[up] = high + (low - high) * np.exp(-(time[up] - first) / tau_up)
+    down = time >= second
+    start = high + (low - high) * np.exp(-(second - first) / tau_up)
+    threshold[down] = low + (start - low) * np.exp(-(time[down] - second) / tau_down)
+    return time, threshold
+
+
+def test_dac_step_responses_on_the_cycle_grid():
+    time, threshold = dac_step_record(128e-9, 64e-9)
+    up, down = blocks.dac_step_responses(time, threshold, (-0.285, 0.285))
+    assert up.size == down.size == int(blocks.DAC_STEP_HOLD // blocks.CYCLE)
+    assert up[0] == pytest.approx(0, abs=1e-6) and down[0] == pytest.approx(0, abs=1e-6)
+    # 40 cycles of 3.2 ns are one time constant up and two down
+    assert up[40] == pytest.approx(1 - np.exp(-1), abs=1e-3)
+    assert down[40] == pytest.approx(1 - np.exp(-2), abs=1e-3)
+    assert up[-1] == pytest.approx(1, abs=1e-6)
+
+
+def test_dac_step_responses_that_do_not_settle_fail():
+    time, threshold = dac_step_record(800e-9, 64e-9)
+    with pytest.raises(BlockError, match="not from 0 to 1"):
+        blocks.dac_step_responses(time, threshold, (-0.285, 0.285))
+    time, threshold = dac_step_record(128e-9, 64e-9)
+    with pytest.raises(BlockError, match="not from 0 to 1"):
+        blocks.dac_step_responses(time, threshold, (0.285, -0.285))
+
+
+def test_dac_step_responses_garbled_or_short_records_fail():
+    time, threshold = dac_step_record(128e-9, 64e-9)
+    with pytest.raises(BlockError, match="record ends"):
+        blocks.dac_step_responses(time[:-500], threshold[:-500], (-0.285, 0.285))
+    broken = threshold.copy()
+    broken[10] = np.nan
+    with pytest.raises(BlockError):
+        blocks.dac_step_responses(time, broken, (-0.285, 0.285))
+    with pytest.raises(BlockError):
+        blocks.dac_step_responses(time, threshold[:-1], (-0.285, 0.285))
+    with pytest.raises(BlockError, match="same"):
+        blocks.dac_step_responses(time, threshold, (0.1, 0.1))
+
+
+def test_dac_step_deck_codes_and_ports():
+    ports = ["inp", "inn", "refp", "refn", "p0", "p0b", "p90", "p90b", "p180", "p180b", "p270", "p270b", "c312",
+             "c312b", "mp0", "mp1", "cal_en", "of0", "of1", "of2", "of3", "of4", "of5", "vbs", "mon_dec0", "mon_dec1",
+             "vdd", "vss"]
+    lines = blocks.dac_step_deck("h", "n", ports, 1.2)
+    codes = [0, 0, 0]
+    for line in lines:
+        if line.startswith("vth"):
+            bit = int(line[3])
+            values = line.split("pwl(")[1].rstrip(")").split()[1::2]
+            levels = [values[0], values[2], values[4]]
+            for k, level in enumerate(levels):
+                codes[k] |= (level == "{vdd}") << bit
+    assert codes == [16, 112, 16]
+    sampler = next(line for line in lines if line.startswith("xsmp"))
+    assert sampler.split()[5:7] == ["low", "high"]
+    with pytest.raises(BlockError, match="not known"):
+        blocks.dac_step_deck("h", "n", ports + ["spare"], 1.2)

@@ -1,0 +1,199 @@
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+sys.path.append(str(ROOT / "benches"))
+from measure import dac as measure  # noqa: E402
+from measure.sampler import crossings, search_result, wrong_decisions  # noqa: E402
+from model.blocks import BlockError, dac_deck, measure_dac, simulate, subckt_ports  # noqa: E402
+from sampler_deck import (CYCLE, PHASE_PERIOD, START, WINDOW_OPEN, BenchError, circuit, control,  # noqa: E402
+                          edge_time, environment, read, run, transistor_check)
+
+PACKAGE = ROOT / "rtl/nelquo_pkg.sv"
+# far moves alternate between FLIP_CODE_MINUS3 and FLIP_CODE_PLUS3; the scan's step 63 to 64 toggles every bit
+RUNS = {"far": ("THR_SETTLE_WORDS", [("up", 16, 112), ("down", 112, 16)]),
+        "scan": ("SCAN_SETTLE_WORDS", [("up", 63, 64), ("down", 64, 63)])}
+CHECK_WORDS = 8
+CHECKED = CHECK_WORDS * 4
+LAUNCH = 0.2e-9
+# Clocked, the sampler costs about 1 CPU second a simulated ns, so ph0 runs only from this many
+# periods before each window's end through the checked words. Clocked throughout at ss and 105 C,
+# the settle times moved by 1.4 ns (far move, longer) and 0.8 ns (scan step, shorter).
+PRE_ROLL = 3
+TMAX = 5e-9
+DECISION_SETTLE = 0.75e-9
+# binary search of the sampler's threshold at a settled code, from the DAC's DC value
+SEARCH_STEPS_MV = [32, 16, 8, 4, 2, 1, 0.5, 0.25]
+SEARCH_START = 3
+WAVES = ["refp", "refn", "xsmp.sclk", "xsmp.dq", "th0", "th6", "inp", "inn"]
+
+
+def dc_thresholds(env):
+    """DAC output at every code from a DC sweep of the DAC alone, in volts."""
+    folder = Path(env["SIGNOFF_DIR"]) / "dc"
+    ports = subckt_ports(env["SIGNOFF_NETLIST"], "thr_dac")
+    try:
+        _, cpu = simulate(folder, "dac", dac_deck(env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], ports, env["vdd"]))
+        return measure_dac(folder) * 1e-3, cpu
+    except BlockError as error:
+        raise BenchError(str(error)) from None
+
+
+def sampler_threshold(env, code, dc):
+    """Pad differential at which the sampler flips with the DAC settled at code, in volts.
+
+    At the far codes it lies 20 to 25 mV beyond the DAC's output at ss, so the pads of the
+    decision check are placed from it and not from the DAC.
+    """
+    opens = [edge_time(0, SEARCH_START + i) + WINDOW_OPEN for i in range(len(SEARCH_STEPS_MV))]
+    done = opens[-1] + PHASE_PERIOD
+    sar = [("acc", opens, SEARCH_STEPS_MV, SEARCH_STEPS_MV, (0.0, done + 1e-9))]
+    name = f"search{code}"
+    lines = circuit(env, [(0.0, 0.0)], [(0.0, 0.0)], [(0.0, 0.0)], [(0.0, dc[code])], sar=sar, clocks="ph0",
+                    thr_codes=[(0.0, code)])
+    lines += control(done + 0.2e-9, f"{name}.dat", ["acc"])
+    cpu = run(env, name, lines, f"sampler threshold at dac code {code}")
+    time, waves = read(os.path.join(env["SIGNOFF_DIR"], f"{name}.dat"), ["acc", "i_smp", "i_dac"])
+    found = search_result(time, waves["acc"], done)
+    if abs(found) > 0.9 * sum(SEARCH_STEPS_MV) * 1e-3:
+        raise BenchError(f"code {code}: the sampler's threshold lies {found * 1e3:+.1f} mV from the DAC's, at the "
+                         f"end of the search")
+    return dc[code] + found, cpu
+
+
+def schedule(name, steps, window, dc, flips):
+    """Code changes, pad values, ph0 bursts and settle records of one run.
+
+    Each step starts on a clk312 edge plus the logic's launch delay, and the next one follows
+    its checked words. The pads sit one code beyond the new threshold on the side the threshold
+    comes from, so a threshold that lags makes wrong decisions. flips holds the sampler's
+    threshold at each new code, and a code is the DAC's mean step.
+    """
+    code_step = (dc[-1] - dc[0]) / (len(dc) - 1)
+    codes = [(0.0, steps[0][1])]
+    pads = [(0.0, dc[steps[0][1]])]
+    bursts, records = [], []
+    change = START + 4 * CYCLE + LAUNCH
+    for way, before, after in steps:
+        if codes[-1][1] != before:
+            raise BenchError(f"{name} {way}: the code before the step is {codes[-1][1]}, not {before}")
+        side = -1 if after > before else 1
+        codes.append((change, after))
+        pads.append((change, flips[after] + side * code_step))
+        end = change + window
+        bursts.append((end - PRE_ROLL * PHASE_PERIOD, end + (CHECKED + 2) * PHASE_PERIOD))
+        records.append({"way": way, "change": change, "end": end, "final": dc[after], "flip": flips[after],
+                        "expected": side > 0})
+        change = START + np.ceil((bursts[-1][1] - START) / CYCLE) * CYCLE + LAUNCH
+    for record, following in zip(records, records[1:] + [None]):
+        record["stop"] = following["change"] if following else None
+    return codes, pads, bursts, records, change
+
+
+def pad_points(pads, edge=50e-12):
+    points = [(0.0, pads[0][1])]
+    for time, value in pads[1:]:
+        points += [(time, points[-1][1]), (time + edge, value)]
+    return points
+
+
+def step_run(env, name, words_name, steps, dc, flips):
+    vdd = env["vdd"]
+    window = measure.settle_window(PACKAGE.read_text(), words_name)
+    codes, pads, bursts, records, tstop = schedule(name, steps, window, dc, flips)
+    lines = circuit(env, [(0.0, 0.0)], [(0.0, 0.0)], [(0.0, 0.0)], pad_points(pads), clocks="ph0",
+                    thr_codes=codes, ph0_bursts=bursts)
+    lines += control(tstop, f"{name}.dat", WAVES, tmax=TMAX)
+    cpu = run(env, name, lines, f"threshold dac steps {name}, sampler on its outputs")
+    time, waves = read(os.path.join(env["SIGNOFF_DIR"], f"{name}.dat"), WAVES + ["i_smp", "i_dac"])
+    figures, errors = measure_run(name, time, waves, records, dc, vdd)
+    return figures, window, errors, cpu
+
+
+def measure_run(name, time, waves, records, dc, vdd):
+    # Settled reads the differential threshold averaged over each sampling period (a sliding mean
+    # over 1.6 ns) against the new code's DC value. A decision kicks charge into the capacitors and
+    # the spike is gone within the period, and the gates draw no DC current, so the mean follows the
+    # string alone. What the latch sees at its own instant is judged by the decisions after the window.
+    threshold = waves["refp"] - waves["refn"]
+    tolerance = (dc[-1] - dc[0]) / (len(dc) - 1) / 2
+    samples = crossings(time, waves["xsmp.sclk"], vdd / 2, "fall", "sclk")
+    figures = {}
+    errors = 0
+    for record in records:
+        label = f"{name}_{record['way']}"
+        settle = measure.settle_time(time, threshold, record["change"], record["final"], tolerance, PHASE_PERIOD,
+                                     end=record["stop"])
+        figures[f"{label}_settle_ns"] = settle * 1e9
+
+        # every decision from the first sampling edge after the window's end
+        checked = samples[samples > record["end"]][:CHECKED]
+        if checked.size != CHECKED or np.max(np.diff(checked)) > 1.5 * PHASE_PERIOD:
+            raise BenchError(f"{label}: the sampler did not decide once a period for {CHECKED} periods "
+                             f"after the window")
+        windows = [(edge - PHASE_PERIOD / 2, edge + PHASE_PERIOD / 2, record["expected"]) for edge in checked]
+        wrong, _ = wrong_decisions(time, waves["xsmp.dq"], samples, windows, vdd / 2, DECISION_SETTLE)
+        figures[f"{label}_decision_errors"] = wrong
+        figures[f"{label}_pad_from_flip_mv"] = (np.interp(checked[0], time, waves["inp"] - waves["inn"])
+                                                - record["flip"]) * 1e3
+        errors += wrong
+    return figures, errors
+
+
+def main():
+    env = environment()
+    transistor_check(env["SIGNOFF_NETLIST"])
+    dc, cpu = dc_thresholds(env)
+    figures = {}
+    flips = {}
+    for code in sorted({after for _, steps in RUNS.values() for _, _, after in steps}):
+        flips[code], search_cpu = sampler_threshold(env, code, dc)
+        cpu += search_cpu
+        figures[f"flip_from_dac_mv_{code}"] = (flips[code] - dc[code]) * 1e3
+    errors = 0
+    for name, (words_name, steps) in RUNS.items():
+        found, window, wrong, run_cpu = step_run(env, name, words_name, steps, dc, flips)
+        cpu += run_cpu
+        figures.update(found)
+        errors += wrong
+        settles = {way: found[f"{name}_{way}_settle_ns"] for way, _, _ in steps}
+        worst, margin = measure.margin(window * 1e9, settles)
+        figures[f"{name}_window_ns"] = window * 1e9
+        figures[f"{name}_worst"] = worst
+        figures[f"{name}_margin_ns"] = margin
+
+    print(f"dac_step: schematic transistors at corner {env['SIGNOFF_CORNER']}, temperature "
+          f"{os.environ.get('SIGNOFF_TEMP', 'of the corner')}, a DC sweep, {len(flips)} threshold searches and two "
+          f"step runs in ngspice, cpu {cpu:.0f} s")
+    print(f"the real sampler loads refp and refn; ph0 clocks it at 625 MHz from {PRE_ROLL} periods before each "
+          f"window's end through the {CHECK_WORDS} checked word clocks (mon_phase 0), and its clock rests low in "
+          "between")
+    print("settle times run from the code change until the threshold averaged over a sampling period stays "
+          "within half a code of the new code's DC value")
+    print("in the checked words the pads sit one code beyond the sampler's own threshold at the new code, found "
+          "by a binary search with the DAC settled, on the side the threshold comes from")
+    print(f"far moves 16 to 112 and back against THR_SETTLE_WORDS ({figures['far_window_ns']:.1f} ns), "
+          f"scan steps 63 to 64 and back against SCAN_SETTLE_WORDS ({figures['scan_window_ns']:.1f} ns), "
+          "both read from rtl/nelquo_pkg.sv")
+    for name in RUNS:
+        worst = figures.pop(f"{name}_worst")
+        print(f"{name}: the {worst} step settles last")
+    figures["settle_margin_ns"] = figures.pop("far_margin_ns")
+    figures["scan_settle_margin_ns"] = figures.pop("scan_margin_ns")
+    figures["decision_errors"] = errors
+    for name, value in figures.items():
+        if not np.isfinite(value):
+            raise BenchError(f"{name} is not finite")
+        print(f"{name} = {value:.4g}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BenchError, ValueError, KeyError, OSError) as error:
+        print(f"dac_step: {error}", file=sys.stderr)
+        sys.exit(1)
