@@ -28,7 +28,7 @@ TMAX = 5e-9
 DECISION_SETTLE = 0.75e-9
 # binary search of the sampler's threshold at a settled code, from the DAC's DC value
 SEARCH_STEPS_MV = [32, 16, 8, 4, 2, 1, 0.5, 0.25]
-SEARCH_START = 3
+SEARCH_START = 1
 WAVES = ["refp", "refn", "xsmp.sclk", "xsmp.dq", "th0", "th6", "inp", "inn"]
 
 
@@ -46,8 +46,8 @@ def dc_thresholds(env):
 def sampler_threshold(env, code, dc):
     """Pad differential at which the sampler flips with the DAC settled at code, in volts.
 
-    At the far codes it lies 20 to 25 mV beyond the DAC's output at ss, so the pads of the
-    decision check are placed from it and not from the DAC.
+    At the far codes it lies about 25 mV beyond the DAC's output, so the pads of the far
+    moves' decision check are placed from it and not from the DAC.
     """
     opens = [edge_time(0, SEARCH_START + i) + WINDOW_OPEN for i in range(len(SEARCH_STEPS_MV))]
     done = opens[-1] + PHASE_PERIOD
@@ -149,8 +149,10 @@ def main():
     transistor_check(env["SIGNOFF_NETLIST"])
     dc, cpu = dc_thresholds(env)
     figures = {}
-    flips = {}
-    for code in sorted({after for _, steps in RUNS.values() for _, _, after in steps}):
+    # Near code 64 the sampler flips where the DAC's output lies (within 0.25 mV at tt and 105 C),
+    # so the scan steps' pads are placed from the DAC, and only the far codes are searched.
+    flips = {code: dc[code] for code in range(len(dc))}
+    for code in sorted({after for _, _, after in RUNS["far"][1]}):
         flips[code], search_cpu = sampler_threshold(env, code, dc)
         cpu += search_cpu
         figures[f"flip_from_dac_mv_{code}"] = (flips[code] - dc[code]) * 1e3
@@ -167,15 +169,16 @@ def main():
         figures[f"{name}_margin_ns"] = margin
 
     print(f"dac_step: schematic transistors at corner {env['SIGNOFF_CORNER']}, temperature "
-          f"{os.environ.get('SIGNOFF_TEMP', 'of the corner')}, a DC sweep, {len(flips)} threshold searches and two "
+          f"{os.environ.get('SIGNOFF_TEMP', 'of the corner')}, a DC sweep, two threshold searches and two "
           f"step runs in ngspice, cpu {cpu:.0f} s")
     print(f"the real sampler loads refp and refn; ph0 clocks it at 625 MHz from {PRE_ROLL} periods before each "
           f"window's end through the {CHECK_WORDS} checked word clocks (mon_phase 0), and its clock rests low in "
           "between")
     print("settle times run from the code change until the threshold averaged over a sampling period stays "
           "within half a code of the new code's DC value")
-    print("in the checked words the pads sit one code beyond the sampler's own threshold at the new code, found "
-          "by a binary search with the DAC settled, on the side the threshold comes from")
+    print("in the checked words the pads sit one code beyond the new threshold on the side the threshold comes "
+          "from: for the far moves, the sampler's own threshold found by a binary search with the DAC settled, and "
+          "for the scan steps the DAC's DC value")
     print(f"far moves 16 to 112 and back against THR_SETTLE_WORDS ({figures['far_window_ns']:.1f} ns), "
           f"scan steps 63 to 64 and back against SCAN_SETTLE_WORDS ({figures['scan_window_ns']:.1f} ns), "
           "both read from rtl/nelquo_pkg.sv")
