@@ -20,6 +20,9 @@ RUNS = {"far": ("THR_SETTLE_WORDS", [("up", 16, 112), ("down", 112, 16)]),
 CHECK_WORDS = 8
 CHECKED = CHECK_WORDS * 4
 LAUNCH = 0.2e-9
+# Every step starts from a settled code. A one-code step leaves a tail of about 1 mV for some
+# 300 ns, and a step down that started on it took 40 ns longer at tt.
+REST = 1.5e-6
 # Clocked, the sampler costs about 1 CPU second a simulated ns, so ph0 runs only from this many
 # periods before each window's end through the checked words. Clocked throughout at ss and 105 C,
 # the settle times moved by 1.4 ns (far move, longer) and 0.8 ns (scan step, shorter).
@@ -69,9 +72,9 @@ def schedule(name, steps, window, dc, flips):
     """Code changes, pad values, ph0 bursts and settle records of one run.
 
     Each step starts on a clk312 edge plus the logic's launch delay, and the next one follows
-    its checked words. The pads sit one code beyond the new threshold on the side the threshold
-    comes from, so a threshold that lags makes wrong decisions. flips holds the sampler's
-    threshold at each new code, and a code is the DAC's mean step.
+    its checked words and a rest. The pads sit one code beyond the new threshold on the side
+    the threshold comes from, so a threshold that lags makes wrong decisions. flips holds the
+    sampler's threshold at each new code, and a code is the DAC's mean step.
     """
     code_step = (dc[-1] - dc[0]) / (len(dc) - 1)
     codes = [(0.0, steps[0][1])]
@@ -88,7 +91,7 @@ def schedule(name, steps, window, dc, flips):
         bursts.append((end - PRE_ROLL * PHASE_PERIOD, end + (CHECKED + 2) * PHASE_PERIOD))
         records.append({"way": way, "change": change, "end": end, "final": dc[after], "flip": flips[after],
                         "expected": side > 0})
-        change = START + np.ceil((bursts[-1][1] - START) / CYCLE) * CYCLE + LAUNCH
+        change = START + np.ceil((max(bursts[-1][1], change + REST) - START) / CYCLE) * CYCLE + LAUNCH
     for record, following in zip(records, records[1:] + [None]):
         record["stop"] = following["change"] if following else None
     return codes, pads, bursts, records, change
