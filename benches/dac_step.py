@@ -14,24 +14,26 @@ from sampler_deck import (CYCLE, PHASE_PERIOD, START, WINDOW_OPEN, BenchError, c
                           edge_time, environment, read, run, transistor_check)
 
 PACKAGE = ROOT / "rtl/nelquo_pkg.sv"
-# far moves alternate between FLIP_CODE_MINUS3 and FLIP_CODE_PLUS3; the scan's step 63 to 64 toggles every bit
-RUNS = {"far": ("THR_SETTLE_WORDS", [("up", 16, 112), ("down", 112, 16)]),
-        "scan": ("SCAN_SETTLE_WORDS", [("up", 63, 64), ("down", 64, 63)])}
+# Far moves alternate between FLIP_CODE_MINUS3 and FLIP_CODE_PLUS3, and the scan's step 63 to 64
+# toggles every bit. The scan only steps up, so its step down is timed but its decisions are not read.
+RUNS = {"far": ("THR_SETTLE_WORDS", [("up", 16, 112, True), ("down", 112, 16, True)]),
+        "scan": ("SCAN_SETTLE_WORDS", [("up", 63, 64, True), ("down", 64, 63, False)])}
 CHECK_WORDS = 8
 CHECKED = CHECK_WORDS * 4
 LAUNCH = 0.2e-9
-# Every step starts from a settled code. A one-code step leaves a tail of about 1 mV for some
-# 300 ns, and a step down that started on it took 40 ns longer at tt.
+# every step starts from a settled code, because a one-code step leaves a tail of about 1 mV for 300 ns
 REST = 1.5e-6
 # Clocked, the sampler costs about 1 CPU second a simulated ns, so ph0 runs only from this many
-# periods before each window's end through the checked words. Clocked throughout at ss and 105 C,
-# the settle times moved by 1.4 ns (far move, longer) and 0.8 ns (scan step, shorter).
-PRE_ROLL = 3
+# periods before each checked window's end through the checked words. Clocked throughout in a scratch
+# run at ss and 105 C, the far move settled 1.4 ns later and the scan step 0.8 ns earlier. After its
+# clock starts the sampler decides wrong for up to 9 periods on a pad 6 mV from its threshold at code
+# 112 (ss, 105 C), while its delay bias settles, so the pre-roll and the search start are 12 periods.
+PRE_ROLL = 12
 TMAX = 5e-9
 DECISION_SETTLE = 0.75e-9
 # binary search of the sampler's threshold at a settled code, from the DAC's DC value
 SEARCH_STEPS_MV = [32, 16, 8, 4, 2, 1, 0.5, 0.25]
-SEARCH_START = 1
+SEARCH_START = 12
 WAVES = ["refp", "refn", "xsmp.sclk", "xsmp.dq", "th0", "th6", "inp", "inn"]
 
 
@@ -49,7 +51,7 @@ def dc_thresholds(env):
 def sampler_threshold(env, code, dc):
     """Pad differential at which the sampler flips with the DAC settled at code, in volts.
 
-    At the far codes it lies about 25 mV beyond the DAC's output, so the pads of the far
+    At the far codes it lies 24 to 38 mV beyond the DAC's output, so the pads of the far
     moves' decision check are placed from it and not from the DAC.
     """
     opens = [edge_time(0, SEARCH_START + i) + WINDOW_OPEN for i in range(len(SEARCH_STEPS_MV))]
@@ -81,17 +83,20 @@ def schedule(name, steps, window, dc, flips):
     pads = [(0.0, dc[steps[0][1]])]
     bursts, records = [], []
     change = START + 4 * CYCLE + LAUNCH
-    for way, before, after in steps:
+    for way, before, after, checked in steps:
         if codes[-1][1] != before:
             raise BenchError(f"{name} {way}: the code before the step is {codes[-1][1]}, not {before}")
         side = -1 if after > before else 1
         codes.append((change, after))
         pads.append((change, flips[after] + side * code_step))
         end = change + window
-        bursts.append((end - PRE_ROLL * PHASE_PERIOD, end + (CHECKED + 2) * PHASE_PERIOD))
         records.append({"way": way, "change": change, "end": end, "final": dc[after], "flip": flips[after],
-                        "expected": side > 0})
-        change = START + np.ceil((max(bursts[-1][1], change + REST) - START) / CYCLE) * CYCLE + LAUNCH
+                        "expected": side > 0, "checked": checked})
+        following = change + REST
+        if checked:
+            bursts.append((end - PRE_ROLL * PHASE_PERIOD, end + (CHECKED + 2) * PHASE_PERIOD))
+            following = max(following, bursts[-1][1])
+        change = START + np.ceil((following - START) / CYCLE) * CYCLE + LAUNCH
     for record, following in zip(records, records[1:] + [None]):
         record["stop"] = following["change"] if following else None
     return codes, pads, bursts, records, change
@@ -132,6 +137,8 @@ def measure_run(name, time, waves, records, dc, vdd):
         settle = measure.settle_time(time, threshold, record["change"], record["final"], tolerance, PHASE_PERIOD,
                                      end=record["stop"])
         figures[f"{label}_settle_ns"] = settle * 1e9
+        if not record["checked"]:
+            continue
 
         # every decision from the first sampling edge after the window's end
         checked = samples[samples > record["end"]][:CHECKED]
@@ -152,27 +159,29 @@ def main():
     transistor_check(env["SIGNOFF_NETLIST"])
     dc, cpu = dc_thresholds(env)
     figures = {}
-    # Near code 64 the sampler flips where the DAC's output lies (within 0.25 mV at tt and 105 C),
-    # so the scan steps' pads are placed from the DAC, and only the far codes are searched.
+    # Near code 64 the sampler flips where the DAC's output lies (within 0.75 mV at tt and ss, both
+    # temperatures), so the scan step's pads are placed from the DAC. The sampler has no mismatch here
+    # and is mirror-symmetric, and searches at codes 16 and 112 agreed within their 0.25 mV at every
+    # corner and both temperatures, so code 16 takes the mirror of the search at 112.
     flips = {code: dc[code] for code in range(len(dc))}
-    for code in sorted({after for _, _, after in RUNS["far"][1]}):
-        flips[code], search_cpu = sampler_threshold(env, code, dc)
-        cpu += search_cpu
-        figures[f"flip_from_dac_mv_{code}"] = (flips[code] - dc[code]) * 1e3
+    flips[112], search_cpu = sampler_threshold(env, 112, dc)
+    flips[16] = dc[16] - (flips[112] - dc[112])
+    cpu += search_cpu
+    figures["flip_from_dac_mv_112"] = (flips[112] - dc[112]) * 1e3
     errors = 0
     for name, (words_name, steps) in RUNS.items():
         found, window, wrong, run_cpu = step_run(env, name, words_name, steps, dc, flips)
         cpu += run_cpu
         figures.update(found)
         errors += wrong
-        settles = {way: found[f"{name}_{way}_settle_ns"] for way, _, _ in steps}
+        settles = {way: found[f"{name}_{way}_settle_ns"] for way, _, _, _ in steps}
         worst, margin = measure.margin(window * 1e9, settles)
         figures[f"{name}_window_ns"] = window * 1e9
         figures[f"{name}_worst"] = worst
         figures[f"{name}_margin_ns"] = margin
 
     print(f"dac_step: schematic transistors at corner {env['SIGNOFF_CORNER']}, temperature "
-          f"{os.environ.get('SIGNOFF_TEMP', 'of the corner')}, a DC sweep, two threshold searches and two "
+          f"{os.environ.get('SIGNOFF_TEMP', 'of the corner')}, a DC sweep, a threshold search and two "
           f"step runs in ngspice, cpu {cpu:.0f} s")
     print(f"the real sampler loads refp and refn; ph0 clocks it at 625 MHz from {PRE_ROLL} periods before each "
           f"window's end through the {CHECK_WORDS} checked word clocks (mon_phase 0), and its clock rests low in "
@@ -180,8 +189,9 @@ def main():
     print("settle times run from the code change until the threshold averaged over a sampling period stays "
           "within half a code of the new code's DC value")
     print("in the checked words the pads sit one code beyond the new threshold on the side the threshold comes "
-          "from: for the far moves, the sampler's own threshold found by a binary search with the DAC settled, and "
-          "for the scan steps the DAC's DC value")
+          "from: for the far moves the sampler's own threshold, found at code 112 by a binary search with the DAC "
+          "settled and mirrored for code 16, and for the scan step the DAC's DC value; the scan's step down is "
+          "timed only, because the scan never steps down")
     print(f"far moves 16 to 112 and back against THR_SETTLE_WORDS ({figures['far_window_ns']:.1f} ns), "
           f"scan steps 63 to 64 and back against SCAN_SETTLE_WORDS ({figures['scan_window_ns']:.1f} ns), "
           "both read from rtl/nelquo_pkg.sv")

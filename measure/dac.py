@@ -44,9 +44,11 @@ def sliding_mean(time, values, period):
 def settle_time(time, values, change, final, tolerance, period, end=None):
     """Time from change until the sliding mean over period stays within tolerance of final.
 
-    The mean must lie outside the band before the change, so a step that never happened fails,
-    and it must be inside the band at the end of the record (or at end), so a trace that has not
-    settled fails. The mean lags the threshold by half a period, so the figure errs on the long side.
+    A step smaller than the tolerance counts from its last excursion outside the band, and 0 if
+    it has none. The mean must lie at least a quarter of the tolerance from final before the
+    change, so a step that never happened fails, and it must be inside the band at the end of the
+    record (or at end), so a trace that has not settled fails. The mean lags the threshold by half
+    a period, so the figure errs on the long side.
     """
     if not tolerance > 0:
         raise ValueError("settle time: the tolerance must be positive")
@@ -56,9 +58,9 @@ def settle_time(time, values, change, final, tolerance, period, end=None):
         raise ValueError(f"settle time: the change at {change:.4g} s and the end at {stop:.4g} s do not lie "
                          f"inside the record from {ends[0]:.4g} to {ends[-1]:.4g} s")
     before = np.interp(change, ends, means)
-    if abs(before - final) <= tolerance:
+    if abs(before - final) <= tolerance / 4:
         raise ValueError(f"settle time: the threshold before the change ({before:.4g}) already lies within "
-                         f"{tolerance:.4g} of its final value ({final:.4g}), so no step was seen")
+                         f"{tolerance / 4:.4g} of its final value ({final:.4g}), so no step was seen")
     inside = (ends >= change) & (ends <= stop)
     times, errors = ends[inside], np.abs(means[inside] - final)
     if errors[-1] > tolerance:

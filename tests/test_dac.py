@@ -100,9 +100,21 @@ def test_settle_time_that_never_settles_fails():
 
 
 def test_settle_time_without_a_step_fails():
-    time, values = single_pole(0.284, 0.285, 130e-9)
+    time, values = single_pole(0.2845, 0.285, 130e-9)
     with pytest.raises(ValueError, match="no step"):
         dac.settle_time(time, values, 20e-9, 0.285, 3.125e-3, PERIOD)
+
+
+def test_settle_time_of_a_step_inside_the_band():
+    # half a code that overshoots to one code past the final value and decays back
+    time = np.arange(0, 600e-9, 20e-12)
+    age = np.clip(time - 20e-9, 0, None)
+    values = -3e-3 + 3e-3 * (1 - np.exp(-age / 5e-9)) + 6.25e-3 * (np.exp(-age / 130e-9) - np.exp(-age / 5e-9))
+    settle = dac.settle_time(time, values, 20e-9, 0.0, 3.125e-3, PERIOD)
+    # the excursion ends where 6.25 mV e^(-t / 130 ns) falls to 3.125 mV, plus half a period
+    assert settle == pytest.approx(130e-9 * np.log(2) + PERIOD / 2, abs=1e-9)
+    time, values = single_pole(-3e-3, 0.0, 130e-9, stop=600e-9)
+    assert dac.settle_time(time, values, 20e-9, 0.0, 3.125e-3, PERIOD) < 2e-9
 
 
 def test_settle_time_garbled_input_fails():

@@ -27,22 +27,26 @@ def test_far_schedule_places_the_pads_beyond_the_sampler_threshold():
     assert down["expected"] is True and down["final"] == DC[16]
     assert up["end"] - up["change"] == pytest.approx(WINDOW)
     assert up["stop"] == down["change"] and down["stop"] is None
-    assert stop > bursts[-1][1]
+    assert len(bursts) == 2 and stop > bursts[-1][1]
 
 
 def test_bursts_cover_the_checked_words_after_each_window():
     steps = bench.RUNS["scan"][1]
     _, _, bursts, records, _ = bench.schedule("scan", steps, 32 * 6.4e-9, DC, FLIPS)
-    for (begin, end), record in zip(bursts, records):
-        assert begin < record["end"] - 2 * bench.PHASE_PERIOD
-        assert end > record["end"] + (bench.CHECKED + 1) * bench.PHASE_PERIOD
-        assert record["change"] < begin
-    # each step starts on a clk312 edge plus the launch delay
+    # the scan's step down is timed only
+    assert [record["checked"] for record in records] == [True, False]
+    assert len(bursts) == 1
+    begin, end = bursts[0]
+    assert begin == pytest.approx(records[0]["end"] - bench.PRE_ROLL * bench.PHASE_PERIOD)
+    assert end > records[0]["end"] + (bench.CHECKED + 1) * bench.PHASE_PERIOD
+    assert records[0]["change"] < begin
+    # each step starts on a clk312 edge plus the launch delay, settled from the one before
     for record in records:
         cycles = (record["change"] - bench.LAUNCH - bench.START) / bench.CYCLE
         assert cycles == pytest.approx(round(cycles))
+    assert records[1]["change"] - records[0]["change"] >= bench.REST
 
 
 def test_schedule_refuses_steps_that_do_not_join():
     with pytest.raises(bench.BenchError):
-        bench.schedule("far", [("up", 16, 112), ("down", 96, 16)], WINDOW, DC, FLIPS)
+        bench.schedule("far", [("up", 16, 112, True), ("down", 96, 16, True)], WINDOW, DC, FLIPS)
