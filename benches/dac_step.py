@@ -26,8 +26,9 @@ REST = 1.5e-6
 # Clocked, the sampler costs about 1 CPU second a simulated ns, so ph0 runs only from this many
 # periods before each checked window's end through the checked words. Clocked throughout in a scratch
 # run at ss and 105 C, the far move settled 1.4 ns later and the scan step 0.8 ns earlier. After its
-# clock starts the sampler decides wrong for up to 9 periods on a pad 6 mV from its threshold at code
-# 112 (ss, 105 C), while its delay bias settles, so the pre-roll and the search start are 12 periods.
+# clock starts, from the operating point or from a rest alike, the sampler decided wrong for up to 9
+# periods on a pad 6 mV from its threshold at code 112 (ss, 105 C), so the pre-roll and the search
+# start are 12 periods.
 PRE_ROLL = 12
 TMAX = 5e-9
 DECISION_SETTLE = 0.75e-9
