@@ -12,6 +12,10 @@ import harness  # noqa: E402
 import trim  # noqa: E402
 
 
+# two simulators side by side; the third group waits for the shorter of the first two
+JOBS = 2
+
+
 class BenchError(RuntimeError):
     pass
 
@@ -37,20 +41,25 @@ def reset_test(folder):
 
 
 def main():
+    """Runs every case and the reset test; returns the exit status once the figures are printed.
+
+    Failed cases are a figure, not an error. Anything that stops the cases or the reset test
+    from finishing raises, so the bench exits non-zero without figures.
+    """
     folder = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "bench" / "logic")).resolve()
     print("logic: RTL in Icarus 13 under cocotb, loops closed around the lane model with "
           "tests/cases/model_tt.json (model figures, no corner applies to the logic simulation)")
-    found = trim.run_cases("tt", folder / "trim")
-    failures = trim.report(found)
+    found = trim.run_cases("tt", folder / "trim", jobs=JOBS)
     unknown, checked = reset_test(folder / "reset")
+    trim.report(found)
     print(f"reset test: {checked} outputs checked after reset with mon_dec and word unknown")
     print(f"reset_unknown_outputs = {unknown}")
-    return failures
+    return 0
 
 
 if __name__ == "__main__":
     try:
-        main()
+        sys.exit(main())
     except (BenchError, trim.TrimError, RuntimeError, OSError, ValueError) as error:
         print(f"logic: {error}", file=sys.stderr)
         sys.exit(1)

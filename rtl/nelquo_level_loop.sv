@@ -5,6 +5,7 @@ module nelquo_level_loop
   input  logic        rst_n,
   input  logic        tick,
   input  logic        start,
+  input  logic        clear,
   input  logic [1:0]  decision,
   input  logic [1:0]  symbol_first,
   input  logic [1:0]  symbol_second,
@@ -102,6 +103,9 @@ module nelquo_level_loop
       busy       <= 1'b0;
       flips      <= '0;
     end else begin
+      // a self-test that stops before this step must not read back the last one's flips
+      if (clear) flips <= '0;
+
       if (start) begin
         pass       <= '0;
         inner      <= 1'b0;

@@ -138,6 +138,7 @@ module nelquo_logic
     .rst_n         (rst_n),
     .tick          (word_en),
     .start         (level_start),
+    .clear         (offset_start),
     .decision      (decision),
     .symbol_first  (symbol_first),
     .symbol_second (symbol_second),

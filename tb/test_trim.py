@@ -28,12 +28,13 @@ def lane_for(params_path=PARAMS, noise_mv=NOISE_MV, faults=None, seed=1, isi_fre
     return LaneModel(params, noise_mv=noise_mv, seed=seed, faults=faults)
 
 
-async def selftest(dut, lane, settings=(), force_low_from_step=None, limit_words=None):
-    """One self-test from reset; returns the register results and the lane loop."""
+async def selftest(dut, lane, settings=(), force_low_from_step=None, limit_words=None, reset=True):
+    """One self-test, from reset unless told otherwise; returns the register results and the lane loop."""
     loop = LaneLoop(dut, lane)
     loop.force_low_from_step = force_low_from_step
     loop.start()
-    await harness.reset(dut)
+    if reset:
+        await harness.reset(dut)
     await start_selftest(dut, loop, settings)
     words = limit_words or 400_000 + 100_000
     await First(loop.finished.wait(), Timer(2 * words * harness.PERIOD_PS, unit="ps"))
@@ -174,16 +175,44 @@ async def offset_during_level_trim(dut):
 
 
 @cocotb.test()
+async def offset_effect_on_level_trim(dut):
+    # both runs share the noise seed, the settings and so the word clock of every sample,
+    # so the trims differ by what the offset does and not by what the noise does
+    clean = await selftest(dut, lane_for(seed=1), [(harness.DWELL, SHORT_DWELL)])
+    lane = lane_for(faults={"sampler_offset_mv": 15.0}, seed=1)
+    found = await selftest(dut, lane, [(harness.DWELL, SHORT_DWELL)])
+    errors = placed(lane, found)
+    passed = (clean["passed"] and found["passed"] and abs(found["trim_msb"] - clean["trim_msb"]) <= 1
+              and abs(found["trim_lsb"] - clean["trim_lsb"]) <= 2
+              and max(abs(e) for e in errors.values()) <= 1.0)
+    line = (f"+15 mV sampler offset against none, noise seed 1 in both runs, short scan at dwell {SHORT_DWELL}: "
+            f"{summary(found)}; without offset {summary(clean)}; level errors {placement(errors)}")
+    record("offset_effect_on_level_trim", passed, line)
+
+
+@cocotb.test()
+async def flips_cleared_at_new_start(dut):
+    # the offset holds the first run's flips well away from 0; the second run starts without
+    # a reset and stops in the lock step, so the level loop never starts
+    first = await selftest(dut, lane_for(faults={"sampler_offset_mv": 15.0}), [(harness.DWELL, SHORT_DWELL)])
+    second = await selftest(dut, lane_for(), force_low_from_step=2, reset=False)
+    passed = (first["passed"] and any(first["flips"].values()) and second["step"] == "lock"
+              and second["flags"]["lock_timeout"] and not any(second["flips"].values()))
+    record("flips_cleared_at_new_start", passed,
+           f"self-test, then one held in the lock step without reset: flips {first['flips']}, then "
+           f"{second['flips']}; second {summary(second)}")
+
+
+@cocotb.test()
 async def ss_convergence(dut):
-    # the run with noise must pass and place the levels; whether the searches chase each
-    # other is judged on the twin without noise, which chooses exactly as the RTL (python_twin)
+    # the run with noise must pass, place the levels and end its last three passes on one point
     params = ROOT / "tests" / "cases" / "model_ss.json"
     lane = lane_for(params_path=params)
     found = await selftest(dut, lane, [(harness.DWELL, SHORT_DWELL)])
     passes = twin.pass_codes(twin.level_steps(found["trace"]), found["trim_msb"])
     quiet = twin.level_loop(lane_for(params_path=params, noise_mv=0.0))
     quiet_passes = twin.pass_codes([entry[1:] for entry in quiet.trace], quiet.trim_msb)
-    settled = len(quiet_passes) == loops.PASSES and len(set(quiet_passes[-3:])) == 1
+    settled = len(passes) == loops.PASSES and len(set(passes[-3:])) == 1
     errors = placed(lane, found)
     passed = found["passed"] and settled and max(abs(e) for e in errors.values()) <= 1.0
     line = (f"ss parameters, both trims searched together then split (S2), short scan at dwell {SHORT_DWELL}: "

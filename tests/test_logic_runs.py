@@ -1,5 +1,7 @@
 import json
+import os
 import shutil
+import subprocess
 import sys
 from pathlib import Path
 
@@ -12,22 +14,26 @@ sys.path.insert(0, str(ROOT / "scripts"))
 
 import plot_training  # noqa: E402
 
-needs_icarus = pytest.mark.skipif(shutil.which("iverilog") is None, reason="iverilog is not installed")
+
+def needs_icarus():
+    # a run that cannot start is a failure, never a skip
+    for tool in ("iverilog", "vvp"):
+        assert shutil.which(tool), f"{tool} is not installed, so the logic cannot be simulated"
 
 
-@needs_icarus
 @pytest.mark.parametrize("seed", [0x1FFF, 0x0ABC])
 def test_rail_stream_matches_reference(tmp_path, seed):
     from tb.runs import rail_stream
+    needs_icarus()
     msb, lsb = rail_stream(96, seed, tmp_path)
     want_msb, want_lsb = gearbox(words(prbs13(32 * 48, seed)))
     assert msb == list(want_msb)
     assert lsb == list(want_lsb)
 
 
-@needs_icarus
 def test_rail_stream_first_word_known_answer(tmp_path):
     from tb.runs import rail_stream
+    needs_icarus()
     msb, lsb = rail_stream(2, 0x1FFF, tmp_path)
     # thirteen ones then 0110110110111100: symbols 11 11 11 11 11 11 10 11 01 10 11 01 10 11 11 00
     assert (msb[0], lsb[0]) == (0xFF, 0x40)
@@ -58,3 +64,12 @@ def test_training_trace_garbled_fails(tmp_path, text):
     path.write_text(text)
     with pytest.raises(ValueError):
         plot_training.read_trace(path)
+
+
+def test_logic_bench_fails_without_icarus(tmp_path):
+    path = ":".join(folder for folder in os.environ.get("PATH", "").split(":")
+                    if folder and not (Path(folder) / "iverilog").exists())
+    run = subprocess.run([sys.executable, str(ROOT / "benches" / "logic.py")], capture_output=True, text=True,
+                         env={**os.environ, "PATH": path, "SIGNOFF_DIR": str(tmp_path)})
+    assert run.returncode != 0
+    assert "failures =" not in run.stdout and "reset_unknown_outputs =" not in run.stdout
