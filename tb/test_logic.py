@@ -103,10 +103,11 @@ class LevelTable:
     comparison that model/loops.py assumes, so the RTL can be held to its twin.
     """
 
-    def __init__(self, levels, offset_mv, latency=3):
+    def __init__(self, levels, offset_mv, latency=None):
         self.levels = levels
         self.offset_mv = offset_mv
-        self.latency = latency
+        # phase 0's latency from the package, so the lock step finds its words where the RTL looks
+        self.latency = latency or harness.reset_latency() & 0xF
         self.sent = []
 
     def cycle(self, rail_msb, rail_lsb, trim_msb, trim_lsb, thr_code, ofs_trim, mon_phase, cal_en):
@@ -169,15 +170,16 @@ async def loops_against_twin(dut):
 @cocotb.test()
 async def offset_flag_with_decisions_low(dut):
     from lane import results
+    from model import loops
 
     await harness.reset(dut)
     dut.mon_dec.value = 0
     await harness.write_register(dut, harness.CONTROL, 0b11)
-    for _ in range(2 * 1000):
+    for _ in range(2 * (loops.OFFSET_WORDS + 100)):
         await FallingEdge(dut.clk312)
     found = await results(dut)
     passed = (found["finished"] and not found["passed"] and found["flags"]["offset_range"]
-              and found["ofs_trim"] == -32 and found["selftest_words"] == 864)
+              and found["ofs_trim"] == -32 and found["selftest_words"] == loops.OFFSET_WORDS)
     harness.record("offset_flag_with_decisions_low", passed,
                    f"decisions all low in calibration: ofs_trim {found['ofs_trim']}, offset flag "
                    f"{found['flags']['offset_range']}, words {found['selftest_words']}")
@@ -186,6 +188,9 @@ async def offset_flag_with_decisions_low(dut):
 @cocotb.test()
 async def lock_timeout_with_decisions_low(dut):
     from lane import results
+    from model import loops
+
+    words = loops.OFFSET_WORDS + loops.THR_SETTLE_WORDS + loops.HUNT_WORDS
 
     async def answer():
         # ones below ofs_trim 0 during calibration, then low
@@ -197,12 +202,12 @@ async def lock_timeout_with_decisions_low(dut):
     await harness.reset(dut)
     task = cocotb.start_soon(answer())
     await harness.write_register(dut, harness.CONTROL, 0b11)
-    for _ in range(2 * 1400):
+    for _ in range(2 * (words + 100)):
         await FallingEdge(dut.clk312)
     task.cancel()
     found = await results(dut)
     passed = (found["finished"] and found["flags"]["lock_timeout"] and found["step"] == "lock"
-              and found["ofs_trim"] == -1 and found["selftest_words"] == 864 + 16 + 240
+              and found["ofs_trim"] == -1 and found["selftest_words"] == words
               and not any(found["eyes"].values()))
     harness.record("lock_timeout_with_decisions_low", passed,
                    f"flip at ofs_trim 0 in calibration, then decisions low: ofs_trim {found['ofs_trim']}, "
