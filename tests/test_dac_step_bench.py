@@ -10,20 +10,18 @@ bench = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(bench)
 
 DC = 6.25e-3 * (np.arange(128) - 64)
-# the sampler flips 25 mV beyond the dac at the far codes
-FLIPS = {112: DC[112] + 0.025, 16: DC[16] - 0.022, 64: DC[64] + 0.001, 63: DC[63] + 0.001}
 WINDOW = 192 * 6.4e-9
 
 
-def test_far_schedule_places_the_pads_beyond_the_sampler_threshold():
+def test_far_schedule_places_the_pads_one_code_beyond():
     steps = bench.RUNS["far"][1]
-    codes, pads, bursts, records, stop = bench.schedule("far", steps, WINDOW, DC, FLIPS)
+    codes, pads, bursts, records, stop = bench.schedule("far", steps, WINDOW, DC)
     assert [code for _, code in codes] == [16, 112, 16]
     up, down = records
     # up: one code below the new threshold, so a lagging threshold reads 1 where 0 is right
-    assert pads[1][1] == pytest.approx(FLIPS[112] - 6.25e-3)
+    assert pads[1][1] == pytest.approx(DC[111])
     assert up["expected"] is False and up["final"] == DC[112]
-    assert pads[2][1] == pytest.approx(FLIPS[16] + 6.25e-3)
+    assert pads[2][1] == pytest.approx(DC[17])
     assert down["expected"] is True and down["final"] == DC[16]
     assert up["end"] - up["change"] == pytest.approx(WINDOW)
     assert up["stop"] == down["change"] and down["stop"] is None
@@ -32,7 +30,7 @@ def test_far_schedule_places_the_pads_beyond_the_sampler_threshold():
 
 def test_bursts_cover_the_checked_words_after_each_window():
     steps = bench.RUNS["scan"][1]
-    _, _, bursts, records, _ = bench.schedule("scan", steps, 32 * 6.4e-9, DC, FLIPS)
+    _, _, bursts, records, _ = bench.schedule("scan", steps, 32 * 6.4e-9, DC)
     # the scan's step down is timed only
     assert [record["checked"] for record in records] == [True, False]
     assert len(bursts) == 1
@@ -49,4 +47,4 @@ def test_bursts_cover_the_checked_words_after_each_window():
 
 def test_schedule_refuses_steps_that_do_not_join():
     with pytest.raises(bench.BenchError):
-        bench.schedule("far", [("up", 16, 112, True), ("down", 96, 16, True)], WINDOW, DC, FLIPS)
+        bench.schedule("far", [("up", 16, 112, True), ("down", 96, 16, True)], WINDOW, DC)
