@@ -721,7 +721,7 @@ def block_runs(header, netlist, folder, corner, rerun=True):
         "channel_impulse": [float(f"{value:.5g}") for value in response],
         "channel_dc_gain": round(dc_gain, 6),
         "threshold_dac_mv": dac.round(4).tolist(),
-        "threshold_step_cycle_ps": CYCLE * 1e12,
+        "threshold_step_cycle_ps": round(CYCLE * 1e12, 3),
         "threshold_step_up": dac_up.round(5).tolist(),
         "threshold_step_down": dac_down.round(5).tolist(),
         "offset_trim_codes": list(OFFSET_CODES),

@@ -95,7 +95,7 @@ def check_params(params, name="parameters"):
         raise ParamsError(f"{name}: the six step responses must have the same length, at least 4 points")
     if checked["threshold_dac_mv"].size != THRESHOLD_CODES:
         raise ParamsError(f"{name}: threshold_dac_mv must hold 128 codes")
-    if params["threshold_step_cycle_ps"] != CYCLE_PS:
+    if abs(params["threshold_step_cycle_ps"] - CYCLE_PS) > 1e-3:
         raise ParamsError(f"{name}: threshold_step_cycle_ps must be the clk312 cycle, {CYCLE_PS:g} ps")
     for key in ("threshold_step_up", "threshold_step_down"):
         response = checked[key]
