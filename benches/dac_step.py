@@ -9,7 +9,7 @@ sys.path.insert(0, str(ROOT))
 sys.path.append(str(ROOT / "benches"))
 from measure import dac as measure  # noqa: E402
 from measure.sampler import crossings, wrong_decisions  # noqa: E402
-from model.blocks import BlockError, dac_deck, measure_dac, simulate, subckt_ports  # noqa: E402
+from model.blocks import BlockError, control as block_control, echoed, includes, simulate  # noqa: E402
 from sampler_deck import (CYCLE, PHASE_PERIOD, START, BenchError, circuit, control, environment, read,  # noqa: E402
                           run, transistor_check)
 
@@ -35,15 +35,25 @@ DECISION_SETTLE = 0.75e-9
 WAVES = ["refp", "refn", "xsmp.sclk", "xsmp.dq", "th0", "th6", "inp", "inn"]
 
 
-def dc_thresholds(env):
-    """DAC output at every code from a DC sweep of the DAC alone, in volts."""
-    folder = Path(env["SIGNOFF_DIR"]) / "dc"
-    ports = subckt_ports(env["SIGNOFF_NETLIST"], "thr_dac")
+def dc_thresholds(env, codes):
+    """DAC output at the given codes from operating points of the DAC alone, in volts."""
+    lines = ["* threshold dac at the codes of the step runs", *includes(env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"]),
+             "", f"vvdd vdd 0 {env['vdd']}", *[f"vth{bit} th{bit} 0 0" for bit in range(7)],
+             "xdac th0 th1 th2 th3 th4 th5 th6 refp refn vdd 0 thr_dac",
+             # a code that leaves a string node floating needs gmin stepping; 1 tohm to ground moves no code
+             ".option rshunt=1e12"]
+    body = []
+    for code in codes:
+        body += [f"alter vth{bit} dc = {env['vdd'] * ((code >> bit) & 1)}" for bit in range(7)]
+        body += ["op", "let threshold = v(refp) - v(refn)", f"echo dac {code} $&threshold"]
     try:
-        _, cpu = simulate(folder, "dac", dac_deck(env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], ports, env["vdd"]))
-        return measure_dac(folder) * 1e-3, cpu
+        log, cpu = simulate(Path(env["SIGNOFF_DIR"]) / "dc", "dac", lines + block_control(body))
+        rows = echoed(log, "dac", 2)
     except BlockError as error:
         raise BenchError(str(error)) from None
+    if sorted(int(code) for code in rows[:, 0]) != sorted(codes):
+        raise BenchError(f"the DAC's operating points cover codes {rows[:, 0].tolist()}, not {codes}")
+    return {int(code): value for code, value in rows}, cpu
 
 
 def schedule(name, steps, window, dc):
@@ -54,7 +64,7 @@ def schedule(name, steps, window, dc):
     code's DC value on the side the threshold comes from, so a threshold that lags makes wrong
     decisions.
     """
-    code_step = (dc[-1] - dc[0]) / (len(dc) - 1)
+    code_step = (dc[127] - dc[0]) / 127
     codes = [(0.0, steps[0][1])]
     pads = [(0.0, dc[steps[0][1]])]
     bursts, records = [], []
@@ -104,7 +114,7 @@ def measure_run(name, time, waves, records, dc, vdd):
     # the spike is gone within the period, and the gates draw no DC current, so the mean follows the
     # string alone. What the latch sees at its own instant is judged by the decisions after the window.
     threshold = waves["refp"] - waves["refn"]
-    tolerance = (dc[-1] - dc[0]) / (len(dc) - 1) / 2
+    tolerance = (dc[127] - dc[0]) / 127 / 2
     samples = crossings(time, waves["xsmp.sclk"], vdd / 2, "fall", "sclk")
     figures = {}
     errors = 0
@@ -133,7 +143,10 @@ def measure_run(name, time, waves, records, dc, vdd):
 def main():
     env = environment()
     transistor_check(env["SIGNOFF_NETLIST"])
-    dc, cpu = dc_thresholds(env)
+    codes = {0, 127}
+    for _, steps in RUNS.values():
+        codes |= {code + offset for _, _, code, _ in steps for offset in (-1, 0, 1)}
+    dc, cpu = dc_thresholds(env, sorted(codes))
     figures = {}
     errors = 0
     for name, (words_name, steps) in RUNS.items():
@@ -148,7 +161,7 @@ def main():
         figures[f"{name}_margin_ns"] = margin
 
     print(f"dac_step: schematic transistors at corner {env['SIGNOFF_CORNER']}, temperature "
-          f"{os.environ.get('SIGNOFF_TEMP', 'of the corner')}, a DC sweep and two "
+          f"{os.environ.get('SIGNOFF_TEMP', 'of the corner')}, the DAC's operating points and two "
           f"step runs in ngspice, cpu {cpu:.0f} s")
     print(f"the real sampler loads refp and refn; ph0 clocks it at 625 MHz from {PRE_ROLL} periods before each "
           f"window's end through the {CHECK_WORDS} checked word clocks (mon_phase 0), and its clock rests low in "
