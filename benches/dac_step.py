@@ -8,10 +8,10 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.append(str(ROOT / "benches"))
 from measure import dac as measure  # noqa: E402
-from measure.sampler import crossings, wrong_decisions  # noqa: E402
+from measure.sampler import crossings, search_result, wrong_decisions  # noqa: E402
 from model.blocks import BlockError, control as block_control, echoed, includes, simulate  # noqa: E402
-from sampler_deck import (CYCLE, PHASE_PERIOD, START, BenchError, circuit, control, environment, read,  # noqa: E402
-                          run, transistor_check)
+from sampler_deck import (CYCLE, PHASE_PERIOD, START, WINDOW_OPEN, BenchError, circuit, control,  # noqa: E402
+                          edge_time, environment, read, run, transistor_check)
 
 PACKAGE = ROOT / "rtl/nelquo_pkg.sv"
 # Far moves alternate between FLIP_CODE_MINUS3 and FLIP_CODE_PLUS3, and the scan's step 63 to 64
@@ -25,13 +25,17 @@ LAUNCH = 0.2e-9
 REST = 1.5e-6
 # Clocked, the sampler costs about 1 CPU second a simulated ns, so ph0 runs only from this many
 # periods before each checked window's end through the checked words. Clocked throughout in a scratch
-# run at ss and 105 C, the far move settled 1.4 ns later and the scan step 0.8 ns earlier. After its
-# clock starts, the sampler's threshold at code 112 is off by more than 6 mV for up to 16 periods
-# (ss, 105 C). That lies well inside the 26 to 40 mV between the far moves' pads and the sampler's
-# threshold, and near code 64 three periods gave no wrong decision, so 8 periods are run.
-PRE_ROLL = 8
+# run at ss and 105 C, the far move settled 1.4 ns later and the scan step 0.8 ns earlier.
+PRE_ROLL = 4
 TMAX = 5e-9
+# Inside a burst no time step may exceed this. With 5 ns steps on the clock's plateaus, the sampler
+# at ff and -40 C decided 1 and 0 at random over 300 to 350 mV at code 112, where 20 ps steps and
+# this pitch both give one clean flip at 358 mV.
+PITCH = 100e-12
 DECISION_SETTLE = 0.75e-9
+# binary search of the sampler's threshold at code 112 with the DAC settled, from its DC value
+SEARCH_STEPS_MV = [32, 16, 8, 4, 2, 1, 0.5, 0.25]
+SEARCH_START = 8
 WAVES = ["refp", "refn", "xsmp.sclk", "xsmp.dq", "th0", "th6", "inp", "inn"]
 
 
@@ -56,13 +60,35 @@ def dc_thresholds(env, codes):
     return {int(code): value for code, value in rows}, cpu
 
 
-def schedule(name, steps, window, dc):
+def sampler_threshold(env, code, dc):
+    """Pad differential at which the sampler flips with the DAC settled at code, in volts.
+
+    At the far codes it lies 24 to 44 mV beyond the DAC's output, so the pads of the far
+    moves' decision check are placed from it and not from the DAC.
+    """
+    opens = [edge_time(0, SEARCH_START + i) + WINDOW_OPEN for i in range(len(SEARCH_STEPS_MV))]
+    done = opens[-1] + PHASE_PERIOD
+    sar = [("acc", opens, SEARCH_STEPS_MV, SEARCH_STEPS_MV, (0.0, done + 1e-9))]
+    name = f"search{code}"
+    lines = circuit(env, [(0.0, 0.0)], [(0.0, 0.0)], [(0.0, 0.0)], [(0.0, dc[code])], sar=sar, clocks="ph0",
+                    thr_codes=[(0.0, code)])
+    lines += control(done + 0.2e-9, f"{name}.dat", ["acc"])
+    cpu = run(env, name, lines, f"sampler threshold at dac code {code}")
+    time, waves = read(os.path.join(env["SIGNOFF_DIR"], f"{name}.dat"), ["acc", "i_smp", "i_dac"])
+    found = search_result(time, waves["acc"], done)
+    if abs(found) > 0.9 * sum(SEARCH_STEPS_MV) * 1e-3:
+        raise BenchError(f"code {code}: the sampler's threshold lies {found * 1e3:+.1f} mV from the DAC's, at the "
+                         f"end of the search")
+    return dc[code] + found, cpu
+
+
+def schedule(name, steps, window, dc, flips):
     """Code changes, pad values, ph0 bursts and settle records of one run.
 
     Each step starts on a clk312 edge plus the logic's launch delay, and the next one follows
     its checked words and a rest. The pads sit one code (the DAC's mean step) beyond the new
-    code's DC value on the side the threshold comes from, so a threshold that lags makes wrong
-    decisions.
+    threshold on the side the threshold comes from, so a threshold that lags makes wrong
+    decisions. flips holds the sampler's threshold at each new code.
     """
     code_step = (dc[127] - dc[0]) / 127
     codes = [(0.0, steps[0][1])]
@@ -74,10 +100,10 @@ def schedule(name, steps, window, dc):
             raise BenchError(f"{name} {way}: the code before the step is {codes[-1][1]}, not {before}")
         side = -1 if after > before else 1
         codes.append((change, after))
-        pads.append((change, dc[after] + side * code_step))
+        pads.append((change, flips[after] + side * code_step))
         end = change + window
-        records.append({"way": way, "change": change, "end": end, "final": dc[after], "expected": side > 0,
-                        "checked": checked})
+        records.append({"way": way, "change": change, "end": end, "final": dc[after], "flip": flips[after],
+                        "expected": side > 0, "checked": checked})
         following = change + REST
         if checked:
             bursts.append((end - PRE_ROLL * PHASE_PERIOD, end + (CHECKED + 2) * PHASE_PERIOD))
@@ -95,12 +121,12 @@ def pad_points(pads, edge=50e-12):
     return points
 
 
-def step_run(env, name, words_name, steps, dc):
+def step_run(env, name, words_name, steps, dc, flips):
     vdd = env["vdd"]
     window = measure.settle_window(PACKAGE.read_text(), words_name)
-    codes, pads, bursts, records, tstop = schedule(name, steps, window, dc)
+    codes, pads, bursts, records, tstop = schedule(name, steps, window, dc, flips)
     lines = circuit(env, [(0.0, 0.0)], [(0.0, 0.0)], [(0.0, 0.0)], pad_points(pads), clocks="ph0",
-                    thr_codes=codes, ph0_bursts=bursts)
+                    thr_codes=codes, ph0_bursts=bursts, ph0_pitch=PITCH)
     lines += control(tstop, f"{name}.dat", WAVES, tmax=TMAX)
     cpu = run(env, name, lines, f"threshold dac steps {name}, sampler on its outputs")
     time, waves = read(os.path.join(env["SIGNOFF_DIR"], f"{name}.dat"), WAVES + ["i_smp", "i_dac"])
@@ -134,8 +160,8 @@ def measure_run(name, time, waves, records, dc, vdd):
         windows = [(edge - PHASE_PERIOD / 2, edge + PHASE_PERIOD / 2, record["expected"]) for edge in checked]
         wrong, _ = wrong_decisions(time, waves["xsmp.dq"], samples, windows, vdd / 2, DECISION_SETTLE)
         figures[f"{label}_decision_errors"] = wrong
-        figures[f"{label}_pad_from_final_mv"] = (np.interp(checked[0], time, waves["inp"] - waves["inn"])
-                                                 - record["final"]) * 1e3
+        figures[f"{label}_pad_from_flip_mv"] = (np.interp(checked[0], time, waves["inp"] - waves["inn"])
+                                                - record["flip"]) * 1e3
         errors += wrong
     return figures, errors
 
@@ -148,9 +174,18 @@ def main():
         codes |= {code + offset for _, _, code, _ in steps for offset in (-1, 0, 1)}
     dc, cpu = dc_thresholds(env, sorted(codes))
     figures = {}
+    # Near code 64 the sampler flips where the DAC's output lies (within 0.75 mV at tt, both
+    # temperatures), so the scan step's pads are placed from the DAC. The sampler has no mismatch
+    # here and is mirror-symmetric, and searches at codes 16 and 112 agreed within their 0.25 mV at
+    # every corner and both temperatures, so code 16 takes the mirror of the search at 112.
+    flips = dict(dc)
+    flips[112], search_cpu = sampler_threshold(env, 112, dc)
+    flips[16] = dc[16] - (flips[112] - dc[112])
+    cpu += search_cpu
+    figures["flip_from_dac_mv_112"] = (flips[112] - dc[112]) * 1e3
     errors = 0
     for name, (words_name, steps) in RUNS.items():
-        found, window, wrong, run_cpu = step_run(env, name, words_name, steps, dc)
+        found, window, wrong, run_cpu = step_run(env, name, words_name, steps, dc, flips)
         cpu += run_cpu
         figures.update(found)
         errors += wrong
@@ -161,17 +196,17 @@ def main():
         figures[f"{name}_margin_ns"] = margin
 
     print(f"dac_step: schematic transistors at corner {env['SIGNOFF_CORNER']}, temperature "
-          f"{os.environ.get('SIGNOFF_TEMP', 'of the corner')}, the DAC's operating points and two "
+          f"{os.environ.get('SIGNOFF_TEMP', 'of the corner')}, the DAC's operating points, a threshold search and two "
           f"step runs in ngspice, cpu {cpu:.0f} s")
     print(f"the real sampler loads refp and refn; ph0 clocks it at 625 MHz from {PRE_ROLL} periods before each "
           f"window's end through the {CHECK_WORDS} checked word clocks (mon_phase 0), and its clock rests low in "
           "between")
     print("settle times run from the code change until the threshold averaged over a sampling period stays "
           "within half a code of the new code's DC value")
-    print("in the checked words the pads sit one code beyond the new code's DC value on the side the threshold "
-          "comes from; at codes 16 and 112 the sampler's own threshold lies 26 to 40 mV further out, so there a "
-          "lag shows in the decisions only past some 4 codes; the scan's step down is timed only, because the scan "
-          "never steps down")
+    print("in the checked words the pads sit one code beyond the new threshold on the side the threshold comes "
+          "from: for the far moves the sampler's own threshold, found at code 112 by a binary search with the DAC "
+          "settled and mirrored for code 16, and for the scan step the DAC's DC value; the scan's step down is "
+          "timed only, because the scan never steps down")
     print(f"far moves 16 to 112 and back against THR_SETTLE_WORDS ({figures['far_window_ns']:.1f} ns), "
           f"scan steps 63 to 64 and back against SCAN_SETTLE_WORDS ({figures['scan_window_ns']:.1f} ns), "
           "both read from rtl/nelquo_pkg.sv")

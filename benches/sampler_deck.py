@@ -59,7 +59,7 @@ def edge_time(phase, n):
 
 
 def circuit(env, mp0, mp1, cal, pattern, sar=None, trim=None, static_code=0, clocks="all", thr_codes=None,
-            ph0_bursts=None):
+            ph0_bursts=None, ph0_pitch=None):
     """Sampler deck lines.
 
     mp0, mp1, cal: PWL point lists of the control inputs, in volts.
@@ -69,6 +69,7 @@ def circuit(env, mp0, mp1, cal, pattern, sar=None, trim=None, static_code=0, clo
     clocks: "all", or "ph0" to hold the sampler's clk312, ph90, ph180 and ph270 inputs low.
     thr_codes: list of (time, code), the threshold code from each time on, else code 64.
     ph0_bursts: list of (begin, end); ph0 then runs only for its periods that lie inside one of them.
+    ph0_pitch: longest time step inside a burst (see burst_points).
     """
     vdd = env["vdd"]
     half = vdd / 2
@@ -92,7 +93,7 @@ def circuit(env, mp0, mp1, cal, pattern, sar=None, trim=None, static_code=0, clo
             continue
         source = f"pulse(0 {vdd} {START + delay:.4e} {EDGE:.3g} {EDGE:.3g} {period / 2 - EDGE:.4e} {period:.4e})"
         if ph0_bursts and pin == "ph0":
-            source = pwl(burst_points(ph0_bursts, vdd))
+            source = pwl(burst_points(ph0_bursts, vdd, ph0_pitch))
         lines += [
             f"v{pin} {pin}_src 0 {source}",
             f"r{pin} {pin}_src {pin} 50",
@@ -173,8 +174,12 @@ def circuit(env, mp0, mp1, cal, pattern, sar=None, trim=None, static_code=0, clo
     return lines
 
 
-def burst_points(bursts, vdd):
-    """PWL points of ph0 that runs as the pulse source would inside each burst and rests low outside."""
+def burst_points(bursts, vdd, pitch=None):
+    """PWL points of ph0 that runs as the pulse source would inside each burst and rests low outside.
+
+    With a pitch, the plateaus inside a burst get points that far apart, and ngspice takes each
+    point as a breakpoint, so no time step inside a burst is longer than the pitch.
+    """
     points = [(0.0, 0.0)]
     for begin, end in sorted(bursts):
         first = max(0, int(np.ceil((begin - START) / PHASE_PERIOD)))
@@ -182,8 +187,13 @@ def burst_points(bursts, vdd):
         while edge_time(0, n) + PHASE_PERIOD <= end:
             rise = edge_time(0, n)
             if rise > points[-1][0]:
-                points += [(rise, 0.0), (rise + EDGE, vdd), (rise + PHASE_PERIOD / 2, vdd),
-                           (rise + PHASE_PERIOD / 2 + EDGE, 0.0)]
+                fall = rise + PHASE_PERIOD / 2
+                high = [rise + EDGE, fall]
+                low = [fall + EDGE]
+                if pitch:
+                    high = [*np.arange(rise + EDGE, fall, pitch), fall]
+                    low = [*np.arange(fall + EDGE, rise + PHASE_PERIOD - pitch / 4, pitch)]
+                points += [(rise, 0.0)] + [(time, vdd) for time in high] + [(time, 0.0) for time in low]
             n += 1
     return points
 
