@@ -34,7 +34,7 @@ package nelquo_pkg;
   // 96 codes at ss), so every step that moves thr_code far waits this long before it measures.
   localparam int THR_SETTLE_WORDS = 192;
   // the scan's one-code steps
-  localparam int SCAN_SETTLE_WORDS = 32;
+  localparam int SCAN_SETTLE_WORDS = 48;
   localparam int OFFSET_MEASURE_WORDS = 128;
   localparam int FLIP_MEASURE_WORDS = 64;
   localparam int OFFSET_STEPS = 6;

@@ -106,7 +106,7 @@ The logic is in `rtl/`, one module a file, with `nelquo_logic` at the top. It ru
 
 ### Registers
 
-The bus is synchronous to `clk312`. A write takes `reg_wdata` on the rising edge at which `reg_wr` is high, and `reg_rdata` shows the register at `reg_addr` one cycle after the address. Writes other than the start bit are ignored while the self-test runs, because the settings are in use. Unused bits read 0, and unused addresses read 0.
+The bus is synchronous to `clk312`. A write takes `reg_wdata` on the rising edge at which `reg_wr` is high, and `reg_rdata` shows the register at `reg_addr` one cycle after the address. Every write is ignored while the self-test runs, the start bit included, because the settings are in use; a self-test can be cut short only by reset. Unused bits read 0, and unused addresses read 0.
 
 | address | name | access | reset | fields |
 |---|---|---|---|---|
