@@ -8,7 +8,7 @@ ifeq ($(filter $(CORNER),$(CORNERS)),)
 $(error unknown corner '$(CORNER)'; valid corners are: $(CORNERS))
 endif
 
-.PHONY: lane test pytest signoff gds layout layout-plot tables plots crossing trim logic model-params scan $(BENCHES)
+.PHONY: lane test pytest signoff gds layout layout-plot tables plots crossing trim logic flow model-params scan $(BENCHES)
 
 # python packages the scripts import, installed once per checkout
 build/.requirements: requirements.txt
@@ -56,6 +56,10 @@ plots:
 # one bench at one crossing of corners/crossings.toml, outside CI
 crossing: build/.requirements
 	signoff sim corners/crossings.toml $(BENCH) --corner $(CROSSING) -j 1 --out build/crossing/$(BENCH)/$(CROSSING)
+
+# the logic through the kit's OpenROAD flow to a routed block, once, outside signoff
+flow:
+	flow/run.sh build/flow
 
 # model parameters from block runs at every corner, written to tests/cases by the model bench;
 # signoff sim exits non-zero here because the bench stops before its figures, so the file is checked instead

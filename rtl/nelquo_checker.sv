@@ -45,8 +45,14 @@ module nelquo_checker
     else history <= {history[LATENCY_DEPTH-2:1], sent};
   end
 
+  // The selected latency is registered to shorten the path into the symbols. mon_phase and the
+  // latency register change only before a settle, while no decision is compared.
+  always_ff @(posedge clk312 or negedge rst_n) begin
+    if (!rst_n) delay <= 4'(LATENCY_PH0);
+    else delay <= latency[4*mon_phase +: 4];
+  end
+
   // a latency of 0 reads as 1
-  assign delay       = latency[4*mon_phase +: 4];
   assign launched    = delay <= 4'd1 ? sent : history[delay-1];
   assign pair_first  = launched[2*mon_phase +: 2];
   assign pair_second = launched[2*mon_phase + 8 +: 2];

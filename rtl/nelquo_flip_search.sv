@@ -18,16 +18,29 @@ module nelquo_flip_search
   logic [2:0] bit_index;
   logic       measuring;
   logic [7:0] words;
-  logic [9:0] total, above;
-  logic [9:0] total_next, above_next;
+  logic signed [3:0]  vote;
+  logic signed [10:0] margin, margin_next;
   logic       last_word, keep;
   logic       busy, first;
   logic [7:0] settle_words;
 
   assign trial      = found | (6'd1 << bit_index);
-  assign total_next = total + 10'(counted);
-  assign above_next = above + 10'(ones);
-  assign keep       = {above_next, 1'b0} > {1'b0, total_next};
+  // Twice the ones less the decisions counted. A trial is kept when the sum with this cycle's
+  // vote is above zero, which is decided from the sum so far against each vote, so the adder is
+  // not on the path to found.
+  assign vote        = $signed({1'b0, ones, 1'b0}) - $signed({2'b00, counted});
+  assign margin_next = margin + 11'(vote);
+
+  always_comb begin
+    case (vote)
+      4'sd2:   keep = margin > -11'sd2;
+      4'sd1:   keep = margin > -11'sd1;
+      4'sd0:   keep = margin > 11'sd0;
+      -4'sd1:  keep = margin > 11'sd1;
+      default: keep = margin > 11'sd2;
+    endcase
+  end
+
   assign settle_words = first ? 8'(THR_SETTLE_WORDS) : 8'(SETTLE_WORDS);
   assign last_word    = tick && (words == (measuring ? measure_words : settle_words) - 8'd1);
 
@@ -39,8 +52,7 @@ module nelquo_flip_search
       bit_index <= '0;
       measuring <= 1'b0;
       words     <= '0;
-      total     <= '0;
-      above     <= '0;
+      margin    <= '0;
       busy      <= 1'b0;
       first     <= 1'b0;
       done      <= 1'b0;
@@ -55,17 +67,13 @@ module nelquo_flip_search
         busy      <= 1'b1;
         first     <= 1'b1;
       end else if (busy) begin
-        if (measuring) begin
-          total <= total_next;
-          above <= above_next;
-        end
+        if (measuring) margin <= margin_next;
         if (tick && !last_word) words <= words + 8'd1;
 
         if (last_word && !measuring) begin
           first     <= 1'b0;
           words     <= '0;
-          total     <= '0;
-          above     <= '0;
+          margin    <= '0;
           measuring <= 1'b1;
         end
 

@@ -26,7 +26,8 @@ module nelquo_level_loop
   logic [4:0] found, trial;
   logic [4:0] common, split;
   logic [5:0] first_flip;
-  logic       flip_start, flip_done, finishing;
+  logic       flip_start, flip_done, finishing, last_flip, last_stored;
+  logic [4:0] stored_msb, stored_lsb;
   logic [5:0] flip_result;
   logic       keep;
   logic [1:0] target;
@@ -36,9 +37,8 @@ module nelquo_level_loop
   logic       busy;
 
   assign trial        = found | (5'd1 << bit_index);
-  // done is not registered, so the final split is taken before it is stored
   assign common_trial = busy && !inner ? trial : common;
-  assign split_trial  = done ? (keep ? trial : found) : busy && inner ? trial : split;
+  assign split_trial  = busy && inner ? trial : split;
 
   // msb = common + split, lsb = common - 2 split, each held to 0..31
   function automatic logic [4:0] clamp(input logic signed [7:0] value);
@@ -47,8 +47,12 @@ module nelquo_level_loop
     return value[4:0];
   endfunction
 
-  assign trim_msb = clamp($signed({3'b000, common_trial}) + $signed({3'b000, split_trial}) - 8'sd16);
-  assign trim_lsb = clamp($signed({3'b000, common_trial}) - 2 * ($signed({3'b000, split_trial}) - 8'sd16));
+  function automatic logic [9:0] trims(input logic [4:0] common_code, input logic [4:0] split_code);
+    return {clamp($signed({3'b000, common_code}) + $signed({3'b000, split_code}) - 8'sd16),
+            clamp($signed({3'b000, common_code}) - 2 * ($signed({3'b000, split_code}) - 8'sd16))};
+  endfunction
+
+  assign {stored_msb, stored_lsb} = trims(common, split);
 
   // level and threshold of the present flip
   always_comb begin
@@ -83,7 +87,7 @@ module nelquo_level_loop
   // the next flip starts on the edge after the last one ends, so no word clock is lost
   assign finishing  = lower && bit_index == 3'd0 && inner && pass == 3'(PASSES - 1);
   assign flip_start = start || (busy && flip_done && !finishing);
-  assign done       = busy && flip_done && finishing;
+  assign last_flip  = busy && flip_done && finishing;
 
   function automatic logic at_end(input logic [5:0] code);
     return code == 6'b100000 || code == 6'b011111;
@@ -149,9 +153,24 @@ module nelquo_level_loop
     end
   end
 
-  // flags are read at done, after the last pass only
-  assign range_flag = trim_msb == 5'd0 || trim_msb == TRIM_MAX || trim_lsb == 5'd0 || trim_lsb == TRIM_MAX;
-  assign level_flag = at_end(flips[23:18]) || at_end(flips[17:12]) || at_end(flips[11:6]) ||
-                      at_end(done ? flip_result : flips[5:0]);
+  // The trims are registered, one cycle behind the codes. The last flip's split and result are
+  // stored on the edge that ends it, and the flags are formed from the stored codes alone in the
+  // next cycle and registered with done and the final trims, so none of them waits on a trial.
+  always_ff @(posedge clk312 or negedge rst_n) begin
+    if (!rst_n) begin
+      trim_msb    <= TRIM_START;
+      trim_lsb    <= TRIM_START;
+      last_stored <= 1'b0;
+      done        <= 1'b0;
+      range_flag  <= 1'b0;
+      level_flag  <= 1'b0;
+    end else begin
+      {trim_msb, trim_lsb} <= trims(common_trial, split_trial);
+      last_stored <= last_flip;
+      done        <= last_stored;
+      range_flag  <= stored_msb == 5'd0 || stored_msb == TRIM_MAX || stored_lsb == 5'd0 || stored_lsb == TRIM_MAX;
+      level_flag  <= at_end(flips[23:18]) || at_end(flips[17:12]) || at_end(flips[11:6]) || at_end(flips[5:0]);
+    end
+  end
 
 endmodule

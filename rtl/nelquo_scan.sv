@@ -16,16 +16,30 @@ module nelquo_scan
 
   // eyes holds lower, middle, upper from the bottom, each {clean, last, first}
   logic        measuring;
-  logic [15:0] words, measure_words;
-  logic        last_word, first;
+  logic [15:0] words, measure_last;
+  logic        last_word, ending, first;
   logic [15:0] settle_words;
   logic [2:0]  missed, missed_next;
   logic        busy;
 
-  assign measure_words = dwell == 16'd0 ? 16'd1 : dwell;
+  // the last word of a measurement, loaded every cycle as the dwell is held during the self-test
+  always_ff @(posedge clk312 or negedge rst_n) begin
+    if (!rst_n) measure_last <= 16'(DWELL_DEFAULT - 1);
+    else measure_last <= dwell == 16'd0 ? 16'd0 : dwell - 16'd1;
+  end
+
   // the first code follows a move from the level loop's last code
   assign settle_words  = first ? 16'(THR_SETTLE_WORDS) : 16'(SCAN_SETTLE_WORDS);
-  assign last_word     = tick && words == (measuring ? measure_words : settle_words) - 16'd1;
+
+  // The count is compared one cycle ahead and registered, to keep the compare off the path to the
+  // eyes. words, measuring and first change only on a tick or at start, and a tick comes every
+  // second cycle, so the cycle before a tick already holds the tick's values.
+  always_ff @(posedge clk312 or negedge rst_n) begin
+    if (!rst_n) ending <= 1'b0;
+    else ending <= !start && words == (measuring ? measure_last : settle_words - 16'd1);
+  end
+
+  assign last_word     = tick && ending;
   assign missed_next   = missed | {miss_upper != 2'b00, miss_middle != 2'b00, miss_lower != 2'b00};
 
   always_ff @(posedge clk312 or negedge rst_n) begin

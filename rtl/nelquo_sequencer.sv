@@ -33,23 +33,49 @@ module nelquo_sequencer
   output logic        load_trims
 );
 
-  logic [23:0] step_words, step_limit, scan_words;
-  logic        overrun;
+  logic [15:0] measure_words;
+  logic [23:0] step_words, step_limit, scan_words, scan_limit;
+  logic        overrun, low_full;
 
-  // a step that overruns its own count by an eighth is stopped
-  assign scan_words = ((24'(dwell == 16'd0 ? 16'd1 : dwell) + 24'(SCAN_SETTLE_WORDS)) << 7) +
-                      24'(THR_SETTLE_WORDS - SCAN_SETTLE_WORDS);
+  // A step that overruns its own count by an eighth is stopped. The dwell is held while the
+  // self-test runs, so the scan's limit is derived from it through registers that load every
+  // cycle. They are exact long before the scan, also when the dwell is written in the cycle
+  // that starts the self-test.
+  always_ff @(posedge clk312 or negedge rst_n) begin
+    if (!rst_n) begin
+      measure_words <= 16'(DWELL_DEFAULT);
+      scan_words    <= '0;
+      scan_limit    <= '0;
+    end else begin
+      measure_words <= dwell == 16'd0 ? 16'd1 : dwell;
+      scan_words    <= ((24'(measure_words) + 24'(SCAN_SETTLE_WORDS)) << 7) +
+                       24'(THR_SETTLE_WORDS - SCAN_SETTLE_WORDS);
+      scan_limit    <= scan_words + (scan_words >> 3);
+    end
+  end
 
   always_comb begin
     case (step)
       STEP_OFFSET: step_limit = 24'(OFFSET_TIMEOUT);
       STEP_LOCK:   step_limit = 24'(LOCK_TIMEOUT);
       STEP_LEVEL:  step_limit = 24'(LEVEL_TIMEOUT);
-      default:     step_limit = scan_words + (scan_words >> 3);
+      default:     step_limit = scan_limit;
     endcase
   end
 
-  assign overrun = busy && tick && step_words == step_limit;
+  // The time-out is acted on one cycle after the word that reaches the limit. That cycle has no
+  // tick, so the word count is the same, and a step that ends on that word is not stopped.
+  always_ff @(posedge clk312 or negedge rst_n) begin
+    if (!rst_n) overrun <= 1'b0;
+    else overrun <= busy && tick && step_words == step_limit && !lock_start && !level_start && !scan_start;
+  end
+
+  // The word count's upper half takes its carry from a flag registered in the cycle before the
+  // tick, when the lower half already holds its value, so no carry runs through all 24 bits.
+  always_ff @(posedge clk312 or negedge rst_n) begin
+    if (!rst_n) low_full <= 1'b0;
+    else low_full <= !offset_start && words[11:0] == 12'hfff;
+  end
 
   assign offset_start = start && !busy;
   assign lock_start   = busy && !overrun && step == STEP_OFFSET && offset_done && !offset_range;
@@ -76,7 +102,7 @@ module nelquo_sequencer
       step_words <= '0;
     end else if (busy) begin
       if (tick) begin
-        words      <= words + 24'd1;
+        words      <= {words[23:12] + 12'(low_full), words[11:0] + 12'd1};
         step_words <= step_words + 24'd1;
       end
 
