@@ -114,3 +114,135 @@ Four more cases run only when named (``python3 tb/trim.py --cases NAME``). They 
    Trial codes of the offset loop, the lock step and the level loop against word clocks, nominal case of the logic bench at tt on the model (CI run of commit 8aa606d), drawn by ``scripts/plot_training.py`` from ``trace_nominal.json``.
 
 With ``tests/faults/gearbox_swap.patch`` applied to a copy (symbols 2 and 3 of every cycle exchanged in the gearbox), the logic bench gave 7 failures: every self-test stopped with a lock time-out at phase 2, and the PRBS13 known answer failed on the rails. Because the logic bench carries a listed miss, sign-off judges this fault by the model bench's own row ``selftest_pass``, which the same lock time-out fails.
+
+Implementation
+--------------
+
+``flow/run.sh`` takes the RTL to a routed block through the kit's stock OpenROAD-flow-scripts for ihp-sg13g2: synthesis in Yosys with its built-in SystemVerilog reader, floorplan, placement, clock tree, global and detailed routing, and the flow's own extraction and final timing. The settings are in ``flow/config.mk`` and the constraints in ``flow/constraint.sdc``. ``make flow`` runs it once into ``build/flow``. The ``flow`` bench (``benches/flow.py``) runs it in its own folder with 3 threads and reads every figure from the flow's reports: the route log, the corner report written after the final timing by ``flow/report_corners.tcl``, the SDC as that timing session applied it, and the final metrics. A missing or unreadable report fails the bench.
+
+Synthesis maps to the slow cells. Timing is repaired and reported at the kit's two standard-cell corners in one session, slow (``sg13g2_stdcell_slow_1p08V_125C``) and fast (``sg13g2_stdcell_fast_1p32V_m40C``), with a derate of 5 %, early and late, on cells and nets, and a clock uncertainty of 0.1 ns for setup and 0.05 ns for hold. The clock tree keeps Liberty's fanout limit of 8 (``CTS_CLUSTER_SIZE`` 8, ``CTS_BUF_DISTANCE`` 100). The routing tracks lie on the cells' grid, 0.48 um by 0.42 um on Metal1 to Metal5, with a global routing layer adjustment of 0.3. Fillers, without decap cells, are placed before detailed routing.
+
+Port delays count from the mean clock arrival at the registers. After the clock tree the SDC is read again with the tree marked as built, so each port delay takes as its reference pin the register nearest that mean, and setup and then hold are repaired against it. The budgets are:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 26 46
+
+   * - ports
+     - delay (min to max)
+     - assumption
+   * - ``reg_addr``, ``reg_wdata``, ``reg_wr``
+     - input 0.1 to 1.0 ns
+     - registers of the bus master beside the block
+   * - ``word``, ``rst_n``
+     - input 0.1 to 1.6 ns
+     - logic on ``clk312`` across the die, and for ``rst_n`` a synchroniser, so recovery and removal are timed
+   * - ``mon_dec``
+     - input 0.2 to 0.6 ns after the falling edge
+     - the sampler's last flip-flop (0.2 to 0.33 ns clock to output) and the wire
+   * - ``rail_msb``, ``rail_lsb``
+     - output, arriving 0.2 to 1.2 ns after the rising edge, captured on the falling edge
+     - the window of the ``serializer`` bench
+   * - ``reg_rdata``, ``word_en``
+     - output 0 to 1.6 ns
+     - half the period to the receiving register
+   * - ``trim_msb``, ``trim_lsb``, ``thr_code``, ``ofs_trim``, ``mon_phase``, ``cal_en``
+     - output 0 to 1.6 ns
+     - static codes, timed so that the bits of a code change in the same cycle
+
+The register and port buffer of a rail gave it only about 0.15 ns at the fast corner, and the resizer's hold repair left some rails short of 0.2 ns. Each rail therefore passes two ``sg13g2_dlygate4sd1_1`` gates ahead of its port buffer, inserted after the clock tree, which give the 16 rails the same delay.
+
+The figures below are those of ``signoff sim signoff/nelquo.toml flow -j 1 --out build/bench/flow`` at commit 1861cea. Slack is taken after routing from the flow's extraction, and each corner is timed on its own Liberty.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 40
+
+   * - figure
+     - value
+     - row
+   * - ``route_violations``
+     - 0
+     - at most 0
+   * - ``setup_slack_slow_ns``
+     - 0.082
+     - at least 0
+   * - ``hold_slack_slow_ns``
+     - 0.217
+     - at least 0
+   * - ``setup_slack_fast_ns``
+     - 0.714
+     - at least 0
+   * - ``hold_slack_fast_ns``
+     - 0.057
+     - at least 0
+   * - ``derate_pct``
+     - 5
+     - at least 5
+   * - ``cells``
+     - 4,784
+     -
+   * - ``area_um2``
+     - 90,491
+     -
+
+The die is 449 um square and the cells fill 53 % of the core. Of the 90,491 um2, flip-flops take 42,205 um2 (861 cells), timing repair buffers 8,159 um2 (815) and the clock tree 9,368 um2 (208 buffers and 47 inverters). The bench's wall time was 15.5 minutes, most of it in detailed routing. Runs of the same flow on this machine took from 10 to 19 minutes, depending on the load of other jobs.
+
+Meeting 3.2 ns at the slow corner needed registers in the logic itself. The dwell-derived scan limit (in two stages) and measurement count are registered, and so are the step time-out and the selected latency in the checker. The level loop registers its trims, ``done`` and its flags, the flip search keeps one running sum of votes, the scan compares its count a cycle ahead, and the word counter takes the carry into its upper half from a registered flag. The self-test's codes, flips and eyes are unchanged in every case of the logic bench. The level step now ends one word clock later, so a self-test that reaches the scan counts one word clock more in registers 0x09 and 0x0A. In the logic bench at tt the nominal case counted 376,561 against 376,560 at commit a5f15a9, and the short-scan cases 116,465 against 116,464. A self-test that stops in the offset or lock step counts the same, and so does one stopped by a step time-out, which now acts in the cycle after the last word, a cycle without a word clock.
+
+The synthesis report that ``flow/area.tcl`` writes (``synth_area_by_module.txt``, hierarchy kept, slow cells) shows where the area goes. Its total of 71,297 um2 is below the flat mapping's 77,141 um2 (4,235 cells) because the flow's own mapping works for delay and buffers its nets.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 18 18 14
+
+   * - module
+     - flip-flops
+     - area (um2)
+     - share
+   * - checker (``nelquo_checker``)
+     - 330
+     - 21,960
+     - 31 %
+   * - level loop with its flip search
+     - 106
+     - 10,576
+     - 15 %
+   * - sequencer
+     - 117
+     - 9,968
+     - 14 %
+   * - registers
+     - 89
+     - 7,932
+     - 11 %
+   * - margin scan
+     - 92
+     - 7,495
+     - 11 %
+   * - offset loop (its flip search)
+     - 38
+     - 4,195
+     - 6 %
+   * - top level (analog controls, ``word_en``)
+     - 27
+     - 2,687
+     - 4 %
+   * - PRBS13 generator
+     - 13
+     - 2,447
+     - 3 %
+   * - gearbox
+     - 32
+     - 2,337
+     - 3 %
+   * - lock step
+     - 18
+     - 1,702
+     - 2 %
+   * - total
+     - 862
+     - 71,297
+     -
+
+Flip-flops take 59 % of the area, at 49 um2 each (``sg13g2_dfrbpq_1`` with its asynchronous reset). The largest group is the checker's history of 14 half-words (224 flip-flops, about 11,000 um2), which ``LATENCY_DEPTH`` sizes for latencies up to 15 cycles where every phase uses 4. The two 24-bit word counters of the sequencer hold 48. The registers that timing added for the scan hold 71, the limit in the sequencer (55) and the measurement count in the scan (16), and the two copies of the dwell among them could be one.

@@ -10,7 +10,7 @@ export SDC_FILE = $(FLOW_DIR)constraint.sdc
 # the SDC is read again after the clock tree, when SDC_FILE is no longer set
 export NELQUO_SDC = $(FLOW_DIR)constraint.sdc
 
-# mapped and repaired at the slow corner, hold repaired at both
+# synthesis maps to the slow cells, and both corners are timed and repaired
 export CORNERS = slow fast
 export LIB_FILES = $(PLATFORM_DIR)/lib/sg13g2_stdcell_slow_1p08V_125C.lib
 export HOLD_SLACK_MARGIN = 0.05
