@@ -60,6 +60,8 @@ Level loop resolution
 Two resting points of the level search
    The logic bench's case offset_during_level_trim asks for trims within one MSB and two LSB codes of the noise-free loop twin without offset, and it has ended outside: 16/25 against 16/22 (model parameters before the lsb weight change), then 14/17 against 14/14 with the lsb weight and trim centre of the threshold DAC notes. In a scratch copy with three times the flip measurement (192 words, not kept: the self-test would take 466,784 word clocks) the nominal case came to 14/14 with level errors within 0.02 of a code, while the offset case still ended at 14/17 with the same level errors (-0.42 and +0.18 of a code on the outer and inner levels). Averaging alone therefore did not remove it. The search alternates a common code with the split held and a split with the common code held, and each keeps the largest code whose level sits at or below its target. In the nominal case at tt the passes went (common, split) 14/0, 14/-1, 14/0, 15/-1, 14/0, 14/0, 14/0, 15/-1 (make trim, model parameters after the lsb weight change), so the loop moves between two points whose outer levels lie within one code of each other, and the last pass decides; the case's tolerance admits only one of them. A scratch emulation of the loop in Python on the same model at tt (decisions from the model cycle by cycle, not kept) shows why. The flips find the median of each level's samples at the monitor's instant, and the outer levels' samples spread by 9.2 mV rms from intersymbol interference, with the median about 2 mV inside the mean. At 14/14 the outer medians read 297.9 mV against the 300.1 mV target, with the means on target, and at 14/17 they read 300.5 mV with the means 2.5 mV above it, so the loop, which reads medians, finds both points about as close. Over 12 noise seeds and stream starts the loop ended at 14/14 three times, 13/16 three, 15/15 twice and 14/17 four times; with four passes of 144-word measurements (the same 76,800 word clocks) it ended at 14/14 nine times and 14/17 three times. At ff the same 12 runs of the present loop ended at 21/27 seven times against the twin's 20/23 on the level means, which is the RTL's own result there too, so the bias from reading medians is not peculiar to tt. The case stays as written and is listed as a miss. Narrowing it further needs a smaller spread of the outer levels at the monitor's instant or a level step longer than the self-test budget allows.
 
+   The offset does not cause the miss. On the model parameters of the extracted driver, before the threshold DAC's step response was added to them, the noise-free twin ends at 14/14 with sampler offsets of 0, +10, +14, +15, +16, +20 and -15 mV, and at 15/15 only with +5 mV, and at 14/17 the outer spacing lies 1.93 mV above its target, under one offset trim code (1.96 mV). On one noise seed and stream the RTL ends at 14/17 with and without +15 mV (case ``offset_effect_on_level_trim``). Over noise seeds 1 to 7 (scratch cocotb runs at a dwell of 16, not kept) it ended at 14/17 five times and 15/15 twice without the offset, and at 14/17 seven times with it. The loop's reading of medians places the trims. A fourth attempt added hysteresis. A trial code with a flip difference of exactly 0 was kept only at or below the code of the last pass, so a move either way needed a difference of at least one code. The nominal passes at tt then stayed on (15, -1) from the third pass, but the nominal case and the offset case still ended at 14/17. At ss the offset case went from 8/8, a pass against the twin's 7/7, to 7/10, a miss, and at ff it ended at 20/29 against 20/23. The noise-free twin at ff also came to depend on the offset (20/26 at 0 and +15 mV, 20/23 otherwise), because the first pass picks the point and hysteresis then holds it. It was not kept. ``ss_convergence`` now judges the RTL's own passes, and its last three passes at ss were (7, 0), (8, -1) and (8, -1) as common code and split, where the twin without noise holds (7, 0) in all eight, so it is a listed miss too.
+
 Lane
 ----
 
@@ -107,6 +109,18 @@ Targets that follow the supply
 
 LSB weight and trim centre
    (Schematic driver; the drawn driver's lsb unit is 1.5 % over an msb unit instead, see RLM after trim at ff on the extracted driver.) With both segments at 2 mA and trim 16, the sent levels at tt stood at 295.0 and 101.9 mV (untrimmed RLM 0.982 on the model): the lsb segment was about 3 % weak against an msb unit at symbol centre, because the shared pmos gate and the level-dependent settling give the outer levels 0.961 of their dc value against 0.974 for the inner ones. The loop then spent its range on the split: it chose 15/21 at tt, 9/15 at ss and 22/31 at ff, so the lsb trim met its end at ff. The lsb unit now carries 3 % more current than an msb unit (1.8 mA fixed and 850u of pmos source against 1.74 mA and 824u), and both units carry 3 % more than before, so that the loop lands at 14/14 at tt (untrimmed RLM 0.9999 there), 7/7 at ss and 20/23 at ff on the loop's twin, with at least 7 codes to either end of the range (model parameters of make model-params after the change; the twin without noise). The supply rises by about 3 % in the driver.
+
+Settling after a far move
+   The string's outputs see about 96 kohm behind the 1 pF kickback capacitors, so a move of 96 codes comes within half a code (3.125 mV) only after 438 to 656 ns, at ff and -40 C and at ss and 105 C (``dac_step`` bench, schematic, threshold averaged over each 1.6 ns sampling period). The loops measured 16 word clocks (102 ns) after each move, and the model took the DAC as instant, so CI saw nothing. In a scratch copy with the old 16-word settles, the self-test on parameters that carry the DAC's step response stopped in the lock step with a check error (word clock 1,250 at ss, 1,378 at tt). A faster string would have cost current and larger switches. The logic instead waits 192 word clocks (1,228.8 ns) after every far move, which adds 30,624 word clocks to the self-test.
+
+The one-code step of the scan
+   The step from 63 to 64 toggles every bit. Inner string nodes swing for about 30 ns and couple into refp, so the output overshoots by about a code and returns slowly. Going down takes up to 191 ns at ss and 105 C, against up to 142 ns going up, which left 13.5 ns at a 32-word scan settle. The scan now waits 48 word clocks (307.2 ns) a code, which adds 4,064 word clocks. At ff and 105 C this step is only 3.04 mV, with code 64 at -1.56 mV. The model applies the far-move response to every code change, so it does not show this overshoot.
+
+Sampler threshold beyond the DAC at the far codes
+   The monitor's decisions at codes 16 and 112 flip 25 to 39 mV beyond the DAC's output at every corner and at -40 and 105 C (binary search of the pad voltage in the ``dac_step`` bench with the DAC settled, schematic), and 43.5 mV on a slow ramp at ff and -40 C. At code 64 the threshold sits within 0.2 mV of zero. The model takes the threshold as the DAC's output plus the offset measured at code 64, so the loops on the model do not see it. The level loop trims the outer levels to the span of the flips at codes 16 and 112, so on silicon it would reach for levels about 10 % above the targets. This is not fixed and stands in ``signoff/pending``.
+
+Long time steps in the DAC step bench
+   A clocked sampler costs about one CPU second for each simulated nanosecond, so the bench clocks it only in bursts around each checked window. With 5 ns time steps on the clock's plateaus the decisions at code 112 came out wrong in bands, alternated and showed a wake-up transient, which were errors of the simulation. Time steps are held to 100 ps inside the bursts, and the decisions then flip cleanly. Clocking throughout moved the settle times by at most 1.4 ns at ss and 105 C.
 
 Serializer
 ----------
@@ -208,11 +222,29 @@ Gearbox outside the check
 Lost word clocks in the level loop
    Each flip search was started by a registered pulse one cycle after the previous one ended, which cost one word clock per flip and made the level step 76,960 word clocks long instead of 76,800. The next flip now starts on the edge at which the last one ends, and the loop's done is taken from the last flip directly, so the RTL counts 76,800.
 
+Flips and eyes of an earlier self-test
+   The level loop cleared its flip registers only at reset, and the scan its eye registers only when the scan started, so a self-test that stopped before those steps read back the results of the one before. Both are now cleared when a self-test starts, and the case ``results_cleared_at_new_start`` checks it.
+
+Level-table cases after the longer settles
+   The four level-table cases that run outside the bench still expected a 3-cycle decision latency and the word counts from before the 192-word threshold settle, so all four failed. They now take both from the package and the loop twin.
+
 Scan with a very short dwell
    With a dwell of one word clock a code sees only four decisions, and codes well outside an eye came out clean when none of the four fell on the level that would disagree. Cases that shorten the scan use a dwell of 16 word clocks (64 decisions a code).
 
 PRBS13 under Icarus
    The generator's 32-bit unrolling written as a loop over a bit vector ran at about 4,000 cycles a second in Icarus. Continuous assignments with tap masks computed at elaboration, and a packed history in the checker, brought the whole logic to about 16,000 cycles a second under cocotb.
+
+Flip search sums on the critical path
+   Two 10-bit sums and a compare lay between the symbol registers and the trial bit, and failed setup at the slow corner by 0.52 ns after routing. One signed running sum now keeps twice the ones less the decisions, and the keep decision compares the sum so far against each possible vote, so the adder is not on that path.
+
+Scan limit and range flag
+   The scan's limit went through two chained 24-bit adders (-0.32 ns) and now loads through registers. The range flag was formed through the trial-code multiplexer (-0.02 ns) and now comes from the stored codes, with the trims registered.
+
+Register bus budget
+   With 1.6 ns of input delay on the bus, the address decode and the read multiplexer missed by up to 0.43 ns. The budget is now 1.0 ns, which assumes that the bus master's registers sit beside the block.
+
+Rails' hold at the fast corner
+   The launch register and the port buffer put the rails about 0.1 ns earlier than the 0.2 ns minimum that the serializer bench covers. The flow's combined repair fixed none of them, and a repair of hold alone stopped part way (-0.074 ns, then -0.014 ns). Two ``sg13g2_dlygate4sd1_1`` gates are now inserted on each rail after the clock tree. One gate left -0.02 ns, and one ``sg13g2_dlygate4sd3_1`` left 0.04 ns of setup. With two gates the rails' hold is 0.06 ns at the fast corner and their setup 0.16 ns at the slow corner. In a standalone OpenROAD session ``insert_buffer`` crashed with signal 11 unless ``-buffer_name`` was given.
 
 Model
 -----

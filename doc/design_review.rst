@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the lane was read against the specification before design work. Each finding below was worked as a concrete failing case, and the plan was changed as stated. R1 to R11 come from the first reading, S1 to S3 from a second one, and L1 to L6 and T1 to T4 from a reading of the landed lane and of the plan for training. The last column names the bench or part that covers the case; a part not built yet stands in ``signoff/pending`` with the case.
+The plan of the lane was read against the specification before design work. Each finding below was worked as a concrete failing case, and the plan was changed as stated. R1 to R11 come from the first reading, S1 to S3 from a second one, L1 to L6 and T1 to T4 from a reading of the landed lane and of the plan for training, and V1 to V9 from a reading of the landed project on the drawn driver (V3 to V6, V8 and V9 are not covered yet and stand as the next work). The last column names the bench or part that covers the case; a part not built yet stands in ``signoff/pending`` with the case.
 
 .. list-table::
    :header-rows: 1
@@ -71,12 +71,12 @@ The plan of the lane was read against the specification before design work. Each
      - With a residual sampler offset of +8 mV and an inner level of 107 mV, averaging the two polarities ties for every level from 92 to 108 mV, so the loop can stop at RLM 0.92. Separate flip codes fail too, because the shared PMOS gates move the inner level by only about 5 mV per LSB code.
      - breaks a row
      - At fixed trims the loop searches ``ofs_trim`` to the flip for each polarity, and half the difference of the two flip points is the level error. The driver bench includes a 15 mV sampler offset in its trim algorithm.
-     - ``logic`` bench case ``offset_during_level_trim`` (a listed miss: the loop rests 3 LSB codes from the twin's choice, see the design notes on two resting points of the level search); ``driver`` bench with a 15 mV sampler offset in the loop
+     - ``logic`` bench cases ``offset_during_level_trim`` (a listed miss that the loop's measurement causes, not the offset, see the design notes on two resting points of the level search) and ``offset_effect_on_level_trim`` (the offset's own effect on one noise seed); ``driver`` bench with a 15 mV sampler offset in the loop
    * - S2
      - The shared PMOS gates hold the PMOS currents at 2:1, so alternating LSB and MSB searches chase each other. At ss the passes alternate and end at RLM 0.89 with a false range flag.
      - breaks a row
      - Both trims are searched together at +-300 mV, then at +-100 mV two LSB codes move against each MSB code, which holds the outer level. Range flags are read only after the last pass.
-     - ``logic`` bench case ``ss_convergence`` on the noise-free loop twin; ``driver`` bench at ss
+     - ``logic`` bench case ``ss_convergence`` on the RTL's own passes (a listed miss); ``driver`` bench at ss
    * - S3
      - The order in which ``word`` and rail bits are sent was not stated, so a user, the gearbox and the 8:4 could disagree, and the self-seeded checker would still lock.
      - corrupts user data
@@ -132,3 +132,18 @@ The plan of the lane was read against the specification before design work. Each
      - breaks the CI budget
      - The driver bench builds a level table per draw from DC points scaled by the symbol-centre to DC ratio, runs the logic's loop twin on it, and confirms the draw with one transient.
      - ``driver`` bench (26 to 34 s of CPU a sample); ``logic`` bench case ``python_twin`` (RTL and twin choose the same codes)
+   * - V1
+     - The threshold DAC's outputs see about 96 kohm of string behind 1 pF of kickback capacitor. Stepped from code 16 to 96 at ss it comes within half a code only about 750 ns after the change, while the loops measured 16 word clocks (102 ns) after every move. The model and the lane took the DAC as instant, and with the first flip step forced by the lag the level loop ends at trims 0/31 with the range flag.
+     - breaks the self-test on silicon
+     - The logic waits ``THR_SETTLE_WORDS`` (192 word clocks, 1,228.8 ns) before the first measurement after every far move of ``thr_code`` (each flip search, the lock step's moves, the scan's first code) and ``SCAN_SETTLE_WORDS`` (48, 307.2 ns) at each further scan code. The self-test takes 378,592 word clocks. The model carries the DAC's step responses, up and down, from a block run at the corner.
+     - own rows dac_settle, dac_scan_settle and dac_decisions of the ``dac_step`` bench at every corner and at -40 and 105 C (the windows read from the RTL's package); the self-test on the model with the DAC's response (rows selftest and selftest_pass); with the old 16-word settles the self-test on the new parameters stops in the lock step with a check error
+   * - V2
+     - Mapped to the kit's slow cells with an ideal clock, no wires and no derate, the logic missed setup at 3.2 ns by 3.12 ns on 258 endpoints. One chain ran from the dwell register through a shift and an add into the 24-bit compare that forms the step time-out and every step's start, the other from the flip search's result through the level loop's error, keep, split, trim clamp and range flag into the flags.
+     - blocks the flow rows
+     - The scan's limit and measure count are loaded from the dwell through registers, which hold still because the dwell cannot change during the self-test. The time-out, the level loop's done with its trims and flags, and the checker's selected latency are registered, and the flip search keeps one running sum of votes. A self-test that reaches the scan counts one word clock more.
+     - the ``flow`` bench's rows route_violations, setup_slow, hold_slow, setup_fast, hold_fast and flow_derate (``flow/run.sh``, the kit's stock OpenROAD flow, 5 % derate); the ``logic`` bench (same codes, flips and eyes in every case)
+   * - V7
+     - The listed miss ``offset_during_level_trim`` was put down to the offset, but the noise-free twin ends at 14/14 with sampler offsets of 0, +10, +14, +15, +16, +20 and -15 mV, and only +5 mV moves it. At the RTL's resting point the outer flips differ by 1.93 mV, under one trim step, so the measurement picks the side. ``ss_convergence`` asserted on the twin's passes, not on the RTL's.
+     - a wrong reason on a pending row; a case that cannot fail
+     - The case is kept as written, with its pending reason corrected. A new case runs the RTL twice on one noise seed, with and without the offset. ``ss_convergence`` judges the RTL's own passes. Hysteresis in the level loop was tried as the fourth attempt and not kept (design notes, two resting points of the level search).
+     - ``logic`` bench cases ``offset_during_level_trim`` and ``ss_convergence`` (listed misses) and ``offset_effect_on_level_trim``

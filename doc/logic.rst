@@ -17,7 +17,7 @@ Checker
 
 The checker keeps its own copy of the half words that the generator hands to the gearbox and delays it by the latency of the selected phase. The reference therefore comes from the generator, not from the rails, so a gearbox or serializer slot error shows as a mismatch. A decision captured on edge E belongs to the rail byte launched on edge E - latency[k], and the checker registers it together with the two symbols of positions k and k+4 of that byte.
 
-At each phase the checker seeds two 13-bit registers from 13 decisions of each position at the mid code. Both seeds must be non-zero and must equal the MSBs that the reference says were sent. Each position's MSB decisions form the PRBS13 itself, because decimating an m-sequence by 16 gives the same sequence, so the seeded registers then predict every further decision on the same recurrence. Lock is declared after 64 cycles of correct predictions at both positions. A seed that is zero or differs from the reference, or a wrong prediction before lock, starts seeding again. A lock time-out is raised when the checker has not locked 240 word clocks after the settle. After lock, a wrong prediction, or a decision at code 96 (code 32) that disagrees with the reference symbol being +3 (above -3), raises the check error. The two outer codes reach the LSB rail, which the mid code cannot see.
+At each phase the checker seeds two 13-bit registers from 13 decisions of each position at the mid code. Both seeds must be non-zero and must equal the MSBs that the reference says were sent. Each position's MSB decisions form the PRBS13 itself, because decimating an m-sequence by 16 gives the same sequence, so the seeded registers then predict every further decision on the same recurrence. Lock is declared after 64 cycles of correct predictions at both positions. A seed that is zero or differs from the reference, or a wrong prediction before lock, starts seeding again. A lock time-out is raised when the checker has not locked 240 word clocks after the settle. Each phase waits 192 word clocks at every change of code (64 at the start, then 96 and 32) before it seeds or checks, because the threshold DAC takes up to 656 ns to settle after a far move. After lock, a wrong prediction, or a decision at code 96 (code 32) that disagrees with the reference symbol being +3 (above -3), raises the check error. The two outer codes reach the LSB rail, which the mid code cannot see.
 
 Offset loop
 -----------
@@ -27,7 +27,7 @@ With ``cal_en`` high and ``thr_code`` at 64, the sampler inputs are shorted and 
 Level loop
 ----------
 
-The level loop measures the levels as they are sent, at the monitor's sampling instant, on live PRBS13. For level L and threshold code c, the flip f(L, c) is the result of the same six-step search of ``ofs_trim``, counting only the decisions whose reference symbol is L during 64 word clocks a step. The outer error is f(+3, 112) - f(-3, 16) and the inner error f(+1, 80) - f(-1, 48). Both are twice the level error in ``ofs_trim`` codes, and the sampler offset cancels in the difference. The loop starts each search with ``ofs_trim`` free, so it does not use the offset loop's code.
+The level loop measures the levels as they are sent, at the monitor's sampling instant, on live PRBS13. For level L and threshold code c, the flip f(L, c) is the result of the same six-step search of ``ofs_trim``, counting only the decisions whose reference symbol is L during 64 word clocks a step. The first step of each search measures 192 word clocks after the threshold moved to c, and the other steps 16 word clocks after ``ofs_trim`` changed. The outer error is f(+3, 112) - f(-3, 16) and the inner error f(+1, 80) - f(-1, 48). Both are twice the level error in ``ofs_trim`` codes, and the sampler offset cancels in the difference. The loop starts each search with ``ofs_trim`` free, so it does not use the offset loop's code.
 
 The trims are set through a common code s and a split d: ``trim_msb`` = s + d and ``trim_lsb`` = s - 2d, each held to 0 to 31. Moving d by one code moves the outer level by nothing and the inner level by about 4 mV. Each pass searches s in five binary steps on the outer error with d held, then d (-16 to 15, offset binary) in five steps on the inner error with s held. A step keeps its trial bit when the error is 0 or below, that is when the spacing is at or below its target. The loop starts from s = 16 and d = 0 and runs 8 passes. After the last pass the trim range flag is raised if either trim sits at 0 or 31, and the level flag is raised if any of the last four flips sits at -32 or 31. The thresholds are 200 mV apart and ``ofs_trim`` reaches about 60 mV either way, so a flip at the end of its range means a collapsed or misplaced level. Levels that are out of order fail the lock first. ``ofs_trim`` returns to the offset loop's code when the level loop ends.
 
@@ -36,17 +36,17 @@ The trims are set through a common code s and a split d: ``trim_msb`` = s + d an
 Margin scan
 -----------
 
-The scan steps ``thr_code`` from 0 to 127 at the phase of register 0x06 with the offset loop's ``ofs_trim``. After 16 word clocks of settling at each code, it compares every decision of the dwell with the reference symbol under three expectations: above -3 (lower eye), above -1 (middle eye) and +3 (upper eye). A code is clean for an eye when no decision disagrees with that eye's expectation. The first and last clean code of each eye are stored, and the eye-closed flag is raised when an eye has no clean code.
+The scan steps ``thr_code`` from 0 to 127 at the phase of register 0x06 with the offset loop's ``ofs_trim``. After 192 word clocks of settling at the first code and 48 at each further code, it compares every decision of the dwell with the reference symbol under three expectations: above -3 (lower eye), above -1 (middle eye) and +3 (upper eye). A code is clean for an eye when no decision disagrees with that eye's expectation. The first and last clean code of each eye are stored, and the eye-closed flag is raised when an eye has no clean code.
 
 Status and mission mode
 -----------------------
 
-The self-test ends when a step raises a flag, when a step overruns its time-out, or after the scan. Busy then falls and finished rises, and passed is set only when no flag was raised. The flags and the lock phase stay until the next start. The offset loop loads its code into the offset register and the level loop its trims into the trim register, also when they raise a flag, so the codes can be read. Outside the self-test the analog controls come from the registers, ``cal_en`` is low and the rails carry the selected mission source. A reset in the middle of the self-test returns every register and output to its reset value.
+The self-test ends when a step raises a flag, when a step overruns its time-out, or after the scan. Busy then falls and finished rises, and passed is set only when no flag was raised. The flags and the lock phase stay until the next start, which clears them with the flips and the eyes. The offset loop loads its code into the offset register and the level loop its trims into the trim register, also when they raise a flag, so the codes can be read. Outside the self-test the analog controls come from the registers, ``cal_en`` is low and the rails carry the selected mission source. A reset in the middle of the self-test returns every register and output to its reset value.
 
 Verification
 ------------
 
-The testbench in ``tb/`` runs the RTL in Icarus (``-g2012``) under cocotb. Once per ``clk312`` cycle, at the falling edge, the harness reads the outputs launched by the rising edge before, calls ``LaneModel.cycle`` of ``model/lane_model.py`` and drives ``mon_dec`` for the next rising edge. The model's noise is 2 mV rms with seed 1 unless a case says otherwise. ``make trim CORNER=tt`` (also ``ss`` and ``ff``) runs the cases below on ``tests/cases/model_CORNER.json``, three simulators side by side, and prints one line a case, ``failures`` and ``cases``. The ``logic`` bench (``benches/logic.py``, ``make logic``) runs them at tt and then the reset test, which holds ``rst_n`` low with ``word`` and ``mon_dec`` unknown and counts the outputs that are ever x or z in the 256 cycles after release.
+The testbench in ``tb/`` runs the RTL in Icarus (``-g2012``) under cocotb. Once per ``clk312`` cycle, at the falling edge, the harness reads the outputs launched by the rising edge before, calls ``LaneModel.cycle`` of ``model/lane_model.py`` and drives ``mon_dec`` for the next rising edge. The model's threshold follows each change of ``thr_code`` along the threshold DAC's step response from the block run at the corner, so a step that measured before the DAC settled would see the lag. The model's noise is 2 mV rms with seed 1 unless a case says otherwise. ``make trim CORNER=tt`` (also ``ss`` and ``ff``) runs the cases below on ``tests/cases/model_CORNER.json``, three simulators side by side, and prints one line a case, ``failures`` and ``cases``. The ``logic`` bench (``benches/logic.py``, ``make logic``) runs them at tt and then the reset test, which holds ``rst_n`` low with ``word`` and ``mon_dec`` unknown and counts the outputs that are ever x or z in the 256 cycles after release.
 
 Only the nominal case scans all 128 codes at a dwell of 2,048 word clocks. The other cases test something else and set the dwell to 16 word clocks (64 decisions a code). The last four cases need no model.
 
@@ -81,9 +81,15 @@ Only the nominal case scans all 128 codes at a dwell of 2,048 word clocks. The o
    * - ``offset_during_level_trim``
      - sampler offset of +15 mV during level trim (S1)
      - self-test passed, trims within one MSB and two LSB codes of the twin without offset, levels within one code
+   * - ``offset_effect_on_level_trim``
+     - sampler offset of +15 mV, and none, on one noise seed and stream (S1)
+     - both self-tests passed, trims within one MSB and two LSB codes of each other, levels within one code
+   * - ``results_cleared_at_new_start``
+     - a self-test with +15 mV of offset, then one held in the lock step without reset
+     - the second reads back flips of 0 and no clean eye
    * - ``ss_convergence``
      - ss parameters (S2)
-     - self-test passed, levels within one code, and the twin without noise choosing the same codes in its last three passes
+     - self-test passed, levels within one code, and the RTL's own last three passes on one point
    * - ``reset_mid_sequence``
      - reset 5,000 word clocks into the level loop, then a new self-test
      - outputs and status at reset values, the new self-test passed

@@ -32,9 +32,14 @@ The sampler decides at the sampling instant t_s (from the pad UI centre) of posi
 
 .. code-block:: text
 
-   decision = v_pad(t_s) + noise > DAC(thr_code) + offset + trim(ofs_trim)
+   decision = v_pad(t_s) + noise > DAC(n) + offset + trim(ofs_trim)
 
-In calibration (``cal_en``) the input is zero. The per-cycle model precomputes the taps of every
+   DAC(n) = DAC_dc(thr_code(n)) - sum over changes j of  (DAC_dc(c_j) - DAC_dc(c_j-1)) (1 - s(n - n_j))
+
+The threshold DAC settles slowly, so DAC(n) at clk312 cycle n is the present code's DC value less what
+each earlier change of ``thr_code`` (from code c_j-1 to c_j at cycle n_j) has still to cover. The step
+response s is measured on the DAC with the sampler on its outputs, rising (s_up) for a change upwards and
+falling (s_down) for one downwards. In calibration (``cal_en``) the input is zero. The per-cycle model precomputes the taps of every
 history column at t_s, so one cycle costs two dot products of about a hundred terms.
 
 Block runs
@@ -66,7 +71,10 @@ ngspice processes at a time, and writes the parameter file.
    * - offset
      - sampler with clocks, bias, DAC at code 64 and pads through 25 ohm, one rising ramp for each of
        the offset trim codes -16, 0 and 16
-     - threshold at each code, read from the StrongARM outputs at the end of each evaluation
+     - threshold at each code, read from the comparator's outputs at the end of each evaluation
+   * - dac_step
+     - ``thr_dac`` with the sampler on its outputs, code 16 to 112 and back
+     - the threshold's step response up and down on the clk312 cycle, normalised to each move
 
 Each step is cut at its own position's delay, so the steps stand for the mean position. The level table
 of a trim pair is the nominal level plus the change of each trim alone. The latency of each phase is read
@@ -100,6 +108,8 @@ Parameter file
      - V_far / V_pad as an impulse response on the step grid, and its DC value
    * - ``threshold_dac_mv``
      - threshold DAC output (refp - refn) for codes 0 to 127
+   * - ``threshold_step_up``, ``threshold_step_down``, ``threshold_step_cycle_ps``
+     - the DAC's normalised step responses, one value a clk312 cycle (3,200 ps), 999 cycles
    * - ``offset_trim_codes``, ``offset_trim_threshold_mv``
      - sampler threshold at DAC code 64 for those offset trim codes
    * - ``latency``, ``latency_source``

@@ -160,6 +160,7 @@ module nelquo_logic
     .rst_n       (rst_n),
     .tick        (word_en),
     .start       (scan_start),
+    .clear       (offset_start),
     .dwell       (dwell),
     .miss_lower  (miss_lower),
     .miss_middle (miss_middle),

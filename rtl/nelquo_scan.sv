@@ -5,6 +5,7 @@ module nelquo_scan
   input  logic        rst_n,
   input  logic        tick,
   input  logic        start,
+  input  logic        clear,
   input  logic [15:0] dwell,
   input  logic [1:0]  miss_lower,
   input  logic [1:0]  miss_middle,
@@ -54,6 +55,9 @@ module nelquo_scan
       eyes      <= '0;
     end else begin
       done <= 1'b0;
+      // a self-test that stops before the scan must not read back the last one's eyes
+      if (clear) eyes <= '0;
+
       if (start) begin
         thr_code  <= '0;
         measuring <= 1'b0;

@@ -191,16 +191,17 @@ async def offset_effect_on_level_trim(dut):
 
 
 @cocotb.test()
-async def flips_cleared_at_new_start(dut):
+async def results_cleared_at_new_start(dut):
     # the offset holds the first run's flips well away from 0; the second run starts without
     # a reset and stops in the lock step, so the level loop never starts
     first = await selftest(dut, lane_for(faults={"sampler_offset_mv": 15.0}), [(harness.DWELL, SHORT_DWELL)])
     second = await selftest(dut, lane_for(), force_low_from_step=2, reset=False)
-    passed = (first["passed"] and any(first["flips"].values()) and second["step"] == "lock"
-              and second["flags"]["lock_timeout"] and not any(second["flips"].values()))
-    record("flips_cleared_at_new_start", passed,
+    passed = (first["passed"] and any(first["flips"].values()) and all(first["eyes"].values())
+              and second["step"] == "lock" and second["flags"]["lock_timeout"]
+              and not any(second["flips"].values()) and not any(second["eyes"].values()))
+    record("results_cleared_at_new_start", passed,
            f"self-test, then one held in the lock step without reset: flips {first['flips']}, then "
-           f"{second['flips']}; second {summary(second)}")
+           f"{second['flips']}; first {summary(first)}; second {summary(second)}")
 
 
 @cocotb.test()

@@ -15,7 +15,7 @@ CORNERS = ("tt", "ss", "ff")
 
 # cases in groups that run side by side, each group one simulator at a time
 GROUPS = (
-    ("nominal", "flips_cleared_at_new_start"),
+    ("nominal", "results_cleared_at_new_start"),
     ("offset_out_of_range", "mon_dec_stuck_low", "slot_swap", "slot_late", "position_stuck",
      "lock_step_timeout", "offset_during_level_trim", "offset_effect_on_level_trim", "ss_convergence"),
     ("reset_mid_sequence", "python_twin", "prbs_known_answer", "gearbox_order", "registers_read_and_write",

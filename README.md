@@ -135,11 +135,13 @@ A write of 1 to control bit 0 starts the self-test. The sequencer runs the steps
 
 | step | content | word clocks | time-out |
 |---|---|---|---|
-| offset calibration | `cal_en` high, `thr_code` 64, six steps of 16 settle and 128 measure | 864 | 972 |
-| checker lock | at each of the four phases: 16 settle, lock within 240 at code 64, then 16 settle and 112 measure at codes 96 and 32 | 2,048 | 2,304 |
-| level trim | 8 passes of an outer and an inner search, 5 steps each, two flips a step, each flip 6 steps of 16 settle and 64 measure | 76,800 | 86,400 |
-| margin scan | 128 codes of 16 settle and the dwell (2,048) | 264,192 | 297,216 |
-| total |  | 343,904 |  |
+| offset calibration | `cal_en` high, `thr_code` 64, six steps of 128 measure, the first after 192 settle and the others after 16 | 1,040 | 1,170 |
+| checker lock | at each of the four phases: 192 settle, lock within 240 at code 64, then 192 settle and 112 measure at codes 96 and 32 | 4,160 | 4,680 |
+| level trim | 8 passes of an outer and an inner search, 5 steps each, two flips a step, each flip 6 steps of 64 measure, the first after 192 settle and the others after 16, and one word clock to register the result | 104,961 | 118,080 |
+| margin scan | 128 codes of the dwell (2,048), the first after 192 settle and the others after 48 | 268,432 | 301,986 |
+| total |  | 378,593 |  |
+
+The threshold DAC's string needs up to 656 ns to come within half a code after a move of 96 codes, and up to 191 ns after the scan's one-code step (DAC step bench, schematic, ss at 105 C), so every step that moves `thr_code` far waits 192 word clocks (1,228.8 ns) before it measures, and each further scan code waits 48 (307.2 ns). Both are `THR_SETTLE_WORDS` and `SCAN_SETTLE_WORDS` in `rtl/nelquo_pkg.sv`.
 
 ## Blocks
 
