@@ -1,7 +1,7 @@
 CORNER ?= tt
 CORNERS := tt ss ff
 CONFIG := signoff/nelquo.toml
-BENCHES := channel pad driver cmfb serializer sampler_timing
+BENCHES := channel pad driver cmfb serializer sampler_timing dac_step
 PYTHON ?= python3
 
 ifeq ($(filter $(CORNER),$(CORNERS)),)

@@ -12,8 +12,8 @@ import harness  # noqa: E402
 import trim  # noqa: E402
 
 
-# two simulators side by side; the third group waits for the shorter of the first two
-JOBS = 2
+# the three groups side by side
+JOBS = 3
 
 
 class BenchError(RuntimeError):
