@@ -109,11 +109,11 @@ Only the nominal case scans all 128 codes at a dwell of 2,048 word clocks. The o
      - reset during offset calibration
      - trims 16, ``thr_code`` 64, ``ofs_trim`` 0, ``cal_en`` low, status 0
 
-The logic bench in the clean-clone CI run of commit 85f6d0b (``signoff run signoff/nelquo.toml``, bench ``logic`` at tt, model figures, on the committed model parameters from block runs that hold the drawn driver's extraction) ran 15 cases with one miss and 0 unknown outputs after reset. The nominal case ran the whole self-test in 343,904 word clocks by the RTL's own counter (864 offset, 2,048 lock, 76,800 level, 264,192 scan) with trims 15 and 15 and ``ofs_trim`` -1, the levels within 0.16 of a DAC code, and the eyes clean from code 20 to 45, 52 to 77 and 84 to 109. The miss is ``offset_during_level_trim``: under +15 mV of sampler offset the RTL ended at trims 14 and 17, where the twin without offset and without noise chooses 14 and 14, one LSB code outside the case's tolerance. The loop reads each level's median at the monitor's instant, which lies about 2 mV inside the outer levels' mean, and its alternating search rests on either of two points 3 LSB codes apart; three attempts are recorded in the design notes (two resting points of the level search), and the case stays as it was written, as a listed miss. ``ss_convergence`` passed with trims 8 and 8; the twin without noise held a common code of 7 and a split of 0 in every pass, and the RTL with noise held 8/0 in five of its eight passes. The CI runs of 8aa606d and b17695c, on the schematic driver's parameters, had the same miss with the nominal case at 14 and 17.
+The logic bench by ``make logic`` at commit 0962b8b (bench ``logic`` at tt, model figures, on the committed model parameters from block runs that hold the drawn driver's extraction and the threshold DAC's step response) ran 17 cases with two listed misses and 0 unknown outputs after reset. The nominal case ran the whole self-test in 378,593 word clocks by the RTL's own counter (1,040 offset, 4,160 lock, 104,961 level, 268,432 scan) with trims 14 and 17 and ``ofs_trim`` -1, the levels within 0.22 of a DAC code, and the eyes clean from code 20 to 45, 52 to 77 and 84 to 108. ``offset_during_level_trim`` ended at trims 14 and 17 against the twin's 14 and 14, and ``offset_effect_on_level_trim`` shows that the RTL ends at 14 and 17 on the same noise seed without the offset too, so the loop's reading of medians, not the offset, places the trims (design notes, two resting points of the level search). ``ss_convergence`` ended at 7 and 10 with its passes at (8, 0), (8, -1), (8, -1), (8, 0), (7, 0), (7, 0), (8, -1), (8, -1) as common code and split, where the twin without noise holds (7, 0) in all eight, so its last three passes are not on one point. Both misses stay in as written and stand in ``signoff/pending``.
 
 On the schematic driver's parameters, ``make trim CORNER=ss`` and ``CORNER=ff`` at commit 780249f, run for the nominal and offset cases only, and whole at f51be2e with the same codes (ss 15 cases with this one miss, ff 15 cases passed): at ss both ended at trims 8 and 8, where the twin chooses 8 and 5, so the offset case missed there as at tt (levels within 0.31 of a code); at ff the nominal case ended at 21 and 27 and the offset case at 19 and 25 against the twin's 20 and 23, and both passed. At ff the self-test now passes: with the driver's trim centre moved (design notes, LSB weight and trim centre), the loop no longer meets the end of the trim range.
 
-Four more cases run only when named (``python3 tb/trim.py --cases NAME``). They drive ``mon_dec`` from a table of levels in place of the model, compare the RTL with ``model/loops.py`` on a level table with a +15 mV offset and on levels that must raise the level and trim range flags, and check the offset flag and the lock time-out with decisions held low. All four passed at commit a9f8c07.
+Four more cases run only when named (``python3 tb/trim.py --cases NAME``). They drive ``mon_dec`` from a table of levels in place of the model, compare the RTL with ``model/loops.py`` on a level table with a +15 mV offset and on levels that must raise the level and trim range flags, and check the offset flag and the lock time-out with decisions held low. They expected a 3-cycle latency and the word counts from before the threshold DAC's settle, and all four failed until they took both from the package and the loop twin (design notes, level-table cases after the longer settles).
 
 .. figure:: training_trace.png
 

@@ -175,8 +175,10 @@ Results
 The parameter rows below come from the committed ``tests/cases/model_*.json``, written by the model bench
 (``make model-params``) from block runs that hold the drawn driver's extraction, with the lsb unit
 1.5 % over an msb unit (design notes, RLM after trim at ff on the extracted driver), and every other
-block from its schematic. The self-test and eye rows come from the model bench in the clean-clone CI
-run of commit 85f6d0b, which made its own block runs with the same circuits: the RTL under cocotb with
+block from its schematic. The self-test and eye rows come from the model bench in the clean-clone run of
+``.ci/run`` at commit 1b1f0d7, which made its own block runs with the same circuits and the threshold
+DAC's step response (its ff column equals that of the run of 85f6d0b, and at ss only the word clocks
+changed): the RTL under cocotb with
 2 mV rms of Gaussian noise at the sampler, run through the logic's ``run_selftest``, and the model's
 eyes at the codes it returned. All are model figures.
 
@@ -188,9 +190,9 @@ eyes at the codes it returned. All are model figures.
      - ss
      - ff
    * - block runs, ngspice CPU (s), committed parameters and CI run
-     - 467, 433
-     - 418, 368
-     - 538, 508
+     - 476, 474
+     - 426, 410
+     - 617, 569
    * - sampling instant from the pad UI centre (ps)
      - -11.0
      - 39.5
@@ -204,23 +206,23 @@ eyes at the codes it returned. All are model figures.
      - +-103.2, +-308.3
      - +-102.2, +-298.5
    * - self-test word clocks, result
-     - 343,904, passed
-     - 343,904, passed
-     - 343,904, passed
+     - 378,593, passed
+     - 378,593, passed
+     - 378,593, passed
    * - codes found (trim_msb, trim_lsb, ofs_trim)
-     - 15, 15, -1
+     - 14, 17, -1
      - 8, 8, 0
      - 21, 27, -1
    * - far-end eye, whole PRBS13, best phase, no noise: upper, mid, lower (mV)
-     - 109.4, 104.9, 106.3
+     - 106.8, 105.3, 103.1
      - 103.2, 99.1, 101.0
      - 112.9, 112.6, 109.5
    * - far-end eye on the lane's segment (mV)
-     - 131.1, 123.0, 133.1
+     - 132.9, 119.7, 135.0
      - 122.4, 115.5, 124.3
      - 145.1, 127.5, 144.0
    * - estimated log10 bit error rate, 2 mV rms noise and 5 ps rms jitter
-     - -39.7
+     - -20.8
      - -46.9
      - -15.0
 
