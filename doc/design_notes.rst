@@ -268,13 +268,13 @@ Threshold DAC sweep
    Some codes of the DAC sweep start from a point where a string node floats, and the gmin stepping that follows prints singular-matrix warnings, which the shared runner takes as a failure. A 1 Tohm shunt on every node (``rshunt``) removes them and moves no code by more than 0.02 mV.
 
 Offset trim inside one transient
-   With the offset trim code changed in the middle of a transient, the decisions of the next ramp did not follow it for tens of ns, most likely while the trim's small bias currents settled. Each code now has its own transient from its own operating point, in one ngspice run. The StrongARM's integrating nodes are not reset, so near the threshold its decisions alternate; the threshold is taken midway between the first 1 and the last 0 of a rising ramp.
+   With the offset trim code changed in the middle of a transient, the decisions of the next ramp did not follow it for tens of ns, most likely while the trim's small bias currents settled. Each code now has its own transient from its own operating point, in one ngspice run. This note was written on the StrongARM, whose integrating nodes were not reset, so that near the threshold its decisions alternated; the threshold is taken midway between the first 1 and the last 0 of a rising ramp. The double-tail comparator that replaced it resets dn and dp to ground each cycle, and the offset run keeps the same midpoint rule.
 
 Operating point with the double-tail sampler
    With the double-tail sampler in the lane, the operating point of the model's step run failed in source stepping and then in the transient operating point (time step too small at a pad ESD diode), at tt, also with the sampler left out and with the earlier driver. A 1 Gohm shunt on every node (``rshunt``) lets gmin stepping find it; it draws under 1 nA from any node. The lane bench has no such shunt, so it is likely to meet the same failure.
 
 Offset trim at the cold slow crossing
-   The offset ramps first ran 14 mV either side of the threshold expected from 2.2 mV a code, and at the ss_cold crossing (ss, 1.14 V, -40 C) the ramps at trim codes -16 and 16 saw no flip. The ramps now run from zero to 12 mV past the expected threshold. They measure -2.5, -0.7 and 3.1 mV at codes -16, 0 and 16 there, against -38, -0.8 and 38 mV at ss and 105 C, so the sampler's offset trim is nearly without effect at that crossing.
+   The offset ramps first ran 14 mV either side of the threshold expected from 2.2 mV a code, and at the ss_cold crossing (ss, 1.14 V, -40 C) the ramps at trim codes -16 and 16 saw no flip. The ramps now run from zero to 12 mV past the expected threshold. They measure -2.5, -0.7 and 3.1 mV at codes -16, 0 and 16 there, against -38, -0.8 and 38 mV at ss and 105 C, so the sampler's offset trim is nearly without effect at that crossing. The runs hold the double-tail comparator, whose trim sinks current from the first stage's integrating nodes dn and dp. Why the sinks move the threshold so little at that crossing was not analysed.
 
 Driver layout
 -------------

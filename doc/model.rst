@@ -71,7 +71,7 @@ ngspice processes at a time, and writes the parameter file.
    * - offset
      - sampler with clocks, bias, DAC at code 64 and pads through 25 ohm, one rising ramp for each of
        the offset trim codes -16, 0 and 16
-     - threshold at each code, read from the comparator's outputs at the end of each evaluation
+     - threshold at each code, read from the double-tail comparator's latch outputs at the end of each evaluation, midway between the first 1 and the last 0 of the ramp
    * - dac_step
      - ``thr_dac`` with the sampler on its outputs, code 16 to 112 and back
      - the threshold's step response up and down on the clk312 cycle, normalised to each move

@@ -182,6 +182,10 @@ The sizes come from gm/ID and FO4 delay tables that `sizing/sweep.py` makes in n
 
 `signoff/driver.toml` checks it: zero DRC errors in the kit's deck, an LVS match, and capacitance-only extraction. Magic writes a transistor a finger, so `layout/merge_fingers.py` joins each transistor's fingers again (43 transistors for 1,552 fingers, every extracted capacitor kept), and that netlist is the one that signoff matches against the schematic and that every bench holding the driver simulates. In the clean-clone CI run of 85f6d0b (`signoff run signoff/driver.toml`, extracted) the driver measures `driver.area_um2` = 48,823 um^2 (162.3 x 300.8 um) with `driver.wiring_fF` = 1,867 fF of extracted wiring capacitance, of which 83 and 86 fF on txp and txn, 309 and 166 fF on the PMOS segment nodes and 249 and 142 fF on the NMOS ones; the schematic carried 30 fF a pad and 20 fF a segment node as estimates.
 
+## Deviations from the specification
+
+The monitor sampler is a double-tail comparator, where the specification asks for a StrongARM. In a StrongARM the integrating nodes start one PMOS threshold above ground, and before the cross-coupled pair and the output stage switch, the input current must lift them by about Vtn + |Vtp|. At ss, 1.14 V and -40 C an operating point of one 2/0.13 um device of each kind (ngspice, not kept) gives Vtn = 0.519 V and |Vtp| = 0.520 V, so the sum is 1.04 V of the 1.14 V supply and leaves 0.10 V of headroom. The StrongARM gave no decision there within its 0.8 ns evaluation window (outputs at 0.61 and 0.34 V). Wider tail, input and cross-coupled devices with a sharper clock brought it to 0.6 ns at ss and 105 C but not to a decision when cold, and input pairs of 10, 15 and 20 um made it slower, because their drains add as much capacitance on the integrating nodes as they add current (design notes, monitor sampler). The double-tail's first stage integrates from ground and its latch starts from vdd on its own tail, so no NMOS and PMOS thresholds stack on one node, and it decides in 0.34 to 0.43 ns at ss and -40 C. The deviation stands in `signoff/pending` under `strongarm`.
+
 ## Model
 
 `model/` is a symbol-rate model of the lane from the rail bytes to the far end and the monitor's decisions. The pad voltage is a sum of each segment's measured pad step response, the far-end voltage is that convolved with the channel's impulse response, and the sampler compares the pad at its sampling instant with the DAC's transfer, its offset and its trim. Its parameters come from short ngspice runs of the blocks at the same corner (`model/blocks.py`), with the levels taken as the lane sends them. `doc/model.rst` gives the equations and the block runs. An error rate from the model is an estimate, and it states the Gaussian noise (2 mV rms at the sampler) and jitter (5 ps rms) it assumes.
