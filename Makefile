@@ -8,7 +8,7 @@ ifeq ($(filter $(CORNER),$(CORNERS)),)
 $(error unknown corner '$(CORNER)'; valid corners are: $(CORNERS))
 endif
 
-.PHONY: lane test pytest signoff gds layout layout-plot tables plots crossing trim logic flow model-params scan $(BENCHES)
+.PHONY: lane test pytest signoff release datasheet gds layout layout-plot tables plots crossing trim logic flow model-params scan $(BENCHES)
 
 # python packages the scripts import, installed once per checkout
 build/.requirements: requirements.txt
@@ -30,6 +30,14 @@ pytest: build/.requirements
 # Both configurations run whole; the second runs even when the first fails, and either failure fails the target.
 signoff: gds
 	status=0; signoff run $(CONFIG) || status=$$?; signoff run signoff/driver.toml || status=$$?; exit $$status
+
+# the release bars on the product's configuration: nothing may be open
+release: gds
+	signoff run $(CONFIG) --release
+
+# doc/datasheet.md and its plots from the last signoff run of $(CONFIG) (make test or make release)
+datasheet: build/.requirements
+	$(PYTHON) scripts/datasheet.py --run build/signoff/nelquo
 
 # the drawn driver: GDS from layout/driver.py, Magic's extraction through signoff, fingers joined
 # into the netlist that every bench holding the driver simulates (signoff/*.toml, extracted key)

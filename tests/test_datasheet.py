@@ -1,0 +1,94 @@
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "scripts"))
+
+import datasheet  # noqa: E402
+
+CASES = Path(__file__).resolve().parent / "cases" / "datasheet"
+ROWS = {
+    "eye_far": {"figure": "lane.eye_min_mv", "min": 50},
+    "rlm": {"figure": "driver.rlm_trimmed", "min": 0.95},
+    "rlm_untrimmed": {"figure": "driver.rlm_untrimmed", "stretch": True},
+}
+
+
+def table(entries, values, rows=ROWS):
+    saved = datasheet.ELECTRICAL
+    datasheet.ELECTRICAL = [("Test", entries)]
+    try:
+        return datasheet.electrical_lines(values, rows)
+    finally:
+        datasheet.ELECTRICAL = saved
+
+
+def test_values_by_row_and_place():
+    values = datasheet.read_values(CASES / "values.csv")
+    assert values["eye_far"] == {"tt": 111.8, "ss": 108.3, "ff": 120.3}
+    assert values["rlm"]["tt sample 1"] == 0.97
+
+
+def test_each_corner_in_its_own_column():
+    values = datasheet.read_values(CASES / "values.csv")
+    lines = table([("eye", ["eye_far"], "mV")], values)
+    assert "| eye | mV | 111.8 | 108.3 | 120.3 | at least 50 | extracted |" in lines
+
+
+def test_samples_give_the_range_whatever_their_order():
+    for first, second in ((0.99, 0.97), (0.97, 0.99)):
+        values = {"rlm": {"tt sample 0": first, "tt sample 1": second, "ss": 0.96, "ff": 0.98}}
+        lines = table([("rlm", ["rlm"], "")], values)
+        assert "| rlm |  | 0.97 to 0.99 | 0.96 | 0.98 | at least 0.95 | extracted |" in lines
+
+
+def test_stretch_row_without_bound_is_printed():
+    values = {"rlm_untrimmed": {"tt": 0.998, "ss": 0.999, "ff": 0.997}}
+    lines = table([("rlm before trim", ["rlm_untrimmed"], "")], values)
+    assert lines[4].endswith("| printed | extracted |")
+
+
+def test_corner_of_place():
+    assert datasheet.corner_of("ss") == "ss"
+    assert datasheet.corner_of("ff, temp=-40") == "ff"
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.corner_of("slow")
+
+
+def test_missing_row_fails():
+    with pytest.raises(datasheet.DatasheetError):
+        table([("eye", ["eye_near"], "mV")], {"eye_far": {"tt": 1.0}})
+    with pytest.raises(datasheet.DatasheetError):
+        table([("eye", ["eye_far"], "mV")], {})
+
+
+def test_unlabelled_bench_fails():
+    rows = {"odd": {"figure": "unknown.figure"}}
+    with pytest.raises(datasheet.DatasheetError):
+        table([("odd", ["odd"], "")], {"odd": {"tt": 1.0}}, rows)
+
+
+def test_missing_or_garbled_values_fail(tmp_path):
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.read_values(tmp_path / "values.csv")
+    garbled = tmp_path / "garbled.csv"
+    garbled.write_text("row,where,value,unit,netlist\neye_far,tt,open,mV,extracted\n")
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.read_values(garbled)
+    headless = tmp_path / "headless.csv"
+    headless.write_text("eye_far,tt,111.8\n")
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.read_values(headless)
+
+
+def test_run_file_needs_exactly_one(tmp_path):
+    for corner in ("tt", "ss"):
+        folder = tmp_path / "spec" / "lane" / corner
+        folder.mkdir(parents=True)
+        (folder / "lane.dat").write_text("")
+    assert datasheet.run_file(tmp_path, "lane", "lane.dat", "ss").parent.name == "ss"
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.run_file(tmp_path, "lane", "lane.dat")
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.run_file(tmp_path, "lane", "lane.dat", "ff")
