@@ -8,7 +8,7 @@ ifeq ($(filter $(CORNER),$(CORNERS)),)
 $(error unknown corner '$(CORNER)'; valid corners are: $(CORNERS))
 endif
 
-.PHONY: lane test pytest signoff gds layout layout-plot tables plots crossing trim logic flow model-params scan $(BENCHES)
+.PHONY: lane test pytest signoff gds layout layout-plot tables plots crossing trim logic flow model-params scan bathtub $(BENCHES)
 
 # python packages the scripts import, installed once per checkout
 build/.requirements: requirements.txt
@@ -70,6 +70,13 @@ model-params: build/.requirements
 		signoff sim $(CONFIG) model --corner $$corner -j 1 --out build/model-params/$$corner; \
 		test -s tests/cases/model_$$corner.json || exit 1; \
 	done
+
+# the model bench at one corner and its far-end bathtub from the run folder
+BATHTUB := build/bathtub/model_$(CORNER)
+bathtub: build/.requirements
+	signoff sim $(CONFIG) model --corner $(CORNER) -j 1 --out $(BATHTUB)
+	$(PYTHON) scripts/plot_bathtub.py $(BATHTUB)/spec/model/$(CORNER)/bathtub.json --out doc/bathtub_$(CORNER).png \
+		--title "far-end bathtub at $(CORNER), model, make bathtub at $$(git rev-parse --short HEAD)"
 
 # level and offset loops of the RTL under cocotb on the model at one corner
 trim: build/.requirements

@@ -12,6 +12,7 @@ sys.path.insert(0, str(ROOT))
 from measure import ngspice  # noqa: E402
 from measure.prbs import PERIOD, levels as prbs_levels, prbs13  # noqa: E402
 from model import blocks  # noqa: E402
+from model.bathtub import best_phase, rate_at, width, write_bathtub  # noqa: E402
 from model.compare import write_scan  # noqa: E402
 from model.lane_model import LaneModel, ParamsError  # noqa: E402
 
@@ -89,13 +90,22 @@ def figures_of(lane, found):
     for level, value in zip((-3, -1, 1, 3), lane.levels_mv(**trims)):
         figures[f"level_{'m' if level < 0 else 'p'}{abs(level)}_mv"] = value
 
-    figures["ber_log10_estimate"] = lane.error_rate(whole, NOISE_MV, JITTER_PS, periodic=True, **trims)
+    phases, estimate = lane.bathtub(whole, NOISE_MV, JITTER_PS, periodic=True, **trims)
+    figures["ber_phase_ps"], figures["ber_log10_estimate"] = best_phase(phases, estimate)
+    figures["ber_log10_at_eye_phase"] = rate_at(phases, estimate, eye_phase_from_boundary(lane, phase))
+    figures["bathtub_width_ps"] = width(phases, estimate)
+
     errors, openings = lane.scan(sent, ofs_trim=ofs_trim, segment=segment, **trims)
     for name, value in zip(EYES, openings):
         figures[f"scan_{name}_mv"] = value
     for name, value in rtl_openings(found["eyes"], lane).items():
         figures[f"rtl_scan_{name}_mv"] = value
-    return figures, errors, openings
+    return figures, errors, openings, (phases, estimate)
+
+
+def eye_phase_from_boundary(lane, phase_ps):
+    """Phase of the far-end eye, given from half a UI after the far-end boundary, from the boundary itself."""
+    return phase_ps + lane.per_ui // 2 * lane.dt_ps
 
 
 def main():
@@ -122,9 +132,11 @@ def main():
 
         lane = LaneModel(params, noise_mv=NOISE_MV, seed=SEED)
         found = selftest(params_path, folder / "selftest", corner)
-        figures, errors, openings = figures_of(lane, found)
+        figures, errors, openings, (phases, estimate) = figures_of(lane, found)
         codes_mv = [lane.decision_threshold_mv(code, figures["ofs_trim"]) for code in range(128)]
         write_scan(folder / "scan_model.json", codes_mv, errors, openings, f"model at {corner}, lane segment")
+        write_bathtub(folder / "bathtub.json", phases, estimate, NOISE_MV, JITTER_PS,
+                      f"model at {corner}, far end, whole PRBS13")
     except (blocks.BlockError, ParamsError, BenchError, OSError, ValueError) as error:
         print(f"model bench failed: {error}", file=sys.stderr)
         return 1
@@ -132,8 +144,13 @@ def main():
     print(f"model at {corner}: far-end eyes at best phase without noise, over the whole PRBS13 "
           f"({PERIOD} symbols) and over the lane's {SEGMENT}-symbol segment after its {PREAMBLE}-symbol preamble; "
           f"the self-test ran the RTL under cocotb with {NOISE_MV} mV rms of Gaussian noise at the sampler")
-    print(f"error rate estimate at the far end: Gaussian noise {NOISE_MV} mV rms and jitter {JITTER_PS} ps rms "
-          f"assumed, no other impairment")
+    print(f"error rate estimate at the far end over the whole PRBS13: Gaussian noise {NOISE_MV} mV rms and Gaussian "
+          f"jitter {JITTER_PS} ps rms, independent of each other and from symbol to symbol, no other impairment, "
+          f"the jitter integrated over the waveform")
+    print(f"bathtub phases in ps from the far-end symbol boundary (the far-end msb step's 50 % point), width at "
+          f"1e-12, bathtub written to {folder / 'bathtub.json'}")
+    print(f"the largest no-noise eye lies {eye_phase_from_boundary(lane, figures['eye_phase_ps']):g} ps from that "
+          f"boundary, and ber_log10_at_eye_phase is the estimate there")
     raised = [name for name, value in found["flags"].items() if value]
     if found["passed"]:
         print("the self-test passed with no flag")

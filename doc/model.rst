@@ -116,7 +116,8 @@ Parameter file
      - clk312 edges from launch to capture for each ``mon_phase``
    * - ``corner``, ``vdd``, ``kind``, ``generated``, ``block_run_cpu_s``, ``pad_delay_ns``,
        ``dc_common_mode_v``, ``step_end_asymmetry_mv``
-     - provenance and checks, not used by the model
+     - provenance and checks, not used by the model. ``kind`` is the view of the simulated netlist,
+       ``schematic`` or for example ``driver extracted, other blocks schematic``.
 
 Two keys ``msb_step_mv`` and ``lsb_step_mv``, where given, replace the six steps, a joint step then being
 their sum or difference. The logic's bench uses them for ideal steps.
@@ -145,15 +146,44 @@ Interface
        for the whole PRBS13
    * - ``scan(levels, trim_msb, trim_lsb, ofs_trim, segment)``
      - mismatches at each threshold code under each eye's expectation, and the three openings
+   * - ``bathtub(levels, noise_mv, jitter_ps)``
+     - phases across one UI in ps from the far-end symbol boundary, and the estimated log10 bit error
+       rate at the far end at each
    * - ``error_rate(levels, noise_mv, jitter_ps)``
-     - estimated log10 bit error rate at the far end at best phase
+     - the estimate at the bathtub's best phase, and that phase
 
 As in the logic's scan, a decision is expected high for the upper eye when the symbol is +3, for the
 middle eye when it is above -1 and for the lower eye when it is above -3, and a code is clean for an eye
 when no decision disagrees. An eye's opening is the span from its first to its last clean code, one code
-included, in the DAC's mean step. The error-rate estimate takes every symbol's distance from the slicing thresholds against
-Gaussian noise and the jitter times the waveform's slope, and counts one bit error for each symbol
-error, so it holds only for the noise and jitter that it states.
+included, in the DAC's mean step.
+
+Error-rate estimate
+-------------------
+
+The estimate is made at the far end on the symbols given, the whole PRBS13 in the model bench. A
+receiver sampling at the nominal phase t slices at the midpoints between the level means at t. The
+noise (sigma_n) and the jitter (sigma_j) are Gaussian, given as rms, and independent of each other and
+from symbol to symbol. The jitter moves the sampling instant to t' = t + tau and leaves the thresholds
+where they are, so the noise-only error probability of each symbol is averaged over the jitter on the
+waveform interpolated at t':
+
+.. code-block:: text
+
+   p_n(t') = Q((v_n(t') - theta_below) / sigma_n) + Q((theta_above - v_n(t')) / sigma_n)
+   P_n(t)  = sum over k of w_k p_n(t + tau_k),   w_k ~ exp(-tau_k^2 / (2 sigma_j^2)),   sum w_k = 1
+   BER(t)  = 1 / (2N) sum over n of P_n(t)
+
+A symbol at an end level has a single threshold term, and a Gray-coded symbol error counts as one bit
+error. The waveform is interpolated straight between the 5 ps points. The nodes tau_k are 0.625 ps
+apart, or a quarter sigma_j where that is finer, and reach 10 sigma_j. Where the estimate is lower than
+what the jitter beyond them could add, they go on outwards in steps of 10 sigma_j until that share is
+under 0.1 %, because a far edge then sets the estimate. Q is evaluated in logs from a Chebyshev fit of
+erfc, so estimates far below 1e-300 still compare.
+
+The bathtub is the estimate at every 5 ps from the far-end symbol boundary, taken as the far-end msb
+step's 50 % point, to one UI after it. Its best phase has the lowest estimate, and its width is the span
+around the best phase where the estimate is at most 1e-12, with each wall interpolated in log10. A
+bathtub that stays below 1e-12 up to an end of the UI has no width and fails.
 
 Benches
 -------
@@ -162,7 +192,26 @@ The model bench (``benches/model.py``, bench ``model``) runs the block runs at t
 RTL's self-test under cocotb on the model through the logic's ``run_selftest``, and prints the self-test
 word clocks (counted by the RTL), the codes it found, the model's far-end eye at best phase over the
 whole PRBS13 and on the lane's segment, the pad eye at the sampling instant, the scan openings and the
-error-rate estimate. ``make scan CORNER=tt`` compares the model's scan openings and far-end eyes, from the committed
+figures of the bathtub below. It writes the bathtub as ``bathtub.json`` (phase, log10) in the run folder,
+and ``make bathtub CORNER=tt`` runs the bench and draws it with ``scripts/plot_bathtub.py`` into
+``doc/bathtub_tt.png``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - content
+   * - ``ber_phase_ps``
+     - the bathtub's best phase, from the far-end symbol boundary
+   * - ``ber_log10_estimate``
+     - estimated log10 bit error rate at that phase
+   * - ``ber_log10_at_eye_phase``
+     - the estimate at the phase of the largest no-noise eye (``eye_phase_ps`` is that phase from half
+       a UI after the boundary)
+   * - ``bathtub_width_ps``
+     - the bathtub's width at 1e-12
+
+``make scan CORNER=tt`` compares the model's scan openings and far-end eyes, from the committed
 parameters of that corner, with a transistor lane on exactly the symbols that lane sent and at its codes.
 The transistor run is a short one of the scan's own (64 preamble and 128 compared PRBS13 symbols at trim
 code 16, through the kit header and cells of ``make model-params``); ``LANE=folder`` takes a lane bench run

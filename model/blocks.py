@@ -84,6 +84,17 @@ def subckt_ports(path, name):
     return [port for port in ports if "=" not in port]
 
 
+def netlist_kind(netlist):
+    """The view of the simulated netlist, from the cells that signoff marks as extracted there."""
+    path = Path(netlist)
+    if not path.is_file():
+        raise BlockError(f"{path} does not exist")
+    try:
+        return ngspice.views(path.read_text())
+    except ValueError as error:
+        raise BlockError(f"{path}: {error}") from None
+
+
 def supply_voltage(header):
     match = re.search(r"(?im)^\.param\s+.*\bvdd\s*=\s*\{?\s*([0-9.eE+-]+)", Path(header).read_text())
     if match:
@@ -705,7 +716,7 @@ def block_runs(header, netlist, folder, corner, rerun=True):
         "generated": f"by model/blocks.py (make model-params) from ngspice block runs at corner {corner}; do not edit",
         "corner": corner,
         "vdd": vdd,
-        "kind": "schematic",
+        "kind": netlist_kind(netlist),
         "ui_ps": UI * 1e12,
         "step_dt_ps": STEP_DT * 1e12,
         "step_start_ps": -PRE_STEP * UI * 1e12,

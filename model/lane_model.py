@@ -4,6 +4,8 @@ from pathlib import Path
 
 import numpy as np
 
+from model.bathtub import JITTER_REACH, bathtub, best_phase
+
 SYMBOLS_PER_CYCLE = 8
 THRESHOLD_CODES = 128
 THRESHOLD_ZERO = 64
@@ -211,13 +213,6 @@ def streams(levels, periodic):
         lsb_before = np.concatenate(([-1.0], lsb[:-1]))
     case = 8 * (msb > 0) + 4 * (lsb > 0) + 2 * (msb_before > 0) + (lsb_before > 0)
     return case_rows()[case].T
-
-
-def log10_q(x):
-    """log10 of the Gaussian tail probability Q(x)."""
-    if x < 25:
-        return math.log10(max(0.5 * math.erfc(x / math.sqrt(2)), 1e-320))
-    return (-x * x / 2 - math.log(x * math.sqrt(2 * math.pi))) / math.log(10)
 
 
 class LaneModel:
@@ -553,11 +548,13 @@ class LaneModel:
         begin, end = segment or (0, len(levels))
         return eye_heights(samples[begin:end], np.asarray(levels)[begin:end])
 
-    def _far_centre(self):
-        """Step-grid index half a ui after the far-end msb step's 50 % point."""
+    def _far_boundary(self):
+        """Step-grid index of the far-end msb step's 50 % point, the far-end symbol boundary."""
         step = self.far_steps["msb_outer"]
-        crossing = int(np.argmax(step >= step[-1] / 2))
-        return crossing - self.start_index + self.per_ui // 2
+        return int(np.argmax(step >= step[-1] / 2)) - self.start_index
+
+    def _far_centre(self):
+        return self._far_boundary() + self.per_ui // 2
 
     def far_eye(self, levels, segment=None, trim_msb=None, trim_lsb=None, periodic=False):
         """Far-end eye heights at the phase whose smallest eye is largest, no noise.
@@ -577,37 +574,30 @@ class LaneModel:
                 best = (heights, shift * self.dt_ps)
         return best
 
-    def error_rate(self, levels, noise_mv, jitter_ps, trim_msb=None, trim_lsb=None, periodic=True):
-        """Estimated log10 bit error rate at the far end at best phase, Gaussian noise and jitter.
+    def bathtub(self, levels, noise_mv, jitter_ps, trim_msb=None, trim_lsb=None, periodic=True):
+        """Estimated log10 bit error rate at the far end against sampling phase across one UI.
 
-        Each symbol's distance to the slicing thresholds between the level means is taken
-        against the noise and the jitter times the waveform's slope at that instant.
+        The phases run from the far-end symbol boundary (the far-end msb step's 50 % point) to one
+        UI after it on the step grid. The noise and the jitter are Gaussian and rms, independent of
+        each other and from symbol to symbol, and no other impairment is taken.
+        Returns the phases in ps and the estimate at each.
         """
-        if not (noise_mv > 0 and jitter_ps >= 0):
-            raise ValueError("the estimate needs noise above 0 and jitter of at least 0")
         trim_msb, trim_lsb = self._trims(trim_msb, trim_lsb)
         levels = check_levels(levels)
-        _, phase_ps = self.far_eye(levels, trim_msb=trim_msb, trim_lsb=trim_lsb, periodic=periodic)
-        index = self._far_centre() + int(round(phase_ps / self.dt_ps))
-        samples = self._train(levels, "far", index, trim_msb, trim_lsb, periodic)
-        slope = (self._train(levels, "far", index + 1, trim_msb, trim_lsb, periodic)
-                 - self._train(levels, "far", index - 1, trim_msb, trim_lsb, periodic)) / (2 * self.dt_ps)
-        means = np.array([samples[levels == level].mean() for level in LEVELS])
-        thresholds = (means[:-1] + means[1:]) / 2
-        sigma = np.sqrt(noise_mv ** 2 + (slope * jitter_ps) ** 2)
-        rank = np.searchsorted(LEVELS, levels)
-        worst = []
-        for n in range(levels.size):
-            terms = []
-            if rank[n] > 0:
-                terms.append(log10_q((samples[n] - thresholds[rank[n] - 1]) / sigma[n]))
-            if rank[n] < 3:
-                terms.append(log10_q((thresholds[rank[n]] - samples[n]) / sigma[n]))
-            worst.append(np.log10(np.sum(np.power(10.0, terms))) if max(terms) > -300 else max(terms))
-        worst = np.array(worst)
-        # gray coding makes a symbol error one bit error in two bits
-        top = worst.max()
-        return float(top + np.log10(np.mean(np.power(10.0, worst - top))) - np.log10(2))
+        # waveform past either end by half a ui and the jitter's first reach, so the jitter can go past an edge
+        reach = math.ceil((self.ui_ps / 2 + JITTER_REACH * jitter_ps) / self.dt_ps) + 1
+        boundary = self._far_boundary()
+        indices = np.arange(boundary - reach, boundary + self.per_ui + reach + 1)
+        samples = np.array([self._train(levels, "far", index, trim_msb, trim_lsb, periodic) for index in indices])
+        phases = np.arange(reach, reach + self.per_ui + 1)
+        estimate = bathtub(samples, levels, self.dt_ps, noise_mv, jitter_ps, phases)
+        return (indices[phases] - boundary) * self.dt_ps, estimate
+
+    def error_rate(self, levels, noise_mv, jitter_ps, trim_msb=None, trim_lsb=None, periodic=True):
+        """Estimated log10 bit error rate at the far end at the bathtub's best phase, and that phase."""
+        phases, estimate = self.bathtub(levels, noise_mv, jitter_ps, trim_msb, trim_lsb, periodic)
+        phase, value = best_phase(phases, estimate)
+        return value, phase
 
     def scan(self, levels, trim_msb=None, trim_lsb=None, ofs_trim=0, periodic=False, segment=None):
         """Mismatches at every threshold code under each eye's expectation, and the three openings.
@@ -662,13 +652,13 @@ def apply_taps(signs, taps, first, periodic, before=-1.0, after=None):
     signs = np.asarray(signs, dtype=float)
     count = signs.size
     if periodic:
-        size = count
-        while size < taps.size + count:
-            size += count
-        spectrum = np.fft.rfft(np.tile(signs, size // count), size) * np.fft.rfft(taps, size)
-        full = np.fft.irfft(spectrum, size)
-        # full[m] = sum taps[i] signs[(m - i) mod count]; symbol n is m = n - first (mod size)
-        return full[(np.arange(count) - first) % size]
+        # A PRBS13 period is prime, so an fft of its length is slow. The sequence is wrapped
+        # ahead of itself instead, and a plain convolution then sees it as periodic.
+        lead = taps.size - 1 + max(first, 0)
+        wrapped = signs[(np.arange(lead + count - first) - lead) % count]
+        full = np.convolve(wrapped, taps)
+        # full[m] = sum taps[i] wrapped[m - i]; symbol n sits at wrapped index lead + n - first
+        return full[lead + np.arange(count) - first]
     after = signs[-1] if after is None else after
     padded = np.concatenate((np.full(taps.size, before), signs, np.full(max(-first, 0), after)))
     full = np.convolve(padded, taps)

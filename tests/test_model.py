@@ -6,7 +6,8 @@ import numpy as np
 import pytest
 
 from measure.prbs import levels as prbs_levels, prbs13
-from model.lane_model import (LaneModel, ParamsError, apply_taps, eye_heights, load_params, log10_q, scan_openings,
+from model.bathtub import best_phase, width
+from model.lane_model import (LaneModel, ParamsError, apply_taps, eye_heights, load_params, scan_openings,
                               segment_amplitudes, step_taps, streams)
 
 UI_POINTS = 80
@@ -189,16 +190,28 @@ def test_error_rate_known_answer():
     lane = LaneModel(make_params(), noise_mv=0)
     # every symbol 100 mV from each neighbouring threshold, 1.5 crossings a symbol on average
     expected = math.log10(0.75 * 0.5 * math.erfc(10 / math.sqrt(2)))
-    assert lane.error_rate(levels, noise_mv=10, jitter_ps=0) == pytest.approx(expected, abs=0.01)
-    assert lane.error_rate(levels, noise_mv=20, jitter_ps=0) > expected + 10
+    assert lane.error_rate(levels, noise_mv=10, jitter_ps=0)[0] == pytest.approx(expected, abs=0.01)
+    assert lane.error_rate(levels, noise_mv=20, jitter_ps=0)[0] > expected + 10
     with pytest.raises(ValueError):
         lane.error_rate(levels, noise_mv=0, jitter_ps=0)
+    with pytest.raises(ValueError):
+        lane.error_rate(levels, noise_mv=10, jitter_ps=-1)
 
 
-def test_log10_q_both_branches():
-    assert log10_q(0) == pytest.approx(math.log10(0.5))
-    assert log10_q(25 - 1e-9) == pytest.approx(log10_q(25), abs=0.01)
-    assert log10_q(40) < -340
+def test_bathtub_of_a_symmetric_edge():
+    levels = sequence(256)
+    # a 40 ps ramp, so the far-end 50 % point lies 20 ps after the pad symbol boundary
+    lane = LaneModel(make_params(rise_points=8), noise_mv=0)
+    phases, estimate = lane.bathtub(levels, noise_mv=1, jitter_ps=5)
+    assert phases[0] == 0 and phases[-1] == 400 and np.all(np.diff(phases) == 5)
+    assert estimate == pytest.approx(estimate[::-1], abs=0.05)
+    assert best_phase(phases, estimate)[0] == 200
+    assert lane.error_rate(levels, noise_mv=1, jitter_ps=5)[1] == 200
+
+    # the walls move out by the jitter, 6.9 sigma at 1e-12
+    narrow = width(phases, estimate)
+    wide = width(*lane.bathtub(levels, noise_mv=1, jitter_ps=10))
+    assert narrow - wide == pytest.approx(2 * 6.9 * 5, abs=5)
 
 
 # threshold scan

@@ -13,6 +13,19 @@ def test_subckt_ports_with_continuations(tmp_path):
         blocks.subckt_ports(path, "driver")
 
 
+def test_netlist_kind_from_the_extracted_mark(tmp_path):
+    path = tmp_path / "cells.spice"
+    path.write_text("* driver, extracted by signoff\n.subckt driver txp txn\n.ends\n.subckt bias iref\n.ends\n")
+    assert blocks.netlist_kind(path) == "driver extracted, other blocks schematic"
+    path.write_text("* driver\n.subckt driver txp txn\n.ends\n")
+    assert blocks.netlist_kind(path) == "schematic"
+    path.write_text("* bias, extracted by signoff\n.subckt\n")
+    with pytest.raises(BlockError):
+        blocks.netlist_kind(path)
+    with pytest.raises(BlockError):
+        blocks.netlist_kind(tmp_path / "missing.spice")
+
+
 def test_echoed_rows_and_garbled_lines():
     log = "noise\ndcgain 0.909\nother 1 2\n"
     assert blocks.echoed(log, "dcgain", 1).tolist() == [[0.909]]
