@@ -31,9 +31,9 @@ def draw(record, out, title, floor):
     axis.set_ylim(floor - 1, 0.5)
     axis.set_title(title, fontsize=9)
     axis.grid(True, alpha=0.3)
-    axis.legend(fontsize=7, loc="upper center")
+    axis.legend(fontsize=7, loc="upper center", bbox_to_anchor=(0.5, -0.16))
     figure.tight_layout()
-    figure.savefig(out, dpi=120)
+    figure.savefig(out, dpi=120, bbox_inches="tight")
     plt.close(figure)
 
 
