@@ -70,9 +70,10 @@ ELECTRICAL = [
                                                                 "model_ofs_trim"], ""),
     ]),
     ("Error-rate estimate at the far end", [
-        ("best sampling phase from the far-end symbol boundary", ["bathtub_phase"], "ps"),
-        ("log10 error rate at the best phase", ["bathtub_best"], ""),
-        ("bathtub width at 1e-12", ["bathtub_width"], "ps"),
+        ("best sampling phase from the far-end symbol boundary", ["model_ber_phase"], "ps"),
+        ("log10 error rate at the best phase", ["model_ber"], ""),
+        ("log10 error rate at the phase of the largest eye without noise", ["model_ber_eye_phase"], ""),
+        ("bathtub width at 1e-12", ["model_bathtub_width"], "ps"),
     ]),
 ]
 
@@ -345,8 +346,9 @@ def build(run, config, readme_path, pending, out):
         "## Electrical characteristics",
         "",
         *electrical_lines(values, rows),
-        "The error-rate estimate assumes Gaussian noise of 2 mV rms at the far end and Gaussian jitter of 5 ps rms, "
-        "integrated over the model's interpolated waveform, with no other impairment.",
+        "The error-rate estimate assumes independent Gaussian noise of 2 mV rms and Gaussian jitter of 5 ps rms at "
+        "the far end, with no other impairment. The jitter is integrated over the model's interpolated waveform "
+        "over the whole PRBS13, and the phase is counted from the 50 % point of the far-end MSB step.",
         "",
         "## Plots",
         "",
