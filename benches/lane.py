@@ -13,6 +13,7 @@ sys.path.insert(0, str(ROOT))
 
 from measure import lane as measure  # noqa: E402
 from measure import ngspice  # noqa: E402
+from measure.levels import rlm  # noqa: E402
 from measure.prbs import levels_from_controls, rail_bits  # noqa: E402
 
 UI = 400e-12
@@ -379,7 +380,7 @@ def measure_run(folder, sent, vdd, phase):
         values = measure.sample(time, wave, instants[place])
         for label, (begin, end) in windows.items():
             means = measure.fitted_levels(values[begin:end], sent[begin:end])
-            figures[f"rlm_{place}_{label}"] = measure.level_mismatch(means)
+            figures[f"rlm_{place}_{label}"] = rlm(means)
             if place == "pad":
                 for level, value in zip(("m3", "m1", "p1", "p3"), means):
                     figures[f"level_{label}_{level}_mv"] = 1e3 * value

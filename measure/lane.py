@@ -353,13 +353,3 @@ def fitted_levels(samples, levels, pre=3, post=8):
     solution = np.linalg.lstsq(matrix, samples[rows], rcond=None)[0]
     return solution[:4]
 
-
-def level_mismatch(means):
-    """Ratio of level mismatch: three times the smallest step over the full swing."""
-    means = np.asarray(means, dtype=float)
-    if means.shape != (4,) or not np.all(np.isfinite(means)):
-        raise MeasureError("level mismatch: expected four finite levels, lowest first")
-    swing = means[3] - means[0]
-    if swing <= 0:
-        raise MeasureError("level mismatch: the outer levels are not in order")
-    return 3 * np.diff(means).min() / swing

@@ -27,14 +27,17 @@ def symbols(msb, lsb):
 
 
 def rlm(levels):
-    """Ratio of level mismatch, 3 times the smallest step over the outer span, in symbol order."""
+    """Level separation mismatch ratio of IEEE 802.3 Clause 120D.3.1.2, levels -3, -1, +1, +3 in order."""
     levels = np.asarray(levels, dtype=float)
     if levels.shape != (4,) or not np.all(np.isfinite(levels)):
         raise LevelError("rlm: expected four finite levels, -3 to +3")
-    span = levels[3] - levels[0]
-    if span <= 0:
-        raise LevelError(f"rlm: outer levels are collapsed or reversed ({levels[0]:.4g} to {levels[3]:.4g})")
-    return 3 * np.diff(levels).min() / span
+    if np.any(np.diff(levels) <= 0):
+        raise LevelError("rlm: levels are collapsed or out of order (" + ", ".join(f"{v:.4g}" for v in levels) + ")")
+    v_m3, v_m1, v_p1, v_p3 = levels
+    v_mid = (v_m3 + v_p3) / 2
+    es1 = (v_m1 - v_mid) / (v_m3 - v_mid)
+    es2 = (v_p1 - v_mid) / (v_p3 - v_mid)
+    return float(min(3 * es1, 3 * es2, 2 - 3 * es1, 2 - 3 * es2))
 
 
 def fit_levels(samples, msb, lsb, pre=3, post=8):

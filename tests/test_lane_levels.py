@@ -1,7 +1,8 @@
 import numpy as np
 import pytest
 
-from measure.lane import MeasureError, fitted_levels, level_mismatch
+from measure.lane import MeasureError, fitted_levels
+from measure.levels import LevelError, rlm
 from measure.prbs import levels, prbs13
 
 
@@ -24,20 +25,21 @@ def test_fit_does_not_count_isi_as_level():
     samples = 0.1 * sent + 0.03 * np.roll(sent, 1)
     fitted = fitted_levels(samples, sent)
     assert fitted == pytest.approx([-0.3, -0.1, 0.1, 0.3], abs=1e-9)
-    assert level_mismatch(fitted) == pytest.approx(1.0)
+    assert rlm(fitted) == pytest.approx(1.0)
 
 
-def test_mismatch_takes_the_smallest_step_in_either_order():
-    assert level_mismatch([-0.3, -0.1, 0.05, 0.3]) == pytest.approx(3 * 0.15 / 0.6)
-    assert level_mismatch([-0.3, -0.05, 0.1, 0.3]) == pytest.approx(3 * 0.15 / 0.6)
-    assert level_mismatch([-0.3, -0.1, 0.1, 0.3]) == pytest.approx(1.0)
-    assert level_mismatch([-0.6, -0.2, 0.2, 0.6]) == pytest.approx(1.0)
+def test_rlm_of_fitted_levels_takes_the_worse_side_in_either_order():
+    assert rlm([-0.3, -0.1, 0.05, 0.3]) == pytest.approx(0.5)
+    assert rlm([-0.3, -0.05, 0.1, 0.3]) == pytest.approx(0.5)
+    assert rlm([-0.3, -0.12, 0.1, 0.3]) == pytest.approx(0.8)
+    assert rlm([-0.3, -0.1, 0.12, 0.3]) == pytest.approx(0.8)
+    assert rlm([-0.6, -0.2, 0.2, 0.6]) == pytest.approx(1.0)
 
 
 @pytest.mark.parametrize("bad", [[0.3, 0.1, -0.1, -0.3], [0.1, 0.2, 0.3], [0.0, np.nan, 0.1, 0.2]])
-def test_mismatch_refuses_bad_levels(bad):
-    with pytest.raises(MeasureError):
-        level_mismatch(bad)
+def test_rlm_refuses_bad_levels(bad):
+    with pytest.raises(LevelError):
+        rlm(bad)
 
 
 def test_fit_refuses_short_or_garbled_input():

@@ -26,28 +26,44 @@ def with_isi(msb, lsb, volts, taps_msb, taps_lsb):
 
 
 def test_rlm_known_answers():
-    assert measure.rlm([-300, -100, 100, 300]) == pytest.approx(1.0)
-    assert measure.rlm([-300, -90, 100, 300]) == pytest.approx(3 * 190 / 600)
-    assert measure.rlm([-300, -100, 110, 300]) == pytest.approx(3 * 190 / 600)
+    assert measure.rlm([-3, -1, 1, 3]) == pytest.approx(1.0)
+    assert measure.rlm([-3, -1.2, 1, 3]) == pytest.approx(0.80)
+    assert measure.rlm([-300, -90, 100, 300]) == pytest.approx(0.90)
+    assert measure.rlm([-3.2, -1, 1, 3]) == pytest.approx(27 / 31)
+    assert measure.rlm([-3.2, -1, 1, 3]) == pytest.approx(0.871, abs=5e-4)
 
 
-def test_rlm_catches_half_step():
-    assert measure.rlm([-300, -250, 100, 300]) == pytest.approx(3 * 50 / 600)
+def test_rlm_ignores_gain_and_offset():
+    levels = np.array([-3.2, -1.1, 0.9, 3.05])
+    assert measure.rlm(2.5 * levels + 0.4) == pytest.approx(measure.rlm(levels))
 
 
-def test_rlm_refuses_reversed_collapsed_or_short():
+def test_rlm_charges_a_misplaced_inner_level_twice():
+    # the old form, three times the smallest step over the span, gave 0.90 here
+    assert measure.rlm([-3, -1.2, 1, 3]) == pytest.approx(1 - 2 * 0.1)
+
+
+def test_rlm_takes_the_worse_side_in_either_order():
+    assert measure.rlm([-3, -1.2, 1.1, 3]) == pytest.approx(0.80)
+    assert measure.rlm([-3, -1.1, 1.2, 3]) == pytest.approx(0.80)
+    assert measure.rlm([-3, -1.2, 1, 3]) == pytest.approx(measure.rlm([-3, -1, 1.2, 3]))
+
+
+def test_rlm_takes_the_worse_of_an_outer_side_and_an_inner_side_error():
+    # -1 pushed outward is charged by 2 - 3 es1, +1 pulled inward by 3 es2
+    assert measure.rlm([-3, -1.2, 0.9, 3]) == pytest.approx(0.80)
+    assert measure.rlm([-3, -1.1, 0.8, 3]) == pytest.approx(0.80)
+    assert measure.rlm([-3, -0.8, 1.1, 3]) == pytest.approx(0.80)
+    assert measure.rlm([-3, -0.9, 1.2, 3]) == pytest.approx(0.80)
+    assert measure.rlm([-3, -1.1, 0.9, 3]) == pytest.approx(0.90)
+
+
+@pytest.mark.parametrize("bad", [[300, 100, -100, -300], [-300, 100, -100, 300], [-300, -100, -100, 300],
+                                 [0, 0, 0, 0], [-300, -100, 100], [-300, -100, 100, 300, 500],
+                                 [-300, np.nan, 100, 300], [-300, -100, 100, np.inf]])
+def test_rlm_refuses_disordered_collapsed_short_or_garbled_levels(bad):
     with pytest.raises(measure.LevelError):
-        measure.rlm([300, 100, -100, -300])
-    with pytest.raises(measure.LevelError):
-        measure.rlm([0, 0, 0, 0])
-    with pytest.raises(measure.LevelError):
-        measure.rlm([-300, -100, 100])
-    with pytest.raises(measure.LevelError):
-        measure.rlm([-300, np.nan, 100, 300])
-
-
-def test_rlm_of_out_of_order_inner_levels_is_negative():
-    assert measure.rlm([-300, 100, -100, 300]) < 0
+        measure.rlm(bad)
 
 
 def test_fit_recovers_levels_under_isi():
