@@ -10,6 +10,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
+from measure import instant as monitor  # noqa: E402
 from measure import lane as lane_measure  # noqa: E402
 from measure import levels as measure  # noqa: E402
 from measure import ngspice as spice  # noqa: E402
@@ -282,8 +283,9 @@ def dc_rows(folder, count, sources=SOURCES):
             "margin": margin}
 
 
-def sent_levels(folder, msb, lsb):
-    """Pad and far-end levels at symbol centre with the ISI fitted out, and the pad common mode there."""
+def sent_levels(folder, msb, lsb, offset):
+    """Pad and far-end levels at symbol centre with the ISI fitted out, the pad levels at offset from
+    the centre, and the pad common mode at the centre."""
     waves = measure.read_columns(folder / "tran.txt", ["time"] + TRAN_VECTORS)
     time = waves["time"]
     sent = measure.symbols(msb, lsb)
@@ -297,12 +299,14 @@ def sent_levels(folder, msb, lsb):
         samples = lane_measure.sample(time, wave, instants)
         found[place], found[f"{place}_residual"] = measure.fit_levels(samples, msb, lsb, PRE, POST)
         if place == "pad":
+            samples = lane_measure.sample(time, wave, instants + offset)
+            found["instant"], found["instant_residual"] = measure.fit_levels(samples, msb, lsb, PRE, POST)
             common = lane_measure.sample(time, (waves[positive] + waves[negative]) / 2, instants[POST:count - PRE])
             found["common"] = (common.min(), common.max())
     return found
 
 
-def measure_draw(where):
+def measure_draw(where, offset):
     folder = where["folder"]
     folder.mkdir(parents=True, exist_ok=True)
     msb, lsb = pattern()
@@ -319,13 +323,12 @@ def measure_draw(where):
     levels_dc = 1e3 * table_dc["level"]
     table = measure.superposed(levels_dc[:32], levels_dc[32:64])
     corner_error = max(np.abs(levels_dc[64 + k] - table[code]).max() for k, code in enumerate(CHECK_POINTS))
-    untrimmed = sent_levels(folder, msb, lsb)
+    untrimmed = sent_levels(folder, msb, lsb, offset)
     nominal = measure.TRIM_NOMINAL
     nominal_dc = levels_dc[nominal]
-    ratio = 1e3 * untrimmed["pad"] / nominal_dc
 
-    # level loop on the scaled table
-    scaled = table * ratio
+    # level loop on the table as the monitor sees it
+    scaled = table * 1e3 * untrimmed["instant"] / nominal_dc
     result = run_level_loop(lambda trim_msb, trim_lsb: scaled[trim_msb, trim_lsb],
                             lambda code: THRESHOLD_STEP_MV * (code - THRESHOLD_ZERO),
                             lambda code: OFFSET_TRIM_STEP_MV * code,
@@ -341,12 +344,15 @@ def measure_draw(where):
         raise BenchError(f"run 2 gives levels {1e6 * repeat:.0f} uV away from run 1 at code 16, "
                          "so the two runs do not hold one mismatch draw")
     trimmed_dc = 1e3 * check_dc["level"][1]
-    trimmed = sent_levels(folder, msb, lsb)
+    trimmed = sent_levels(folder, msb, lsb, offset)
+    centred = table[trims] * 1e3 * untrimmed["pad"] / nominal_dc
 
     figures = {
         "rlm_trimmed": measure.rlm(trimmed["pad"]),
         "rlm_untrimmed": measure.rlm(untrimmed["pad"]),
-        "rlm_trimmed_table": measure.rlm(scaled[trims]),
+        "rlm_trimmed_table": measure.rlm(centred),
+        "rlm_instant_trimmed": measure.rlm(trimmed["instant"]),
+        "rlm_instant_untrimmed": measure.rlm(untrimmed["instant"]),
         "rlm_far_trimmed": measure.rlm(trimmed["far"]),
         "rlm_far_untrimmed": measure.rlm(untrimmed["far"]),
         "rlm_dc_untrimmed": measure.rlm(nominal_dc),
@@ -361,7 +367,9 @@ def measure_draw(where):
         "centre_ratio_inner": measure.spread_ratio(1e3 * untrimmed["pad"], nominal_dc, 1, 2),
         "centre_ratio_trimmed_outer": measure.spread_ratio(1e3 * trimmed["pad"], trimmed_dc, 0, 3),
         "centre_ratio_trimmed_inner": measure.spread_ratio(1e3 * trimmed["pad"], trimmed_dc, 1, 2),
-        "fit_residual_mv": 1e3 * max(untrimmed["pad_residual"], trimmed["pad_residual"]),
+        "fit_residual_mv": 1e3 * max(untrimmed["pad_residual"], trimmed["pad_residual"],
+                                     untrimmed["instant_residual"], trimmed["instant_residual"]),
+        "monitor_instant_ps": 1e12 * offset,
         "vcm_min_v": min(table_dc["common"][nominal].min(), check_dc["common"][1].min()),
         "vcm_max_v": max(table_dc["common"][nominal].max(), check_dc["common"][1].max()),
         "vcm_centre_min_v": min(untrimmed["common"][0], trimmed["common"][0]),
@@ -382,11 +390,21 @@ def measure_draw(where):
 
 def main():
     parser = argparse.ArgumentParser(description="driver levels as sent, trimmed by the level loop's algorithm")
-    parser.parse_args()
+    parser.add_argument("--instant-ps", type=float,
+                        help="monitor instant from the pad UI centre, in place of the table's (runs by hand)")
+    args = parser.parse_args()
     try:
         where = setting()
         corner_lib, draw = check_netlist(where["header"], where["netlist"])
-        figures, trims, cpu = measure_draw(where)
+        if args.instant_ps is None:
+            offset_ps = monitor.instant_ps(where["corner"])
+            source = f"{monitor.TABLE.relative_to(ROOT)} at {where['corner']}"
+        else:
+            offset_ps = args.instant_ps
+            source = "given by hand"
+        if not np.isfinite(offset_ps) or abs(offset_ps) >= monitor.HALF_UI_PS:
+            raise BenchError(f"a monitor instant of {offset_ps} ps is not within half a UI")
+        figures, trims, cpu = measure_draw(where, 1e-12 * offset_ps)
     except (BenchError, measure.LevelError, lane_measure.MeasureError, OSError, ValueError) as error:
         print(f"driver bench failed: {error}", file=sys.stderr)
         return 1
@@ -395,7 +413,9 @@ def main():
           f"bias, pads, channel, far end), "
           f"corner {where['corner']} ({corner_lib}), {draw}, ngspice cpu time {cpu:.0f} s")
     print(f"level loop trims {trims[0]} and {trims[1]}, found on dc levels scaled by the sent-level ratio of one "
-          f"transient with a {SAMPLER_OFFSET_MV:g} mV sampler offset, rlm_trimmed from a transient at those trims")
+          f"transient at the monitor's instant ({offset_ps:+.1f} ps from the pad UI centre, {source}) with a "
+          f"{SAMPLER_OFFSET_MV:g} mV sampler offset; rlm figures at the UI centre, rlm_trimmed from a transient "
+          "at those trims")
     for name, value in figures.items():
         if isinstance(value, (int, np.integer)):
             print(f"{name} = {value}")

@@ -11,6 +11,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
+from measure import instant  # noqa: E402
 from measure import lane as measure  # noqa: E402
 from measure import ngspice  # noqa: E402
 from measure.levels import rlm  # noqa: E402
@@ -395,6 +396,12 @@ def measure_run(folder, sent, vdd, phase):
     return figures
 
 
+def instant_drift(corner, measured):
+    """Measured sampling instant less the driver bench's table, None where the table lacks the corner."""
+    table = instant.read_table()
+    return measured - table[corner] if corner in table else None
+
+
 def main():
     parser = argparse.ArgumentParser(description="whole lane in ngspice, from the parallel word to the far end")
     parser.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"))
@@ -438,6 +445,9 @@ def main():
         cpu = run_ngspice(folder)
         figures = measure_run(folder, sent, vdd, int(codes["mon_phase"]))
         figures["monitor_latency_error"] = figures["monitor_latency"] - register_latency(int(codes["mon_phase"]))
+        drift = instant_drift(corner, figures["sample_instant_ps"])
+        if drift is not None:
+            figures["sample_instant_drift_ps"] = drift
         if params is not None:
             figures.update(model_comparison(params, sent, codes, figures))
             figures["selftest_passed"] = int(bool(found["passed"]))
@@ -454,6 +464,9 @@ def main():
               f"at {corner} (passed {bool(found['passed'])}, flags {', '.join(k for k, v in found['flags'].items() if v) or 'none'}): "
               f"trim_msb {codes['trim_msb']}, trim_lsb {codes['trim_lsb']}, ofs_trim {codes['ofs_trim']}, "
               f"mon_phase {codes['mon_phase']}")
+    if drift is None:
+        print(f"{instant.TABLE} holds no instant for corner {corner}, so sample_instant_drift_ps "
+              "is not printed")
     for name, value in figures.items():
         if isinstance(value, (int, np.integer)):
             print(f"{name} = {value}")

@@ -118,3 +118,48 @@ def test_surroundings_are_the_schematics_that_the_netlist_lacks():
                                                                                       ROOT / "analog/pad_esd.sp"]
     full = "".join((ROOT / f"analog/{cell}.sp").read_text() for cell in ("predrv", "bias", "pad_esd"))
     assert bench.surroundings(full) == []
+
+
+def write_transient(path, ripple):
+    """Sent levels of the bench's pattern with raised-cosine edges on the UI boundaries, plus a ripple
+    ripple * sin(2 pi (t - boundary) / ui) that is zero at the boundaries and at the UI centre."""
+    msb, lsb = bench.pattern()
+    volts = 0.1 * bench.measure.symbols(msb, lsb)
+    ui, rise, step = bench.UI, 80e-12, 2e-12
+    time = np.arange(0, bench.stop_time(), step)
+    position = (time - bench.START) / ui
+    index = np.clip(np.floor(position + rise / 2 / ui).astype(int), 0, volts.size - 1)
+    previous = volts[np.maximum(index - 1, 0)]
+    blend = np.clip((position - index) * ui / rise + 0.5, 0, 1)
+    wave = previous + (volts[index] - previous) * (0.5 - 0.5 * np.cos(np.pi * blend))
+    wave[position < -0.5 * rise / ui] = volts[0]
+    wave += ripple * np.sin(2 * np.pi * position)
+    columns = [time, 0.6 + wave / 2, 0.6 - wave / 2, 0.6 + wave / 2, 0.6 - wave / 2]
+    names = ["time"] + bench.TRAN_VECTORS
+    path.write_text(" ".join(names) + "\n" + "\n".join(" ".join(f"{c[k]:.9g}" for c in columns)
+                                                       for k in range(time.size)) + "\n")
+    return msb, lsb
+
+
+def test_sent_levels_at_the_centre_and_at_the_monitor_instant(tmp_path):
+    msb, lsb = write_transient(tmp_path / "tran.txt", 0.01)
+    even = np.array([-0.3, -0.1, 0.1, 0.3])
+    early = bench.sent_levels(tmp_path, msb, lsb, -50e-12)
+    assert early["pad"] == pytest.approx(even, abs=2e-4)
+    assert early["far"] == pytest.approx(even, abs=2e-4)
+    assert early["instant"] == pytest.approx(even + 0.01 * np.sin(2 * np.pi * 150 / 400), abs=2e-4)
+    late = bench.sent_levels(tmp_path, msb, lsb, 50e-12)
+    assert late["instant"] == pytest.approx(even - 0.01 * np.sin(2 * np.pi * 150 / 400), abs=2e-4)
+    assert bench.sent_levels(tmp_path, msb, lsb, 0.0)["instant"] == pytest.approx(early["pad"], abs=1e-9)
+
+
+def test_sent_levels_fail_on_a_missing_or_garbled_transient(tmp_path):
+    msb, lsb = write_transient(tmp_path / "tran.txt", 0.0)
+    text = (tmp_path / "tran.txt").read_text().splitlines()
+    text[400] = text[400].replace(text[400].split()[1], "nan")
+    (tmp_path / "tran.txt").write_text("\n".join(text) + "\n")
+    with pytest.raises(LevelError):
+        bench.sent_levels(tmp_path, msb, lsb, -50e-12)
+    (tmp_path / "tran.txt").unlink()
+    with pytest.raises(LevelError):
+        bench.sent_levels(tmp_path, msb, lsb, -50e-12)
