@@ -11,7 +11,7 @@ xpcmfb vbc pbias vdd vdd sg13_lv_pmos w=4u l=1u ng=2 $ 10 uA to the vbc diode
 xpsmp vbs pbias vdd vdd sg13_lv_pmos w=4u l=1u ng=2 $ 10 uA to the vbs diode
 
 * output diodes
-xncmfb vbc vbc vss vss sg13_lv_nmos w=4u l=1u ng=2 $ 10 uA, the cmfb tail is twice this
+xncmfb vbc vbc vss vss sg13_lv_nmos w=4u l=1u ng=2 $ 10 uA, the cmfb tail (1u/1u) carries a quarter of this, 2.5 uA
 xnsmp vbs vbs vss vss sg13_lv_nmos w=2u l=1u $ 10 uA, fixed for the sampler mirrors
 
 * wire loads
