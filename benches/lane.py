@@ -11,8 +11,10 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
+from measure import instant  # noqa: E402
 from measure import lane as measure  # noqa: E402
 from measure import ngspice  # noqa: E402
+from measure.levels import rlm  # noqa: E402
 from measure.prbs import levels_from_controls, rail_bits  # noqa: E402
 
 UI = 400e-12
@@ -379,7 +381,7 @@ def measure_run(folder, sent, vdd, phase):
         values = measure.sample(time, wave, instants[place])
         for label, (begin, end) in windows.items():
             means = measure.fitted_levels(values[begin:end], sent[begin:end])
-            figures[f"rlm_{place}_{label}"] = measure.level_mismatch(means)
+            figures[f"rlm_{place}_{label}"] = rlm(means)
             if place == "pad":
                 for level, value in zip(("m3", "m1", "p1", "p3"), means):
                     figures[f"level_{label}_{level}_mv"] = 1e3 * value
@@ -392,6 +394,12 @@ def measure_run(folder, sent, vdd, phase):
     if unmeasured:
         raise BenchError(f"no finite value for {', '.join(unmeasured)}")
     return figures
+
+
+def instant_drift(corner, measured):
+    """Measured sampling instant less the driver bench's table, None where the table lacks the corner."""
+    table = instant.read_table()
+    return measured - table[corner] if corner in table else None
 
 
 def main():
@@ -437,6 +445,9 @@ def main():
         cpu = run_ngspice(folder)
         figures = measure_run(folder, sent, vdd, int(codes["mon_phase"]))
         figures["monitor_latency_error"] = figures["monitor_latency"] - register_latency(int(codes["mon_phase"]))
+        drift = instant_drift(corner, figures["sample_instant_ps"])
+        if drift is not None:
+            figures["sample_instant_drift_ps"] = drift
         if params is not None:
             figures.update(model_comparison(params, sent, codes, figures))
             figures["selftest_passed"] = int(bool(found["passed"]))
@@ -453,6 +464,9 @@ def main():
               f"at {corner} (passed {bool(found['passed'])}, flags {', '.join(k for k, v in found['flags'].items() if v) or 'none'}): "
               f"trim_msb {codes['trim_msb']}, trim_lsb {codes['trim_lsb']}, ofs_trim {codes['ofs_trim']}, "
               f"mon_phase {codes['mon_phase']}")
+    if drift is None:
+        print(f"{instant.TABLE} holds no instant for corner {corner}, so sample_instant_drift_ps "
+              "is not printed")
     for name, value in figures.items():
         if isinstance(value, (int, np.integer)):
             print(f"{name} = {value}")
