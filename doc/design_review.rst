@@ -167,7 +167,7 @@ The plan of the lane was read against the specification before design work. Each
      - margin on the stretch row; the bench did not represent the loop
      - The bench's loop reads the levels at the corner's monitor instant from ``benches/monitor_instant.toml`` (generated from lane runs by ``scripts/monitor_instant.py``), and RLM is judged at the UI centre. The lane prints the drift of its measured instant from the table, held to 5 ps by its own row. With 16 mismatch samples the binding row holds at every corner (0.966 at ff), and the stretch row of 0.98 is missed at ff, where 9 of 16 samples fall below it, because the pad is not settled at the instant. The same draws with the instant at -20 ps end at 0.986 to 0.999 (by hand, not kept), so the fix is a monitor clock about 30 ps later at ff only, which the current-starved half-UI delay, slowest at ss, cannot give. It stands in ``signoff/pending`` as ``monitor:instant_ff``.
      - the ``driver`` bench's rows rlm and rlm_stretch; the ``lane`` rows lane_rlm_pad and lane_rlm_far; row sample_instant_table
-   * - V3, smaller
+   * - also
      - The model's parameter files said ``"kind": "schematic"`` on runs that held the extracted driver, and the comments of ``analog/bias.sp`` and ``analog/driver.sp`` disagreed on the CMFB tail current.
      - a wrong label; a wrong comment
      - ``model/blocks.py`` takes the label from the netlist that was simulated. The bias comment now says 2.5 uA, a quarter of the vbc diode's current, as the driver's does (operating point: 2.52, 2.31 and 2.88 uA at tt, ss and ff, schematic).
