@@ -1,7 +1,7 @@
 Corners and crossings
 =====================
 
-Sign-off runs every bench at the three locked corners: tt (1.20 V, 25 C, typical passives), ss (1.14 V, 105 C, passives wcs) and ff (1.26 V, -40 C, passives bcs). The specification's ranges also allow the crossings below, which ``corners/crossings.toml`` defines on top of ``signoff/nelquo.toml``. Each block's shortest bench was run once at each crossing, outside CI, with ``make crossing BENCH=name CROSSING=name``. The driver, cmfb, startup and lane rows were run again at commit 8aa606d, after the driver's segment currents changed (design notes, LSB weight and trim centre); each lane run includes its block runs and the RTL's self-test on the model at that crossing. The sampler then changed (design notes, decisions that keep the last symbol at ss and -40 C), and its sampler_timing rows and the lane rows were run again at commit f51be2e, with the history run that the bench gained with it. The pad, channel and serializer rows come from the earlier round, whose circuits are unchanged, and the model row from the earlier round's driver and sampler.
+Sign-off runs every bench at the three locked corners: tt (1.20 V, 25 C, typical passives), ss (1.14 V, 105 C, passives wcs) and ff (1.26 V, -40 C, passives bcs). The specification's ranges also allow the crossings below, which ``corners/crossings.toml`` defines on top of ``signoff/nelquo.toml``. Each block's shortest bench was run once at each crossing, outside CI, with ``make crossing BENCH=name CROSSING=name``. The driver, cmfb, startup and lane rows were run again at commit 8aa606d, after the driver's segment currents changed (design notes, LSB weight and trim centre); each lane run includes its block runs and the RTL's self-test on the model at that crossing. The sampler then changed (design notes, decisions that keep the last symbol at ss and -40 C), and its sampler_timing rows and the lane rows were run again at commit f51be2e, with the history run that the bench gained with it. The pad, channel and serializer rows come from the earlier round, whose circuits are unchanged, and the model row from the earlier round's driver and sampler. Every RLM figure below was computed with the project's earlier ratio, three times the smallest level step over the span, before the standard form of IEEE 802.3, Clause 120D.3.1.2 replaced it, and the crossings have not been run again since. The runs hold neither the package model nor the on-die decoupling, and ``make crossing BENCH=driver`` now stops at a crossing, because the driver bench reads the monitor's instant from a table that holds only tt, ss and ff.
 
 .. list-table::
    :header-rows: 1
