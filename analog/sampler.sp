@@ -149,6 +149,19 @@ xptcp gip calb padcm padcm sg13_lv_pmos w=3u l=0.13u ng=1 $ half size, well on p
 xntcn gin cal_en padcm vss sg13_lv_nmos w=1.5u l=0.13u ng=1 $ half size: its drain loads gin in mission
 xptcn gin calb padcm padcm sg13_lv_pmos w=3u l=0.13u ng=1 $ half size, well on padcm: the pair has 9.9 kohm at ss, 1.14 V, -40 C, against 11.4 kohm for 3u/6u with the well on vdd
 
+* reference pass gates
+* The dac reaches its pair through a copy of the pad side's pass gates and calibration switches. With
+* the dac straight on its gates, only the pad pair's gates moved with the comparator's kick, and with
+* pads and dac at one common mode the flip at code 112 lay 77 mV beyond the dac at tt.
+xntrp refp vdd grp vss sg13_lv_nmos w=3u l=0.13u ng=1 $ same as xntip, always on
+xptrp refp vss grp refp sg13_lv_pmos w=12u l=0.13u ng=4 $ same as xptip, always on, well on its input
+xntrn refn vdd grn vss sg13_lv_nmos w=3u l=0.13u ng=1 $ same as xntin, always on
+xptrn refn vss grn refn sg13_lv_pmos w=12u l=0.13u ng=4 $ same as xptin, always on, well on its input
+xndrp grp vss refp vss sg13_lv_nmos w=1.5u l=0.13u ng=1 $ off copy of xntcp, its drain load on grp
+xpdrp grp vdd refp refp sg13_lv_pmos w=3u l=0.13u ng=1 $ off copy of xptcp, its drain load on grp
+xndrn grn vss refn vss sg13_lv_nmos w=1.5u l=0.13u ng=1 $ off copy of xntcn, its drain load on grn
+xpdrn grn vdd refn refn sg13_lv_pmos w=3u l=0.13u ng=1 $ off copy of xptcn, its drain load on grn
+
 * double-tail comparator, pmos inputs because the pads sit near 0.55 V at ss
 * The pairs sit in a well on tail, free of body effect, and are drawn in four fingers, and the hold
 * devices are 3u. At ss, 1.14 V, -40 C the pad must then hold a symbol 120 ps after sclk falls, against
@@ -158,8 +171,8 @@ xptcn gin calb padcm padcm sg13_lv_pmos w=3u l=0.13u ng=1 $ half size, well on p
 xtail tail sclk vdd vdd sg13_lv_pmos w=10u l=0.13u ng=4 $ evaluates while sclk is low, four fingers like the pairs
 xisp dn gip tail tail sg13_lv_pmos w=10u l=0.13u ng=4 $ about 10 fF of gate on the pad, wide for current at ss and -40 C; well on tail and four fingers for current
 xisn dp gin tail tail sg13_lv_pmos w=10u l=0.13u ng=4 $ about 10 fF of gate on the pad, wide for current at ss and -40 C; well on tail and four fingers for current
-xirp dp refp tail tail sg13_lv_pmos w=10u l=0.13u ng=4 $ same as the signal pair so the threshold follows the dac
-xirn dn refn tail tail sg13_lv_pmos w=10u l=0.13u ng=4 $ same as the signal pair so the threshold follows the dac
+xirp dp grp tail tail sg13_lv_pmos w=10u l=0.13u ng=4 $ same as the signal pair so the threshold follows the dac
+xirn dn grn tail tail sg13_lv_pmos w=10u l=0.13u ng=4 $ same as the signal pair so the threshold follows the dac
 xrsdn dn sclk vss vss sg13_lv_nmos w=1u l=0.13u ng=1 $ resets the integrating node while sclk is high
 xrsdp dp sclk vss vss sg13_lv_nmos w=1u l=0.13u ng=1 $ resets the integrating node while sclk is high
 xnlt sclkb sclk vss vss sg13_lv_nmos w=1u l=0.13u ng=1 $ latch clock
@@ -340,6 +353,8 @@ xfo1 d1 c312b c312 mon_dec1 vdd vss sampler_dff wn=1.5u wp=3u
 * wires
 cest_gip gip vss 1f $ estimated wire load
 cest_gin gin vss 1f $ estimated wire load
+cest_grp grp vss 1f $ estimated wire load
+cest_grn grn vss 1f $ estimated wire load
 cest_dn dn vss 2f $ estimated wire load
 cest_gp gp vss 2f $ estimated wire load
 cest_gn gn vss 2f $ estimated wire load

@@ -33,9 +33,11 @@ TMAX = 5e-9
 # this pitch both give one clean flip at 358 mV.
 PITCH = 100e-12
 DECISION_SETTLE = 0.75e-9
-# binary search of the sampler's threshold at code 112 with the DAC settled, from its DC value
+# binary search of the sampler's threshold with the DAC settled, from its DC value
 SEARCH_STEPS_MV = [32, 16, 8, 4, 2, 1, 0.5, 0.25]
 SEARCH_START = 8
+FAR_CODES = (16, 48, 80, 112)
+ZERO_CODE = 64
 WAVES = ["refp", "refn", "xsmp.sclk", "xsmp.dq", "th0", "th6", "inp", "inn"]
 
 
@@ -60,18 +62,19 @@ def dc_thresholds(env, codes):
     return {int(code): value for code, value in rows}, cpu
 
 
-def sampler_threshold(env, code, dc):
+def sampler_threshold(env, code, dc, common_mode=None, name=None):
     """Pad differential at which the sampler flips with the DAC settled at code, in volts.
 
-    At the far codes it lies 24 to 44 mV beyond the DAC's output, so the pads of the far
-    moves' decision check are placed from it and not from the DAC.
+    The flip moves with the pads' common mode against the DAC's, about 2 mV for each mV at
+    code 112, so the far moves' decision check places its pads from a search at its own
+    common mode and not from the DAC.
     """
     opens = [edge_time(0, SEARCH_START + i) + WINDOW_OPEN for i in range(len(SEARCH_STEPS_MV))]
     done = opens[-1] + PHASE_PERIOD
     sar = [("acc", opens, SEARCH_STEPS_MV, SEARCH_STEPS_MV, (0.0, done + 1e-9))]
-    name = f"search{code}"
+    name = name or f"search{code}"
     lines = circuit(env, [(0.0, 0.0)], [(0.0, 0.0)], [(0.0, 0.0)], [(0.0, dc[code])], sar=sar, clocks="ph0",
-                    thr_codes=[(0.0, code)])
+                    thr_codes=[(0.0, code)], common_mode=common_mode)
     lines += control(done + 0.2e-9, f"{name}.dat", ["acc"])
     cpu = run(env, name, lines, f"sampler threshold at dac code {code}")
     time, waves = read(os.path.join(env["SIGNOFF_DIR"], f"{name}.dat"), ["acc", "i_smp", "i_dac"])
@@ -166,10 +169,24 @@ def measure_run(name, time, waves, records, dc, vdd):
     return figures, errors
 
 
+def far_threshold_errors(env, dc):
+    """Sampler threshold less what the model takes at the far codes, pads at vdd/2, in mV.
+
+    The driver's common-mode loop holds the pads at vdd/2, where the DAC's outputs sit too.
+    """
+    flips, cpu = {}, 0.0
+    for code in (ZERO_CODE, *FAR_CODES):
+        flips[code], search_cpu = sampler_threshold(env, code, dc, common_mode=env["vdd"] / 2, name=f"middle{code}")
+        cpu += search_cpu
+    errors, worst = measure.threshold_error({code: dc[code] * 1e3 for code in flips},
+                                            {code: value * 1e3 for code, value in flips.items()}, FAR_CODES)
+    return errors, worst, (flips[ZERO_CODE] - dc[ZERO_CODE]) * 1e3, cpu
+
+
 def main():
     env = environment()
     transistor_check(env["SIGNOFF_NETLIST"])
-    codes = {0, 127}
+    codes = {0, 127, ZERO_CODE, *FAR_CODES}
     for _, steps in RUNS.values():
         codes |= {code + offset for _, _, code, _ in steps for offset in (-1, 0, 1)}
     dc, cpu = dc_thresholds(env, sorted(codes))
@@ -183,6 +200,11 @@ def main():
     flips[16] = dc[16] - (flips[112] - dc[112])
     cpu += search_cpu
     figures["flip_from_dac_mv_112"] = (flips[112] - dc[112]) * 1e3
+    errors_mv, worst_code, zero_mv, far_cpu = far_threshold_errors(env, dc)
+    cpu += far_cpu
+    figures["threshold_mv_64"] = zero_mv
+    figures.update({f"far_threshold_error_mv_{code}": value for code, value in errors_mv.items()})
+    figures["far_threshold_error_mv"] = errors_mv[worst_code]
     errors = 0
     for name, (words_name, steps) in RUNS.items():
         found, window, wrong, run_cpu = step_run(env, name, words_name, steps, dc, flips)
@@ -196,8 +218,8 @@ def main():
         figures[f"{name}_margin_ns"] = margin
 
     print(f"dac_step: schematic transistors at corner {env['SIGNOFF_CORNER']}, temperature "
-          f"{os.environ.get('SIGNOFF_TEMP', 'of the corner')}, the DAC's operating points, a threshold search and two "
-          f"step runs in ngspice, cpu {cpu:.0f} s")
+          f"{os.environ.get('SIGNOFF_TEMP', 'of the corner')}, the DAC's operating points, six threshold searches and "
+          f"two step runs in ngspice, cpu {cpu:.0f} s")
     print(f"the real sampler loads refp and refn; ph0 clocks it at 625 MHz from {PRE_ROLL} periods before each "
           f"window's end through the {CHECK_WORDS} checked word clocks (mon_phase 0), and its clock rests low in "
           "between")
@@ -210,6 +232,10 @@ def main():
     print(f"far moves 16 to 112 and back against THR_SETTLE_WORDS ({figures['far_window_ns']:.1f} ns), "
           f"scan steps 63 to 64 and back against SCAN_SETTLE_WORDS ({figures['scan_window_ns']:.1f} ns), "
           "both read from rtl/nelquo_pkg.sv")
+    print(f"far codes: binary searches with the DAC settled at codes {ZERO_CODE} and "
+          f"{', '.join(map(str, FAR_CODES))} and the pads at vdd/2; the model takes the DAC's DC value plus the "
+          f"threshold at code {ZERO_CODE}, and far_threshold_error_mv is the largest difference, at code {worst_code}; "
+          "flip_from_dac_mv_112 is the search with the pads 20 mV lower")
     for name in RUNS:
         worst = figures.pop(f"{name}_worst")
         print(f"{name}: the {worst} step settles last")

@@ -59,7 +59,7 @@ def edge_time(phase, n):
 
 
 def circuit(env, mp0, mp1, cal, pattern, sar=None, trim=None, static_code=0, clocks="all", thr_codes=None,
-            ph0_bursts=None, ph0_pitch=None):
+            ph0_bursts=None, ph0_pitch=None, common_mode=None):
     """Sampler deck lines.
 
     mp0, mp1, cal: PWL point lists of the control inputs, in volts.
@@ -70,9 +70,11 @@ def circuit(env, mp0, mp1, cal, pattern, sar=None, trim=None, static_code=0, clo
     thr_codes: list of (time, code), the threshold code from each time on, else code 64.
     ph0_bursts: list of (begin, end); ph0 then runs only for its periods that lie inside one of them.
     ph0_pitch: longest time step inside a burst (see burst_points).
+    common_mode: pad common mode in volts, else 20 mV under vdd/2, the low edge of the driver window.
     """
     vdd = env["vdd"]
     half = vdd / 2
+    pad_mid = half - 0.02 if common_mode is None else common_mode
     lines = [
         f".include {env['SIGNOFF_HEADER']}",
         f".include {env['SIGNOFF_NETLIST']}",
@@ -120,7 +122,6 @@ def circuit(env, mp0, mp1, cal, pattern, sar=None, trim=None, static_code=0, clo
     lines += [
         "xdac th0 th1 th2 th3 th4 th5 th6 refp refn vdac 0 thr_dac",
         "",
-        # the pad common mode sits 20 mV under vdd/2, the low edge of the driver window
         "* pads through 25 ohm, pattern plus the search integrators",
         f"vpat pat 0 {pwl(pattern)}",
     ]
@@ -137,8 +138,8 @@ def circuit(env, mp0, mp1, cal, pattern, sar=None, trim=None, static_code=0, clo
             terms.append(f"((time >= {begin:.6e}) && (time < {end:.6e}) ? v({node}) : 0)")
         offset = " + ".join(terms)
     lines += [
-        f"bpadp padp_src 0 v = {half - 0.02} + 0.5 * (v(pat) + {offset})",
-        f"bpadn padn_src 0 v = {half - 0.02} - 0.5 * (v(pat) + {offset})",
+        f"bpadp padp_src 0 v = {pad_mid:.6g} + 0.5 * (v(pat) + {offset})",
+        f"bpadn padn_src 0 v = {pad_mid:.6g} - 0.5 * (v(pat) + {offset})",
         "rpadp padp_src inp 25",
         "rpadn padn_src inn 25",
         "xpadp inp vpad 0 pad_esd",

@@ -85,3 +85,24 @@ def margin(window, settles):
             raise ValueError(f"margin: settle time {name} is {value}")
     name = max(settles, key=settles.get)
     return name, window - settles[name]
+
+
+def threshold_error(dac, flips, codes, zero=64):
+    """Sampler threshold less what the model takes at each code, and the code of the largest.
+
+    dac and flips map codes to the DAC's output and to the pad differential at which the
+    sampler flips. The model takes the DAC's output plus the offset found at the zero code.
+    """
+    codes = list(codes)
+    if not codes:
+        raise ValueError("threshold error: no codes given")
+    for code in codes + [zero]:
+        for name, values in (("DAC output", dac), ("sampler threshold", flips)):
+            if code not in values:
+                raise ValueError(f"threshold error: no {name} at code {code}")
+            if not np.isfinite(float(values[code])):
+                raise ValueError(f"threshold error: the {name} at code {code} is {values[code]}")
+    offset = float(flips[zero]) - float(dac[zero])
+    errors = {code: float(flips[code]) - float(dac[code]) - offset for code in codes}
+    worst = max(codes, key=lambda code: abs(errors[code]))
+    return errors, worst

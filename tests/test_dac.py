@@ -144,3 +144,53 @@ def test_margin_rejects_missing_or_bad_settles():
         dac.margin(1e-6, {"up": float("nan")})
     with pytest.raises(ValueError):
         dac.margin(1e-6, {"up": -1e-9})
+
+
+FAR_CODES = (16, 48, 80, 112)
+DAC_MV = {16: -299.7, 48: -99.9, 64: 0.1, 80: 100.0, 112: 300.1}
+
+
+def test_threshold_error_less_the_offset_at_code_64():
+    flips = {code: 1.1 * value + 2.0 for code, value in DAC_MV.items()}
+    errors, worst = dac.threshold_error(DAC_MV, flips, FAR_CODES)
+    assert errors[112] == pytest.approx(30.01 - 0.01)
+    assert errors[16] == pytest.approx(-29.97 - 0.01)
+    assert errors[48] == pytest.approx(-9.99 - 0.01)
+    assert errors[80] == pytest.approx(10.0 - 0.01)
+    assert worst == 112
+
+
+@pytest.mark.parametrize("outer, inner, expected", [(31.0, -20.0, 112), (-20.0, 31.0, 16)])
+def test_threshold_error_takes_the_largest_magnitude_either_way(outer, inner, expected):
+    flips = dict(DAC_MV)
+    flips[112] = DAC_MV[112] + outer
+    flips[16] = DAC_MV[16] + inner
+    errors, worst = dac.threshold_error(DAC_MV, flips, FAR_CODES)
+    assert worst == expected
+    assert errors[worst] == pytest.approx(31.0)
+
+
+def test_threshold_error_keeps_the_sign_of_a_threshold_inside_the_dac():
+    flips = {code: 0.9 * value for code, value in DAC_MV.items()}
+    errors, worst = dac.threshold_error(DAC_MV, flips, FAR_CODES)
+    assert worst == 112
+    assert errors[112] == pytest.approx(-30.0, abs=0.02)
+    assert errors[16] > 0
+
+
+@pytest.mark.parametrize("change", [
+    lambda d, f: f.pop(64),
+    lambda d, f: d.pop(48),
+    lambda d, f: f.update({80: float("nan")}),
+    lambda d, f: d.update({112: "garbled"}),
+])
+def test_threshold_error_missing_or_garbled_input_fails(change):
+    dac_mv, flips = dict(DAC_MV), dict(DAC_MV)
+    change(dac_mv, flips)
+    with pytest.raises(ValueError):
+        dac.threshold_error(dac_mv, flips, FAR_CODES)
+
+
+def test_threshold_error_without_codes_fails():
+    with pytest.raises(ValueError):
+        dac.threshold_error(DAC_MV, DAC_MV, [])
