@@ -117,7 +117,7 @@ The one-code step of the scan
    The step from 63 to 64 toggles every bit. Inner string nodes swing for about 30 ns and couple into refp, so the output overshoots by about a code and returns slowly. Going down takes up to 191 ns at ss and 105 C, against up to 142 ns going up, which left 13.5 ns at a 32-word scan settle. The scan now waits 48 word clocks (307.2 ns) a code, which adds 4,064 word clocks. At ff and 105 C this step is only 3.04 mV, with code 64 at -1.56 mV. The model applies the far-move response to every code change, so it does not show this overshoot.
 
 Sampler threshold beyond the DAC at the far codes
-   The monitor's decisions at codes 16 and 112 flip 25 to 39 mV beyond the DAC's output at every corner and at -40 and 105 C (binary search of the pad voltage in the ``dac_step`` bench with the DAC settled, schematic), and 43.5 mV on a slow ramp at ff and -40 C. At code 64 the threshold sits within 0.2 mV of zero. The model takes the threshold as the DAC's output plus the offset measured at code 64, so the loops on the model do not see it. The level loop trims the outer levels to the span of the flips at codes 16 and 112, so on silicon it would reach for levels about 10 % above the targets. This is not fixed and stands in ``signoff/pending``.
+   With the pads 20 mV under vdd/2 the flips at codes 16 and 112 lay 25 to 39 mV beyond the DAC's output at every corner and at -40 and 105 C, and with the pads at vdd/2 they lay 71 mV beyond it at tt. The DAC was not the cause. With refp and refn from ideal sources at the DAC's common mode the flip at code 112 stayed 37.75 mV out, and with both sides at the pads' common mode it lay 77.25 mV out (scratch decks at tt, 25 C, schematic, not kept). The pad pair's gates sit behind the input pass gates and move with the comparator's kick, while the reference pair's gates sat straight on the DAC's 1 pF, so the two pairs integrated at different overdrives. The DAC now reaches its pair through copies of the pass gates and of the off calibration switches. The flips then lie within 1.25 mV of the DAC from code 16 to 112 at tt with the pads at vdd/2. Against what the model takes, the far-code error is 0.5 to 2.98 mV at every corner and temperature except ss at -40 C, where it is -4.5 mV (row dac_far_threshold, dac_step bench at 0fa0ca6, schematic). The pairs' gain still follows their common mode, so the flip at code 112 moves about 1.9 mV for each mV that the pads sit below the DAC's common mode (-31 to -44 mV with the pads 20 mV low). The lane's pad common mode sits 3 to 12 mV under vdd/2, which would move the far flips inward by about 6 to 24 mV. A DAC whose common mode follows the pads' would remove that, and was not built.
 
 Long time steps in the DAC step bench
    A clocked sampler costs about one CPU second for each simulated nanosecond, so the bench clocks it only in bursts around each checked window. With 5 ns time steps on the clock's plateaus the decisions at code 112 came out wrong in bands, alternated and showed a wake-up transient, which were errors of the simulation. Time steps are held to 100 ps inside the bursts, and the decisions then flip cleanly. Clocking throughout moved the settle times by at most 1.4 ns at ss and 105 C.
