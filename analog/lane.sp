@@ -1,4 +1,4 @@
-* transmitter lane: clocks, two serializer rails, pre-drivers, driver, bias, monitor and pads
+* transmitter lane: clocks, two serializer rails, pre-drivers, driver, bias, monitor, pads and decoupling
 .include rail.sp
 
 .subckt lane
@@ -38,4 +38,11 @@ xsmp txp txn refp refn p0 p0b p90 p90b p180 p180b p270 p270b c312 c312b
 * pads
 xpadp txp vdd_drv vss pad_esd
 xpadn txn vdd_drv vss pad_esd
+
+* decoupling
+xdcdrv vdd_drv vss decap_drv
+xdcser vdd_ser vss decap_ser
+xdcclk vdd_clk vss decap_clk
+xdcsmp vdd_smp vss decap_smp
+xdcbias vdd_bias vss decap_bias
 .ends lane

@@ -13,6 +13,7 @@ sys.path.insert(0, str(ROOT))
 
 from measure import lane as measure  # noqa: E402
 from measure import ngspice  # noqa: E402
+from measure import supply as supply_measure  # noqa: E402
 from measure.prbs import levels_from_controls, rail_bits  # noqa: E402
 
 UI = 400e-12
@@ -47,6 +48,13 @@ SUPPLIES = {
     "vdd_bias": "p_bias_mw",
 }
 WAVEFILE = "lane.dat"
+
+# package of every rail and of the die ground, assumed until the package is drawn
+PACKAGE_INDUCTANCE = 0.5e-9
+PACKAGE_RESISTANCE = 0.1
+DIE_GROUND = "vss_die"
+# decap layout beyond the drawn gate: diffusion contacts, poly ends, substrate ties and spacing
+DECAP_ALLOWANCE = 0.5
 
 
 class BenchError(RuntimeError):
@@ -85,7 +93,7 @@ def supply_voltage(header):
     raise BenchError(f"{header} sets no .param vdd, and SIGNOFF_VDD is not set")
 
 
-def clock_source(name, delay, period):
+def clock_source(name, delay, period, reference="0"):
     # start each clock in the state it has when running, because with every phase
     # low no 4:1 window is open, both outputs sit low and the operating point is
     # a dead H-bridge that the CMFB needs microseconds to leave
@@ -96,11 +104,11 @@ def clock_source(name, delay, period):
         shape = f"{{vdd}} 0 {fall:.6g}"
     else:
         shape = f"0 {{vdd}} {rise:.6g}"
-    return (f"v{name} {name}_src 0 pulse({shape} {EDGE:.3g} {EDGE:.3g} {width:.6g} {period:.6g})\n"
+    return (f"v{name} {name}_src {reference} pulse({shape} {EDGE:.3g} {EDGE:.3g} {width:.6g} {period:.6g})\n"
             f"r{name} {name}_src {name} 50\n")
 
 
-def rail_source(node, values):
+def rail_source(node, values, reference="0"):
     """PWL of one rail bit, each cycle's value launched 0.5 ns after its clk312 edge."""
     points = ["0 0"]
     old = 0
@@ -112,7 +120,7 @@ def rail_source(node, values):
         points.append(f"{launch - EDGE / 2:.6g} {level if old else 0}")
         points.append(f"{launch + EDGE / 2:.6g} {level if value else 0}")
         old = value
-    return f"v{node} {node}_src 0 pwl({' '.join(points)})\nr{node} {node}_src {node} 1k\n"
+    return f"v{node} {node}_src {reference} pwl({' '.join(points)})\nr{node} {node}_src {node} 1k\n"
 
 
 def stimulus(rail_msb, rail_lsb):
@@ -159,13 +167,13 @@ def code_bits(codes):
     return bits
 
 
-def code_source(port, before, after, switch):
+def code_source(port, before, after, switch, reference="0"):
     """Static code bit, moved from its value before to its value after at the switch instant."""
     if before == after:
         return f"rs_{port} {'static_hi' if after else 'static_lo'} {port} 1k\n"
     start = "{vdd}" if before else "0"
     end = "{vdd}" if after else "0"
-    return (f"vs_{port} {port}_src 0 pwl(0 {start} {switch:.6g} {start} {switch + EDGE:.6g} {end})\n"
+    return (f"vs_{port} {port}_src {reference} pwl(0 {start} {switch:.6g} {start} {switch + EDGE:.6g} {end})\n"
             f"rs_{port} {port}_src {port} 1k\n")
 
 
@@ -223,35 +231,40 @@ def write_deck(folder, header, netlist, lane, channel, far_end, rails, codes):
     lines.append(".nodeset v(txp)={vdd/2} v(txn)={vdd/2}")
     lines.append("")
 
-    lines.append("* supplies")
+    lines.append("* board supplies and package")
     for supply in SUPPLIES:
-        lines.append(f"v{supply} {supply} 0 {{vdd}}")
+        lines.append(f"v{supply} {supply}_board 0 {{vdd}}")
+        lines.append(f"rpackage_{supply} {supply}_board {supply}_package {PACKAGE_RESISTANCE:g}")
+        lines.append(f"lpackage_{supply} {supply}_package {supply} {PACKAGE_INDUCTANCE:g}")
+    lines.append(f"rpackage_vss 0 vss_package {PACKAGE_RESISTANCE:g}")
+    lines.append(f"lpackage_vss vss_package {DIE_GROUND} {PACKAGE_INDUCTANCE:g}")
     lines.append("vvdd_far vdd_far 0 {vdd}")
     lines.append("")
 
+    # the clocks, the logic and the reference sit on the same die, so their sources return to die ground
     lines.append("* clocks")
-    text = clock_source("clk312", FIRST_EDGE, CYCLE)
+    text = clock_source("clk312", FIRST_EDGE, CYCLE, DIE_GROUND)
     for k, name in enumerate(("ph0", "ph90", "ph180", "ph270")):
-        text += clock_source(name, FIRST_EDGE + k * UI, PHASE_PERIOD)
+        text += clock_source(name, FIRST_EDGE + k * UI, PHASE_PERIOD, DIE_GROUND)
     lines.append(text)
 
     # 1 kohm is about the output resistance of the small logic cell that drives a rail
     lines.append("* rails")
     text = ""
     for k in range(8):
-        text += rail_source(f"rm{k}", msb_bits[:, k])
-        text += rail_source(f"rl{k}", lsb_bits[:, k])
+        text += rail_source(f"rm{k}", msb_bits[:, k], DIE_GROUND)
+        text += rail_source(f"rl{k}", lsb_bits[:, k], DIE_GROUND)
     lines.append(text)
 
     lines.append("* reference current")
-    lines.append("iiref 0 iref 50u")
-    lines.append("riref iref 0 1meg")
+    lines.append(f"iiref {DIE_GROUND} iref 50u")
+    lines.append(f"riref iref {DIE_GROUND} 1meg")
     lines.append("")
 
     # the codes start at the logic's values and the trims move to code 16 after the segment
     lines.append("* static codes")
-    lines.append("vstatic_lo static_lo 0 0")
-    lines.append("vstatic_hi static_hi 0 {vdd}")
+    lines.append(f"vstatic_lo static_lo {DIE_GROUND} 0")
+    lines.append(f"vstatic_hi static_hi {DIE_GROUND} {{vdd}}")
     final = code_bits(codes)
     untrimmed = code_bits(dict(codes, trim_msb=UNTRIMMED_CODE, trim_lsb=UNTRIMMED_CODE))
     switch = FIRST_EDGE + PAD_DELAY + (UNTRIMMED_FIRST + 4) * UI
@@ -260,19 +273,20 @@ def write_deck(folder, header, netlist, lane, channel, far_end, rails, codes):
         raise BenchError(f"{lane} code ports {sorted(static)} differ from {sorted(final)}")
     text = ""
     for port in static:
-        text += code_source(port, final[port], untrimmed[port], switch)
+        text += code_source(port, final[port], untrimmed[port], switch, DIE_GROUND)
     lines.append(text)
 
     lines.append("* lane, channel and far end")
-    nodes = ["0" if port == "vss" else port for port in ports]
+    nodes = [DIE_GROUND if port == "vss" else port for port in ports]
     lines.append("xl " + " ".join(nodes) + " lane")
     lines.append("xch txp txn farp farn channel")
     lines.append("xfar farp farn vdd_far 0 far_end")
-    lines.append("cmon0 mon_dec0 0 5f")
-    lines.append("cmon1 mon_dec1 0 5f")
+    lines.append(f"cmon0 mon_dec0 {DIE_GROUND} 5f")
+    lines.append(f"cmon1 mon_dec1 {DIE_GROUND} 5f")
     lines.append("")
 
     saved = ["v(txp)", "v(txn)", "v(farp)", "v(farn)", "v(clk312)", "v(mon_dec0)", "v(mon_dec1)", "v(xl.xsmp.sclk)"]
+    saved += [f"v({supply})" for supply in SUPPLIES] + [f"v({DIE_GROUND})"]
     charges = [f"q_{supply}" for supply in SUPPLIES]
     lines += [".control",
               "set num_threads=1",
@@ -309,6 +323,7 @@ def measure_run(folder, sent, vdd, phase):
     needed = ["time", "v(txp)", "v(txn)", "v(farp)", "v(farn)", "v(clk312)", "v(mon_dec0)", "v(mon_dec1)",
               "v(xl.xsmp.sclk)"]
     needed += [f"q_{supply}" for supply in SUPPLIES]
+    needed += [f"v({supply})" for supply in SUPPLIES] + [f"v({DIE_GROUND})"]
     missing = [name for name in needed if name not in waves]
     if missing:
         raise BenchError(f"{WAVEFILE} lacks {', '.join(missing)}")
@@ -352,6 +367,12 @@ def measure_run(folder, sent, vdd, phase):
         figures[name] = 1e3 * energy / (window[1] - window[0])
         total += energy
     figures["energy_pj_per_bit"] = 1e12 * total / (2 * SEGMENT)
+
+    # supply ripple at the die over the same window
+    ground = waves[f"v({DIE_GROUND})"]
+    for supply in SUPPLIES:
+        figures[f"ripple_{supply}_mv"] = 1e3 * supply_measure.ripple(time, waves[f"v({supply})"], ground, *window)
+    figures["ripple_ground_mv"] = 1e3 * supply_measure.ripple(time, ground, np.zeros_like(ground), *window)
 
     # sampler clock and monitor decisions
     # the strongarm evaluates on the falling edge of sclk
@@ -434,9 +455,15 @@ def main():
             rails, codes, params, found = logic_stimulus(folder, args.header, args.netlist, corner)
         sent = write_deck(folder, args.header, args.netlist, args.lane, args.channel, args.far_end, rails, codes)
         (folder / "rails.txt").write_text("".join(f"{m:02x} {l:02x}\n" for m, l in zip(*rails)))
+        decap = supply_measure.device_area(Path(args.netlist).read_text(), "decap")
+        used = [cell for cell in supply_measure.instance_cells(Path(args.lane).read_text(), "lane")
+                if cell.startswith("decap")]
+        if not used or any(cell not in decap for cell in used):
+            raise BenchError(f"the lane holds decap cells {used or 'none'}, the netlist defines {sorted(decap)}")
         cpu = run_ngspice(folder)
         figures = measure_run(folder, sent, vdd, int(codes["mon_phase"]))
         figures["monitor_latency_error"] = figures["monitor_latency"] - register_latency(int(codes["mon_phase"]))
+        figures["decap_area_um2"] = (1 + DECAP_ALLOWANCE) * sum(decap[cell] for cell in used)
         if params is not None:
             figures.update(model_comparison(params, sent, codes, figures))
             figures["selftest_passed"] = int(bool(found["passed"]))
@@ -446,6 +473,10 @@ def main():
 
     kind = "behavioural stand-ins" if ideal else f"transistors ({ngspice.views(Path(args.netlist).read_text())})"
     print(f"lane on {kind}, corner {corner}, ngspice cpu time {cpu:.0f} s")
+    print(f"package: {1e9 * PACKAGE_INDUCTANCE:g} nH in series with {PACKAGE_RESISTANCE:g} ohm from the board to each of "
+          f"{', '.join(SUPPLIES)} and to the die ground; channel and far end on board ground")
+    print("decap device area (um^2): " + ", ".join(f"{cell} {decap[cell]:.0f}" for cell in used)
+          + f", with {100 * DECAP_ALLOWANCE:.0f} % added for layout in decap_area_um2")
     if found is None:
         print("rails and codes given by hand, so the logic and the model were not run")
     else:

@@ -174,3 +174,19 @@ isup vdd vss 0.5m
 .subckt pad_esd pad vdd vss
 cpad pad vss 200f
 .ends pad_esd
+
+.subckt decap_drv vdd vss
+xc vdd vss cap_cmim w=80u l=80u
+.ends decap_drv
+.subckt decap_ser vdd vss
+xc vdd vss cap_cmim w=80u l=80u
+.ends decap_ser
+.subckt decap_clk vdd vss
+xc vdd vss cap_cmim w=80u l=80u
+.ends decap_clk
+.subckt decap_smp vdd vss
+xc vdd vss cap_cmim w=80u l=80u
+.ends decap_smp
+.subckt decap_bias vdd vss
+xc vdd vss cap_cmim w=80u l=80u
+.ends decap_bias
