@@ -37,3 +37,11 @@ xfast vss vdd vss vss sg13_lv_nmos w=200u l=2u ng=20 $ 5 pF, the mirror draws dc
 xslow vss damp vss vss sg13_lv_nmos w=200u l=2u ng=20 $ 5 pF, damping branch
 xdamp vdd damp vss rsil w=10u l=13u $ 10 ohm, sqrt(1 nH / 10 pF)
 .ends decap_bias
+
+.subckt decap vdd_drv vdd_ser vdd_clk vdd_smp vdd_bias vss
+xdrv vdd_drv vss decap_drv
+xser vdd_ser vss decap_ser
+xclk vdd_clk vss decap_clk
+xsmp vdd_smp vss decap_smp
+xbias vdd_bias vss decap_bias
+.ends decap

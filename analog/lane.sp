@@ -40,9 +40,5 @@ xpadp txp vdd_drv vss pad_esd
 xpadn txn vdd_drv vss pad_esd
 
 * decoupling
-xdcdrv vdd_drv vss decap_drv
-xdcser vdd_ser vss decap_ser
-xdcclk vdd_clk vss decap_clk
-xdcsmp vdd_smp vss decap_smp
-xdcbias vdd_bias vss decap_bias
+xdecap vdd_drv vdd_ser vdd_clk vdd_smp vdd_bias vss decap
 .ends lane

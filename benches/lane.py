@@ -455,15 +455,16 @@ def main():
             rails, codes, params, found = logic_stimulus(folder, args.header, args.netlist, corner)
         sent = write_deck(folder, args.header, args.netlist, args.lane, args.channel, args.far_end, rails, codes)
         (folder / "rails.txt").write_text("".join(f"{m:02x} {l:02x}\n" for m, l in zip(*rails)))
-        decap = supply_measure.device_area(Path(args.netlist).read_text(), "decap")
-        used = [cell for cell in supply_measure.instance_cells(Path(args.lane).read_text(), "lane")
-                if cell.startswith("decap")]
-        if not used or any(cell not in decap for cell in used):
-            raise BenchError(f"the lane holds decap cells {used or 'none'}, the netlist defines {sorted(decap)}")
+        if "decap" not in supply_measure.instance_cells(Path(args.lane).read_text(), "lane"):
+            raise BenchError(f"{args.lane} holds no decap")
+        netlist_text = Path(args.netlist).read_text()
+        decap = {cell: supply_measure.device_area(netlist_text, cell) for cell in
+                 supply_measure.instance_cells(netlist_text, "decap")}
+        decap_area = supply_measure.device_area(netlist_text, "decap")
         cpu = run_ngspice(folder)
         figures = measure_run(folder, sent, vdd, int(codes["mon_phase"]))
         figures["monitor_latency_error"] = figures["monitor_latency"] - register_latency(int(codes["mon_phase"]))
-        figures["decap_area_um2"] = (1 + DECAP_ALLOWANCE) * sum(decap[cell] for cell in used)
+        figures["decap_area_um2"] = (1 + DECAP_ALLOWANCE) * decap_area
         if params is not None:
             figures.update(model_comparison(params, sent, codes, figures))
             figures["selftest_passed"] = int(bool(found["passed"]))
@@ -475,7 +476,7 @@ def main():
     print(f"lane on {kind}, corner {corner}, ngspice cpu time {cpu:.0f} s")
     print(f"package: {1e9 * PACKAGE_INDUCTANCE:g} nH in series with {PACKAGE_RESISTANCE:g} ohm from the board to each of "
           f"{', '.join(SUPPLIES)} and to the die ground; channel and far end on board ground")
-    print("decap device area (um^2): " + ", ".join(f"{cell} {decap[cell]:.0f}" for cell in used)
+    print("decap device area (um^2): " + ", ".join(f"{cell} {value:.0f}" for cell, value in decap.items())
           + f", with {100 * DECAP_ALLOWANCE:.0f} % added for layout in decap_area_um2")
     if found is None:
         print("rails and codes given by hand, so the logic and the model were not run")

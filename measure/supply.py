@@ -36,58 +36,62 @@ def statements(text):
             yield words
 
 
-def device_area(text, prefix):
-    """Drawn area in um^2 of the MOS gates, MIM plates and resistor bodies in every subcircuit whose name
-    starts with prefix."""
-    area = {}
+def subcircuits(text):
+    """Statements of every subcircuit by lower-case name."""
+    cells = {}
     inside = None
     for words in statements(text):
-        line = " ".join(words)
         keyword = words[0].lower()
         if keyword == ".subckt":
             if inside is not None:
                 raise MeasureError(f"subcircuit {inside} has no .ends")
-            name = words[1].lower() if len(words) > 1 else ""
-            inside = name if name.startswith(prefix) else None
-            if inside is not None:
-                area[inside] = 0.0
+            if len(words) < 2:
+                raise MeasureError("a .subckt line without a name")
+            inside = words[1].lower()
+            cells[inside] = []
         elif keyword.startswith(".ends"):
             inside = None
-        elif inside is not None and keyword.startswith("x"):
-            model = next((word.lower() for word in words[1:] if "=" not in word and re.match(
-                r"^(sg13_lv_[np]mos|cap_cmim|rsil|rppd)$", word.lower())), None)
-            if model is None:
-                raise MeasureError(f"{inside}: {line} is no MOS or MIM capacitor or resistor")
-            values = dict(word.lower().split("=", 1) for word in words if "=" in word)
-            if "w" not in values or "l" not in values:
-                raise MeasureError(f"{inside}: {line} gives no w and l")
-            count = spice_number(values.get("m", "1"))
-            area[inside] += 1e12 * spice_number(values["w"]) * spice_number(values["l"]) * count
+        elif inside is not None:
+            cells[inside].append(words)
     if inside is not None:
         raise MeasureError(f"subcircuit {inside} has no .ends")
-    if not area:
-        raise MeasureError(f"no subcircuit named {prefix}* in the netlist")
-    empty = [name for name, value in area.items() if value <= 0]
-    if empty:
-        raise MeasureError(f"subcircuits without devices: {', '.join(empty)}")
-    return area
+    return cells
+
+
+def device_area(text, cell):
+    """Drawn area in um^2 of the MOS gates, MIM plates and resistor bodies in cell and the cells below it."""
+    cells = subcircuits(text)
+
+    def area(name, path):
+        if name not in cells:
+            raise MeasureError(f"no subcircuit {name} in the netlist")
+        if name in path:
+            raise MeasureError(f"subcircuit {name} instantiates itself")
+        total = 0.0
+        for words in cells[name]:
+            line = " ".join(words)
+            if not words[0].lower().startswith("x"):
+                raise MeasureError(f"{name}: {line} is no kit device or cell instance")
+            nodes = [word.lower() for word in words[1:] if "=" not in word]
+            values = dict(word.lower().split("=", 1) for word in words if "=" in word)
+            if nodes and re.match(r"^(sg13_lv_[np]mos|cap_cmim|rsil|rppd)$", nodes[-1]):
+                if "w" not in values or "l" not in values:
+                    raise MeasureError(f"{name}: {line} gives no w and l")
+                count = spice_number(values.get("m", "1"))
+                total += 1e12 * spice_number(values["w"]) * spice_number(values["l"]) * count
+            elif nodes:
+                total += area(nodes[-1], path + (name,))
+        if total <= 0:
+            raise MeasureError(f"subcircuit {name} holds no devices")
+        return total
+
+    return area(cell.lower(), ())
 
 
 def instance_cells(text, parent):
     """Cell names of the subcircuit instances inside parent, in order."""
-    cells = []
-    inside = False
-    found = False
-    for words in statements(text):
-        keyword = words[0].lower()
-        if keyword == ".subckt":
-            inside = len(words) > 1 and words[1].lower() == parent.lower()
-            found = found or inside
-        elif keyword.startswith(".ends"):
-            inside = False
-        elif inside and keyword.startswith("x"):
-            names = [word for word in words[1:] if "=" not in word]
-            cells.append(names[-1].lower())
-    if not found:
+    cells = subcircuits(text)
+    if parent.lower() not in cells:
         raise MeasureError(f"no subcircuit {parent} in the netlist")
-    return cells
+    return [[word.lower() for word in words[1:] if "=" not in word][-1]
+            for words in cells[parent.lower()] if words[0].lower().startswith("x")]

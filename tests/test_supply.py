@@ -6,22 +6,26 @@ from measure.supply import device_area, instance_cells, ripple, spice_number
 
 NETLIST = """* decoupling
 .subckt decap_one vdd vss
-xa vdd vss vss vss sg13_lv_nmos w=100u l=2u ng=10 $ 200 um^2
+xa vss vdd vss vss sg13_lv_nmos w=100u l=2u ng=10 $ 200 um^2
 xb vdd vss cap_cmim w=10u l=20u
 xr vdd vss vss rsil w=10u l=2u
 .ends decap_one
 .subckt decap_two vdd vss
-xc vdd vss vss vss sg13_lv_nmos w=40u
+xc vss vdd vss vss sg13_lv_nmos w=40u
 + l=0.5u ng=4
 .ends decap_two
+.subckt decap one two vss
+xone one vss decap_one
+xtwo two vss decap_two
+xsecond two vss decap_two
+.ends decap
+.subckt top vdd vss
+xdecap vdd vdd vss decap
+xother vdd vss other
+.ends top
 .subckt other a b
 xd a b b b sg13_lv_nmos w=1u l=1u
 .ends other
-.subckt top vdd vss
-xone vdd vss decap_one
-xtwo vdd vss decap_two
-xother vdd vss other
-.ends top
 """
 
 
@@ -77,20 +81,20 @@ def test_spice_numbers():
 
 
 def test_device_area_known_answer():
-    area = device_area(NETLIST, "decap")
-    assert area == pytest.approx({"decap_one": 420.0, "decap_two": 20.0})
+    assert device_area(NETLIST, "decap_one") == pytest.approx(420.0)
+    assert device_area(NETLIST, "decap_two") == pytest.approx(20.0)
+    assert device_area(NETLIST, "decap") == pytest.approx(460.0)
 
 
 def test_instance_cells_of_parent():
-    assert instance_cells(NETLIST, "top") == ["decap_one", "decap_two", "other"]
+    assert instance_cells(NETLIST, "top") == ["decap", "other"]
     with pytest.raises(MeasureError):
         instance_cells(NETLIST, "missing")
 
 
 def test_device_area_refuses_other_elements():
-    text = NETLIST.replace("xb vdd vss cap_cmim w=10u l=20u", "cb vdd vss 10p")
     with pytest.raises(MeasureError):
-        device_area(text.replace("cb vdd vss 10p", "xb vdd vss resistor_cell w=1u l=1u"), "decap")
+        device_area(NETLIST.replace("xb vdd vss cap_cmim w=10u l=20u", "cb vdd vss 10p"), "decap")
     with pytest.raises(MeasureError):
         device_area(NETLIST.replace(" l=2u ng=10", " ng=10"), "decap")
 
@@ -100,3 +104,5 @@ def test_device_area_missing_cells_fail():
         device_area(NETLIST, "bypass")
     with pytest.raises(MeasureError):
         device_area(NETLIST.replace(".ends decap_two\n", ""), "decap")
+    with pytest.raises(MeasureError):
+        device_area(NETLIST.replace(".subckt decap_two vdd vss", ".subckt decap_three vdd vss"), "decap")

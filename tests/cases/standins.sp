@@ -190,3 +190,10 @@ xc vdd vss cap_cmim w=80u l=80u
 .subckt decap_bias vdd vss
 xc vdd vss cap_cmim w=80u l=80u
 .ends decap_bias
+.subckt decap vdd_drv vdd_ser vdd_clk vdd_smp vdd_bias vss
+xdrv vdd_drv vss decap_drv
+xser vdd_ser vss decap_ser
+xclk vdd_clk vss decap_clk
+xsmp vdd_smp vss decap_smp
+xbias vdd_bias vss decap_bias
+.ends decap
