@@ -95,6 +95,22 @@ def test_monitor_and_timing(lane):
     assert 3.8 < lane["latency_ns"] < 4.0
 
 
+def test_supply_ripple_and_decap_area(lane):
+    # constant sinks behind the package leave only the switching stand-ins' small ripple
+    for supply in ("vdd_drv", "vdd_ser", "vdd_clk", "vdd_smp", "vdd_bias", "ground"):
+        assert 0 <= lane[f"ripple_{supply}_mv"] < 20
+    # five 80 x 80 um MIM stand-ins and half again for layout
+    assert lane["decap_area_um2"] == pytest.approx(1.5 * 5 * 6400)
+
+
+def test_missing_decap_fails_without_figures(tmp_path):
+    broken = tmp_path / "broken.sp"
+    broken.write_text(re.sub(r"(?s)\.subckt decap_ser .*?\.ends decap_ser\n", "", STANDINS.read_text()))
+    done = run_bench(tmp_path, broken)
+    assert done.returncode != 0
+    assert not figures_of(done.stdout)
+
+
 def test_missing_cell_fails_without_figures(tmp_path):
     broken = tmp_path / "broken.sp"
     text = STANDINS.read_text()
