@@ -15,9 +15,9 @@ xdamp vdd damp vss rsil w=10u l=4.6u $ 4.1 ohm, sqrt(1 nH / 60 pF)
 .ends decap_drv
 
 .subckt decap_ser vdd vss
-xfast vss vdd vss vss sg13_lv_nmos w=3950u l=2u ng=395 $ 100 pF, the 8:4 and pre-drivers draw 0.89 pC over 165 ps, 89 pF for 10 mV
-xslow vss damp vss vss sg13_lv_nmos w=3950u l=2u ng=395 $ 100 pF, damping branch
-xdamp vdd damp vss rsil w=10u l=1.9u $ 2.2 ohm, sqrt(1 nH / 200 pF), the heads are 0.9 ohm of it
+xfast vss vdd vss vss sg13_lv_nmos w=5930u l=2u ng=593 $ 150 pF, the 8:4 and pre-drivers draw 0.89 pC over 165 ps at tt, 89 pF for 10 mV, raised from 100 pF because the die ground then moved 24.3 mV at ff
+xslow vss damp vss vss sg13_lv_nmos w=5930u l=2u ng=593 $ 150 pF, damping branch
+xdamp vdd damp vss rsil w=10u l=1.3u $ 1.8 ohm, sqrt(1 nH / 300 pF), the heads are 0.9 ohm of it
 .ends decap_ser
 
 .subckt decap_clk vdd vss
