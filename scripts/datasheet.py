@@ -226,10 +226,10 @@ def source_commit():
 
 def package_model():
     text = (ROOT / "benches" / "lane.py").read_text()
-    found = dict(re.findall(r"(?m)^PACKAGE_(\w+)\s*=\s*([0-9.eE+-]+)", text))
-    if not {"INDUCTANCE_NH", "RESISTANCE_OHM"} <= set(found):
-        raise DatasheetError("benches/lane.py states no PACKAGE_INDUCTANCE_NH and PACKAGE_RESISTANCE_OHM")
-    return float(found["INDUCTANCE_NH"]), float(found["RESISTANCE_OHM"])
+    found = dict(re.findall(r"(?m)^PACKAGE_(INDUCTANCE|RESISTANCE)\s*=\s*([0-9.eE+-]+)", text))
+    if set(found) != {"INDUCTANCE", "RESISTANCE"}:
+        raise DatasheetError("benches/lane.py states no PACKAGE_INDUCTANCE and PACKAGE_RESISTANCE")
+    return 1e9 * float(found["INDUCTANCE"]), float(found["RESISTANCE"])
 
 
 def corner_lines(config):
