@@ -92,3 +92,12 @@ def test_run_file_needs_exactly_one(tmp_path):
         datasheet.run_file(tmp_path, "lane", "lane.dat")
     with pytest.raises(datasheet.DatasheetError):
         datasheet.run_file(tmp_path, "lane", "lane.dat", "ff")
+
+
+def test_every_named_row_is_configured_and_labelled():
+    rows = datasheet.read_rows("signoff/nelquo.toml")
+    for _, entries in datasheet.ELECTRICAL:
+        for _, names, _ in entries:
+            for name in names:
+                assert name in rows, name
+                assert rows[name]["figure"].split(".")[0] in datasheet.LABELS, name
