@@ -1,7 +1,7 @@
 * supply decoupling, one cell a rail
 * NMOS gate capacitors in inversion (12.65 fF/um^2 at l=2u, tt) give eight times the MIM's 1.5 fF/um^2.
 * Their gate leakage is 0.22 nA/pF at ff and 105 C, 0.1 mW over all rails, and above 1 V on the gate
-* the capacitance moves by under 4 % across corners.
+* the capacitance stays within 5 % of its tt value at ss and ff.
 * Each rail pairs a fast capacitor with an equal one behind rsil. Against the package's 1 nH loop
 * (rail and ground) the fast one alone rings with a Q near 16, and the series resistor, close to
 * sqrt(1 nH / C) of the rail's total, damps that resonance.
