@@ -276,6 +276,21 @@ Operating point with the double-tail sampler
 Offset trim at the cold slow crossing
    The offset ramps first ran 14 mV either side of the threshold expected from 2.2 mV a code, and at the ss_cold crossing (ss, 1.14 V, -40 C) the ramps at trim codes -16 and 16 saw no flip. The ramps now run from zero to 12 mV past the expected threshold. They measure -2.5, -0.7 and 3.1 mV at codes -16, 0 and 16 there, against -38, -0.8 and 38 mV at ss and 105 C, so the sampler's offset trim is nearly without effect at that crossing. The runs hold the double-tail comparator, whose trim sinks current from the first stage's integrating nodes dn and dp. Why the sinks move the threshold so little at that crossing was not analysed.
 
+Supply and decoupling
+---------------------
+
+Package resonance
+   A decap sized only for each rail's largest current pulse (150 pF in all) rings with the 1 nH loop of rail and ground through the package at a Q near 16. Played into a linear deck of the package and the decap, the currents of a lane probe at tt gave 35 to 46 mV on the rails (an estimate, not a bench). Each rail now pairs its capacitor with an equal one behind an rsil resistor of about sqrt(L/C) of the rail's total, which damps that resonance.
+
+Long-channel gate capacitors do not damp
+   The kit's PSP model is quasi-static, so a MOS capacitor's channel resistance does not appear in a transient, and gate lengths of 2 to 12 um made no difference to the ringing. The damping is a drawn rsil resistor (7 ohm a square plus 0.9 ohm of heads at 10 um width).
+
+Die ground at ff
+   With 100 pF fast and 100 pF damped on vdd_ser, die ground moved 24.3 mV peak to peak at ff against the 24 mV row (lane bench at 257935a, extracted). Its bounce lies between 200 and 310 MHz, the common mode of the 0.6 nH ground path against the whole decap, near clk312, so more capacitance moves the resonance toward the clock and returns little (13.0 to 12.7 mV at tt). 150 pF and 150 pF on vdd_ser bring ff to 22.7 mV. A larger damped share is the lever if more margin is wanted.
+
+Operating point on a near-ideal package
+   With 1e-4 ohm and 1e-15 H in each rail the lane's operating point stopped with a time step too small after gmin and source stepping. 0.1 ohm with 0.5 nH, or with 1 pH, converges.
+
 Driver layout
 -------------
 

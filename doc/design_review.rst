@@ -172,3 +172,8 @@ The plan of the lane was read against the specification before design work. Each
      - a wrong label; a wrong comment
      - ``model/blocks.py`` takes the label from the netlist that was simulated. The bias comment now says 2.5 uA, a quarter of the vbc diode's current, as the driver's does (operating point: 2.52, 2.31 and 2.88 uA at tt, ss and ff, schematic).
      - ``tests/test_model_blocks.py`` (the label from a small netlist)
+   * - V5
+     - Every bench fed the blocks from ideal supplies and no block held decoupling. With 0.5 nH and 0.1 ohm in each rail and in ground and no decoupling, the pre-driver rail ran from 1.03 to 1.43 V and die ground from -113 to +81 mV at tt.
+     - a binding row and device stress, unseen
+     - ``analog/decap.sp`` puts NMOS gate capacitors on every rail inside the lane, each half behind an rsil resistor that damps the package resonance, 480 pF and 57,384 um^2 with half again for layout, sized from each rail's measured current pulses. The lane bench feeds every rail and die ground through the stated package, with the channel and far end on board ground.
+     - own rows ripple_vdd_drv, ripple_vdd_ser, ripple_vdd_clk, ripple_vdd_smp, ripple_vdd_bias and ripple_ground at every corner (at most 24 mV), every lane row re-judged through the package, printed row decap_area
