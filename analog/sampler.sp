@@ -68,6 +68,11 @@ xndm1 mp1b mp1 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ static select, minimum
 xpdm1 mp1b mp1 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ static select, minimum size
 xndcal calb cal_en vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ static select, minimum size
 xpdcal calb cal_en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ static select, minimum size
+* The threshold pair's pass gates sit on vdd and vss. Held only by a minimum inverter and the logic's
+* output, calb and cal_en bounced by about 9 mV with every evaluation, and the pad pair's gates took up to
+* 1.3 mV more differential and 2.6 mV less common mode than the threshold pair's at ss, -40 C.
+xccalb calb vdd cap_cmim w=18.4u l=18.4u $ about 500 fF, keeps calb on vdd like the threshold pass gates
+xccal cal_en vss cap_cmim w=18.4u l=18.4u $ about 500 fF, keeps cal_en on vss like the threshold pass gates
 
 * select windows and mux, half-size copy of the data path gates
 xnw0a win0 mp0b win0_x1 vss sg13_lv_nmos w=0.75u l=0.13u ng=1 $ half of the data path select gate, same stack order
