@@ -111,13 +111,16 @@ LSB weight and trim centre
    (Schematic driver; the drawn driver's lsb unit is 1.5 % over an msb unit instead, see RLM after trim at ff on the extracted driver.) With both segments at 2 mA and trim 16, the sent levels at tt stood at 295.0 and 101.9 mV (untrimmed RLM 0.982 on the model): the lsb segment was about 3 % weak against an msb unit at symbol centre, because the shared pmos gate and the level-dependent settling give the outer levels 0.961 of their dc value against 0.974 for the inner ones. The loop then spent its range on the split: it chose 15/21 at tt, 9/15 at ss and 22/31 at ff, so the lsb trim met its end at ff. The lsb unit now carries 3 % more current than an msb unit (1.8 mA fixed and 850u of pmos source against 1.74 mA and 824u), and both units carry 3 % more than before, so that the loop lands at 14/14 at tt (untrimmed RLM 0.9999 there), 7/7 at ss and 20/23 at ff on the loop's twin, with at least 7 codes to either end of the range (model parameters of make model-params after the change; the twin without noise). The supply rises by about 3 % in the driver.
 
 Settling after a far move
-   The string's outputs see about 96 kohm behind the 1 pF kickback capacitors, so a move of 96 codes comes within half a code (3.125 mV) only after 438 to 656 ns, at ff and -40 C and at ss and 105 C (``dac_step`` bench, schematic, threshold averaged over each 1.6 ns sampling period). The loops measured 16 word clocks (102 ns) after each move, and the model took the DAC as instant, so CI saw nothing. In a scratch copy with the old 16-word settles, the self-test on parameters that carry the DAC's step response stopped in the lock step with a check error (word clock 1,250 at ss, 1,378 at tt). A faster string would have cost current and larger switches. The logic instead waits 192 word clocks (1,228.8 ns) after every far move, which adds 30,624 word clocks to the self-test.
+   The string's outputs see about 96 kohm behind the 1 pF kickback capacitors, so a move of 96 codes comes within half a code (3.125 mV) only after 438 to 656 ns, at ff and -40 C and at ss and 105 C (``dac_step`` bench, schematic, before the sampler's pass-gate copies, which bring it to 452 to 672 ns, threshold averaged over each 1.6 ns sampling period). The loops measured 16 word clocks (102 ns) after each move, and the model took the DAC as instant, so CI saw nothing. In a scratch copy with the old 16-word settles, the self-test on parameters that carry the DAC's step response stopped in the lock step with a check error (word clock 1,250 at ss, 1,378 at tt). A faster string would have cost current and larger switches. The logic instead waits 192 word clocks (1,228.8 ns) after every far move, which adds 30,624 word clocks to the self-test.
 
 The one-code step of the scan
    The step from 63 to 64 toggles every bit. Inner string nodes swing for about 30 ns and couple into refp, so the output overshoots by about a code and returns slowly. Going down takes up to 191 ns at ss and 105 C, against up to 142 ns going up, which left 13.5 ns at a 32-word scan settle. The scan now waits 48 word clocks (307.2 ns) a code, which adds 4,064 word clocks. At ff and 105 C this step is only 3.04 mV, with code 64 at -1.56 mV. The model applies the far-move response to every code change, so it does not show this overshoot.
 
 Sampler threshold beyond the DAC at the far codes
    With the pads 20 mV under vdd/2 the flips at codes 16 and 112 lay 25 to 39 mV beyond the DAC's output at every corner and at -40 and 105 C, and with the pads at vdd/2 they lay 71 mV beyond it at tt. The DAC was not the cause. With refp and refn from ideal sources at the DAC's common mode the flip at code 112 stayed 37.75 mV out, and with both sides at the pads' common mode it lay 77.25 mV out (scratch decks at tt, 25 C, schematic, not kept). The pad pair's gates sit behind the input pass gates and move with the comparator's kick, while the reference pair's gates sat straight on the DAC's 1 pF, so the two pairs integrated at different overdrives. The DAC now reaches its pair through copies of the pass gates and of the off calibration switches. The flips then lie within 1.25 mV of the DAC from code 16 to 112 at tt with the pads at vdd/2. Against what the model takes, the far-code error is 0.5 to 2.98 mV at every corner and temperature except ss at -40 C, where it is -4.5 mV (row dac_far_threshold, dac_step bench at 0fa0ca6, schematic). The pairs' gain still follows their common mode, so the flip at code 112 moves about 1.9 mV for each mV that the pads sit below the DAC's common mode (-31 to -44 mV with the pads 20 mV low). The lane's pad common mode sits 3 to 12 mV under vdd/2, which would move the far flips inward by about 6 to 24 mV. A DAC whose common mode follows the pads' would remove that, and was not built.
+
+Far-code threshold at ss and -40 C
+   With the pass-gate copies the far codes still flipped 4.5 mV inside the model's threshold at ss and -40 C. The pad pass gates are switched by calb, from a minimum inverter, and by cal_en, from the logic through 1 kohm, while their copies on the DAC side sit on vdd and vss. Every evaluation lifted calb and cal_en by 8 to 9 mV, and in the first 20 to 100 ps the pad pair's gates then had up to 1.3 mV more differential and 2.6 mV less common mode than the threshold pair's (scratch run, DAC at code 112, pads at the same differential). A DAC at half impedance with twice its capacitors, which keeps its settling, reached -3.0 mV and was not kept, because it doubles the DAC's area and current. 500 fF MIM capacitors now hold calb on vdd and cal_en on vss, and the worst error is -1.0 mV there and 0.5 mV at tt and ff (dac_step bench at b51f344, schematic). The far move now settles in 671.6 ns at ss and 105 C against the logic's 1,228.8 ns.
 
 Long time steps in the DAC step bench
    A clocked sampler costs about one CPU second for each simulated nanosecond, so the bench clocks it only in bursts around each checked window. With 5 ns time steps on the clock's plateaus the decisions at code 112 came out wrong in bands, alternated and showed a wake-up transient, which were errors of the simulation. Time steps are held to 100 ps inside the bursts, and the decisions then flip cleanly. Clocking throughout moved the settle times by at most 1.4 ns at ss and 105 C.

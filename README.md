@@ -147,7 +147,7 @@ A write of 1 to control bit 0 starts the self-test. The sequencer runs the steps
 | margin scan | 128 codes of the dwell (2,048), the first after 192 settle and the others after 48 | 268,432 | 301,986 |
 | total |  | 378,593 |  |
 
-The threshold DAC's string needs up to 656 ns to come within half a code after a move of 96 codes, and up to 191 ns after the scan's one-code step (DAC step bench, schematic, ss at 105 C), so every step that moves `thr_code` far waits 192 word clocks (1,228.8 ns) before it measures, and each further scan code waits 48 (307.2 ns). Both are `THR_SETTLE_WORDS` and `SCAN_SETTLE_WORDS` in `rtl/nelquo_pkg.sv`.
+The threshold DAC's string needs up to 672 ns to come within half a code after a move of 96 codes (DAC step bench at b51f344, schematic, ss at 105 C), and up to 191 ns after the scan's one-code step (the same bench before the pass-gate copies of the sampler), so every step that moves `thr_code` far waits 192 word clocks (1,228.8 ns) before it measures, and each further scan code waits 48 (307.2 ns). Both are `THR_SETTLE_WORDS` and `SCAN_SETTLE_WORDS` in `rtl/nelquo_pkg.sv`.
 
 ## Blocks
 
@@ -161,7 +161,7 @@ Each leaf block is one hand-written SPICE subcircuit in `analog/`, with the reas
 | predrv | `analog/predrv.sp` | gate drive for one leg of one segment, with the crossover shaped so that a source always has a path | no |
 | driver | `analog/driver.sp` | H-bridge with PMOS sources on top and NMOS sources below, MSB as two units and the LSB unit 3 % stronger than one of them, 5-bit trim DAC per segment, CMFB to VDD/2, 2 x 50 ohm rppd, a 20 pF tap and MIM capacitors that neutralise the sources' gate-drain overlap | yes, `layout/driver.py`, DRC and LVS clean |
 | bias | `analog/bias.sp` | mirror from the 50 uA reference | no |
-| thr_dac | `analog/thr_dac.sp` | 7-bit rppd string, 6.25 mV per code, code 64 at zero, within half a code 656 ns after a move of 96 codes at ss (the logic waits 1,228.8 ns) | no |
+| thr_dac | `analog/thr_dac.sp` | 7-bit rppd string, 6.25 mV per code, code 64 at zero, within half a code 672 ns after a move of 96 codes at ss and 105 C (the logic waits 1,228.8 ns) | no |
 | sampler | `analog/sampler.sp` | double-tail comparator on the pads and the DAC, clocked through a replica of the select gate, mux and pre-driver and a current-starved half-UI delay, two decisions a clk312 cycle retimed to its falling edge, 6-bit offset trim, calibration short | no |
 | pad_esd | `analog/pad_esd.sp` | the kit's 2 kV ESD diodes and a MIM capacitor, 200 fF | no |
 | decap | `analog/decap.sp` | NMOS gate capacitors on every rail, each half straight on the rail and half behind an rsil resistor that damps the package resonance, sized from each rail's measured current pulses | no |
