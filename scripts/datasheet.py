@@ -173,6 +173,41 @@ def electrical_lines(values, rows):
     return lines
 
 
+def read_status(path):
+    """Status of each row of spec/table.md, by the row's words as the table prints them."""
+    status = {}
+    lines = Path(path).read_text().splitlines()
+    if not lines or not lines[0].startswith("| Row |"):
+        raise DatasheetError(f"{path} does not start with the row table's header")
+    columns = [part.strip() for part in lines[0].strip("|").split("|")]
+    if "Status" not in columns:
+        raise DatasheetError(f"{path} has no Status column")
+    for line in lines[2:]:
+        if not line.startswith("|"):
+            continue
+        parts = [part.strip() for part in line.strip().strip("|").split("|")]
+        if len(parts) != len(columns):
+            raise DatasheetError(f"{path}: a row has {len(parts)} cells for {len(columns)} columns: {line}")
+        status.setdefault(parts[0], []).append(parts[columns.index("Status")])
+    return status
+
+
+def all_rows_lines(values, rows, status):
+    lines = ["| row | quantity | tt | ss | ff | limit | kind | status |", "|---|---|---|---|---|---|---|---|"]
+    for name, spec in rows.items():
+        words = spec.get("about", name)
+        columns = {corner: [] for corner in CORNERS}
+        for where, value in values.get(name, {}).items():
+            columns[corner_of(where)].append(value)
+        bench = spec["figure"].split(".")[0]
+        kind = LABELS.get(bench, "area" if spec["figure"].endswith("area_um2") else "")
+        found = status.get(words, status.get(name))
+        state = ", ".join(dict.fromkeys(found)) if found else ("not run" if name not in values else "")
+        lines.append(f"| `{name}` | {words} | {cell(columns['tt'])} | {cell(columns['ss'])} | {cell(columns['ff'])} "
+                     f"| {limit_text(spec) or 'printed'} | {kind} | {state} |")
+    return lines
+
+
 def limit_text(spec):
     if spec.get("stretch"):
         if "min" in spec or "max" in spec:
@@ -353,6 +388,14 @@ def build(run, config, readme_path, pending, out):
         "The error-rate estimate assumes independent Gaussian noise of 2 mV rms and Gaussian jitter of 5 ps rms at "
         "the far end, with no other impairment. The jitter is integrated over the model's interpolated waveform "
         "over the whole PRBS13, and the phase is counted from the 50 % point of the far-end MSB step.",
+        "",
+        "## Every row",
+        "",
+        "Each row of `signoff/nelquo.toml` with its figures at each corner (the range over mismatch samples and "
+        "temperatures where a row has them), its limit and its status in the run. A stretch row is printed and "
+        "gates nothing.",
+        "",
+        *all_rows_lines(values, rows, read_status(run / "spec" / "table.md")),
         "",
         "## Plots",
         "",

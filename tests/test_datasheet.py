@@ -101,3 +101,26 @@ def test_every_named_row_is_configured_and_labelled():
             for name in names:
                 assert name in rows, name
                 assert rows[name]["figure"].split(".")[0] in datasheet.LABELS, name
+
+
+def test_status_by_row_words(tmp_path):
+    table = tmp_path / "table.md"
+    table.write_text("| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |\n|---|---|---|---|---|---|---|---|\n"
+                     "| eye at the far end | at least 50 | 108.3 | mV | ss | 108.3 | 120.3 | met |\n")
+    assert datasheet.read_status(table) == {"eye at the far end": ["met"]}
+    rows = {"eye_far": {"figure": "lane.eye_min_mv", "min": 50, "about": "eye at the far end"},
+            "eye_near": {"figure": "lane.eye_pad_mv", "min": 50}}
+    lines = datasheet.all_rows_lines({"eye_far": {"tt": 111.8, "ss": 108.3, "ff": 120.3}}, rows,
+                                     datasheet.read_status(table))
+    assert "| `eye_far` | eye at the far end | 111.8 | 108.3 | 120.3 | at least 50 | extracted | met |" in lines
+    assert lines[-1].endswith("| not run |")
+
+
+def test_garbled_table_fails(tmp_path):
+    table = tmp_path / "table.md"
+    table.write_text("row,where,value\n")
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.read_status(table)
+    table.write_text("| Row | Limit | Status |\n|---|---|---|\n| eye | at least 50 |\n")
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.read_status(table)
