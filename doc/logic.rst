@@ -109,7 +109,7 @@ Only the nominal case scans all 128 codes at a dwell of 2,048 word clocks. The o
      - reset during offset calibration
      - trims 16, ``thr_code`` 64, ``ofs_trim`` 0, ``cal_en`` low, status 0
 
-The logic bench by ``make logic`` at commit 0962b8b (bench ``logic`` at tt, model figures, on the committed model parameters from block runs that hold the drawn driver's extraction and the threshold DAC's step response) ran 17 cases with two listed misses and 0 unknown outputs after reset. The nominal case ran the whole self-test in 378,593 word clocks by the RTL's own counter (1,040 offset, 4,160 lock, 104,961 level, 268,432 scan) with trims 14 and 17 and ``ofs_trim`` -1, the levels within 0.22 of a DAC code, and the eyes clean from code 20 to 45, 52 to 77 and 84 to 108. ``offset_during_level_trim`` ended at trims 14 and 17 against the twin's 14 and 14, and ``offset_effect_on_level_trim`` shows that the RTL ends at 14 and 17 on the same noise seed without the offset too, so the loop's reading of medians, not the offset, places the trims (design notes, two resting points of the level search). ``ss_convergence`` ended at 7 and 10 with its passes at (8, 0), (8, -1), (8, -1), (8, 0), (7, 0), (7, 0), (8, -1), (8, -1) as common code and split, where the twin without noise holds (7, 0) in all eight, so its last three passes are not on one point. Both misses stay in as written and stand in ``signoff/pending``.
+The logic bench by ``make logic`` at commit 8b72c76 (bench ``logic`` at tt, model figures, on the model parameters of ``tests/cases`` regenerated at c22fb17 from block runs that hold the drawn driver's extraction, the sampler with its pass-gate copies, the decoupling and the threshold DAC's step response) ran 17 cases with one listed miss and 0 unknown outputs after reset. The nominal case ran the whole self-test in 378,593 word clocks by the RTL's own counter (1,040 offset, 4,160 lock, 104,961 level, 268,432 scan) with trims 14 and 17 and ``ofs_trim`` -1, the levels within 0.22 of a DAC code, and the eyes clean from code 20 to 45, 52 to 77 and 84 to 108. ``offset_during_level_trim`` ended at trims 15 and 15 against the twin's 14 and 14 and passed, where on the earlier parameters it ended at 14 and 17 and missed. ``offset_effect_on_level_trim`` shows that on one noise seed the RTL ends at 14 and 17 without the offset and 15 and 15 with it, both resting points of the loop (design notes, two resting points of the level search). ``ss_convergence`` ended at 7 and 10 with its passes at (8, 0), (8, -1), (8, -1), (8, 0), (7, 0), (7, 0), (8, -1), (8, -1) as common code and split, where the twin without noise holds (7, 0) in all eight, so its last three passes are not on one point. It stays in as written and stands in ``signoff/pending``.
 
 On the schematic driver's parameters, ``make trim CORNER=ss`` and ``CORNER=ff`` at commit 780249f, run for the nominal and offset cases only, and whole at f51be2e with the same codes (ss 15 cases with this one miss, ff 15 cases passed): at ss both ended at trims 8 and 8, where the twin chooses 8 and 5, so the offset case missed there as at tt (levels within 0.31 of a code); at ff the nominal case ended at 21 and 27 and the offset case at 19 and 25 against the twin's 20 and 23, and both passed. At ff the self-test now passes: with the driver's trim centre moved (design notes, LSB weight and trim centre), the loop no longer meets the end of the trim range.
 
