@@ -377,7 +377,7 @@ def measure_run(folder, sent, vdd, phase):
     figures["ripple_ground_mv"] = 1e3 * supply_measure.ripple(time, ground, np.zeros_like(ground), *window)
 
     # sampler clock and monitor decisions
-    # the strongarm evaluates on the falling edge of sclk
+    # the comparator evaluates on the falling edge of sclk
     sampler_edges = measure.edges(time, waves["v(xl.xsmp.sclk)"], vdd / 2, rising=False)
     figures["sample_instant_ps"] = 1e12 * measure.sample_instant(sampler_edges, centre, window)
     instant_eye = measure.eye_heights(measure.sample(time, pad, centre + symbols[segment[0]:segment[1]] * UI

@@ -63,7 +63,7 @@ DAC_STEP_HOLD = 3.2e-6
 DAC_STEP_CHANGES = (10e-9, 10e-9 + DAC_STEP_HOLD)
 DAC_STEP_TMAX = 2e-9
 
-# offset run: one rising ramp a trim code, one strongarm decision a sampler clock; each ramp runs
+# offset run: one rising ramp a trim code, one comparator decision a sampler clock; each ramp runs
 # from zero to past the expected threshold, because the trim's step moves over the corners and crossings
 RAMP_MARGIN_MV = 12.0
 RAMP_DECISIONS = {-16: 18, 0: 14, 16: 18}
@@ -578,7 +578,7 @@ def offset_deck(header, netlist, ports, vdd):
             raise BlockError(f"sampler port {port} is not known to the offset run")
     lines.append("xsmp " + " ".join(nodes) + " sampler")
 
-    # the strongarm's own outputs give one decision each sampler clock, with no retiming latency
+    # the comparator's own latch outputs give one decision each sampler clock, with no retiming latency
     saved = "v(inp) v(inn) v(xsmp.sclk) v(xsmp.outa) v(xsmp.outb)"
     body = [f"save {saved}"]
     for index, code in enumerate(OFFSET_CODES):
@@ -595,9 +595,9 @@ def offset_deck(header, netlist, ports, vdd):
 def ramp_threshold(inputs, decisions):
     """Input at which the decisions of a rising ramp flip.
 
-    The strongarm's nodes keep some charge from one decision to the next, so near the
-    threshold the decisions can alternate. The threshold is taken midway between the
-    first 1 and the last 0, which is the flip itself where they do not alternate.
+    Near the threshold noise-free decisions can still alternate from the charge left on the
+    comparator's nodes. The threshold is taken midway between the first 1 and the last 0,
+    which is the flip itself where they do not alternate.
     """
     inputs = np.asarray(inputs, dtype=float)
     decisions = np.asarray(decisions, dtype=int)
@@ -634,7 +634,7 @@ def measure_offsets(folder, ramps, vdd):
         # an evaluation that has not resolved by its end sat on the threshold and is left out
         resolved = np.abs(settled) > vdd / 4
         if np.sum(resolved) < 4:
-            raise BlockError(f"offset trim {code}: the strongarm outputs resolve in only {np.sum(resolved)} evaluations")
+            raise BlockError(f"offset trim {code}: the comparator outputs resolve in only {np.sum(resolved)} evaluations")
         decisions = (settled[resolved] > 0).astype(int)
         # the polarity of the outputs is set by the lowest input of the first ramp
         if sign is None:
