@@ -253,10 +253,11 @@ def pending_lines(path):
 
 
 def source_commit():
-    """Last commit that changed the sources, which names the run a datasheet comes from. The documents and
-    the pending list are written after the run, so they do not count."""
+    """Last commit that changed what the run simulates, which names the run a datasheet comes from. The
+    documents, the pending list, this generator and CI's script are written after the run, so they do not count."""
     result = subprocess.run(["git", "log", "-1", "--format=%h", "--", ".", ":(exclude)doc", ":(exclude)README.md",
-                             ":(exclude)signoff/pending"], cwd=ROOT,
+                             ":(exclude)signoff/pending", ":(exclude)scripts/datasheet.py",
+                             ":(exclude)tests/test_datasheet.py", ":(exclude).ci"], cwd=ROOT,
                             capture_output=True, text=True)
     if result.returncode != 0 or not result.stdout.strip():
         raise DatasheetError(f"git cannot name the source commit: {result.stderr.strip()}")
