@@ -142,6 +142,24 @@ def cell(places):
     return number(low) if low == high else f"{number(low)} to {number(high)}"
 
 
+def label(name, spec):
+    if spec["figure"].endswith("area_um2"):
+        return "schematic devices"
+    bench = spec["figure"].split(".")[0]
+    if bench not in LABELS:
+        raise DatasheetError(f"row {name}: no label for the bench {bench}")
+    return LABELS[bench]
+
+
+def selftest_text(values):
+    words = values.get("selftest", {})
+    if not words:
+        raise DatasheetError("row selftest has no value in the run")
+    longest = max(words.values())
+    return (f"The self-test takes at most {longest:,.0f} word clocks, {longest * 6.4e-3:.2f} ms at 6.4 ns a word "
+            "clock, from a start to its result.")
+
+
 def electrical_lines(values, rows):
     lines = []
     for heading, entries in ELECTRICAL:
@@ -157,10 +175,7 @@ def electrical_lines(values, rows):
                     raise DatasheetError(f"row {name} has no value in the run")
                 for where, value in values[name].items():
                     columns[corner_of(where)].append(value)
-                bench = rows[name]["figure"].split(".")[0]
-                if bench not in LABELS:
-                    raise DatasheetError(f"row {name}: no label for the bench {bench}")
-                kinds.append(LABELS[bench])
+                kinds.append(label(name, rows[name]))
                 limits.append(limit_text(rows[name]))
             if len(names) > 1:
                 text = {corner: ", ".join(number(v) for v in columns[corner]) for corner in CORNERS}
@@ -199,9 +214,10 @@ def all_rows_lines(values, rows, status):
         columns = {corner: [] for corner in CORNERS}
         for where, value in values.get(name, {}).items():
             columns[corner_of(where)].append(value)
-        bench = spec["figure"].split(".")[0]
-        kind = LABELS.get(bench, "area" if spec["figure"].endswith("area_um2") else "")
+        kind = label(name, spec)
         found = status.get(words, status.get(name))
+        # signoff calls a run with any block from its schematic "schematic"; the kind column says more
+        found = [re.sub(r" on the schematic", "", state) for state in found or []]
         state = ", ".join(dict.fromkeys(found)) if found else ("not run" if name not in values else "")
         lines.append(f"| `{name}` | {words} | {cell(columns['tt'])} | {cell(columns['ss'])} | {cell(columns['ff'])} "
                      f"| {limit_text(spec) or 'printed'} | {kind} | {state} |")
@@ -386,6 +402,8 @@ def build(run, config, readme_path, pending, out):
         "## Electrical characteristics",
         "",
         *electrical_lines(values, rows),
+        selftest_text(values),
+        "",
         "The error-rate estimate assumes independent Gaussian noise of 2 mV rms and Gaussian jitter of 5 ps rms at "
         "the far end, with no other impairment. The jitter is integrated over the model's interpolated waveform "
         "over the whole PRBS13, and the phase is counted from the 50 % point of the far-end MSB step.",

@@ -106,8 +106,8 @@ def test_every_named_row_is_configured_and_labelled():
 def test_status_by_row_words(tmp_path):
     table = tmp_path / "table.md"
     table.write_text("| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |\n|---|---|---|---|---|---|---|---|\n"
-                     "| eye at the far end | at least 50 | 108.3 | mV | ss | 108.3 | 120.3 | met |\n")
-    assert datasheet.read_status(table) == {"eye at the far end": ["met"]}
+                     "| eye at the far end | at least 50 | 108.3 | mV | ss | 108.3 | 120.3 | met on the schematic |\n")
+    assert datasheet.read_status(table) == {"eye at the far end": ["met on the schematic"]}
     rows = {"eye_far": {"figure": "lane.eye_min_mv", "min": 50, "about": "eye at the far end"},
             "eye_near": {"figure": "lane.eye_pad_mv", "min": 50}}
     lines = datasheet.all_rows_lines({"eye_far": {"tt": 111.8, "ss": 108.3, "ff": 120.3}}, rows,
