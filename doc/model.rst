@@ -221,15 +221,13 @@ made on its pad samples. ``scripts/plot_scan.py`` draws the mismatch count again
 Results
 -------
 
-The parameter rows below come from the committed ``tests/cases/model_*.json``, written by the model bench
-(``make model-params``) from block runs that hold the drawn driver's extraction, with the lsb unit
-1.5 % over an msb unit (design notes, RLM after trim at ff on the extracted driver), and every other
-block from its schematic. The self-test and eye rows come from the model bench in the clean-clone run of
-``.ci/run`` at commit 1b1f0d7, which made its own block runs with the same circuits and the threshold
-DAC's step response (its ff column equals that of the run of 85f6d0b, and at ss only the word clocks
-changed): the RTL under cocotb with
-2 mV rms of Gaussian noise at the sampler, run through the logic's ``run_selftest``, and the model's
-eyes at the codes it returned. All are model figures.
+The parameter rows below come from the committed ``tests/cases/model_*.json``, written at commit c22fb17
+by the model bench's block runs (``make model-params``), which hold the drawn driver's extraction, the
+sampler with its pass-gate copies and the decoupling, with every other block from its schematic. The
+self-test, eye and error-rate rows come from the model bench in ``make release`` at commit 7e76446, which
+made its own block runs with the same circuits and the threshold DAC's step response: the RTL under
+cocotb with 2 mV rms of Gaussian noise at the sampler, run through the logic's ``run_selftest``, and the
+model's eyes and bathtub at the codes it returned. All are model figures.
 
 .. list-table::
    :header-rows: 1
@@ -238,22 +236,18 @@ eyes at the codes it returned. All are model figures.
      - tt
      - ss
      - ff
-   * - block runs, ngspice CPU (s), committed parameters and CI run
-     - 476, 474
-     - 426, 410
-     - 617, 569
+   * - block runs, ngspice CPU (s), committed parameters and release run
+     - 335, 290
+     - 292, 248
+     - 387, 345
    * - sampling instant from the pad UI centre (ps)
-     - -11.0
+     - -11.1
      - 39.5
-     - -47.5
+     - -47.4
    * - sampler threshold at offset trim -16, 0, 16 (mV)
-     - -32.7, 0.7, 32.0
-     - -38.7, -0.7, 35.9
+     - -29.4, 0.7, 28.8
+     - -35.4, -0.7, 35.9
      - -29.8, 0.5, 28.3
-   * - levels at trims 16/16, sampling instant, ISI removed (mV)
-     - +-101.5, +-303.7
-     - +-103.2, +-308.3
-     - +-102.2, +-298.5
    * - self-test word clocks, result
      - 378,593, passed
      - 378,593, passed
@@ -263,17 +257,25 @@ eyes at the codes it returned. All are model figures.
      - 8, 8, 0
      - 21, 27, -1
    * - far-end eye, whole PRBS13, best phase, no noise: upper, mid, lower (mV)
-     - 106.8, 105.3, 103.1
-     - 103.2, 99.1, 101.0
-     - 112.9, 112.6, 109.5
+     - 106.8, 105.5, 103.1
+     - 103.2, 99.1, 101.1
+     - 113.1, 112.9, 109.7
    * - far-end eye on the lane's segment (mV)
-     - 132.9, 119.7, 135.0
+     - 132.9, 119.8, 134.9
      - 122.4, 115.5, 124.3
-     - 145.1, 127.5, 144.0
-   * - estimated log10 bit error rate, 2 mV rms noise and 5 ps rms jitter
-     - -20.8
-     - -46.9
-     - -15.0
+     - 145.1, 127.5, 144.1
+   * - far-end bathtub: best phase from the symbol boundary (ps), estimated log10 bit error rate there, 2 mV rms noise and 5 ps rms jitter
+     - 235, -102.6
+     - 235, -96.8
+     - 230, -106.8
+   * - the same estimate at the phase of the largest eye without noise, where the slope estimate gave -20.8, -46.9 and -15.0
+     - -7.8
+     - -11.6
+     - -6.1
+   * - bathtub width at 1e-12 (ps)
+     - 225.2
+     - 225.5
+     - 224.3
 
 The threshold DAC runs from vdd to vss, so its codes 16, 48, 80 and 112 stand for -315, -105, 105 and
 315 mV at ff (1.26 V) and for +-285 and +-95 mV at ss. The level loop trims the levels to those

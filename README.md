@@ -28,57 +28,17 @@ The data path is in transistors. Two serializer rails (C2MOS 8:4 and a quarter-r
 
 ## Results
 
-Transistor figures are labelled by what was simulated. "Extracted" rows come from benches that hold the drawn driver: they simulate its extraction (capacitance only, fingers joined) with every other block from its schematic and estimated wire loads. "Schematic" rows come from benches without the driver, or, where named, from the last all-schematic run (clean-clone CI of b17695c) for comparison. Model figures come from the Python model on parameters from block runs at the same corner, which hold the extracted driver. Rows of the lane, the model, the threshold DAC and the flow come from one run of `.ci/run` on a clean clone of commit 1b1f0d7, whose rows of `signoff/nelquo.toml` took 46 minutes of wall time on 8 cores; it was stopped before its faults, because the logic bench had overrun its 10-minute time-out under the run's load and gave no figures. The logic bench's figures come from `make logic` on the same logic and model parameters (commit 0962b8b), and the driver bench, CMFB, sampler, serializer, channel and pad rows, whose circuits and benches that change did not touch, from the clean-clone run of 85f6d0b (`signoff run` whole on both configurations, 51.3 minutes). Every row that failed stands in `signoff/pending`. The lane runs 64 preamble and 128 compared PRBS13 symbols at the codes that the RTL's self-test found on the model at that corner, from the operating point on, then 96 symbols with both trims at code 16 (602 to 604 bits simulated a corner), with the rails from the RTL. It has no noise, so zero errors shows that the lane carries data and proves no error rate.
+Every row of `signoff/nelquo.toml`, with its figure at each corner, its limit, its label and its status, is in the datasheet (`doc/datasheet.md`), which `make datasheet` builds from the last signoff run. The figures there and below come from `make release` (`signoff run signoff/nelquo.toml --release`) at commit 7e76446, whose rows took 1,784 s of wall time on 8 cores. Figures are labelled by what was simulated. Extracted figures come from benches that hold the drawn driver: they simulate its extraction (capacitance only, fingers joined) with every other block from its schematic and estimated wire loads. signoff's own table calls such a run schematic, because not every block is drawn. Model figures come from the Python model on parameters from block runs at the same corner, which hold the extracted driver.
 
-| row | tt | ss | ff | limit | kind | status |
-|---|---|---|---|---|---|---|
-| symbol errors on the 128-symbol segment (prbs_tt, prbs) | 0 | 0 | 0 | 0 | extracted | met |
-| symbols and bits compared | 128, 256 | 128, 256 | 128, 256 | at least 128, 256 | extracted | met |
-| smallest far-end eye, best phase, no noise (mV) | 111.8 | 108.3 | 120.3 | at least 50 at ss, extracted | extracted | met |
-| the same on the schematic driver (CI of b17695c) | 112.5 | 107.5 | 120.6 | | schematic | printed |
-| far-end eyes upper, middle, lower (mV) | 127.0, 111.8, 123.9 | 119.5, 108.3, 116.4 | 134.4, 120.3, 132.8 | | extracted | printed |
-| pad common mode at symbol centre (V) | 0.592 to 0.597 | 0.564 to 0.567 | 0.618 to 0.628 | 0.55 to 0.65 | extracted | met |
-| the same on the schematic driver (CI of b17695c) | 0.595 to 0.599 | 0.567 to 0.569 | 0.621 to 0.631 | | schematic | printed |
-| energy (pJ/bit) | 2.19 | 1.88 | 2.58 | at most 5.6 at tt (stretch 4.0) | extracted | met |
-| the same on the schematic driver (CI of b17695c) | 2.28 | 1.95 | 2.69 | | schematic | printed |
-| power: driver, serializer and pre-drivers, clocks, sampler and DAC, bias (mW) | 7.32, 2.37, 0.91, 0.33, 0.04 | 6.21, 2.06, 0.80, 0.28, 0.04 | 8.71, 2.73, 1.04, 0.39, 0.05 | | extracted | printed |
-| codes from the RTL on the model: trim_msb, trim_lsb, ofs_trim | 14, 17, -1 | 8, 8, 0 | 21, 27, -1 | | model | printed |
-| lane RLM at the pad UI centre, after trim and at code 16 | 0.976, 0.998 | 0.995, 0.998 | 0.968, 0.999 | at least 0.95 after trim (own row) | extracted | met |
-| lane RLM at the far end, after trim and at code 16 | 0.969, 0.988 | 0.988, 0.989 | 0.962, 0.990 | at least 0.95 after trim (own row) | extracted | met |
-| lane RLM at the monitor's sampling instant, after trim and at code 16 | 0.978, 0.998 | 0.989, 0.994 | 0.984, 0.990 | | extracted | printed |
-| RLM after trim, driver bench, 16 mismatch samples (also the row of `signoff/driver.toml`) | 0.986 to 0.998 | 0.988 to 0.999 | 0.989 to 0.999 | at least 0.95 (stretch 0.98) | extracted | met |
-| RLM before trim, driver bench, 16 samples | 0.986 to 0.999 | 0.989 to 0.999 | 0.989 to 1.000 | printed | extracted | printed |
-| driver common mode over the four levels, 16 samples (V) | 0.595 to 0.602 | 0.565 to 0.572 | 0.625 to 0.632 | 0.55 to 0.65 (own rows) | extracted | met |
-| CMFB phase margin with the channel's common-mode load (deg), loop gain (dB) | 61.7, 55.2 | 60.4, 52.7 | 63.8, 56.9 | at least 45, at least 40 | extracted | met |
-| sampler residual offset after calibration, 16 samples (worst, mV) | 5.5 | 4.5 | 5.5 | at most 15 | schematic | met |
-| sampler offset before calibration, 16 samples (worst, mV) | 18 | 18 | 22 | printed | schematic | printed |
-| monitor sampling instant from the pad UI centre (ps) | -9.3 | 39.8 | -48.7 | -100 to 100 (own row) | extracted | met |
-| monitor decisions on both bits in the lane, errors, latency (cycles) | 32, 0, 4 | 32, 0, 4 | 32, 0, 4 | 0 errors, latency equal to the register (own rows) | extracted | met |
-| model far-end eye against the transistors' on the lane's symbols (%) | 8.9 | 6.8 | 8.4 | at most 20 | model | met |
-| scanned pad eye against the transistor pad eye at the sampling instant (%) | 9.6 | 10.4 | 6.1 | at most 20 | model | met |
-| model far-end eye over the whole PRBS13, best phase, no noise (mV) | 103.1 | 99.1 | 109.5 | at least 50 | model | met |
-| model error rate estimate, log10, 2 mV rms noise and 5 ps rms jitter assumed | -20.8 | -46.9 | -15.0 | | model | printed |
-| self-test word clocks, passed (with the threshold DAC's step response) | 378,593, yes | 378,593, yes | 378,593, yes | at most 400,000 | model | met |
-| threshold DAC: settle margin after a move of 96 codes at -40 and 105 C (ns) | 694.8, 680.9 | 589.5, 572.7 | 790.6, 779.4 | at least 0 (own row) | schematic | met |
-| threshold DAC: settle margin after a scan step at -40 and 105 C (ns) | 136.8, 126.8 | 131.0, 115.9 | 153.5, 133.7 | at least 0 (own row) | schematic | met |
-| threshold DAC: wrong decisions after the settle windows | 0 | 0 | 0 | 0 (own row) | schematic | met |
-| monitor threshold beyond the DAC's output at codes 16 and 112, -40 and 105 C (mV) | 38.75, 26.75 | 35.25, 27.75 | 37.25, 25.25 | | schematic | open (`signoff/pending`) |
-| logic bench: failures, cases, unknown outputs after reset | 2, 17, 0 | | | 0, at least 6, 0 | model, Icarus | failures open (two listed misses) |
-| logic flow: routing violations, setup and hold slack at slow and fast with 5 % derate (ns) | 0; 0.128, 0.205; 0.713, 0.056 | | | 0; at least 0 | OpenROAD, routed | met |
-| logic flow: cells, area (um^2) | 4,889, 90,883 | | | | OpenROAD, routed | printed |
-| serializer smallest slack at -40 and 105 C (ps), order errors | 419.9, 403.6, 0 | 291.1, 274.2, 0 | 476.7, 479.2, 0 | at least 0, 0 (own rows) | schematic | met |
-| monitor retiming slack and smallest edge-to-data gap at -40 and 105 C (ps) | 426.4, 411.6; 580.4, 580.5 | 281.6, 268.2; 503.2, 493.8 | 413.5, 449.0; 477.0, 515.4 | at least 0; at least 400 (own rows) | schematic | met |
-| monitor wrong decisions at -40 and 105 C: +-20 mV steps, and 100 mV symbols between 300 mV symbols of the other sign half a UI from the sampling edge | 0, 0; 0, 0 | 0, 0; 0, 0 | 0, 0; 0, 0 | 0 (own rows) | schematic | met |
-| sampler threshold at DAC code 64, no mismatch (mV) | -0.06 | -0.06 | 0.19 | within 3.125 (own row) | schematic | met |
-| channel loss at 1.25 GHz (dB), pulse check (%) | 3.00, 0.11 | | | 2.9 to 3.1, at most 5 | model of the route | met |
-| pad capacitance at 1.25 GHz (fF) | 200.4 | | | 180 to 220 | schematic | met |
-| drawn driver: DRC errors, LVS, area (um^2), extracted wiring (fF) | 0, match, 48,823, 1,867 | | | 0, match (`signoff/driver.toml`) | extracted | met |
+In that run every row was met except `logic_bench`, which stands in `signoff/pending` with its one listed miss. The lane carried the 128-symbol PRBS13 segment with 0 errors at tt, ss and ff through the package model, with far-end eyes of 113.9, 108.6 and 120.6 mV (extracted), 2.20 pJ/bit at tt, the pad common mode from 0.564 to 0.629 V, and RLM in the standard form after trim of 0.972, 0.991 and 0.964 at the pad and 0.969, 0.986 and 0.958 at the far end. The largest rail ripple at the die was 17.5 mV (vdd_ser at ff) and die ground moved 22.6 mV at ff, against 24 mV. The model's far-end bathtub has its best phase at 235, 235 and 230 ps, where the estimate is 1e-103, 1e-97 and 1e-107 with 2 mV rms noise and 5 ps rms jitter assumed, and it is 224 to 226 ps wide at 1e-12. The lane has no noise, so zero errors over its 256 compared bits shows that the lane carries data and proves no error rate.
 
-The lane costs 910 (tt), 888 (ss) and 1,008 (ff) CPU seconds of ngspice for 602 to 604 bits, 1.5 to 1.7 s a bit, in the run of 1b1f0d7, against 1,101, 1,068 and 1,049 s on the schematic driver in the run of b17695c. Before the lane, each corner's lane bench makes its block runs (410 to 569 s of ngspice) and runs the RTL's self-test under cocotb on the model. The crossings of supply, temperature and passives in `doc/corners.rst` were run on the schematic driver.
+The lane costs 820 (tt), 635 (ss) and 1,266 (ff) CPU seconds of ngspice in that run, after its block runs and the RTL's self-test under cocotb on the model. At ff it costs about a quarter more than before the package and the decoupling (1,008 s in the run of 1b1f0d7). The crossings of supply, temperature and passives in `doc/corners.rst` were run on an earlier design, without the package.
 
-The drawn driver settles its outer levels faster than the schematic did (0.985 of their dc value at symbol centre against 0.970 at ff, driver bench), so its lsb unit is 1.5 % over an msb unit where the schematic's was 3 % over (design notes, RLM after trim at ff on the extracted driver). The levels at code 16 stand at RLM 0.998 to 0.999 at the pad, and the level loop moves them little at tt and ss; at ff it reads the levels at the monitor's instant, 49 ps before the UI centre, where the outer levels are less settled, and it leaves RLM 0.968 at the centre (design notes, RLM after trim at the UI centre at ff).
+The drawn driver settles its outer levels faster than the schematic did (0.985 of their dc value at symbol centre against 0.970 at ff, driver bench), so its lsb unit is 1.5 % over an msb unit where the schematic's was 3 % over (design notes, RLM after trim at ff on the extracted driver). The level loop reads the levels at the monitor's instant, 48 ps before the UI centre at ff, where the outer levels are less settled, so at ff it leaves RLM 0.964 at the centre where the levels at code 16 stand at 0.997. The driver bench trims at the same instant, and its printed stretch row of 0.98 is missed at ff (0.966 to 0.994 over 16 mismatch samples), which stands in `signoff/pending` as `monitor:instant_ff`.
 
 The threshold DAC's string runs from the supply, so the loop's targets move by 5 % with it (285 mV at ss, 315 mV at ff): the trims end at 8/8 at ss and 21/27 at ff. A string fed from iref through rppd would move them by 9 % with the resistor corners instead (design notes, threshold DAC).
+
+The drawn driver itself is judged by `signoff/driver.toml`: zero DRC errors, an LVS match and 48,823 um^2 (162.3 x 300.8 um) with 1,867 fF of extracted wiring in the clean-clone CI run of 85f6d0b. The decoupling adds 57,384 um^2 of device area with half again for its layout (schematic devices, not drawn), and the logic 90,883 um^2 in 4,889 cells (OpenROAD, routed, the same release run).
 
 ## Data order
 
