@@ -18,8 +18,11 @@ Current density from the kit's tech LEF (sg13g2_tech.lef, DCCURRENTDENSITY AVERA
 Metal2 to Metal5 2 mA/um, 0.4 mA per Via1 to Via4 cut. Segment currents: lsb 2.1 mA, msb 4.2 mA, 6.3 mA in all.
 """
 import argparse
+import atexit
 import os
+import shutil
 import sys
+import tempfile
 from pathlib import Path
 
 import gdstk
@@ -56,6 +59,10 @@ class Drawing:
                 sys.path[:0] = [str(KIT), str(KIT / "pycell4klayout-api/source/python")]
                 import klayout.db as pya
                 sys.modules["pya"] = pya
+                # the kit's library writes and deletes one fixed file in the temp folder while it loads, so two
+                # builds side by side (the faults of one signoff run) can delete each other's copy
+                tempfile.tempdir = tempfile.mkdtemp(prefix="driver-pcells-")
+                atexit.register(shutil.rmtree, tempfile.tempdir, True)
                 import sg13g2_pycell_lib  # noqa: F401  (registers the SG13_dev library)
                 self.kit = pya.Layout()
                 self.kit.dbu = 0.001
