@@ -299,6 +299,9 @@ Driver layout
 
 The driver is drawn by ``layout/driver.py`` (``make gds``) from the kit's PCells, and checked by ``signoff run signoff/driver.toml``. The failures below were met while drawing it, each seen in that run's DRC or LVS.
 
+Two layout builds side by side
+   In the release run at 7e76446 the fault ``lsb_source_fingers`` failed to build, with no catch: the kit's cell library writes its preprocessed via-stack module to one fixed file in the temp folder while it loads and deletes it afterwards, and the two faults that rebuild the driver ran ``make gds`` at the same time, so one build deleted the other's file. ``layout/driver.py`` now gives the library a temp folder of its own. Two builds side by side then both finish, and the GDS differs from before only in its time stamps.
+
 Finger width rounded by the script
    The lsb source rows came out with 10.115 um fingers, and the gate bar left a 5 nm notch above every finger (Gat.b, 85 places). The script wrote the total width with four significant digits (425 um for 425.04), and the PCell divided that by 42. Widths are now written to 0.1 nm, and the script stops if a PCell draws another finger width than asked.
 
