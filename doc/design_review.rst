@@ -147,21 +147,26 @@ The plan of the lane was read against the specification before design work. Each
      - a wrong reason on a pending row; a case that cannot fail
      - The case is kept as written, with its pending reason corrected. A new case runs the RTL twice on one noise seed, with and without the offset. ``ss_convergence`` judges the RTL's own passes. Hysteresis in the level loop was tried as the fourth attempt and not kept (design notes, two resting points of the level search).
      - ``logic`` bench cases ``offset_during_level_trim`` and ``ss_convergence`` (listed misses) and ``offset_effect_on_level_trim``
-   * - V4
-     - The model's error-rate estimate took the phase of the largest eye without noise and folded the jitter in through the waveform's slope at that one point, 25 to 37 ps before the eye's closing edge, so the jitter that reaches the edge was not seen. Doubling the jitter term passed every model test.
-     - a printed figure misstates the margin
-     - The jitter is integrated over the interpolated waveform at each phase, out to where the jitter beyond could add under 0.1 % of the estimate, and the estimate is quoted at the far-end bathtub's best phase, with the figure at the old phase beside it (-7.8 at 320 ps against -102.2 at 235 ps at tt, model, ``make bathtub`` at 2019186).
-     - ``tests/test_bathtub.py`` (a ramp through the threshold against its closed form, doubled jitter, an edge 25 ps from the phase, best phase and width in both orders, garbled input); printed rows model_ber, model_ber_phase, model_ber_eye_phase and model_bathtub_width; the bathtub plot of the datasheet
-   * - V6
-     - The specification asks for a StrongARM monitor sampler, and ``analog/sampler.sp`` is a double-tail comparator, for the reason of the design notes (Vtn + abs(Vtp) about 1.04 V of 1.14 V at ss and -40 C), but the README did not state the deviation and three notes still described a StrongARM.
-     - the specification's part not built as written, unstated
-     - The README's deviations section and the datasheet state it with its arithmetic, the notes on alternating decisions, on the offset trim at the cold slow crossing and the model's offset run describe the double-tail, and the item stands in ``signoff/pending`` under ``strongarm`` with its recorded attempts.
-     - ``signoff/pending`` key strongarm; the datasheet's deviations
    * - V3
      - ``measure/levels.py`` and ``measure/lane.py`` took RLM as three times the smallest level step over the span, which charges a single misplaced level half as much as the level separation mismatch ratio of IEEE 802.3, Clause 120D.3.1.2.
      - the quantity behind a binding row
      - One function, ``measure.levels.rlm``, computes min(3 ES1, 3 ES2, 2 - 3 ES1, 2 - 3 ES2) for every RLM figure of the lane and the driver bench, and refuses levels out of order or collapsed. Known answers: -3, -1.2, 1, 3 give 0.80; -300, -90, 100, 300 mV give 0.90; -3.2, -1, 1, 3 give 27/31 = 0.871.
      - ``tests/test_levels.py`` and ``tests/test_lane_levels.py`` (known answers, a misplaced level on either side, an outer against an inner error in both orders, gain and offset, garbled input); every RLM row re-judged in CI
+   * - V4
+     - The model's error-rate estimate took the phase of the largest eye without noise and folded the jitter in through the waveform's slope at that one point, 25 to 37 ps before the eye's closing edge, so the jitter that reaches the edge was not seen. Doubling the jitter term passed every model test.
+     - a printed figure misstates the margin
+     - The jitter is integrated over the interpolated waveform at each phase, out to where the jitter beyond could add under 0.1 % of the estimate, and the estimate is quoted at the far-end bathtub's best phase, with the figure at the old phase beside it (-7.8 at 320 ps against -102.2 at 235 ps at tt, model, ``make bathtub`` at 2019186).
+     - ``tests/test_bathtub.py`` (a ramp through the threshold against its closed form, doubled jitter, an edge 25 ps from the phase, best phase and width in both orders, garbled input); printed rows model_ber, model_ber_phase, model_ber_eye_phase and model_bathtub_width; the bathtub plot of the datasheet
+   * - V5
+     - Every bench fed the blocks from ideal supplies and no block held decoupling. With 0.5 nH and 0.1 ohm in each rail and in ground and no decoupling, the pre-driver rail ran from 1.03 to 1.43 V and die ground from -113 to +81 mV at tt.
+     - a binding row and device stress, unseen
+     - ``analog/decap.sp`` puts NMOS gate capacitors on every rail inside the lane, each half behind an rsil resistor that damps the package resonance, 480 pF and 57,384 um^2 with half again for layout, sized from each rail's measured current pulses. The lane bench feeds every rail and die ground through the stated package, with the channel and far end on board ground.
+     - own rows ripple_vdd_drv, ripple_vdd_ser, ripple_vdd_clk, ripple_vdd_smp, ripple_vdd_bias and ripple_ground at every corner (at most 24 mV), every lane row re-judged through the package, printed row decap_area
+   * - V6
+     - The specification asks for a StrongARM monitor sampler, and ``analog/sampler.sp`` is a double-tail comparator, for the reason of the design notes (Vtn + abs(Vtp) about 1.04 V of 1.14 V at ss and -40 C), but the README did not state the deviation and three notes still described a StrongARM.
+     - the specification's part not built as written, unstated
+     - The README's deviations section and the datasheet state it with its arithmetic, the notes on alternating decisions, on the offset trim at the cold slow crossing and the model's offset run describe the double-tail, and the item stands in ``signoff/pending`` under ``strongarm`` with its recorded attempts.
+     - ``signoff/pending`` key strongarm; the datasheet's deviations
    * - V8
      - The driver bench's trim algorithm read the levels at the UI centre, while the level loop reads them at the monitor's instant, 49 ps before the centre at ff, where the outer levels are less settled, so the bench reported 0.989 and up after trim where the trained lane sends 0.964.
      - margin on the stretch row; the bench did not represent the loop
@@ -172,8 +177,3 @@ The plan of the lane was read against the specification before design work. Each
      - a wrong label; a wrong comment
      - ``model/blocks.py`` takes the label from the netlist that was simulated. The bias comment now says 2.5 uA, a quarter of the vbc diode's current, as the driver's does (operating point: 2.52, 2.31 and 2.88 uA at tt, ss and ff, schematic).
      - ``tests/test_model_blocks.py`` (the label from a small netlist)
-   * - V5
-     - Every bench fed the blocks from ideal supplies and no block held decoupling. With 0.5 nH and 0.1 ohm in each rail and in ground and no decoupling, the pre-driver rail ran from 1.03 to 1.43 V and die ground from -113 to +81 mV at tt.
-     - a binding row and device stress, unseen
-     - ``analog/decap.sp`` puts NMOS gate capacitors on every rail inside the lane, each half behind an rsil resistor that damps the package resonance, 480 pF and 57,384 um^2 with half again for layout, sized from each rail's measured current pulses. The lane bench feeds every rail and die ground through the stated package, with the channel and far end on board ground.
-     - own rows ripple_vdd_drv, ripple_vdd_ser, ripple_vdd_clk, ripple_vdd_smp, ripple_vdd_bias and ripple_ground at every corner (at most 24 mV), every lane row re-judged through the package, printed row decap_area
