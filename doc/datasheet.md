@@ -308,5 +308,5 @@ Every item below is open in `signoff/pending`, with its reason and best figure.
 | `nelquo:spec:logic_bench` | one listed miss of 17 cases at tt, kept as written (make logic at 8b72c76 on the parameters of tests/cases regenerated at c22fb17, model figures). ss_convergence judges the RTL's own passes at ss: (8, 0) (8, -1) (8, -1) (8, 0) (7, 0) (7, 0) (8, -1) (8, -1) as common code and split, ending at 7/10, where the twin without noise holds (7, 0) in all eight passes; the loop reads the median of each level's samples with 2 mV of noise on 64-word windows, and its two resting points lie within one code of each other, so the last pass decides (design notes, two resting points of the level search). offset_during_level_trim, the other listed miss, now passes on the regenerated parameters (15/15 against the twin's 14/14 without offset), which moved the sampler's offset curve; it was not repaired, and it ended at 14/17 on the earlier parameters. Recorded attempts (design notes): 16/25 against 16/22 before the lsb weight change; 14/17 against 14/14 after it; three times the flip measurement in a scratch copy (not kept, 466,784 word clocks); hysteresis in the level loop (not kept), which ended at 14/17 again at tt and turned ss from a pass at 8/8 into a miss at 7/10 against 7/7. Best figure: 1 failure of 17 (make logic at tt, model figures) |
 | `monitor:far_threshold` | the own row dac_far_threshold is met at every corner and at -40 and 105 C with the pads at vdd/2, worst -1.0 mV at ss and -40 C (dac_step bench at b51f344, schematic), after three recorded attempts (design notes, sampler threshold beyond the DAC at the far codes): the DAC reached through copies of the pad side's pass gates (kept, 71 mV at tt to -4.5 mV at ss and -40 C), the DAC at half impedance with twice its capacitors (not kept, -3.0 mV, twice the area and current), and 500 fF on the pass gates' controls (kept, -1.0 mV). What stays open is the common mode: the flips at codes 16 and 112 move about 1.9 mV inward for each mV that the pads sit below the DAC's common mode (-31 to -44 mV with the pads 20 mV low), and the lane's pad common mode sits 3 to 12 mV under vdd/2, so on silicon the far flips would lie about 6 to 24 mV inside the DAC's output, which the model does not carry. A DAC whose common mode follows the pads' would remove it and was not built. Best figure: 1.9 mV a mV of common-mode difference at code 112 (schematic). |
 | `strongarm` | the specification's StrongARM monitor sampler is not built: analog/sampler.sp is a double-tail comparator. At ss, 1.14 V and -40 C, Vtn + |Vtp| is 1.04 V of the 1.14 V supply (0.519 and 0.520 V, operating point of one 2/0.13 um device of each kind, not kept), and a StrongARM must lift its integrating nodes by about that sum before it decides. Recorded attempts (design notes, monitor sampler): wider tail, input and cross-coupled devices with a sharper sclk edge and no reset of the integrating nodes, 0.6 ns at ss and 105 C but no decision at ss and -40 C in the 0.8 ns window (outputs 0.61 and 0.34 V); input pairs of 10, 15 and 20 um, each slower, because their drains add as much capacitance on the integrating nodes as current. Best figure of the StrongARM: no decision at ss, 1.14 V, -40 C (schematic). The double-tail decides in 0.34 to 0.43 ns there and meets every monitor row. |
-| `monitor:instant_ff` | the driver bench's stretch row rlm_stretch (at least 0.98, printed, gates nothing) is missed at ff: 9 of 16 mismatch samples end below it, worst 0.966, with the level loop reading the levels at the monitor's instant of -48.7 ps from the pad UI centre (benches/monitor_instant.toml, extracted driver). At that instant the outer levels stand at 0.989 of their value at the centre and the inner ones at 1.00, so the loop places them right where it reads them and the centre ends low. The same 16 draws trimmed at -20 ps end at 0.986 to 0.999 (driver bench by hand, not kept). Repair would move the monitor's clock about 30 ps later at ff without moving ss, which the current-starved half-UI delay cannot give; no attempt at a delay that tracks the data path has been made. Best figure: 0.966 at ff (extracted), met at tt (0.984) and ss (0.985). |
+| `monitor:instant_ff` | the driver bench's stretch row rlm_stretch (at least 0.98, printed, gates nothing) is missed at ff: 9 of 16 mismatch samples end below it, worst 0.966, with the level loop reading the levels at the monitor's instant of -48.7 ps from the pad UI centre (benches/monitor_instant.toml, extracted driver). At that instant the outer levels stand at 0.989 of their value at the centre and the inner ones at 1.00, so the loop places them right where it reads them and the centre ends low. The same 16 draws trimmed at -20 ps end at 0.986 to 0.999 (driver bench by hand, not kept). Three recorded attempts at moving the instant, each measured by the model's block runs at ss and ff (sampler schematic, driver extracted, not kept; design notes, monitor instant at ff): the half-UI stage starved at 20 uA for 25 moved ss from +39.5 to +85.4 ps and ff from -47.4 to -5.2 ps, with every sampler_timing row met at ss, but left 15 ps to the sample_instant row at ss and would put the ss_cold crossing past it; at 15 uA, +141.2 and +45.4 ps, past the row at ss; at 20 uA with the fanout loads taken off the replica's rep2, +71.3 and -12.4 ps, which narrows the spread between ss and ff by only 3 ps and was not taken because it needs the lane at every corner, the instant table again and the monitor's timing rows. The spread of about 85 ps between ss and ff comes from the replica path, which moves with the process more than the data path does. Best figure: 0.966 at ff (extracted), met at tt (0.984) and ss (0.985). |
 | `kit-notes:mos_cap_damping` | a find for the kit notes, which the project does not edit: the kit's PSP MOS model is quasi-static, so a MOS gate capacitor's channel resistance does not appear in a transient and long channels (2 to 12 um) do not damp a supply resonance; damping needs a drawn resistor (design notes, long-channel gate capacitors do not damp). Nothing of the design is open under this key. |
