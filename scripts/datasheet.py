@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 import argparse
 import csv
-import math
 import re
 import subprocess
 import sys
@@ -281,11 +280,9 @@ def source_commit():
 
 
 def package_model():
-    text = (ROOT / "benches" / "lane.py").read_text()
-    found = dict(re.findall(r"(?m)^PACKAGE_(INDUCTANCE|RESISTANCE)\s*=\s*([0-9.eE+-]+)", text))
-    if set(found) != {"INDUCTANCE", "RESISTANCE"}:
-        raise DatasheetError("benches/lane.py states no PACKAGE_INDUCTANCE and PACKAGE_RESISTANCE")
-    return 1e9 * float(found["INDUCTANCE"]), float(found["RESISTANCE"])
+    sys.path.insert(0, str(ROOT / "benches"))
+    import lane
+    return 1e9 * lane.PACKAGE_INDUCTANCE, lane.PACKAGE_RESISTANCE
 
 
 def corner_lines(config):
