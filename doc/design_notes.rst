@@ -255,6 +255,9 @@ Rails' hold at the fast corner
 Model
 -----
 
+Error-rate estimate on the eye's closing edge
+   The estimate took the phase of the largest eye without noise and folded the 5 ps of jitter in through the waveform's slope at that one point, which lies 25 to 37 ps before the eye's closing edge, so the jitter that reaches the edge was not counted, and doubling the jitter term passed every test. The jitter is now integrated over the interpolated waveform at each phase, and the estimate is quoted at the bathtub's best phase. At the old phase it reads -7.8, -11.6 and -6.1 (tt, ss, ff) against the -20.8, -46.9 and -15.0 once printed. Cutting the jitter off at 10 sigma made the best phase look better than it is (-115 at 275 ps at tt), because the jitter never reached the edge, so the range widens until the jitter beyond it could add under 0.1 % of the estimate.
+
 Next step inside the window
    The first step responses were cut to the next step's boundary. The next edge starts some 50 ps ahead of its 50 % point, so the last samples held part of it and the model saw a 10 % post-cursor ten UI late, which closed its far-end eye to 4 mV against 120 mV on the transistors. Each step is now cut one UI before the next one.
 
