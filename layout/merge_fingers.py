@@ -15,9 +15,12 @@ import sys
 from collections import OrderedDict
 from pathlib import Path
 
-SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from measure.lane import MeasureError  # noqa: E402
+from measure.supply import spice_number  # noqa: E402
+
 MOS_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos")
-NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(meg|[fpnumkg])?$", re.IGNORECASE)
 
 
 class NetlistError(ValueError):
@@ -25,10 +28,10 @@ class NetlistError(ValueError):
 
 
 def value(text):
-    found = NUMBER.match(text.strip())
-    if not found:
-        raise NetlistError(f"not a number: {text!r}")
-    return float(found.group(1)) * SCALE.get((found.group(2) or "").lower(), 1.0)
+    try:
+        return spice_number(text)
+    except MeasureError:
+        raise NetlistError(f"not a number: {text!r}") from None
 
 
 def parse_mos(line):

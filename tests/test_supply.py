@@ -75,9 +75,10 @@ def test_ripple_garbled_input_fails():
 def test_spice_numbers():
     assert spice_number("10u") == pytest.approx(10e-6)
     assert spice_number("2.5meg") == pytest.approx(2.5e6)
-    assert spice_number("0.13um") == pytest.approx(0.13e-6)
-    with pytest.raises(MeasureError):
-        spice_number("u10")
+    assert spice_number("1.5E-3") == pytest.approx(1.5e-3)
+    for garbled in ("u10", "2q", "0.13um"):
+        with pytest.raises(MeasureError):
+            spice_number(garbled)
 
 
 def test_device_area_known_answer():
