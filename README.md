@@ -28,7 +28,7 @@ The data path is in transistors. Two serializer rails (C2MOS 8:4 and a quarter-r
 
 ## Results
 
-Every row of `signoff/nelquo.toml`, with its figure at each corner, its limit, its label and its status, is in the datasheet (`doc/datasheet.md`), which `make datasheet` builds from the last signoff run. The figures there and below come from `make release` (`signoff run signoff/nelquo.toml --release`) at commit 7e76446, whose rows took 1,784 s of wall time on 8 cores. The datasheet names commit 0c3ccf8, whose one change to what the run simulates is the layout script's own temp folder (design notes, two layout builds side by side), which leaves the driver's geometry as it was; `.ci/run` builds the datasheet again from its own run and fails if the text differs. Figures are labelled by what was simulated. Extracted figures come from benches that hold the drawn driver: they simulate its extraction (capacitance only, fingers joined) with every other block from its schematic and estimated wire loads. signoff's own table calls such a run schematic, because not every block is drawn. Model figures come from the Python model on parameters from block runs at the same corner, which hold the extracted driver.
+Every row of `signoff/nelquo.toml`, with its figure at each corner, its limit, its label and its status, is in the datasheet (`doc/datasheet.md`), which `make datasheet` builds from the last signoff run. The figures there and below come from `make release` (`signoff run signoff/nelquo.toml --release`) at commit 7e76446, whose rows took 1,784 s of wall time on 8 cores. The datasheet names commit 56532d6. Its changes to what the run simulates since 7e76446 are the layout script's own temp folder (design notes, two layout builds side by side), which leaves the driver's geometry as it was, and one SPICE number parser for the finger merge and the decoupling area, which leaves the merged netlist and the area as they were; `.ci/run` builds the datasheet again from its own run and fails if the text differs. Figures are labelled by what was simulated. Extracted figures come from benches that hold the drawn driver: they simulate its extraction (capacitance only, fingers joined) with every other block from its schematic and estimated wire loads. signoff's own table calls such a run schematic, because not every block is drawn. Model figures come from the Python model on parameters from block runs at the same corner, which hold the extracted driver.
 
 In that run every row was met except `logic_bench`, which stands in `signoff/pending` with its one listed miss. The lane carried the 128-symbol PRBS13 segment with 0 errors at tt, ss and ff through the package model, with far-end eyes of 113.9, 108.6 and 120.6 mV (extracted), 2.20 pJ/bit at tt, the pad common mode from 0.564 to 0.629 V, and RLM in the standard form after trim of 0.972, 0.991 and 0.964 at the pad and 0.969, 0.986 and 0.958 at the far end. The largest rail ripple at the die was 17.5 mV (vdd_ser at ff) and die ground moved 22.6 mV at ff, against 24 mV. The model's far-end bathtub has its best phase at 235, 235 and 230 ps, where the estimate is 1e-103, 1e-97 and 1e-107 with 2 mV rms noise and 5 ps rms jitter assumed, and it is 224 to 226 ps wide at 1e-12. The lane has no noise, so zero errors over its 256 compared bits shows that the lane carries data and proves no error rate.
 
