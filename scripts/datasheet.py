@@ -66,7 +66,8 @@ ELECTRICAL = [
         ("sampler offset before calibration, 16 mismatch samples", ["offset_untrimmed"], "mV"),
         ("monitor sampling instant from the pad UI centre", ["sample_instant"], "ps"),
         ("monitor threshold at code 64, no mismatch", ["monitor_zero"], "mV"),
-        ("monitor threshold less the model's at codes 16, 48, 80, 112, -40 and 105 C", ["dac_far_threshold"], "mV"),
+        ("monitor threshold less the model's at codes 16, 48, 80, 112, -40 and 105 C, pads at vdd/2 "
+         "(at the lane's common mode open, `monitor:far_threshold`)", ["dac_far_threshold"], "mV"),
         ("threshold DAC settle margin after a move of 96 codes, -40 and 105 C", ["dac_settle"], "ns"),
         ("self-test length", ["selftest"], "word clocks"),
         ("trim_msb, trim_lsb and ofs_trim found on the model", ["model_trim_msb", "model_trim_lsb",
@@ -150,13 +151,17 @@ def label(name, spec):
     return LABELS[bench]
 
 
+WORD_CLOCK_NS = 6.4
+
+
 def selftest_text(values):
     words = values.get("selftest", {})
     if not words:
         raise DatasheetError("row selftest has no value in the run")
     longest = max(words.values())
-    return (f"The self-test takes at most {longest:,.0f} word clocks, {longest * 6.4e-3:.2f} ms at 6.4 ns a word "
-            "clock, from a start to its result.")
+    milliseconds = longest * WORD_CLOCK_NS * 1e-6
+    return (f"The self-test takes at most {longest:,.0f} word clocks, {milliseconds:.2f} ms at {WORD_CLOCK_NS} ns a "
+            "word clock, from a start to its result.")
 
 
 def electrical_lines(values, rows):
@@ -206,7 +211,18 @@ def read_status(path):
     return status
 
 
-def all_rows_lines(values, rows, status):
+# rows met only under a condition that the lane does not hold, and the pending key that holds the rest open
+CONDITIONS = {
+    "dac_far_threshold": ("with the pads at vdd/2 only", "monitor:far_threshold"),
+}
+
+
+def pending_keys(path):
+    return {raw.split()[0] for raw in Path(path).read_text().splitlines() if raw.strip()}
+
+
+def all_rows_lines(values, rows, status, pending=None):
+    open_keys = pending_keys(pending) if pending else set()
     lines = ["| row | quantity | tt | ss | ff | limit | kind | status |", "|---|---|---|---|---|---|---|---|"]
     for name, spec in rows.items():
         words = spec.get("about", name)
@@ -218,6 +234,11 @@ def all_rows_lines(values, rows, status):
         # signoff calls a run with any block from its schematic "schematic"; the kind column says more
         found = [re.sub(r" on the schematic", "", state) for state in found or []]
         state = ", ".join(dict.fromkeys(found)) if found else ("not run" if name not in values else "")
+        if name in CONDITIONS:
+            condition, key = CONDITIONS[name]
+            if key not in open_keys:
+                raise DatasheetError(f"row {name} is met {condition}, but {key} is not in the pending list")
+            state += f" {condition}, open as `{key}`"
         lines.append(f"| `{name}` | {words} | {cell(columns['tt'])} | {cell(columns['ss'])} | {cell(columns['ff'])} "
                      f"| {limit_text(spec) or 'printed'} | {kind} | {state} |")
     return lines
@@ -387,7 +408,9 @@ def build(run, config, readme_path, pending, out):
         "## Operating conditions",
         "",
         "The supply is 1.2 V +-5 % on every rail and the junction runs from -40 to 105 C. The rows hold at the "
-        "three corners below, and the monitor and DAC rows also at -40 and 105 C at each corner.",
+        "three corners below, and the monitor and DAC rows also at -40 and 105 C at each corner. Each supply must "
+        "rise to its value in 10 ns or longer, because a faster ramp rings the package against the decoupling past "
+        "the thin oxide's 1.65 V (design notes, gate-oxide stress on the decoupling).",
         "",
         *corner_lines(config),
         "",
@@ -411,7 +434,7 @@ def build(run, config, readme_path, pending, out):
         "temperatures where a row has them), its limit and its status in the run. A stretch row is printed and "
         "gates nothing.",
         "",
-        *all_rows_lines(values, rows, read_status(run / "spec" / "table.md")),
+        *all_rows_lines(values, rows, read_status(run / "spec" / "table.md"), pending),
         "",
         "## Plots",
         "",

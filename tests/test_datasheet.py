@@ -124,3 +124,29 @@ def test_garbled_table_fails(tmp_path):
     table.write_text("| Row | Limit | Status |\n|---|---|---|\n| eye | at least 50 |\n")
     with pytest.raises(datasheet.DatasheetError):
         datasheet.read_status(table)
+
+
+def test_selftest_time_in_milliseconds():
+    text = datasheet.selftest_text({"selftest": {"tt": 378593, "ss": 156250, "ff": 1000}})
+    assert "378,593 word clocks, 2.42 ms at 6.4 ns" in text
+
+    assert "1.00 ms" in datasheet.selftest_text({"selftest": {"tt": 1000, "ss": 156250}})
+
+
+def test_selftest_time_needs_a_value():
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.selftest_text({})
+
+
+def test_conditional_row_points_at_its_pending_key(tmp_path):
+    rows = {"dac_far_threshold": {"figure": "dac_step.far_threshold_error_mv", "min": -3.125, "max": 3.125,
+                                  "about": "far threshold"}}
+    values = {"dac_far_threshold": {"tt": 0.5, "ss": -1.0, "ff": 0.5}}
+    pending = tmp_path / "pending"
+    pending.write_text("strongarm  not built\nmonitor:far_threshold  the common mode stays open\n")
+    lines = datasheet.all_rows_lines(values, rows, {"far threshold": ["met on the schematic"]}, pending)
+    assert lines[-1].endswith("| met with the pads at vdd/2 only, open as `monitor:far_threshold` |")
+
+    pending.write_text("strongarm  not built\n")
+    with pytest.raises(datasheet.DatasheetError, match="monitor:far_threshold"):
+        datasheet.all_rows_lines(values, rows, {"far threshold": ["met on the schematic"]}, pending)
