@@ -49,8 +49,9 @@ def figures_of(text):
 
 @pytest.fixture(scope="module")
 def lane(tmp_path_factory):
-    if not (ROOT / "channel/channel.sp").is_file() or not (ROOT / "channel/far_end.sp").is_file():
-        pytest.skip("the channel and far end netlists are not there yet")
+    # a lane that cannot run for want of its channel is a failure, never a skip
+    for path in (ROOT / "channel/channel.sp", ROOT / "channel/far_end.sp"):
+        assert path.is_file(), f"{path} is missing, so the stand-in lane cannot run"
     done = run_bench(tmp_path_factory.mktemp("lane"), STANDINS)
     assert done.returncode == 0, done.stderr
     return figures_of(done.stdout)
