@@ -297,6 +297,9 @@ Long-channel gate capacitors do not damp
 Die ground at ff
    With 100 pF fast and 100 pF damped on vdd_ser, die ground moved 24.3 mV peak to peak at ff against the 24 mV row (lane bench at 257935a, extracted). Its bounce lies between 200 and 310 MHz, the common mode of the 0.6 nH ground path against the whole decap, near clk312, so more capacitance moves the resonance toward the clock and returns little (13.0 to 12.7 mV at tt). 150 pF and 150 pF on vdd_ser bring ff to 22.7 mV. A larger damped share is the lever if more margin is wanted.
 
+Gate-oxide stress on the decoupling
+   The decap cells tie about 38,000 um^2 of thin-oxide NMOS gate straight to the rails, with die ground on the channel. At ff the rails sit at 1.26 V, and the lane's largest ripple there is 17.5 mV peak to peak, on vdd_ser against die ground (release run at 7e76446, extracted), so in operation a gate sees at most about 1.28 V even with the whole ripple counted above the rail. The thin-oxide NMOS is specified for VGS up to 1.65 V at 125 C (SG13G2 Process Specification, section 2.1), which leaves 0.37 V. Power-up is the harder case, because the package inductance and the decap ring when the board's supply rises fast. A scratch deck of each decap cell alone behind 0.5 nH and 0.1 ohm in the rail and in ground, at ff and -40 C with no load current (ngspice, not kept), peaked at 1.27 V (vdd_ser, 100 ns ramp to 1.26 V), 1.32 V (vdd_ser, 10 ns), 1.47 V (3 ns) and 1.83 V (1 ns, every other rail 1.38 to 1.69 V). The board's supplies must therefore rise in 10 ns or longer, which any regulator does, and the README states it. ESD on a supply pin reaches the gates directly. That is left to the chip's supply clamp, which is not part of this IP and was not simulated.
+
 Operating point on a near-ideal package
    With 1e-4 ohm and 1e-15 H in each rail the lane's operating point stopped with a time step too small after gmin and source stepping. 0.1 ohm with 0.5 nH, or with 1 pH, converges.
 

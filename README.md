@@ -130,7 +130,7 @@ Each leaf block is one hand-written SPICE subcircuit in `analog/`, with the reas
 
 The sizes come from gm/ID and FO4 delay tables that `sizing/sweep.py` makes in ngspice at each corner.
 
-The lane bench feeds every rail and the die ground from the board through an assumed package model of 0.5 nH in series with 0.1 ohm each (`PACKAGE_INDUCTANCE` and `PACKAGE_RESISTANCE` in `benches/lane.py`). The far end's termination and the channel's reference stay on board ground. The other benches feed their blocks from ideal supplies, so only the lane sees the package, and its own rows hold each rail's peak-to-peak ripple at the die, and the die ground's against board ground, to 24 mV (2 % of the supply) at every corner.
+The lane bench feeds every rail and the die ground from the board through an assumed package model of 0.5 nH in series with 0.1 ohm each (`PACKAGE_INDUCTANCE` and `PACKAGE_RESISTANCE` in `benches/lane.py`). The far end's termination and the channel's reference stay on board ground. The other benches feed their blocks from ideal supplies, so only the lane sees the package, and its own rows hold each rail's peak-to-peak ripple at the die, and the die ground's against board ground, to 24 mV (2 % of the supply) at every corner. Each supply must rise to its value in 10 ns or longer: the decap's thin-oxide gates sit straight on the rails, and a 1 ns ramp at ff rings them to 1.83 V through the package, past the kit's 1.65 V (design notes, gate-oxide stress on the decoupling).
 
 ### The drawn driver
 
