@@ -21,33 +21,62 @@ SWEEP_POINTS = 2001
 LOSS_FREQUENCY = 1.25e9
 CM_FREQUENCY = 10e6
 
-# each side swings 0.5 V, so the differential emf is 1 V and the incident wave 0.5 V
-DECK = """channel s21 and pulse response
-.include {channel}
+# the far end must be back within 1 % of its peak over the last ns of the record
+SETTLE_WINDOW = 1e-9
+SETTLE_PCT = 1.0
 
-* differential path, 50 ohm each side
+# route: length, netlist, subcircuit and the tag in its figures' names
+ROUTES = [
+    ("100 mm", "channel.sp", "channel", ""),
+    ("200 mm", "channel_200mm.sp", "channel_200mm", "200mm"),
+]
+
+# each side swings 0.5 V, so the differential emf is 1 V and the incident wave 0.5 V
+DIFFERENTIAL = """* differential path, 50 ohm each side
 vp sp 0 dc 0 ac 0.5 pulse(0 0.5 {delay} {edge} {edge} {flat} 1)
 vn sn 0 dc 0 ac -0.5 pulse(0 -0.5 {delay} {edge} {edge} {flat} 1)
 rsp sp inp 50
 rsn sn inn 50
-xch inp inn outp outn channel
+xch inp inn outp outn {name}
 rlp outp 0 50
 rln outn 0 50
+"""
 
+SWEEP_DECK = """{name} s21 and common-mode admittance
+.include {channel}
+
+{differential}
 * common mode, far end open
 vcm cm 0 dc 0 ac 1
-xcm cm cm cmp cmn channel
+xcm cm cm cmp cmn {name}
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+save outp outn vcm#branch
 ac lin {points} 0 {top}
 let s21 = 2 * (v(outp) - v(outn))
 wrdata s21.txt s21
 ac lin 991 10meg 1g
 let ycm = -i(vcm)
 wrdata cm.txt ycm
+quit
+.endc
+.end
+"""
+
+# the common-mode copy would double the transient's cost, so the pulse has a deck of its own, and
+# each deck saves only the nodes it writes because storing every ladder node costs as much again
+PULSE_DECK = """{name} pulse response
+.include {channel}
+
+{differential}
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save outp outn
 tran {step} {stop} 0 {step}
 let vout = v(outp) - v(outn)
 wrdata pulse.txt vout
@@ -82,26 +111,27 @@ def incident_pulse(time):
     return 0.5 * (rise - fall)
 
 
-def main():
-    folder = os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        fail("SIGNOFF_DIR is not set")
-    folder = pathlib.Path(folder)
+def simulate(folder, netlist, name):
+    """Figures of one route from its own ngspice runs in `folder`."""
     folder.mkdir(parents=True, exist_ok=True)
-
-    deck = DECK.format(
-        channel=ROOT / "channel" / "channel.sp",
-        delay=PULSE_DELAY - EDGE / 2, edge=EDGE, flat=UI - EDGE,
-        points=SWEEP_POINTS, top=SWEEP_TOP, step=STEP, stop=STOP,
+    route = dict(
+        channel=ROOT / "channel" / netlist, name=name,
+        differential=DIFFERENTIAL.format(name=name, delay=PULSE_DELAY - EDGE / 2, edge=EDGE, flat=UI - EDGE),
     )
-    (folder / "channel.sp").write_text(deck)
-    for name in ("s21.txt", "cm.txt", "pulse.txt"):
-        (folder / name).unlink(missing_ok=True)
+    decks = {
+        "sweep.sp": SWEEP_DECK.format(**route, points=SWEEP_POINTS, top=SWEEP_TOP),
+        "pulse.sp": PULSE_DECK.format(**route, step=STEP, stop=STOP),
+    }
+    for result in ("s21.txt", "cm.txt", "pulse.txt"):
+        (folder / result).unlink(missing_ok=True)
 
-    try:
-        ngspice.run(folder, "channel.sp")
-    except ngspice.SimulationError as error:
-        fail(str(error))
+    seconds = 0
+    for deck, text in decks.items():
+        (folder / deck).write_text(text)
+        try:
+            seconds += ngspice.run(folder, deck)[1]
+        except ngspice.SimulationError as error:
+            fail(str(error))
 
     sweep = load(folder / "s21.txt", 3)
     freq, s21 = sweep[:, 0], sweep[:, 1] + 1j * sweep[:, 2]
@@ -114,25 +144,46 @@ def main():
         loss = measure.insertion_loss_db(freq, s21, LOSS_FREQUENCY)
         delay = measure.delay(freq, s21)
     except ValueError as error:
-        fail(str(error))
+        fail(f"{name}: {error}")
     cm_cap = np.interp(CM_FREQUENCY, cm_freq, cm_admittance.imag) / (2 * np.pi * CM_FREQUENCY)
     resonance = cm_freq[np.argmax(np.abs(cm_admittance))]
 
     # pulse through S21 against the transient
     grid = np.arange(0, STOP, STEP)
     try:
+        tail = measure.tail_pct(transient[:, 0], transient[:, 1], SETTLE_WINDOW)
         expected = measure.pulse_response(freq, s21, incident_pulse(grid), STEP)
         error = measure.pulse_error_pct(grid, expected, transient[:, 0], transient[:, 1])
     except ValueError as problem:
-        fail(str(problem))
+        fail(f"{name}: {problem}")
+    if tail > SETTLE_PCT:
+        fail(f"{name}: the far end is still at {tail:.2f} % of its peak in the last "
+             f"{SETTLE_WINDOW * 1e9:g} ns, lengthen the record")
     peak = np.max(np.abs(transient[:, 1]))
 
-    print(f"loss_db = {loss:.4f}")
-    print(f"pulse_error_pct = {error:.3f}")
-    print(f"delay_ps = {delay * 1e12:.1f}")
-    print(f"pulse_peak_pct = {100 * peak / 0.5:.2f}")
-    print(f"cm_cap_pf = {cm_cap * 1e12:.2f}")
-    print(f"cm_resonance_mhz = {resonance / 1e6:.0f}")
+    figures = [
+        ("loss", "db", f"{loss:.4f}"),
+        ("pulse", "error_pct", f"{error:.3f}"),
+        ("delay", "ps", f"{delay * 1e12:.1f}"),
+        ("pulse_peak", "pct", f"{100 * peak / 0.5:.2f}"),
+        ("cm_cap", "pf", f"{cm_cap * 1e12:.2f}"),
+        ("cm_resonance", "mhz", f"{resonance / 1e6:.0f}"),
+    ]
+    return figures, seconds
+
+
+def main():
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        fail("SIGNOFF_DIR is not set")
+    folder = pathlib.Path(folder)
+
+    # each route in its own folder, the 100 mm one at the top
+    for length, netlist, name, tag in ROUTES:
+        figures, seconds = simulate(folder / tag if tag else folder, netlist, name)
+        print(f"{length} route ({name}), model of the route, ngspice cpu time {seconds:.1f} s")
+        for quantity, unit, text in figures:
+            print(f"{'_'.join(part for part in (quantity, tag, unit) if part)} = {text}")
 
 
 if __name__ == "__main__":

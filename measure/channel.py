@@ -109,3 +109,14 @@ def pulse_error_pct(reference_time, reference, test_time, test):
         raise ValueError("the reference waveform is all zero")
     difference = np.interp(reference_time, test_time, test) - reference
     return float(100 * np.max(np.abs(difference)) / peak)
+
+
+def tail_pct(time, values, window):
+    """Largest magnitude over the last `window` seconds of a record, in percent of its peak."""
+    time, values = trace(time, values, "pulse")
+    if not 0 < window < time[-1] - time[0]:
+        raise ValueError(f"a window of {window:g} s does not fit in the record of {time[-1] - time[0]:g} s")
+    peak = np.max(np.abs(values))
+    if peak == 0:
+        raise ValueError("the pulse is all zero")
+    return float(100 * np.max(np.abs(values[time >= time[-1] - window])) / peak)

@@ -1,4 +1,5 @@
 import pathlib
+import re
 import sys
 
 import numpy as np
@@ -7,6 +8,8 @@ import pytest
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 
 from measure import channel  # noqa: E402
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
 
 STEP = 1e-12
 GRID = np.arange(0, 4e-9, STEP)
@@ -74,6 +77,33 @@ def test_sweep_without_dc_point_is_extrapolated():
     response = channel.pulse_response(freq, s21, trapezoid(GRID), STEP)
     expected = trapezoid_through_lowpass(GRID, tau)
     assert channel.pulse_error_pct(GRID, expected, GRID, response) < 1.0
+
+
+def test_tail_of_decay_is_its_value_where_the_window_starts():
+    time = np.arange(0, 10e-9, STEP)
+    pulse = 0.5 * np.exp(-time / 2e-9)
+    expected = 100 * np.exp(-(time[-1] - 1e-9) / 2e-9)
+    assert channel.tail_pct(time, pulse, 1e-9) == pytest.approx(expected, rel=1e-3)
+
+
+def test_tail_takes_the_magnitude_below_zero():
+    pulse = trapezoid(GRID)
+    pulse[-200] = -0.02
+    assert channel.tail_pct(GRID, pulse, 0.5e-9) == pytest.approx(2.0, abs=1e-9)
+
+
+@pytest.mark.parametrize("first, second", [(0.03, 0.01), (0.01, 0.03)])
+def test_tail_is_the_largest_in_the_window(first, second):
+    pulse = 0.5 * trapezoid(GRID)
+    pulse[-400] = first
+    pulse[-100] = -second
+    assert channel.tail_pct(GRID, pulse, 0.5e-9) == pytest.approx(6.0, abs=1e-9)
+
+
+def test_tail_before_the_window_is_ignored():
+    pulse = trapezoid(GRID)
+    pulse[-600] = 0.2
+    assert channel.tail_pct(GRID, pulse, 0.5e-9) == 0
 
 
 # what the checks must catch
@@ -169,3 +199,53 @@ def test_garbled_waveform_fails():
         channel.pulse_error_pct(GRID, reference, GRID[::-1], reference)
     with pytest.raises(ValueError, match="does not cover"):
         channel.pulse_error_pct(GRID, reference, GRID[:100], reference[:100])
+
+
+def test_tail_window_longer_than_the_record_fails():
+    with pytest.raises(ValueError, match="does not fit"):
+        channel.tail_pct(GRID, trapezoid(GRID), 5e-9)
+
+
+def test_tail_of_garbled_pulse_fails():
+    with pytest.raises(ValueError, match="nan"):
+        channel.tail_pct(GRID, np.full(GRID.shape, np.nan), 1e-9)
+    with pytest.raises(ValueError, match="all zero"):
+        channel.tail_pct(GRID, np.zeros(GRID.shape), 1e-9)
+    with pytest.raises(ValueError, match="increasing"):
+        channel.tail_pct(GRID[::-1], trapezoid(GRID), 1e-9)
+
+
+# the committed routes
+
+def fit_module():
+    sys.path.insert(0, str(ROOT / "channel"))
+    import fit
+    return fit
+
+
+@pytest.mark.parametrize("length, netlist", [(100, "channel.sp"), (200, "channel_200mm.sp")])
+def test_committed_route_is_what_the_fit_writes(length, netlist):
+    fit = fit_module()
+    elements = fit.scaled(fit.line_elements(fit.fit_scale()), length / fit.LENGTH_MM)
+    assert fit.netlist(elements, length) == (ROOT / "channel" / netlist).read_text()
+
+
+def test_long_route_is_made_of_the_short_routes_sections():
+    # element values by kind and branch, whatever the section number
+    def values(netlist):
+        found = {}
+        for line in (ROOT / "channel" / netlist).read_text().splitlines():
+            words = line.split()
+            match = re.fullmatch(r"([rlc][a-z]*)\d+(_\d+)?", words[0]) if len(words) == 4 else None
+            if match:
+                found.setdefault(match.groups(), set()).add(words[3])
+        return found
+
+    short, long = values("channel.sp"), values("channel_200mm.sp")
+    assert short == long
+    assert len(short) == 21
+
+
+def test_route_of_partial_loss_blocks_is_refused():
+    with pytest.raises(SystemExit, match="loss blocks"):
+        fit_module().section_count(150.5)
