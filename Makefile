@@ -58,7 +58,7 @@ tables:
 	$(PYTHON) sizing/sweep.py --out build/sizing
 
 plots:
-	$(PYTHON) scripts/plot_channel.py --out doc/channel_loss.png
+	$(PYTHON) scripts/plot_channel.py --out doc/channel_loss.png --run "ngspice ac of channel/ at $$(git rev-parse --short HEAD)"
 	$(PYTHON) scripts/plot_eye.py build/lane/tt --out doc/eye_tt.png --title "far-end eye at tt, schematic, 128-symbol segment"
 
 # one bench at one crossing of corners/crossings.toml, outside CI

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Plot the channel's differential insertion loss from an ngspice sweep."""
+"""Plot the differential insertion loss of the channel routes from ngspice sweeps."""
 
 import argparse
 import pathlib
@@ -11,6 +11,7 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
+from PIL import Image  # noqa: E402
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
@@ -20,19 +21,26 @@ from measure import ngspice  # noqa: E402
 
 MARK = 1.25e9
 
-DECK = """channel insertion loss
+# netlist, subcircuit and legend of each route
+ROUTES = [
+    ("channel.sp", "channel", "100 mm"),
+    ("channel_200mm.sp", "channel_200mm", "200 mm"),
+]
+
+DECK = """{name} insertion loss
 .include {channel}
 vp sp 0 dc 0 ac 0.5
 vn sn 0 dc 0 ac -0.5
 rsp sp inp 50
 rsn sn inn 50
-xch inp inn outp outn channel
+xch inp inn outp outn {name}
 rlp outp 0 50
 rln outn 0 50
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+save outp outn
 ac lin 501 0 5g
 let s21 = 2 * (v(outp) - v(outn))
 wrdata s21.txt s21
@@ -42,8 +50,9 @@ quit
 """
 
 
-def sweep(folder):
-    (folder / "loss.sp").write_text(DECK.format(channel=ROOT / "channel" / "channel.sp"))
+def sweep(folder, netlist, name):
+    folder.mkdir()
+    (folder / "loss.sp").write_text(DECK.format(channel=ROOT / "channel" / netlist, name=name))
     try:
         ngspice.run(folder, "loss.sp")
     except ngspice.SimulationError as error:
@@ -58,27 +67,32 @@ def sweep(folder):
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--out", default=ROOT / "doc" / "channel_loss.png", type=pathlib.Path)
+    parser.add_argument("--run", help="the run to name in the title, such as the commit of the netlists")
     args = parser.parse_args()
 
-    with tempfile.TemporaryDirectory() as folder:
-        freq, s21 = sweep(pathlib.Path(folder))
-    loss = -20 * np.log10(np.maximum(np.abs(s21), 1e-12))
-    marked = measure.insertion_loss_db(freq, s21, MARK)
-
     figure, axes = plt.subplots(figsize=(5, 3.2), dpi=100)
-    axes.plot(freq / 1e9, loss, color="tab:blue")
-    axes.plot(MARK / 1e9, marked, "o", color="tab:red")
-    axes.annotate(f"{marked:.2f} dB at {MARK / 1e9:g} GHz", (MARK / 1e9, marked),
-                  xytext=(10, -10), textcoords="offset points", va="top")
+    with tempfile.TemporaryDirectory() as folder:
+        for (netlist, name, legend), color in zip(ROUTES, ("tab:blue", "tab:green")):
+            freq, s21 = sweep(pathlib.Path(folder) / name, netlist, name)
+            loss = -20 * np.log10(np.maximum(np.abs(s21), 1e-12))
+            marked = measure.insertion_loss_db(freq, s21, MARK)
+            axes.plot(freq / 1e9, loss, color=color, label=f"{legend}, {marked:.2f} dB at {MARK / 1e9:g} GHz")
+            axes.plot(MARK / 1e9, marked, "o", color="tab:red")
+
+    title = "channel routes, model, 100 ohm differential reference"
     axes.set_xlim(0, 5)
     axes.set_ylim(0, None)
     axes.set_xlabel("frequency (GHz)")
     axes.set_ylabel("differential insertion loss (dB)")
-    axes.set_title("package channel, 100 ohm differential reference", fontsize=10)
+    axes.set_title(f"{title}\n{args.run}" if args.run else title, fontsize=9)
+    axes.legend(loc="upper left", fontsize=8)
     axes.grid(True, alpha=0.3)
     figure.tight_layout()
     args.out.parent.mkdir(parents=True, exist_ok=True)
     figure.savefig(args.out)
+
+    # a 64-colour palette keeps the committed plot small
+    Image.open(args.out).convert("RGB").quantize(64).save(args.out, optimize=True)
     print(f"wrote {args.out}")
 
 
