@@ -13,6 +13,10 @@ set_timing_derate -late 1.05 -net_delay
 set_driving_cell -lib_cell sg13g2_buf_4 -pin X [all_inputs]
 set_load 0.01 [all_outputs]
 
+# cal_en holds the sampler's 500 fF MIM capacitor that keeps it on vss, with about 40 fF of
+# pass-gate and select gates beside it
+set_load 0.55 [get_ports cal_en]
+
 # port budgets count from the mean clock arrival at the registers once the tree is built
 source /opt/signoff/sdc.tcl
 set outside [at_mean_arrival clk312]
