@@ -8,7 +8,7 @@ ifeq ($(filter $(CORNER),$(CORNERS)),)
 $(error unknown corner '$(CORNER)'; valid corners are: $(CORNERS))
 endif
 
-.PHONY: lane test pytest signoff release datasheet gds layout layout-plot tables plots crossing trim logic flow model-params scan bathtub $(BENCHES)
+.PHONY: lane test pytest signoff release datasheet gds layout layout-plot tables plots crossing trim logic flow model-params scan bathtub sampler-known-offset $(BENCHES)
 
 # python packages the scripts import, installed once per checkout
 build/.requirements: requirements.txt
@@ -60,6 +60,16 @@ tables:
 plots:
 	$(PYTHON) scripts/plot_channel.py --out doc/channel_loss.png
 	$(PYTHON) scripts/plot_eye.py build/lane/tt --out doc/eye_tt.png --title "far-end eye at tt, schematic, 128-symbol segment"
+
+# the sampler bench without mismatch, run a second time with a known differential offset added at the pads
+# from the end of calibration, which its residual search must return within one step of its 1 mV grid
+# (design review W1); outside CI. By default at the ss_cold crossing (ss, 1.14 V, -40 C), where the pad pass
+# gates conduct least and where the bench's first wait failed it; KNOWN_AT=tt, ss or ff for the others.
+KNOWN_OFFSET_MV ?= -6
+KNOWN_AT ?= ss_cold
+sampler-known-offset: build/.requirements
+	NELQUO_SAMPLER_KNOWN_OFFSET_MV=$(KNOWN_OFFSET_MV) signoff sim corners/crossings.toml sampler --corner $(KNOWN_AT) \
+		--samples 0 -j 1 --out build/known-offset/$(KNOWN_AT)
 
 # one bench at one crossing of corners/crossings.toml, outside CI
 crossing: build/.requirements

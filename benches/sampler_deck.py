@@ -59,7 +59,7 @@ def edge_time(phase, n):
 
 
 def circuit(env, mp0, mp1, cal, pattern, sar=None, trim=None, static_code=0, clocks="all", thr_codes=None,
-            ph0_bursts=None, ph0_pitch=None, common_mode=None):
+            ph0_bursts=None, ph0_pitch=None, common_mode=None, pad_offset=None):
     """Sampler deck lines.
 
     mp0, mp1, cal: PWL point lists of the control inputs, in volts.
@@ -71,6 +71,7 @@ def circuit(env, mp0, mp1, cal, pattern, sar=None, trim=None, static_code=0, clo
     ph0_bursts: list of (begin, end); ph0 then runs only for its periods that lie inside one of them.
     ph0_pitch: longest time step inside a burst (see burst_points).
     common_mode: pad common mode in volts, else 20 mV under vdd/2, the low edge of the driver window.
+    pad_offset: (volts, begin), a fixed differential added at the pads from time begin on (the known-offset case).
     """
     vdd = env["vdd"]
     half = vdd / 2
@@ -137,6 +138,10 @@ def circuit(env, mp0, mp1, cal, pattern, sar=None, trim=None, static_code=0, clo
         for node, _, _, _, (begin, end) in sar:
             terms.append(f"((time >= {begin:.6e}) && (time < {end:.6e}) ? v({node}) : 0)")
         offset = " + ".join(terms)
+    if pad_offset:
+        value, begin = pad_offset
+        term = f"(time >= {begin:.6e} ? {value:.6g} : 0)"
+        offset = term if offset == "0" else f"{offset} + {term}"
     lines += [
         f"bpadp padp_src 0 v = {pad_mid:.6g} + 0.5 * (v(pat) + {offset})",
         f"bpadn padn_src 0 v = {pad_mid:.6g} - 0.5 * (v(pat) + {offset})",

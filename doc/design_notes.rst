@@ -213,6 +213,13 @@ Decisions that keep the last symbol at ss and -40 C
 
    With both changes the lane at the ss_cold crossing decided all 32 symbols right at a sampling instant of +42.3 ps (make crossing BENCH=lane CROSSING=ss_cold at f51be2e, schematic), and at ff it ended as before at trims 21/27 with the instant at -56.8 ps. The sampler_timing bench now holds the case with a history run at mon_phase 0: an inner-level symbol between outer levels of the other sign that end and start half a UI from the sampling edge (row monitor_history, at -40 and 105 C). At the ss_cold crossing it gave 12 wrong decisions of 12 with the earlier input pass gates and none after.
 
+Offset bench deciding before the pass gates were on
+   calb is driven by a minimum inverter into the 500 fF that holds it on vdd, and comes within 1 % of vdd of its rail 10.4 ns after a switch of cal_en at ss (1.14 V, 105 C), 9.5 ns at ss and -40 C, 7.2 ns at tt and 4.8 ns at ff (no mismatch; 90 % after 6.9 ns at ss and 6.4 ns at ss and -40 C). cal_en, through the logic's 1 kohm, takes 2.8 ns. The offset bench took the first sample of the trim and residual searches 1.4 ns after each switch, with calb still 90 to 93 % of vdd from its rail, so it decided while the pad pass gates (and the calibration switches) were turning on. At the ss_cold crossing the residual search read -0.5 mV with and without -6 mV added at the pads (design review W1). The logic waits 192 word clocks (1,229 ns) after each switch, so only the bench was wrong.
+
+   The bench now waits 8 samples, so the first sample of a search follows 12.6 ns after the switch, 1.2 times the settle at ss and 1.17 times the slowest of its 16 mismatch samples (10.35 to 10.74 ns), and it fails when calb or cal_en lies more than 1 % of vdd from its rail at the first sample of any search, read from the waveform (at most 0.30 % at ss, 0.05 % at tt and 0.04 % at ff over the 16 samples). ``make sampler-known-offset`` runs it without mismatch and again with -6 mV added at the pads from the end of calibration, and fails unless the residual moves by +6 mV within 1 mV, the step between the residual search's results. At the ss_cold crossing it moved from -0.5 to +5.51 mV; at tt, ss and ff from 0.5 to 5.5 mV, 1 mV short because the nominal threshold sits on one of the search's decision points (with -6.5 mV at tt it moved from 0.5 to 6.5 mV). With the first wait the case read -0.5 mV again at ss_cold and failed, but at tt, ss and ff it moved the residual by 6 mV within 1 mV, because there the pmos halves, gated by the faster cal_en, already pass the pads; at those corners only the rail check catches the first wait.
+
+   Over the offset row's 16 mismatch samples the worst residual stayed 4.5 mV at tt, ss and ff (b82f01d and after), and the untrimmed offset 18, 14 and 22 mV, since the untrimmed search runs before any switch; 21 of the 48 residuals moved, by up to 5 mV, and 12 trim codes by one code or more. The row holds, so the sampler is unchanged. Each run now simulates 56 ns instead of 33 ns, and the 48 samples took 3,738 CPU s of ngspice against 2,305 s (78 against 48 s a sample, both on the same loaded machine). At ss one residual reads 0.43 mV, off the search's grid, because the first decision, at the threshold, came late and left its step short.
+
 Benches
 -------
 

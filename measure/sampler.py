@@ -186,3 +186,81 @@ def wrong_decisions(time, decided, samples, windows, level, settle):
             raise ValueError(f"decisions: the decision at {inside[0]:.4g} s is read after the trace ends")
         wrong += int((np.interp(at, time, decided) > level) != bool(value))
     return wrong, len(windows)
+
+
+def _rail_level(vdd, rail, name):
+    vdd = float(vdd)
+    if not (np.isfinite(vdd) and vdd > 0):
+        raise ValueError(f"{name}: vdd must be a positive number, got {vdd}")
+    if rail not in ("high", "low"):
+        raise ValueError(f"{name}: rail must be 'high' or 'low', got {rail!r}")
+    return vdd, (vdd if rail == "high" else 0.0)
+
+
+def rail_distance(time, values, vdd, rail, at, name="node"):
+    """Distance of a node from its rail ("high" for vdd, "low" for ground) at time at, a fraction of vdd."""
+    vdd, level = _rail_level(vdd, rail, name)
+    time, values = trace(time, values, name, strict=False)
+    at = float(at)
+    if not (np.isfinite(at) and time[0] <= at <= time[-1]):
+        raise ValueError(f"{name}: {at:.4g} s lies outside the trace")
+    return abs(float(np.interp(at, time, values)) - level) / vdd
+
+
+def rails_settled(time, nodes, vdd, at, tolerance=0.01):
+    """Distance from its rail of each node at time at, a fraction of vdd; a node off by more than tolerance fails.
+
+    nodes maps a name to (values, rail), rail "high" or "low". Returns the distances by name.
+    """
+    if not nodes:
+        raise ValueError("rails: no nodes given")
+    if not (np.isfinite(tolerance) and 0 < tolerance < 1):
+        raise ValueError(f"rails: tolerance must lie between 0 and 1, got {tolerance}")
+    distances = {}
+    for name, entry in nodes.items():
+        if len(entry) != 2:
+            raise ValueError(f"rails: {name} needs (values, rail)")
+        values, rail = entry
+        distances[name] = rail_distance(time, values, vdd, rail, at, name)
+    off = {name: d for name, d in distances.items() if d > tolerance}
+    if off:
+        listed = ", ".join(f"{name} {100 * d:.2f} %" for name, d in off.items())
+        raise ValueError(f"rails: at {at * 1e9:.3f} ns {listed} of vdd from its rail, more than {100 * tolerance:g} %")
+    return distances
+
+
+def rail_settle_time(time, values, vdd, rail, start, tolerance=0.01, name="node"):
+    """Time from start until a node comes within tolerance of its rail and stays there to the trace's end."""
+    vdd, level = _rail_level(vdd, rail, name)
+    time, values = trace(time, values, name, strict=False)
+    start = float(start)
+    if not (np.isfinite(start) and time[0] <= start < time[-1]):
+        raise ValueError(f"{name}: start {start:.4g} s lies outside the trace")
+    after = time >= start
+    t, v = np.concatenate(([start], time[after])), np.concatenate(([np.interp(start, time, values)], values[after]))
+    off = np.abs(v - level) > tolerance * vdd
+    if off[-1]:
+        raise ValueError(f"{name}: not within {100 * tolerance:g} % of its rail by the end of the trace")
+    if not np.any(off):
+        return 0.0
+    last = np.flatnonzero(off)[-1]
+    # the crossing of the tolerance band between the last sample outside it and the first inside
+    target = level + np.sign(v[last] - level) * tolerance * vdd
+    crossing = t[last] + (target - v[last]) * (t[last + 1] - t[last]) / (v[last + 1] - v[last])
+    return float(crossing - start)
+
+
+def known_offset_error(reference, shifted, added):
+    """How far a search missed the move that a known offset added at its input must give.
+
+    The searches find the differential that the bench adds at the pads where the latch flips,
+    so an offset added at the pads as well moves the result by minus that offset. reference
+    and shifted are the results without and with the added offset, all in one unit.
+    """
+    values = np.array([reference, shifted, added], dtype=float)
+    if values.shape != (3,) or not np.all(np.isfinite(values)):
+        raise ValueError(f"known offset: results and offset must be finite numbers, "
+                         f"got {reference}, {shifted}, {added}")
+    if added == 0:
+        raise ValueError("known offset: an added offset of zero checks nothing")
+    return float(abs((shifted - reference) + added))

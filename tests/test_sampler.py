@@ -232,3 +232,114 @@ def test_wrong_decisions_missing_or_garbled_input_fails():
         sampler.wrong_decisions(time, out, samples, [(2.1e-9, 3.1e-9, 0)], 0.6, 5e-9)
     with pytest.raises(ValueError, match="nan"):
         sampler.wrong_decisions(time, np.full_like(out, np.nan), samples, [(0.5e-9, 1.5e-9, 1)], 0.6, 0.75e-9)
+
+
+def control_trace(vdd=1.2, tau=2e-9, switch=1e-9, rise=True, stop=20e-9):
+    """A control node that leaves one rail at switch and approaches the other with time constant tau."""
+    time = np.linspace(0, stop, 20001)
+    approach = 1 - np.exp(-np.clip(time - switch, 0, None) / tau)
+    return time, vdd * approach if rise else vdd * (1 - approach)
+
+
+def test_rail_distance_known_answer():
+    # an exponential comes within 1 % of its rail after tau * ln(100)
+    time, calb = control_trace()
+    at = 1e-9 + 2e-9 * np.log(100)
+    assert sampler.rail_distance(time, calb, 1.2, "high", at) == pytest.approx(0.01, rel=1e-4)
+    time, cal = control_trace(rise=False)
+    assert sampler.rail_distance(time, cal, 1.2, "low", 1e-9 + 2e-9 * np.log(10)) == pytest.approx(0.1, rel=1e-4)
+    assert sampler.rail_distance(time, cal, 1.2, "low", 0.5e-9) == pytest.approx(1.0)
+
+
+def test_rails_settled_known_answer():
+    time, calb = control_trace(rise=True)
+    _, cal = control_trace(tau=0.5e-9, rise=False)
+    found = sampler.rails_settled(time, {"calb": (calb, "high"), "cal_en": (cal, "low")}, 1.2, 13e-9)
+    assert found["calb"] == pytest.approx(np.exp(-6.0), rel=1e-3)
+    assert found["cal_en"] == pytest.approx(np.exp(-24.0), abs=1e-9)
+
+
+def test_rails_settled_fails_before_the_node_has_settled():
+    # the bench's first wait: a sample 1.4 ns after the switch, calb still near the other rail
+    time, calb = control_trace(tau=4e-9)
+    _, cal = control_trace(tau=0.5e-9, rise=False)
+    nodes = {"calb": (calb, "high"), "cal_en": (cal, "low")}
+    with pytest.raises(ValueError, match="calb .* more than 1 %"):
+        sampler.rails_settled(time, nodes, 1.2, 2.4e-9)
+    # just short of 1 %: tau * ln(100) less 10 ps
+    with pytest.raises(ValueError, match="calb"):
+        sampler.rails_settled(time, nodes, 1.2, 1e-9 + 4e-9 * np.log(100) - 10e-12)
+    assert sampler.rails_settled(time, nodes, 1.2, 1e-9 + 4e-9 * np.log(100) + 10e-12)["calb"] < 0.01
+    # a node held on the wrong rail fails however long the wait
+    with pytest.raises(ValueError, match="cal_en"):
+        sampler.rails_settled(time, {"cal_en": (cal, "high")}, 1.2, 19e-9)
+
+
+def test_rails_settled_missing_or_garbled_input_fails():
+    time, calb = control_trace()
+    with pytest.raises(ValueError, match="no nodes"):
+        sampler.rails_settled(time, {}, 1.2, 15e-9)
+    with pytest.raises(ValueError, match="needs"):
+        sampler.rails_settled(time, {"calb": (calb,)}, 1.2, 15e-9)
+    with pytest.raises(ValueError, match="nan"):
+        sampler.rails_settled(time, {"calb": (np.full_like(calb, np.nan), "high")}, 1.2, 15e-9)
+    with pytest.raises(ValueError, match="same length"):
+        sampler.rails_settled(time, {"calb": (calb[:-5], "high")}, 1.2, 15e-9)
+    with pytest.raises(ValueError, match="outside"):
+        sampler.rails_settled(time, {"calb": (calb, "high")}, 1.2, 25e-9)
+    with pytest.raises(ValueError, match="rail must be"):
+        sampler.rails_settled(time, {"calb": (calb, "vdd")}, 1.2, 15e-9)
+    with pytest.raises(ValueError, match="vdd must be"):
+        sampler.rails_settled(time, {"calb": (calb, "high")}, 0.0, 15e-9)
+    with pytest.raises(ValueError, match="tolerance"):
+        sampler.rails_settled(time, {"calb": (calb, "high")}, 1.2, 15e-9, tolerance=1.5)
+
+
+def test_rail_settle_time_known_answer():
+    time, calb = control_trace(tau=2e-9, switch=1e-9)
+    assert sampler.rail_settle_time(time, calb, 1.2, "high", 1e-9) == pytest.approx(2e-9 * np.log(100), rel=1e-3)
+    assert sampler.rail_settle_time(time, calb, 1.2, "high", 1e-9, tolerance=0.1) == pytest.approx(
+        2e-9 * np.log(10), rel=1e-3)
+    # already settled from the start on
+    assert sampler.rail_settle_time(time, calb, 1.2, "high", 15e-9) == 0.0
+
+
+def test_rail_settle_time_counts_the_last_departure():
+    # a node that comes near its rail, is kicked away at 12 ns and returns settles after the kick
+    time, calb = control_trace(tau=1e-9)
+    kicked = calb - 0.1 * ((time > 12e-9) & (time < 12.5e-9))
+    found = sampler.rail_settle_time(time, kicked, 1.2, "high", 1e-9)
+    assert 12.4e-9 < found + 1e-9 <= 12.5e-9 + 2e-12
+
+
+def test_rail_settle_time_unsettled_or_garbled_fails():
+    time, calb = control_trace(tau=8e-9)
+    with pytest.raises(ValueError, match="by the end of the trace"):
+        sampler.rail_settle_time(time, calb, 1.2, "high", 1e-9)
+    with pytest.raises(ValueError, match="outside"):
+        sampler.rail_settle_time(time, calb, 1.2, "high", 30e-9)
+    with pytest.raises(ValueError, match="nan"):
+        sampler.rail_settle_time(time, np.full_like(calb, np.nan), 1.2, "high", 1e-9)
+
+
+def test_known_offset_error_known_answer():
+    # -6 mV at the pads moves the residual by +6 mV
+    assert sampler.known_offset_error(-0.5, 5.5, -6) == pytest.approx(0.0)
+    assert sampler.known_offset_error(0.5, 5.5, -6) == pytest.approx(1.0)
+    assert sampler.known_offset_error(1.5, -4.5, 6) == pytest.approx(0.0)
+
+
+def test_known_offset_error_catches_a_search_that_misses_the_offset():
+    # the bench's first wait: -6 mV at the pads and the residual still -0.5 mV
+    assert sampler.known_offset_error(-0.5, -0.5, -6) == pytest.approx(6.0)
+    # the wrong sign
+    assert sampler.known_offset_error(-0.5, -6.5, -6) == pytest.approx(12.0)
+
+
+def test_known_offset_error_missing_or_garbled_input_fails():
+    with pytest.raises(ValueError, match="finite"):
+        sampler.known_offset_error(np.nan, 5.5, -6)
+    with pytest.raises(ValueError, match="finite"):
+        sampler.known_offset_error(-0.5, None, -6)
+    with pytest.raises(ValueError, match="zero"):
+        sampler.known_offset_error(-0.5, -0.5, 0)
