@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the lane was read against the specification before design work. Each finding below was worked as a concrete failing case, and the plan was changed as stated. R1 to R11 come from the first reading, S1 to S3 from a second one, L1 to L6 and T1 to T4 from a reading of the landed lane and of the plan for training, and V1 to V9 from a reading of the landed project on the drawn driver (V3 to V6, V8 and V9 are not covered yet and stand as the next work). The last column names the bench or part that covers the case; a part not built yet stands in ``signoff/pending`` with the case.
+The plan of the lane was read against the specification before design work. Each finding below was worked as a concrete failing case, and the plan was changed as stated. R1 to R11 come from the first reading, S1 to S3 from a second one, L1 to L6 and T1 to T4 from a reading of the landed lane and of the plan for training, V1 to V9 from a reading of the landed project on the drawn driver (V9, the threshold DAC's string that follows the supply, is left for later work and stated in the README), W1 to W7 from a reading of the release candidate with a clean-clone CI run on a second machine, and F1 to F5 from a reading of the plan for the two-tap FFE. F1 and F4 belong to the FFE's tap check, which is not built yet. The last column names the bench or part that covers the case; a part not built yet stands in ``signoff/pending`` with the case.
 
 .. list-table::
    :header-rows: 1
@@ -177,3 +177,33 @@ The plan of the lane was read against the specification before design work. Each
      - a wrong label; a wrong comment
      - ``model/blocks.py`` takes the label from the netlist that was simulated. The bias comment now says 2.5 uA, a quarter of the vbc diode's current, as the driver's does (operating point: 2.52, 2.31 and 2.88 uA at tt, ss and ff, schematic).
      - ``tests/test_model_blocks.py`` (the label from a small netlist)
+   * - W1
+     - ``calb`` is driven by a minimum inverter into the 500 fF that holds it, and the offset bench searched 1.4 ns after each switch of ``cal_en``, while ``calb`` was still 90 to 93 % of vdd from its rail. With -6 mV added at the pads at ss and -40 C the bench still reported -0.5 mV. The logic waits 192 word clocks, so silicon is not affected.
+     - a binding row unmeasured
+     - The bench waits 8 samples (12.6 ns) after each switch, against 10.4 ns for ``calb`` to come within 1 % of its rail at ss and 105 C (10.35 to 10.74 ns over 16 mismatch samples), and fails if ``calb`` or ``cal_en`` is further than 1 % of vdd from its rail at the first sample of a search (0.30 % at most over 48 samples). The residual stays at most 4.5 mV at tt, ss and ff over 16 samples, as before the repair, so the sampler is unchanged.
+     - the ``sampler`` bench's rows offset and offset_untrimmed; ``tests/test_sampler_bench.py`` and ``tests/test_sampler.py`` (rail checks with the old wait and a slow inverter failing); ``make sampler-known-offset``, which fails unless -6 mV at the pads moves the residual by +6 mV within 1 mV (-0.5 to -0.5 mV with the old wait at ss and -40 C, a failure, and -0.5 to +5.51 mV now)
+   * - W2
+     - The datasheet printed the self-test's 378,593 word clocks as 2423.00 ms, because 6.4 ns was taken as 6.4e-3 ms.
+     - a published figure off by 1000
+     - The generator converts word clocks at 6.4 ns to ms once (2.42 ms).
+     - ``tests/test_datasheet.py`` (378,593 word clocks give 2.42 ms, 1,000 give 1.00 ms whichever corner holds the longest, a missing value fails)
+   * - W3
+     - ``tests/test_lane_standins.py`` skipped its lane when the channel netlists were missing.
+     - a check that cannot run was skipped
+     - The fixture fails with the missing file's name.
+     - the test itself, run with ``channel/far_end.sp`` moved away (it failed)
+   * - W4
+     - Row ``dac_far_threshold`` is judged with the pads at vdd/2, which the lane never holds (3 to 12 mV lower), and the datasheet marked it met without that condition while ``signoff/pending`` gives 6 to 24 mV at the lane's common mode.
+     - a figure without its condition
+     - The datasheet's electrical line and its row carry the condition and name ``monitor:far_threshold``, and the generator fails if that key leaves the pending list while the row still points at it.
+     - ``tests/test_datasheet.py`` (the row's status with and without its pending key); the datasheet
+   * - W5
+     - ``cal_en`` drives the sampler's 500 fF MIM capacitor, while the SDC loaded every output with 10 fF, so the flow checked neither its slew nor the cell's maximum capacitance.
+     - margin
+     - The SDC loads ``cal_en`` with 0.55 pF (the capacitor and about 40 fF of gates).
+     - the flow bench (routed with 0 violations, slack 0.142 and 0.211 ns slow, 0.705 and 0.057 ns fast, no maximum slew or capacitance violation, 4,902 cells, flow bench at 1e8a60e)
+   * - W6
+     - The decoupling ties about 38,000 um^2 of thin-oxide gates straight to the rails, with no note on oxide stress or ESD.
+     - margin
+     - In operation a gate sees at most about 1.28 V at ff against the 1.65 V of the kit's process specification. A fast board ramp rings the package against the decap to 1.83 V (1 ns ramp, ff), so the supplies must rise in 10 ns or longer (1.32 V), which the README and the datasheet state. ESD on the supply pins is left to the chip's supply clamp.
+     - design notes, gate-oxide stress on the decoupling (scratch power-up deck of each decap cell at ff and -40 C, not kept)
