@@ -1,9 +1,12 @@
 #!/usr/bin/env python3
 import argparse
+import contextlib
 import json
 import os
 import re
+import resource
 import sys
+import time
 from pathlib import Path
 
 import numpy as np
@@ -24,21 +27,17 @@ PHASE_PERIOD = 1.6e-9
 EDGE = 50e-12
 LAUNCH = 0.5e-9
 FIRST_EDGE = 1.0e-9
-# the logic's codes from the operating point on, through the preamble and the segment, then the trims
-# at code 16 for the untrimmed block, so that every row of the segment is read settled
+# the logic's codes from the operating point on, through the preamble and the segment; the tail
+# carries the far end's last segment symbols and the monitor's decisions of the segment's last byte
 PREAMBLE = 64
 SEGMENT = 128
-UNTRIMMED = 96
 TAIL = 16
-SYMBOLS = PREAMBLE + SEGMENT + UNTRIMMED + TAIL
+SYMBOLS = PREAMBLE + SEGMENT + TAIL
 CYCLES = SYMBOLS // 8
 FIRST = PREAMBLE
-UNTRIMMED_FIRST = FIRST + SEGMENT
 TSTOP = FIRST_EDGE + CYCLES * CYCLE + 3.8e-9
-UNTRIMMED_CODE = 16
 MID_CODE = 64
 PRBS_SEED = 0x1FFF
-PAD_DELAY = 3.8e-9
 TSTEP = 5e-12
 TMAX = 10e-12
 
@@ -169,14 +168,17 @@ def code_bits(codes):
     return bits
 
 
-def code_source(port, before, after, switch, reference="0"):
-    """Static code bit, moved from its value before to its value after at the switch instant."""
-    if before == after:
-        return f"rs_{port} {'static_hi' if after else 'static_lo'} {port} 1k\n"
-    start = "{vdd}" if before else "0"
-    end = "{vdd}" if after else "0"
-    return (f"vs_{port} {port}_src {reference} pwl(0 {start} {switch:.6g} {start} {switch + EDGE:.6g} {end})\n"
-            f"rs_{port} {port}_src {port} 1k\n")
+def child_cpu():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+@contextlib.contextmanager
+def timed(parts, name):
+    """Wall and child cpu seconds of one part of the run, kept in parts under its name."""
+    start, cpu = time.monotonic(), child_cpu()
+    yield
+    parts[name] = (time.monotonic() - start, child_cpu() - cpu)
 
 
 def logic_stimulus(folder, header, netlist, corner):
@@ -185,17 +187,20 @@ def logic_stimulus(folder, header, netlist, corner):
     from model import blocks
     from runs import LogicRunError, rail_stream, run_selftest
 
+    parts = {}
     try:
-        params = blocks.block_runs(header, netlist, folder / "blocks", corner)
+        with timed(parts, "block runs"):
+            params = blocks.block_runs(header, netlist, folder / "blocks", corner)
         params_path = folder / "params.json"
         params_path.write_text(json.dumps(params, indent=1) + "\n")
-        found = run_selftest(params_path, folder / "selftest", corner)
+        with timed(parts, "self-test"):
+            found = run_selftest(params_path, folder / "selftest", corner)
         rails = rail_stream(CYCLES, PRBS_SEED, folder / "rails")
     except (blocks.BlockError, LogicRunError) as error:
         raise BenchError(str(error)) from None
     codes = {"trim_msb": found["trim_msb"], "trim_lsb": found["trim_lsb"], "ofs_trim": found["ofs_trim"],
              "mon_phase": found["mon_phase"], "thr_code": MID_CODE}
-    return np.array(rails), codes, params, found
+    return np.array(rails), codes, params, found, parts
 
 
 def model_comparison(params, sent, codes, figures):
@@ -263,20 +268,14 @@ def write_deck(folder, header, netlist, lane, channel, far_end, rails, codes):
     lines.append(f"riref iref {DIE_GROUND} 1meg")
     lines.append("")
 
-    # the codes start at the logic's values and the trims move to code 16 after the segment
     lines.append("* static codes")
     lines.append(f"vstatic_lo static_lo {DIE_GROUND} 0")
     lines.append(f"vstatic_hi static_hi {DIE_GROUND} {{vdd}}")
     final = code_bits(codes)
-    untrimmed = code_bits(dict(codes, trim_msb=UNTRIMMED_CODE, trim_lsb=UNTRIMMED_CODE))
-    switch = FIRST_EDGE + PAD_DELAY + (UNTRIMMED_FIRST + 4) * UI
     static = [p for p in ports if re.fullmatch(r"(tm|tl)[0-4]|th[0-6]|of[0-5]|mp[01]|cal_en", p)]
     if sorted(static) != sorted(final):
         raise BenchError(f"{lane} code ports {sorted(static)} differ from {sorted(final)}")
-    text = ""
-    for port in static:
-        text += code_source(port, final[port], untrimmed[port], switch, DIE_GROUND)
-    lines.append(text)
+    lines.append("".join(f"rs_{port} {'static_hi' if final[port] else 'static_lo'} {port} 1k\n" for port in static))
 
     lines.append("* lane, channel and far end")
     nodes = [DIE_GROUND if port == "vss" else port for port in ports]
@@ -388,24 +387,25 @@ def measure_run(folder, sent, vdd, phase):
     # mon_dec0 carries position mon_phase and mon_dec1 position mon_phase + 4 of each rail byte
     monitor = measure.monitor_check(time, waves["v(mon_dec0)"], waves["v(mon_dec1)"], waves["v(clk312)"], vdd, sent,
                                     FIRST_EDGE + EDGE / 2, segment, phase=phase, align_from=FIRST - PREAMBLE // 2)
+    # two decisions a byte, and the last byte's come out of the monitor in the tail
+    if monitor.decisions != SEGMENT // 4:
+        raise BenchError(f"the monitor gave {monitor.decisions} decisions on the segment, where its {SEGMENT // 8} "
+                         f"bytes give {SEGMENT // 4}: the run ends before the last ones")
     figures["monitor_decisions"] = monitor.decisions
     figures["monitor_errors"] = monitor.errors
     figures["monitor_latency"] = monitor.latency
 
-    # levels as sent, intersymbol interference fitted out, before and after the trim moves
-    windows = {"trimmed": (16, FIRST + SEGMENT), "untrimmed": (UNTRIMMED_FIRST + 16, UNTRIMMED_FIRST + UNTRIMMED)}
+    # levels as sent at the logic's trims, intersymbol interference fitted out
     # the level loop trims the levels at the monitor's instant, so the pad is read there as well
-    read = symbols[:UNTRIMMED_FIRST + UNTRIMMED]
+    read = symbols[16:FIRST + SEGMENT]
     instants = {"pad": centre + read * UI, "far": far_eye.centre(read)}
     instants["instant"] = instants["pad"] + 1e-12 * figures["sample_instant_ps"]
     for place, wave in (("pad", pad), ("far", far), ("instant", pad)):
-        values = measure.sample(time, wave, instants[place])
-        for label, (begin, end) in windows.items():
-            means = measure.fitted_levels(values[begin:end], sent[begin:end])
-            figures[f"rlm_{place}_{label}"] = rlm(means)
-            if place == "pad":
-                for level, value in zip(("m3", "m1", "p1", "p3"), means):
-                    figures[f"level_{label}_{level}_mv"] = 1e3 * value
+        means = measure.fitted_levels(measure.sample(time, wave, instants[place]), sent[read])
+        figures[f"rlm_{place}_trimmed"] = rlm(means)
+        if place == "pad":
+            for level, value in zip(("m3", "m1", "p1", "p3"), means):
+                figures[f"level_trimmed_{level}_mv"] = 1e3 * value
 
     figures["latency_ns"] = 1e9 * far_delay
     reached = int(np.sum(far_eye.centre(symbols) + UI / 2 <= time[-1]))
@@ -457,10 +457,11 @@ def main():
             raise BenchError("--rails and --codes go together")
         corner = os.environ.get("SIGNOFF_CORNER", "by hand")
         params = found = None
+        parts = {}
         if args.rails:
             rails, codes = read_rails(args.rails), json.loads(Path(args.codes).read_text())
         else:
-            rails, codes, params, found = logic_stimulus(folder, args.header, args.netlist, corner)
+            rails, codes, params, found, parts = logic_stimulus(folder, args.header, args.netlist, corner)
         sent = write_deck(folder, args.header, args.netlist, args.lane, args.channel, args.far_end, rails, codes)
         (folder / "rails.txt").write_text("".join(f"{m:02x} {l:02x}\n" for m, l in zip(*rails)))
         if "decap" not in supply_measure.instance_cells(Path(args.lane).read_text(), "lane"):
@@ -469,7 +470,8 @@ def main():
         decap = {cell: supply_measure.device_area(netlist_text, cell) for cell in
                  supply_measure.instance_cells(netlist_text, "decap")}
         decap_area = supply_measure.device_area(netlist_text, "decap")
-        cpu = run_ngspice(folder)
+        with timed(parts, "transistor run"):
+            cpu = run_ngspice(folder)
         figures = measure_run(folder, sent, vdd, int(codes["mon_phase"]))
         figures["monitor_latency_error"] = figures["monitor_latency"] - register_latency(int(codes["mon_phase"]))
         drift = instant_drift(corner, figures["sample_instant_ps"])
@@ -485,6 +487,8 @@ def main():
 
     kind = "behavioural stand-ins" if ideal else f"transistors ({ngspice.views(Path(args.netlist).read_text())})"
     print(f"lane on {kind}, corner {corner}, ngspice cpu time {cpu:.0f} s")
+    print("time of each part: " + "; ".join(f"{name} {wall:.0f} s wall, {used:.0f} s cpu"
+                                             for name, (wall, used) in parts.items()))
     print(f"package: {1e9 * PACKAGE_INDUCTANCE:g} nH in series with {PACKAGE_RESISTANCE:g} ohm from the board to each of "
           f"{', '.join(SUPPLIES)} and to the die ground; channel and far end on board ground")
     print("decap device area (um^2): " + ", ".join(f"{cell} {value:.0f}" for cell, value in decap.items())

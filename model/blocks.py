@@ -70,6 +70,9 @@ RAMP_DECISIONS = {-16: 18, 0: 14, 16: 18}
 RAMP_START = 1.0e-9
 OFFSET_TMAX = 50e-12
 
+# ngspice runs at a time, each in its own folder
+BLOCK_WORKERS = 3
+
 
 class BlockError(RuntimeError):
     pass
@@ -680,15 +683,16 @@ def block_runs(header, netlist, folder, corner, rerun=True):
     sampler_ports = subckt_ports(netlist, "sampler")
     dac_ports = subckt_ports(netlist, "thr_dac")
 
+    # longest first: the step and offset runs each take about 40 % of the cpu, and the other four
+    # fit beside them on the third worker, so the runs end with the step run
     jobs = [("steps", step_deck(header, netlist, lane, channel, far_end, lane_ports))]
     lines, ramps = offset_deck(header, netlist, sampler_ports, vdd)
     jobs.append(("offset", lines))
-    jobs += [("levels", driver_deck(header, netlist, channel, far_end, driver_ports, vdd)),
-             ("channel", channel_deck(header, netlist, channel, far_end)),
+    jobs += [("dac_step", dac_step_deck(header, netlist, sampler_ports, vdd)),
              ("dac", dac_deck(header, netlist, dac_ports, vdd)),
-             ("dac_step", dac_step_deck(header, netlist, sampler_ports, vdd))]
+             ("levels", driver_deck(header, netlist, channel, far_end, driver_ports, vdd)),
+             ("channel", channel_deck(header, netlist, channel, far_end))]
 
-    # two ngspice at a time, each in its own folder
     def run(job):
         name, lines = job
         return name, simulate(folder / name, name, lines)
@@ -696,7 +700,7 @@ def block_runs(header, netlist, folder, corner, rerun=True):
     if rerun:
         # the runs overlap, so their cpu time is taken over the pool, not added up run by run
         before = resource.getrusage(resource.RUSAGE_CHILDREN)
-        with ThreadPoolExecutor(max_workers=2) as pool:
+        with ThreadPoolExecutor(max_workers=BLOCK_WORKERS) as pool:
             results = dict(pool.map(run, jobs))
         after = resource.getrusage(resource.RUSAGE_CHILDREN)
         cpu = after.ru_utime - before.ru_utime + after.ru_stime - before.ru_stime

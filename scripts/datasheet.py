@@ -34,7 +34,6 @@ ELECTRICAL = [
         ("pad level +3 after trim", ["lane_level_p3"], "mV"),
         ("RLM at the pad UI centre after trim", ["lane_rlm_pad"], ""),
         ("RLM at the far end after trim", ["lane_rlm_far"], ""),
-        ("RLM at the pad with both trims at code 16", ["lane_rlm_pad_untrimmed"], ""),
         ("RLM after trim, driver bench, 16 mismatch samples", ["rlm"], ""),
         ("RLM before trim, driver bench, 16 mismatch samples", ["rlm_untrimmed"], ""),
     ]),

@@ -1,3 +1,4 @@
+import importlib.util
 import json
 import re
 import subprocess
@@ -11,7 +12,11 @@ sys.path.insert(0, str(ROOT))
 
 from measure.prbs import gearbox, prbs13, words  # noqa: E402
 
-CYCLES = 38
+spec = importlib.util.spec_from_file_location("lane_bench", ROOT / "benches/lane.py")
+bench = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(bench)
+
+CYCLES = bench.CYCLES
 STANDINS = ROOT / "tests/cases/standins.sp"
 HEADER = """* typical corner
 .lib cornerMOSlv.lib mos_tt
@@ -48,12 +53,18 @@ def figures_of(text):
 
 
 @pytest.fixture(scope="module")
-def lane(tmp_path_factory):
+def lane_run(tmp_path_factory):
     if not (ROOT / "channel/channel.sp").is_file() or not (ROOT / "channel/far_end.sp").is_file():
         pytest.skip("the channel and far end netlists are not there yet")
-    done = run_bench(tmp_path_factory.mktemp("lane"), STANDINS)
+    folder = tmp_path_factory.mktemp("lane")
+    done = run_bench(folder, STANDINS)
     assert done.returncode == 0, done.stderr
-    return figures_of(done.stdout)
+    return folder / "run", figures_of(done.stdout)
+
+
+@pytest.fixture(scope="module")
+def lane(lane_run):
+    return lane_run[1]
 
 
 def test_segment_is_error_free(lane):
@@ -86,13 +97,26 @@ def test_energy_from_known_currents(lane):
 
 def test_monitor_and_timing(lane):
     assert lane["monitor_errors"] == 0
-    assert lane["monitor_decisions"] >= 30
+    # two decisions of each of the segment's 16 bytes, the last ones taken in the tail
+    assert lane["monitor_decisions"] == 32
     # the stand-in keeps both decisions of a byte three cycles after its launch
     assert lane["monitor_latency"] == 3
     # the stand-in sampler fires 220 ps after ph0, a few tens of ps after the pad UI centre
     assert 0 < lane["sample_instant_ps"] < 40
     # one clk312 cycle of pipeline, the channel's 650 ps and little else
     assert 3.8 < lane["latency_ns"] < 4.0
+
+
+def test_run_ending_before_the_last_monitor_decisions_fails(lane_run, tmp_path):
+    # the stand-in's decisions of the segment's last byte come out on the clk312 edge at 84.2 ns
+    folder = lane_run[0]
+    lines = (folder / bench.WAVEFILE).read_text().splitlines()
+    kept = [lines[0]] + [line for line in lines[1:] if float(line.split()[0]) < 84.0e-9]
+    (tmp_path / bench.WAVEFILE).write_text("\n".join(kept) + "\n")
+    sent = bench.stimulus(*bench.read_rails(folder / "rails.txt"))[0]
+    assert bench.measure_run(folder, sent, 1.2, 0)["monitor_decisions"] == 32
+    with pytest.raises(bench.BenchError, match="decisions"):
+        bench.measure_run(tmp_path, sent, 1.2, 0)
 
 
 def test_supply_ripple_and_decap_area(lane):
@@ -140,8 +164,9 @@ def test_missing_header_fails(tmp_path):
 
 
 def test_levels_as_sent_are_even(lane):
-    # the stand-in driver is linear and ignores its trims, so both windows give the same even levels
-    for name in ("rlm_pad_untrimmed", "rlm_pad_trimmed", "rlm_far_untrimmed", "rlm_far_trimmed"):
+    # the stand-in driver is linear, so the levels are even wherever they are read
+    for name in ("rlm_pad_trimmed", "rlm_far_trimmed", "rlm_instant_trimmed"):
         assert lane[name] == pytest.approx(1.0, abs=0.01)
+    assert not [name for name in lane if "untrimmed" in name]
     assert lane["level_trimmed_p3_mv"] == pytest.approx(-lane["level_trimmed_m3_mv"], rel=0.02)
     assert lane["level_trimmed_p3_mv"] == pytest.approx(3 * lane["level_trimmed_p1_mv"], rel=0.02)
