@@ -8,7 +8,7 @@ ifeq ($(filter $(CORNER),$(CORNERS)),)
 $(error unknown corner '$(CORNER)'; valid corners are: $(CORNERS))
 endif
 
-.PHONY: lane test pytest signoff release datasheet gds layout layout-plot tables plots crossing trim logic flow model-params scan bathtub $(BENCHES)
+.PHONY: lane lane-codes test pytest signoff release datasheet gds layout layout-plot tables plots crossing trim logic flow model-params scan bathtub $(BENCHES)
 
 # python packages the scripts import, installed once per checkout
 build/.requirements: requirements.txt
@@ -20,6 +20,12 @@ lane: build/.requirements
 
 $(BENCHES): build/.requirements
 	signoff sim $(CONFIG) $@ --corner $(CORNER) -j 1 --out build/bench/$@/$(CORNER)
+
+# benches/lane_codes.toml from the lane runs of the last signoff run, at the commit they were made at
+RUN ?= build/signoff/nelquo
+lane-codes: build/.requirements
+	$(PYTHON) scripts/lane_codes.py $(foreach corner,$(CORNERS),$(RUN)/spec/lane/$(corner)/command.log) \
+		--commit $$(git rev-parse --short HEAD)
 
 test: pytest signoff
 

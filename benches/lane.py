@@ -16,6 +16,7 @@ sys.path.insert(0, str(ROOT))
 
 from measure import instant  # noqa: E402
 from measure import lane as measure  # noqa: E402
+from measure import lane_codes  # noqa: E402
 from measure import ngspice  # noqa: E402
 from measure.levels import rlm  # noqa: E402
 from measure import supply as supply_measure  # noqa: E402
@@ -181,13 +182,22 @@ def timed(parts, name):
     parts[name] = (time.monotonic() - start, child_cpu() - cpu)
 
 
-def logic_stimulus(folder, header, netlist, corner):
-    """Block runs at the corner, the logic's self-test on the model, then the logic's rails."""
+def logic_rails(folder):
+    sys.path.insert(0, str(ROOT / "tb"))
+    from runs import LogicRunError, rail_stream
+
+    try:
+        return np.array(rail_stream(CYCLES, PRBS_SEED, folder / "rails"))
+    except LogicRunError as error:
+        raise BenchError(str(error)) from None
+
+
+def logic_codes(folder, header, netlist, corner, parts):
+    """Block runs at the corner, then the logic's self-test on the model, and the codes it found."""
     sys.path.insert(0, str(ROOT / "tb"))
     from model import blocks
-    from runs import LogicRunError, rail_stream, run_selftest
+    from runs import LogicRunError, run_selftest
 
-    parts = {}
     try:
         with timed(parts, "block runs"):
             params = blocks.block_runs(header, netlist, folder / "blocks", corner)
@@ -195,12 +205,19 @@ def logic_stimulus(folder, header, netlist, corner):
         params_path.write_text(json.dumps(params, indent=1) + "\n")
         with timed(parts, "self-test"):
             found = run_selftest(params_path, folder / "selftest", corner)
-        rails = rail_stream(CYCLES, PRBS_SEED, folder / "rails")
     except (blocks.BlockError, LogicRunError) as error:
         raise BenchError(str(error)) from None
-    codes = {"trim_msb": found["trim_msb"], "trim_lsb": found["trim_lsb"], "ofs_trim": found["ofs_trim"],
-             "mon_phase": found["mon_phase"], "thr_code": MID_CODE}
-    return np.array(rails), codes, params, found, parts
+    codes = {name: found[name] for name in lane_codes.RANGES}
+    return dict(codes, thr_code=MID_CODE), params, found
+
+
+def tabled_codes(corner):
+    """The table's codes at the corner, or None where it holds none."""
+    try:
+        codes = lane_codes.read_table().get(corner)
+    except lane_codes.CodesError as error:
+        raise BenchError(str(error)) from None
+    return None if codes is None else dict(codes, thr_code=MID_CODE)
 
 
 def model_comparison(params, sent, codes, figures):
@@ -308,15 +325,32 @@ def write_deck(folder, header, netlist, lane, channel, far_end, rails, codes):
     return sent
 
 
-def run_ngspice(folder):
-    (folder / WAVEFILE).unlink(missing_ok=True)
-    try:
-        cpu = ngspice.run(folder, "lane.sp")[1]
-    except ngspice.SimulationError as error:
-        raise BenchError(str(error)) from None
-    if not (folder / WAVEFILE).is_file():
-        raise BenchError(f"ngspice wrote no {WAVEFILE} in {folder}")
-    return cpu
+class TransistorRun:
+    """ngspice on the lane deck of the folder, started at once."""
+
+    def __init__(self, folder):
+        self.folder, self.start = folder, time.monotonic()
+        (folder / WAVEFILE).unlink(missing_ok=True)
+        self.run = ngspice.Run(folder, "lane.sp")
+
+    def stop(self):
+        """Stop the run and return the cpu seconds it had taken."""
+        self.run.stop()
+        try:
+            self.run.wait()
+        except ngspice.SimulationError:
+            pass
+        return self.run.cpu
+
+    def wait(self, parts):
+        try:
+            cpu = self.run.wait()[1]
+        except ngspice.SimulationError as error:
+            raise BenchError(str(error)) from None
+        parts["transistor run"] = (time.monotonic() - self.start, cpu)
+        if not (self.folder / WAVEFILE).is_file():
+            raise BenchError(f"ngspice wrote no {WAVEFILE} in {self.folder}")
+        return cpu
 
 
 def measure_run(folder, sent, vdd, phase):
@@ -456,22 +490,39 @@ def main():
         if bool(args.rails) != bool(args.codes):
             raise BenchError("--rails and --codes go together")
         corner = os.environ.get("SIGNOFF_CORNER", "by hand")
-        params = found = None
-        parts = {}
-        if args.rails:
-            rails, codes = read_rails(args.rails), json.loads(Path(args.codes).read_text())
-        else:
-            rails, codes, params, found, parts = logic_stimulus(folder, args.header, args.netlist, corner)
-        sent = write_deck(folder, args.header, args.netlist, args.lane, args.channel, args.far_end, rails, codes)
-        (folder / "rails.txt").write_text("".join(f"{m:02x} {l:02x}\n" for m, l in zip(*rails)))
         if "decap" not in supply_measure.instance_cells(Path(args.lane).read_text(), "lane"):
             raise BenchError(f"{args.lane} holds no decap")
         netlist_text = Path(args.netlist).read_text()
         decap = {cell: supply_measure.device_area(netlist_text, cell) for cell in
                  supply_measure.instance_cells(netlist_text, "decap")}
         decap_area = supply_measure.device_area(netlist_text, "decap")
-        with timed(parts, "transistor run"):
-            cpu = run_ngspice(folder)
+
+        def deck(codes):
+            return write_deck(folder, args.header, args.netlist, args.lane, args.channel, args.far_end, rails, codes)
+
+        params = found = guess = None
+        parts, begun = {}, time.monotonic()
+        if args.rails:
+            rails, codes = read_rails(args.rails), json.loads(Path(args.codes).read_text())
+            sent, started = deck(codes), None
+        else:
+            # the transistor run starts with the table's codes beside the block runs and the self-test, and
+            # is kept only where the self-test finds the same codes
+            rails, guess = logic_rails(folder), tabled_codes(corner)
+            started = None if guess is None else (deck(guess), TransistorRun(folder))
+            try:
+                codes, params, found = logic_codes(folder, args.header, args.netlist, corner, parts)
+            except BenchError:
+                if started:
+                    started[1].stop()
+                raise
+            if started and codes != guess:
+                parts["stopped transistor run"] = (time.monotonic() - started[1].start, started[1].stop())
+                started = None
+            sent = started[0] if started else deck(codes)
+        (folder / "rails.txt").write_text("".join(f"{m:02x} {l:02x}\n" for m, l in zip(*rails)))
+        cpu = (started[1] if started else TransistorRun(folder)).wait(parts)
+        parts["whole bench"] = (time.monotonic() - begun, child_cpu())
         figures = measure_run(folder, sent, vdd, int(codes["mon_phase"]))
         figures["monitor_latency_error"] = figures["monitor_latency"] - register_latency(int(codes["mon_phase"]))
         drift = instant_drift(corner, figures["sample_instant_ps"])
@@ -495,7 +546,17 @@ def main():
           + f", with {100 * DECAP_ALLOWANCE:.0f} % added for layout in decap_area_um2")
     if found is None:
         print("rails and codes given by hand, so the logic and the model were not run")
+    elif guess is None:
+        print(f"{lane_codes.TABLE.name} holds no codes for corner {corner}, so the transistor run followed the self-test")
+    elif guess == codes:
+        print(f"the transistor run started with the codes of {lane_codes.TABLE.name} beside the block runs and the "
+              "self-test, which found the same")
     else:
+        print(f"the self-test found other codes than {lane_codes.TABLE.name} ("
+              + ", ".join(f"{name} {guess[name]}" for name in lane_codes.RANGES)
+              + "), so the transistor run started with them was stopped and run again after the self-test; "
+              "write the table again with scripts/lane_codes.py")
+    if found is not None:
         print(f"rails from the RTL gearbox and PRBS13 generator in Icarus; codes from the RTL's self-test on the model "
               f"at {corner} (passed {bool(found['passed'])}, flags {', '.join(k for k, v in found['flags'].items() if v) or 'none'}): "
               f"trim_msb {codes['trim_msb']}, trim_lsb {codes['trim_lsb']}, ofs_trim {codes['ofs_trim']}, "

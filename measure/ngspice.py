@@ -1,7 +1,7 @@
 import os
 import re
-import resource
 import shutil
+import signal
 import subprocess
 from pathlib import Path
 
@@ -12,29 +12,63 @@ class SimulationError(RuntimeError):
     pass
 
 
+class Run:
+    """One deck in batch mode in its folder, started at once; wait() gives its log and the CPU seconds it took."""
+
+    def __init__(self, folder, deck):
+        self.folder, self.deck = Path(folder), str(deck)
+        environment = dict(os.environ, PDK="ihp-sg13g2")
+
+        # signoff points ngspice at its own start-up file; a run by hand takes the kit's
+        if "SPICE_USERINIT_DIR" not in environment:
+            kit_init = Path(environment.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit"
+            shutil.copy(kit_init, self.folder / ".spiceinit")
+
+        # the streams go to files, because the process is reaped by wait4 for its own cpu time
+        self.log_file = self.folder / (Path(deck).stem + ".log")
+        self.streams = [open(self.log_file.with_suffix(suffix), "w+") for suffix in (".out", ".err")]
+        try:
+            self.process = subprocess.Popen(["ngspice", "-b", self.deck], cwd=self.folder, env=environment,
+                                            stdin=subprocess.DEVNULL, stdout=self.streams[0], stderr=self.streams[1])
+        except OSError:
+            self.close()
+            raise
+        self.stopped, self.cpu = False, None
+
+    def close(self):
+        text = []
+        for stream in self.streams:
+            stream.seek(0)
+            text.append(stream.read())
+            stream.close()
+            Path(stream.name).unlink()
+        return "".join(text)
+
+    def stop(self):
+        # only wait() reaps the process, so its pid is still its own here
+        self.stopped = True
+        if self.process.returncode is None:
+            os.kill(self.process.pid, signal.SIGKILL)
+
+    def wait(self):
+        _, status, usage = os.wait4(self.process.pid, 0)
+        self.process.returncode = code = os.waitstatus_to_exitcode(status)
+        self.cpu = usage.ru_utime + usage.ru_stime
+        log = self.close()
+        self.log_file.write_text(log)
+        if self.stopped:
+            raise SimulationError(f"ngspice was stopped on {self.deck} in {self.folder}")
+
+        failed = [line for line in log.splitlines() if FAILURE.search(line) and "no error" not in line.lower()]
+        if code or failed:
+            shown = "\n".join(failed[:10]) or f"exit {code}"
+            raise SimulationError(f"ngspice failed on {self.deck} in {self.folder}, see {self.log_file}:\n{shown}")
+        return log, self.cpu
+
+
 def run(folder, deck):
     """Run one deck in batch mode in folder; return its log and the CPU seconds it took."""
-    folder = Path(folder)
-    environment = dict(os.environ, PDK="ihp-sg13g2")
-
-    # signoff points ngspice at its own start-up file; a run by hand takes the kit's
-    if "SPICE_USERINIT_DIR" not in environment:
-        kit_init = Path(environment.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit"
-        shutil.copy(kit_init, folder / ".spiceinit")
-
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    done = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, env=environment, stdin=subprocess.DEVNULL,
-                          capture_output=True, text=True)
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    log = done.stdout + done.stderr
-    log_file = folder / (Path(deck).stem + ".log")
-    log_file.write_text(log)
-
-    failed = [line for line in log.splitlines() if FAILURE.search(line) and "no error" not in line.lower()]
-    if done.returncode or failed:
-        shown = "\n".join(failed[:10]) or f"exit {done.returncode}"
-        raise SimulationError(f"ngspice failed on {deck} in {folder}, see {log_file}:\n{shown}")
-    return log, (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+    return Run(folder, deck).wait()
 
 
 def extracted_cells(text):

@@ -2,7 +2,6 @@ import argparse
 import json
 import os
 import re
-import resource
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -698,12 +697,9 @@ def block_runs(header, netlist, folder, corner, rerun=True):
         return name, simulate(folder / name, name, lines)
 
     if rerun:
-        # the runs overlap, so their cpu time is taken over the pool, not added up run by run
-        before = resource.getrusage(resource.RUSAGE_CHILDREN)
         with ThreadPoolExecutor(max_workers=BLOCK_WORKERS) as pool:
             results = dict(pool.map(run, jobs))
-        after = resource.getrusage(resource.RUSAGE_CHILDREN)
-        cpu = after.ru_utime - before.ru_utime + after.ru_stime - before.ru_stime
+        cpu = sum(used for _, used in results.values())
     else:
         results = {name: ((folder / name / f"{name}.log").read_text(), 0.0) for name, _ in jobs}
         cpu = None

@@ -127,6 +127,25 @@ def test_supply_ripple_and_decap_area(lane):
     assert lane["decap_area_um2"] == pytest.approx(1.5 * 5 * 6400)
 
 
+def test_run_with_other_codes_than_the_table_is_run_again(tmp_path, monkeypatch, capsys):
+    header = tmp_path / "header.sp"
+    header.write_text(HEADER)
+    tabled = {"trim_msb": 16, "trim_lsb": 16, "ofs_trim": 0, "mon_phase": 0, "thr_code": 64}
+    found = dict(tabled, trim_msb=21, ofs_trim=-3)
+    monkeypatch.setattr(bench, "logic_rails", lambda folder: gearbox(words(prbs13(2 * 8 * CYCLES))))
+    monkeypatch.setattr(bench, "tabled_codes", lambda corner: dict(tabled))
+    monkeypatch.setattr(bench, "logic_codes", lambda *args: (dict(found), None, {"passed": True, "flags": {}}))
+    monkeypatch.setattr(sys, "argv", ["lane.py", "--header", str(header), "--netlist", str(STANDINS),
+                                      "--out", str(tmp_path / "run"), "--behavioural"])
+    assert bench.main() == 0
+    printed = capsys.readouterr().out
+    assert "so the transistor run started with them was stopped and run again" in printed
+    assert "stopped transistor run" in printed
+    deck = (tmp_path / "run/lane.sp").read_text()
+    assert re.search(r"(?m)^rs_tm0 static_hi tm0 ", deck) and re.search(r"(?m)^rs_of2 static_hi of2 ", deck)
+    assert figures_of(printed)["errors"] == 0
+
+
 def test_missing_decap_fails_without_figures(tmp_path):
     broken = tmp_path / "broken.sp"
     broken.write_text(re.sub(r"(?s)\.subckt decap_ser .*?\.ends decap_ser\n", "", STANDINS.read_text()))

@@ -29,6 +29,17 @@ def test_broken_deck_fails(tmp_path):
         ngspice.run(tmp_path, "broken.sp")
 
 
+def test_stopped_run_fails_and_keeps_its_log(tmp_path):
+    (tmp_path / "long.sp").write_text(GOOD.replace("op", "tran 1n 1 0 1n"))
+    started = ngspice.Run(tmp_path, "long.sp")
+    started.stop()
+    with pytest.raises(ngspice.SimulationError, match="stopped"):
+        started.wait()
+    assert started.cpu >= 0
+    assert (tmp_path / "long.log").is_file()
+    assert not (tmp_path / "long.out").exists()
+
+
 def test_missing_deck_fails(tmp_path):
     with pytest.raises(ngspice.SimulationError):
         ngspice.run(tmp_path, "missing.sp")

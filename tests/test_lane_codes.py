@@ -1,0 +1,64 @@
+import pytest
+
+from measure import lane_codes
+
+LOG = """lane on transistors (driver extracted, other blocks schematic), corner ff, ngspice cpu time 1097 s
+time of each part: block runs 237 s wall, 439 s cpu
+rails from the RTL gearbox and PRBS13 generator in Icarus; codes from the RTL's self-test on the model at ff (passed True, flags none): trim_msb 21, trim_lsb 27, ofs_trim -1, mon_phase 2
+errors = 0
+"""
+
+
+def test_codes_from_a_lane_log(tmp_path):
+    path = tmp_path / "command.log"
+    path.write_text(LOG)
+    corner, codes, header = lane_codes.lane_log(path)
+    assert corner == "ff"
+    assert codes == {"trim_msb": 21, "trim_lsb": 27, "ofs_trim": -1, "mon_phase": 2}
+    assert header.startswith("lane on transistors")
+
+
+@pytest.mark.parametrize("text", [LOG.replace("transistors (driver", "behavioural stand-ins (driver"),
+                                  LOG.replace("trim_lsb 27", "trim_lsb 32"),
+                                  LOG.replace("mon_phase 2", "mon_phase x"),
+                                  LOG.replace("model at ff", "model at ss"),
+                                  LOG + LOG.splitlines()[2] + "\n",
+                                  "errors = 0\n"])
+def test_foreign_garbled_or_doubled_logs_fail(tmp_path, text):
+    path = tmp_path / "command.log"
+    path.write_text(text)
+    with pytest.raises(lane_codes.CodesError):
+        lane_codes.lane_log(path)
+
+
+def test_table_round_trip(tmp_path):
+    path = tmp_path / "command.log"
+    path.write_text(LOG)
+    table = tmp_path / "codes.toml"
+    table.write_text(lane_codes.table_text([lane_codes.lane_log(path)], "c807fa4"))
+    assert table.read_text().startswith("# written by scripts/lane_codes.py")
+    assert lane_codes.read_table(table) == {"ff": {"trim_msb": 21, "trim_lsb": 27, "ofs_trim": -1, "mon_phase": 2}}
+
+
+@pytest.mark.parametrize("text", ["[ff]\ntrim_msb = 21\ntrim_lsb = 27\nofs_trim = -1\n",
+                                  "[ff]\ntrim_msb = 21\ntrim_lsb = 27\nofs_trim = -33\nmon_phase = 0\n",
+                                  "[ff]\ntrim_msb = 21.0\ntrim_lsb = 27\nofs_trim = -1\nmon_phase = 0\n",
+                                  "[ff]\ntrim_msb = true\ntrim_lsb = 27\nofs_trim = -1\nmon_phase = 0\n",
+                                  "[ff\n", ""])
+def test_missing_or_garbled_table_fails(tmp_path, text):
+    table = tmp_path / "codes.toml"
+    table.write_text(text)
+    with pytest.raises(lane_codes.CodesError):
+        lane_codes.read_table(table)
+    with pytest.raises(lane_codes.CodesError):
+        lane_codes.read_table(tmp_path / "none.toml")
+
+
+def test_table_text_refuses_repeated_corners_or_a_bad_commit():
+    codes = {"trim_msb": 14, "trim_lsb": 17, "ofs_trim": -1, "mon_phase": 0}
+    with pytest.raises(lane_codes.CodesError):
+        lane_codes.table_text([("tt", codes, "a"), ("tt", codes, "b")], "c807fa4")
+    with pytest.raises(lane_codes.CodesError):
+        lane_codes.table_text([("tt", codes, "a")], "HEAD")
+    with pytest.raises(lane_codes.CodesError):
+        lane_codes.table_text([], "c807fa4")
