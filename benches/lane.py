@@ -312,7 +312,8 @@ def write_deck(folder, header, netlist, lane, channel, far_end, rails, codes):
               "set wr_vecnames",
               "option numdgt=7",
               "save " + " ".join(saved + [f"i(v{supply})" for supply in SUPPLIES]),
-              f"tran {TSTEP:.3g} {TSTOP:.4g} 0 {TMAX:.3g}"]
+              f"tran {TSTEP:.3g} {TSTOP:.4g} 0 {TMAX:.3g}",
+              "rusage all"]
     for supply in SUPPLIES:
         lines.append(f"let q_{supply} = integ(-i(v{supply}))")
     lines += ["linearize",
@@ -344,10 +345,13 @@ class TransistorRun:
 
     def wait(self, parts):
         try:
-            cpu = self.run.wait()[1]
+            log, cpu = self.run.wait()
         except ngspice.SimulationError as error:
             raise BenchError(str(error)) from None
         parts["transistor run"] = (time.monotonic() - self.start, cpu)
+        counts = [re.search(rf"(?m)^{name} = (\d+)", log) for name in
+                  ("Transient timepoints", "Rejected timepoints", "Transient iterations")]
+        self.statistics = None if None in counts else tuple(int(count.group(1)) for count in counts)
         if not (self.folder / WAVEFILE).is_file():
             raise BenchError(f"ngspice wrote no {WAVEFILE} in {self.folder}")
         return cpu
@@ -521,7 +525,8 @@ def main():
                 started = None
             sent = started[0] if started else deck(codes)
         (folder / "rails.txt").write_text("".join(f"{m:02x} {l:02x}\n" for m, l in zip(*rails)))
-        cpu = (started[1] if started else TransistorRun(folder)).wait(parts)
+        transistors = started[1] if started else TransistorRun(folder)
+        cpu = transistors.wait(parts)
         parts["whole bench"] = (time.monotonic() - begun, child_cpu())
         figures = measure_run(folder, sent, vdd, int(codes["mon_phase"]))
         figures["monitor_latency_error"] = figures["monitor_latency"] - register_latency(int(codes["mon_phase"]))
@@ -540,6 +545,9 @@ def main():
     print(f"lane on {kind}, corner {corner}, ngspice cpu time {cpu:.0f} s")
     print("time of each part: " + "; ".join(f"{name} {wall:.0f} s wall, {used:.0f} s cpu"
                                              for name, (wall, used) in parts.items()))
+    if transistors.statistics:
+        print("transistor run: {:,} time points, {:,} of them rejected, {:,} Newton iterations".format(
+            *transistors.statistics))
     print(f"package: {1e9 * PACKAGE_INDUCTANCE:g} nH in series with {PACKAGE_RESISTANCE:g} ohm from the board to each of "
           f"{', '.join(SUPPLIES)} and to the die ground; channel and far end on board ground")
     print("decap device area (um^2): " + ", ".join(f"{cell} {value:.0f}" for cell, value in decap.items())

@@ -141,6 +141,7 @@ def test_run_with_other_codes_than_the_table_is_run_again(tmp_path, monkeypatch,
     printed = capsys.readouterr().out
     assert "so the transistor run started with them was stopped and run again" in printed
     assert "stopped transistor run" in printed
+    assert re.search(r"transistor run: [\d,]+ time points, [\d,]+ of them rejected, [\d,]+ Newton iterations", printed)
     deck = (tmp_path / "run/lane.sp").read_text()
     assert re.search(r"(?m)^rs_tm0 static_hi tm0 ", deck) and re.search(r"(?m)^rs_of2 static_hi of2 ", deck)
     assert figures_of(printed)["errors"] == 0
