@@ -2,7 +2,6 @@ import argparse
 import json
 import os
 import re
-import resource
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -69,6 +68,9 @@ RAMP_MARGIN_MV = 12.0
 RAMP_DECISIONS = {-16: 18, 0: 14, 16: 18}
 RAMP_START = 1.0e-9
 OFFSET_TMAX = 50e-12
+
+# ngspice runs at a time, each in its own folder
+BLOCK_WORKERS = 3
 
 
 class BlockError(RuntimeError):
@@ -680,26 +682,24 @@ def block_runs(header, netlist, folder, corner, rerun=True):
     sampler_ports = subckt_ports(netlist, "sampler")
     dac_ports = subckt_ports(netlist, "thr_dac")
 
+    # longest first: the step and offset runs each take about 40 % of the cpu, and the other four
+    # fit beside them on the third worker, so the runs end with the step run
     jobs = [("steps", step_deck(header, netlist, lane, channel, far_end, lane_ports))]
     lines, ramps = offset_deck(header, netlist, sampler_ports, vdd)
     jobs.append(("offset", lines))
-    jobs += [("levels", driver_deck(header, netlist, channel, far_end, driver_ports, vdd)),
-             ("channel", channel_deck(header, netlist, channel, far_end)),
+    jobs += [("dac_step", dac_step_deck(header, netlist, sampler_ports, vdd)),
              ("dac", dac_deck(header, netlist, dac_ports, vdd)),
-             ("dac_step", dac_step_deck(header, netlist, sampler_ports, vdd))]
+             ("levels", driver_deck(header, netlist, channel, far_end, driver_ports, vdd)),
+             ("channel", channel_deck(header, netlist, channel, far_end))]
 
-    # two ngspice at a time, each in its own folder
     def run(job):
         name, lines = job
         return name, simulate(folder / name, name, lines)
 
     if rerun:
-        # the runs overlap, so their cpu time is taken over the pool, not added up run by run
-        before = resource.getrusage(resource.RUSAGE_CHILDREN)
-        with ThreadPoolExecutor(max_workers=2) as pool:
+        with ThreadPoolExecutor(max_workers=BLOCK_WORKERS) as pool:
             results = dict(pool.map(run, jobs))
-        after = resource.getrusage(resource.RUSAGE_CHILDREN)
-        cpu = after.ru_utime - before.ru_utime + after.ru_stime - before.ru_stime
+        cpu = sum(used for _, used in results.values())
     else:
         results = {name: ((folder / name / f"{name}.log").read_text(), 0.0) for name, _ in jobs}
         cpu = None
