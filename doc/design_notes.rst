@@ -81,7 +81,7 @@ Operating point after the double-tail sampler
    With the double-tail sampler the lane's operating point failed at tt, as it already did at ss, 1.14 V, -40 C (time step too small at the pad's ESD diode, after gmin and source stepping). Nodes that only leakage defines stop Newton. A 1 Gohm shunt on every node (``rshunt``) defines them and draws under 1.2 nA, and the lane then starts in its normal state.
 
 Common mode after the trims move
-   The lane moved the trims from code 16 to the logic's codes at symbol 92, so that it could print its RLM before and after trim in one run. The common-mode loop needs hundreds of ns to settle after that step, and the segment started 25 ns later, so the pad common mode in the segment read 0.581 to 0.590 V at tt against 0.599 V settled in the driver bench. With the lsb weight change the loop moves the trims further at ss (16 to 8), and the clean-clone CI run of 9e81453 read up to 0.646 V there, 4 mV inside the limit, on a row that asks for the settled common mode. The lane now starts at the logic's codes, so the preamble and the segment run settled from the operating point, and it moves the trims to code 16 four symbols after the segment for the untrimmed block. The untrimmed RLM is read in that block while the loop settles, and is printed only.
+   The lane moved the trims from code 16 to the logic's codes at symbol 92, so that it could print its RLM before and after trim in one run. The common-mode loop needs hundreds of ns to settle after that step, and the segment started 25 ns later, so the pad common mode in the segment read 0.581 to 0.590 V at tt against 0.599 V settled in the driver bench. With the lsb weight change the loop moves the trims further at ss (16 to 8), and the clean-clone CI run of 9e81453 read up to 0.646 V there, 4 mV inside the limit, on a row that asks for the settled common mode. The lane now starts at the logic's codes, so the preamble and the segment run settled from the operating point. For a time it then moved the trims to code 16 four symbols after the segment and printed the RLM of a 96-symbol block there, read while the loop settled. That block was dropped to shorten the run (lane bench time at ff), and the RLM before trim comes from the driver bench.
 
 RLM after trim at the UI centre at ff
    At ff the lane's RLM after trim read 0.967 at the pad UI centre and 0.963 at the far end, against 0.990 and 0.994 before trim (make lane CORNER=ff at 780249f, schematic, trims 21/27 from the RTL on the model). The level loop reads the levels at the monitor's instant, which sits 56 ps before the UI centre at ff, and there the outer levels have reached 0.945 of their dc value against 0.978 for the inner ones (model parameters at ff); by the centre both stand near 0.966. Read at the monitor's instant, the same run's pad levels after trim give RLM 0.985 (0.993 before trim), so the loop placed the levels where it reads them. The lane now prints the RLM at the monitor's instant beside the one at the centre. The cure lies in the sampling instant at ff or in equal settling of outer and inner levels; neither was changed, and the lane's rows at the centre hold at 0.95. At the ff_wcs crossing (make crossing BENCH=lane CROSSING=ff_wcs at 8aa606d, schematic, trims 14/20) the same cause left 0.954 at the pad and 0.950 at the far end, against 0.996 and 0.985 at code 16, and 0.979 at the monitor's instant.
@@ -218,6 +218,17 @@ Benches
 
 Six ways to run ngspice
    Each bench and script first ran ngspice with its own failure check, from any line holding "error" to a list of words, and the channel plot checked only the exit code. They now share one runner (``measure/ngspice.py``) that sets the kit, writes the log beside the deck and fails on an exit code or any error, fatal, abort, time-step or singular-matrix line. In the serializer bench the module first took the name of the bench's own ``ngspice`` function, and the CI run caught it; the module is imported there as ``spice``.
+
+Lane bench time at ff
+   In a clean-clone CI run on a slower machine the lane bench at ff did not finish within its 40 minutes: block runs 7 minutes, self-test 4, and ngspice still running after 29. The transistor run carried 96 symbols at trim code 16 after the segment for the lane's own printed RLM before trim, about 30 % of the run. It started only after the block runs and the self-test, and the block runs went two at a time in an order that left the DAC step run to finish alone after the step run. At ff ngspice also takes about 1.5 times its time at tt.
+
+   ngspice's statistics (``rusage``) on the first 30 ns of the lane deck give the reason for the last. Both corners take about 3.5 Newton iterations a time point, but ff took 6,688 time points against 4,248 at tt, 1,475 of them rejected against 383, and 2,455 of its steps lay between 1 and 5 ps against 761. The 10 ps largest step bounds only a quarter of the steps at ff, and 20 ps saved 5 % of the iterations there. With the channel replaced by a short, ff took 20,116 iterations against 17,102 at tt, so the channel's L-C ladder under the faster edges at ff makes about half of the excess and the lane's own edges the rest. Gear's method brought those 30 ns at ff down to tt's cost (15,752 iterations), but it damps the ladder: over the whole run the far-end eye lost 5.1 mV (115.3 against 120.4 mV) and the model's eye error rose from 5.8 to 10.5 %. The time step and the integration method were left as they were.
+
+   The untrimmed block is gone (the driver bench gives the RLM before trim), and the 16-symbol tail carries the monitor's decisions of the segment's last byte, which the bench now requires. The block runs go three at a time, longest first, so they end with the step run. The transistor run starts at once with the codes that ``benches/lane_codes.toml`` holds for the corner, beside the block runs and the self-test, and it is kept only where the self-test finds the same codes. Elsewhere it is stopped and run again after the self-test, and the bench says so.
+
+   At ff, one bench at a time on a machine shared with other runs, the bench took 1,949 s before (block runs 216 s, self-test 150 s, transistor run 1,576 s wall and 1,442 s of cpu, at b82f01d) and 1,177 s after (the transistor run 1,176 s wall and 1,077 s of cpu from the start, the block runs and the self-test 451 s beside it, at f1b940a). ngspice counted 107,326 Newton iterations in the whole transistor run before and 73,419 after, 32 % less, as the 96 of 304 symbols left out.
+
+   The deck without the untrimmed block's code sources is the same circuit as before up to 83 ns, and the two runs at ff still differ by up to 0.6 mV in the far-end eyes, 0.45 mV in the common mode, 0.001 in RLM and 0.8 mV in the die ground's ripple (22.6 and 23.4 mV against 24 mV), because the matrix and the time steps differ. That is the noise that the figures were judged against.
 
 Logic
 -----

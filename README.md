@@ -32,9 +32,9 @@ Every row of `signoff/nelquo.toml`, with its figure at each corner, its limit, i
 
 In that run every row was met except `logic_bench`, which stands in `signoff/pending` with its one listed miss. The lane carried the 128-symbol PRBS13 segment with 0 errors at tt, ss and ff through the package model, with far-end eyes of 113.9, 108.6 and 120.6 mV (extracted), 2.20 pJ/bit at tt, the pad common mode from 0.564 to 0.629 V, and RLM in the standard form after trim of 0.972, 0.991 and 0.964 at the pad and 0.969, 0.986 and 0.958 at the far end. The largest rail ripple at the die was 17.5 mV (vdd_ser at ff) and die ground moved 22.6 mV at ff, against 24 mV. The model's far-end bathtub has its best phase at 235, 235 and 230 ps, where the estimate is 1e-103, 1e-97 and 1e-107 with 2 mV rms noise and 5 ps rms jitter assumed, and it is 224 to 226 ps wide at 1e-12. The lane has no noise, so zero errors over its 256 compared bits shows that the lane carries data and proves no error rate.
 
-The lane costs 820 (tt), 635 (ss) and 1,266 (ff) CPU seconds of ngspice in that run, after its block runs and the RTL's self-test under cocotb on the model. At ff it costs about a quarter more than before the package and the decoupling (1,008 s in the run of 1b1f0d7). The crossings of supply, temperature and passives in `doc/corners.rst` were run on an earlier design, without the package.
+The lane costs 820 (tt), 635 (ss) and 1,266 (ff) CPU seconds of ngspice in that run, after its block runs and the RTL's self-test under cocotb on the model. At ff it costs about a quarter more than before the package and the decoupling (1,008 s in the run of 1b1f0d7). Since then the lane sends no block at trim code 16 after the segment (the driver bench gives the RLM before trim), and its ngspice took 646 (tt), 481 (ss) and 1,097 (ff) CPU seconds (lane bench at c807fa4, extracted, one bench at a time on a machine shared with other runs). Its transistor run now starts with the codes that `benches/lane_codes.toml` holds for the corner, beside the block runs and the self-test, and is kept where the self-test finds the same codes (design notes, lane bench time at ff). The crossings of supply, temperature and passives in `doc/corners.rst` were run on an earlier design, without the package.
 
-The drawn driver settles its outer levels faster than the schematic did (0.985 of their dc value at symbol centre against 0.970 at ff, driver bench), so its lsb unit is 1.5 % over an msb unit where the schematic's was 3 % over (design notes, RLM after trim at ff on the extracted driver). The level loop reads the levels at the monitor's instant, 48 ps before the UI centre at ff, where the outer levels are less settled, so at ff it leaves RLM 0.964 at the centre where the levels at code 16 stand at 0.997. The driver bench trims at the same instant, and its printed stretch row of 0.98 is missed at ff (0.966 to 0.994 over 16 mismatch samples), which stands in `signoff/pending` as `monitor:instant_ff`.
+The drawn driver settles its outer levels faster than the schematic did (0.985 of their dc value at symbol centre against 0.970 at ff, driver bench), so its lsb unit is 1.5 % over an msb unit where the schematic's was 3 % over (design notes, RLM after trim at ff on the extracted driver). The level loop reads the levels at the monitor's instant, 48 ps before the UI centre at ff, where the outer levels are less settled, so at ff it leaves RLM 0.964 at the centre, where the driver bench's levels at code 16 stand at 0.988 to 0.999 over 16 mismatch samples. The driver bench trims at the same instant, and its printed stretch row of 0.98 is missed at ff (0.966 to 0.994 over 16 mismatch samples), which stands in `signoff/pending` as `monitor:instant_ff`.
 
 The threshold DAC's string runs from the supply, so the loop's targets move by 5 % with it (285 mV at ss, 315 mV at ff): the trims end at 8/8 at ss and 21/27 at ff. A string fed from iref through rppd would move them by 9 % with the resistor corners instead (design notes, threshold DAC).
 
@@ -163,7 +163,8 @@ The monitor sampler is a double-tail comparator, where the specification asks fo
 | `make gds` | draws the driver (`layout/driver.py`, GDS in `build/gds`), extracts it through `signoff extract` and joins each transistor's fingers (`layout/merge_fingers.py`) into the netlist that the benches simulate |
 | `make layout` | `make gds`, then DRC, LVS and extraction of the driver (`signoff run signoff/driver.toml --only drc,lvs,pex`), then the lane on the extracted driver at one corner (`CORNER=ss`) |
 | `make layout-plot` | `doc/driver_layout.png` from the drawn GDS |
-| `make lane` | block runs, the logic's self-test on the model, then the whole transistor lane driven by the logic's rails and codes at the typical corner (`CORNER=ss` or `ff` for the others), about half an hour |
+| `make lane` | the whole transistor lane driven by the logic's rails and codes at the typical corner (`CORNER=ss` or `ff` for the others), beside the block runs and the logic's self-test on the model, about 20 minutes at ff; it starts with the codes of `benches/lane_codes.toml` and runs again after the self-test where that finds others |
+| `make lane-codes` | `benches/lane_codes.toml` from the lane runs of the last signoff run (`RUN=folder` for another), after a change that moves the codes |
 | `make trim` | the logic's loops under cocotb on the model at one corner, with every case of `doc/logic.rst`, and the training trace |
 | `make logic` | the logic bench: the same cases at tt and the reset test |
 | `make scan` | the threshold scan on the model against a transistor pad eye, and the margin-scan plot |
