@@ -207,3 +207,8 @@ The plan of the lane was read against the specification before design work. Each
      - margin
      - In operation a gate sees at most about 1.28 V at ff against the 1.65 V of the kit's process specification. A fast board ramp rings the package against the decap to 1.83 V (1 ns ramp, ff), so the supplies must rise in 10 ns or longer (1.32 V), which the README and the datasheet state. ESD on the supply pins is left to the chip's supply clamp.
      - design notes, gate-oxide stress on the decoupling (scratch power-up deck of each decap cell at ff and -40 C, not kept)
+   * - W7
+     - In a clean-clone CI run on a second machine of the same kind, the lane bench at ff did not finish within its 40-minute time-out (block runs 7 minutes, self-test 4, ngspice still running after 29), so every lane row at ff gave no value and CI failed. The lane there cost 1.4 times the ngspice time of the run that came with the commit, and CI is bound by its total CPU as well as by the lane's critical path.
+     - CI fails on a slower machine
+     - The lane sends no untrimmed block after the segment (96 of 304 symbols, the driver bench gives the RLM before trim), its block runs go three at a time with the longest first, and its transistor run starts at once with the codes of ``benches/lane_codes.toml``, beside the block runs and the self-test, kept only where the self-test finds the same codes. At ff the transistor run took 73,419 Newton iterations against 107,326 (1,077 against 1,442 CPU s), and the bench 1,177 s of wall time against 1,949 s on a loaded machine, with every lane figure within its numerical noise (0.6 mV on the eyes, 0.5 mV on the common mode, 0.001 on RLM, 0.8 mV on the ground ripple). The time step was left as it was, because Gear's method, which removes ff's extra cost, took 5 mV off the far-end eye.
+     - the lane bench's printed part times (block runs, self-test, transistor run, each with wall and CPU time) in every run; ``tests/test_lane_standins.py`` and ``tests/test_lane_codes.py`` (a table that disagrees with the self-test stops the early run and runs it again); design notes, lane bench time at ff
