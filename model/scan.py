@@ -29,7 +29,8 @@ def deck_stimulus(deck):
     """Sent levels and final codes of a lane deck, read back from its rail and code sources.
 
     Rail bit k of cycle c is the rail source's value just after its launch at
-    FIRST_EDGE + c CYCLE + LAUNCH, as the lane bench writes it.
+    FIRST_EDGE + c CYCLE + LAUNCH, as the lane bench writes it. The sources may return to any node
+    (the lane bench returns them to die ground).
     """
     text = Path(deck).read_text()
     stop = re.search(r"(?m)^tran\s+\S+\s+(\S+)", text)
@@ -40,7 +41,7 @@ def deck_stimulus(deck):
     for rail in ("rm", "rl"):
         columns = []
         for k in range(8):
-            match = re.search(rf"(?m)^v{rail}{k}\s+\S+\s+0\s+pwl\((.*)\)", text)
+            match = re.search(rf"(?m)^v{rail}{k}\s+\S+\s+\S+\s+pwl\((.*)\)", text)
             if not match:
                 raise CompareError(f"{deck} holds no pwl source for {rail}{k}")
             words = match.group(1).replace("{vdd}", "1").split()
@@ -56,7 +57,7 @@ def deck_stimulus(deck):
         value = 0
         for bit in range(width):
             static = re.search(rf"(?m)^rs_{prefix}{bit}\s+static_(hi|lo)\s", text)
-            moved = re.search(rf"(?m)^vs_{prefix}{bit}\s+\S+\s+0\s+pwl\((.*)\)", text)
+            moved = re.search(rf"(?m)^vs_{prefix}{bit}\s+\S+\s+\S+\s+pwl\((.*)\)", text)
             if static:
                 value |= (static.group(1) == "hi") << bit
             elif moved:

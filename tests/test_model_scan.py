@@ -12,7 +12,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 from test_model import make_params  # noqa: E402
 
 
-def rail_line(node, values):
+def rail_line(node, values, reference="0"):
     points = ["0 0"]
     old = 0
     for cycle, value in enumerate(values):
@@ -21,20 +21,20 @@ def rail_line(node, values):
             points.append(f"{launch - 25e-12:.6g} {'{vdd}' if old else 0}")
             points.append(f"{launch + 25e-12:.6g} {'{vdd}' if value else 0}")
             old = value
-    return f"v{node} {node}_src 0 pwl({' '.join(points)})"
+    return f"v{node} {node}_src {reference} pwl({' '.join(points)})"
 
 
-def write_deck(path, msb, lsb, codes, drop=None):
+def write_deck(path, msb, lsb, codes, drop=None, reference="0"):
     cycles = len(msb)
     lines = ["* lane"]
     for k in range(8):
-        lines.append(rail_line(f"rm{k}", [(byte >> k) & 1 for byte in msb]))
-        lines.append(rail_line(f"rl{k}", [(byte >> k) & 1 for byte in lsb]))
+        lines.append(rail_line(f"rm{k}", [(byte >> k) & 1 for byte in msb], reference))
+        lines.append(rail_line(f"rl{k}", [(byte >> k) & 1 for byte in lsb], reference))
     for prefix, value, width in (("tm", codes[0], 5), ("tl", codes[1], 5), ("of", codes[2] & 0x3F, 6)):
         for bit in range(width):
             if prefix == "tm" and bit == 4:
                 # a bit that moves from its untrimmed value before the preamble
-                lines.append(f"vs_tm4 tm4_src 0 pwl(0 {{vdd}} 1e-08 {{vdd}} 1.005e-08 {'{vdd}' if value >> 4 & 1 else 0})")
+                lines.append(f"vs_tm4 tm4_src {reference} pwl(0 {{vdd}} 1e-08 {{vdd}} 1.005e-08 {'{vdd}' if value >> 4 & 1 else 0})")
             else:
                 lines.append(f"rs_{prefix}{bit} static_{'hi' if value >> bit & 1 else 'lo'} {prefix}{bit} 1k")
     lines.append(f"tran 5e-12 {FIRST_EDGE + LAUNCH + cycles * CYCLE + 1e-9:.6g} 0 1e-11")
@@ -42,10 +42,11 @@ def write_deck(path, msb, lsb, codes, drop=None):
     Path(path).write_text(text)
 
 
-def test_deck_stimulus_reads_levels_and_codes(tmp_path):
+@pytest.mark.parametrize("reference", ["0", "vss_die"])
+def test_deck_stimulus_reads_levels_and_codes(tmp_path, reference):
     rng = np.random.default_rng(5)
     msb, lsb = rng.integers(0, 256, 12).tolist(), rng.integers(0, 256, 12).tolist()
-    write_deck(tmp_path / "lane.sp", msb, lsb, (9, 22, -5))
+    write_deck(tmp_path / "lane.sp", msb, lsb, (9, 22, -5), reference=reference)
     sent, codes = deck_stimulus(tmp_path / "lane.sp")
     bits_m = np.array([(byte >> k) & 1 for byte in msb for k in range(8)])
     bits_l = np.array([(byte >> k) & 1 for byte in lsb for k in range(8)])
