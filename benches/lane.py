@@ -332,7 +332,7 @@ class TransistorRun:
     def __init__(self, folder):
         self.folder, self.start = folder, time.monotonic()
         (folder / WAVEFILE).unlink(missing_ok=True)
-        self.run = ngspice.Run(folder, "lane.sp")
+        self.run = ngspice.Run(folder, "lane.sp", nice=0)
 
     def stop(self):
         """Stop the run and return the cpu seconds it had taken."""

@@ -7,6 +7,10 @@ from pathlib import Path
 
 FAILURE = re.compile(r"(?i)\berror|\bfatal\b|abort|too small|singular")
 
+# CI runs every bench at once on all cores. Block and bench runs yield to the lane's transistor runs,
+# which are the longest chain of the run and would otherwise miss their time-out on a loaded machine.
+BACKGROUND_NICE = 4
+
 
 class SimulationError(RuntimeError):
     pass
@@ -15,7 +19,7 @@ class SimulationError(RuntimeError):
 class Run:
     """One deck in batch mode in its folder, started at once; wait() gives its log and the CPU seconds it took."""
 
-    def __init__(self, folder, deck):
+    def __init__(self, folder, deck, nice=BACKGROUND_NICE):
         self.folder, self.deck = Path(folder), str(deck)
         environment = dict(os.environ, PDK="ihp-sg13g2")
 
@@ -29,7 +33,8 @@ class Run:
         self.streams = [open(self.log_file.with_suffix(suffix), "w+") for suffix in (".out", ".err")]
         try:
             self.process = subprocess.Popen(["ngspice", "-b", self.deck], cwd=self.folder, env=environment,
-                                            stdin=subprocess.DEVNULL, stdout=self.streams[0], stderr=self.streams[1])
+                                            stdin=subprocess.DEVNULL, stdout=self.streams[0], stderr=self.streams[1],
+                                            preexec_fn=(lambda: os.nice(nice)) if nice else None)
         except OSError:
             self.close()
             raise
@@ -66,9 +71,9 @@ class Run:
         return log, self.cpu
 
 
-def run(folder, deck):
+def run(folder, deck, nice=BACKGROUND_NICE):
     """Run one deck in batch mode in folder; return its log and the CPU seconds it took."""
-    return Run(folder, deck).wait()
+    return Run(folder, deck, nice).wait()
 
 
 def extracted_cells(text):

@@ -1,3 +1,5 @@
+import os
+
 import pytest
 
 from measure import ngspice
@@ -56,3 +58,16 @@ def test_extracted_cells_are_those_marked_above_their_subckt():
     assert spice.views("* predrv\n.subckt predrv a\n.ends\n") == "schematic"
     with pytest.raises(ValueError):
         spice.extracted_cells("* x, extracted by the project\n.subckt\n")
+
+
+@pytest.mark.parametrize("nice", [0, ngspice.BACKGROUND_NICE])
+def test_run_takes_its_priority(tmp_path, nice):
+    (tmp_path / "long.sp").write_text(GOOD.replace("op", "tran 1n 1 0 1n"))
+    started = ngspice.Run(tmp_path, "long.sp", nice=nice)
+    try:
+        expected = min(19, os.getpriority(os.PRIO_PROCESS, 0) + nice)
+        assert os.getpriority(os.PRIO_PROCESS, started.process.pid) == expected
+    finally:
+        started.stop()
+        with pytest.raises(ngspice.SimulationError, match="stopped"):
+            started.wait()
