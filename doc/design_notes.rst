@@ -182,7 +182,7 @@ Sampling instant
    The missing delay is nearly the same at every corner, because the replica's gates already track the data path. The middle stage of the half-UI delay is therefore current-starved from vbs, whose 10 uA comes from the reference current and not from the process, with both edges starved so that sclk keeps its 0.8 ns evaluation window. At 30 uA the stage added 77, 65 and 70 ps at tt, ss and ff. The comparator of the later notes loads sclk more, and at 25 uA the lane puts the instant within the middle half of the UI at every corner and crossing run (figures in the sampler section of the lane results).
 
 No decision at ss and -40 C
-   At ss, 1.14 V and -40 C the latch output stayed at 0 V while the pads stepped by +-20 mV. In the StrongARM the integrating nodes start one PMOS threshold above ground, the cross-coupled PMOS must then open and the outputs must rise past an NMOS threshold, so the input current has to lift dn by about Vtn + |Vtp|, close to 1.14 V when cold. The outputs reached only 0.61 and 0.34 V in the 0.8 ns window. Input pairs of 10, 15 and 20 um made it worse, because their drains add as much capacitance on dn as they add current. The comparator is now a double-tail: the input stage integrates dn and dp from ground, and a latch with its own tail starts from vdd and is held there by two PMOS on dp and dn until they have risen. It decides in about 0.34 to 0.43 ns at ss and -40 C with the first sizes.
+   At ss, 1.14 V and -40 C the latch output stayed at 0 V while the pads stepped by +-20 mV. In the StrongARM the integrating nodes start one PMOS threshold above ground, the cross-coupled PMOS must then open and the outputs must rise past an NMOS threshold, so the input current has to lift dn by about Vtn + abs(Vtp), close to 1.14 V when cold. The outputs reached only 0.61 and 0.34 V in the 0.8 ns window. Input pairs of 10, 15 and 20 um made it worse, because their drains add as much capacitance on dn as they add current. The comparator is now a double-tail: the input stage integrates dn and dp from ground, and a latch with its own tail starts from vdd and is held there by two PMOS on dp and dn until they have risen. It decides in about 0.34 to 0.43 ns at ss and -40 C with the first sizes.
 
 Monitor instant at ff
    With the driver bench trimming at the monitor's instant, its printed RLM after trim falls below 0.98 at ff on 9 of 16 samples (worst 0.966), because at -48.7 ps the outer levels stand at 0.989 of their value at the centre. The same draws trimmed at -20 ps reach 0.986 to 0.999. Three changes of the half-UI delay were measured with the model's block runs at ss and ff (not kept). Starving the middle stage at 20 uA instead of 25 moved the instant from +39.5 to +85.4 ps at ss and from -47.4 to -5.2 ps at ff, with every monitor timing row met at ss, but it leaves 15 ps to the +100 ps row at ss and would put the ss_cold crossing past it. At 15 uA ss reached +141.2 ps. At 20 uA with the fanout loads taken off rep2, ss and ff came to +71.3 and -12.4 ps, only 3 ps closer together. The replica moves with the process more than the data path does, so a later clock at ff alone needs a replica that tracks the data path more closely, which was not built.
