@@ -71,11 +71,14 @@ plots:
 # from the end of calibration, which its residual search must return within one step of its 1 mV grid
 # (design review W1); outside CI. By default at the ss_cold crossing (ss, 1.14 V, -40 C), where the pad pass
 # gates conduct least and where the bench's first wait failed it; KNOWN_AT=tt, ss or ff for the others.
+# KNOWN_WAIT=1 runs both with the first wait of one sample after each switch of cal_en, which must fail.
 KNOWN_OFFSET_MV ?= -6
 KNOWN_AT ?= ss_cold
+KNOWN_WAIT ?=
 sampler-known-offset: build/.requirements
-	NELQUO_SAMPLER_KNOWN_OFFSET_MV=$(KNOWN_OFFSET_MV) signoff sim corners/crossings.toml sampler --corner $(KNOWN_AT) \
-		--samples 0 -j 1 --out build/known-offset/$(KNOWN_AT)
+	NELQUO_SAMPLER_KNOWN_OFFSET_MV=$(KNOWN_OFFSET_MV) NELQUO_SAMPLER_KNOWN_WAIT_SAMPLES=$(KNOWN_WAIT) \
+		signoff sim corners/crossings.toml sampler --corner $(KNOWN_AT) --samples 0 -j 1 \
+		--out build/known-offset/$(KNOWN_AT)$(if $(KNOWN_WAIT),-wait$(KNOWN_WAIT))
 
 # one bench at one crossing of corners/crossings.toml, outside CI
 crossing: build/.requirements

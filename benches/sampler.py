@@ -29,6 +29,8 @@ WAIT_SAMPLES = 8
 RAIL_TOLERANCE = 0.01
 # a fixed differential at the pads, in mV, that the residual search must return (make sampler-known-offset)
 KNOWN_OFFSET_ENV = "NELQUO_SAMPLER_KNOWN_OFFSET_MV"
+# another wait, in samples, for both runs of the known-offset case only (KNOWN_WAIT=1 for the first wait)
+KNOWN_WAIT_ENV = "NELQUO_SAMPLER_KNOWN_WAIT_SAMPLES"
 # Each residual lies within the last step (0.5 mV) of its threshold, on a grid of 1 mV, so two residuals
 # differ from the move of the threshold by up to one step of that grid. A decision made late, at the
 # threshold itself, can leave a register a few uV off its step, hence the 0.05 mV.
@@ -60,10 +62,10 @@ def schedule(wait=WAIT_SAMPLES):
     return untrimmed, trim, residual, cal_on, cal_off, done, firsts
 
 
-def simulate(env, name, pad_offset_mv=0.0):
+def simulate(env, name, pad_offset_mv=0.0, wait=WAIT_SAMPLES):
     """One offset loop at code 64; returns its figures, ngspice cpu, stop time and rails()."""
     vdd = env["vdd"]
-    untrimmed, trim, residual, cal_on, cal_off, done, firsts = schedule()
+    untrimmed, trim, residual, cal_on, cal_off, done, firsts = schedule(wait)
     cal = steps([0.0, vdd, 0.0], [0.0, cal_on, cal_off])
     sar = [("acc", [opening(n) for n in untrimmed], UNTRIMMED_MV, UNTRIMMED_MV, (0.0, cal_on)),
            ("rest", [opening(n) for n in residual], RESIDUAL_MV, RESIDUAL_MV, (cal_off, done[2] + 1e-9))]
@@ -143,11 +145,24 @@ def rails(time, waves, vdd, cal_on, cal_off, firsts):
     return figures, errors
 
 
+def known_wait(known, text):
+    """Wait of the bench in samples, WAIT_SAMPLES unless the known-offset case is given another."""
+    if not text.strip():
+        return WAIT_SAMPLES
+    if known is None:
+        raise BenchError(f"{KNOWN_WAIT_ENV} is set without {KNOWN_OFFSET_ENV}; only the known-offset case "
+                         f"takes another wait")
+    if not text.strip().isdigit() or int(text) < 1:
+        raise BenchError(f"{KNOWN_WAIT_ENV} must be a whole number of samples from 1 up, got {text!r}")
+    return int(text)
+
+
 def main():
     env = environment()
     transistor_check(env["SIGNOFF_NETLIST"])
     known = os.environ.get(KNOWN_OFFSET_ENV)
-    figures, cpu, tstop, (rail_figures, errors) = simulate(env, "offset")
+    wait = known_wait(known, os.environ.get(KNOWN_WAIT_ENV, ""))
+    figures, cpu, tstop, (rail_figures, errors) = simulate(env, "offset", wait=wait)
     figures.update(rail_figures)
     print(f"sampler: schematic transistors at corner {env['SIGNOFF_CORNER']}, mismatch seed "
           f"{os.environ.get('SIGNOFF_SEED', 'none')}, one ngspice run of {tstop * 1e9:.0f} ns, cpu {cpu:.0f} s; "
@@ -156,12 +171,12 @@ def main():
     print(f"offsets are the pad differential input at which the latch flips, found by binary search to "
           f"{UNTRIMMED_MV[-1]} and {RESIDUAL_MV[-1]} mV; a residual of {sum(RESIDUAL_MV)} mV or more is the end of "
           f"its range")
-    print(f"cal_en switches, and the next search's first sample follows {WAIT_SAMPLES} samples later; calb and "
-          f"cal_en must then lie within {100 * RAIL_TOLERANCE:g} % of vdd of their rails (cal_rail_pct, the "
-          f"largest of the three searches), cal_settle_ns is their longest settle to that after a switch")
+    print(f"cal_en switches, and the next search's first sample follows {wait} sample{'s' * (wait != 1)} later; "
+          f"calb and cal_en must then lie within {100 * RAIL_TOLERANCE:g} % of vdd of their rails (cal_rail_pct, "
+          f"the largest of the three searches), cal_settle_ns is their longest settle to that after a switch")
     if known is not None:
         added = float(known)
-        shifted, cpu_known, _, (known_rails, known_errors) = simulate(env, "offset_known", added)
+        shifted, cpu_known, _, (known_rails, known_errors) = simulate(env, "offset_known", added, wait)
         errors += [f"known offset run: {error}" for error in known_errors]
         error = measure.known_offset_error(figures["residual_signed_mv"], shifted["residual_signed_mv"], added)
         figures.update({

@@ -95,3 +95,14 @@ def test_known_offset_joins_the_pads_when_the_residual_search_starts():
     plain = bench.circuit(env, [(0.0, 0.0)], [(0.0, 0.0)], [(0.0, 0.0)], [(0.0, 0.0)])
     assert [line for line in plain if line.startswith("bpad")] == [
         "bpadp padp_src 0 v = 0.55 + 0.5 * (v(pat) + 0)", "bpadn padn_src 0 v = 0.55 - 0.5 * (v(pat) + 0)"]
+
+
+def test_known_wait_only_in_the_known_offset_case():
+    assert bench.known_wait(None, "") == bench.WAIT_SAMPLES
+    assert bench.known_wait("-6", " ") == bench.WAIT_SAMPLES
+    assert bench.known_wait("-6", "1") == 1
+    with pytest.raises(bench.BenchError, match="without"):
+        bench.known_wait(None, "1")
+    for text in ("0", "-1", "1.5", "one"):
+        with pytest.raises(bench.BenchError, match="whole number"):
+            bench.known_wait("-6", text)

@@ -170,7 +170,7 @@ The monitor sampler is a double-tail comparator, where the specification asks fo
 | `make model-params` | block runs at tt, ss and ff, written to `tests/cases/model_*.json` for `make trim` and the logic bench |
 | `make flow` | the logic through the kit's stock OpenROAD flow for ihp-sg13g2 (`flow/run.sh`) to a routed block in `build/flow` |
 | `make channel`, `make pad`, `make driver`, `make cmfb`, `make serializer`, `make sampler_timing`, `make dac_step` | one bench at one corner |
-| `make sampler-known-offset` | the sampler bench without mismatch at the ss_cold crossing (`KNOWN_AT=tt`, `ss` or `ff` for the others), run again with -6 mV added at the pads (`KNOWN_OFFSET_MV`) from the end of calibration; it fails unless the residual moves by +6 mV within one step of its 1 mV grid, outside CI |
+| `make sampler-known-offset` | the sampler bench without mismatch at the ss_cold crossing (`KNOWN_AT=tt`, `ss` or `ff` for the others), run again with -6 mV added at the pads (`KNOWN_OFFSET_MV`) from the end of calibration; it fails unless the residual moves by +6 mV within one step of its 1 mV grid, outside CI. `KNOWN_WAIT=1` runs both with the bench's first wait of one sample, which must fail |
 | `make crossing BENCH=name CROSSING=ss_cold` | one bench at one crossing of `corners/crossings.toml` (also `ff_hot_low`, `ff_wcs`, `ss_bcs`), outside CI |
 | `make tables` | the gm/ID and FO4 delay tables used for sizing, in `build/sizing` |
 | `make bathtub` | the model bench at one corner and its far-end bathtub plot |
