@@ -220,6 +220,13 @@ Offset bench deciding before the pass gates were on
 
    Over the offset row's 16 mismatch samples the worst residual stayed 4.5 mV at tt, ss and ff (b82f01d and after), and the untrimmed offset 18, 14 and 22 mV, since the untrimmed search runs before any switch; 21 of the 48 residuals moved, by up to 5 mV, and 12 trim codes by one code or more. The row holds, so the sampler is unchanged. Each run now simulates 56 ns instead of 33 ns, and the 48 samples took 3,738 CPU s of ngspice against 2,305 s (78 against 48 s a sample, both on the same loaded machine). At ss one residual reads 0.43 mV, off the search's grid, because the first decision, at the threshold, came late and left its step short.
 
+Offset bench with the clock held in its waits
+   The comparator is clocked through both 12.6 ns waits of the offset bench, although their decisions are not used. A scratch copy of the bench ran ph0 only from two periods before the first sample of the trim and residual searches through the period after each search's last, and held it low in between (``signoff sim signoff/nelquo.toml sampler --corner ss``, 16 mismatch samples, schematic, against the same run at 79f4bd5). Two trim codes moved by one code, in samples 13 (-1 to 0) and 14 (-5 to -4), and their residuals from -2.5 to -0.5 mV and from -0.43 to 2.5 mV. The untrimmed offsets and the other 14 samples kept their figures, and calb's settle and its distance from the rail at the first sample of a search moved by no more than 0.01 ns and 0.003 % of vdd, so the comparator's kick barely reaches calb.
+
+   The kick does set the calibration common mode. While the comparator is clocked it holds the tap that the gates sit on in calibration (padcm) about 32 mV under the pads at ss, and with the clock held the tap relaxes toward the pads during the wait. In sample 1 it stood at 0.524 V at the first trim decision (0.533 V with one period ahead of it), against 0.513 V with the clock running, and the two were still 1.2 mV apart at the last. Samples 13 and 14 sit on a decision point of the trim search (in sample 14 the decision at code -4 took 891 ps to resolve against about 500 ps for the others), so that difference gave the other code. Note that padcm also rises by 4 mV during the trim search in the clocked bench, whereas the logic's 1,229 ns wait lets it settle.
+
+   With the 20 ps maximum step kept, holding the clock saved 9 % of the Newton iterations of sample 1 (11,228 against 12,371, ngspice's rusage in a run by hand), and the 16 samples took 1,278 CPU s of ngspice against 1,194 s on the same loaded machine. Time steps of up to 1 ns in the waits, with 100 ps breakpoints inside the bursts as in the DAC step bench, saved 31 % (8,565 iterations) but moved four samples, among them the untrimmed offset of sample 8 (-6 to -2 mV), because the steps inside the searches changed. A burst that ended with a search's last sample also left the register's gate to close on the window's own ramp, so the held value followed the register and the trim ended between codes (-2.22). The bench therefore keeps ph0 running through its waits.
+
 Benches
 -------
 
