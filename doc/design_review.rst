@@ -212,3 +212,28 @@ The plan of the lane was read against the specification before design work. Each
      - CI fails on a slower machine
      - The lane sends no untrimmed block after the segment (96 of 304 symbols, the driver bench gives the RLM before trim), its block runs go three at a time with the longest first, and its transistor run starts at once with the codes of ``benches/lane_codes.toml``, beside the block runs and the self-test, kept only where the self-test finds the same codes. At ff the transistor run took 73,419 Newton iterations against 107,326 (1,077 against 1,442 CPU s), and the bench 1,177 s of wall time against 1,949 s on a loaded machine, with every lane figure within its numerical noise (0.6 mV on the eyes, 0.5 mV on the common mode, 0.001 on RLM, 0.8 mV on the ground ripple). The time step was left as it was, because Gear's method, which removes ff's extra cost, took 5 mV off the far-end eye.
      - the lane bench's printed part times (block runs, self-test, transistor run, each with wall and CPU time) in every run; ``tests/test_lane_standins.py`` and ``tests/test_lane_codes.py`` (a table that disagrees with the self-test stops the early run and runs it again); design notes, lane bench time at ff
+   * - F1
+     - The pad has a post-cursor of its own: at the monitor's instant the joint -3 to +3 step stands at 0.941 to 0.947 of its end value (model parameters at tt, ss and ff), so with the tap off a +3 after a -3 sits about 20 mV below a +3 after a +3. A tap check that takes difference over sum reads a healthy lane as a reversed tap of about two codes, and a tolerance that passes it also passes a 10/64 tap set to 6/64.
+     - the FFE's self-test fails or lets a wrong tap through
+     - The check measures a baseline r(0) with the tap off after the scan and judges r(k) - r(0) against the code's weight within one code.
+     - not covered yet: the tap check is not built (``signoff/pending``, ffe)
+   * - F2
+     - With four serializer rails a lane costs about 1.45 times the ngspice time, so a 200 mm lane at every corner beside the 100 mm lane would take CI to about 52 minutes, and choosing one code over three corners needs every corner's block runs inside each per-corner command.
+     - budget, a time-out fails CI
+     - The route's code is written into a committed table by ``make model-params``, the 200 mm lane runs in CI at ss only, and the post path's clocks are gated while the tap is off so the 100 mm lane keeps its cost.
+     - not covered yet: the 200 mm route is built (rows route200_loss and route200_pulse), the lanes on it are not (``signoff/pending``, ffe)
+   * - F3
+     - The post rails put about 27 % more charge on the pulse that set the vdd_ser decoupling and, on the main clock buffers, about 1.6 times their load, so the vdd_clk and ground ripple at ff would reach about 24 to 25 mV against 24 mV.
+     - breaks a row
+     - The post path gets its own clock receivers behind a static gate, so the main ones keep their load, and the decoupling on vdd_ser and vdd_clk grows for the tap-on pulses.
+     - not covered yet (``signoff/pending``, ffe)
+   * - F4
+     - ``mon_phase`` k decides positions k and k+4, which only mux input k carries, so a tap check at one phase tests one of the four inputs of each post rail, and 16 flips at four phases would not fit the self-test's budget.
+     - self-test escape, or budget
+     - The weight is measured at one phase and the +3-after-+3 flip is compared at the three other phases.
+     - not covered yet: the tap check is not built (``signoff/pending``, ffe)
+   * - F5
+     - A code change moves the main and tap NMOS currents at once while the main's PMOS follows through the CMFB alone, so the common mode steps and the outer levels clip for at least 45 ns and settle over about 0.3 us.
+     - margin, traffic interrupted
+     - The code reaches the bias only through the sequencer's apply step, which waits for the settling that a transistor run of the code step shows.
+     - not covered yet (``signoff/pending``, ffe)
