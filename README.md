@@ -28,17 +28,17 @@ The data path is in transistors. Two serializer rails (C2MOS 8:4 and a quarter-r
 
 ## Results
 
-Every row of `signoff/nelquo.toml`, with its figure at each corner, its limit, its label and its status, is in the datasheet (`doc/datasheet.md`), which `make datasheet` builds from the last signoff run. The figures there and below come from `make release` (`signoff run signoff/nelquo.toml --release`) at commit 7e76446, whose rows took 1,784 s of wall time on 8 cores. The datasheet names commit 56532d6. Its changes to what the run simulates since 7e76446 are the layout script's own temp folder (design notes, two layout builds side by side), which leaves the driver's geometry as it was, and one SPICE number parser for the finger merge and the decoupling area, which leaves the merged netlist and the area as they were; `.ci/run` builds the datasheet again from its own run and fails if the text differs. Figures are labelled by what was simulated. Extracted figures come from benches that hold the drawn driver: they simulate its extraction (capacitance only, fingers joined) with every other block from its schematic and estimated wire loads. signoff's own table calls such a run schematic, because not every block is drawn. Model figures come from the Python model on parameters from block runs at the same corner, which hold the extracted driver.
+Every row of `signoff/nelquo.toml`, with its figure at each corner, its limit, its label and its status, is in the datasheet (`doc/datasheet.md`), which `make datasheet` builds from the last signoff run. The release is commit 383a806: `make release` (`signoff run signoff/nelquo.toml --release`) ran there, its rows took 3,680 s of wall time on 8 cores shared with other work, and the datasheet is built from that run. Its verdict is `SIGNOFF OPEN`, because the row `logic_bench` stands out of reach with the three recorded attempts that the locked limits name (`doc/attempts/`), so the release is not signed off as SIGNOFF PASS. Every other row was met. Later commits change no simulated figure: the ngspice runs' scheduling priority, the known-offset case's wait parameter, the scan's reading of lane decks and the documents.
 
-In that run every row was met except `logic_bench`, which stands in `signoff/pending` with its one listed miss. The lane carried the 128-symbol PRBS13 segment with 0 errors at tt, ss and ff through the package model, with far-end eyes of 113.9, 108.6 and 120.6 mV (extracted), 2.20 pJ/bit at tt, the pad common mode from 0.564 to 0.629 V, and RLM in the standard form after trim of 0.972, 0.991 and 0.964 at the pad and 0.969, 0.986 and 0.958 at the far end. The largest rail ripple at the die was 17.5 mV (vdd_ser at ff) and die ground moved 22.6 mV at ff, against 24 mV. The model's far-end bathtub has its best phase at 235, 235 and 230 ps, where the estimate is 1e-103, 1e-97 and 1e-107 with 2 mV rms noise and 5 ps rms jitter assumed, and it is 224 to 226 ps wide at 1e-12. The lane has no noise, so zero errors over its 256 compared bits shows that the lane carries data and proves no error rate.
+In that run the lane carried the 128-symbol PRBS13 segment with 0 errors at tt, ss and ff through the package model, with far-end eyes of 114.0, 108.6 and 120.4 mV (extracted), 2.20 pJ/bit at tt, the pad common mode from 0.564 to 0.629 V, and RLM in the standard form after trim of 0.972, 0.991 and 0.964 at the pad and 0.970, 0.986 and 0.959 at the far end. The largest rail ripple at the die was 17.5 mV (vdd_ser at ff) and die ground moved 23.4 mV at ff, against 24 mV. The model's eyes agree with the transistors' within 6.7 %. The sampler's residual offset after calibration is at most 4.5 mV over 16 mismatch samples at each corner on the repaired offset bench, which waits for the pad pass gates before it searches (design notes, offset bench deciding before the pass gates were on). The model's far-end bathtub has its best phase at 230 to 235 ps, where the estimate is 1e-97 to 1e-107 with 2 mV rms noise and 5 ps rms jitter assumed, and it is 224 to 226 ps wide at 1e-12. The lane has no noise, so zero errors over its 256 compared bits shows that the lane carries data and proves no error rate.
 
-The lane costs 820 (tt), 635 (ss) and 1,266 (ff) CPU seconds of ngspice in that run, after its block runs and the RTL's self-test under cocotb on the model. At ff it costs about a quarter more than before the package and the decoupling (1,008 s in the run of 1b1f0d7). Since then the lane sends no block at trim code 16 after the segment (the driver bench gives the RLM before trim), and its ngspice took 646 (tt), 481 (ss) and 1,097 (ff) CPU seconds (lane bench at c807fa4, extracted, one bench at a time on a machine shared with other runs). Its transistor run now starts with the codes that `benches/lane_codes.toml` holds for the corner, beside the block runs and the self-test, and is kept where the self-test finds the same codes (design notes, lane bench time at ff). The crossings of supply, temperature and passives in `doc/corners.rst` were run on an earlier design, without the package.
+The lane sends 208 symbols (a 64-symbol preamble, the segment and a 16-symbol tail) and starts its transistor run beside its block runs and the self-test, with the codes of `benches/lane_codes.toml`, which the self-test found again at every corner. Its transistor runs took 806 (tt), 616 (ss) and 1,236 (ff) CPU seconds of ngspice in that run, and the bench at ff took 1,693 s of wall time against its 40-minute time-out on the loaded machine (design notes, lane bench time at ff). The 200 mm route of the FFE mode loses 6.01 dB at 1.25 GHz (row route200_loss), and no lane runs on it yet.
 
 The drawn driver settles its outer levels faster than the schematic did (0.985 of their dc value at symbol centre against 0.970 at ff, driver bench), so its lsb unit is 1.5 % over an msb unit where the schematic's was 3 % over (design notes, RLM after trim at ff on the extracted driver). The level loop reads the levels at the monitor's instant, 48 ps before the UI centre at ff, where the outer levels are less settled, so at ff it leaves RLM 0.964 at the centre, where the driver bench's levels at code 16 stand at 0.988 to 0.999 over 16 mismatch samples. The driver bench trims at the same instant, and its printed stretch row of 0.98 is missed at ff (0.966 to 0.994 over 16 mismatch samples), which stands in `signoff/pending` as `monitor:instant_ff`.
 
 The threshold DAC's string runs from the supply, so the loop's targets move by 5 % with it (285 mV at ss, 315 mV at ff): the trims end at 8/8 at ss and 21/27 at ff. A string fed from iref through rppd would move them by 9 % with the resistor corners instead (design notes, threshold DAC).
 
-The drawn driver itself is judged by `signoff/driver.toml`: zero DRC errors, an LVS match and 48,823 um^2 (162.3 x 300.8 um) with 1,867 fF of extracted wiring in the clean-clone CI run of 85f6d0b. The decoupling adds 57,384 um^2 of device area with half again for its layout (schematic devices, not drawn), and the logic 90,883 um^2 in 4,889 cells (OpenROAD, routed, the same release run).
+The drawn driver itself is judged by `signoff/driver.toml`: zero DRC errors, an LVS match and 48,823 um^2 (162.3 x 300.8 um) with 1,867 fF of extracted wiring in the clean-clone CI run of 85f6d0b. The decoupling adds 57,384 um^2 of device area with half again for its layout (schematic devices, not drawn), and the logic 90,950 um^2 in 4,902 cells (OpenROAD, routed, the release run at 383a806).
 
 ## Data order
 
