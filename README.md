@@ -28,7 +28,7 @@ The data path is in transistors. Two serializer rails (C2MOS 8:4 and a quarter-r
 
 ## Results
 
-Every row of `signoff/nelquo.toml`, with its figure at each corner, its limit, its label and its status, is in the datasheet (`doc/datasheet.md`), which `make datasheet` builds from the last signoff run. The release is commit 383a806: `make release` (`signoff run signoff/nelquo.toml --release`) ran there, its rows took 3,680 s of wall time on 8 cores shared with other work, and the datasheet is built from that run. Its verdict is `SIGNOFF OPEN`, because the row `logic_bench` stands out of reach with the three recorded attempts that the locked limits name (`doc/attempts/`), so the release is not signed off as SIGNOFF PASS. Every other row was met. Later commits change no simulated figure: the ngspice runs' scheduling priority, the known-offset case's wait parameter, the scan's reading of lane decks and the documents.
+Every row of `signoff/nelquo.toml`, with its figure at each corner, its limit, its label and its status, is in the datasheet (`doc/datasheet.md`), which `make datasheet` builds from the last signoff run. The release is commit 383a806: `make release` (`signoff run signoff/nelquo.toml --release`) ran there, its rows took 3,680 s of wall time on 8 cores shared with other work, and the datasheet is built from that run. Its verdict is `SIGNOFF OPEN`, because the row `logic_bench` stands out of reach with the three recorded attempts that the locked limits name (`doc/attempts/`), so the release is not signed off as SIGNOFF PASS. Every other row was met. The commits after it change no simulated circuit or stimulus: the ngspice runs' scheduling priority, the known-offset case's wait parameter and the documents.
 
 In that run the lane carried the 128-symbol PRBS13 segment with 0 errors at tt, ss and ff through the package model, with far-end eyes of 114.0, 108.6 and 120.4 mV (extracted), 2.20 pJ/bit at tt, the pad common mode from 0.564 to 0.629 V, and RLM in the standard form after trim of 0.972, 0.991 and 0.964 at the pad and 0.970, 0.986 and 0.959 at the far end. The largest rail ripple at the die was 17.5 mV (vdd_ser at ff) and die ground moved 23.4 mV at ff, against 24 mV. The model's eyes agree with the transistors' within 6.7 %. The sampler's residual offset after calibration is at most 4.5 mV over 16 mismatch samples at each corner on the repaired offset bench, which waits for the pad pass gates before it searches (design notes, offset bench deciding before the pass gates were on). The model's far-end bathtub has its best phase at 230 to 235 ps, where the estimate is 1e-97 to 1e-107 with 2 mV rms noise and 5 ps rms jitter assumed, and it is 224 to 226 ps wide at 1e-12. The lane has no noise, so zero errors over its 256 compared bits shows that the lane carries data and proves no error rate.
 
