@@ -34,12 +34,23 @@ pytest: build/.requirements
 
 # signoff exits 1 on SIGNOFF FAIL and 2 on SIGNOFF ERROR; OPEN and PASS exit 0.
 # Both configurations run whole; the second runs even when the first fails, and either failure fails the target.
+# signoff empties its folder when it starts, so the commit is taken before the run and its record
+# (run_record.json, which the datasheet names) is written beside the report after it.
+BEFORE = commit=$$(git rev-parse --short HEAD) || exit 1; changes=$$(git status --porcelain) || exit 1; \
+	clean=false; test -n "$$changes" || clean=true
+RECORD = $(PYTHON) -m measure.run_record write build/signoff
+
 signoff: gds
-	status=0; signoff run $(CONFIG) || status=$$?; signoff run signoff/driver.toml || status=$$?; exit $$status
+	$(BEFORE); status=0; \
+	signoff run $(CONFIG) || status=$$?; $(RECORD)/nelquo $$commit $$clean || status=1; \
+	signoff run signoff/driver.toml || status=$$?; $(RECORD)/driver $$commit $$clean || status=1; \
+	exit $$status
 
 # the release bars on the product's configuration: nothing may be open
 release: gds
-	signoff run $(CONFIG) --release
+	$(BEFORE); status=0; \
+	signoff run $(CONFIG) --release || status=$$?; $(RECORD)/nelquo $$commit $$clean || status=1; \
+	exit $$status
 
 # doc/datasheet.md and its plots from the last signoff run of $(CONFIG) (make test or make release)
 datasheet: build/.requirements
