@@ -52,9 +52,11 @@ release: gds
 	signoff run $(CONFIG) --release || status=$$?; $(RECORD)/nelquo $$commit $$clean || status=1; \
 	exit $$status
 
-# doc/datasheet.md and its plots from the last signoff run of $(CONFIG) (make test or make release)
+# doc/datasheet.md and its plots from the last signoff run of $(CONFIG) (make test or make release), which
+# must have started from a clean tree (DIRTY=1 names its commit with uncommitted changes instead)
+DIRTY ?=
 datasheet: build/.requirements
-	$(PYTHON) scripts/datasheet.py --run build/signoff/nelquo
+	$(PYTHON) scripts/datasheet.py --run build/signoff/nelquo $(if $(DIRTY),--allow-dirty)
 
 # the drawn driver: GDS from layout/driver.py, Magic's extraction through signoff, fingers joined
 # into the netlist that every bench holding the driver simulates (signoff/*.toml, extracted key)
@@ -74,9 +76,11 @@ layout-plot: gds
 tables:
 	$(PYTHON) sizing/sweep.py --out build/sizing
 
+# the channel and the make lane eye while working; the plots in doc/ are the datasheet's, from its run
 plots:
-	$(PYTHON) scripts/plot_channel.py --out doc/channel_loss.png --run "ngspice ac of channel/ at $$(git rev-parse --short HEAD)"
-	$(PYTHON) scripts/plot_eye.py build/lane/tt --out doc/eye_tt.png --title "far-end eye at tt, schematic, 128-symbol segment"
+	$(PYTHON) scripts/plot_channel.py --out build/plots/channel_loss.png --run "ngspice ac of channel/ at $$(git rev-parse --short HEAD)"
+	$(PYTHON) scripts/plot_eye.py build/lane/tt --out build/plots/eye_tt.png \
+		--title "far-end eye at tt, extracted, make lane at $$(git rev-parse --short HEAD)"
 
 # the sampler bench without mismatch, run a second time with a known differential offset added at the pads
 # from the end of calibration, which its residual search must return within one step of its 1 mV grid

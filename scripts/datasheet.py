@@ -9,7 +9,19 @@ from collections import defaultdict
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from measure import run_record  # noqa: E402
+
 CORNERS = ("tt", "ss", "ff")
+
+# paths that no sign-off run reads, as git pathspecs; every other tracked file counts as a source of the
+# run's figures (tests/cases and tests/faults are read by benches and faults, doc/attempts by a release run)
+NOT_SIMULATED = ("doc/*", "README.md", "signoff/pending", "scripts/datasheet.py", "tests/*.py", "pytest.ini",
+                 ".ci/*")
+
+# the run that the first paragraph names, read back by --expect-commit-of
+RUN_LINE = re.compile(r"the `signoff run [^`]+` at commit ([0-9a-f]{4,40})( with uncommitted changes)?")
 
 # what each bench simulates: the benches that hold the driver take its extraction
 LABELS = {
@@ -287,16 +299,90 @@ def pending_lines(path):
     return lines
 
 
-def source_commit():
-    """Last commit that changed what the run simulates, which names the run a datasheet comes from. The
-    documents, the pending list, this generator and CI's script are written after the run, so they do not count."""
-    result = subprocess.run(["git", "log", "-1", "--format=%h", "--", ".", ":(exclude)doc", ":(exclude)README.md",
-                             ":(exclude)signoff/pending", ":(exclude)scripts/datasheet.py",
-                             ":(exclude)tests/test_datasheet.py", ":(exclude).ci"], cwd=ROOT,
+def open_items(pending):
+    """Keys of the pending list without a colon, the parts and rows not done, any of which bars a release."""
+    keys = []
+    for raw in Path(pending).read_text().splitlines():
+        if raw.strip() and ":" not in raw.split()[0]:
+            keys.append(raw.split()[0])
+    return keys
+
+
+def run_record_of(run, allow_dirty=False):
+    """The record that make signoff or make release leaves beside the run's report."""
+    try:
+        record = run_record.read(run)
+    except run_record.RunRecordError as error:
+        raise DatasheetError(str(error)) from None
+    if not record["clean"] and not allow_dirty:
+        raise DatasheetError(f"the run in {run} started from {record['commit']} with uncommitted changes: commit "
+                             "them and run it again, or name the run as such with --allow-dirty "
+                             "(make datasheet DIRTY=1)")
+    return record
+
+
+def run_name(record):
+    return record["commit"] if record["clean"] else f"{record['commit']} with uncommitted changes"
+
+
+def changed_since(commit, root=ROOT):
+    """Tracked files that a run reads and that differ between commit and the working tree."""
+    pathspec = [".", *(f":(exclude,glob){path}" for path in NOT_SIMULATED)]
+    result = subprocess.run(["git", "diff", "--name-only", commit, "--", *pathspec], cwd=root,
                             capture_output=True, text=True)
-    if result.returncode != 0 or not result.stdout.strip():
-        raise DatasheetError(f"git cannot name the source commit: {result.stderr.strip()}")
-    return result.stdout.strip()
+    if result.returncode != 0:
+        raise DatasheetError(f"git cannot compare the sources with {commit}: {result.stderr.strip()}")
+    return result.stdout.split()
+
+
+def listed(paths, most=5):
+    more = f" and {len(paths) - most} more" if len(paths) > most else ""
+    return ", ".join(paths[:most]) + more
+
+
+def expected_commit(path):
+    """The run that a committed datasheet names, which must have started from a clean tree."""
+    match = RUN_LINE.search(Path(path).read_text())
+    if match is None:
+        raise DatasheetError(f"{path} names no signoff run at a commit: build it again with make datasheet")
+    if match.group(2):
+        raise DatasheetError(f"{path} comes from a run at {match.group(1)} with uncommitted changes: build it "
+                             "from a run of a clean tree")
+    return match.group(1)
+
+
+def check_sources(record, expect_of=None, root=ROOT):
+    """The commit to name: the run's own, or with expect_of the one the committed datasheet names, whose
+    sources must equal the run's."""
+    if not record["clean"]:
+        if expect_of is not None:
+            raise DatasheetError("a run with uncommitted changes cannot be compared with a committed datasheet")
+        return run_name(record)
+    changed = changed_since(record["commit"], root)
+    if changed:
+        raise DatasheetError(f"files that the run reads differ from its commit {record['commit']} "
+                             f"({listed(changed)}): run make signoff again before make datasheet")
+    if expect_of is None:
+        return record["commit"]
+    commit = expected_commit(expect_of)
+    changed = changed_since(commit, root)
+    if changed:
+        raise DatasheetError(f"{expect_of} comes from the run at {commit}, and files that the run reads changed "
+                             f"since ({listed(changed)}): rebuild it from a new run (make signoff, then "
+                             "make datasheet)")
+    return commit
+
+
+def header_lines(config, commit, pending):
+    keys = open_items(pending)
+    if keys:
+        stage = "the release candidate"
+        reason = (" It is not a release, because `signoff/pending` holds parts or rows not done ("
+                  + ", ".join(f"`{key}`" for key in keys) + ").")
+    else:
+        stage, reason = "the release", ""
+    return [f"Generated by `scripts/datasheet.py` (`make datasheet`) from {stage}, the `signoff run {config}` at "
+            f"commit {commit}.{reason} Edit the generator or the README, not this file."]
 
 
 def package_model():
@@ -326,11 +412,12 @@ def run_file(run, bench, marker, corner=None):
     return found[0]
 
 
-def draw(run, folder, commit):
+def plot_commands(run, folder, commit):
     """Every plot of the datasheet from the run's folders, the GDS and the channel model."""
     python = sys.executable
     scripts = ROOT / "scripts"
-    commands = [[python, scripts / "plot_channel.py", "--out", folder / "channel_loss.png"]]
+    commands = [[python, scripts / "plot_channel.py", "--out", folder / "channel_loss.png",
+                 "--run", f"ngspice ac of channel/ of the signoff run of {commit}"]]
     for corner in CORNERS:
         wave = run_file(run, "lane", "lane.dat", corner)
         commands.append([python, scripts / "plot_eye.py", wave.parent, "--out", folder / f"eye_{corner}.png",
@@ -345,13 +432,17 @@ def draw(run, folder, commit):
                      "--out", folder / "training_trace.png", "--run", f"logic bench of the signoff run of {commit}"])
     commands.append([python, scripts / "plot_layout.py", ROOT / "build" / "gds" / "driver.gds",
                      "--out", folder / "driver_layout.png"])
-    for command in commands:
+    return commands
+
+
+def draw(run, folder, commit):
+    for command in plot_commands(run, folder, commit):
         result = subprocess.run([str(part) for part in command], cwd=ROOT, capture_output=True, text=True)
         if result.returncode != 0:
             raise DatasheetError(f"{Path(command[1]).name} failed: {(result.stderr or result.stdout).strip()}")
 
 
-def build(run, config, readme_path, pending, out):
+def build(run, config, readme_path, pending, out, commit):
     run = Path(run)
     values = read_values(run / "spec" / "values.csv")
     if not (run / "spec" / "table.md").is_file():
@@ -359,7 +450,6 @@ def build(run, config, readme_path, pending, out):
     rows = read_rows(config)
     readme = Path(readme_path).read_text()
     inductance, resistance = package_model()
-    commit = source_commit()
     plots = {
         "channel": "channel_loss.png", "eye_tt": "eye_tt.png", "eye_ss": "eye_ss.png", "eye_ff": "eye_ff.png",
         "scan": "margin_scan.png", "bathtub": "bathtub.png", "training": "training_trace.png",
@@ -372,8 +462,7 @@ def build(run, config, readme_path, pending, out):
     text = [
         "# Nelquo PAM4 transmitter slice",
         "",
-        f"Generated by `scripts/datasheet.py` (`make datasheet`) from the last `signoff run {config}` on the "
-        f"sources of commit {commit}. Edit the generator or the README, not this file.",
+        *header_lines(config, commit, pending),
         "",
         "Nelquo is a PAM4 transmitter slice for 2.5 GBd (5 Gb/s) in IHP SG13G2, built from the 1.2 V core devices. "
         "It takes 32-bit words on a 312.5 MHz clock and four 625 MHz quadrature phases, and drives a 100 ohm "
@@ -439,7 +528,8 @@ def build(run, config, readme_path, pending, out):
         "",
         f"![channel loss]({plots['channel']})",
         "",
-        "Insertion loss of the channel model.",
+        f"Insertion loss of the channel routes (model of the route, ngspice ac of channel/ of the signoff run of "
+        f"{commit}).",
         "",
         f"![far-end eye at tt]({plots['eye_tt']}) ![far-end eye at ss]({plots['eye_ss']}) "
         f"![far-end eye at ff]({plots['eye_ff']})",
@@ -484,11 +574,17 @@ def main():
     parser.add_argument("--pending", default=ROOT / "signoff" / "pending", type=Path)
     parser.add_argument("--out", default=ROOT / "doc" / "datasheet.md", type=Path)
     parser.add_argument("--no-plots", action="store_true", help="keep the plots beside the datasheet as they are")
+    parser.add_argument("--allow-dirty", action="store_true",
+                        help="take a run from a tree with uncommitted changes and name it as such")
+    parser.add_argument("--expect-commit-of", type=Path, metavar="DATASHEET",
+                        help="name the run of this committed datasheet, whose sources must equal the run's")
     args = parser.parse_args()
     try:
+        record = run_record_of(args.run, args.allow_dirty)
+        commit = check_sources(record, args.expect_commit_of)
         if not args.no_plots:
-            draw(args.run, args.out.parent, source_commit())
-        build(args.run, args.config, args.readme, args.pending, args.out)
+            draw(args.run, args.out.parent, commit)
+        build(args.run, args.config, args.readme, args.pending, args.out, commit)
     except (DatasheetError, OSError, KeyError, tomllib.TOMLDecodeError) as error:
         print(f"datasheet: {error}", file=sys.stderr)
         return 1

@@ -20,6 +20,7 @@ from measure import channel as measure  # noqa: E402
 from measure import ngspice  # noqa: E402
 
 MARK = 1.25e9
+TITLE = "channel routes, model, 100 ohm differential reference"
 
 # netlist, subcircuit and legend of each route
 ROUTES = [
@@ -64,11 +65,17 @@ def sweep(folder, netlist, name):
     return data[:, 0], data[:, 1] + 1j * data[:, 2]
 
 
-def main():
+def title(run):
+    return f"{TITLE}\n{run}"
+
+
+def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--out", default=ROOT / "doc" / "channel_loss.png", type=pathlib.Path)
-    parser.add_argument("--run", help="the run to name in the title, such as the commit of the netlists")
-    args = parser.parse_args()
+    parser.add_argument("--run", required=True, help="the run to name in the title, such as the commit of the netlists")
+    args = parser.parse_args(argv)
+    if not args.run.strip():
+        parser.error("--run must name the run")
 
     figure, axes = plt.subplots(figsize=(5, 3.2), dpi=100)
     with tempfile.TemporaryDirectory() as folder:
@@ -79,12 +86,11 @@ def main():
             axes.plot(freq / 1e9, loss, color=color, label=f"{legend}, {marked:.2f} dB at {MARK / 1e9:g} GHz")
             axes.plot(MARK / 1e9, marked, "o", color="tab:red")
 
-    title = "channel routes, model, 100 ohm differential reference"
     axes.set_xlim(0, 5)
     axes.set_ylim(0, None)
     axes.set_xlabel("frequency (GHz)")
     axes.set_ylabel("differential insertion loss (dB)")
-    axes.set_title(f"{title}\n{args.run}" if args.run else title, fontsize=9)
+    axes.set_title(title(args.run), fontsize=9)
     axes.legend(loc="upper left", fontsize=8)
     axes.grid(True, alpha=0.3)
     figure.tight_layout()
