@@ -74,3 +74,36 @@ def rail_stream(cycles, seed, folder):
     if run.returncode or len(found) != cycles:
         raise LogicRunError(f"rail_stream: vvp gave {len(found)} of {cycles} cycles: {run.stderr.strip()}")
     return [int(m, 16) for m, _ in found], [int(l, 16) for _, l in found]
+
+
+def word_rails(word_list, folder):
+    """Rail bytes of the RTL for words given on the word port after reset, with the PRBS13 off.
+
+    Returns (rail_msb, rail_lsb), two lists of ints, two clk312 cycles a word:
+    the first half of each word, then its second half.
+    """
+    word_list = [int(word) for word in word_list]
+    if not word_list or len(word_list) > 4096:
+        raise LogicRunError(f"word_rails: 1 to 4,096 words are needed, got {len(word_list)}")
+    if any(not 0 <= word < 1 << 32 for word in word_list):
+        raise LogicRunError("word_rails: a word does not fit in 32 bits")
+    folder = Path(folder).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    listing = folder / "words.hex"
+    listing.write_text("".join(f"{word:08x}\n" for word in word_list))
+    commands = folder / "word_stream.f"
+    commands.write_text("+timescale+1ps/1ps\n" + "".join(f"{path}\n" for path in harness.sources()[:-1])
+                        + f"{ROOT / 'tb' / 'word_stream.sv'}\n")
+    image = folder / "word_stream.vvp"
+    build = subprocess.run(["iverilog", "-g2012", "-s", "word_stream", "-o", str(image), "-c", str(commands)],
+                           capture_output=True, text=True)
+    if build.returncode:
+        raise LogicRunError(f"word_rails: iverilog failed: {build.stderr.strip()}")
+    run = subprocess.run(["vvp", "-n", str(image), f"+words={listing}", f"+count={len(word_list)}"],
+                         capture_output=True, text=True, cwd=folder)
+    (folder / "word_stream.log").write_text(run.stdout + run.stderr)
+    found = re.findall(r"^rails ([0-9a-f]{2}) ([0-9a-f]{2})$", run.stdout, re.M)
+    if run.returncode or len(found) != 2 * len(word_list):
+        raise LogicRunError(f"word_rails: vvp gave {len(found)} of {2 * len(word_list)} cycles: "
+                            f"{run.stdout[-300:]} {run.stderr.strip()}")
+    return [int(m, 16) for m, _ in found], [int(l, 16) for _, l in found]
