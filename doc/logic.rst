@@ -119,7 +119,7 @@ Four more cases run only when named (``python3 tb/trim.py --cases NAME``). They 
 
    Trial codes of the offset loop, the lock step and the level loop against word clocks, nominal case of the logic bench at tt on the model (CI run of commit 8aa606d), drawn by ``scripts/plot_training.py`` from ``trace_nominal.json``.
 
-With ``tests/faults/gearbox_swap.patch`` applied to a copy (symbols 2 and 3 of every cycle exchanged in the gearbox), the logic bench gave 7 failures: every self-test stopped with a lock time-out at phase 2, and the PRBS13 known answer failed on the rails. Because the logic bench carries a listed miss, sign-off judges this fault by the model bench's own row ``selftest_pass``, which the same lock time-out fails.
+The gearbox check found 0 of 316 words mismatched in the logic bench at commit dc3a676 (``signoff sim signoff/nelquo.toml logic --corner tt``, model figures), and the 17 cases printed the same lines as in the CI run of 05ec70c, with the one listed miss and 0 unknown outputs after reset. With ``tests/faults/gearbox_swap.patch`` applied to a copy of that commit (symbols 2 and 3 of every cycle exchanged in the gearbox), the same bench gave 263 of 316 words mismatched and 9 failed cases. Every self-test stopped with a lock time-out and the PRBS13 known answer failed on the rails, while ``gearbox_order``, whose two words set only symbols 0 and 15, passed. The 53 words that passed hold equal symbols in slots 2 and 3 of both cycles. Sign-off judges this fault by the row ``gearbox_failures``, which counts the gearbox check alone, because the row of the cases carries a listed miss.
 
 Implementation
 --------------
