@@ -46,7 +46,7 @@ The self-test ends when a step raises a flag, when a step overruns its time-out,
 Verification
 ------------
 
-The testbench in ``tb/`` runs the RTL in Icarus (``-g2012``) under cocotb. Once per ``clk312`` cycle, at the falling edge, the harness reads the outputs launched by the rising edge before, calls ``LaneModel.cycle`` of ``model/lane_model.py`` and drives ``mon_dec`` for the next rising edge. The model's threshold follows each change of ``thr_code`` along the threshold DAC's step response from the block run at the corner, so a step that measured before the DAC settled would see the lag. The model's noise is 2 mV rms with seed 1 unless a case says otherwise. ``make trim CORNER=tt`` (also ``ss`` and ``ff``) runs the cases below on ``tests/cases/model_CORNER.json``, three simulators side by side, and prints one line a case, ``failures`` and ``cases``. The ``logic`` bench (``benches/logic.py``, ``make logic``) runs them at tt and then the reset test, which holds ``rst_n`` low with ``word`` and ``mon_dec`` unknown and counts the outputs that are ever x or z in the 256 cycles after release.
+The testbench in ``tb/`` runs the RTL in Icarus (``-g2012``) under cocotb. Once per ``clk312`` cycle, at the falling edge, the harness reads the outputs launched by the rising edge before, calls ``LaneModel.cycle`` of ``model/lane_model.py`` and drives ``mon_dec`` for the next rising edge. The model's threshold follows each change of ``thr_code`` along the threshold DAC's step response from the block run at the corner, so a step that measured before the DAC settled would see the lag. The model's noise is 2 mV rms with seed 1 unless a case says otherwise. ``make trim CORNER=tt`` (also ``ss`` and ``ff``) runs the cases below on ``tests/cases/model_CORNER.json``, three simulators side by side, and prints one line a case, ``failures`` and ``cases``. The ``logic`` bench (``benches/logic.py``, ``make logic``) runs them at tt and then the reset test, which holds ``rst_n`` low with ``word`` and ``mon_dec`` unknown and counts the outputs that are ever x or z in the 256 cycles after release. It then runs the gearbox check (``tb/word_stream.sv``) without cocotb, which writes 0 to the control register so that the gearbox takes ``word``, and sends 316 words: each of the 16 symbols alone at each of its three non-zero values, the four symbols in every slot in rising and falling order, all zeros, all ones, 0x55555555, 0xAAAAAAAA and 256 words of the PRBS13 from its reset seed. Both rail cycles of each word are compared with the data order of the rails, and each word that differs counts once in ``gearbox_failures``. The check takes about a second, and a run that stops or reads fewer rail bytes than it sent fails the bench.
 
 Only the nominal case scans all 128 codes at a dwell of 2,048 word clocks. The other cases test something else and set the dwell to 16 word clocks (64 decisions a code). The last four cases need no model.
 
@@ -119,7 +119,7 @@ Four more cases run only when named (``python3 tb/trim.py --cases NAME``). They 
 
    Trial codes of the offset loop, the lock step and the level loop against word clocks, nominal case of the logic bench at tt on the model (CI run of commit 8aa606d), drawn by ``scripts/plot_training.py`` from ``trace_nominal.json``.
 
-With ``tests/faults/gearbox_swap.patch`` applied to a copy (symbols 2 and 3 of every cycle exchanged in the gearbox), the logic bench gave 7 failures: every self-test stopped with a lock time-out at phase 2, and the PRBS13 known answer failed on the rails. Because the logic bench carries a listed miss, sign-off judges this fault by the model bench's own row ``selftest_pass``, which the same lock time-out fails.
+The gearbox check found 0 of 316 words mismatched in the logic bench at commit dc3a676 (``signoff sim signoff/nelquo.toml logic --corner tt``, model figures), and the 17 cases printed the same lines as in the CI run of 05ec70c, with the one listed miss and 0 unknown outputs after reset. With ``tests/faults/gearbox_swap.patch`` applied to a copy of that commit (symbols 2 and 3 of every cycle exchanged in the gearbox), the same bench gave 263 of 316 words mismatched and 9 failed cases. Every self-test stopped with a lock time-out and the PRBS13 known answer failed on the rails, while ``gearbox_order``, whose two words set only symbols 0 and 15, passed. The 53 words that passed hold equal symbols in slots 2 and 3 of both cycles. Sign-off judges this fault by the row ``gearbox_failures``, which counts the gearbox check alone, because the row of the cases carries a listed miss.
 
 Implementation
 --------------
