@@ -32,14 +32,23 @@ test: pytest signoff
 pytest: build/.requirements
 	$(PYTHON) -m pytest -q tests
 
+# one signoff run of configuration $(1) with options $(2), leaving run_record.json in its folder: the commit
+# and whether the tree was clean, both taken before the run. signoff empties the folder as the run starts,
+# so the record is written after it ends. The folder is removed first, so that a run that never starts
+# cannot leave the last run's logs under a new record.
+recorded_run = record=$$($(PYTHON) -m measure.run_record before) || exit 2; \
+	rm -rf build/signoff/$(basename $(notdir $(1))); \
+	signoff run $(1) $(2) || status=$$?; \
+	$(PYTHON) -m measure.run_record write build/signoff/$(basename $(notdir $(1))) $$record || status=2
+
 # signoff exits 1 on SIGNOFF FAIL and 2 on SIGNOFF ERROR; OPEN and PASS exit 0.
 # Both configurations run whole; the second runs even when the first fails, and either failure fails the target.
 signoff: gds
-	status=0; signoff run $(CONFIG) || status=$$?; signoff run signoff/driver.toml || status=$$?; exit $$status
+	status=0; $(call recorded_run,$(CONFIG)); $(call recorded_run,signoff/driver.toml); exit $$status
 
 # the release bars on the product's configuration: nothing may be open
 release: gds
-	signoff run $(CONFIG) --release
+	status=0; $(call recorded_run,$(CONFIG),--release); exit $$status
 
 # doc/datasheet.md and its plots from the last signoff run of $(CONFIG) (make test or make release)
 datasheet: build/.requirements
