@@ -21,11 +21,10 @@ lane: build/.requirements
 $(BENCHES): build/.requirements
 	signoff sim $(CONFIG) $@ --corner $(CORNER) -j 1 --out build/bench/$@/$(CORNER)
 
-# benches/lane_codes.toml from the lane runs of the last signoff run, at the commit they were made at
+# benches/lane_codes.toml from the lane runs of the last signoff run, at the commit of its run record
 RUN ?= build/signoff/nelquo
 lane-codes: build/.requirements
-	$(PYTHON) scripts/lane_codes.py $(foreach corner,$(CORNERS),$(RUN)/spec/lane/$(corner)/command.log) \
-		--commit $$(git rev-parse --short HEAD)
+	$(PYTHON) scripts/lane_codes.py $(foreach corner,$(CORNERS),$(RUN)/spec/lane/$(corner)/command.log) --run $(RUN)
 
 test: pytest signoff
 

@@ -1,6 +1,12 @@
+import subprocess
+import sys
+from pathlib import Path
+
 import pytest
 
-from measure import lane_codes
+from measure import lane_codes, run_record
+
+ROOT = Path(__file__).resolve().parent.parent
 
 LOG = """lane on transistors (driver extracted, other blocks schematic), corner ff, ngspice cpu time 1097 s
 time of each part: block runs 237 s wall, 439 s cpu
@@ -62,3 +68,46 @@ def test_table_text_refuses_repeated_corners_or_a_bad_commit():
         lane_codes.table_text([("tt", codes, "a")], "HEAD")
     with pytest.raises(lane_codes.CodesError):
         lane_codes.table_text([], "c807fa4")
+
+
+def run_script(run, logs, out):
+    return subprocess.run([sys.executable, str(ROOT / "scripts/lane_codes.py"), *map(str, logs), "--run", str(run),
+                           "--out", str(out)], cwd=ROOT, capture_output=True, text=True)
+
+
+def lane_run(folder):
+    log = folder / "spec/lane/ff/command.log"
+    log.parent.mkdir(parents=True)
+    log.write_text(LOG)
+    return log
+
+
+def test_script_takes_the_commit_of_the_run_record(tmp_path):
+    log = lane_run(tmp_path / "run")
+    run_record.write(tmp_path / "run", "1a2b3c4", True)
+    done = run_script(tmp_path / "run", [log], tmp_path / "codes.toml")
+    assert done.returncode == 0, done.stderr
+    assert 'commit = "1a2b3c4"' in (tmp_path / "codes.toml").read_text()
+    assert lane_codes.read_table(tmp_path / "codes.toml")["ff"]["trim_lsb"] == 27
+
+
+@pytest.mark.parametrize("record, shown", [(None, "does not exist"), ('{"commit": "1a2b3c4", "clean": tru', "garbled"),
+                                           ('{"commit": "1a2b3c4", "clean": false}', "changed tree"),
+                                           ('{"clean": true}', "no git hash")])
+def test_script_refuses_a_missing_garbled_or_dirty_record(tmp_path, record, shown):
+    log = lane_run(tmp_path / "run")
+    if record is not None:
+        (tmp_path / "run" / run_record.NAME).write_text(record)
+    done = run_script(tmp_path / "run", [log], tmp_path / "codes.toml")
+    assert done.returncode == 1 and shown in done.stderr
+    assert not (tmp_path / "codes.toml").exists()
+
+
+def test_script_refuses_logs_of_another_run(tmp_path):
+    log = lane_run(tmp_path / "other")
+    (tmp_path / "run").mkdir()
+    run_record.write(tmp_path / "run", "1a2b3c4", True)
+    done = run_script(tmp_path / "run", [log], tmp_path / "codes.toml")
+    assert done.returncode == 1 and "outside the run's folder" in done.stderr
+    assert not (tmp_path / "codes.toml").exists()
+
