@@ -212,12 +212,14 @@ def logic_codes(folder, header, netlist, corner, parts):
 
 
 def tabled_codes(corner):
-    """The table's codes at the corner, or None where it holds none."""
+    """The table's codes at the corner, or None and the reason where it gives none."""
     try:
-        codes = lane_codes.read_table().get(corner)
+        table = lane_codes.read_table()
     except lane_codes.CodesError as error:
-        raise BenchError(str(error)) from None
-    return None if codes is None else dict(codes, thr_code=MID_CODE)
+        return None, str(error)
+    if corner not in table:
+        return None, f"{lane_codes.TABLE.name} holds no codes for corner {corner}"
+    return dict(table[corner], thr_code=MID_CODE), None
 
 
 def model_comparison(params, sent, codes, figures):
@@ -512,7 +514,7 @@ def main():
         else:
             # the transistor run starts with the table's codes beside the block runs and the self-test, and
             # is kept only where the self-test finds the same codes
-            rails, guess = logic_rails(folder), tabled_codes(corner)
+            rails, (guess, unread) = logic_rails(folder), tabled_codes(corner)
             started = None if guess is None else (deck(guess), TransistorRun(folder))
             try:
                 codes, params, found = logic_codes(folder, args.header, args.netlist, corner, parts)
@@ -537,6 +539,7 @@ def main():
         if params is not None:
             figures.update(model_comparison(params, sent, codes, figures))
             figures["selftest_passed"] = int(bool(found["passed"]))
+            figures["codes_tabled"] = int(guess == codes)
     except (BenchError, measure.MeasureError, OSError, ValueError) as error:
         print(f"lane bench failed: {error}", file=sys.stderr)
         return 1
@@ -555,15 +558,15 @@ def main():
     if found is None:
         print("rails and codes given by hand, so the logic and the model were not run")
     elif guess is None:
-        print(f"{lane_codes.TABLE.name} holds no codes for corner {corner}, so the transistor run followed the self-test")
+        print(f"{unread}, so the transistor run followed the self-test and codes_tabled is 0")
     elif guess == codes:
         print(f"the transistor run started with the codes of {lane_codes.TABLE.name} beside the block runs and the "
               "self-test, which found the same")
     else:
         print(f"the self-test found other codes than {lane_codes.TABLE.name} ("
               + ", ".join(f"{name} {guess[name]}" for name in lane_codes.RANGES)
-              + "), so the transistor run started with them was stopped and run again after the self-test; "
-              "write the table again with scripts/lane_codes.py")
+              + "), so the transistor run started with them was stopped and run again after the self-test, and "
+              "codes_tabled is 0; write the table again with make lane-codes")
     if found is not None:
         print(f"rails from the RTL gearbox and PRBS13 generator in Icarus; codes from the RTL's self-test on the model "
               f"at {corner} (passed {bool(found['passed'])}, flags {', '.join(k for k, v in found['flags'].items() if v) or 'none'}): "

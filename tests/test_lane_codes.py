@@ -1,3 +1,4 @@
+import importlib.util
 import subprocess
 import sys
 from pathlib import Path
@@ -7,6 +8,9 @@ import pytest
 from measure import lane_codes, run_record
 
 ROOT = Path(__file__).resolve().parent.parent
+spec = importlib.util.spec_from_file_location("lane_bench", ROOT / "benches/lane.py")
+bench = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(bench)
 
 LOG = """lane on transistors (driver extracted, other blocks schematic), corner ff, ngspice cpu time 1097 s
 time of each part: block runs 237 s wall, 439 s cpu
@@ -111,3 +115,19 @@ def test_script_refuses_logs_of_another_run(tmp_path):
     assert done.returncode == 1 and "outside the run's folder" in done.stderr
     assert not (tmp_path / "codes.toml").exists()
 
+
+def test_bench_reads_the_table_or_says_why_it_cannot(tmp_path, monkeypatch):
+    table = tmp_path / "codes.toml"
+    table.write_text(lane_codes.table_text([("tt", {"trim_msb": 14, "trim_lsb": 17, "ofs_trim": -1, "mon_phase": 0},
+                                             "lane on transistors")], "c807fa4"))
+    monkeypatch.setattr(lane_codes, "TABLE", table)
+    assert bench.tabled_codes("tt") == ({"trim_msb": 14, "trim_lsb": 17, "ofs_trim": -1, "mon_phase": 0,
+                                         "thr_code": bench.MID_CODE}, None)
+    codes, reason = bench.tabled_codes("ff")
+    assert codes is None and "no codes for corner ff" in reason
+    table.write_text("[tt\n")
+    codes, reason = bench.tabled_codes("tt")
+    assert codes is None and "garbled" in reason
+    table.unlink()
+    codes, reason = bench.tabled_codes("tt")
+    assert codes is None and "does not exist" in reason

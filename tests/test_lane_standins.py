@@ -1,6 +1,7 @@
 import importlib.util
 import json
 import re
+import signal
 import subprocess
 import sys
 from pathlib import Path
@@ -128,24 +129,38 @@ def test_supply_ripple_and_decap_area(lane):
     assert lane["decap_area_um2"] == pytest.approx(1.5 * 5 * 6400)
 
 
-def test_run_with_other_codes_than_the_table_is_run_again(tmp_path, monkeypatch, capsys):
+@pytest.mark.parametrize("found, printed", [
+    ({}, "the transistor run started with the codes of lane_codes.toml beside the block runs and the self-test"),
+    ({"trim_msb": 21, "ofs_trim": -3}, "so the transistor run started with them was stopped and run again"),
+    (None, "holds no codes for corner tt, so the transistor run followed the self-test and codes_tabled is 0"),
+])
+def test_codes_tabled_and_the_early_run(tmp_path, monkeypatch, capsys, found, printed):
     header = tmp_path / "header.sp"
     header.write_text(HEADER)
     tabled = {"trim_msb": 16, "trim_lsb": 16, "ofs_trim": 0, "mon_phase": 0, "thr_code": 64}
-    found = dict(tabled, trim_msb=21, ofs_trim=-3)
+    codes = dict(tabled, **(found or {}))
+    monkeypatch.setenv("SIGNOFF_CORNER", "tt")
     monkeypatch.setattr(bench, "logic_rails", lambda folder: gearbox(words(prbs13(2 * 8 * CYCLES))))
-    monkeypatch.setattr(bench, "tabled_codes", lambda corner: dict(tabled))
-    monkeypatch.setattr(bench, "logic_codes", lambda *args: (dict(found), None, {"passed": True, "flags": {}}))
+    monkeypatch.setattr(bench, "tabled_codes", lambda corner: (dict(tabled), None) if found is not None else
+                        (None, f"lane_codes.toml holds no codes for corner {corner}"))
+    monkeypatch.setattr(bench, "logic_codes", lambda *args: (dict(codes), None, {"passed": True, "flags": {}}))
     monkeypatch.setattr(sys, "argv", ["lane.py", "--header", str(header), "--netlist", str(STANDINS),
                                       "--out", str(tmp_path / "run"), "--behavioural"])
-    assert bench.main() == 0
-    printed = capsys.readouterr().out
-    assert "so the transistor run started with them was stopped and run again" in printed
-    assert "stopped transistor run" in printed
-    assert re.search(r"transistor run: [\d,]+ time points, [\d,]+ of them rejected, [\d,]+ Newton iterations", printed)
+    handler = signal.getsignal(signal.SIGTERM)
+    try:
+        assert bench.main() == 0
+    finally:
+        signal.signal(signal.SIGTERM, handler)
+    shown = capsys.readouterr().out
+    assert printed in shown
+    assert ("stopped transistor run" in shown) == bool(found)
+    assert re.search(r"transistor run: [\d,]+ time points, [\d,]+ of them rejected, [\d,]+ Newton iterations", shown)
     deck = (tmp_path / "run/lane.sp").read_text()
-    assert re.search(r"(?m)^rs_tm0 static_hi tm0 ", deck) and re.search(r"(?m)^rs_of2 static_hi of2 ", deck)
-    assert figures_of(printed)["errors"] == 0
+    assert bool(re.search(r"(?m)^rs_tm0 static_hi tm0 ", deck)) == bool(found)
+    assert bool(re.search(r"(?m)^rs_of2 static_hi of2 ", deck)) == bool(found)
+    figures = figures_of(shown)
+    assert figures["errors"] == 0
+    assert figures["codes_tabled"] == (found == {})
 
 
 def test_missing_decap_fails_without_figures(tmp_path):
