@@ -5,6 +5,7 @@ import json
 import os
 import re
 import resource
+import signal
 import sys
 import time
 from pathlib import Path
@@ -198,16 +199,25 @@ def logic_codes(folder, header, netlist, corner, parts):
     from model import blocks
     from runs import LogicRunError, run_selftest
 
+    garbled = f"the self-test's result in {folder / 'selftest'} is garbled"
     try:
         with timed(parts, "block runs"):
             params = blocks.block_runs(header, netlist, folder / "blocks", corner)
         params_path = folder / "params.json"
         params_path.write_text(json.dumps(params, indent=1) + "\n")
         with timed(parts, "self-test"):
-            found = run_selftest(params_path, folder / "selftest", corner)
+            try:
+                found = run_selftest(params_path, folder / "selftest", corner)
+            except (ValueError, KeyError, TypeError, AttributeError) as error:
+                raise BenchError(f"{garbled}: {error!r}") from None
     except (blocks.BlockError, LogicRunError) as error:
         raise BenchError(str(error)) from None
-    codes = {name: found[name] for name in lane_codes.RANGES}
+    try:
+        codes = lane_codes.check(found, "its codes")
+    except lane_codes.CodesError as error:
+        raise BenchError(f"{garbled}: {error}") from None
+    if not isinstance(found.get("passed"), bool) or not isinstance(found.get("flags"), dict):
+        raise BenchError(f"{garbled}: no passed or flags")
     return dict(codes, thr_code=MID_CODE), params, found
 
 
@@ -329,20 +339,31 @@ def write_deck(folder, header, netlist, lane, channel, far_end, rails, codes):
 
 
 class TransistorRun:
-    """ngspice on the lane deck of the folder, started at once."""
+    """ngspice on the lane deck of the folder, started at once in its own session; leaving the
+    context stops it unless it has ended."""
 
     def __init__(self, folder):
         self.folder, self.start = folder, time.monotonic()
         (folder / WAVEFILE).unlink(missing_ok=True)
-        self.run = ngspice.Run(folder, "lane.sp", nice=0)
+        try:
+            self.run = ngspice.Run(folder, "lane.sp", nice=0, session=True)
+        except ngspice.SimulationError as error:
+            raise BenchError(str(error)) from None
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, *raised):
+        self.stop()
 
     def stop(self):
         """Stop the run and return the cpu seconds it had taken."""
-        self.run.stop()
-        try:
-            self.run.wait()
-        except ngspice.SimulationError:
-            pass
+        if self.run.process.returncode is None:
+            self.run.stop()
+            try:
+                self.run.wait()
+            except ngspice.SimulationError:
+                pass
         return self.run.cpu
 
     def wait(self, parts):
@@ -463,7 +484,14 @@ def instant_drift(corner, measured):
     return measured - table[corner] if corner in table else None
 
 
+def terminated(number, frame):
+    raise SystemExit(f"lane bench stopped by signal {number}")
+
+
 def main():
+    # a time-out's SIGTERM unwinds the bench, so a transistor run it started is stopped on the way out
+    signal.signal(signal.SIGTERM, terminated)
+
     parser = argparse.ArgumentParser(description="whole lane in ngspice, from the parallel word to the far end")
     parser.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"))
     parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"))
@@ -508,27 +536,27 @@ def main():
 
         params = found = guess = None
         parts, begun = {}, time.monotonic()
-        if args.rails:
-            rails, codes = read_rails(args.rails), json.loads(Path(args.codes).read_text())
-            sent, started = deck(codes), None
-        else:
-            # the transistor run starts with the table's codes beside the block runs and the self-test, and
-            # is kept only where the self-test finds the same codes
-            rails, (guess, unread) = logic_rails(folder), tabled_codes(corner)
-            started = None if guess is None else (deck(guess), TransistorRun(folder))
-            try:
+        with contextlib.ExitStack() as runs:
+            if args.rails:
+                rails, codes = read_rails(args.rails), json.loads(Path(args.codes).read_text())
+                sent, transistors = deck(codes), None
+            else:
+                # the transistor run starts with the table's codes beside the block runs and the self-test, and
+                # is kept only where the self-test finds the same codes
+                rails, (guess, unread) = logic_rails(folder), tabled_codes(corner)
+                transistors = None
+                if guess is not None:
+                    sent = deck(guess)
+                    transistors = runs.enter_context(TransistorRun(folder))
                 codes, params, found = logic_codes(folder, args.header, args.netlist, corner, parts)
-            except BenchError:
-                if started:
-                    started[1].stop()
-                raise
-            if started and codes != guess:
-                parts["stopped transistor run"] = (time.monotonic() - started[1].start, started[1].stop())
-                started = None
-            sent = started[0] if started else deck(codes)
-        (folder / "rails.txt").write_text("".join(f"{m:02x} {l:02x}\n" for m, l in zip(*rails)))
-        transistors = started[1] if started else TransistorRun(folder)
-        cpu = transistors.wait(parts)
+                if transistors and codes != guess:
+                    parts["stopped transistor run"] = (time.monotonic() - transistors.start, transistors.stop())
+                    transistors = None
+                if transistors is None:
+                    sent = deck(codes)
+            (folder / "rails.txt").write_text("".join(f"{m:02x} {l:02x}\n" for m, l in zip(*rails)))
+            transistors = transistors or runs.enter_context(TransistorRun(folder))
+            cpu = transistors.wait(parts)
         parts["whole bench"] = (time.monotonic() - begun, child_cpu())
         figures = measure_run(folder, sent, vdd, int(codes["mon_phase"]))
         figures["monitor_latency_error"] = figures["monitor_latency"] - register_latency(int(codes["mon_phase"]))

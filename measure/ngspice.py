@@ -1,3 +1,4 @@
+import ctypes
 import os
 import re
 import shutil
@@ -12,14 +13,35 @@ FAILURE = re.compile(r"(?i)\berror|\bfatal\b|abort|too small|singular")
 BACKGROUND_NICE = 4
 
 
+# loaded ahead of any fork, because the child may only call into it
+PRCTL = getattr(ctypes.CDLL(None, use_errno=True), "prctl", None)
+PR_SET_PDEATHSIG = 1
+
+
 class SimulationError(RuntimeError):
     pass
 
 
-class Run:
-    """One deck in batch mode in its folder, started at once; wait() gives its log and the CPU seconds it took."""
+def child_setup(nice, session, parent):
+    if nice:
+        os.nice(nice)
 
-    def __init__(self, folder, deck, nice=BACKGROUND_NICE):
+    # a run in its own session escapes a kill of the bench's group, so it is killed when the bench dies
+    if session:
+        if PRCTL is None or PRCTL(PR_SET_PDEATHSIG, signal.SIGKILL) != 0:
+            raise OSError("cannot tie the run to the bench's life")
+        if os.getppid() != parent:
+            os._exit(1)
+
+
+class Run:
+    """One deck in batch mode in its folder, started at once; wait() gives its log and the CPU seconds it took.
+
+    With session, the run gets its own session and process group, stop() kills the whole group,
+    and the run is killed as well when the process that started it dies.
+    """
+
+    def __init__(self, folder, deck, nice=BACKGROUND_NICE, session=False):
         self.folder, self.deck = Path(folder), str(deck)
         environment = dict(os.environ, PDK="ihp-sg13g2")
 
@@ -31,14 +53,20 @@ class Run:
         # the streams go to files, because the process is reaped by wait4 for its own cpu time
         self.log_file = self.folder / (Path(deck).stem + ".log")
         self.streams = [open(self.log_file.with_suffix(suffix), "w+") for suffix in (".out", ".err")]
+        parent = os.getpid()
         try:
             self.process = subprocess.Popen(["ngspice", "-b", self.deck], cwd=self.folder, env=environment,
                                             stdin=subprocess.DEVNULL, stdout=self.streams[0], stderr=self.streams[1],
-                                            preexec_fn=(lambda: os.nice(nice)) if nice else None)
+                                            start_new_session=session,
+                                            preexec_fn=(lambda: child_setup(nice, session, parent))
+                                            if nice or session else None)
         except OSError:
             self.close()
             raise
-        self.stopped, self.cpu = False, None
+        except subprocess.SubprocessError as error:
+            self.close()
+            raise SimulationError(f"ngspice did not start on {self.deck} in {self.folder}: {error}") from None
+        self.session, self.stopped, self.cpu = session, False, None
 
     def close(self):
         text = []
@@ -53,7 +81,10 @@ class Run:
         # only wait() reaps the process, so its pid is still its own here
         self.stopped = True
         if self.process.returncode is None:
-            os.kill(self.process.pid, signal.SIGKILL)
+            if self.session:
+                os.killpg(self.process.pid, signal.SIGKILL)
+            else:
+                os.kill(self.process.pid, signal.SIGKILL)
 
     def wait(self):
         _, status, usage = os.wait4(self.process.pid, 0)
