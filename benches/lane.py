@@ -567,6 +567,7 @@ def main():
         if params is not None:
             figures.update(model_comparison(params, sent, codes, figures))
             figures["selftest_passed"] = int(bool(found["passed"]))
+        if found is not None:
             figures["codes_tabled"] = int(guess == codes)
     except (BenchError, measure.MeasureError, OSError, ValueError) as error:
         print(f"lane bench failed: {error}", file=sys.stderr)

@@ -1,5 +1,6 @@
 import importlib.util
 import json
+import os
 import re
 import signal
 import subprocess
@@ -129,38 +130,65 @@ def test_supply_ripple_and_decap_area(lane):
     assert lane["decap_area_um2"] == pytest.approx(1.5 * 5 * 6400)
 
 
-@pytest.mark.parametrize("found, printed", [
-    ({}, "the transistor run started with the codes of lane_codes.toml beside the block runs and the self-test"),
-    ({"trim_msb": 21, "ofs_trim": -3}, "so the transistor run started with them was stopped and run again"),
-    (None, "holds no codes for corner tt, so the transistor run followed the self-test and codes_tabled is 0"),
-])
-def test_codes_tabled_and_the_early_run(tmp_path, monkeypatch, capsys, found, printed):
-    header = tmp_path / "header.sp"
+def run_with_table(folder, monkeypatch, capsys, tabled, found):
+    """The bench with the table's codes and the self-test's given; None for a table without the corner."""
+    header = folder / "header.sp"
     header.write_text(HEADER)
-    tabled = {"trim_msb": 16, "trim_lsb": 16, "ofs_trim": 0, "mon_phase": 0, "thr_code": 64}
-    codes = dict(tabled, **(found or {}))
     monkeypatch.setenv("SIGNOFF_CORNER", "tt")
     monkeypatch.setattr(bench, "logic_rails", lambda folder: gearbox(words(prbs13(2 * 8 * CYCLES))))
-    monkeypatch.setattr(bench, "tabled_codes", lambda corner: (dict(tabled), None) if found is not None else
+    monkeypatch.setattr(bench, "tabled_codes", lambda corner: (dict(tabled), None) if tabled else
                         (None, f"lane_codes.toml holds no codes for corner {corner}"))
-    monkeypatch.setattr(bench, "logic_codes", lambda *args: (dict(codes), None, {"passed": True, "flags": {}}))
+    monkeypatch.setattr(bench, "logic_codes", lambda *args: (dict(found), None, {"passed": True, "flags": {}}))
     monkeypatch.setattr(sys, "argv", ["lane.py", "--header", str(header), "--netlist", str(STANDINS),
-                                      "--out", str(tmp_path / "run"), "--behavioural"])
+                                      "--out", str(folder / "run"), "--behavioural"])
     handler = signal.getsignal(signal.SIGTERM)
     try:
         assert bench.main() == 0
     finally:
         signal.signal(signal.SIGTERM, handler)
-    shown = capsys.readouterr().out
-    assert printed in shown
-    assert ("stopped transistor run" in shown) == bool(found)
-    assert re.search(r"transistor run: [\d,]+ time points, [\d,]+ of them rejected, [\d,]+ Newton iterations", shown)
+    return capsys.readouterr().out
+
+
+def test_run_with_other_codes_than_the_table_is_run_again(tmp_path, monkeypatch, capsys):
+    tabled = {"trim_msb": 16, "trim_lsb": 16, "ofs_trim": 0, "mon_phase": 0, "thr_code": 64}
+    printed = run_with_table(tmp_path, monkeypatch, capsys, tabled, dict(tabled, trim_msb=21, ofs_trim=-3))
+    assert "so the transistor run started with them was stopped and run again" in printed
+    assert "stopped transistor run" in printed
+    assert re.search(r"transistor run: [\d,]+ time points, [\d,]+ of them rejected, [\d,]+ Newton iterations", printed)
     deck = (tmp_path / "run/lane.sp").read_text()
-    assert bool(re.search(r"(?m)^rs_tm0 static_hi tm0 ", deck)) == bool(found)
-    assert bool(re.search(r"(?m)^rs_of2 static_hi of2 ", deck)) == bool(found)
+    assert re.search(r"(?m)^rs_tm0 static_hi tm0 ", deck) and re.search(r"(?m)^rs_of2 static_hi of2 ", deck)
+    figures = figures_of(printed)
+    assert figures["errors"] == 0
+    assert figures["codes_tabled"] == 0
+
+
+# stands in for ngspice with the waves of the stand-in lane at the same codes, to keep the test short
+REPLAY = """#!/bin/sh
+cp {waves} lane.dat
+echo "Transient timepoints = 1"
+echo "Rejected timepoints = 0"
+echo "Transient iterations = 1"
+"""
+
+
+@pytest.mark.parametrize("tabled, printed", [
+    (True, "the transistor run started with the codes of lane_codes.toml beside the block runs and the self-test"),
+    (False, "holds no codes for corner tt, so the transistor run followed the self-test and codes_tabled is 0"),
+])
+def test_codes_tabled_where_the_table_holds_the_codes_or_not(lane_run, tmp_path, monkeypatch, capsys, tabled,
+                                                             printed):
+    replay = tmp_path / "bin/ngspice"
+    replay.parent.mkdir()
+    replay.write_text(REPLAY.format(waves=lane_run[0] / bench.WAVEFILE))
+    replay.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{replay.parent}:{os.environ['PATH']}")
+    codes = {"trim_msb": 16, "trim_lsb": 16, "ofs_trim": 0, "mon_phase": 0, "thr_code": 64}
+    shown = run_with_table(tmp_path, monkeypatch, capsys, codes if tabled else None, codes)
+    assert printed in shown
+    assert "stopped transistor run" not in shown
     figures = figures_of(shown)
     assert figures["errors"] == 0
-    assert figures["codes_tabled"] == (found == {})
+    assert figures["codes_tabled"] == int(tabled)
 
 
 def test_missing_decap_fails_without_figures(tmp_path):
