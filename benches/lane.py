@@ -342,6 +342,8 @@ class TransistorRun:
     """ngspice on the lane deck of the folder, started at once in its own session; leaving the
     context stops it unless it has ended."""
 
+    going = set()
+
     def __init__(self, folder):
         self.folder, self.start = folder, time.monotonic()
         (folder / WAVEFILE).unlink(missing_ok=True)
@@ -349,6 +351,7 @@ class TransistorRun:
             self.run = ngspice.Run(folder, "lane.sp", nice=0, session=True)
         except ngspice.SimulationError as error:
             raise BenchError(str(error)) from None
+        TransistorRun.going.add(self)
 
     def __enter__(self):
         return self
@@ -358,6 +361,7 @@ class TransistorRun:
 
     def stop(self):
         """Stop the run and return the cpu seconds it had taken."""
+        TransistorRun.going.discard(self)
         if self.run.process.returncode is None:
             self.run.stop()
             try:
@@ -371,6 +375,8 @@ class TransistorRun:
             log, cpu = self.run.wait()
         except ngspice.SimulationError as error:
             raise BenchError(str(error)) from None
+        finally:
+            TransistorRun.going.discard(self)
         parts["transistor run"] = (time.monotonic() - self.start, cpu)
         counts = [re.search(rf"(?m)^{name} = (\d+)", log) for name in
                   ("Transient timepoints", "Rejected timepoints", "Transient iterations")]
@@ -485,6 +491,10 @@ def instant_drift(corner, measured):
 
 
 def terminated(number, frame):
+    # the unwinding waits for the block runs in their pool, so the transistor runs are killed first
+    for run in list(TransistorRun.going):
+        with contextlib.suppress(ProcessLookupError):
+            run.run.stop()
     raise SystemExit(f"lane bench stopped by signal {number}")
 
 

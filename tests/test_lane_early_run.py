@@ -169,7 +169,16 @@ from measure.prbs import gearbox, prbs13, words
 bench.logic_rails = lambda folder: gearbox(words(prbs13(2 * 8 * bench.CYCLES)))
 bench.tabled_codes = lambda corner: (dict({TABLED!r}, thr_code=bench.MID_CODE), None)
 
+pool = "--pool" in sys.argv
+sys.argv = [word for word in sys.argv if word != "--pool"]
+
 def selftest(*args):
+    if pool:
+        # the block runs' pool holds the unwinding until its jobs end
+        from concurrent.futures import ThreadPoolExecutor
+        with ThreadPoolExecutor(max_workers=1) as blocks:
+            blocks.submit(time.sleep, 6)
+            time.sleep(60)
     time.sleep(60)
 
 bench.logic_codes = selftest
@@ -177,16 +186,19 @@ sys.exit(bench.main())
 """
 
 
+def start_bench(folder, *words):
+    return subprocess.Popen([sys.executable, "-c", BENCH_IN_SELFTEST, "--header", str(folder / "header.sp"),
+                             "--netlist", str(STANDINS), "--out", str(folder / "run"), "--behavioural", *words],
+                            cwd=ROOT, stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True)
+
+
 @pytest.mark.parametrize("number", [signal.SIGTERM, signal.SIGKILL])
 def test_killed_bench_leaves_no_run(stand_in, number):
     # SIGTERM unwinds the bench, which kills the run's group; SIGKILL leaves the kernel to kill the
     # run itself, since the run is tied to the life of the bench
-    folder = stand_in / "run"
-    started = subprocess.Popen([sys.executable, "-c", BENCH_IN_SELFTEST, "--header", str(stand_in / "header.sp"),
-                                "--netlist", str(STANDINS), "--out", str(folder), "--behavioural"],
-                               cwd=ROOT, stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True)
+    started = start_bench(stand_in)
     try:
-        leader = pid_in(folder / "ngspice.pid")
+        leader = pid_in(stand_in / "run/ngspice.pid")
         started.send_signal(number)
         _, failure = started.communicate(timeout=20)
     finally:
@@ -194,6 +206,22 @@ def test_killed_bench_leaves_no_run(stand_in, number):
     assert started.returncode != 0
     if number == signal.SIGTERM:
         assert "stopped by signal" in failure
-        assert_group_gone(folder)
+        assert_group_gone(stand_in / "run")
     else:
         assert wait_for(lambda: not alive(leader)), "the run outlived its bench"
+
+
+def test_terminated_bench_kills_the_run_before_its_pool_ends(stand_in):
+    started = start_bench(stand_in, "--pool")
+    try:
+        pid_in(stand_in / "run/ngspice.pid")
+        time.sleep(0.5)
+        started.send_signal(signal.SIGTERM)
+        leader = pid_in(stand_in / "run/ngspice.pid")
+        assert wait_for(lambda: not group_members(leader), 3), "the run waited for the pool"
+        assert started.poll() is None
+        _, failure = started.communicate(timeout=20)
+    finally:
+        started.kill()
+    assert started.returncode != 0 and "stopped by signal" in failure
+    assert_group_gone(stand_in / "run")
