@@ -21,11 +21,10 @@ lane: build/.requirements
 $(BENCHES): build/.requirements
 	signoff sim $(CONFIG) $@ --corner $(CORNER) -j 1 --out build/bench/$@/$(CORNER)
 
-# benches/lane_codes.toml from the lane runs of the last signoff run, at the commit they were made at
+# benches/lane_codes.toml from the lane runs of the last signoff run, at the commit of its run record
 RUN ?= build/signoff/nelquo
 lane-codes: build/.requirements
-	$(PYTHON) scripts/lane_codes.py $(foreach corner,$(CORNERS),$(RUN)/spec/lane/$(corner)/command.log) \
-		--commit $$(git rev-parse --short HEAD)
+	$(PYTHON) scripts/lane_codes.py $(foreach corner,$(CORNERS),$(RUN)/spec/lane/$(corner)/command.log) --run $(RUN)
 
 test: pytest signoff
 
@@ -35,20 +34,21 @@ pytest: build/.requirements
 # signoff exits 1 on SIGNOFF FAIL and 2 on SIGNOFF ERROR; OPEN and PASS exit 0.
 # Both configurations run whole; the second runs even when the first fails, and either failure fails the target.
 # signoff empties its folder when it starts, so the commit is taken before the run and its record
-# (run_record.json, which the datasheet names) is written beside the report after it.
+# (run_record.json, which the datasheet names) is written beside the report after it. The folders are
+# removed first, so that a run that never starts cannot leave the last run's logs under a new record.
 BEFORE = commit=$$(git rev-parse --short HEAD) || exit 1; changes=$$(git status --porcelain) || exit 1; \
 	clean=false; test -n "$$changes" || clean=true
 RECORD = $(PYTHON) -m measure.run_record write build/signoff
 
 signoff: gds
-	$(BEFORE); status=0; \
+	$(BEFORE); status=0; rm -rf build/signoff/nelquo build/signoff/driver; \
 	signoff run $(CONFIG) || status=$$?; $(RECORD)/nelquo $$commit $$clean || status=1; \
 	signoff run signoff/driver.toml || status=$$?; $(RECORD)/driver $$commit $$clean || status=1; \
 	exit $$status
 
 # the release bars on the product's configuration: nothing may be open
 release: gds
-	$(BEFORE); status=0; \
+	$(BEFORE); status=0; rm -rf build/signoff/nelquo; \
 	signoff run $(CONFIG) --release || status=$$?; $(RECORD)/nelquo $$commit $$clean || status=1; \
 	exit $$status
 

@@ -5,6 +5,7 @@ import json
 import os
 import re
 import resource
+import signal
 import sys
 import time
 from pathlib import Path
@@ -198,26 +199,37 @@ def logic_codes(folder, header, netlist, corner, parts):
     from model import blocks
     from runs import LogicRunError, run_selftest
 
+    garbled = f"the self-test's result in {folder / 'selftest'} is garbled"
     try:
         with timed(parts, "block runs"):
             params = blocks.block_runs(header, netlist, folder / "blocks", corner)
         params_path = folder / "params.json"
         params_path.write_text(json.dumps(params, indent=1) + "\n")
         with timed(parts, "self-test"):
-            found = run_selftest(params_path, folder / "selftest", corner)
+            try:
+                found = run_selftest(params_path, folder / "selftest", corner)
+            except (ValueError, KeyError, TypeError, AttributeError) as error:
+                raise BenchError(f"{garbled}: {error!r}") from None
     except (blocks.BlockError, LogicRunError) as error:
         raise BenchError(str(error)) from None
-    codes = {name: found[name] for name in lane_codes.RANGES}
+    try:
+        codes = lane_codes.check(found, "its codes")
+    except lane_codes.CodesError as error:
+        raise BenchError(f"{garbled}: {error}") from None
+    if not isinstance(found.get("passed"), bool) or not isinstance(found.get("flags"), dict):
+        raise BenchError(f"{garbled}: no passed or flags")
     return dict(codes, thr_code=MID_CODE), params, found
 
 
 def tabled_codes(corner):
-    """The table's codes at the corner, or None where it holds none."""
+    """The table's codes at the corner, or None and the reason where it gives none."""
     try:
-        codes = lane_codes.read_table().get(corner)
+        table = lane_codes.read_table()
     except lane_codes.CodesError as error:
-        raise BenchError(str(error)) from None
-    return None if codes is None else dict(codes, thr_code=MID_CODE)
+        return None, str(error)
+    if corner not in table:
+        return None, f"{lane_codes.TABLE.name} holds no codes for corner {corner}"
+    return dict(table[corner], thr_code=MID_CODE), None
 
 
 def model_comparison(params, sent, codes, figures):
@@ -327,20 +339,35 @@ def write_deck(folder, header, netlist, lane, channel, far_end, rails, codes):
 
 
 class TransistorRun:
-    """ngspice on the lane deck of the folder, started at once."""
+    """ngspice on the lane deck of the folder, started at once in its own session; leaving the
+    context stops it unless it has ended."""
+
+    going = set()
 
     def __init__(self, folder):
         self.folder, self.start = folder, time.monotonic()
         (folder / WAVEFILE).unlink(missing_ok=True)
-        self.run = ngspice.Run(folder, "lane.sp", nice=0)
+        try:
+            self.run = ngspice.Run(folder, "lane.sp", nice=0, session=True)
+        except ngspice.SimulationError as error:
+            raise BenchError(str(error)) from None
+        TransistorRun.going.add(self)
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, *raised):
+        self.stop()
 
     def stop(self):
         """Stop the run and return the cpu seconds it had taken."""
-        self.run.stop()
-        try:
-            self.run.wait()
-        except ngspice.SimulationError:
-            pass
+        TransistorRun.going.discard(self)
+        if self.run.process.returncode is None:
+            self.run.stop()
+            try:
+                self.run.wait()
+            except ngspice.SimulationError:
+                pass
         return self.run.cpu
 
     def wait(self, parts):
@@ -348,6 +375,8 @@ class TransistorRun:
             log, cpu = self.run.wait()
         except ngspice.SimulationError as error:
             raise BenchError(str(error)) from None
+        finally:
+            TransistorRun.going.discard(self)
         parts["transistor run"] = (time.monotonic() - self.start, cpu)
         counts = [re.search(rf"(?m)^{name} = (\d+)", log) for name in
                   ("Transient timepoints", "Rejected timepoints", "Transient iterations")]
@@ -461,7 +490,18 @@ def instant_drift(corner, measured):
     return measured - table[corner] if corner in table else None
 
 
+def terminated(number, frame):
+    # the unwinding waits for the block runs in their pool, so the transistor runs are killed first
+    for run in list(TransistorRun.going):
+        with contextlib.suppress(ProcessLookupError):
+            run.run.stop()
+    raise SystemExit(f"lane bench stopped by signal {number}")
+
+
 def main():
+    # a time-out's SIGTERM unwinds the bench, so a transistor run it started is stopped on the way out
+    signal.signal(signal.SIGTERM, terminated)
+
     parser = argparse.ArgumentParser(description="whole lane in ngspice, from the parallel word to the far end")
     parser.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"))
     parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"))
@@ -506,27 +546,27 @@ def main():
 
         params = found = guess = None
         parts, begun = {}, time.monotonic()
-        if args.rails:
-            rails, codes = read_rails(args.rails), json.loads(Path(args.codes).read_text())
-            sent, started = deck(codes), None
-        else:
-            # the transistor run starts with the table's codes beside the block runs and the self-test, and
-            # is kept only where the self-test finds the same codes
-            rails, guess = logic_rails(folder), tabled_codes(corner)
-            started = None if guess is None else (deck(guess), TransistorRun(folder))
-            try:
+        with contextlib.ExitStack() as runs:
+            if args.rails:
+                rails, codes = read_rails(args.rails), json.loads(Path(args.codes).read_text())
+                sent, transistors = deck(codes), None
+            else:
+                # the transistor run starts with the table's codes beside the block runs and the self-test, and
+                # is kept only where the self-test finds the same codes
+                rails, (guess, unread) = logic_rails(folder), tabled_codes(corner)
+                transistors = None
+                if guess is not None:
+                    sent = deck(guess)
+                    transistors = runs.enter_context(TransistorRun(folder))
                 codes, params, found = logic_codes(folder, args.header, args.netlist, corner, parts)
-            except BenchError:
-                if started:
-                    started[1].stop()
-                raise
-            if started and codes != guess:
-                parts["stopped transistor run"] = (time.monotonic() - started[1].start, started[1].stop())
-                started = None
-            sent = started[0] if started else deck(codes)
-        (folder / "rails.txt").write_text("".join(f"{m:02x} {l:02x}\n" for m, l in zip(*rails)))
-        transistors = started[1] if started else TransistorRun(folder)
-        cpu = transistors.wait(parts)
+                if transistors and codes != guess:
+                    parts["stopped transistor run"] = (time.monotonic() - transistors.start, transistors.stop())
+                    transistors = None
+                if transistors is None:
+                    sent = deck(codes)
+            (folder / "rails.txt").write_text("".join(f"{m:02x} {l:02x}\n" for m, l in zip(*rails)))
+            transistors = transistors or runs.enter_context(TransistorRun(folder))
+            cpu = transistors.wait(parts)
         parts["whole bench"] = (time.monotonic() - begun, child_cpu())
         figures = measure_run(folder, sent, vdd, int(codes["mon_phase"]))
         figures["monitor_latency_error"] = figures["monitor_latency"] - register_latency(int(codes["mon_phase"]))
@@ -537,6 +577,8 @@ def main():
         if params is not None:
             figures.update(model_comparison(params, sent, codes, figures))
             figures["selftest_passed"] = int(bool(found["passed"]))
+        if found is not None:
+            figures["codes_tabled"] = int(guess == codes)
     except (BenchError, measure.MeasureError, OSError, ValueError) as error:
         print(f"lane bench failed: {error}", file=sys.stderr)
         return 1
@@ -555,15 +597,15 @@ def main():
     if found is None:
         print("rails and codes given by hand, so the logic and the model were not run")
     elif guess is None:
-        print(f"{lane_codes.TABLE.name} holds no codes for corner {corner}, so the transistor run followed the self-test")
+        print(f"{unread}, so the transistor run followed the self-test and codes_tabled is 0")
     elif guess == codes:
         print(f"the transistor run started with the codes of {lane_codes.TABLE.name} beside the block runs and the "
               "self-test, which found the same")
     else:
         print(f"the self-test found other codes than {lane_codes.TABLE.name} ("
               + ", ".join(f"{name} {guess[name]}" for name in lane_codes.RANGES)
-              + "), so the transistor run started with them was stopped and run again after the self-test; "
-              "write the table again with scripts/lane_codes.py")
+              + "), so the transistor run started with them was stopped and run again after the self-test, and "
+              "codes_tabled is 0; write the table again with make lane-codes")
     if found is not None:
         print(f"rails from the RTL gearbox and PRBS13 generator in Icarus; codes from the RTL's self-test on the model "
               f"at {corner} (passed {bool(found['passed'])}, flags {', '.join(k for k, v in found['flags'].items() if v) or 'none'}): "
