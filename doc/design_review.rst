@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the lane was read against the specification before design work. Each finding below was worked as a concrete failing case, and the plan was changed as stated. R1 to R11 come from the first reading, S1 to S3 from a second one, L1 to L6 and T1 to T4 from a reading of the landed lane and of the plan for training, V1 to V9 from a reading of the landed project on the drawn driver (V9, the threshold DAC's string that follows the supply, is left for later work and stated in the README), W1 to W7 from a reading of the release candidate with a clean-clone CI run on a second machine, and F1 to F5 from a reading of the plan for the two-tap FFE. F1 and F4 belong to the FFE's tap check, which is not built yet. The last column names the bench or part that covers the case; a part not built yet stands in ``signoff/pending`` with the case.
+The plan of the lane was read against the specification before design work. Each finding below was worked as a concrete failing case, and the plan was changed as stated. R1 to R11 come from the first reading, S1 to S3 from a second one, L1 to L6 and T1 to T4 from a reading of the landed lane and of the plan for training, V1 to V9 from a reading of the landed project on the drawn driver (V9, the threshold DAC's string that follows the supply, is left for later work and stated in the README), W1 to W7 from a reading of the release candidate with a clean-clone CI run on a second machine, F1 to F5 from a reading of the plan for the two-tap FFE, and X1 to X6 from a reading of the release candidate's diff and of CI's cost bench by bench. F1 and F4 belong to the FFE's tap check, which is not built yet. The last column names the bench or part that covers the case; a part not built yet stands in ``signoff/pending`` with the case.
 
 .. list-table::
    :header-rows: 1
@@ -237,3 +237,23 @@ The plan of the lane was read against the specification before design work. Each
      - margin, traffic interrupted
      - The code reaches the bias only through the sequencer's apply step, which waits for the settling that a transistor run of the code step shows.
      - not covered yet (``signoff/pending``, ffe)
+   * - X1
+     - The lane starts its transistor run with the codes of ``benches/lane_codes.toml`` and runs it again after the self-test where that finds others. A stale table only printed a line, while the block runs and the self-test went back in series with the transistor run (about 90 % of the 40-minute time-out on the slower machine), and the table was stamped with HEAD when written rather than with the run's commit.
+     - CI fails by time-out, not by name
+     - The lane bench prints ``codes_tabled`` (1 where the table's codes for the corner equal the self-test's, 0 for other codes, a missing corner or an unreadable table) and still finishes its figures with the self-test's codes, so the row ``lane_codes_tabled`` (at least 1, every corner) fails a stale table by name. ``make signoff`` and ``make release`` write ``run_record.json`` (the commit and whether the tree was clean, taken before the run) beside the report, and ``make lane-codes`` takes the commit from it and refuses a missing or garbled record, a changed tree or logs of another run.
+     - row ``lane_codes_tabled``; ``tests/test_lane_standins.py`` (a stale table gives 0 and runs again, the same codes give 1, no corner gives 0); ``tests/test_lane_codes.py``; ``tests/test_run_record.py``
+   * - X2
+     - The early transistor run was stopped only on ``BenchError``. A truncated ``selftest.json`` (``ValueError``) or a missing key (``KeyError``) failed the bench and left a nice-0 ngspice running, and the run was not in its own session, so a time-out left it too.
+     - CI robustness
+     - The transistor run starts in its own session, is killed as a process group and dies with the bench. The bench stops it on any exit and in a SIGTERM handler before the block runs' pool lets it unwind, and a garbled self-test result fails the bench by name.
+     - ``tests/test_lane_early_run.py`` (a stand-in ngspice with a child in its group: truncated result, missing keys, wrong type, KeyboardInterrupt, SIGTERM and SIGKILL of the bench, SIGTERM while a pool job runs, with no process of the group left)
+   * - X3
+     - ``doc/datasheet.md`` named 3f8d62b for figures of the run at 383a806, because the generator took the last commit that touched a file other than the documents, and ``doc/channel_loss.png`` named no run.
+     - a figure with the wrong run
+     - ``make signoff`` and ``make release`` write ``run_record.json`` beside each report, and the datasheet names that commit. It fails on a missing or garbled record and refuses a run from a changed tree unless ``make datasheet DIRTY=1``, which names it as such. CI builds the datasheet under the commit that the committed one names and fails when a file that a run reads (every tracked file but ``NOT_SIMULATED`` in ``scripts/datasheet.py``) changed since then. The channel plot names its run.
+     - ``tests/test_datasheet.py`` (the commit from the record, missing, garbled and dirty records, sources changed since the run, the channel plot's run); ``tests/test_run_record.py``
+   * - X5
+     - The README called 383a806 "the release" while ``strongarm``, a part of the specification not built, stands in ``signoff/pending``, where no release is allowed.
+     - a claim the specification forbids
+     - The datasheet calls its run the release candidate, with the keys, while ``signoff/pending`` holds a key without a colon (a part or row not done), and the README says the same.
+     - ``tests/test_datasheet.py`` (a pending list with ``strongarm`` and ``ffe``, and one with colon keys only); the README

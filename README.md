@@ -38,7 +38,7 @@ The drawn driver settles its outer levels faster than the schematic did (0.985 o
 
 The threshold DAC's string runs from the supply, so the loop's targets move by 5 % with it (285 mV at ss, 315 mV at ff): the trims end at 8/8 at ss and 21/27 at ff. A string fed from iref through rppd would move them by 9 % with the resistor corners instead (design notes, threshold DAC).
 
-The drawn driver itself is judged by `signoff/driver.toml`: zero DRC errors, an LVS match and 48,823 um^2 (162.3 x 300.8 um) with 1,867 fF of extracted wiring in the clean-clone CI run of 85f6d0b. The decoupling adds 57,384 um^2 of device area with half again for its layout (schematic devices, not drawn), and the logic 90,950 um^2 in 4,902 cells (OpenROAD, routed, the release run at 383a806).
+The drawn driver itself is judged by `signoff/driver.toml`: zero DRC errors, an LVS match and 48,823 um^2 (162.3 x 300.8 um) with 1,867 fF of extracted wiring in the clean-clone CI run of 85f6d0b. The decoupling adds 57,384 um^2 of device area with half again for its layout (schematic devices, not drawn), and the logic 90,950 um^2 in 4,902 cells (OpenROAD, routed, the release-candidate run at 383a806).
 
 ## Data order
 
@@ -159,12 +159,12 @@ The monitor sampler is a double-tail comparator, where the specification asks fo
 
 | command | what it does |
 |---|---|
-| `make test` | the measurement scripts' pytest cases, then `make gds`, then `signoff run` on `signoff/nelquo.toml` and on `signoff/driver.toml`, each whole |
+| `make test` | the measurement scripts' pytest cases, then `make gds`, then `signoff run` on `signoff/nelquo.toml` and on `signoff/driver.toml`, each whole; each run leaves `run_record.json` (the commit and whether the tree was clean, taken before the run) in `build/signoff/NAME` |
 | `make gds` | draws the driver (`layout/driver.py`, GDS in `build/gds`), extracts it through `signoff extract` and joins each transistor's fingers (`layout/merge_fingers.py`) into the netlist that the benches simulate |
 | `make layout` | `make gds`, then DRC, LVS and extraction of the driver (`signoff run signoff/driver.toml --only drc,lvs,pex`), then the lane on the extracted driver at one corner (`CORNER=ss`) |
 | `make layout-plot` | `doc/driver_layout.png` from the drawn GDS |
-| `make lane` | the whole transistor lane driven by the logic's rails and codes at the typical corner (`CORNER=ss` or `ff` for the others), beside the block runs and the logic's self-test on the model, about 20 minutes at ff; it starts with the codes of `benches/lane_codes.toml` and runs again after the self-test where that finds others |
-| `make lane-codes` | `benches/lane_codes.toml` from the lane runs of the last signoff run (`RUN=folder` for another), after a change that moves the codes |
+| `make lane` | the whole transistor lane driven by the logic's rails and codes at the typical corner (`CORNER=ss` or `ff` for the others), beside the block runs and the logic's self-test on the model, about 20 minutes at ff; it starts with the codes of `benches/lane_codes.toml` and runs again after the self-test where that finds others, and then prints `codes_tabled = 0`, which fails the row `lane_codes_tabled` |
+| `make lane-codes` | `benches/lane_codes.toml` from the lane runs of the last signoff run (`RUN=folder` for another), with the commit of its `run_record.json`, after a change that moves the codes; it refuses a run made from a changed tree |
 | `make trim` | the logic's loops under cocotb on the model at one corner, with every case of `doc/logic.rst`, and the training trace |
 | `make logic` | the logic bench: the same cases at tt and the reset test |
 | `make scan` | the threshold scan on the model against a transistor pad eye, and the margin-scan plot |
@@ -175,8 +175,8 @@ The monitor sampler is a double-tail comparator, where the specification asks fo
 | `make crossing BENCH=name CROSSING=ss_cold` | one bench at one crossing of `corners/crossings.toml` (also `ff_hot_low`, `ff_wcs`, `ss_bcs`), outside CI |
 | `make tables` | the gm/ID and FO4 delay tables used for sizing, in `build/sizing` |
 | `make bathtub` | the model bench at one corner and its far-end bathtub plot |
-| `make datasheet` | `doc/datasheet.md` and its plots from the last `signoff run` of `signoff/nelquo.toml` (after `make test`) |
-| `make release` | `signoff run signoff/nelquo.toml --release`, the release bars, where nothing may be open |
+| `make datasheet` | `doc/datasheet.md` and its plots from the last `signoff run` of `signoff/nelquo.toml` (after `make test` or `make release`), named by the commit in the run's `run_record.json`; a run from a tree with uncommitted changes is refused unless `DIRTY=1`, which names it as such |
+| `make release` | `signoff run signoff/nelquo.toml --release`, the release bars, where nothing may be open, with its `run_record.json` |
 
 Four planted faults, each a patch in `tests/faults/` that signoff applies to a copy, check that the benches catch a designer's slip:
 
@@ -184,10 +184,10 @@ Four planted faults, each a patch in `tests/faults/` that signoff applies to a c
 |---|---|---|---|
 | `cmfb_mirror` | `signoff/nelquo.toml` | the CMFB mirror's diode on the output side, in the layout script and the schematic alike | `cmfb_gain` |
 | `lsb_source_fingers` | `signoff/nelquo.toml` | NMOS LSB source rows drawn with 34 fingers for 45, in the layout script and the schematic alike | `selftest_pass` (the self-test on the model stops with its trim flag) |
-| `gearbox_swap` | `signoff/nelquo.toml` | symbols 2 and 3 of every cycle exchanged in the gearbox | `selftest_pass` |
+| `gearbox_swap` | `signoff/nelquo.toml` | symbols 2 and 3 of every cycle exchanged in the gearbox | `gearbox_failures` (the logic bench's gearbox check: words in, rail bytes out, in symbol order) |
 | `trim_track_bus` | `signoff/driver.toml` | each trim half's drain track on the bus of its track index instead of its own net's | `lvs` |
 
-`.ci/run` installs the Python packages in `requirements.txt` (numpy, pytest, matplotlib, cocotb, gdstk and klayout) and runs `make test`. It then builds the datasheet from that run into `build/datasheet` and fails if the text differs from the committed `doc/datasheet.md`.
+`.ci/run` installs the Python packages in `requirements.txt` (numpy, pytest, matplotlib, cocotb, gdstk and klayout) and runs `make test`. It then builds the datasheet from that run into `build/datasheet` under the commit that the committed `doc/datasheet.md` names, and fails if a file that a run reads (every tracked file but those of `NOT_SIMULATED` in `scripts/datasheet.py`) changed since that commit, or if the text differs.
 
 ## Documents and plots
 
