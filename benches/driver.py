@@ -24,7 +24,7 @@ LEAD = 8
 FITTED = 72
 PRE, POST = 3, 8
 TAIL_TIME = 1.3e-9
-TSTEP, TMAX = 10e-12, 40e-12
+TSTEP, TMAX = 10e-12, 20e-12
 SUBSTEPS = 4
 
 # 400 ohm is about the on resistance of the mux's 3u/4u output inverter, 1 kohm that of a logic cell
