@@ -161,13 +161,14 @@ def index_table(values):
 
 
 def pwl(bits):
-    pairs = [f"0 {{vdd*{bits[0]}}}"]
+    """One bit over time, in units of vdd, as the argument list of a behavioural pwl."""
+    pairs = [f"0, {bits[0]}"]
     for n in range(1, len(bits)):
         if bits[n] != bits[n - 1]:
             edge = START + n * UI
-            pairs.append(f"{edge - EDGE / 2:.6g} {{vdd*{bits[n - 1]}}}")
-            pairs.append(f"{edge + EDGE / 2:.6g} {{vdd*{bits[n]}}}")
-    return "pwl(" + " ".join(pairs) + ")"
+            pairs.append(f"{edge - EDGE / 2:.6g}, {bits[n - 1]}")
+            pairs.append(f"{edge + EDGE / 2:.6g}, {bits[n]}")
+    return "pwl(time, " + ", ".join(pairs) + ")"
 
 
 def pattern():
@@ -208,14 +209,15 @@ def write_deck(path, header, netlist, points, transient_trims, msb, lsb, sources
              "",
              "* data into the pre-drivers"]
     # Each leg is the pattern source in series with a sweep source that is zero at the
-    # transient row. ngspice takes a source's dc value for the transient's operating point,
-    # so that value is the pattern's first bit and the sweep source subtracts it.
+    # transient row. The pattern source is a behavioural pwl of time, which gives ngspice no
+    # breakpoints to cut its step at. Its dc value is the pattern's first bit, and the sweep
+    # source subtracts it.
     legs = {"dmp": (msb, lambda m, l: m), "dmn": (1 - msb, lambda m, l: 1 - m),
             "dlp": (lsb, lambda m, l: l), "dln": (1 - lsb, lambda m, l: 1 - l)}
     for name, (bits, level) in legs.items():
         values = [0 if row[0] is None else level(row[0], row[1]) - bits[0] for row in rows]
         lines.append(f"b{name} {name}_d 0 v = {{vdd}}*pwl(v(index), {index_table(values)})")
-        lines.append(f"v{name} {name}_s {name}_d dc {{vdd*{bits[0]}}} {pwl(bits)}")
+        lines.append(f"b{name}_pattern {name}_s {name}_d v = {{vdd}}*{pwl(bits)}")
         lines.append(f"r{name} {name}_s {name} {DATA_OHMS}")
     lines += ["xpmp dmp gp_mp gn_mp vdd_pre 0 predrv",
               "xpmn dmn gp_mn gn_mn vdd_pre 0 predrv",
