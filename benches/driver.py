@@ -161,17 +161,13 @@ def index_table(values):
 
 
 def pwl(bits):
-    """One bit against the elapsed node (time in ns), in units of vdd, flat past the stop time."""
-    pairs = [f"0, {bits[0]}"]
+    pairs = [f"0 {{vdd*{bits[0]}}}"]
     for n in range(1, len(bits)):
         if bits[n] != bits[n - 1]:
             edge = START + n * UI
-            pairs.append(f"{1e9 * (edge - EDGE / 2):.6g}, {bits[n - 1]}")
-            pairs.append(f"{1e9 * (edge + EDGE / 2):.6g}, {bits[n]}")
-
-    # a behavioural pwl carries its last slope on past its last point
-    pairs.append(f"{1e9 * stop_time() + 1:.6g}, {bits[-1]}")
-    return "pwl(v(elapsed), " + ", ".join(pairs) + ")"
+            pairs.append(f"{edge - EDGE / 2:.6g} {{vdd*{bits[n - 1]}}}")
+            pairs.append(f"{edge + EDGE / 2:.6g} {{vdd*{bits[n]}}}")
+    return "pwl(" + " ".join(pairs) + ")"
 
 
 def pattern():
@@ -210,20 +206,16 @@ def write_deck(path, header, netlist, points, transient_trims, msb, lsb, sources
              "* sweep index, inputs ramp between its points",
              f"vindex index 0 dc {len(rows) - 1}",
              "",
-             "* time in ns for the pattern, zero in the dc sweep",
-             "velapsed elapsed 0 dc 0 pwl(0 0 1u 1000)",
-             "",
              "* data into the pre-drivers"]
     # Each leg is the pattern source in series with a sweep source that is zero at the
-    # transient row. The pattern source is a behavioural pwl of the elapsed node, so it gives
-    # ngspice no breakpoints to cut its step at. The node is zero in the dc sweep, where the
-    # pattern source holds its first bit and the sweep source subtracts it.
+    # transient row. ngspice takes a source's dc value for the transient's operating point,
+    # so that value is the pattern's first bit and the sweep source subtracts it.
     legs = {"dmp": (msb, lambda m, l: m), "dmn": (1 - msb, lambda m, l: 1 - m),
             "dlp": (lsb, lambda m, l: l), "dln": (1 - lsb, lambda m, l: 1 - l)}
     for name, (bits, level) in legs.items():
         values = [0 if row[0] is None else level(row[0], row[1]) - bits[0] for row in rows]
         lines.append(f"b{name} {name}_d 0 v = {{vdd}}*pwl(v(index), {index_table(values)})")
-        lines.append(f"b{name}_pattern {name}_s {name}_d v = {{vdd}}*{pwl(bits)}")
+        lines.append(f"v{name} {name}_s {name}_d dc {{vdd*{bits[0]}}} {pwl(bits)}")
         lines.append(f"r{name} {name}_s {name} {DATA_OHMS}")
     lines += ["xpmp dmp gp_mp gn_mp vdd_pre 0 predrv",
               "xpmn dmn gp_mn gn_mn vdd_pre 0 predrv",
