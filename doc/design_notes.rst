@@ -371,3 +371,104 @@ RLM after trim at ff on the extracted driver
 
 Operating point at the pads on the extracted driver
    With the lsb unit resized, the lane at tt stopped at its operating point ("timestep too small", trouble at the pad's esd diode), with the same codes (15/15) that had run before; in the clean-clone CI run of 26ecdee the model bench's block runs under the lsb_source_fingers fault stopped the same way, so the fault counted as not caught. Scratch copies of the deck (not kept) failed with more dc iterations and with a larger gmin, and passed with the pads given a starting guess. The lane deck and the model's lane-like block run now set ``.nodeset v(txp)={vdd/2} v(txn)={vdd/2}``; the solution is the same, and the clean-clone run of 85f6d0b reproduced the lane's figures of 26ecdee at every corner.
+
+Driver bench
+------------
+
+Time step and breakpoints
+   The driver bench runs two transients of 35.5 ns at each corner and mismatch sample, with a 10 ps print step and a 20 ps largest step. The pattern enters the pre-drivers through PWL sources with 50 ps edges, which give ngspice 108 distinct breakpoints (two at each of the 54 symbol boundaries where a segment changes). ngspice's statistics on the nominal ff deck of the CI run at 05ec70c (extracted driver, transient alone, run by hand) show what sets the step count. Of its 2,585 accepted steps (228 rejected, 8,771 Newton iterations), 658 sit at the 20 ps cap and cover 13.2 of the 35.5 ns, 1,409 lie between 10 and 20 ps and 517 below 10 ps, where truncation error limits them. Without the breakpoints the same deck took 2,274 steps and 7,877 iterations, and with a 40 ps cap 2,366 steps (131 at the cap) and 8,412 iterations. Neither the cap nor the breakpoints dominate. The two transients take about 60 % of the bench's CPU, and the dc table most of the rest.
+
+   Two cuts were run at ff over all 17 runs (nominal and 16 mismatch samples, ``signoff sim signoff/nelquo.toml driver --corner ff``, extracted driver) and compared with the CI run at 05ec70c. The 40 ps cap ran at 9c6126c. The run without breakpoints, at 250ec58, drives each leg from a behavioural pwl of a node that ramps at 1 V/ns in the transient and is zero in the dc sweep. A first version at c00ad26 read ``time`` directly and failed in all 17 runs, because in a dc sweep ``time`` takes the swept value and a behavioural pwl carries its last slope on past its last point. The tolerances were 0.002 for each RLM figure, equal trim codes (or one apart with the sent levels within 1 mV), 0.25 mV for the levels, the common mode and the table error, and 2 ps for the pad and far-end symbol centres of the trimmed transient. The bench prints no edge, so the centres were found from its waveform files with the bench's own functions. Worst is the largest change over the 17 runs, typical its median.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - figure
+        - 40 ps cap, worst / typical
+        - out of 17
+        - no breakpoints, worst / typical
+        - out of 17
+      * - rlm_trimmed
+        - 0.0189 / 0.0014
+        - 4
+        - 0.0217 / 0.0008
+        - 2
+      * - rlm_untrimmed
+        - 0.0030 / 0.0018
+        - 5
+        - 0.0016 / 0.0007
+        - 0
+      * - rlm_trimmed_table
+        - 0.0187 / 0.0017
+        - 4
+        - 0.0224 / 0.0007
+        - 1
+      * - rlm_instant_trimmed
+        - 0.0132 / 0.0018
+        - 7
+        - 0.0209 / 0.0010
+        - 1
+      * - rlm_instant_untrimmed
+        - 0.0038 / 0.0010
+        - 4
+        - 0.0028 / 0.0005
+        - 1
+      * - rlm_far_trimmed
+        - 0.0156 / 0.0042
+        - 12
+        - 0.0149 / 0.0042
+        - 11
+      * - rlm_far_untrimmed
+        - 0.0090 / 0.0042
+        - 13
+        - 0.0106 / 0.0040
+        - 13
+      * - rlm_dc_untrimmed, rlm_dc_trimmed
+        - 0 / 0, 0.0136 / 0
+        - 1
+        - 0 / 0, 0.0206 / 0
+        - 1
+      * - trim codes
+        - 3 codes / 0
+        - 1
+        - 3 codes / 0
+        - 1
+      * - sent levels (mV)
+        - 3.04 / 0.22
+        - 7
+        - 3.11 / 0.15
+        - 5
+      * - dc levels (mV)
+        - 0 / 0
+        - 0
+        - 0 / 0
+        - 0
+      * - common mode (mV)
+        - 0.45 / 0.11
+        - 2
+        - 0.07 / 0.03
+        - 0
+      * - table error (mV)
+        - 0.024 / 0
+        - 0
+        - 0.025 / 0
+        - 0
+      * - pad centre (ps)
+        - 0.25 / 0.11
+        - 0
+        - 1.05 / 0.61
+        - 0
+      * - far-end centre (ps)
+        - 0.40 / 0.27
+        - 0
+        - 1.55 / 1.15
+        - 0
+      * - runs with any figure out
+        - 16
+        -
+        - 17
+        -
+
+   Both cuts missed, mostly through the far-end RLM, and neither was kept. The bench is back at 05ec70c's deck, and tt and ss were not run. The CI run's ngspice CPU at ff (688 s) came from a machine loaded with the whole CI, so it does not compare with the cuts' runs (485 and 459 s). Run by hand in pairs on the same machine at the same time (two pairs each), the table deck took 14.5 s with the 40 ps cap against 16.1 s for 05ec70c's deck beside it, and 15.0 s without breakpoints against 15.3 s, so either cut would have saved at most about a tenth of the bench's CPU.
+
+   The far-end figures themselves depend on the time step. With largest steps of 5, 10, 20 and 40 ps, the untrimmed transient of the nominal ff deck (run by hand) put the far-end symbol centre at 1,978.4, 1,984.2, 1,990.0 and 1,990.2 ps and gave a far-end RLM of 0.992, 0.994, 0.991 and 0.983, while the pad levels stayed within 0.25 mV and the pad centre within 1.5 ps from 5 to 20 ps. The channel's L-C ladder is under-resolved at 20 ps, so the far-end figures of the driver bench carry a few mV of numerical error. The 40 ps cap also moved the level loop's lsb trim of sample 14 at ff from 10 to 7, and the run without breakpoints that of sample 13, which raised rlm_trimmed from 0.969 to 0.988 and from 0.965 to 0.987. Those two samples lie on a decision edge of the loop, so the worst rlm_trimmed at ff moves by 0.02 with the numerical noise of the transient.
