@@ -33,6 +33,12 @@ WAVES = ["p0", "p90", "p180", "p270", "c312", "c312b", "inp", "inn", "xsmp.sclk"
 PHASES = ["p0", "p90", "p180", "p270"]
 
 
+def thinned(points):
+    """The same PWL waveform without the points inside a flat stretch, each of which would be a breakpoint."""
+    inner = [b for a, b, c in zip(points, points[1:], points[2:]) if not a[1] == b[1] == c[1]]
+    return points[:1] + inner + points[-1:] if len(points) > 1 else list(points)
+
+
 def segment(phase):
     """Time span of a phase selection; the first one has an extra cycle to settle from the operating point."""
     begin = START + (1 + phase * SEGMENT_CYCLES) * CYCLE + SWITCH if phase else 0.0
@@ -93,7 +99,7 @@ def stimulus(vdd):
     search_end = opens[-1] + PHASE_PERIOD
     sar = [("acc", opens, THRESHOLD_STEPS_MV, THRESHOLD_STEPS_MV, (search_begin, search_end + 1e-9))]
     pattern = steps([v * 1e-3 for v in pad_values], pad_times)
-    return mp0, mp1, pattern, windows, sar, search_end
+    return thinned(mp0), thinned(mp1), thinned(pattern), windows, sar, search_end
 
 
 def history_stimulus(delay):
@@ -115,7 +121,7 @@ def history_stimulus(delay):
         windows.append((edge, edge + PHASE_PERIOD, sign > 0))
     if any(b <= a for a, b in zip(times, times[1:])):
         raise BenchError(f"history pattern: sampling delay {delay:.4g} s leaves no room for the outer symbol")
-    return steps(values, times), windows
+    return thinned(steps(values, times)), windows
 
 
 def history_run(env, delay):
