@@ -26,8 +26,6 @@ INNER_V = 0.1
 OUTER_V = 0.3
 HALF_UI = 0.2e-9
 DECISION_SETTLE = 0.75e-9
-# step cap of this bench's runs, twice that of the other sampler benches
-TMAX = 40e-12
 
 WAVES = ["p0", "p90", "p180", "p270", "c312", "c312b", "inp", "inn", "xsmp.sclk", "xsmp.psel", "xsmp.dq", "xsmp.dqd",
          "xsmp.rep2", "xsmp.ql", "xsmp.cb", "xsmp.qb", "xsmp.q270", "xsmp.q180", "xsmp.d90", "xsmp.q90",
@@ -132,7 +130,7 @@ def history_run(env, delay):
     pattern, windows = history_stimulus(delay)
     tstop = windows[-1][1] + 0.5e-9
     lines = circuit(env, [(0.0, 0.0)], [(0.0, 0.0)], [(0.0, 0.0)], pattern)
-    lines += control(tstop, "history.dat", ["xsmp.sclk", "xsmp.dq"], tmax=TMAX)
+    lines += control(tstop, "history.dat", ["xsmp.sclk", "xsmp.dq"])
     cpu = run(env, "history", lines, "sampler history bench, inner levels between outer levels of the other sign")
     time, waves = read(os.path.join(env["SIGNOFF_DIR"], "history.dat"), ["xsmp.sclk", "xsmp.dq", "i_smp", "i_dac"])
     samples = measure.crossings(time, waves["xsmp.sclk"], vdd / 2, "fall", "sclk")
@@ -205,7 +203,7 @@ def main():
     mp0, mp1, pattern, windows, sar, search_end = stimulus(vdd)
     tstop = search_end + 0.5e-9
     lines = circuit(env, mp0, mp1, [(0.0, 0.0)], pattern, sar=sar)
-    lines += control(tstop, "timing.dat", WAVES, tmax=TMAX)
+    lines += control(tstop, "timing.dat", WAVES)
     cpu = run(env, "timing", lines, "sampler timing bench, four phase selections and the threshold at code 64")
     time, waves = read(os.path.join(env["SIGNOFF_DIR"], "timing.dat"), WAVES + ["i_smp", "i_dac"])
 
