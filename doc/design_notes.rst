@@ -371,3 +371,101 @@ RLM after trim at ff on the extracted driver
 
 Operating point at the pads on the extracted driver
    With the lsb unit resized, the lane at tt stopped at its operating point ("timestep too small", trouble at the pad's esd diode), with the same codes (15/15) that had run before; in the clean-clone CI run of 26ecdee the model bench's block runs under the lsb_source_fingers fault stopped the same way, so the fault counted as not caught. Scratch copies of the deck (not kept) failed with more dc iterations and with a larger gmin, and passed with the pads given a starting guess. The lane deck and the model's lane-like block run now set ``.nodeset v(txp)={vdd/2} v(txn)={vdd/2}``; the solution is the same, and the clean-clone run of 85f6d0b reproduced the lane's figures of 26ecdee at every corner.
+
+Monitor timing bench time
+-------------------------
+
+The timing bench (``benches/sampler_timing.py``) ran nine times in a CI run. The rows monitor_slack, monitor_gap, monitor_decisions and monitor_history asked for -40 and 105 C at every corner, while the latency and threshold rows ran at the corners' own temperatures, so ss at 105 C and ff at -40 C were simulated twice with the same deck and gave the same figures (CI run at 05ec70c). Each of those four rows now runs at the corners' own temperatures, and a ``_cold`` row at -40 C over tt and ss and a ``_hot`` row at 105 C over tt and ff judge the ends where a corner does not sit. Every point at which a row was judged before is still judged, tt at 25 C is judged in addition, and the bench runs seven times. Note that ``signoff sim --corner`` replaces each row's corners, so it runs three points at every corner named; without ``--corner`` it runs the seven.
+
+The pad pattern stepped at every sampling window, also where the value stayed the same, and every PWL point is a breakpoint. The points inside flat stretches of the pad and control waveforms are now left out, which gives the same waveforms with 61 pad points instead of 123 and 5 instead of 9 on mp1. That saved 1.7 % of the time points. No printed figure moved by more than 2 ps (a slack and gap of ff above 1,000 ps, printed to four digits), and decisions, latencies, thresholds and powers were unchanged.
+
+In the main run 62 % of the time steps sat at the 20 ps step cap. A 40 ps cap took 26 % of the time points and 16 % of the CPU away at tt, with the same decisions, latencies and thresholds, but moved the stage slacks by up to 11.3 ps, the gaps by up to 7.1 ps and the sampling delay by up to 5.2 ps (tt at 105 C; ``signoff sim`` at bd09061 against cace199, schematic, tt, -40 and 105 C only). That is more than the 2 ps that a cap change must stay within, so the cap stays at 20 ps.
+
+The table compares the CI run at 05ec70c (before) with ``signoff sim signoff/nelquo.toml sampler_timing -j 2`` at cace199 (after), both on the schematic of clkbuf, sampler, thr_dac and pad_esd. Each cell gives before / after; a move is the largest change of any stage's slack or gap.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Point
+     - slack_min_ps
+     - gap_min_ps
+     - Largest move (ps)
+     - Wrong decisions, history
+     - Latencies
+     - threshold_mv
+     - Time points
+     - CPU (s)
+   * - tt, 25 C
+     - 418.3 / 418.5
+     - 583.2 / 583.2
+     - 1.0
+     - 0, 0 / 0, 0
+     - 4444 / 4444
+     - -0.0625 / -0.0625
+     - 9,037 / 8,881
+     - 282 / 238
+   * - tt, -40 C
+     - 426.4 / 426.6
+     - 580.4 / 580.4
+     - 1.5
+     - 0, 0 / 0, 0
+     - 4444 / 4444
+     - 0.0625 / 0.0625
+     - 9,035 / 8,879
+     - 315 / 235
+   * - tt, 105 C
+     - 411.6 / 411.6
+     - 580.5 / 580.5
+     - 1.0
+     - 0, 0 / 0, 0
+     - 4444 / 4444
+     - -0.3125 / -0.3125
+     - 9,032 / 8,876
+     - 306 / 236
+   * - ss, 105 C
+     - 268.2 / 268.4
+     - 493.8 / 494.1
+     - 0.3
+     - 0, 0 / 0, 0
+     - 4444 / 4444
+     - -0.0622 / -0.0622
+     - 9,035 / 8,879
+     - 280 and 297 / 234
+   * - ss, -40 C
+     - 281.6 / 282.5
+     - 503.2 / 504.1
+     - 0.9
+     - 0, 0 / 0, 0
+     - 4444 / 4444
+     - 0.0426 / 0.0426
+     - 9,038 / 8,882
+     - 321 / 244
+   * - ff, -40 C
+     - 413.6 / 413.6
+     - 476.9 / 476.9
+     - 2.0
+     - 0, 0 / 0, 0
+     - 4444 / 4444
+     - 0.1875 / 0.1875
+     - 9,937 / 9,738
+     - 322 and 319 / 266
+   * - ff, 105 C
+     - 447.5 / 447.5
+     - 513.9 / 513.9
+     - 1.2
+     - 0, 0 / 0, 0
+     - 4444 / 4444
+     - -1.313 / -1.313
+     - 9,139 / 8,980
+     - 285 / 233
+   * - Total
+     -
+     -
+     -
+     -
+     -
+     -
+     - 83,225 / 63,115
+     - 2,727 / 1,686
+
+The CI run shared the machine with the whole CI load, so the CPU of one point fell by about 20 % while its time points fell by 1.7 %, and the same deck at ss took 253 and 234 s in two runs at cace199. The lasting saving is the two runs left out (616 s of the 2,727 s before); the rest of the difference in CPU comes from the load.
