@@ -111,7 +111,7 @@ The plan of the lane was read against the specification before design work. Each
      - At ss, 1.14 V, -40 C the sampler gave no decision and the serializer bench's operating point failed.
      - blocks the self-test at a legal condition
      - The serializer failure was numerical (nodes held only by leakage), and its bench now starts from a supply ramp. The sampler was reworked (see the sampler's design notes). The lane at the ss_cold crossing then found decisions that kept the symbol before; the input pass gates' pmos wells now sit on the pads (design notes, decisions that keep the last symbol at ss and -40 C).
-     - serializer and monitor rows with ``at = {temp = [-40, 105]}`` at every corner, among them monitor_history (an inner-level symbol between outer levels of the other sign); the lane at the ss_cold crossing in ``doc/corners.rst``
+     - serializer rows with ``at = {temp = [-40, 105]}`` at every corner, and the monitor rows at each corner's own temperature with their ``_cold`` rows at -40 C (tt, ss) and ``_hot`` rows at 105 C (tt, ff), among them monitor_history (an inner-level symbol between outer levels of the other sign); the lane at the ss_cold crossing in ``doc/corners.rst``
    * - T1
      - The logic kept one of the two decisions of each clk312 cycle, so four of the eight positions were never checked and a stuck half of an 8:4 stage passed.
      - self-test escape
