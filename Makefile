@@ -71,7 +71,7 @@ plots:
 # from the end of calibration, which its residual search must return within one step of its 1 mV grid
 # (design review W1); outside CI. By default at the ss_cold crossing (ss, 1.14 V, -40 C), where the pad pass
 # gates conduct least and where the bench's first wait failed it; KNOWN_AT=tt, ss or ff for the others.
-# KNOWN_WAIT=1 runs both with the first wait of one sample after each switch of cal_en, which must fail.
+# KNOWN_WAIT=1 runs both with the first wait of one sample after calibration ends, which must fail.
 KNOWN_OFFSET_MV ?= -6
 KNOWN_AT ?= ss_cold
 KNOWN_WAIT ?=

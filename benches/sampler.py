@@ -25,24 +25,45 @@ TRIM_DOWN = [16, 8, 4, 2, 1, 1]
 # ss and -40 C, cal_en after 2.8 ns. With 8 the first sample follows 12.6 ns after the switch, where
 # calb lies 0.23 % of vdd from its rail at ss; each further sample costs two 1.6 ns periods a run.
 WAIT_SAMPLES = 8
+# The trim search waits longer after cal_en rises, for the calibration tap padcm that the gates then sit
+# on. The comparator's kick holds padcm 33 mV under the pads at ss. After the switch it dips to 505 mV
+# while calb turns the calibration switches on, and then comes within 1 mV of its settled value 19.0 ns
+# after the switch and within 0.5 mV after 20.6 ns (ss, no mismatch and sample 1 alike). With 8 samples
+# the trim search decided while padcm still rose by 4 mV. With 16 its first decision follows 25.4 ns
+# after the switch, 1.23 times the 0.5 mV settle; each further sample costs a 1.6 ns period a run.
+CALIBRATION_WAIT_SAMPLES = 16
+# samples each trim code is held, the search deciding on the last of them
+TRIM_HOLD = 2
+# padcm, read at the sampling edges, may drift this much at code 0 over the DRIFT_SAMPLES sampling edges
+# that end with the trim search's first decision, about 1.2 time constants of its settling at ss (4 ns).
+# Over the search itself padcm follows the trim code, by 1.4 mV from code 0 to 16 with padcm settled
+# (ff, no mismatch, 300 samples of wait), so that move is printed and not judged.
+PADCM_TOLERANCE_MV = 1.0
+DRIFT_SAMPLES = 4
 # calb and cal_en must lie this close to their rails, a fraction of vdd, at the first sample of each search
 RAIL_TOLERANCE = 0.01
 # a fixed differential at the pads, in mV, that the residual search must return (make sampler-known-offset)
 KNOWN_OFFSET_ENV = "NELQUO_SAMPLER_KNOWN_OFFSET_MV"
-# another wait, in samples, for both runs of the known-offset case only (KNOWN_WAIT=1 for the first wait)
+# another wait before the residual search, in samples, for both runs of the known-offset case only
+# (KNOWN_WAIT=1 for the first wait)
 KNOWN_WAIT_ENV = "NELQUO_SAMPLER_KNOWN_WAIT_SAMPLES"
 # Each residual lies within the last step (0.5 mV) of its threshold, on a grid of 1 mV, so two residuals
 # differ from the move of the threshold by up to one step of that grid. A decision made late, at the
 # threshold itself, can leave a register a few uV off its step, hence the 0.05 mV.
 KNOWN_TOLERANCE_MV = 2 * RESIDUAL_MV[-1] + 0.05
 WAVES = ["xsmp.dq", "acc", "rest", "code", "cal_en", "xsmp.calb", "xsmp.gip", "xsmp.gin", "inp", "inn", "of0",
-         "of5", "xsmp.sclk"]
+         "of5", "xsmp.sclk", "xsmp.padcm"]
 
 
-def plan(wait=WAIT_SAMPLES):
-    """Sample index of every window; cal_en switches in the window of the sample after a search."""
+def plan(wait=WAIT_SAMPLES, calibration_wait=CALIBRATION_WAIT_SAMPLES, hold=TRIM_HOLD):
+    """Sample index of every window; cal_en switches in the window of the sample after a search.
+
+    wait is the wait before the residual search, calibration_wait the one before the trim search, and
+    each trim code is held for hold samples.
+    """
     untrimmed = list(range(1, 1 + len(UNTRIMMED_MV)))
-    trim = list(range(untrimmed[-1] + 1 + wait, untrimmed[-1] + 1 + wait + len(TRIM_UP)))
+    first = untrimmed[-1] + 1 + calibration_wait
+    trim = [first + hold * i for i in range(len(TRIM_UP))]
     residual = list(range(trim[-1] + 1 + wait, trim[-1] + 1 + wait + len(RESIDUAL_MV)))
     return untrimmed, trim, residual
 
@@ -51,9 +72,9 @@ def opening(n):
     return edge_time(0, n) + WINDOW_OPEN
 
 
-def schedule(wait=WAIT_SAMPLES):
+def schedule(wait=WAIT_SAMPLES, calibration_wait=CALIBRATION_WAIT_SAMPLES, hold=TRIM_HOLD):
     """Times of the bench: the switches of cal_en, the end of each search, the first sample of each."""
-    untrimmed, trim, residual = plan(wait)
+    untrimmed, trim, residual = plan(wait, calibration_wait, hold)
     # cal_en switches at the start of the window of the sample after a search's last one
     cal_on = opening(untrimmed[-1] + 1)
     cal_off = opening(trim[-1] + 1)
@@ -62,10 +83,11 @@ def schedule(wait=WAIT_SAMPLES):
     return untrimmed, trim, residual, cal_on, cal_off, done, firsts
 
 
-def simulate(env, name, pad_offset_mv=0.0, wait=WAIT_SAMPLES):
-    """One offset loop at code 64; returns its figures, ngspice cpu, stop time and rails()."""
+def simulate(env, name, pad_offset_mv=0.0, wait=WAIT_SAMPLES, calibration_wait=CALIBRATION_WAIT_SAMPLES,
+             hold=TRIM_HOLD, tmax=None):
+    """One offset loop at code 64; returns its figures, ngspice cpu, stop time and the checks' (figures, errors)."""
     vdd = env["vdd"]
-    untrimmed, trim, residual, cal_on, cal_off, done, firsts = schedule(wait)
+    untrimmed, trim, residual, cal_on, cal_off, done, firsts = schedule(wait, calibration_wait, hold)
     cal = steps([0.0, vdd, 0.0], [0.0, cal_on, cal_off])
     sar = [("acc", [opening(n) for n in untrimmed], UNTRIMMED_MV, UNTRIMMED_MV, (0.0, cal_on)),
            ("rest", [opening(n) for n in residual], RESIDUAL_MV, RESIDUAL_MV, (cal_off, done[2] + 1e-9))]
@@ -78,7 +100,7 @@ def simulate(env, name, pad_offset_mv=0.0, wait=WAIT_SAMPLES):
     lines = circuit(env, [(0.0, 0.0)], [(0.0, 0.0)], cal, [(0.0, 0.0)], sar=sar, trim=trim_search, clocks="ph0",
                     pad_offset=(1e-3 * pad_offset_mv, cal_off) if pad_offset_mv else None)
     tstop = done[2] + 0.1e-9
-    lines += control(tstop, name + ".dat", WAVES)
+    lines += control(tstop, name + ".dat", WAVES, **({"tmax": tmax} if tmax else {}))
     title = "sampler offset bench, offset loop at code 64 inside one run"
     if pad_offset_mv:
         title += f", {pad_offset_mv:g} mV added at the pads from the end of calibration"
@@ -98,7 +120,41 @@ def simulate(env, name, pad_offset_mv=0.0, wait=WAIT_SAMPLES):
         "residual_offset_mv": abs(residual_mv),
         "residual_signed_mv": residual_mv,
     }
-    return figures, cpu, tstop, rails(time, waves, vdd, cal_on, cal_off, firsts)
+    checked, errors = rails(time, waves, vdd, cal_on, cal_off, firsts)
+    moved, problems = padcm_check(time, waves, vdd, trim, cal_on)
+    checked.update(moved)
+    return figures, cpu, tstop, (checked, errors + problems)
+
+
+def padcm_check(time, waves, vdd, trim, cal_on):
+    """padcm's move in mV at the sampling edges over the trim search and over as many samples before it.
+
+    padcm_move_mv runs from the search's first decision to its last and holds padcm's own response to
+    the trim code. padcm_drift_mv runs over the DRIFT_SAMPLES sampling edges that end with the first
+    decision, at code 0, and a drift over PADCM_TOLERANCE_MV, or a move that cannot be read, fails.
+    Returns (figures, errors).
+    """
+    samples = measure.crossings(time, waves["xsmp.sclk"], vdd / 2, "fall", "sclk")
+    span = trim[-1] - trim[0]
+    figures, errors = {}, []
+    spans = (("padcm_move_mv", edge_time(0, trim[0]), edge_time(0, trim[-1]) + PHASE_PERIOD, span + 1),
+             ("padcm_drift_mv", max(edge_time(0, trim[0] - DRIFT_SAMPLES + 1), cal_on),
+              edge_time(0, trim[0]) + PHASE_PERIOD, None))
+    for name, begin, end, count in spans:
+        found = np.count_nonzero((samples >= begin) & (samples < end))
+        if count is not None and found != count:
+            errors.append(f"{found} sampling edges in the {count} periods of the trim search")
+            continue
+        try:
+            move, _ = measure.sampled_move(time, waves["xsmp.padcm"], samples, begin, end, "padcm")
+        except ValueError as error:
+            errors.append(str(error))
+            continue
+        figures[name] = 1e3 * move
+    if figures.get("padcm_drift_mv", 0.0) > PADCM_TOLERANCE_MV:
+        errors.append(f"padcm drifted {figures['padcm_drift_mv']:.3g} mV at code 0 over the {DRIFT_SAMPLES} sampling "
+                      f"edges up to the trim search's first decision, more than {PADCM_TOLERANCE_MV:g} mV")
+    return figures, errors
 
 
 def rails(time, waves, vdd, cal_on, cal_off, firsts):
@@ -146,7 +202,7 @@ def rails(time, waves, vdd, cal_on, cal_off, firsts):
 
 
 def known_wait(known, text):
-    """Wait of the bench in samples, WAIT_SAMPLES unless the known-offset case is given another."""
+    """Wait before the residual search in samples, WAIT_SAMPLES unless the known-offset case is given another."""
     if not text.strip():
         return WAIT_SAMPLES
     if known is None:
@@ -171,9 +227,13 @@ def main():
     print(f"offsets are the pad differential input at which the latch flips, found by binary search to "
           f"{UNTRIMMED_MV[-1]} and {RESIDUAL_MV[-1]} mV; a residual of {sum(RESIDUAL_MV)} mV or more is the end of "
           f"its range")
-    print(f"cal_en switches, and the next search's first sample follows {wait} sample{'s' * (wait != 1)} later; "
-          f"calb and cal_en must then lie within {100 * RAIL_TOLERANCE:g} % of vdd of their rails (cal_rail_pct, "
-          f"the largest of the three searches), cal_settle_ns is their longest settle to that after a switch")
+    print(f"cal_en rises, and the trim search's first sample follows {CALIBRATION_WAIT_SAMPLES} samples later, "
+          f"each code held {TRIM_HOLD} sample{'s' * (TRIM_HOLD != 1)}; cal_en falls, and the residual search's "
+          f"first sample follows {wait} sample{'s' * (wait != 1)} later; calb and cal_en must then lie within "
+          f"{100 * RAIL_TOLERANCE:g} % of vdd of their rails (cal_rail_pct, the largest of the three searches), "
+          f"cal_settle_ns is their longest settle to that after a switch; padcm, read at the sampling edges, may drift "
+          f"{PADCM_TOLERANCE_MV:g} mV over the {DRIFT_SAMPLES} up to the trim search's first decision (padcm_drift_mv), "
+          f"and padcm_move_mv is its move from that decision to the search's last, which follows the code")
     if known is not None:
         added = float(known)
         shifted, cpu_known, _, (known_rails, known_errors) = simulate(env, "offset_known", added, wait)

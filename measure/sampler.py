@@ -264,3 +264,52 @@ def known_offset_error(reference, shifted, added):
     if added == 0:
         raise ValueError("known offset: an added offset of zero checks nothing")
     return float(abs((shifted - reference) + added))
+
+
+def sampled_move(time, values, samples, begin, end, name="node"):
+    """Largest minus smallest value of a node at the sampling edges from begin to end.
+
+    The comparator kicks its input nodes in every period, so the node is read at the sampling
+    edges, where the decisions take it. Returns (move, values at those edges).
+    """
+    time, values = trace(time, values, name, strict=False)
+    samples = _times(samples, f"{name}: sampling edges")
+    begin, end = float(begin), float(end)
+    if not (np.isfinite(begin) and np.isfinite(end) and begin < end):
+        raise ValueError(f"{name}: the interval {begin:.4g} to {end:.4g} s is empty")
+    if begin < time[0] or end > time[-1]:
+        raise ValueError(f"{name}: the interval {begin:.4g} to {end:.4g} s lies outside the trace")
+    inside = samples[(samples >= begin) & (samples <= end)]
+    if inside.size < 2:
+        raise ValueError(f"{name}: {inside.size} sampling edges from {begin:.4g} to {end:.4g} s, two or more needed")
+    read = np.interp(inside, time, values)
+    return float(read.max() - read.min()), read
+
+
+def sampled_settle_time(time, values, samples, start, tolerance, final_count=20, name="node"):
+    """Time from start until a node, read at the sampling edges, stays within tolerance of its final value.
+
+    The final value is the mean of the last final_count readings, which must themselves lie within
+    tolerance / 4 of it, else the node has not settled by the end of the trace. Returns (time, final).
+    """
+    time, values = trace(time, values, name, strict=False)
+    samples = _times(samples, f"{name}: sampling edges")
+    if not (np.isfinite(tolerance) and tolerance > 0):
+        raise ValueError(f"{name}: tolerance must be a positive number, got {tolerance}")
+    start = float(start)
+    if not (np.isfinite(start) and time[0] <= start < time[-1]):
+        raise ValueError(f"{name}: start {start:.4g} s lies outside the trace")
+    after = samples[(samples > start) & (samples <= time[-1])]
+    if after.size < final_count + 1:
+        raise ValueError(f"{name}: {after.size} sampling edges after the start, more than {final_count} needed")
+    read = np.interp(after, time, values)
+    final = float(np.mean(read[-final_count:]))
+    if np.max(np.abs(read[-final_count:] - final)) > tolerance / 4:
+        raise ValueError(f"{name}: still moving over its last {final_count} sampling edges "
+                         f"(a spread of {np.ptp(read[-final_count:]):.4g})")
+    off = np.flatnonzero(np.abs(read - final) > tolerance)
+    if off.size == 0:
+        return 0.0, final
+    if off[-1] >= read.size - final_count:
+        raise ValueError(f"{name}: outside the tolerance within its last {final_count} sampling edges")
+    return float(after[off[-1] + 1] - start), final

@@ -343,3 +343,83 @@ def test_known_offset_error_missing_or_garbled_input_fails():
         sampler.known_offset_error(-0.5, None, -6)
     with pytest.raises(ValueError, match="zero"):
         sampler.known_offset_error(-0.5, -0.5, 0)
+
+
+def kicked_tap(move, period=1.6e-9, count=12, ripple=30e-3, step=2e-12):
+    """A tap that the comparator kicks down in every period and that drifts by move over the trace."""
+    time = np.arange(0, count * period, step)
+    phase = np.mod(time, period)
+    kick = ripple * np.exp(-phase / 0.2e-9)
+    return time, 0.52 + move * time / time[-1] - kick, period * (0.7 + np.arange(count))
+
+
+def test_sampled_move_known_answer():
+    # 2 mV over the trace, read at the edges from the first to the last: 2 mV times their span
+    time, tap, edges = kicked_tap(2e-3)
+    move, read = sampler.sampled_move(time, tap, edges, edges[0], edges[-1], "padcm")
+    assert read.size == 12
+    assert move == pytest.approx(2e-3 * (edges[-1] - edges[0]) / time[-1], rel=1e-3)
+    time, tap, edges = kicked_tap(0.5e-3)
+    assert sampler.sampled_move(time, tap, edges, edges[0], edges[-1])[0] == pytest.approx(
+        0.5e-3 * (edges[-1] - edges[0]) / time[-1], rel=1e-3)
+    # a fall counts as a rise does, and the kick's own ripple, the same at every edge, does not
+    time, tap, edges = kicked_tap(-2e-3)
+    assert sampler.sampled_move(time, tap, edges, edges[0], edges[-1])[0] == pytest.approx(
+        2e-3 * (edges[-1] - edges[0]) / time[-1], rel=1e-3)
+
+
+def test_sampled_move_reads_only_inside_the_interval():
+    time, tap, edges = kicked_tap(2e-3)
+    tap = tap + 5e-3 * (time < edges[3] - 0.1e-9)
+    assert sampler.sampled_move(time, tap, edges, edges[3], edges[5])[0] == pytest.approx(
+        2e-3 * 2 * 1.6e-9 / time[-1], rel=1e-3)
+
+
+def test_sampled_move_missing_or_garbled_input_fails():
+    time, tap, edges = kicked_tap(2e-3)
+    with pytest.raises(ValueError, match="1 sampling edges"):
+        sampler.sampled_move(time, tap, edges, edges[2], edges[2] + 1e-9, "padcm")
+    with pytest.raises(ValueError, match="empty"):
+        sampler.sampled_move(time, tap, edges, edges[5], edges[2])
+    with pytest.raises(ValueError, match="outside"):
+        sampler.sampled_move(time, tap, edges, edges[2], time[-1] + 1e-9)
+    with pytest.raises(ValueError, match="nan"):
+        sampler.sampled_move(time, np.full_like(tap, np.nan), edges, edges[0], edges[-1])
+    with pytest.raises(ValueError, match="same length"):
+        sampler.sampled_move(time, tap[:-3], edges, edges[0], edges[-1])
+    with pytest.raises(ValueError, match="rise strictly"):
+        sampler.sampled_move(time, tap, edges[::-1], edges[0], edges[-1])
+
+
+def settling_tap(tau, count=200, period=1.6e-9, start=2e-9, depth=32e-3):
+    """A kicked tap that falls by depth from start on with time constant tau."""
+    time, tap, edges = kicked_tap(0.0, period, count, step=10e-12)
+    return time, tap - depth * (1 - np.exp(-np.clip(time - start, 0, None) / tau)), edges
+
+
+def test_sampled_settle_time_known_answer():
+    # 32 mV with 10 ns: within 1 mV after tau ln 32, read at the next edge
+    time, tap, edges = settling_tap(10e-9)
+    found, final = sampler.sampled_settle_time(time, tap, edges, 2e-9, 1e-3)
+    assert final == pytest.approx(0.52 - 32e-3 - 30e-3 * np.exp(-0.7 * 1.6e-9 / 0.2e-9), abs=1e-6)
+    assert 10e-9 * np.log(32) <= found < 10e-9 * np.log(32) + 1.6e-9
+    half, _ = sampler.sampled_settle_time(time, tap, edges, 2e-9, 0.5e-3)
+    assert 10e-9 * np.log(64) <= half < 10e-9 * np.log(64) + 1.6e-9
+    # twice the time constant, twice the time
+    slow, _ = sampler.sampled_settle_time(*settling_tap(20e-9, count=300), 2e-9, 1e-3)
+    assert slow == pytest.approx(2 * found, abs=3.2e-9)
+
+
+def test_sampled_settle_time_unsettled_or_garbled_fails():
+    # still moving at the end of the trace
+    with pytest.raises(ValueError, match="still moving"):
+        sampler.sampled_settle_time(*settling_tap(200e-9), 2e-9, 1e-3)
+    time, tap, edges = settling_tap(10e-9)
+    with pytest.raises(ValueError, match="outside"):
+        sampler.sampled_settle_time(time, tap, edges, time[-1] + 1e-9, 1e-3)
+    with pytest.raises(ValueError, match="tolerance"):
+        sampler.sampled_settle_time(time, tap, edges, 2e-9, -1e-3)
+    with pytest.raises(ValueError, match="needed"):
+        sampler.sampled_settle_time(time, tap, edges[:10], 2e-9, 1e-3)
+    with pytest.raises(ValueError, match="nan"):
+        sampler.sampled_settle_time(time, np.full_like(tap, np.nan), edges, 2e-9, 1e-3)

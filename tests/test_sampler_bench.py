@@ -16,13 +16,15 @@ VDD = 1.14
 SETTLE_SS = 10.42e-9
 
 
+# padcm to 0.5 mV of its settled value after cal_en rises, read at the sampling edges, ss at 105 C
+PADCM_SETTLE_SS = 20.6e-9
 # sclk falls this long after the ph0 edge at the clock buffer's input, ss at 105 C
 DELAY_SS = 1.11e-9
 
 
-def waves(wait, tau_calb, tau_cal=0.5e-9, delay=DELAY_SS):
+def waves(wait, tau_calb, tau_cal=0.5e-9, delay=DELAY_SS, calibration_wait=bench.CALIBRATION_WAIT_SAMPLES):
     """Synthetic bench waveforms: sclk falls delay after each ph0 edge, cal_en and calb settle exponentially."""
-    _, _, residual, cal_on, cal_off, done, _ = bench.schedule(wait)
+    _, _, residual, cal_on, cal_off, done, _ = bench.schedule(wait, calibration_wait)
     time = np.arange(0, done[2] + 0.1e-9, 2e-12)
     cal = np.zeros_like(time)
     for begin, end, level in ((cal_on, cal_off, VDD), (cal_off, time[-1] + 1, 0.0)):
@@ -44,8 +46,15 @@ def test_wait_covers_the_measured_settle_with_margin():
     for switch, first in ((cal_on, firsts[1]), (cal_off, firsts[2])):
         assert bench.edge_time(0, first) + DELAY_SS - switch > 1.2 * SETTLE_SS
     # and no more than that: one sample fewer leaves under a fifth of the settle as margin
-    _, _, _, cal_on, _, _, firsts = bench.schedule(bench.WAIT_SAMPLES - 1)
-    assert bench.edge_time(0, firsts[1]) + DELAY_SS - cal_on < 1.2 * SETTLE_SS
+    _, _, _, _, cal_off, _, firsts = bench.schedule(bench.WAIT_SAMPLES - 1)
+    assert bench.edge_time(0, firsts[2]) + DELAY_SS - cal_off < 1.2 * SETTLE_SS
+
+
+def test_calibration_wait_covers_the_padcm_settle_with_margin():
+    _, _, _, cal_on, _, _, firsts = bench.schedule()
+    assert bench.edge_time(0, firsts[1]) + DELAY_SS - cal_on > 1.2 * PADCM_SETTLE_SS
+    _, _, _, cal_on, _, _, firsts = bench.schedule(calibration_wait=bench.CALIBRATION_WAIT_SAMPLES - 1)
+    assert bench.edge_time(0, firsts[1]) + DELAY_SS - cal_on < 1.2 * PADCM_SETTLE_SS
 
 
 def test_rails_known_answer():
@@ -55,7 +64,8 @@ def test_rails_known_answer():
     _, _, _, _, _, _, firsts = bench.schedule()
     figures, errors = bench.rails(time, found, VDD, cal_on, cal_off, firsts)
     assert errors == []
-    wait = bench.edge_time(0, firsts[1]) + DELAY_SS - cal_on
+    # the residual search's wait is the shorter, so its first sample lies farthest from the rail
+    wait = bench.edge_time(0, firsts[2]) + DELAY_SS - cal_off
     assert figures["cal_wait_ns"] == pytest.approx(wait * 1e9, abs=0.01)
     assert figures["cal_settle_ns"] == pytest.approx(SETTLE_SS * 1e9, abs=0.01)
     assert figures["cal_rail_pct"] == pytest.approx(100 * np.exp(-wait / tau), rel=0.01)
@@ -64,8 +74,8 @@ def test_rails_known_answer():
 def test_rails_fail_with_the_first_wait():
     # the bench's first wait of one sample: calb far from its rail at the first trim and residual samples
     tau = SETTLE_SS / np.log(100)
-    time, found, cal_on, cal_off = waves(1, tau)
-    _, _, _, _, _, _, firsts = bench.schedule(1)
+    time, found, cal_on, cal_off = waves(1, tau, calibration_wait=1)
+    _, _, _, _, _, _, firsts = bench.schedule(1, 1)
     figures, errors = bench.rails(time, found, VDD, cal_on, cal_off, firsts)
     assert "search 2" in errors[0] and "calb" in errors[0] and "search 3" in errors[1] and "calb" in errors[1]
     # and the residual search ends before calb has settled at all
@@ -106,3 +116,50 @@ def test_known_wait_only_in_the_known_offset_case():
     for text in ("0", "-1", "1.5", "one"):
         with pytest.raises(bench.BenchError, match="whole number"):
             bench.known_wait("-6", text)
+
+
+def tap_waves(move, drift=0.0):
+    """Bench waveforms with padcm kicked in every period, drifting by drift over the periods before the trim
+    search and moving by move over the search."""
+    _, trim, _, cal_on, _, _, _ = bench.schedule()
+    time, found, _, _ = waves(bench.WAIT_SAMPLES, SETTLE_SS / np.log(100))
+    # sampling edges of the span before the search, of its first decision and of its last
+    first = trim[0] - bench.DRIFT_SAMPLES + 1
+    before, begin, end = (bench.edge_time(0, n) + DELAY_SS for n in (first, trim[0], trim[-1]))
+    level = drift * np.clip((time - before) / (begin - before), 0, 1) + move * np.clip((time - begin) / (end - begin), 0, 1)
+    phase = np.mod(time - bench.edge_time(0, 0) - DELAY_SS, bench.PHASE_PERIOD)
+    found["xsmp.padcm"] = 0.513 + level - 0.03 * np.exp(-phase / 0.2e-9)
+    return time, found, trim, cal_on
+
+
+def test_padcm_drift_known_answer():
+    time, found, trim, cal_on = tap_waves(0.0, 2e-3)
+    figures, errors = bench.padcm_check(time, found, VDD, trim, cal_on)
+    assert figures["padcm_drift_mv"] == pytest.approx(2.0, rel=0.01)
+    assert len(errors) == 1 and "padcm drifted" in errors[0]
+    time, found, trim, cal_on = tap_waves(0.0, 0.5e-3)
+    figures, errors = bench.padcm_check(time, found, VDD, trim, cal_on)
+    assert figures["padcm_drift_mv"] == pytest.approx(0.5, rel=0.01) and errors == []
+    # a fall fails as a rise does
+    time, found, trim, cal_on = tap_waves(0.0, -2e-3)
+    assert bench.padcm_check(time, found, VDD, trim, cal_on)[1]
+
+
+def test_padcm_move_is_printed_and_the_trim_search_does_not_fail_it():
+    # padcm follows the trim code, so its move over the search is printed and not judged
+    time, found, trim, cal_on = tap_waves(2e-3)
+    figures, errors = bench.padcm_check(time, found, VDD, trim, cal_on)
+    assert figures["padcm_move_mv"] == pytest.approx(2.0, rel=0.01)
+    assert figures["padcm_drift_mv"] == pytest.approx(0.0, abs=1e-3) and errors == []
+
+
+def test_padcm_garbled_or_missing_fails():
+    time, found, trim, cal_on = tap_waves(0.5e-3)
+    garbled = dict(found, **{"xsmp.padcm": np.where(time > 20e-9, np.nan, found["xsmp.padcm"])})
+    figures, errors = bench.padcm_check(time, garbled, VDD, trim, cal_on)
+    assert figures == {} and len(errors) == 2 and all("nan" in error for error in errors)
+    stopped = dict(found, **{"xsmp.sclk": np.where(time > bench.edge_time(0, trim[2]), VDD, found["xsmp.sclk"])})
+    figures, errors = bench.padcm_check(time, stopped, VDD, trim, cal_on)
+    assert "padcm_move_mv" not in figures and "sampling edges" in errors[0]
+    with pytest.raises(KeyError):
+        bench.padcm_check(time, {"xsmp.sclk": found["xsmp.sclk"]}, VDD, trim, cal_on)
