@@ -34,10 +34,6 @@ WAIT_SAMPLES = 8
 CALIBRATION_WAIT_SAMPLES = 16
 # samples each trim code is held, the search deciding on the last of them
 TRIM_HOLD = 2
-# largest time step, twice that of the other sampler benches: three quarters of this bench's steps sat
-# at their 20 ps cap, and 40 ps kept every trim code, threshold and settle time (design notes, offset
-# bench calibration)
-TMAX = 40e-12
 # padcm, read at the sampling edges, may drift this much at code 0 over the DRIFT_SAMPLES sampling edges
 # that end with the trim search's first decision, about 1.2 time constants of its settling at ss (4 ns).
 # Over the search itself padcm follows the trim code, by 1.4 mV from code 0 to 16 with padcm settled
@@ -88,7 +84,7 @@ def schedule(wait=WAIT_SAMPLES, calibration_wait=CALIBRATION_WAIT_SAMPLES, hold=
 
 
 def simulate(env, name, pad_offset_mv=0.0, wait=WAIT_SAMPLES, calibration_wait=CALIBRATION_WAIT_SAMPLES,
-             hold=TRIM_HOLD, tmax=TMAX):
+             hold=TRIM_HOLD, tmax=None):
     """One offset loop at code 64; returns its figures, ngspice cpu, stop time and the checks' (figures, errors)."""
     vdd = env["vdd"]
     untrimmed, trim, residual, cal_on, cal_off, done, firsts = schedule(wait, calibration_wait, hold)
@@ -104,7 +100,7 @@ def simulate(env, name, pad_offset_mv=0.0, wait=WAIT_SAMPLES, calibration_wait=C
     lines = circuit(env, [(0.0, 0.0)], [(0.0, 0.0)], cal, [(0.0, 0.0)], sar=sar, trim=trim_search, clocks="ph0",
                     pad_offset=(1e-3 * pad_offset_mv, cal_off) if pad_offset_mv else None)
     tstop = done[2] + 0.1e-9
-    lines += control(tstop, name + ".dat", WAVES, tmax=tmax)
+    lines += control(tstop, name + ".dat", WAVES, **({"tmax": tmax} if tmax else {}))
     title = "sampler offset bench, offset loop at code 64 inside one run"
     if pad_offset_mv:
         title += f", {pad_offset_mv:g} mV added at the pads from the end of calibration"
@@ -225,7 +221,7 @@ def main():
     figures, cpu, tstop, (rail_figures, errors) = simulate(env, "offset", wait=wait)
     figures.update(rail_figures)
     print(f"sampler: schematic transistors at corner {env['SIGNOFF_CORNER']}, mismatch seed "
-          f"{os.environ.get('SIGNOFF_SEED', 'none')}, one ngspice run of {tstop * 1e9:.0f} ns in steps of at most {TMAX * 1e12:.0f} ps, cpu {cpu:.0f} s; "
+          f"{os.environ.get('SIGNOFF_SEED', 'none')}, one ngspice run of {tstop * 1e9:.0f} ns, cpu {cpu:.0f} s; "
           f"ph0 clocks the sampler and its other clock inputs are held low, because the retiming chain "
           f"plays no part in the offset")
     print(f"offsets are the pad differential input at which the latch flips, found by binary search to "
