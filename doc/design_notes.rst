@@ -371,3 +371,52 @@ RLM after trim at ff on the extracted driver
 
 Operating point at the pads on the extracted driver
    With the lsb unit resized, the lane at tt stopped at its operating point ("timestep too small", trouble at the pad's esd diode), with the same codes (15/15) that had run before; in the clean-clone CI run of 26ecdee the model bench's block runs under the lsb_source_fingers fault stopped the same way, so the fault counted as not caught. Scratch copies of the deck (not kept) failed with more dc iterations and with a larger gmin, and passed with the pads given a starting guess. The lane deck and the model's lane-like block run now set ``.nodeset v(txp)={vdd/2} v(txn)={vdd/2}``; the solution is the same, and the clean-clone run of 85f6d0b reproduced the lane's figures of 26ecdee at every corner.
+
+Offset bench calibration
+------------------------
+
+The calibration tap before the trim search
+   In calibration the comparator's gates sit on padcm, the tap of xrcmp and xrcmn between the pads, and the comparator's kick holds it about 33 mV under the pads. Scratch decks made by the offset bench with a wait of 300 samples after cal_en rises (``benches/sampler.py`` of b44bc6d with other waits and holds, ss, schematic, not kept) read padcm at every sampling edge with ph0 running. At ss without mismatch it dips to 505.2 mV 7.8 ns after the switch, while calb turns the calibration switches on, and then rises to 516.46 mV with about 4 ns. It comes within 1 mV of that value 19.0 ns after the switch, within 0.5 mV after 20.6 ns and within 0.25 mV after 23.8 ns. Sample 1 gave 19.0, 20.6 and 22.2 ns (516.84 mV), and ff without mismatch 12.2 and 13.8 ns. The bench decided 12.6 ns after the switch, so its trim search ran while padcm rose by several mV.
+
+   The trim search now waits 16 samples, so its first decision follows 25.4 ns after the switch, 1.23 times the 0.5 mV settle. The bench reads padcm at the sampling edges and fails when it moves more than 1 mV over the four edges that end with the trim search's first decision (``padcm_drift_mv``), which the wait of 8 samples fails (6.9 mV at ss without mismatch and 7.2 mV in sample 1, 2.1 and 1.95 mV with 12 samples, 0.30 and 0.32 mV with 16). With the code held at 0 over the span of the search, padcm would move 4.4 mV after a wait of 8 samples and 0.13 mV after 16. The move from the search's first decision to its last is printed as ``padcm_move_mv`` and not judged, because padcm follows the trim code. With padcm settled (ff, no mismatch, 300 samples of wait, each code held 4 samples) it stood 0.75 mV higher at code 16 than at code 0 and about 0.6 mV lower at the first edge after each change, so it moved by 1.45 mV over the search.
+
+The trim mirror after a code change
+   The trim DAC's outputs are the mirror diodes gp and gn, and their units share the gate trimp of one 1 uA diode. A code change switches units on or off, and the charge that their switches and gates move on trimp sets every unit's current off by a few percent, which trimp's diode restores with a time constant of about 65 ns at ss. A scratch deck with each trim code held 45 samples (ss, schematic, not kept) gave these gate voltages at the sampling edges after the first step, which the bench makes 0.84 ns before the next edge:
+
+   ============================  ==========  ==========  ==========  ===========  ========
+   case                          before      edge 1      edge 2      settled      tail
+   ============================  ==========  ==========  ==========  ===========  ========
+   sample 1, 0 to -16, gn        294.9 mV    485.3 mV    475.7 mV    459.1 mV     66 ns
+   sample 1, 0 to -16, gp        295.0 mV    341.7 mV    307.0 mV    295.3 mV     68 ns
+   no mismatch, 0 to 16, gp      303.2 mV    499.5 mV    484.5 mV    469.6 mV     64 ns
+   no mismatch, 0 to 16, gn      303.2 mV    345.5 mV    313.8 mV    303.5 mV     65 ns
+   ============================  ==========  ==========  ==========  ===========  ========
+
+   The settled values and time constants are fits of the edges from the eighth to the forty-fourth after the step (2 to 3 uV rms). A code moves the active gate by about 8 mV near code 16 and by about 17 mV near code 0, so at the second edge the active side carries about 2 codes and the other side about 0.6 code too many, about 1.4 codes or 3 mV at the input, against well under 0.25 mV asked. The mirror therefore settles neither before the next decision nor before the one after it, and coming within 0.05 code would take about 135 samples a code. The bench now holds each code two samples and decides on the second, which removes the fast part of the step (gp's 35 mV at the first edge of sample 1) but not the tail. The logic holds each code 16 words (102 ns) before it counts decisions over 819 ns, so the tail has fallen to about a fifth as its count starts (an estimate from the fitted time constant, not simulated). Units that keep their current when switched off, steered to a dump node rather than cut, would leave trimp's charge unchanged.
+
+   Over the offset row's 16 mismatch samples at each corner (``signoff sim signoff/nelquo.toml sampler --corner X -j 3`` at b44bc6d, schematic, against the CI run of 05ec70c) the worst residual stayed 4.5 mV and every untrimmed offset kept its value. Each trim code that moved grew by one in magnitude, which fits a trim that is stronger one sample after a change than at the second:
+
+   ======  ================  =================  =====================================  ==================  ==================  ============
+   corner  residual worst    untrimmed worst    trim codes moved                       padcm_drift worst   padcm_move          ngspice cpu
+   ======  ================  =================  =====================================  ==================  ==================  ============
+   tt      4.5 mV (4.5)      18 mV (18)         5 of 16 (2, 3, 10, 12, 15)             0.16 mV             0.71 to 1.06 mV     1,544 s (1,433)
+   ss      4.5 mV (4.5)      14 mV (14)         6 of 16 (1, 2, 4, 5, 6, 8)             0.39 mV             1.07 to 1.23 mV     1,539 s (1,319)
+   ff      4.5 mV (4.5)      22 mV (22)         2 of 16 (2, 12)                        0.43 mV             0.72 to 1.81 mV     1,747 s (1,303)
+   ======  ================  =================  =====================================  ==================  ==================  ============
+
+   The figures in parentheses are those of the CI run. Each run now simulates 76 ns instead of 55 ns. The CI run's cpu comes from a machine loaded by the whole CI run and these from one shared with other work, so they compare only roughly.
+
+Offset bench time step
+   Three quarters of the offset bench's time steps sit at the 20 ps largest step (77 % in sample 1 at ss, b44bc6d). The bench of b44bc6d ran its 16 mismatch samples at tt, ss and ff again with a largest step of 40 ps (fbec23d, schematic, on the same machine as the runs above and directly after them). The cut was to be kept only if every sample kept its trim code (or moved it by one with its residual within 1 mV), its thresholds within 0.25 mV and its settle times within 0.2 ns, and it did not:
+
+   ======  =====================  ===================================================  ===========================
+   corner  samples that differ    largest change                                       ngspice cpu, 20 and 40 ps
+   ======  =====================  ===================================================  ===========================
+   tt      4 of 16                untrimmed offset 14 to 18 and 18 to 22 mV             1,544 and 1,200 s
+   ss      7 of 16                untrimmed offset -6 to -2 mV, code -5 to -4 with     1,539 and 960 s
+                                  the residual from 1.5 to 3.5 mV
+   ff      9 of 16                untrimmed offset -18 to -14 and 2 to -2 mV,           1,747 and 1,235 s
+                                  residual 0.5 to -1.5 mV
+   ======  =====================  ===================================================  ===========================
+
+   The settle times moved by no more than 0.01 ns, but the searches' decisions near their thresholds did, as with the 1 ns steps in the waits before (offset bench with the clock held in its waits). The bench keeps the 20 ps step (b627c70). A larger step in the waits alone was not tried.
