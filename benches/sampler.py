@@ -32,8 +32,12 @@ WAIT_SAMPLES = 8
 # the trim search decided while padcm still rose by 4 mV. With 16 its first decision follows 25.4 ns
 # after the switch, 1.23 times the 0.5 mV settle; each further sample costs a 1.6 ns period a run.
 CALIBRATION_WAIT_SAMPLES = 16
-# samples each trim code is held, the search deciding on the last of them
-TRIM_HOLD = 2
+# Samples each trim code is held, the search deciding on the last of them. A code change moves the charge
+# on trimp, the gate that the trim units share, and every unit's current then recovers with about 65 ns at
+# ss, so the search decides on a mirror about 2.2 codes from its settled value after a 16-code step with
+# one sample and 1.4 codes with two. A second sample does not remove that tail and costs six samples a run,
+# so each code is held one sample, as the search always was.
+TRIM_HOLD = 1
 # padcm, read at the sampling edges, may drift this much at code 0 over the DRIFT_SAMPLES sampling edges
 # that end with the trim search's first decision, about 1.2 time constants of its settling at ss (4 ns).
 # Over the search itself padcm follows the trim code, by 1.4 mV from code 0 to 16 with padcm settled
