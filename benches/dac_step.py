@@ -29,12 +29,16 @@ REST = 1.5e-6
 PRE_ROLL = 4
 TMAX = 5e-9
 # Inside a burst no time step may exceed this. With 5 ns steps on the clock's plateaus, the sampler
-# at ff and -40 C decided 1 and 0 at random over 300 to 350 mV at code 112, where 20 ps steps and
-# this pitch both give one clean flip at 358 mV.
-PITCH = 100e-12
+# at ff and -40 C decided 1 and 0 at random over 300 to 350 mV at code 112, where 20 ps steps and a
+# 100 ps pitch both give one clean flip at 358 mV. Every pitch point is a breakpoint that cuts the next
+# step to a tenth, and 400 ps gave the same settle times and decisions as 100 ps.
+PITCH = 400e-12
 DECISION_SETTLE = 0.75e-9
-# binary search of the sampler's threshold with the DAC settled, from its DC value
+# Binary searches of the sampler's threshold with the DAC settled, from its DC value. With the pads
+# 20 mV low the flip at code 112 lies 31 to 44 mV beyond the DAC, and with the pads at vdd/2 within
+# a few mV, where steps from 8 mV end on the same grid and gave the same flips at ss and -40 C.
 SEARCH_STEPS_MV = [32, 16, 8, 4, 2, 1, 0.5, 0.25]
+MIDDLE_STEPS_MV = [8, 4, 2, 1, 0.5, 0.25]
 SEARCH_START = 8
 FAR_CODES = (16, 48, 80, 112)
 ZERO_CODE = 64
@@ -62,16 +66,16 @@ def dc_thresholds(env, codes):
     return {int(code): value for code, value in rows}, cpu
 
 
-def sampler_threshold(env, code, dc, common_mode=None, name=None):
+def sampler_threshold(env, code, dc, common_mode=None, name=None, steps_mv=SEARCH_STEPS_MV):
     """Pad differential at which the sampler flips with the DAC settled at code, in volts.
 
     The flip moves with the pads' common mode against the DAC's, about 2 mV for each mV at
     code 112, so the far moves' decision check places its pads from a search at its own
     common mode and not from the DAC.
     """
-    opens = [edge_time(0, SEARCH_START + i) + WINDOW_OPEN for i in range(len(SEARCH_STEPS_MV))]
+    opens = [edge_time(0, SEARCH_START + i) + WINDOW_OPEN for i in range(len(steps_mv))]
     done = opens[-1] + PHASE_PERIOD
-    sar = [("acc", opens, SEARCH_STEPS_MV, SEARCH_STEPS_MV, (0.0, done + 1e-9))]
+    sar = [("acc", opens, steps_mv, steps_mv, (0.0, done + 1e-9))]
     name = name or f"search{code}"
     lines = circuit(env, [(0.0, 0.0)], [(0.0, 0.0)], [(0.0, 0.0)], [(0.0, dc[code])], sar=sar, clocks="ph0",
                     thr_codes=[(0.0, code)], common_mode=common_mode)
@@ -79,7 +83,7 @@ def sampler_threshold(env, code, dc, common_mode=None, name=None):
     cpu = run(env, name, lines, f"sampler threshold at dac code {code}")
     time, waves = read(os.path.join(env["SIGNOFF_DIR"], f"{name}.dat"), ["acc", "i_smp", "i_dac"])
     found = search_result(time, waves["acc"], done)
-    if abs(found) > 0.9 * sum(SEARCH_STEPS_MV) * 1e-3:
+    if abs(found) > 0.9 * sum(steps_mv) * 1e-3:
         raise BenchError(f"code {code}: the sampler's threshold lies {found * 1e3:+.1f} mV from the DAC's, at the "
                          f"end of the search")
     return dc[code] + found, cpu
@@ -176,7 +180,8 @@ def far_threshold_errors(env, dc):
     """
     flips, cpu = {}, 0.0
     for code in (ZERO_CODE, *FAR_CODES):
-        flips[code], search_cpu = sampler_threshold(env, code, dc, common_mode=env["vdd"] / 2, name=f"middle{code}")
+        flips[code], search_cpu = sampler_threshold(env, code, dc, common_mode=env["vdd"] / 2, name=f"middle{code}",
+                                                    steps_mv=MIDDLE_STEPS_MV)
         cpu += search_cpu
     errors, worst = measure.threshold_error({code: dc[code] * 1e3 for code in flips},
                                             {code: value * 1e3 for code, value in flips.items()}, FAR_CODES)
@@ -222,7 +227,7 @@ def main():
           f"two step runs in ngspice, cpu {cpu:.0f} s")
     print(f"the real sampler loads refp and refn; ph0 clocks it at 625 MHz from {PRE_ROLL} periods before each "
           f"window's end through the {CHECK_WORDS} checked word clocks (mon_phase 0), and its clock rests low in "
-          "between")
+          f"between; time steps are at most {PITCH * 1e12:.0f} ps inside those bursts and {TMAX * 1e9:g} ns outside")
     print("settle times run from the code change until the threshold averaged over a sampling period stays "
           "within half a code of the new code's DC value")
     print("in the checked words the pads sit one code beyond the new threshold on the side the threshold comes "
@@ -236,6 +241,8 @@ def main():
           f"{', '.join(map(str, FAR_CODES))} and the pads at vdd/2; the model takes the DAC's DC value plus the "
           f"threshold at code {ZERO_CODE}, and far_threshold_error_mv is the largest difference, at code {worst_code}; "
           "flip_from_dac_mv_112 is the search with the pads 20 mV lower")
+    print(f"each search decides from clock period {SEARCH_START + 1} on, in steps from {SEARCH_STEPS_MV[0]:g} mV "
+          f"(pads 20 mV low) or {MIDDLE_STEPS_MV[0]:g} mV (pads at vdd/2) down to {SEARCH_STEPS_MV[-1]:g} mV")
     for name in RUNS:
         worst = figures.pop(f"{name}_worst")
         print(f"{name}: the {worst} step settles last")

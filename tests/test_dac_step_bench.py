@@ -67,3 +67,31 @@ def test_ph0_bursts_run_the_clock_inside_and_cap_the_step():
     assert rises[0] == pytest.approx(sampler_deck.edge_time(0, 6) + sampler_deck.EDGE)
     assert rises[-1] + sampler_deck.PHASE_PERIOD - sampler_deck.EDGE <= 20e-9
     assert values[0] == 0 and values[-1] == 0
+
+
+def binary_search(threshold, steps_mv):
+    found = 0.0
+    for step in steps_mv:
+        found += -step if found > threshold else step
+    return found
+
+
+def test_middle_search_lands_where_the_full_search_does():
+    # an ideal sampler at every threshold the middle search may report, off and on its decision points
+    reach = 0.9 * sum(bench.MIDDLE_STEPS_MV)
+    for threshold in np.arange(-reach, reach, 0.0625):
+        middle = binary_search(threshold, bench.MIDDLE_STEPS_MV)
+        assert middle == binary_search(threshold, bench.SEARCH_STEPS_MV)
+        assert abs(middle - threshold) <= bench.MIDDLE_STEPS_MV[-1]
+    assert bench.MIDDLE_STEPS_MV[-1] == bench.SEARCH_STEPS_MV[-1]
+
+
+def test_bench_pitch_leaves_a_point_inside_every_plateau():
+    deck = importlib.util.spec_from_file_location("sampler_deck", ROOT / "benches/sampler_deck.py")
+    sampler_deck = importlib.util.module_from_spec(deck)
+    deck.loader.exec_module(sampler_deck)
+    points = sampler_deck.burst_points([(10e-9, 30e-9)], 1.2, pitch=bench.PITCH)
+    times = np.array([time for time, _ in points])
+    inside = times[times > 10e-9]
+    assert np.max(np.diff(inside)) <= bench.PITCH + 1e-15
+    assert bench.PITCH < sampler_deck.PHASE_PERIOD / 2 - sampler_deck.EDGE
