@@ -31,12 +31,12 @@ TMAX = 5e-9
 # Inside a burst no time step may exceed this. With 5 ns steps on the clock's plateaus, the sampler
 # at ff and -40 C decided 1 and 0 at random over 300 to 350 mV at code 112, where 20 ps steps and a
 # 100 ps pitch both give one clean flip at 358 mV. Every pitch point is a breakpoint that cuts the next
-# step to a tenth, and 400 ps gave the same settle times and decisions as 100 ps.
+# step to a tenth, and 400 ps gave the same settle times and decisions as 100 ps at every corner.
 PITCH = 400e-12
 DECISION_SETTLE = 0.75e-9
 # Binary searches of the sampler's threshold with the DAC settled, from its DC value. With the pads
 # 20 mV low the flip at code 112 lies 31 to 44 mV beyond the DAC, and with the pads at vdd/2 within
-# a few mV, where steps from 8 mV end on the same grid and gave the same flips at ss and -40 C.
+# a few mV, where steps from 8 mV end on the same grid and gave the same flips at every corner.
 SEARCH_STEPS_MV = [32, 16, 8, 4, 2, 1, 0.5, 0.25]
 MIDDLE_STEPS_MV = [8, 4, 2, 1, 0.5, 0.25]
 SEARCH_START = 8
