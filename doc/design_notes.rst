@@ -371,3 +371,45 @@ RLM after trim at ff on the extracted driver
 
 Operating point at the pads on the extracted driver
    With the lsb unit resized, the lane at tt stopped at its operating point ("timestep too small", trouble at the pad's esd diode), with the same codes (15/15) that had run before; in the clean-clone CI run of 26ecdee the model bench's block runs under the lsb_source_fingers fault stopped the same way, so the fault counted as not caught. Scratch copies of the deck (not kept) failed with more dc iterations and with a larger gmin, and passed with the pads given a starting guess. The lane deck and the model's lane-like block run now set ``.nodeset v(txp)={vdd/2} v(txn)={vdd/2}``; the solution is the same, and the clean-clone run of 85f6d0b reproduced the lane's figures of 26ecdee at every corner.
+
+DAC step bench run time
+-----------------------
+
+Cost and the cuts kept
+   The ``dac_step`` bench took 3,023 CPU s of ngspice over its six points in the CI run of 05ec70c (schematic), about half of it in six threshold searches of 28 ns, clocked throughout at a 20 ps step, and the rest in the far and scan step runs. Each cut was held to the figures of that run: equal decisions, settle times within 0.2 ns, thresholds and pad placements within 0.25 mV. Two cuts were kept. The ph0 bursts of the step runs carry a pitch point every 400 ps instead of every 100 ps, because every point is a breakpoint after which ngspice cuts its step to a tenth. The four far-code searches with the pads at vdd/2 start from 8 mV steps instead of 32 mV, which end on the same 0.25 mV grid and take two decisions fewer. The search at code 112 with the pads 20 mV low still starts from 32 mV, because its flip lies 31 to 44 mV beyond the DAC. With both cuts (``signoff sim`` at 47ef0e0, schematic) the six points took 2,402 CPU s, 79 % of before, on the same machine, and every figure stayed within those tolerances:
+
+   ==========================  ===============  ==============  ===============  ===================  ===============  ===============
+   figure                      tt -40 C         tt 105 C        ss -40 C         ss 105 C             ff -40 C         ff 105 C
+   ==========================  ===============  ==============  ===============  ===================  ===============  ===============
+   flip_from_dac_mv_112        -38.75           -33.25          -40.25           -36.75               -35.25           -30.75
+   threshold_mv_64             -0.25            -0.25           0.25             -0.2315 / -0.2468    -0.25            -0.25
+   far_threshold_error_mv_16   0.5              0.5             0.5              0.9815 / 0.9968      0.5              0.5
+   far_threshold_error_mv_48   0.5              0.5             0.5              0.4815 / 0.4968      0.5              0.5
+   far_threshold_error_mv_80   0                0               -0.9999 / -1     -0.0185 / -0.003216  0                0
+   far_threshold_error_mv_112  0                0               -1               -0.5185 / -0.5032    0                0
+   far_threshold_error_mv      0.5              0.5             -1               0.9815 / 0.9968      0.5              0.5
+   far_up_settle_ns            548.3            562.9           653.9            671.6                452.1            463.8
+   far_up_decision_errors      0                0               0                0                    0                0
+   far_up_pad_from_flip_mv     -6.37 / -6.387   -6.425 / -6.42  -6.048 / -6.037  -6.076 / -6.064      -6.723 / -6.826  -6.821 / -6.914
+   far_down_settle_ns          547.9            562.5           653.5            671.2                451.6            463.6
+   far_down_decision_errors    0                0               0                0                    0                0
+   far_down_pad_from_flip_mv   6.366 / 6.397    6.424 / 6.419   6.042 / 6.008    6.073 / 6.063        6.722 / 6.804    6.878 / 6.919
+   far_window_ns               1229             1229            1229             1229                 1229             1229
+   scan_up_settle_ns           118.7            129             113.7            125.3                109.2            142.9
+   scan_up_decision_errors     0                0               0                0                    0                0
+   scan_up_pad_from_flip_mv    -6.247 / -6.246  -6.245          -5.935 / -5.936  -5.934               -6.558 / -6.549  -6.549 / -6.545
+   scan_down_settle_ns         170.4            180.8           175.3            190.8                154.3            175.2
+   scan_window_ns              307.2            307.2           307.2            307.2                307.2            307.2
+   settle_margin_ns            680.5            665.9           574.9            557.2                776.7            765
+   scan_settle_margin_ns       136.8            126.4           131.9            116.4                152.9            132
+   decision_errors             0                0               0                0                    0                0
+   cpu_s                       535 / 419        507 / 393       500 / 387        467 / 379            528 / 444        486 / 380
+   ==========================  ===============  ==============  ===============  ===================  ===============  ===============
+
+   A cell with two values gives before / after. The largest change is 0.10 mV in the far moves' pad placement at ff and -40 C.
+
+Cuts not kept
+   A search pre-roll of 2 periods instead of 8 moved the flips at ss and -40 C: flip_from_dac_mv_112 read -41.25 mV against -40.25, and far_threshold_error_mv_16 1.5 mV against 0.5 (1.0 with the 20 ps step kept). A 40 ps step in the searches with the 8-period pre-roll read -40.75 mV at code 112 against -40.25, and -1.25 against -0.75 mV for the search at code 112 with the pads at vdd/2 (scratch runs of the bench's search deck at ss and -40 C, schematic, not kept). Both miss the 0.25 mV tolerance, so the searches keep their 8 periods and the 20 ps step.
+
+The searches start before the DAC has settled
+   The pre-roll cut failed because the searches do not start from rest. When the sampler's clock starts, its kickback lifts the common mode of refp and refn, averaged over a sampling period, by 3.6 mV within two periods, and the string pulls it back with a time constant of 122 ns, while the differential stays within 0.26 mV of the DC value. The flip at the far codes moves by about 2 mV for each mV of that common mode, so the far-code thresholds follow the length of the pre-roll. At ss and -40 C with the pads at vdd/2, the flip at code 112 lay -0.75 mV from the DAC after 8 periods (as in the bench), +0.75 mV after 32 and +2.25 mV after 64, with the common mode still 1.6 mV high, and code 16 mirrored it, while code 64 stayed at +0.25 mV (scratch runs of the search deck on the schematic of 05ec70c, not kept; a run of 250 periods stopped at 130 ns with a time step too small at the pad supply). Extrapolated to a settled common mode, the far-code error at ss and -40 C would be about +5 mV, outside the 3.125 mV of row dac_far_threshold. That was not run. The bench has no check that the DAC's common mode has settled before the first decision, and a search that starts from rest needs several hundred nanoseconds of clocking or a start that is already at rest, which costs more than the cuts above save.
