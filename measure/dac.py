@@ -106,3 +106,34 @@ def threshold_error(dac, flips, codes, zero=64):
     errors = {code: float(flips[code]) - float(dac[code]) - offset for code in codes}
     worst = max(codes, key=lambda code: abs(errors[code]))
     return errors, worst
+
+
+def common_mode_drift(time, positive, negative, decision, period, periods=4):
+    """Change of the common mode (positive + negative) / 2, averaged over a period, before decision.
+
+    Returns the mean over the period that ends at decision less the mean over the period that
+    ends periods earlier, in volts. A ripple that repeats each period drops out of both means.
+    """
+    time, positive = trace(time, positive, "positive", strict=False)
+    _, negative = trace(time, negative, "negative", strict=False)
+    if not (isinstance(periods, int) and periods > 0):
+        raise ValueError(f"common-mode drift: the span must be a positive whole number of periods, not {periods}")
+    if not period > 0:
+        raise ValueError("common-mode drift: the period must be positive")
+    earliest = decision - (periods + 1) * period
+    if not (np.isfinite(decision) and time[0] <= earliest and decision <= time[-1]):
+        raise ValueError(f"common-mode drift: the record from {time[0]:.4g} to {time[-1]:.4g} s does not cover "
+                         f"{periods + 1} periods before the decision at {decision:.4g} s")
+    ends, means = sliding_mean(time, (positive + negative) / 2, period)
+    return float(np.interp(decision, ends, means) - np.interp(decision - periods * period, ends, means))
+
+
+def worst_drift(drifts):
+    """Key and value of the drift with the largest magnitude, sign kept."""
+    if not drifts:
+        raise ValueError("worst drift: no drifts given")
+    for name, value in drifts.items():
+        if not np.isfinite(float(value)):
+            raise ValueError(f"worst drift: the drift of {name} is {value}")
+    name = max(drifts, key=lambda key: abs(float(drifts[key])))
+    return name, float(drifts[name])

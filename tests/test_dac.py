@@ -194,3 +194,76 @@ def test_threshold_error_missing_or_garbled_input_fails(change):
 def test_threshold_error_without_codes_fails():
     with pytest.raises(ValueError):
         dac.threshold_error(DAC_MV, DAC_MV, [])
+
+
+TAU = 122e-9
+DECISION = 13.8e-9
+
+
+def reference_pair(lift, tau=TAU, ripple=3e-3):
+    # common mode at rest plus a lift that decays, a kickback ripple once a period and a moving differential
+    time = np.arange(0.0, 16e-9, 1e-12)
+    common = 0.6 + lift * np.exp(-time / tau) + ripple * np.sin(2 * np.pi * time / PERIOD)
+    differential = 0.2 + 1e-3 * time / 16e-9
+    return time, common + differential / 2, common - differential / 2
+
+
+def expected_drift(lift, periods, tau=TAU):
+    scale = lift * tau / PERIOD * (np.exp(PERIOD / tau) - 1)
+    return scale * (np.exp(-DECISION / tau) - np.exp(-(DECISION - periods * PERIOD) / tau))
+
+
+@pytest.mark.parametrize("lift", [1.7e-3, -1.7e-3])
+@pytest.mark.parametrize("periods", [4, 7])
+def test_common_mode_drift_of_a_decaying_lift(lift, periods):
+    time, refp, refn = reference_pair(lift)
+    drift = dac.common_mode_drift(time, refp, refn, DECISION, PERIOD, periods)
+    assert drift == pytest.approx(expected_drift(lift, periods), rel=0.01)
+    assert np.sign(drift) == -np.sign(lift)
+
+
+def test_common_mode_drift_near_the_bench_figure():
+    time, refp, refn = reference_pair(1.7e-3)
+    assert dac.common_mode_drift(time, refp, refn, DECISION, PERIOD) * 1e3 == pytest.approx(-0.0826, abs=0.002)
+
+
+def test_flat_common_mode_has_no_drift():
+    time, refp, refn = reference_pair(0.0)
+    assert abs(dac.common_mode_drift(time, refp, refn, DECISION, PERIOD)) < 1e-7
+
+
+@pytest.mark.parametrize("change", [
+    lambda t, p, n: (t, p, n[:-1]),
+    lambda t, p, n: (t, np.where(t > 10e-9, np.nan, p), n),
+    lambda t, p, n: (t[::-1], p, n),
+    lambda t, p, n: (t[t > 8e-9], p[t > 8e-9], n[t > 8e-9]),
+    lambda t, p, n: (t[t < 12e-9], p[t < 12e-9], n[t < 12e-9]),
+    lambda t, p, n: (t, p, "garbled"),
+])
+def test_common_mode_drift_missing_or_garbled_input_fails(change):
+    time, refp, refn = change(*reference_pair(1.7e-3))
+    with pytest.raises(ValueError):
+        dac.common_mode_drift(time, refp, refn, DECISION, PERIOD)
+
+
+@pytest.mark.parametrize("periods", [0, -4, 2.5])
+def test_common_mode_drift_needs_whole_periods(periods):
+    time, refp, refn = reference_pair(1.7e-3)
+    with pytest.raises(ValueError):
+        dac.common_mode_drift(time, refp, refn, DECISION, PERIOD, periods)
+
+
+@pytest.mark.parametrize("drifts, expected", [
+    ({16: -0.05e-3, 48: 0.02e-3, 80: 0.03e-3, 112: -0.09e-3}, (112, -0.09e-3)),
+    ({16: -0.09e-3, 48: 0.02e-3, 80: 0.03e-3, 112: -0.05e-3}, (16, -0.09e-3)),
+    ({16: -0.05e-3, 48: 0.07e-3, 80: 0.01e-3, 112: 0.0}, (48, 0.07e-3)),
+    ({16: 0.0, 48: 0.01e-3, 80: 0.07e-3, 112: -0.05e-3}, (80, 0.07e-3)),
+])
+def test_worst_drift_by_magnitude_with_its_sign(drifts, expected):
+    assert dac.worst_drift(drifts) == expected
+
+
+@pytest.mark.parametrize("drifts", [{}, {16: 0.0, 112: float("nan")}, {16: "garbled"}])
+def test_worst_drift_missing_or_garbled_fails(drifts):
+    with pytest.raises(ValueError):
+        dac.worst_drift(drifts)
