@@ -222,9 +222,10 @@ def test_common_mode_drift_of_a_decaying_lift(lift, periods):
     assert np.sign(drift) == -np.sign(lift)
 
 
-def test_common_mode_drift_near_the_bench_figure():
-    time, refp, refn = reference_pair(1.7e-3)
-    assert dac.common_mode_drift(time, refp, refn, DECISION, PERIOD) * 1e3 == pytest.approx(-0.0826, abs=0.002)
+def test_common_mode_drift_by_hand():
+    # 3.6 mV * (exp(-13.8 / 122) - exp(-7.4 / 122)), and the period mean adds 0.7 %
+    time, refp, refn = reference_pair(3.6e-3)
+    assert dac.common_mode_drift(time, refp, refn, DECISION, PERIOD) * 1e3 == pytest.approx(-0.1743, abs=0.002)
 
 
 def test_flat_common_mode_has_no_drift():
