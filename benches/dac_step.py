@@ -40,6 +40,12 @@ DECISION_SETTLE = 0.75e-9
 SEARCH_STEPS_MV = [32, 16, 8, 4, 2, 1, 0.5, 0.25]
 MIDDLE_STEPS_MV = [8, 4, 2, 1, 0.5, 0.25]
 SEARCH_START = 8
+# The sampler's kickback lifts the DAC's common mode when its clock starts, and the string pulls it
+# back over about 120 ns, while a far-code flip moves about 2 mV for each mV of it. A drift above
+# 31 uV over the 4 periods before a search's first decision moves that flip by a quarter of the
+# 0.25 mV grid in about as long as the search's own decisions take.
+DRIFT_PERIODS = 4
+DRIFT_TOLERANCE = 0.25e-3 / 4 / 2
 FAR_CODES = (16, 48, 80, 112)
 ZERO_CODE = 64
 WAVES = ["refp", "refn", "xsmp.sclk", "xsmp.dq", "th0", "th6", "inp", "inn"]
@@ -67,7 +73,8 @@ def dc_thresholds(env, codes):
 
 
 def sampler_threshold(env, code, dc, common_mode=None, name=None, steps_mv=SEARCH_STEPS_MV):
-    """Pad differential at which the sampler flips with the DAC settled at code, in volts.
+    """Pad differential at which the sampler flips with the DAC at code, and the drift of the DAC's
+    common mode before the first decision (see measure.common_mode_drift), both in volts.
 
     The flip moves with the pads' common mode against the DAC's, about 2 mV for each mV at
     code 112, so the far moves' decision check places its pads from a search at its own
@@ -79,14 +86,16 @@ def sampler_threshold(env, code, dc, common_mode=None, name=None, steps_mv=SEARC
     name = name or f"search{code}"
     lines = circuit(env, [(0.0, 0.0)], [(0.0, 0.0)], [(0.0, 0.0)], [(0.0, dc[code])], sar=sar, clocks="ph0",
                     thr_codes=[(0.0, code)], common_mode=common_mode)
-    lines += control(done + 0.2e-9, f"{name}.dat", ["acc"])
+    lines += control(done + 0.2e-9, f"{name}.dat", ["acc", "refp", "refn"])
     cpu = run(env, name, lines, f"sampler threshold at dac code {code}")
-    time, waves = read(os.path.join(env["SIGNOFF_DIR"], f"{name}.dat"), ["acc", "i_smp", "i_dac"])
+    time, waves = read(os.path.join(env["SIGNOFF_DIR"], f"{name}.dat"), ["acc", "refp", "refn", "i_smp", "i_dac"])
+    drift = measure.common_mode_drift(time, waves["refp"], waves["refn"], edge_time(0, SEARCH_START), PHASE_PERIOD,
+                                      DRIFT_PERIODS)
     found = search_result(time, waves["acc"], done)
     if abs(found) > 0.9 * sum(steps_mv) * 1e-3:
         raise BenchError(f"code {code}: the sampler's threshold lies {found * 1e3:+.1f} mV from the DAC's, at the "
                          f"end of the search")
-    return dc[code] + found, cpu
+    return dc[code] + found, drift, cpu
 
 
 def schedule(name, steps, window, dc, flips):
@@ -178,14 +187,14 @@ def far_threshold_errors(env, dc):
 
     The driver's common-mode loop holds the pads at vdd/2, where the DAC's outputs sit too.
     """
-    flips, cpu = {}, 0.0
+    flips, drifts, cpu = {}, {}, 0.0
     for code in (ZERO_CODE, *FAR_CODES):
-        flips[code], search_cpu = sampler_threshold(env, code, dc, common_mode=env["vdd"] / 2, name=f"middle{code}",
-                                                    steps_mv=MIDDLE_STEPS_MV)
+        flips[code], drifts[code], search_cpu = sampler_threshold(env, code, dc, common_mode=env["vdd"] / 2,
+                                                                  name=f"middle{code}", steps_mv=MIDDLE_STEPS_MV)
         cpu += search_cpu
     errors, worst = measure.threshold_error({code: dc[code] * 1e3 for code in flips},
                                             {code: value * 1e3 for code, value in flips.items()}, FAR_CODES)
-    return errors, worst, (flips[ZERO_CODE] - dc[ZERO_CODE]) * 1e3, cpu
+    return errors, worst, (flips[ZERO_CODE] - dc[ZERO_CODE]) * 1e3, drifts, cpu
 
 
 def main():
@@ -201,15 +210,22 @@ def main():
     # here and is mirror-symmetric, and searches at codes 16 and 112 agreed within their 0.25 mV at
     # every corner and both temperatures, so code 16 takes the mirror of the search at 112.
     flips = dict(dc)
-    flips[112], search_cpu = sampler_threshold(env, 112, dc)
+    flips[112], low_drift, search_cpu = sampler_threshold(env, 112, dc)
     flips[16] = dc[16] - (flips[112] - dc[112])
     cpu += search_cpu
     figures["flip_from_dac_mv_112"] = (flips[112] - dc[112]) * 1e3
-    errors_mv, worst_code, zero_mv, far_cpu = far_threshold_errors(env, dc)
+    errors_mv, worst_code, zero_mv, drifts, far_cpu = far_threshold_errors(env, dc)
     cpu += far_cpu
     figures["threshold_mv_64"] = zero_mv
-    figures.update({f"far_threshold_error_mv_{code}": value for code, value in errors_mv.items()})
-    figures["far_threshold_error_mv"] = errors_mv[worst_code]
+    drift_code, drift = measure.worst_drift({code: drifts[code] for code in FAR_CODES})
+    settled = abs(drift) <= DRIFT_TOLERANCE
+    if settled:
+        figures.update({f"far_threshold_error_mv_{code}": value for code, value in errors_mv.items()})
+        figures["far_threshold_error_mv"] = errors_mv[worst_code]
+    figures.update({f"far_cm_drift_mv_{code}": drifts[code] * 1e3 for code in FAR_CODES})
+    figures["far_cm_drift_mv"] = drift * 1e3
+    figures["threshold_64_cm_drift_mv"] = drifts[ZERO_CODE] * 1e3
+    figures["flip_112_cm_drift_mv"] = low_drift * 1e3
     errors = 0
     for name, (words_name, steps) in RUNS.items():
         found, window, wrong, run_cpu = step_run(env, name, words_name, steps, dc, flips)
@@ -243,6 +259,14 @@ def main():
           "flip_from_dac_mv_112 is the search with the pads 20 mV lower")
     print(f"each search decides from clock period {SEARCH_START + 1} on, in steps from {SEARCH_STEPS_MV[0]:g} mV "
           f"(pads 20 mV low) or {MIDDLE_STEPS_MV[0]:g} mV (pads at vdd/2) down to {SEARCH_STEPS_MV[-1]:g} mV")
+    print(f"far_cm_drift_mv is the change of the DAC's common mode (refp + refn) / 2, averaged over a clock period, "
+          f"over the {DRIFT_PERIODS} periods before each far-code search's first decision, the largest of the four "
+          f"(at code {drift_code}); threshold_64_cm_drift_mv and flip_112_cm_drift_mv are the same for the search at "
+          f"code {ZERO_CODE} and the one with the pads 20 mV low")
+    if not settled:
+        print(f"far_threshold_error_mv is not given: the far-code searches decided before the DAC's common mode had "
+              f"settled, with a drift of {drift * 1e3:+.4f} mV at code {drift_code} against "
+              f"{DRIFT_TOLERANCE * 1e3:.4f} mV")
     for name in RUNS:
         worst = figures.pop(f"{name}_worst")
         print(f"{name}: the {worst} step settles last")
