@@ -42,8 +42,8 @@ MIDDLE_STEPS_MV = [8, 4, 2, 1, 0.5, 0.25]
 SEARCH_START = 8
 # The sampler's kickback lifts the DAC's common mode when its clock starts, and the string pulls it
 # back over about 120 ns, while a far-code flip moves about 2 mV for each mV of it. A drift above
-# 31 uV over the 4 periods before a search's first decision moves that flip by a quarter of the
-# 0.25 mV grid in about as long as the search's own decisions take.
+# 31 uV over the 4 periods before a search's first decision moves that flip by more than a quarter
+# of the 0.25 mV grid in less time than the search's own six decisions take.
 DRIFT_PERIODS = 4
 DRIFT_TOLERANCE = 0.25e-3 / 4 / 2
 FAR_CODES = (16, 48, 80, 112)
