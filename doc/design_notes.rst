@@ -413,3 +413,6 @@ Cuts not kept
 
 The searches start before the DAC has settled
    The pre-roll cut failed because the searches do not start from rest. When the sampler's clock starts, its kickback lifts the common mode of refp and refn, averaged over a sampling period, by 3.6 mV within two periods, and the string pulls it back with a time constant of 122 ns, while the differential stays within 0.26 mV of the DC value. The flip at the far codes moves by about 2 mV for each mV of that common mode, so the far-code thresholds follow the length of the pre-roll. At ss and -40 C with the pads at vdd/2, the flip at code 112 lay -0.75 mV from the DAC after 8 periods (as in the bench), +0.75 mV after 32 and +2.25 mV after 64, with the common mode still 1.6 mV high, and code 16 mirrored it, while code 64 stayed at +0.25 mV (scratch runs of the search deck on the schematic of 05ec70c, not kept; a run of 250 periods stopped at 130 ns with a time step too small at the pad supply). Extrapolated to a settled common mode, the far-code error at ss and -40 C would be about +5 mV, outside the 3.125 mV of row dac_far_threshold. That was not run. The bench has no check that the DAC's common mode has settled before the first decision, and a search that starts from rest needs several hundred nanoseconds of clocking or a start that is already at rest, which costs more than the cuts above save.
+
+The far-code error is withheld
+   The bench now reads the drift of the DAC's common mode, averaged over a clock period, over the 4 periods before each search's first decision. A far-code flip moves about 2 mV for each mV of that common mode, so a drift above 0.031 mV moves it by a quarter of the 0.25 mV search grid. With ``signoff sim`` at ss (schematic, the bench of 705dbc6) the worst of the four far-code searches with the pads at vdd/2 drifted -0.195 mV at -40 C and -0.208 mV at 105 C, both at code 112, and the searches at code 64 (-0.142 and -0.179 mV) and with the pads 20 mV low (-0.198 and -0.210 mV) drifted as much. At tt the worst far-code drift was -0.292 mV at -40 C and -0.286 mV at 105 C, and at ff -0.424 and -0.405 mV, again at code 112. The bench therefore prints no ``far_threshold_error_mv`` until the far-code searches start from a settled common mode, and every other figure of those runs equals the runs at 47ef0e0 in the table above.
