@@ -29,13 +29,23 @@ REST = 1.5e-6
 PRE_ROLL = 4
 TMAX = 5e-9
 # Inside a burst no time step may exceed this. With 5 ns steps on the clock's plateaus, the sampler
-# at ff and -40 C decided 1 and 0 at random over 300 to 350 mV at code 112, where 20 ps steps and
-# this pitch both give one clean flip at 358 mV.
-PITCH = 100e-12
+# at ff and -40 C decided 1 and 0 at random over 300 to 350 mV at code 112, where 20 ps steps and a
+# 100 ps pitch both give one clean flip at 358 mV. Every pitch point is a breakpoint that cuts the next
+# step to a tenth, and 400 ps gave the same settle times and decisions as 100 ps at every corner.
+PITCH = 400e-12
 DECISION_SETTLE = 0.75e-9
-# binary search of the sampler's threshold with the DAC settled, from its DC value
+# Binary searches of the sampler's threshold with the DAC settled, from its DC value. With the pads
+# 20 mV low the flip at code 112 lies 31 to 44 mV beyond the DAC, and with the pads at vdd/2 within
+# a few mV, where steps from 8 mV end on the same grid and gave the same flips at every corner.
 SEARCH_STEPS_MV = [32, 16, 8, 4, 2, 1, 0.5, 0.25]
+MIDDLE_STEPS_MV = [8, 4, 2, 1, 0.5, 0.25]
 SEARCH_START = 8
+# The sampler's kickback lifts the DAC's common mode when its clock starts, and the string pulls it
+# back over about 120 ns, while a far-code flip moves about 2 mV for each mV of it. A drift above
+# 31 uV over the 4 periods before a search's first decision moves that flip by more than a quarter
+# of the 0.25 mV grid in less time than the search's own six decisions take.
+DRIFT_PERIODS = 4
+DRIFT_TOLERANCE = 0.25e-3 / 4 / 2
 FAR_CODES = (16, 48, 80, 112)
 ZERO_CODE = 64
 WAVES = ["refp", "refn", "xsmp.sclk", "xsmp.dq", "th0", "th6", "inp", "inn"]
@@ -62,27 +72,30 @@ def dc_thresholds(env, codes):
     return {int(code): value for code, value in rows}, cpu
 
 
-def sampler_threshold(env, code, dc, common_mode=None, name=None):
-    """Pad differential at which the sampler flips with the DAC settled at code, in volts.
+def sampler_threshold(env, code, dc, common_mode=None, name=None, steps_mv=SEARCH_STEPS_MV):
+    """Pad differential at which the sampler flips with the DAC at code, and the drift of the DAC's
+    common mode before the first decision (see measure.common_mode_drift), both in volts.
 
     The flip moves with the pads' common mode against the DAC's, about 2 mV for each mV at
     code 112, so the far moves' decision check places its pads from a search at its own
     common mode and not from the DAC.
     """
-    opens = [edge_time(0, SEARCH_START + i) + WINDOW_OPEN for i in range(len(SEARCH_STEPS_MV))]
+    opens = [edge_time(0, SEARCH_START + i) + WINDOW_OPEN for i in range(len(steps_mv))]
     done = opens[-1] + PHASE_PERIOD
-    sar = [("acc", opens, SEARCH_STEPS_MV, SEARCH_STEPS_MV, (0.0, done + 1e-9))]
+    sar = [("acc", opens, steps_mv, steps_mv, (0.0, done + 1e-9))]
     name = name or f"search{code}"
     lines = circuit(env, [(0.0, 0.0)], [(0.0, 0.0)], [(0.0, 0.0)], [(0.0, dc[code])], sar=sar, clocks="ph0",
                     thr_codes=[(0.0, code)], common_mode=common_mode)
-    lines += control(done + 0.2e-9, f"{name}.dat", ["acc"])
+    lines += control(done + 0.2e-9, f"{name}.dat", ["acc", "refp", "refn"])
     cpu = run(env, name, lines, f"sampler threshold at dac code {code}")
-    time, waves = read(os.path.join(env["SIGNOFF_DIR"], f"{name}.dat"), ["acc", "i_smp", "i_dac"])
+    time, waves = read(os.path.join(env["SIGNOFF_DIR"], f"{name}.dat"), ["acc", "refp", "refn", "i_smp", "i_dac"])
+    drift = measure.common_mode_drift(time, waves["refp"], waves["refn"], edge_time(0, SEARCH_START), PHASE_PERIOD,
+                                      DRIFT_PERIODS)
     found = search_result(time, waves["acc"], done)
-    if abs(found) > 0.9 * sum(SEARCH_STEPS_MV) * 1e-3:
+    if abs(found) > 0.9 * sum(steps_mv) * 1e-3:
         raise BenchError(f"code {code}: the sampler's threshold lies {found * 1e3:+.1f} mV from the DAC's, at the "
                          f"end of the search")
-    return dc[code] + found, cpu
+    return dc[code] + found, drift, cpu
 
 
 def schedule(name, steps, window, dc, flips):
@@ -174,13 +187,14 @@ def far_threshold_errors(env, dc):
 
     The driver's common-mode loop holds the pads at vdd/2, where the DAC's outputs sit too.
     """
-    flips, cpu = {}, 0.0
+    flips, drifts, cpu = {}, {}, 0.0
     for code in (ZERO_CODE, *FAR_CODES):
-        flips[code], search_cpu = sampler_threshold(env, code, dc, common_mode=env["vdd"] / 2, name=f"middle{code}")
+        flips[code], drifts[code], search_cpu = sampler_threshold(env, code, dc, common_mode=env["vdd"] / 2,
+                                                                  name=f"middle{code}", steps_mv=MIDDLE_STEPS_MV)
         cpu += search_cpu
     errors, worst = measure.threshold_error({code: dc[code] * 1e3 for code in flips},
                                             {code: value * 1e3 for code, value in flips.items()}, FAR_CODES)
-    return errors, worst, (flips[ZERO_CODE] - dc[ZERO_CODE]) * 1e3, cpu
+    return errors, worst, (flips[ZERO_CODE] - dc[ZERO_CODE]) * 1e3, drifts, cpu
 
 
 def main():
@@ -196,15 +210,22 @@ def main():
     # here and is mirror-symmetric, and searches at codes 16 and 112 agreed within their 0.25 mV at
     # every corner and both temperatures, so code 16 takes the mirror of the search at 112.
     flips = dict(dc)
-    flips[112], search_cpu = sampler_threshold(env, 112, dc)
+    flips[112], low_drift, search_cpu = sampler_threshold(env, 112, dc)
     flips[16] = dc[16] - (flips[112] - dc[112])
     cpu += search_cpu
     figures["flip_from_dac_mv_112"] = (flips[112] - dc[112]) * 1e3
-    errors_mv, worst_code, zero_mv, far_cpu = far_threshold_errors(env, dc)
+    errors_mv, worst_code, zero_mv, drifts, far_cpu = far_threshold_errors(env, dc)
     cpu += far_cpu
     figures["threshold_mv_64"] = zero_mv
-    figures.update({f"far_threshold_error_mv_{code}": value for code, value in errors_mv.items()})
-    figures["far_threshold_error_mv"] = errors_mv[worst_code]
+    drift_code, drift = measure.worst_drift({code: drifts[code] for code in FAR_CODES})
+    settled = abs(drift) <= DRIFT_TOLERANCE
+    if settled:
+        figures.update({f"far_threshold_error_mv_{code}": value for code, value in errors_mv.items()})
+        figures["far_threshold_error_mv"] = errors_mv[worst_code]
+    figures.update({f"far_cm_drift_mv_{code}": drifts[code] * 1e3 for code in FAR_CODES})
+    figures["far_cm_drift_mv"] = drift * 1e3
+    figures["threshold_64_cm_drift_mv"] = drifts[ZERO_CODE] * 1e3
+    figures["flip_112_cm_drift_mv"] = low_drift * 1e3
     errors = 0
     for name, (words_name, steps) in RUNS.items():
         found, window, wrong, run_cpu = step_run(env, name, words_name, steps, dc, flips)
@@ -222,7 +243,7 @@ def main():
           f"two step runs in ngspice, cpu {cpu:.0f} s")
     print(f"the real sampler loads refp and refn; ph0 clocks it at 625 MHz from {PRE_ROLL} periods before each "
           f"window's end through the {CHECK_WORDS} checked word clocks (mon_phase 0), and its clock rests low in "
-          "between")
+          f"between; time steps are at most {PITCH * 1e12:.0f} ps inside those bursts and {TMAX * 1e9:g} ns outside")
     print("settle times run from the code change until the threshold averaged over a sampling period stays "
           "within half a code of the new code's DC value")
     print("in the checked words the pads sit one code beyond the new threshold on the side the threshold comes "
@@ -236,6 +257,16 @@ def main():
           f"{', '.join(map(str, FAR_CODES))} and the pads at vdd/2; the model takes the DAC's DC value plus the "
           f"threshold at code {ZERO_CODE}, and far_threshold_error_mv is the largest difference, at code {worst_code}; "
           "flip_from_dac_mv_112 is the search with the pads 20 mV lower")
+    print(f"each search decides from clock period {SEARCH_START + 1} on, in steps from {SEARCH_STEPS_MV[0]:g} mV "
+          f"(pads 20 mV low) or {MIDDLE_STEPS_MV[0]:g} mV (pads at vdd/2) down to {SEARCH_STEPS_MV[-1]:g} mV")
+    print(f"far_cm_drift_mv is the change of the DAC's common mode (refp + refn) / 2, averaged over a clock period, "
+          f"over the {DRIFT_PERIODS} periods before each far-code search's first decision, the largest of the four "
+          f"(at code {drift_code}); threshold_64_cm_drift_mv and flip_112_cm_drift_mv are the same for the search at "
+          f"code {ZERO_CODE} and the one with the pads 20 mV low")
+    if not settled:
+        print(f"far_threshold_error_mv is not given: the far-code searches decided before the DAC's common mode had "
+              f"settled, with a drift of {drift * 1e3:+.4f} mV at code {drift_code} against "
+              f"{DRIFT_TOLERANCE * 1e3:.4f} mV")
     for name in RUNS:
         worst = figures.pop(f"{name}_worst")
         print(f"{name}: the {worst} step settles last")
