@@ -582,7 +582,7 @@ The calibration tap before the trim search
 The trim mirror after a code change
    The trim DAC's outputs are the mirror diodes gp and gn, and their units share the gate trimp of one 1 uA diode. A code change switches units on or off, and the charge that their switches and gates move on trimp sets every unit's current off by a few percent, which trimp's diode restores with a time constant of about 65 ns at ss. A scratch deck with each trim code held 45 samples (ss, schematic, not kept) gave these gate voltages at the sampling edges after the first step, which the bench makes 0.84 ns before the next edge:
 
-   ============================  ==========  ==========  ==========  ===========  =
+   ============================  ==========  ==========  ==========  ===========  ========
    case                          before      edge 1      edge 2      settled      tail
    ============================  ==========  ==========  ==========  ===========  ========
    sample 1, 0 to -16, gn        294.9 mV    485.3 mV    475.7 mV    459.1 mV     66 ns
@@ -591,9 +591,9 @@ The trim mirror after a code change
    no mismatch, 0 to 16, gn      303.2 mV    345.5 mV    313.8 mV    303.5 mV     65 ns
    ============================  ==========  ==========  ==========  ===========  ========
 
-   The settled values and time constants are fits of the edges from the eighth to the forty-fourth after the step (2 to 3 uV rms). A code moves the active gate by about 8 mV near code 16 and by about 17 mV near code 0, so at the second edge the active side carries about 2 codes and the other side about 0.6 code too many, about 1.4 codes or 3 mV at the input, against well under 0.25 mV asked. The mirror therefore settles neither before the next decision nor before the one after it, and coming within 0.05 code would take about 135 samples a code. The bench now holds each code two samples and decides on the second, which removes the fast part of the step (gp's 35 mV at the first edge of sample 1) but not the tail. The logic holds each code 16 words (102 ns) before it counts decisions over 819 ns, so the tail has fallen to about a fifth as its count starts (an estimate from the fitted time constant, not simulated). Units that keep their current when switched off, steered to a dump node rather than cut, would leave trimp's charge unchanged.
+   The settled values and time constants are fits of the edges from the eighth to the forty-fourth after the step (2 to 3 uV rms). A code moves the active gate by about 8 mV near code 16 and by about 17 mV near code 0, so at the second edge the active side carries about 2 codes and the other side about 0.6 code too many, about 1.4 codes or 3 mV at the input, against well under 0.25 mV asked. The mirror therefore settles neither before the next decision nor before the one after it, and coming within 0.05 code would take about 135 samples a code. Holding each code two samples and deciding on the second (b44bc6d) removed the fast part of the step (gp's 35 mV at the first edge of sample 1) but not the tail, and cost six samples a run, so the bench holds each code one sample, as before. The search therefore decides on a trim mirror that has not settled, which stands in ``signoff/pending`` (sampler_trim_settle). The logic holds each code 16 words (102 ns) before it counts decisions over 819 ns, so the tail has fallen to about a fifth as its count starts (an estimate from the fitted time constant, not simulated). Units that keep their current when switched off, steered to a dump node rather than cut, would leave trimp's charge unchanged.
 
-   Over the offset row's 16 mismatch samples at each corner (``signoff sim signoff/nelquo.toml sampler --corner X -j 3`` at b44bc6d, schematic, against the CI run of 05ec70c) the worst residual stayed 4.5 mV and every untrimmed offset kept its value. Each trim code that moved grew by one in magnitude, which fits a trim that is stronger one sample after a change than at the second:
+   Over the offset row's 16 mismatch samples at each corner with each code held two samples (``signoff sim signoff/nelquo.toml sampler --corner X -j 3`` at b44bc6d, schematic, against the CI run of 05ec70c) the worst residual stayed 4.5 mV and every untrimmed offset kept its value. Each trim code that moved grew by one in magnitude, which fits a trim that is stronger one sample after a change than at the second:
 
    ======  ================  =================  =====================================  ==================  ==================  ============
    corner  residual worst    untrimmed worst    trim codes moved                       padcm_drift worst   padcm_move          ngspice cpu
