@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the lane was read against the specification before design work. Each finding below was worked as a concrete failing case, and the plan was changed as stated. R1 to R11 come from the first reading, S1 to S3 from a second one, L1 to L6 and T1 to T4 from a reading of the landed lane and of the plan for training, V1 to V9 from a reading of the landed project on the drawn driver (V9, the threshold DAC's string that follows the supply, is left for later work and stated in the README), W1 to W7 from a reading of the release candidate with a clean-clone CI run on a second machine, F1 to F5 from a reading of the plan for the two-tap FFE, and X1 to X6 from a reading of the release candidate's diff and of CI's cost bench by bench. F1 and F4 belong to the FFE's tap check, which is not built yet. The last column names the bench or part that covers the case; a part not built yet stands in ``signoff/pending`` with the case.
+The plan of the lane was read against the specification before design work. Each finding below was worked as a concrete failing case, and the plan was changed as stated. R1 to R11 come from the first reading, S1 to S3 from a second one, L1 to L6 and T1 to T4 from a reading of the landed lane and of the plan for training, V1 to V9 from a reading of the landed project on the drawn driver (V9, the threshold DAC's string that follows the supply, is left for later work and stated in the README), W1 to W7 from a reading of the release candidate with a clean-clone CI run on a second machine, F1 to F5 from a reading of the plan for the two-tap FFE, and X1 to X6 from a reading of the release candidate's diff and of CI's cost bench by bench, with X7, found while the DAC step bench's cost was cut. F1 and F4 belong to the FFE's tap check, which is not built yet. The last column names the bench or part that covers the case; a part not built yet stands in ``signoff/pending`` with the case.
 
 .. list-table::
    :header-rows: 1
@@ -252,8 +252,18 @@ The plan of the lane was read against the specification before design work. Each
      - a figure with the wrong run
      - ``make signoff`` and ``make release`` write ``run_record.json`` beside each report, and the datasheet names that commit. It fails on a missing or garbled record and refuses a run from a changed tree unless ``make datasheet DIRTY=1``, which names it as such. CI builds the datasheet under the commit that the committed one names and fails when a file that a run reads (every tracked file but ``NOT_SIMULATED`` in ``scripts/datasheet.py``) changed since then. The channel plot names its run.
      - ``tests/test_datasheet.py`` (the commit from the record, missing, garbled and dirty records, sources changed since the run, the channel plot's run); ``tests/test_run_record.py``
+   * - X4
+     - ``sampler_padcm`` said that the offset row "holds at 4.5 mV worst either way", which was shown only with the clock held in the waits, and nothing showed the trim mirror settled before the decision that follows each code change at ss.
+     - a binding row measured on a calibration the logic would not make
+     - The trim search waits 16 samples after cal_en rises (25.4 ns, where padcm comes within 0.5 mV after 20.6 ns at ss), and the bench fails when padcm drifts more than 1 mV over the four samples before the first decision. padcm's move over the search follows the trim code (1.45 mV with padcm settled at ff) and is printed. The trim mirror does not settle: trimp, the gate the units share, recovers with about 65 ns at ss, so the search decides 2.2 codes and, with two samples a code, still 1.4 codes from the settled trim after a 16-code step. Two samples a code were not kept, and the mirror stays open as ``sampler_trim_settle`` with its circuit fix (units steered to a dump node).
+     - the offset bench's ``padcm_drift_mv`` check and printed ``padcm_move_mv``; ``tests/test_sampler.py``; design notes, offset bench calibration; ``signoff/pending``, sampler_trim_settle
    * - X5
      - The README called 383a806 "the release" while ``strongarm``, a part of the specification not built, stands in ``signoff/pending``, where no release is allowed.
      - a claim the specification forbids
      - The datasheet calls its run the release candidate, with the keys, while ``signoff/pending`` holds a key without a colon (a part or row not done), and the README says the same.
      - ``tests/test_datasheet.py`` (a pending list with ``strongarm`` and ``ffe``, and one with colon keys only); the README
+   * - X7
+     - The DAC step bench's threshold searches decide 8 clock periods after the sampler's clock starts, while its kickback holds the DAC's output common mode about 3.6 mV high and the string pulls it back with about 122 ns. The far-code flip moves about 2 mV a mV of it: at ss and -40 C the flip at code 112 read -0.75 mV from the DAC after 8 periods, +0.75 mV after 32 and +2.25 mV after 64, so ``dac_far_threshold`` was read on an unsettled stimulus.
+     - a row met on an unsettled stimulus
+     - The bench prints the drift of the period-averaged common mode over the four periods before each search's first decision (``far_cm_drift_mv``) and withholds ``far_threshold_error_mv`` above 0.031 mV. It drifts -0.19 to -0.42 mV at every point, so the row has no figure and stands in ``signoff/pending`` until the searches start from a settled common mode.
+     - ``tests/test_dac.py`` (drift of a known exponential, a flat common mode, the worst of several, garbled input); design notes, DAC step bench run time; ``signoff/pending``, nelquo:spec:dac_far_threshold
