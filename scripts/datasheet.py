@@ -175,7 +175,14 @@ def selftest_text(values):
             "word clock, from a start to its result.")
 
 
-def electrical_lines(values, rows):
+def pending_rows(pending):
+    """Rows of the configuration that the pending list holds as nelquo:spec:ROW."""
+    keys = (raw.split()[0] for raw in Path(pending).read_text().splitlines() if raw.strip())
+    return {key.split(":", 2)[2] for key in keys if key.startswith("nelquo:spec:")}
+
+
+def electrical_lines(values, rows, unmeasured=frozenset()):
+    """The electrical tables; a row without a value must stand in unmeasured, the pending list's rows."""
     lines = []
     for heading, entries in ELECTRICAL:
         lines += [f"### {heading}", "", "| quantity | unit | tt | ss | ff | limit | kind |",
@@ -186,8 +193,12 @@ def electrical_lines(values, rows):
             for name in names:
                 if name not in rows:
                     raise DatasheetError(f"row {name} is not in the configuration")
-                if name not in values:
+                if name not in values and name not in unmeasured:
                     raise DatasheetError(f"row {name} has no value in the run")
+                if name not in values:
+                    kinds.append(f"not measured, `nelquo:spec:{name}` in `signoff/pending`")
+                    limits.append(limit_text(rows[name]))
+                    continue
                 for where, value in values[name].items():
                     columns[corner_of(where)].append(value)
                 kinds.append(label(name, rows[name]))
@@ -509,7 +520,7 @@ def build(run, config, readme_path, pending, out, commit):
         "",
         "## Electrical characteristics",
         "",
-        *electrical_lines(values, rows),
+        *electrical_lines(values, rows, pending_rows(pending)),
         selftest_text(values),
         "",
         "The error-rate estimate assumes independent Gaussian noise of 2 mV rms and Gaussian jitter of 5 ps rms at "

@@ -309,3 +309,11 @@ def test_channel_plot_names_the_run(tmp_path):
     with pytest.raises(SystemExit):
         plot_channel.main(["--out", str(tmp_path / "channel_loss.png"), "--run", " "])
     assert not (tmp_path / "channel_loss.png").exists()
+
+
+def test_row_without_value_only_where_pending(tmp_path):
+    pending = tmp_path / "pending"
+    pending.write_text("nelquo:spec:dac_far_threshold  no figure\nstrongarm  not built\n")
+    assert datasheet.pending_rows(pending) == {"dac_far_threshold"}
+    pending.write_text("strongarm  not built\n")
+    assert datasheet.pending_rows(pending) == set()
