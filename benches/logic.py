@@ -1,7 +1,6 @@
 import os
 import re
 import resource
-import subprocess
 import sys
 from pathlib import Path
 
@@ -25,16 +24,10 @@ class BenchError(RuntimeError):
 
 def reset_test(folder):
     """Icarus reset test; returns the count of outputs that were x or z after reset."""
-    folder.mkdir(parents=True, exist_ok=True)
-    commands = folder / "reset_test.f"
-    commands.write_text("+timescale+1ps/1ps\n" + "".join(f"{path}\n" for path in harness.sources()[:-1])
-                        + f"{ROOT / 'tb' / 'reset_test.sv'}\n")
-    image = folder / "reset_test.vvp"
-    build = subprocess.run(["iverilog", "-g2012", "-s", "reset_test", "-o", str(image), "-c", str(commands)],
-                           capture_output=True, text=True)
-    if build.returncode:
-        raise BenchError(f"iverilog failed on the reset test: {build.stderr.strip()}")
-    run = subprocess.run(["vvp", "-n", str(image)], capture_output=True, text=True, cwd=folder)
+    try:
+        run = harness.icarus("reset_test", folder)
+    except harness.IcarusError as error:
+        raise BenchError(f"the reset test: {error}") from None
     (folder / "reset_test.log").write_text(run.stdout + run.stderr)
     checked = re.search(r"^reset_outputs_checked = (\d+)$", run.stdout, re.M)
     unknown = re.search(r"^reset_unknown_outputs = (\d+)$", run.stdout, re.M)

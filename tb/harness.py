@@ -1,6 +1,7 @@
 import json
 import os
 import re
+import subprocess
 import sys
 import xml.etree.ElementTree as ElementTree
 from pathlib import Path
@@ -39,6 +40,25 @@ STEP_NAMES = ("idle", "offset", "lock", "level", "scan")
 def sources():
     listed = (ROOT / "rtl" / "files.f").read_text().split()
     return [ROOT / name for name in listed] + [ROOT / "tb" / "nelquo_harness.sv"]
+
+
+class IcarusError(RuntimeError):
+    pass
+
+
+def icarus(top, folder, plusargs=()):
+    """Build tb/<top>.sv over the RTL with Icarus and run it in folder; returns the vvp result."""
+    folder = Path(folder).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    commands = folder / f"{top}.f"
+    commands.write_text("+timescale+1ps/1ps\n" + "".join(f"{path}\n" for path in sources()[:-1])
+                        + f"{ROOT / 'tb' / (top + '.sv')}\n")
+    image = folder / f"{top}.vvp"
+    build_run = subprocess.run(["iverilog", "-g2012", "-s", top, "-o", str(image), "-c", str(commands)],
+                               capture_output=True, text=True)
+    if build_run.returncode:
+        raise IcarusError(f"iverilog failed on {top}: {build_run.stderr.strip()}")
+    return subprocess.run(["vvp", "-n", str(image), *plusargs], capture_output=True, text=True, cwd=folder)
 
 
 def build(folder):

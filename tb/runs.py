@@ -1,6 +1,5 @@
 import json
 import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -58,18 +57,10 @@ def rail_stream(cycles, seed, folder):
         raise LogicRunError(f"rail_stream: cycles must be positive, got {cycles}")
     if not 0 < seed < 1 << 13:
         raise LogicRunError(f"rail_stream: seed must be a non-zero 13-bit value, got {seed:#x}")
-    folder = Path(folder).resolve()
-    folder.mkdir(parents=True, exist_ok=True)
-    commands = folder / "rail_stream.f"
-    commands.write_text("+timescale+1ps/1ps\n" + "".join(f"{path}\n" for path in harness.sources()[:-1])
-                        + f"{ROOT / 'tb' / 'rail_stream.sv'}\n")
-    image = folder / "rail_stream.vvp"
-    build = subprocess.run(["iverilog", "-g2012", "-s", "rail_stream", "-o", str(image), "-c", str(commands)],
-                           capture_output=True, text=True)
-    if build.returncode:
-        raise LogicRunError(f"rail_stream: iverilog failed: {build.stderr.strip()}")
-    run = subprocess.run(["vvp", "-n", str(image), f"+cycles={cycles}", f"+seed={seed}"],
-                         capture_output=True, text=True, cwd=folder)
+    try:
+        run = harness.icarus("rail_stream", folder, [f"+cycles={cycles}", f"+seed={seed}"])
+    except harness.IcarusError as error:
+        raise LogicRunError(f"rail_stream: {error}") from None
     found = re.findall(r"^rails ([0-9a-f]{2}) ([0-9a-f]{2})$", run.stdout, re.M)
     if run.returncode or len(found) != cycles:
         raise LogicRunError(f"rail_stream: vvp gave {len(found)} of {cycles} cycles: {run.stderr.strip()}")
@@ -91,16 +82,10 @@ def word_rails(word_list, folder):
     folder.mkdir(parents=True, exist_ok=True)
     listing = folder / "words.hex"
     listing.write_text("".join(f"{word:08x}\n" for word in word_list))
-    commands = folder / "word_stream.f"
-    commands.write_text("+timescale+1ps/1ps\n" + "".join(f"{path}\n" for path in harness.sources()[:-1])
-                        + f"{ROOT / 'tb' / 'word_stream.sv'}\n")
-    image = folder / "word_stream.vvp"
-    build = subprocess.run(["iverilog", "-g2012", "-s", "word_stream", "-o", str(image), "-c", str(commands)],
-                           capture_output=True, text=True)
-    if build.returncode:
-        raise LogicRunError(f"word_rails: iverilog failed: {build.stderr.strip()}")
-    run = subprocess.run(["vvp", "-n", str(image), f"+words={listing}", f"+count={len(word_list)}"],
-                         capture_output=True, text=True, cwd=folder)
+    try:
+        run = harness.icarus("word_stream", folder, [f"+words={listing}", f"+count={len(word_list)}"])
+    except harness.IcarusError as error:
+        raise LogicRunError(f"word_rails: {error}") from None
     (folder / "word_stream.log").write_text(run.stdout + run.stderr)
     found = re.findall(r"^rails ([0-9a-f]{2}) ([0-9a-f]{2})$", run.stdout, re.M)
     if run.returncode or len(found) != 2 * len(word_list):
