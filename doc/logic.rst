@@ -46,7 +46,7 @@ The self-test ends when a step raises a flag, when a step overruns its time-out,
 Verification
 ------------
 
-The testbench in ``tb/`` runs the RTL in Icarus (``-g2012``) under cocotb. Once per ``clk312`` cycle, at the falling edge, the harness reads the outputs launched by the rising edge before, calls ``LaneModel.cycle`` of ``model/lane_model.py`` and drives ``mon_dec`` for the next rising edge. The model's threshold follows each change of ``thr_code`` along the threshold DAC's step response from the block run at the corner, so a step that measured before the DAC settled would see the lag. The model's noise is 2 mV rms with seed 1 unless a case says otherwise. ``make trim CORNER=tt`` (also ``ss`` and ``ff``) runs the cases below on ``tests/cases/model_CORNER.json``, three simulators side by side, and prints one line a case, ``failures`` and ``cases``. The ``logic`` bench (``benches/logic.py``, ``make logic``) runs them at tt and then the reset test, which holds ``rst_n`` low with ``word`` and ``mon_dec`` unknown and counts the outputs that are ever x or z in the 256 cycles after release. It then runs the gearbox check (``tb/word_stream.sv``) without cocotb, which writes 0 to the control register so that the gearbox takes ``word``, and sends 316 words: each of the 16 symbols alone at each of its three non-zero values, the four symbols in every slot in rising and falling order, all zeros, all ones, 0x55555555, 0xAAAAAAAA and 256 words of the PRBS13 from its reset seed. Both rail cycles of each word are compared with the data order of the rails, and each word that differs counts once in ``gearbox_failures``. The check takes about a second, and a run that stops or reads fewer rail bytes than it sent fails the bench.
+The testbench in ``tb/`` runs the RTL in Icarus (``-g2012``) under cocotb. Once per ``clk312`` cycle, at the falling edge, the harness reads the outputs launched by the rising edge before, calls ``LaneModel.cycle`` of ``model/lane_model.py`` and drives ``mon_dec`` for the next rising edge. The model's threshold follows each change of ``thr_code`` along the threshold DAC's step response from the block run at the corner, so a step that measured before the DAC settled would see the lag. The model's noise is 2 mV rms with seed 1 unless a case says otherwise. ``make trim CORNER=tt`` (also ``ss`` and ``ff``) runs the cases below on ``tests/cases/model_CORNER.json``, three simulators side by side, and prints one line a case, ``failures`` and ``cases``. The ``logic`` bench (``benches/logic.py``, ``make logic``) runs them at tt and then the reset test, which holds ``rst_n`` low with ``word`` and ``mon_dec`` unknown and counts the outputs that are ever x or z in the 256 cycles after release. It then runs the gearbox check (``tb/rail_stream.sv`` given ``+words=``) without cocotb, which writes 0 to the control register so that the gearbox takes ``word``, and sends 316 words: each of the 16 symbols alone at each of its three non-zero values, the four symbols in every slot in rising and falling order, all zeros, all ones, 0x55555555, 0xAAAAAAAA and 256 words of the PRBS13 from its reset seed. Both rail cycles of each word are compared with the data order of the rails, and each word that differs counts once in ``gearbox_failures``. The check takes about a second, and a run that stops or reads fewer rail bytes than it sent fails the bench.
 
 Only the nominal case scans all 128 codes at a dwell of 2,048 word clocks. The other cases test something else and set the dwell to 16 word clocks (64 decisions a code). The last four cases need no model.
 

@@ -22,26 +22,58 @@ module rail_stream;
 
   always #1600 clk312 = !clk312;
 
-  int cycles;
-  int seed;
+  int          cycles;
+  int          seed;
+  int          count;
+  string       path;
+  logic [31:0] words [0:4095];
 
-  // rails of every cycle from the launch of the first word of the seed
+  // with +words=, rails of both cycles of every word given on the word port, in order;
+  // else rails of every cycle from the launch of the first word of the PRBS13 seed
   initial begin
-    if (!$value$plusargs("cycles=%d", cycles)) $fatal(1, "rail_stream: +cycles= is missing");
-    if (!$value$plusargs("seed=%d", seed)) seed = 'h1fff;
+    if ($value$plusargs("words=%s", path)) begin
+      if (!$value$plusargs("count=%d", count)) $fatal(1, "rail_stream: +count= is missing");
+      if (count <= 0 || count > 4096) $fatal(1, "rail_stream: +count=%0d is out of range", count);
+      words[count-1] = 'x;
+      $readmemh(path, words, 0, count - 1);
+      if ($isunknown(words[count-1])) $fatal(1, "rail_stream: %s holds fewer than %0d words", path, count);
+    end else begin
+      if (!$value$plusargs("cycles=%d", cycles)) $fatal(1, "rail_stream: +cycles= is missing");
+      if (!$value$plusargs("seed=%d", seed)) seed = 'h1fff;
+    end
+
     repeat (4) @(negedge clk312);
     rst_n = 1'b1;
     @(negedge clk312);
-    reg_addr  = 6'h10;
-    reg_wdata = 16'(seed);
-    reg_wr    = 1'b1;
+    if (count > 0) begin
+      // mission data from the word port
+      reg_addr  = 6'h00;
+      reg_wdata = 16'h0000;
+    end else begin
+      reg_addr  = 6'h10;
+      reg_wdata = 16'(seed);
+    end
+    reg_wr = 1'b1;
     @(negedge clk312);
     reg_wr = 1'b0;
     @(negedge clk312);
+    if (count > 0) @(negedge clk312);
     while (!word_en) @(negedge clk312);
-    repeat (cycles) begin
-      @(negedge clk312);
-      $display("rails %02x %02x", rail_msb, rail_lsb);
+
+    if (count > 0) begin
+      for (int i = 0; i < count; i++) begin
+        if (!word_en) $fatal(1, "rail_stream: word_en low where word %0d starts", i);
+        word = words[i];
+        @(negedge clk312);
+        $display("rails %02x %02x", rail_msb, rail_lsb);
+        @(negedge clk312);
+        $display("rails %02x %02x", rail_msb, rail_lsb);
+      end
+    end else begin
+      repeat (cycles) begin
+        @(negedge clk312);
+        $display("rails %02x %02x", rail_msb, rail_lsb);
+      end
     end
     $finish;
   end

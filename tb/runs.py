@@ -83,10 +83,10 @@ def word_rails(word_list, folder):
     listing = folder / "words.hex"
     listing.write_text("".join(f"{word:08x}\n" for word in word_list))
     try:
-        run = harness.icarus("word_stream", folder, [f"+words={listing}", f"+count={len(word_list)}"])
+        run = harness.icarus("rail_stream", folder, [f"+words={listing}", f"+count={len(word_list)}"])
     except harness.IcarusError as error:
         raise LogicRunError(f"word_rails: {error}") from None
-    (folder / "word_stream.log").write_text(run.stdout + run.stderr)
+    (folder / "rail_stream.log").write_text(run.stdout + run.stderr)
     found = re.findall(r"^rails ([0-9a-f]{2}) ([0-9a-f]{2})$", run.stdout, re.M)
     if run.returncode or len(found) != 2 * len(word_list):
         raise LogicRunError(f"word_rails: vvp gave {len(found)} of {2 * len(word_list)} cycles: "
