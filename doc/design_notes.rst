@@ -664,3 +664,41 @@ The searches start before the DAC has settled
 
 The far-code error is withheld
    The bench now reads the drift of the DAC's common mode, averaged over a clock period, over the 4 periods before each search's first decision. A far-code flip moves about 2 mV for each mV of that common mode, so a drift above 0.031 mV moves it by a quarter of the 0.25 mV search grid. With ``signoff sim`` at ss (schematic, the bench of 705dbc6) the worst of the four far-code searches with the pads at vdd/2 drifted -0.195 mV at -40 C and -0.208 mV at 105 C, both at code 112, and the searches at code 64 (-0.142 and -0.179 mV) and with the pads 20 mV low (-0.198 and -0.210 mV) drifted as much. At tt the worst far-code drift was -0.292 mV at -40 C and -0.286 mV at 105 C, and at ff -0.424 and -0.405 mV, again at code 112. The bench therefore prints no ``far_threshold_error_mv`` until the far-code searches start from a settled common mode, and every other figure of those runs equals the runs at 47ef0e0 in the table above.
+
+Retiming chain as a block of its own
+------------------------------------
+
+The split and its check
+   The offset and DAC step benches read only the latch decision and nodes of the front end, yet each holds the whole sampler, whose retiming chain (the first flip-flop and everything after it up to mon_dec0 and mon_dec1, with the phase decode that only the chain uses) has 244 of its 432 MOSFETs. The chain was moved into a block ``sampler_retime`` of its own and the rest became ``sampler_front``, with ``sampler`` holding both on its old ports. Flattened, ``sampler`` held the same devices with the same sizes on the same nets as before, device by device, so the lane and the timing bench would have simulated the same circuit. The offset and DAC step benches then held ``sampler_front`` with the chain's first flip-flop and the local clock inverter on psel as its load, 226 MOSFETs fewer. The cut was to be kept only if every figure of both benches stayed within these tolerances: equal decisions and trim codes (or a code one apart with the residual within 1 mV), edges within 2 ps, thresholds within 0.25 mV and settle times within 0.2 ns.
+
+Result, not kept
+   Both benches ran before and after the change on one machine, one directly after the other (``signoff sim signoff/nelquo.toml sampler --corner X -j 4`` at tt, ss and ff, 16 mismatch samples each, and ``signoff sim signoff/nelquo.toml dac_step -j 4`` at its six points, at 6b64cd2 and on 6b64cd2 with the split, schematic). The runs of the front end took about 55 % of the CPU of those of the whole sampler:
+
+   ===================  ===================  ==================
+   bench                ngspice cpu before   ngspice cpu after
+   ===================  ===================  ==================
+   sampler, tt          627 s                340 s
+   sampler, ss          593 s                336 s
+   sampler, ff          634 s                360 s
+   dac_step, 6 points   1,060 s              592 s
+   ===================  ===================  ==================
+
+   Decisions moved in the offset bench at tt and ff and in the DAC step bench at ff and -40 C. These figures left their tolerances:
+
+   ===================  =======  ========================  ==========  ==========
+   bench                sample   figure                    before      after
+   ===================  =======  ========================  ==========  ==========
+   sampler, tt          13       residual_signed_mv        -1.5        -0.5
+   sampler, tt          15       trim_code                 1           2
+   sampler, tt          15       residual_signed_mv        -3.5        -1.5
+   sampler, ff          12       trim_code                 -3          -4
+   sampler, ff          12       residual_signed_mv        1.5         -0.5
+   sampler, ff          13       residual_signed_mv        0.5         -0.5
+   dac_step, ff -40 C            far_up_decision_errors    0           1
+   dac_step, ff -40 C            flip_from_dac_mv_112      -35.25      -34.75
+   ===================  =======  ========================  ==========  ==========
+
+   The untrimmed offsets of all 48 samples and every trim code and residual at ss stayed equal. The DAC step bench's other figures moved by no more than 0.03 mV and its settle times not at all. Read from the waveforms by interpolation between time points up to 20 ps apart, the sampling edges of the offset runs moved by up to 4.8, 8.9 and 2.7 ps at tt, ss and ff, against 2 ps asked. The split is not kept, and both benches still hold the whole sampler.
+
+Cause
+   The offset decks of tt samples 13 and 15 were run again with the split ``sampler`` whole in place of the front end alone (the same deck as before, only the probe names moved). They ended on exactly the registers of the runs before the split, so neither the hierarchy nor the order of the mismatch draws moved the decisions, and holding the front end alone did. The front end then keeps every device and net of its own and loses only the load behind cb and ql, but ngspice chooses its time steps from every node in the deck. Which of the two moved the decisions was not separated. As with the 40 ps time step (offset bench time step), the decisions that move are those made close to a search's threshold.
