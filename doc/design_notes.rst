@@ -227,6 +227,32 @@ Offset bench with the clock held in its waits
 
    With the 20 ps maximum step kept, holding the clock saved 9 % of the Newton iterations of sample 1 (11,228 against 12,371, ngspice's rusage in a run by hand), and the 16 samples took 1,278 CPU s of ngspice against 1,194 s on the same loaded machine. Time steps of up to 1 ns in the waits, with 100 ps breakpoints inside the bursts as in the DAC step bench, saved 31 % (8,565 iterations) but moved four samples, among them the untrimmed offset of sample 8 (-6 to -2 mV), because the steps inside the searches changed. A burst that ended with a search's last sample also left the register's gate to close on the window's own ramp, so the held value followed the register and the trim ended between codes (-2.22). The bench therefore keeps ph0 running through its waits.
 
+StrongARM with a sampled input
+   The StrongARM was tried again with its input moved off the pads' common mode. The pads reach an nmos pair through 5 by 5 um MIM capacitors (42 fF at wcs, 34.6 fF at bcs). While sclk is high the gates are reset to 0.45 V and the plates follow the pads through copies of the double-tail's pass gates. As sclk falls the gates are let go first, the pads are cut and the plates are lifted to vdd, which carries the gates to about 0.79 V at ss, 1.14 V, -40 C. The threshold pair, as wide as the signal pair, sat on a stand-in for a DAC rebuilt for that common mode (96 kohm and 1 pF on each output, a step of 0.667 times vdd/192 to match the sampling divider at ss and -40 C). The figures come from a bench of the comparator alone (uncommitted tree at 6b64cd2, not kept, schematic) at ss, 1.14 V, -40 C and at ff, 1.26 V, 105 C.
+
+   At ss and -40 C it decided +2 and -2 mV about the threshold of codes 16, 64 and 112, 648 ps after sclk fell at code 64 and 741 ps at code 112, with the outputs at least 1.06 V apart when sclk rose. The flips at codes 16 and 112 lay within 1.2 mV of the DAC there. At ff and 105 C it decided code 64 in 258 ps, but the flips at codes 16 and 112 lay 62.3 mV beyond the DAC, so the 2 mV inputs at those codes were decided wrong, and at tt as well. The pads pass a capacitive divider whose gain follows the MIM capacitor and the pair's gate capacitance (0.58 at ss, -40 C against 0.76 at ff, 105 C, read as the pair integrates), while the DAC's pair sees the DAC directly, so no DAC step serves both corners. The far flips also move by 1.8 mV for each mV between the two pairs' common modes (20 mV moved them from 1.2 to 36.9 mV at ss, -40 C), and the gates' common mode follows vdd, the pads and the divider.
+
+   The other figures, at ss, -40 C and at ff, 105 C in that order:
+
+   ========================================  ==================  ==================
+   Figure                                    ss, 1.14 V, -40 C   ff, 1.26 V, 105 C
+   ========================================  ==================  ==================
+   offset at the pads, 16 samples, sigma     23.5 mV             22.5 mV
+   offset at the pads, worst                 49.8 mV             48.5 mV
+   kT/C at the pads, differential            0.52 mV rms         0.63 mV rms
+   symbol must start before sclk falls by    300 ps              100 ps
+   symbol may end before sclk falls by       80 ps               20 ps
+   kickback into a pad, peak                 3.3 mV              8.5 mV
+   kickback between the pads, code 64        0.46 mV             0.41 mV
+   kickback between the pads, codes 16, 112  0.99 mV             4.6 mV
+   kickback into a DAC output, peak          5.0 mV              5.4 mV
+   kickback between the DAC outputs, peak    0.80 mV             0.87 mV
+   ========================================  ==================  ==================
+
+   The offset is referred to the pads through the divider, so it is more than twice the double-tail's 14 to 22 mV untrimmed. kT/C was calculated from the capacitor and the divider's gain, not simulated. Charge injection is the same on both sides, and the flip at code 64 without mismatch lay 0.02 mV from zero, so its mismatch is inside the offset samples. The symbol must start 300 ps before sclk falls at ss and -40 C because the plates follow the pads through the pass gates' 2.6 kohm, so a symbol whose edge lies half a UI before the instant was decided as the one before it, the case that monitor_history holds. Each plate returns from vdd to its pad every period, which loads each pad with about 38 kohm to vdd and causes the kick. The comparator and its phase drivers took 0.24 mW at tt (1.2 V, 27 C), 0.39 pJ a decision.
+
+   Two steps on the way were dropped. Plates shorted together after sampling floated, and the pair's own gate charge pulled both gates down by about 0.25 V as the tail opened. 2u gate reset switches left half of the last decision's gate difference at the next sample. The latch regenerates with both outputs near 0.58 V, where both kinds of device sit near threshold, with about 80 ps a time constant at ss and -40 C, so its decision time comes mostly from the latch. The cross-coupled pmos with its well at 0.64 V, from an ideal source, shortened it, but that was not pursued. The double-tail stays.
+
 Benches
 -------
 
