@@ -8,7 +8,7 @@ ifeq ($(filter $(CORNER),$(CORNERS)),)
 $(error unknown corner '$(CORNER)'; valid corners are: $(CORNERS))
 endif
 
-.PHONY: lane lane-codes test pytest signoff release datasheet gds layout layout-plot tables plots crossing trim logic flow model-params scan bathtub sampler-known-offset $(BENCHES)
+.PHONY: lane lane-codes test pytest signoff release datasheet gds layout layout-plot tables plots crossing trim logic flow model-params scan bathtub sampler-known-offset strongarm $(BENCHES)
 
 # python packages the scripts import, installed once per checkout
 build/.requirements: requirements.txt
@@ -17,6 +17,10 @@ build/.requirements: requirements.txt
 
 lane: build/.requirements
 	signoff sim $(CONFIG) lane --corner $(CORNER) -j 1 --out build/lane/$(CORNER)
+
+# the monitor comparator alone at ss, 1.14 V, -40 C, at ff, 1.26 V, 105 C and at tt, outside signoff
+strongarm: build/.requirements
+	$(PYTHON) benches/strongarm_alone.py --out build/strongarm --jobs 3
 
 $(BENCHES): build/.requirements
 	signoff sim $(CONFIG) $@ --corner $(CORNER) -j 1 --out build/bench/$@/$(CORNER)
