@@ -273,10 +273,17 @@ def apertures(folder, condition, ref_cm, clock_delay):
     """The hold after sclk falls with the symbol started 400 ps before it, and the start before sclk
     falls that a symbol held 100 ps after it needs."""
     held, cpu = hold_run(folder, condition, ref_cm, clock_delay, "hold", [-400] * len(HOLDS_PS), HOLDS_PS)
-    started, more = hold_run(folder, condition, ref_cm, clock_delay, "start", STARTS_PS, [100] * len(STARTS_PS))
-    hold = measure.aperture(HOLDS_PS, held)
-    # a later start is a shorter setup, so the search runs over the negated starts
-    start = -measure.aperture([-value for value in STARTS_PS], started)
+    try:
+        hold = measure.aperture(HOLDS_PS, held)
+    except ValueError as error:
+        raise BenchError(f"hold run: {error}") from None
+    # the start run holds the symbol to the end of the hold run's range, so only its start decides
+    started, more = hold_run(folder, condition, ref_cm, clock_delay, "start", STARTS_PS, [HOLDS_PS[-1]] * len(STARTS_PS))
+    try:
+        # a later start is a shorter setup, so the search runs over the negated starts
+        start = -measure.aperture([-value for value in STARTS_PS], started)
+    except ValueError as error:
+        raise BenchError(f"start run: {error}") from None
     return {"hold_ps": float(hold), "start_ps": float(start)}, cpu + more
 
 
@@ -378,7 +385,7 @@ def report(summary):
             print(f"  code {code}: delay {slowest} worst, separation {min(values['separation_v']):.3f} V least,"
                   f" pads kicked {values['pad_kick_mv']:.2f} mV ({values['pad_kick_differential_mv']:.2f} differential),"
                   f" dac kicked {values['dac_kick_mv']:.2f} mV ({values['dac_kick_differential_mv']:.3f} differential),"
-                  f" supply {values['supply_mw']:.3f} mW ({values['supply_mw'] * PERIOD * 1e12:.3f} pJ a decision)")
+                  f" supply {values['supply_mw']:.3f} mW ({values['supply_mw'] * PERIOD * 1e9:.3f} pJ a decision)")
         if "aperture_ps" in row:
             print(f"  aperture {row['aperture_ps']}")
             print(f"  flip from dac {row['flip_from_dac_mv']}")
