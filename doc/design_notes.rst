@@ -253,6 +253,40 @@ StrongARM with a sampled input
 
    Two steps on the way were dropped. Plates shorted together after sampling floated, and the pair's own gate charge pulled both gates down by about 0.25 V as the tail opened. 2u gate reset switches left half of the last decision's gate difference at the next sample. The latch regenerates with both outputs near 0.58 V, where both kinds of device sit near threshold, with about 80 ps a time constant at ss and -40 C, so its decision time comes mostly from the latch. The cross-coupled pmos with its well at 0.64 V, from an ideal source, shortened it, but that was not pursued. The double-tail stays.
 
+StrongARM on the direct path
+   The fifth attempt keeps both pairs on one path, as the double-tail does. The pads and the threshold DAC reach two pmos pairs through like copies of the double-tail's pass gates, so the far-code threshold follows the DAC whatever the process does to a sampling divider (``analog/strongarm.sp``). The pairs and the cross-coupled pmos sit in an n-well that an rhigh divider holds at 0.71 of vdd, with 100 fF to vdd. The integrating nodes are reset by a pmos follower to about abs(Vtp) above vss instead of to vss, and the latch outputs are reset to vss.
+
+   A pmos pair was chosen because of the well. At ss, 1.14 V, -40 C a 1u/0.13u device with its gate at 0.57 V carried 3.15 uA as nmos, 2.04 uA as pmos with the well on its source, and 4.61 and 5.93 uA as pmos with the well 0.3 and 0.4 V under the source (operating-point sweep, schematic). The nmos body was left on vss. An nmos-input version with its integrating nodes precharged by an nmos follower and its latch pmos in the forward-biased well left the outputs only 0.06 to 0.23 V apart at code 64 at ss and -40 C when sclk rose.
+
+   The well junction is the JUNCAP2 diode of the kit's PSP 103.6 lv pmos (``sg13g2_moslv_parm.lib``, idsatrbot 2.67e-8 A/m2 at 27 C). At ff, 1.26 V, 105 C the divider holds the well at 0.899 V, 0.361 V under vdd, 0.334 V under the pairs' sources and 0.302 V under the integrating nodes while the comparator evaluates, and the well then draws 24 nA (48 pA at tt). These come from operating points with sclk low (schematic), not from the transient. The divider draws about 6 uA. In the transient at ss and -40 C the well moved between 0.78 and 0.91 V with the coupling of the tail and the latch.
+
+   The figures come from ``benches/strongarm_alone.py`` at a747dbb on branch ``strongarm`` (the command of ``make strongarm``, schematic, 16 mismatch samples with seeds 1 to 16). The DAC is a stand-in, ideal levels about vdd/2 behind 96 kohm and 1 pF on each output, and the pads sit at the same common mode. Inputs are the code's threshold +-2 mV.
+
+   ========================================  ==================  ==================  ==================
+   Figure                                    ss, 1.14 V, -40 C   tt, 1.2 V, 27 C     ff, 1.26 V, 105 C
+   ========================================  ==================  ==================  ==================
+   decision time, codes 16 and 112, worst    595 ps              363 ps              228 ps
+   decision time, code 64, worst             no decision         346 ps              219 ps
+   outputs apart when sclk rises, code 64    0.07 to 0.61 V      1.20 V              1.26 V
+   +-2 mV decided right                      none at code 64,    all at code 64,     all
+                                             5 of 10 at 16, 112  5 of 10 at 16, 112
+   flip from the DAC, codes 16 and 112       (3.8 mV)            3.3 mV              0.70 mV
+   offset, 16 samples, sigma                 (19.5 mV)           6.9 mV              15.9 mV
+   offset, 16 samples, worst                 (24.1 mV)           -16.5 mV            38.1 mV
+   symbol must start before sclk falls by    0 ps                0 ps                0 ps
+   symbol must hold after sclk falls for     200 ps              100 ps              50 ps
+   kickback into a pad, peak                 1.07 mV             1.83 mV             3.02 mV
+   kickback between the pads, peak           0.60 mV             0.56 mV             0.78 mV
+   kickback into a DAC output, peak          6.42 mV             7.65 mV             8.55 mV
+   kickback between the DAC outputs, peak    1.31 mV             1.68 mV             1.86 mV
+   supply, comparator alone                  0.069 mW            0.094 mW            0.131 mW
+   energy a decision                         0.11 pJ             0.15 pJ             0.21 pJ
+   ========================================  ==================  ==================  ==================
+
+   The figures in parentheses at ss are not valid, because most steps of those searches ended with the outputs less than 80 % of vdd apart (7 of 13 steps at codes 16 and 112, 11 or 12 of 13 in every offset sample), and the bench fails them. The start figure means that a symbol starting 50 ps after sclk falls was decided wrong. At ss and -40 C the hold of 200 ps equals half a UI, the case that row monitor_history holds. The aperture runs use +-100 mV symbols between +-300 mV ones, which the comparator decides at every corner.
+
+   The far-code threshold now follows the DAC at ff to within 0.70 mV, against 62.3 mV for the sampled input. The attempt still fails at ss and -40 C, for the same cause as the first StrongARM. The integrating nodes rise from their mid level within about 400 ps, and the latch outputs then stand near 0.5 to 0.6 V, where both kinds of device sit near threshold, and regenerate too slowly to separate a 2 mV input within the 0.8 ns window. A wider latch (8u pmos with the well on their sources, 4u nmos) did worse (outputs 0.02 to 0.03 V apart at code 64). At tt the far-code flips lie 3.3 mV beyond the DAC, so +-2 mV at codes 16 and 112 are decided wrong. The kick into the DAC's 96 kohm differs between its two outputs at the far codes (1.3 to 1.9 mV between them, against about 0.5 mV between the pads), and with 25 ohm behind the stand-in the flips at tt moved to -0.70 and +0.70 mV (scratch searches, not kept). The double-tail stays.
+
 Benches
 -------
 
