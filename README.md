@@ -28,11 +28,11 @@ The data path is in transistors. Two serializer rails (C2MOS 8:4 and a quarter-r
 
 ## Results
 
-Every row of `signoff/nelquo.toml`, with its figure at each corner, its limit, its label and its status, is in the datasheet (`doc/datasheet.md`), which `make datasheet` builds from the last signoff run. The release is commit 383a806: `make release` (`signoff run signoff/nelquo.toml --release`) ran there, its rows took 3,680 s of wall time on 8 cores shared with other work, and the datasheet is built from that run. Its verdict is `SIGNOFF OPEN`, because the row `logic_bench` stands out of reach with the three recorded attempts that the locked limits name (`doc/attempts/`), so the release is not signed off as SIGNOFF PASS. Every other row was met. The commits after it change no simulated circuit or stimulus: the ngspice runs' scheduling priority, the known-offset case's wait parameter and the documents.
+Every row of `signoff/nelquo.toml`, with its figure at each corner, its limit, its label and its status, is in the datasheet (`doc/datasheet.md`), which `make datasheet` builds from the last signoff run. Commit 48586a2 is the release candidate, not a release, because `signoff/pending` still holds parts of the specification that are not built (`strongarm`, `ffe`) and rows not done (`sampler_trim_settle`, `ci_time`). The datasheet is built from the `signoff run signoff/nelquo.toml` of a clean-clone `.ci/run` at that commit, whose rows took 1,236 s of wall time on 8 cores. Its verdict is `SIGNOFF OPEN`: 78 of 80 rows were met, `logic_bench` stands out of reach with the three recorded attempts that the locked limits name (`doc/attempts/`), and `dac_far_threshold` has no figure, because the DAC step bench withholds it while its searches start before the DAC's common mode has settled. Every figure equals that of the run at 7e122c8, and the commits after 48586a2 change only documents.
 
-In that run the lane carried the 128-symbol PRBS13 segment with 0 errors at tt, ss and ff through the package model, with far-end eyes of 114.0, 108.6 and 120.4 mV (extracted), 2.20 pJ/bit at tt, the pad common mode from 0.564 to 0.629 V, and RLM in the standard form after trim of 0.972, 0.991 and 0.964 at the pad and 0.970, 0.986 and 0.959 at the far end. The largest rail ripple at the die was 17.5 mV (vdd_ser at ff) and die ground moved 23.4 mV at ff, against 24 mV. The model's eyes agree with the transistors' within 6.7 %. The sampler's residual offset after calibration is at most 4.5 mV over 16 mismatch samples at each corner on the repaired offset bench, which waits for the pad pass gates before it searches (design notes, offset bench deciding before the pass gates were on). The model's far-end bathtub has its best phase at 230 to 235 ps, where the estimate is 1e-97 to 1e-107 with 2 mV rms noise and 5 ps rms jitter assumed, and it is 224 to 226 ps wide at 1e-12. The lane has no noise, so zero errors over its 256 compared bits shows that the lane carries data and proves no error rate.
+In the run at 48586a2 the lane carried the 128-symbol PRBS13 segment with 0 errors at tt, ss and ff through the package model, with far-end eyes of 114.0, 108.6 and 120.4 mV (extracted), 2.20 pJ/bit at tt, the pad common mode from 0.564 to 0.629 V, and RLM in the standard form after trim of 0.972, 0.991 and 0.964 at the pad and 0.970, 0.986 and 0.959 at the far end. The largest rail ripple at the die was 17.5 mV (vdd_ser at ff) and die ground moved 23.4 mV at ff, against 24 mV. The model's eyes agree with the transistors' within 6.7 %. The sampler's residual offset after calibration is at most 4.5 mV over 16 mismatch samples at each corner on the repaired offset bench, which waits for the pad pass gates before it searches (design notes, offset bench deciding before the pass gates were on). The model's far-end bathtub has its best phase at 230 to 235 ps, where the estimate is 1e-97 to 1e-107 with 2 mV rms noise and 5 ps rms jitter assumed, and it is 224 to 226 ps wide at 1e-12. The lane has no noise, so zero errors over its 256 compared bits shows that the lane carries data and proves no error rate.
 
-The lane sends 208 symbols (a 64-symbol preamble, the segment and a 16-symbol tail) and starts its transistor run beside its block runs and the self-test, with the codes of `benches/lane_codes.toml`, which the self-test found again at every corner. Its transistor runs took 806 (tt), 616 (ss) and 1,236 (ff) CPU seconds of ngspice in that run, and the bench at ff took 1,693 s of wall time against its 40-minute time-out on the loaded machine (design notes, lane bench time at ff). The 200 mm route of the FFE mode loses 6.01 dB at 1.25 GHz (row route200_loss), and no lane runs on it yet.
+The lane sends 208 symbols (a 64-symbol preamble, the segment and a 16-symbol tail) and starts its transistor run beside its block runs and the self-test, with the codes of `benches/lane_codes.toml`, which the self-test found again at every corner. Its transistor runs took 398 (tt), 293 (ss) and 589 (ff) CPU seconds of ngspice in that run, and the bench at ff took 590 s of wall time against its 40-minute time-out (design notes, lane bench time at ff). The 200 mm route of the FFE mode loses 6.01 dB at 1.25 GHz (row route200_loss), and no lane runs on it yet.
 
 The drawn driver settles its outer levels faster than the schematic did (0.985 of their dc value at symbol centre against 0.970 at ff, driver bench), so its lsb unit is 1.5 % over an msb unit where the schematic's was 3 % over (design notes, RLM after trim at ff on the extracted driver). The level loop reads the levels at the monitor's instant, 48 ps before the UI centre at ff, where the outer levels are less settled, so at ff it leaves RLM 0.964 at the centre, where the driver bench's levels at code 16 stand at 0.988 to 0.999 over 16 mismatch samples. The driver bench trims at the same instant, and its printed stretch row of 0.98 is missed at ff (0.966 to 0.994 over 16 mismatch samples), which stands in `signoff/pending` as `monitor:instant_ff`.
 
@@ -147,7 +147,7 @@ The lane bench feeds every rail and the die ground from the board through an ass
 
 ## Deviations from the specification
 
-The monitor sampler is a double-tail comparator, where the specification asks for a StrongARM. In a StrongARM the integrating nodes start one PMOS threshold above ground, and before the cross-coupled pair and the output stage switch, the input current must lift them by about Vtn + |Vtp|. At ss, 1.14 V and -40 C an operating point of one 2/0.13 um device of each kind (ngspice, not kept) gives Vtn = 0.519 V and |Vtp| = 0.520 V, so the sum is 1.04 V of the 1.14 V supply and leaves 0.10 V of headroom. The StrongARM gave no decision there within its 0.8 ns evaluation window (outputs at 0.61 and 0.34 V). Wider tail, input and cross-coupled devices with a sharper clock brought it to 0.6 ns at ss and 105 C but not to a decision when cold, and input pairs of 10, 15 and 20 um made it slower, because their drains add as much capacitance on the integrating nodes as they add current (design notes, monitor sampler). The double-tail's first stage integrates from ground and its latch starts from vdd on its own tail, so no NMOS and PMOS thresholds stack on one node, and it decides in 0.34 to 0.43 ns at ss and -40 C. The deviation stands in `signoff/pending` under `strongarm`.
+The monitor sampler is a double-tail comparator, where the specification asks for a StrongARM. In a StrongARM the integrating nodes start one PMOS threshold above ground, and before the cross-coupled pair and the output stage switch, the input current must lift them by about Vtn + |Vtp|. At ss, 1.14 V and -40 C an operating point of one 2/0.13 um device of each kind (ngspice, not kept) gives Vtn = 0.519 V and |Vtp| = 0.520 V, so the sum is 1.04 V of the 1.14 V supply and leaves 0.10 V of headroom. The StrongARM gave no decision there within its 0.8 ns evaluation window (outputs at 0.61 and 0.34 V). Wider tail, input and cross-coupled devices with a sharper clock brought it to 0.6 ns at ss and 105 C but not to a decision when cold, and input pairs of 10, 15 and 20 um made it slower, because their drains add as much capacitance on the integrating nodes as they add current (design notes, monitor sampler). The double-tail's first stage integrates from ground and its latch starts from vdd on its own tail, so no NMOS and PMOS thresholds stack on one node, and it decides in 0.34 to 0.43 ns at ss and -40 C. Two StrongARMs of another structure were tried on a comparator-alone bench (`make strongarm`, schematic, design notes, monitor sampler). One whose pads reach an nmos pair through sampling capacitors, with the gates lifted to about 0.79 V, decided at ss, 1.14 V and -40 C, but its flips at codes 16 and 112 lay 62.3 mV beyond the DAC at ff, because the capacitive divider's gain on the pads (0.58 to 0.76) moves with the corner while the DAC's pair sees the DAC directly. The other, `analog/strongarm.sp`, keeps both pairs behind like pass gates, puts its pmos pairs and latch in a well forward-biased by about 0.36 V and resets its integrating nodes to about one pmos threshold above vss. It follows the DAC within 0.70 mV at ff and decides there in 219 ps, but at ss, 1.14 V and -40 C it leaves +-2 mV undecided, because its latch regenerates from about 0.55 V, where both kinds of device sit near threshold. The product keeps the double-tail, and the deviation stands in `signoff/pending` under `strongarm`, so no release is cut while it stands.
 
 ## Model
 
@@ -172,6 +172,7 @@ The monitor sampler is a double-tail comparator, where the specification asks fo
 | `make flow` | the logic through the kit's stock OpenROAD flow for ihp-sg13g2 (`flow/run.sh`) to a routed block in `build/flow` |
 | `make channel`, `make pad`, `make driver`, `make cmfb`, `make serializer`, `make sampler_timing`, `make dac_step` | one bench at one corner |
 | `make sampler-known-offset` | the sampler bench without mismatch at the ss_cold crossing (`KNOWN_AT=tt`, `ss` or `ff` for the others), run again with -6 mV added at the pads (`KNOWN_OFFSET_MV`) from the end of calibration; it fails unless the residual moves by +6 mV within one step of its 1 mV grid, outside CI. `KNOWN_WAIT=1` runs both with the bench's first wait of one sample, which must fail |
+| `make strongarm` | the StrongARM candidate of `analog/strongarm.sp` alone, at ss, 1.14 V, -40 C, at ff, 1.26 V, 105 C and at tt, with a stand-in for the DAC (ideal levels behind 96 kohm and 1 pF) and 16 mismatch samples, into `build/strongarm`, outside CI; it fails where the comparator leaves a step undecided or decides wrong, which this candidate does at ss and -40 C and at the far codes at tt |
 | `make crossing BENCH=name CROSSING=ss_cold` | one bench at one crossing of `corners/crossings.toml` (also `ff_hot_low`, `ff_wcs`, `ss_bcs`), outside CI |
 | `make tables` | the gm/ID and FO4 delay tables used for sizing, in `build/sizing` |
 | `make bathtub` | the model bench at one corner and its far-end bathtub plot |
