@@ -9,9 +9,11 @@ import numpy as np
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
+sys.path.insert(0, os.path.join(ROOT, "benches"))
 from measure import ngspice  # noqa: E402
 from measure import strongarm as measure  # noqa: E402
 from measure.waveform import crossings  # noqa: E402
+from sampler_deck import BenchError, read  # noqa: E402
 
 MODELS = "ihp-sg13g2/libs.tech/ngspice/models"
 CELL = os.path.join(ROOT, "analog", "strongarm.sp")
@@ -52,11 +54,6 @@ OUTER_V = 0.3
 UI = 0.4e-9
 HOLDS_PS = [-150, -120, -100, -80, -60, -40, -20, 0, 20, 50, 100, 150, 200, 300, 400]
 STARTS_PS = [50, 0, -50, -100, -150, -200, -250, -300, -350, -400, -500]
-
-
-
-class BenchError(Exception):
-    pass
 
 
 def header(condition, seed=None):
@@ -146,20 +143,6 @@ def transient(folder, name, condition, lines, stop):
     except ngspice.SimulationError as error:
         raise BenchError(str(error)) from None
     return read(data, WAVES + ["i_cmp"]), cpu
-
-
-def read(path, names):
-    if not os.path.exists(path):
-        raise BenchError(f"no waveform file {path}")
-    with open(path) as f:
-        first = f.readline().split()
-    table = np.loadtxt(path, skiprows=1, ndmin=2)
-    if table.shape[1] != len(names) + 1 or len(first) != len(names) + 1:
-        raise BenchError(f"{path}: expected {len(names) + 1} columns, found {table.shape[1]}")
-    if not np.all(np.isfinite(table)):
-        raise BenchError(f"{path}: holds nan or inf")
-    table = table[np.concatenate(([True], np.diff(table[:, 0]) > 0))]
-    return table[:, 0], {name: table[:, i + 1] for i, name in enumerate(names)}
 
 
 def edges(time, waves, vdd, count):
