@@ -265,7 +265,7 @@ The plan of the lane was read against the specification before design work. Each
    * - X6
      - CI paid for work twice or without need. ``signoff/driver.toml`` simulated the 48 mismatch draws that the 16-sample rows of ``signoff/nelquo.toml`` already judge on the same extracted decks, the monitor timing rows without a temperature simulated ss at 105 C and ff at -40 C beside the rows that hold those points, the fault ``gearbox_swap`` changed only RTL yet ran the model bench's block runs and self-test at three corners, the DAC step bench broke its time step at a PWL point every 100 ps, and the offset and DAC step benches evaluated the retiming chain, which plays no part in an offset or a threshold.
      - CI cost
-     - The drawn blocks' locked rows hold no mismatch. The timing rows run at 7 points, each corner and temperature once. ``gearbox_swap`` fails ``gearbox_failures`` of the logic bench, which counts the gearbox's own cases. The DAC step bench's bursts carry a point every 400 ps and its far-code searches at vdd/2 start from 8 mV. Each cut was held to the bench's figures before it (equal decisions and trim codes, edges within 2 ps, thresholds within 0.25 mV, settle times within 0.2 ns), and a cut that missed was not kept: a 40 ps step in the offset, timing, DAC step and driver benches, a shorter DAC search pre-roll, and the retiming chain as a block of its own, which ran the offset and DAC step benches at 55 % of their CPU but moved two trim codes and a decision. The whole clean-clone ``.ci/run`` costs 24 % less on one machine (13,230 CPU s at 05ec70c, 10,007 CPU s at 48586a2) and 14 % less on a slower one, not the quarter asked, which stands in ``signoff/pending`` as ``ci_time``.
+     - The drawn blocks' locked rows hold no mismatch. The timing rows run at 7 points, each corner and temperature once. ``gearbox_swap`` fails ``gearbox_failures`` of the logic bench, which counts the gearbox's own cases. The DAC step bench's bursts carry a point every 400 ps and its far-code searches at vdd/2 start from 8 mV. Each cut was held to the bench's figures before it (equal decisions and trim codes, edges within 2 ps, thresholds within 0.25 mV, settle times within 0.2 ns), and a cut that missed was not kept: a 40 ps step in the offset, timing, DAC step and driver benches, a shorter DAC search pre-roll, and the retiming chain as a block of its own, which ran the offset and DAC step benches at 55 % of their CPU but moved two trim codes and a decision. The whole clean-clone ``.ci/run`` costs 11 to 24 % less on one machine (13,230 CPU s at 05ec70c against 10,007 to 11,808 CPU s in three runs after) and 14 % less on a slower one, not the quarter asked, which stands in ``signoff/pending`` as ``ci_time``.
      - ``signoff/driver.toml``; the ``sampler_timing`` rows; fault ``gearbox_swap``; design notes, monitor timing bench time, DAC step bench run time, offset bench calibration, driver bench, retiming chain as a block of its own; ``signoff/pending``, ci_time
    * - X7
      - The DAC step bench's threshold searches decide 8 clock periods after the sampler's clock starts, while its kickback holds the DAC's output common mode about 3.6 mV high and the string pulls it back with about 122 ns. The far-code flip moves about 2 mV a mV of it: at ss and -40 C the flip at code 112 read -0.75 mV from the DAC after 8 periods, +0.75 mV after 32 and +2.25 mV after 64, so ``dac_far_threshold`` was read on an unsettled stimulus.
