@@ -30,15 +30,15 @@ The data path is in transistors. Two serializer rails (C2MOS 8:4 and a quarter-r
 
 Every row of `signoff/nelquo.toml`, with its figure at each corner, its limit, its label and its status, is in the datasheet (`doc/datasheet.md`), which `make datasheet` builds from the last signoff run. Commit 31405ae is the release candidate, not a release, because `signoff/pending` still holds parts of the specification that are not built (`strongarm`, `ffe`) and rows not done (`sampler_trim_settle`, `ci_time`). The datasheet is built from the `signoff run signoff/nelquo.toml` of a clean-clone `.ci/run` at that commit, whose rows took 1,394 s of wall time on 8 cores. Its verdict is `SIGNOFF OPEN`: 78 of 80 rows were met, `logic_bench` stands out of reach with the three recorded attempts that the locked limits name (`doc/attempts/`), and `dac_far_threshold` has no figure, because the DAC step bench withholds it while its searches start before the DAC's common mode has settled. Every figure equals that of the run at 7e122c8, and the commits after 31405ae change only documents.
 
-In the run at 31405ae the lane carried the 128-symbol PRBS13 segment with 0 errors at tt, ss and ff through the package model, with far-end eyes of 114.0, 108.6 and 120.4 mV (extracted), 2.20 pJ/bit at tt, the pad common mode from 0.564 to 0.629 V, and RLM in the standard form after trim of 0.972, 0.991 and 0.964 at the pad and 0.970, 0.986 and 0.959 at the far end. The largest rail ripple at the die was 17.5 mV (vdd_ser at ff) and die ground moved 23.4 mV at ff, against 24 mV. The model's eyes agree with the transistors' within 6.7 %. The sampler's residual offset after calibration is at most 4.5 mV over 16 mismatch samples at each corner on the repaired offset bench, which waits for the pad pass gates before it searches (design notes, offset bench deciding before the pass gates were on). The model's far-end bathtub has its best phase at 230 to 235 ps, where the estimate is 1e-97 to 1e-107 with 2 mV rms noise and 5 ps rms jitter assumed, and it is 224 to 226 ps wide at 1e-12. The lane has no noise, so zero errors over its 256 compared bits shows that the lane carries data and proves no error rate.
+In the run at 31405ae the lane carried the 128-symbol PRBS13 segment with 0 errors at tt, ss and ff through the package model, with far-end eyes of 114.0, 108.6 and 120.4 mV (extracted), 2.20 pJ/bit at tt, the pad common mode from 0.564 to 0.629 V, and RLM in the standard form after trim of 0.972, 0.991 and 0.964 at the pad and 0.970, 0.986 and 0.959 at the far end. The largest rail ripple at the die was 17.5 mV (vdd_ser at ff) and die ground moved 23.4 mV at ff, against 24 mV (extracted). The model's far-end eyes agree with the extracted lane's within 6.7 %. The sampler's residual offset after calibration is at most 4.5 mV over 16 mismatch samples at each corner (schematic) on the repaired offset bench, which waits for the pad pass gates before it searches (design notes, offset bench deciding before the pass gates were on). The model's far-end bathtub has its best phase at 230 to 235 ps, where the estimate is 1e-97 to 1e-107 with 2 mV rms noise and 5 ps rms jitter assumed, and it is 224 to 226 ps wide at 1e-12. The lane has no noise, so zero errors over its 256 compared bits shows that the lane carries data and proves no error rate.
 
 The lane sends 208 symbols (a 64-symbol preamble, the segment and a 16-symbol tail) and starts its transistor run beside its block runs and the self-test, with the codes of `benches/lane_codes.toml`, which the self-test found again at every corner. Its transistor runs took 456 (tt), 330 (ss) and 652 (ff) CPU seconds of ngspice in that run, and the bench at ff took 652 s of wall time against its 40-minute time-out (design notes, lane bench time at ff). The 200 mm route of the FFE mode loses 6.01 dB at 1.25 GHz (row route200_loss), and no lane runs on it yet.
 
-The drawn driver settles its outer levels faster than the schematic did (0.985 of their dc value at symbol centre against 0.970 at ff, driver bench), so its lsb unit is 1.5 % over an msb unit where the schematic's was 3 % over (design notes, RLM after trim at ff on the extracted driver). The level loop reads the levels at the monitor's instant, 48 ps before the UI centre at ff, where the outer levels are less settled, so at ff it leaves RLM 0.964 at the centre, where the driver bench's levels at code 16 stand at 0.988 to 0.999 over 16 mismatch samples. The driver bench trims at the same instant, and its printed stretch row of 0.98 is missed at ff (0.966 to 0.994 over 16 mismatch samples), which stands in `signoff/pending` as `monitor:instant_ff`.
+The drawn driver settles its outer levels faster than the schematic did (0.985 of their dc value at symbol centre against 0.970 at ff, driver bench, extracted against schematic), so its lsb unit is 1.5 % over an msb unit where the schematic's was 3 % over (design notes, RLM after trim at ff on the extracted driver). The level loop reads the levels at the monitor's instant, 48 ps before the UI centre at ff, where the outer levels are less settled, so at ff it leaves RLM 0.964 at the centre, where the driver bench's levels at code 16 stand at 0.988 to 0.999 over 16 mismatch samples (extracted, run at 31405ae). The driver bench trims at the same instant, and its printed stretch row of 0.98 is missed at ff (0.966 to 0.994 over 16 mismatch samples), which stands in `signoff/pending` as `monitor:instant_ff`.
 
-The threshold DAC's string runs from the supply, so the loop's targets move by 5 % with it (285 mV at ss, 315 mV at ff): the trims end at 8/8 at ss and 21/27 at ff. A string fed from iref through rppd would move them by 9 % with the resistor corners instead (design notes, threshold DAC).
+The threshold DAC's string runs from the supply, so the loop's targets move by 5 % with it (285 mV at ss, 315 mV at ff): the trims end at 8/8 at ss and 21/27 at ff (the self-test on the model in the run at 31405ae). A string fed from iref through rppd would move them by 9 % with the resistor corners instead (design notes, threshold DAC).
 
-The drawn driver itself is judged by `signoff/driver.toml`: zero DRC errors, an LVS match and 48,823 um^2 (162.3 x 300.8 um) with 1,867 fF of extracted wiring in the clean-clone CI run of 85f6d0b. The decoupling adds 57,384 um^2 of device area with half again for its layout (schematic devices, not drawn), and the logic 90,950 um^2 in 4,902 cells (OpenROAD, routed, the release-candidate run at 383a806).
+The drawn driver itself is judged by `signoff/driver.toml`: zero DRC errors, an LVS match and 48,823 um^2 (162.3 x 300.8 um) with 1,867 fF of extracted wiring in the clean-clone CI run of 85f6d0b. The decoupling adds 57,384 um^2 of device area with half again for its layout (schematic devices, not drawn), and the logic 90,950 um^2 in 4,902 cells (OpenROAD, routed, the run at 31405ae).
 
 ## Data order
 
