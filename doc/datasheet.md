@@ -322,4 +322,4 @@ Every item below is open in `signoff/pending`, with its reason and best figure.
 | `bench:far_end_step` | the far-end figures of the driver bench carry a few mV of numerical error at its 20 ps largest step, because the channel's ladder is under-resolved: at ff without mismatch the far-end symbol centre moved from 1,990.0 ps at 20 ps to 1,984.2 ps at 10 ps and 1,978.4 ps at 5 ps, and the far-end RLM from 0.991 to 0.994 and 0.992, while the pad levels stayed within 0.25 mV (untrimmed transients of the driver bench's deck by hand, extracted driver; design notes, driver bench, time step and breakpoints). The lane steps at 10 ps, where the same deck stood 5.8 ps and 0.002 of RLM from the 5 ps run. No row judges the driver bench's far-end figures, and a finer step was not adopted there, because it would double the bench's cost. |
 | `sampler_trim_settle` | the offset bench decides each trim code on a trim mirror that has not settled. A code change moves the charge on trimp, the gate that the trim units share, and every unit's current recovers with about 65 ns at ss, so after a 16-code step the trim stands about 2.2 codes from its settled value at the next sample, where the search decides, and 1.4 codes (about 3 mV at the input) at the one after (scratch decks of the offset bench at b44bc6d with each code held 45 samples, ss, schematic; design notes, offset bench calibration). Holding each code two samples removed the fast part only and was not kept. The logic holds each code 102 ns, where the tail has fallen to about a fifth (an estimate from the fitted time constant, not simulated). Trim units steered to a dump node when off, rather than cut, would leave trimp's charge unchanged, and were not built. The calibration tap padcm is settled before the search: the bench waits 16 samples (25.4 ns, padcm within 0.5 mV after 20.6 ns at ss) and fails when padcm drifts more than 1 mV over the four samples before the first decision. Best figure: the offset row at 4.5 mV worst at tt, ss and ff (its residual search follows the last code change by about 14 to 21 ns). |
 | `ffe` | the two-tap FFE is not built into the product yet. The 200 mm route is (channel/channel_200mm.sp from channel/fit.py, rows route200_loss and route200_pulse met at tt). Not built: the tap (analog/ffe_tap.sp) and the bias split, the post rails with their pre-drivers and their gated clock receivers, the logic's post rails, ffe register and apply step, the model's tap and the committed route codes, the 200 mm lane with the tap at ss in CI and at tt as make ffe-lane, the decoupling for the tap-on pulses, the tap check and its flag, and the rows of these parts (errors, far-end eye, pad common mode, energy and model agreement on the 200 mm route, code-step settling against the apply step's wait). |
-| `ci_time` | CI's cost is cut by 11 to 24 %, not by the quarter asked: clean-clone .ci/run with an empty HOME on one machine (/usr/bin/time of the whole run) took 13,230 CPU s (220.5 core-minutes, 33.2 min wall) at 05ec70c, and 11,808, 10,007 and 11,300 CPU s (31.6, 26.7 and 30.5 min wall; mean 11,038 CPU s, 184 core-minutes, a cut of 17 %) at 65c14a1, 48586a2 and 31405ae, whose CI runs the same benches. Those three runs spread by 18 %, as much as the cut itself, so one run at 05ec70c does not show a quarter, and three quarters of it (9,922 CPU s) lies below every run after. On a slower machine of this kind it took 26,931 CPU s (66.7 min wall) at 05ec70c and 23,071 CPU s (61.9 min wall) at 7e122c8, a cut of 14 %, and there CI was past 35 minutes on 8 cores. Kept: the drawn blocks' locked rows without mismatch, the monitor timing rows at 7 points instead of 9, the gearbox fault on the logic bench, the DAC step bench's 400 ps pitch and 8 mV far-code starts. Not kept, each past its tolerance: a 40 ps step in the offset, timing, DAC step and driver benches, a shorter DAC search pre-roll, and the retiming chain as a block of its own, which ran the offset and DAC step benches at 55 % of their CPU but moved two trim codes and a decision (design notes, retiming chain as a block of its own). The offset bench's padcm wait added 21 ns a run. |
+| `ci_time` | CI's cost is cut by 4 to 24 % (mean 13 %), not by the quarter asked: clean-clone .ci/run with an empty HOME on one machine (/usr/bin/time of the whole run) took 13,230 CPU s (220.5 core-minutes, 33.2 min wall) at 05ec70c, and 11,808, 10,007, 11,300, 11,483 and 12,713 CPU s (31.6, 26.7, 30.5, 31.3 and 33.8 min wall; mean 11,462 CPU s, 191 core-minutes) at 65c14a1, 48586a2, 31405ae, 87def74 and 5de73b6, whose CI runs the same benches. Those five runs spread by 27 %, more than the cut itself, and three quarters of 05ec70c (9,922 CPU s) lies below every one of them. On a slower machine of this kind it took 26,931 CPU s (66.7 min wall) at 05ec70c and 23,071 CPU s (61.9 min wall) at 7e122c8, a cut of 14 %, and there CI was past 35 minutes on 8 cores. Kept: the drawn blocks' locked rows without mismatch, the monitor timing rows at 7 points instead of 9, the gearbox fault on the logic bench, the DAC step bench's 400 ps pitch and 8 mV far-code starts. Not kept, each past its tolerance (recorded attempts, design notes): a 40 ps step in the offset, timing, DAC step and driver benches, a shorter DAC search pre-roll, and the retiming chain as a block of its own, which ran the offset and DAC step benches at 55 % of their CPU but moved two trim codes and a decision (design notes, retiming chain as a block of its own). Saving only the written vectors (.save) left one offset sample's CPU unchanged (39.2 against 40.3 s, identical waveforms; scratch run of the tt sample 1 deck of the run at 31405ae, schematic, not kept). The offset bench's padcm wait added 21 ns a run. Over the three corners the block runs took 707 CPU s of ngspice in the model bench and 702 in the lane bench, and the lane's self-tests 274 CPU s (run at 31405ae; the model bench does not print its self-test's CPU), and fault lsb_source_fingers runs the model bench again; benches may not share these runs. |
