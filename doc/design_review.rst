@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the lane was read against the specification before design work. Each finding below was worked as a concrete failing case, and the plan was changed as stated. R1 to R11 come from the first reading, S1 to S3 from a second one, L1 to L6 and T1 to T4 from a reading of the landed lane and of the plan for training, V1 to V9 from a reading of the landed project on the drawn driver (V9, the threshold DAC's string that follows the supply, is left for later work and stated in the README), W1 to W7 from a reading of the release candidate with a clean-clone CI run on a second machine, F1 to F5 from a reading of the plan for the two-tap FFE, and X1 to X6 from a reading of the release candidate's diff and of CI's cost bench by bench, with X7, found while the DAC step bench's cost was cut. F1 and F4 belong to the FFE's tap check, which is not built yet. The last column names the bench or part that covers the case; a part not built yet stands in ``signoff/pending`` with the case.
+The plan of the lane was read against the specification before design work. Each finding below was worked as a concrete failing case, and the plan was changed as stated. R1 to R11 come from the first reading, S1 to S3 from a second one, L1 to L6 and T1 to T4 from a reading of the landed lane and of the plan for training, V1 to V9 from a reading of the landed project on the drawn driver (V9, the threshold DAC's string that follows the supply, is left for later work and stated in the README), W1 to W7 from a reading of the release candidate with a clean-clone CI run on a second machine, F1 to F5 from a reading of the plan for the two-tap FFE, and X1 to X6 from a reading of the release candidate's diff and of CI's cost bench by bench, with X7, found while the DAC step bench's cost was cut, and D1 from a reading of the documents. F1 and F4 belong to the FFE's tap check, which is not built yet. The last column names the bench or part that covers the case; a part not built yet stands in ``signoff/pending`` with the case.
 
 .. list-table::
    :header-rows: 1
@@ -272,3 +272,8 @@ The plan of the lane was read against the specification before design work. Each
      - a row met on an unsettled stimulus
      - The bench prints the drift of the period-averaged common mode over the four periods before each search's first decision (``far_cm_drift_mv``) and withholds ``far_threshold_error_mv`` above 0.031 mV. It drifts -0.19 to -0.42 mV at every point, so the row has no figure and stands in ``signoff/pending`` until the searches start from a settled common mode.
      - ``tests/test_dac.py`` (drift of a known exponential, a flat common mode, the worst of several, garbled input); design notes, DAC step bench run time; ``signoff/pending``, nelquo:spec:dac_far_threshold
+   * - D1
+     - The documents gave neither the alignment of clk312 to ph0 to ph270 that the serializer needs nor the dead time behind ``startup_settle``.
+     - a user misled
+     - The README and the datasheet state both.
+     - ``serializer`` bench (50 ps skew); ``benches/startup.sp``

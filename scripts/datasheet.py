@@ -498,7 +498,9 @@ def build(run, config, readme_path, pending, out, commit):
         "",
         "The analog pins are `txp` and `txn` (the pads), `ph0`, `ph90`, `ph180` and `ph270` (625 MHz phases), "
         "`iref` (50 uA reference into the bias), and the rails `vdd_drv` (driver and pads), `vdd_ser` (serializer "
-        "and pre-drivers), `vdd_clk` (clock receivers), `vdd_smp` (sampler and threshold DAC), `vdd_bias` and `vss`.",
+        "and pre-drivers), `vdd_clk` (clock receivers), `vdd_smp` (sampler and threshold DAC), `vdd_bias` and `vss`. "
+        "`ph0` rises with every edge of `clk312` within 50 ps, and `ph90`, `ph180` and `ph270` follow it by 400, 800 "
+        "and 1,200 ps.",
         "",
         "## Registers",
         "",
@@ -531,7 +533,9 @@ def build(run, config, readme_path, pending, out, commit):
         "",
         "Each row of `signoff/nelquo.toml` with its figures at each corner (the range over mismatch samples and "
         "temperatures where a row has them), its limit and its status in the run. A stretch row is printed and "
-        "gates nothing.",
+        "gates nothing. `startup_settle` is timed from the first data, which the start-up bench sends after 2 us "
+        "with the H-bridge dead, counted from the end of its 1 us supply ramp. A longer dead time gives a longer "
+        "settle.",
         "",
         *all_rows_lines(values, rows, read_status(run / "spec" / "table.md"), pending),
         "",

@@ -30,7 +30,7 @@ The data path is in transistors. Two serializer rails (C2MOS 8:4 and a quarter-r
 
 Every row of `signoff/nelquo.toml`, with its figure at each corner, its limit, its label and its status, is in the datasheet (`doc/datasheet.md`), which `make datasheet` builds from the last signoff run. Commit 31405ae is the release candidate, not a release, because `signoff/pending` still holds parts of the specification that are not built (`strongarm`, `ffe`) and rows not done (`sampler_trim_settle`, `ci_time`). The datasheet is built from the `signoff run signoff/nelquo.toml` of a clean-clone `.ci/run` at that commit, whose rows took 1,394 s of wall time on 8 cores. Its verdict is `SIGNOFF OPEN`: 78 of 80 rows were met, `logic_bench` stands out of reach with the three recorded attempts that the locked limits name (`doc/attempts/`), and `dac_far_threshold` has no figure, because the DAC step bench withholds it while its searches start before the DAC's common mode has settled. Every figure equals that of the run at 7e122c8, and the commits after 31405ae change only documents.
 
-In the run at 31405ae the lane carried the 128-symbol PRBS13 segment with 0 errors at tt, ss and ff through the package model, with far-end eyes of 114.0, 108.6 and 120.4 mV (extracted), 2.20 pJ/bit at tt, the pad common mode from 0.564 to 0.629 V, and RLM in the standard form after trim of 0.972, 0.991 and 0.964 at the pad and 0.970, 0.986 and 0.959 at the far end. The largest rail ripple at the die was 17.5 mV (vdd_ser at ff) and die ground moved 23.4 mV at ff, against 24 mV (extracted). The model's far-end eyes agree with the extracted lane's within 6.7 %. The sampler's residual offset after calibration is at most 4.5 mV over 16 mismatch samples at each corner (schematic) on the repaired offset bench, which waits for the pad pass gates before it searches (design notes, offset bench deciding before the pass gates were on). The model's far-end bathtub has its best phase at 230 to 235 ps, where the estimate is 1e-97 to 1e-107 with 2 mV rms noise and 5 ps rms jitter assumed, and it is 224 to 226 ps wide at 1e-12. The lane has no noise, so zero errors over its 256 compared bits shows that the lane carries data and proves no error rate.
+In the run at 31405ae the lane carried the 128-symbol PRBS13 segment with 0 errors at tt, ss and ff through the package model, with far-end eyes of 114.0, 108.6 and 120.4 mV (extracted), 2.20 pJ/bit at tt, the pad common mode from 0.564 to 0.629 V, and RLM in the standard form after trim of 0.972, 0.991 and 0.964 at the pad and 0.970, 0.986 and 0.959 at the far end. The largest rail ripple at the die was 17.5 mV (vdd_ser at ff) and die ground moved 23.4 mV at ff, against 24 mV (extracted). The model's far-end eyes agree with the extracted lane's within 6.7 %. The sampler's residual offset after calibration is at most 4.5 mV over 16 mismatch samples at each corner (schematic) on the repaired offset bench, which waits for the pad pass gates before it searches (design notes, offset bench deciding before the pass gates were on). The model's far-end bathtub has its best phase at 230 to 235 ps, where the estimate is 1e-97 to 1e-107 with 2 mV rms noise and 5 ps rms jitter assumed, and it is 224 to 226 ps wide at 1e-12. The lane has no noise, so zero errors over its 256 compared bits shows that the lane carries data and proves no error rate. `startup_settle` is timed from the first data, which the start-up bench sends after 2 us with the H-bridge dead, counted from the end of its 1 us supply ramp. A longer dead time gives a longer settle.
 
 The lane sends 208 symbols (a 64-symbol preamble, the segment and a 16-symbol tail) and starts its transistor run beside its block runs and the self-test, with the codes of `benches/lane_codes.toml`, which the self-test found again at every corner. Its transistor runs took 456 (tt), 330 (ss) and 652 (ff) CPU seconds of ngspice in that run, and the bench at ff took 652 s of wall time against its 40-minute time-out (design notes, lane bench time at ff). The 200 mm route of the FFE mode loses 6.01 dB at 1.25 GHz (row route200_loss), and no lane runs on it yet.
 
@@ -42,7 +42,7 @@ The drawn driver itself is judged by `signoff/driver.toml`: zero DRC errors, an 
 
 ## Data order
 
-A 32-bit word carries 16 PAM4 symbols, and `word[0]` is sent first. Symbol n is the Gray pair (`word[2n]`, `word[2n+1]`), whose first bit is the Gray MSB. The pair (g1, g0) sets the segment controls msb = g1 and lsb = g1 xor g0, so Gray 00, 01, 11 and 10 give the levels -3, -1, +1 and +3. Each word fills two clk312 cycles, and rail bit k carries the k-th symbol of its cycle on `rail_msb` and `rail_lsb`. The 8:4 captures the rails on the falling edge of clk312.
+A 32-bit word carries 16 PAM4 symbols, and `word[0]` is sent first. Symbol n is the Gray pair (`word[2n]`, `word[2n+1]`), whose first bit is the Gray MSB. The pair (g1, g0) sets the segment controls msb = g1 and lsb = g1 xor g0, so Gray 00, 01, 11 and 10 give the levels -3, -1, +1 and +3. Each word fills two clk312 cycles, and rail bit k carries the k-th symbol of its cycle on `rail_msb` and `rail_lsb`. The 8:4 captures the rails on the falling edge of clk312. ph0 rises with every edge of clk312 within 50 ps, and ph90, ph180 and ph270 follow it by 400, 800 and 1,200 ps.
 
 The PRBS13 is the customary one for x^13 + x^12 + x^2 + x + 1, b[n] = b[n-1] xor b[n-2] xor b[n-12] xor b[n-13]. After thirteen ones its next sixteen bits are 0110110110111100.
 

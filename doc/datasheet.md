@@ -48,7 +48,7 @@ Each figure is labelled by what was simulated. Extracted figures come from bench
 | `cal_en` | 1 | out | shorts the sampler inputs for offset calibration |
 | `mon_dec` | 2 | in | decisions of positions k (bit 0) and k+4 (bit 1), launched by the falling edge of `clk312` |
 
-The analog pins are `txp` and `txn` (the pads), `ph0`, `ph90`, `ph180` and `ph270` (625 MHz phases), `iref` (50 uA reference into the bias), and the rails `vdd_drv` (driver and pads), `vdd_ser` (serializer and pre-drivers), `vdd_clk` (clock receivers), `vdd_smp` (sampler and threshold DAC), `vdd_bias` and `vss`.
+The analog pins are `txp` and `txn` (the pads), `ph0`, `ph90`, `ph180` and `ph270` (625 MHz phases), `iref` (50 uA reference into the bias), and the rails `vdd_drv` (driver and pads), `vdd_ser` (serializer and pre-drivers), `vdd_clk` (clock receivers), `vdd_smp` (sampler and threshold DAC), `vdd_bias` and `vss`. `ph0` rises with every edge of `clk312` within 50 ps, and `ph90`, `ph180` and `ph270` follow it by 400, 800 and 1,200 ps.
 
 ## Registers
 
@@ -171,7 +171,7 @@ The error-rate estimate assumes independent Gaussian noise of 2 mV rms and Gauss
 
 ## Every row
 
-Each row of `signoff/nelquo.toml` with its figures at each corner (the range over mismatch samples and temperatures where a row has them), its limit and its status in the run. A stretch row is printed and gates nothing.
+Each row of `signoff/nelquo.toml` with its figures at each corner (the range over mismatch samples and temperatures where a row has them), its limit and its status in the run. A stretch row is printed and gates nothing. `startup_settle` is timed from the first data, which the start-up bench sends after 2 us with the H-bridge dead, counted from the end of its 1 us supply ramp. A longer dead time gives a longer settle.
 
 | row | quantity | tt | ss | ff | limit | kind | status |
 |---|---|---|---|---|---|---|---|
