@@ -323,3 +323,4 @@ Every item below is open in `signoff/pending`, with its reason and best figure.
 | `sampler_trim_settle` | the offset bench decides each trim code on a trim mirror that has not settled. A code change moves the charge on trimp, the gate that the trim units share, and every unit's current recovers with about 65 ns at ss, so after a 16-code step the trim stands about 2.2 codes from its settled value at the next sample, where the search decides, and 1.4 codes (about 3 mV at the input) at the one after (scratch decks of the offset bench at b44bc6d with each code held 45 samples, ss, schematic; design notes, offset bench calibration). Holding each code two samples removed the fast part only and was not kept. The logic holds each code 102 ns, where the tail has fallen to about a fifth (an estimate from the fitted time constant, not simulated). Trim units steered to a dump node when off, rather than cut, would leave trimp's charge unchanged, and were not built. The calibration tap padcm is settled before the search: the bench waits 16 samples (25.4 ns, padcm within 0.5 mV after 20.6 ns at ss) and fails when padcm drifts more than 1 mV over the four samples before the first decision. Best figure: the offset row at 4.5 mV worst at tt, ss and ff (its residual search follows the last code change by about 14 to 21 ns). |
 | `ffe` | the two-tap FFE is not in the product. A first cut was built on a branch, ffe, that never landed and is not in this repository (its last commit, 5d3de78, is not here), so each part below is to be built again. On that branch the 100 mm lane, tap off, kept every row at tt, ss and ff and found the tabled codes of benches/lane_codes.toml at each corner (far-end eyes 113.6, 108.0 and 121.3 mV, lane_rlm_pad 0.972, 0.992 and 0.964; signoff sim of the lane bench at 9f9b622, extracted driver, other blocks schematic). Built on that branch: the tap (analog/ffe_tap.sp, weight within 0.47 code of k/64 at tt, ss and ff, make ffe-tap at f4b4be0), the bias split by the code, the tap pre-drivers, which hold both switches of a leg off while the tap is off, the post path (analog/clkgate.sp and analog/post_path.sp beside the lane, still with ffe_on low at tt, ss and ff in bench post_path), the logic's post rails, ffe register and apply step (self-test 378,849 word clocks, flow met with setup slack 0.093 ns at the slow corner), the model's tap and the route codes (benches/ffe_codes.toml: code 3 on the 100 mm route, 7 on the 200 mm route, from make ffe-codes), the code-step bench (make ffe-step: the pad common mode settles within 5 mV in 544, 614 and 480 ns at tt, ss and ff, 1,094, 1,024 and 1,158 ns inside the apply step's 1.64 us wait; benches/ffe_step.py at 5e3f86c, extracted driver), and the 200 mm lane (bench lane200). The 200 mm lane at code 7 carried the segment with 0 errors, far-end eyes of 84.8 mV at ss and 91.3 mV at tt, the pad common mode within 0.565 to 0.601 V, 2.34 and 2.73 pJ/bit, the model within 12.9 and 9.8 %, and every ripple row met at ss (signoff sim at 9f9b622 and make ffe-lane on the branch before it, extracted driver, other blocks schematic). Not built: the tap check and its flag, the tap's own rows in CI (weight against code, CMFB margin with the tap at full code, the committed code against each corner's best), the code-step row in CI (its bench takes about 2,600 CPU s), the 200 mm lane at ff, the FFE's fault and its datasheet rows. |
 | `ci_time` | CI's cost is cut by 4 to 24 % (mean 13 %), not by the quarter asked: clean-clone .ci/run with an empty HOME on one machine (/usr/bin/time of the whole run) took 13,230 CPU s (220.5 core-minutes, 33.2 min wall) at 05ec70c, and 11,808, 10,007, 11,300, 11,483 and 12,713 CPU s (31.6, 26.7, 30.5, 31.3 and 33.8 min wall; mean 11,462 CPU s, 191 core-minutes) at 65c14a1, 48586a2, 31405ae, 87def74 and 5de73b6, whose CI runs the same benches. Those five runs spread by 27 %, more than the cut itself, and three quarters of 05ec70c (9,922 CPU s) lies below every one of them. On a slower machine of this kind it took 26,931 CPU s (66.7 min wall) at 05ec70c and 23,071 CPU s (61.9 min wall) at 7e122c8, a cut of 14 %, and there CI was past 35 minutes on 8 cores. Kept: the drawn blocks' locked rows without mismatch, the monitor timing rows at 7 points instead of 9, the gearbox fault on the logic bench, the DAC step bench's 400 ps pitch and 8 mV far-code starts. Not kept, each past its tolerance (recorded attempts, design notes): a 40 ps step in the offset, timing, DAC step and driver benches, a shorter DAC search pre-roll, and the retiming chain as a block of its own, which ran the offset and DAC step benches at 55 % of their CPU but moved two trim codes and a decision (design notes, retiming chain as a block of its own). Saving only the written vectors (.save) left one offset sample's CPU unchanged (39.2 against 40.3 s, identical waveforms; scratch run of the tt sample 1 deck of the run at 31405ae, schematic, not kept). The offset bench's padcm wait added 21 ns a run. Over the three corners the block runs took 707 CPU s of ngspice in the model bench and 702 in the lane bench, and the lane's self-tests 274 CPU s (run at 31405ae; the model bench does not print its self-test's CPU), and fault lsb_source_fingers runs the model bench again; benches may not share these runs. |
+| `bench:offset_cost` | the offset bench (the sampler rows: 16 mismatch samples at each corner, one ngspice run of 68 ns each, schematic) costs about as much CPU as the lane bench, and in one of three clean-clone .ci/run runs on one machine it cost more: 2,228 against the lane's 2,152 CPU s at a89b1c2, where the runs at f628409 gave 1,952 against 2,144 and at d42dcdf 2,390 against 2,754 (the offset runs' ngspice CPU as their logs print it, the lane's whole-bench CPU over tt, ss and ff). No deck changed between these runs, so the spread is the machine's. A 40 ps largest step cut its CPU by 22 to 38 % but moved trim codes or untrimmed offsets in 4 to 9 of 16 samples a corner, and saving only the written vectors left its CPU unchanged, so neither was kept (design notes, offset bench time step; ci_time). Best figure: 1,952 CPU s, 0.91 of the lane; worst 2,228 CPU s, 1.04 of the lane. |
